@@ -1,0 +1,50 @@
+# Spikel build and benches
+
+PYTHON := .venv/bin/python
+CORNER ?= tt_1v80_25C
+
+.PHONY: venv test loop oscillator pump check-netlists tables block band-step preset plots signoff
+
+# set up the Python environment
+venv: .venv/.installed
+.venv/.installed: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# unit tests of the measurements and scripts
+test: venv
+	$(PYTHON) -m pytest -v
+
+# the transistor loop at one corner, with its figures
+loop: venv
+	$(PYTHON) scripts/characterise.py loop --corner $(CORNER)
+
+oscillator: venv
+	$(PYTHON) scripts/oscillator.py --corner $(CORNER)
+
+pump: venv
+	$(PYTHON) scripts/pump.py --corner $(CORNER)
+
+# load every block and the top level in ngspice, and solve its operating point
+check-netlists: venv
+	$(PYTHON) scripts/check_netlists.py --corner $(CORNER)
+
+# regenerate the sizing tables (about 8 minutes)
+tables: venv
+	$(PYTHON) scripts/tables.py --out tables
+
+# run one block bench: make block BLOCK=vco CORNER=ss_1v71_125C
+block: venv
+	$(PYTHON) scripts/run_deck.py benches/blocks/$(BLOCK).sp --corner $(CORNER)
+
+# one band step in tracking mode, frequency against time
+band-step: venv
+	$(PYTHON) scripts/band_step.py --corner $(CORNER)
+
+# the preset path from 0 V
+preset: venv
+	$(PYTHON) scripts/run_deck.py benches/blocks/preset.sp --corner $(CORNER)
+
+signoff: venv
+	signoff run signoff/spikel.toml

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Spikel characterisation benches: the transistor loop."""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from spikel import decks, measure  # noqa: E402
+from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
+
+REF_HZ = 50e6
+MODULUS = 10
+TARGET_HZ = 2 * MODULUS * REF_HZ
+PRESET_TOLERANCE = 0.0005
+GAIN_GUESS = 0.45
+GAIN_SPAN = 0.02
+PHASE_STEP = 1e-9
+SETTLE = 1.0e-6
+OSCILLATOR_STOP = 40e-9
+OSCILLATOR_SETTLE = 10e-9
+HOLD_CYCLES = 40
+
+# the oscillator and the loop share one step, so the preset carries over
+STEP = 10e-12
+
+
+def transient(stop: float, step: float, vectors: list[str], start_save: float = 0.0) -> str:
+    saved = " ".join(vectors)
+    return f"""
+{decks.SOLVER}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {step:.3e} {stop:.6e} {start_save:.6e}
+wrdata waves.txt {saved}
+.endc
+"""
+
+
+def oscillator_hz(corner, band: int, control: float) -> float:
+    """Frequency of the VCO with its loads at a fixed band and control voltage."""
+    name = f"osc_b{band}_{control:.4f}"
+    body = decks.oscillator(band, control) + transient(OSCILLATOR_STOP, STEP, ["v(clk_out)"])
+    folder = run_deck(corner, name, body)
+    waves = measure.read_wrdata(folder / "waves.txt")
+    rising = measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
+    return measure.frequency(rising, t_start=OSCILLATOR_SETTLE)
+
+
+def preset(corner):
+    """Band and control voltage that give the target within the preset tolerance."""
+    middle = round(0.47 * corner.vdd, 4)
+    by_band = {band: oscillator_hz(corner, band, middle) for band in range(8)}
+    band = min(by_band, key=lambda b: abs(by_band[b] - TARGET_HZ))
+    print(f"  band {band} gives {by_band[band] / 1e6:.1f} MHz at {middle} V", flush=True)
+
+    # step along the secant until the oscillator is on target
+    points = {middle: by_band[band]}
+    control = middle
+    for _ in range(6):
+        if abs(points[control] / TARGET_HZ - 1) < PRESET_TOLERANCE:
+            break
+        nearest = sorted(points, key=lambda v: abs(v - control))[:2]
+        if len(nearest) == 2:
+            slope = (points[nearest[0]] - points[nearest[1]]) / (nearest[0] - nearest[1])
+        else:
+            slope = GAIN_GUESS * TARGET_HZ
+        if slope <= 0:
+            raise RunError(f"tuning slope not positive near {control:.4f} V")
+        control = round(min(max(control + (TARGET_HZ - points[control]) / slope, 0.40), 1.30), 5)
+        points[control] = oscillator_hz(corner, band, control)
+        print(f"  {control:.5f} V gives {points[control] / 1e6:.3f} MHz", flush=True)
+    else:
+        raise RunError("preset did not reach the target within 0.05%")
+
+    # local gain from points a fixed span either side
+    around = [round(control - GAIN_SPAN, 5), control, round(control + GAIN_SPAN, 5)]
+    hertz = [oscillator_hz(corner, band, v) if v != control else points[control] for v in around]
+    gain = measure.kv_at(around, hertz, control)
+    return band, control, points[control], gain
+
+
+def first_feedback_edge(corner, band: int, control: float) -> tuple[float, float]:
+    """Time of the first fb edge, and the reference driver's delay, before the loop acts."""
+    window = 40e-9
+    source_edge = window - 2e-9
+    vectors = ["v(ref)", "v(fb)", "v(xpll.vctrl)"]
+    body = decks.loop(band, control, source_edge, MODULUS) + transient(window, STEP, vectors)
+    folder = run_deck(corner, "loop_start", body)
+    waves = measure.read_wrdata(folder / "waves.txt")
+    if abs(waves["v(xpll.vctrl)"][0] - control) > 1e-3:
+        raise RunError(f"control voltage starts at {waves['v(xpll.vctrl)'][0]:.4f} V, not the preset")
+    feedback = measure.edges(waves["time"], waves["v(fb)"], corner.vdd / 2)
+    reference = measure.edges(waves["time"], waves["v(ref)"], corner.vdd / 2)
+    if len(feedback) == 0 or feedback[0] > source_edge - 0.5e-9:
+        raise RunError("no fb edge before the reference starts; lengthen the start window")
+    if len(reference) != 1:
+        raise RunError(f"expected one reference edge in the start run, saw {len(reference)}")
+    driver_delay = reference[0] - (source_edge + 150e-12 / 2)
+    return feedback[0], driver_delay
+
+
+def loop_bench(corner) -> dict[str, float]:
+    band, control, preset_hz, gain = preset(corner)
+    print(f"preset band {band}, {control:.5f} V, {preset_hz / 1e6:.3f} MHz, "
+          f"Kv {gain / 1e6:.1f} MHz/V", flush=True)
+
+    # place the first reference edge one step ahead of the first fb edge
+    feedback, driver_delay = first_feedback_edge(corner, band, control)
+    if feedback - PHASE_STEP < 1e-9:
+        raise RunError(f"first fb edge at {feedback * 1e9:.2f} ns leaves no room for the phase step")
+    source_edge = feedback - PHASE_STEP - driver_delay - 150e-12 / 2
+
+    # run the loop to lock and hold
+    stop = source_edge + SETTLE + HOLD_CYCLES / REF_HZ + 2e-9
+    vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"]
+    body = decks.loop(band, control, source_edge, MODULUS) + transient(stop, STEP, vectors)
+    folder = run_deck(corner, "loop", body)
+    waves = measure.read_wrdata(folder / "waves.txt")
+    time = waves["time"]
+
+    # phase error at the detector over the hold window
+    reference = measure.edges(time, waves["v(ref)"], corner.vdd / 2)
+    feedback = measure.edges(time, waves["v(fb)"], corner.vdd / 2)
+    hold_start = time[-1] - HOLD_CYCLES / REF_HZ - 1e-12
+    held = reference[reference >= hold_start]
+    if len(held) < HOLD_CYCLES:
+        raise RunError(f"only {len(held)} reference edges in the hold window")
+    half = 0.5 / REF_HZ
+    nearby = feedback[(feedback > held[0] - half) & (feedback < held[-1] + half)]
+    if len(nearby) != len(held):
+        raise RunError(f"{len(nearby)} fb edges against {len(held)} reference edges in the hold window")
+    _, errors = measure.phase_errors(held, nearby)
+    first_error = feedback[feedback > reference[0] - half][0] - reference[0]
+
+    # output, ripple and supply over the hold window
+    output = measure.edges(time, waves["v(clk_out)"], corner.vdd / 2)
+    vco_hz = measure.frequency(output, t_start=hold_start)
+    ripple = measure.ripple_fundamental(time, waves["v(xpll.vctrl)"], REF_HZ, hold_start, HOLD_CYCLES)
+    power = measure.mean_power(time, waves["i(vdd)"], corner.vdd, hold_start, time[-1])
+
+    return {
+        "settled_error_ps": measure.settled_error(errors, HOLD_CYCLES) * 1e12,
+        "vco_mhz": vco_hz / 1e6,
+        "spur_dbc": measure.spur_dbc(gain, ripple, REF_HZ),
+        "power_mw": power * 1e3,
+        "first_error_ps": first_error * 1e12,
+        "ripple_uv": ripple * 1e6,
+        "kv_mhz_per_v": gain / 1e6,
+        "preset_v": control,
+        "preset_band": band,
+    }
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("--corner", help="corner name for a run outside signoff")
+    args = parser.parse_args()
+
+    corner = corner_from_environment(args.corner, args.bench)
+    print(f"{args.bench} bench at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    try:
+        figures = loop_bench(corner)
+    except (RunError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+# Spikel bench tools

@@ -1,0 +1,106 @@
+# Deck bodies shared by the benches
+
+BUFFER = "sky130_fd_sc_hd__buf_2"
+CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+REF_PERIOD = 20e-9
+SOLVER = ".options method=trap"
+PLL_PORTS = ("vdd vss ref clk_out fb m0 m1 m2 m3 cp0 cp1 cp2 cp3 bt0 bt1 bt2 bt3 bt4 bt5 bt6 "
+             "band_fast cal pd above below").split()
+PRESET_NODES = ["cpout", "vctrl", "xfilter.zero", "xfilter.r2mid", "xfilter.r3a", "xfilter.r3b"]
+
+
+def band_bits(band: int) -> dict[str, int]:
+    """Thermometer code: bt[i] is set for i below the band."""
+    if not 0 <= band <= 7:
+        raise ValueError(f"band {band} outside 0..7")
+    return {f"bt{i}": int(i < band) for i in range(7)}
+
+
+def binary_bits(prefix: str, value: int) -> dict[str, int]:
+    return {f"{prefix}{i}": (value >> i) & 1 for i in range(4)}
+
+
+def supplies() -> str:
+    """The IP on vdd, every driver on vdrv, so that the IP's power stands alone."""
+    return "vdd vdd 0 {vdd}\nvdrv vdrv 0 {vdd}"
+
+
+def ties() -> str:
+    """Static codes come from one kit buffer for each level."""
+    return "\n".join([
+        "vsrc_low src_low 0 0",
+        f"xdrv_low src_low 0 0 vdrv vdrv tie_low {BUFFER}",
+        "vsrc_high src_high 0 {vdd}",
+        f"xdrv_high src_high 0 0 vdrv vdrv tie_high {BUFFER}",
+    ])
+
+
+def tied(levels: dict[str, int]) -> dict[str, str]:
+    return {pin: "tie_high" if level else "tie_low" for pin, level in levels.items()}
+
+
+def step_driver(pin: str, start: int, at: float) -> str:
+    """A code bit that changes once, through its own kit buffer."""
+    low, high = ("0", "{vdd}") if not start else ("{vdd}", "0")
+    return "\n".join([
+        f"vsrc_{pin} src_{pin} 0 pwl(0 {low} {at:.4e} {low} {at + 100e-12:.4e} {high})",
+        f"xdrv_{pin} src_{pin} 0 0 vdrv vdrv {pin} {BUFFER}",
+    ])
+
+
+def clock_driver(pin: str, period: float, delay: float, edge: float = 150e-12) -> str:
+    """A clock with real edges: a source, then a kit clock buffer."""
+    high = period / 2 - edge
+    return "\n".join([
+        f"vsrc_{pin} src_{pin} 0 pulse(0 {{vdd}} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
+        f"xdrv_{pin} src_{pin} 0 0 vdrv vdrv {pin} {CLOCK_BUFFER}",
+    ])
+
+
+def oscillator(band: int, control: float, stepped: str | None = None, step_at: float = 0.0) -> str:
+    """VCO with its real source and loads: bias, filter, output chain and prescaler."""
+    nets = tied({**band_bits(band), "band_fast": 0, "pd": 0})
+    lines = [supplies(), ties()]
+    if stepped:
+        lines.append(step_driver(stepped, band_bits(band)[stepped], step_at))
+        nets[stepped] = stepped
+    bits = " ".join(nets[f"bt{i}"] for i in range(7))
+    return "\n".join(lines + [
+        f"vcontrol cpin 0 {control:.6f}",
+        f"xbias vdd 0 {nets['pd']} icp ibuf iptat ictat islew vmid vwin_hi vwin_lo bias",
+        "* pump reference inputs stood in by their mirror diodes",
+        "xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xibuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xfilter cpin vctrl 0 loop_filter",
+        f"xvco vdd 0 vctrl {bits} {nets['band_fast']} {nets['pd']} iptat ictat islew ring vco",
+        "xout vdd 0 ring tap clk_out out_buffer",
+        "cload clk_out 0 0.5p",
+        "xpre vdd 0 tap half prescaler",
+        "* the counter's clock input",
+        "xcountload half 0 0 vdd vdd half_load sky130_fd_sc_hd__clkbuf_2",
+    ])
+
+
+def loop(band: int, preset: float, ref_delay: float, modulus: int = 10) -> str:
+    """The whole transistor loop at a preset band and control voltage."""
+    nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "fb": "fb",
+            "above": "above", "below": "below",
+            **tied({**band_bits(band), "band_fast": 0, "cal": 0, "pd": 0,
+                    **binary_bits("m", modulus), **binary_bits("cp", modulus)})}
+    ports = " ".join(nets[port] for port in PLL_PORTS)
+    return "\n".join([
+        supplies(),
+        ties(),
+        clock_driver("ref", REF_PERIOD, ref_delay),
+        "* the logic's flops take their own copy of the reference",
+        clock_driver("ref_logic", REF_PERIOD, ref_delay),
+        f"xpll {ports} spikel_pll",
+        "cload clk_out 0 0.5p",
+        "* the logic's inputs",
+        f"xfbload fb 0 0 vdrv vdrv fb_logic {BUFFER}",
+        f"xabove ref_logic above 0 0 vdrv vdrv above_q {FLOP}",
+        f"xbelow ref_logic below 0 0 vdrv vdrv below_q {FLOP}",
+        ".ic " + " ".join(f"v(xpll.{node})={preset:.6f}" for node in PRESET_NODES),
+    ])

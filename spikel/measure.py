@@ -1,0 +1,308 @@
+# Bench measurements
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+POINTS_PER_CYCLE = 128
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be trusted."""
+
+
+# input checks
+
+def _number(value, name: str) -> float:
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not a number ({value!r})") from error
+    if not math.isfinite(number):
+        raise MeasureError(f"{name}: not finite ({number})")
+    return number
+
+
+def _positive(value, name: str) -> float:
+    number = _number(value, name)
+    if number <= 0:
+        raise MeasureError(f"{name}: must be positive ({number})")
+    return number
+
+
+def _whole(value, name: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+        raise MeasureError(f"{name}: must be a whole number of at least 1 ({value!r})")
+    return int(value)
+
+
+def _series(values, name: str, least: int = 1) -> np.ndarray:
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numbers") from error
+    if array.ndim != 1:
+        raise MeasureError(f"{name}: not a one-dimensional series")
+    if array.size < least:
+        raise MeasureError(f"{name}: {array.size} points, at least {least} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: contains NaN or infinity")
+    return array
+
+
+def _increasing(values, name: str, least: int = 2) -> np.ndarray:
+    array = _series(values, name, least)
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name}: not strictly increasing")
+    return array
+
+
+def _trace(t, v, least: int = 2) -> tuple[np.ndarray, np.ndarray]:
+    times = _increasing(t, "time", least)
+    values = _series(v, "value", least)
+    if values.size != times.size:
+        raise MeasureError(f"time has {times.size} points but value has {values.size}")
+    return times, values
+
+
+# ngspice output
+
+def read_wrdata(path) -> dict[str, np.ndarray]:
+    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+
+    # header
+    names = lines[0]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector names")
+
+    # rows
+    rows = lines[1:]
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    table = np.empty((len(rows), len(names)))
+    for number, cells in enumerate(rows, start=2):
+        if len(cells) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(cells)} cells, {len(names)} names")
+        for column, cell in enumerate(cells):
+            try:
+                table[number - 2, column] = float(cell)
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: not a number ({cell!r})") from error
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: contains NaN or infinity")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time not strictly increasing")
+
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+# edges and frequency
+
+def edges(t, v, level, direction="rise") -> np.ndarray:
+    """Times at which v crosses level in the given direction, linearly interpolated."""
+    t, v = _trace(t, v)
+    level = _number(level, "level")
+
+    # find the samples either side
+    if direction == "rise":
+        before = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    elif direction == "fall":
+        before = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    else:
+        raise MeasureError(f"direction must be 'rise' or 'fall', not {direction!r}")
+
+    # interpolate
+    after = before + 1
+    share = (level - v[before]) / (v[after] - v[before])
+    return t[before] + share * (t[after] - t[before])
+
+
+def frequency(edge_times, t_start=None, t_stop=None) -> float:
+    """(n - 1)/(last - first) over the edges inside the window, in Hz."""
+    times = _increasing(edge_times, "edge times", least=0)
+    if t_start is not None:
+        times = times[times >= _number(t_start, "t_start")]
+    if t_stop is not None:
+        times = times[times <= _number(t_stop, "t_stop")]
+    if times.size < 3:
+        raise MeasureError(f"{times.size} edges in the window, at least 3 needed")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+# phase error
+
+def phase_errors(ref_edges, fb_edges) -> tuple[np.ndarray, np.ndarray]:
+    """For each reference edge, t_fb - t_ref to the nearest feedback edge (positive when fb lags)."""
+    ref = _increasing(ref_edges, "ref edges", least=2)
+    fb = _increasing(fb_edges, "fb edges", least=1)
+    limit = np.median(np.diff(ref)) / 2
+
+    # pick the nearest fb edge
+    right = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    left = np.clip(right - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), fb[left], fb[right])
+    errors = nearest - ref
+
+    # refuse a missing or slipped edge
+    lost = np.flatnonzero(np.abs(errors) > limit)
+    if lost.size:
+        raise MeasureError(f"no fb edge within {limit:.3e} s of the ref edge at {ref[lost[0]]:.6e} s")
+    return ref, errors
+
+
+def settled_error(errors, count=40) -> float:
+    """Largest |error| over the last count errors."""
+    count = _whole(count, "count")
+    errors = _series(errors, "errors", least=count)
+    return float(np.max(np.abs(errors[-count:])))
+
+
+# ripple and spur
+
+def ripple_fundamental(t, v, f_ref, t_start, cycles) -> float:
+    """Peak amplitude of the f_ref component of v over whole cycles from t_start, in volts."""
+    t, v = _trace(t, v)
+    f_ref = _positive(f_ref, "f_ref")
+    t_start = _number(t_start, "t_start")
+    cycles = _whole(cycles, "cycles")
+    t_stop = t_start + cycles / f_ref
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(f"window {t_start:.6e} to {t_stop:.6e} s runs past the data")
+
+    # resample uniformly, stopping one step short of t_stop
+    count = cycles * POINTS_PER_CYCLE
+    uniform = t_start + np.arange(count) / (POINTS_PER_CYCLE * f_ref)
+    samples = np.interp(uniform, t, v)
+
+    # project onto the fundamental
+    phasor = np.exp(-2j * np.pi * np.arange(count) / POINTS_PER_CYCLE)
+    return float(2 * abs(np.dot(samples, phasor)) / count)
+
+
+def spur_dbc(kv_hz_per_v, ripple_peak_v, f_ref) -> float:
+    """Narrow-band FM reference spur, 20 log10(kv dv / (2 f_ref)), in dBc."""
+    kv = _positive(kv_hz_per_v, "kv")
+    ripple = _positive(ripple_peak_v, "ripple")
+    f_ref = _positive(f_ref, "f_ref")
+    return 20 * math.log10(kv * ripple / (2 * f_ref))
+
+
+# tuning curves
+
+def kv_at(v, f, v0) -> float:
+    """Slope df/dv of a tuning curve at v0, from the quadratic through the nearest three points, in Hz/V."""
+    v, f = _trace(v, f, least=3)
+    v0 = _number(v0, "v0")
+    if not v[0] <= v0 <= v[-1]:
+        raise MeasureError(f"v0 {v0} V lies outside the curve ({v[0]} to {v[-1]} V)")
+
+    # differentiate the Lagrange quadratic
+    x0, x1, x2 = v[np.sort(np.argsort(np.abs(v - v0), kind="stable")[:3])]
+    y0, y1, y2 = np.interp([x0, x1, x2], v, f)
+    return float(
+        y0 * (2 * v0 - x1 - x2) / ((x0 - x1) * (x0 - x2))
+        + y1 * (2 * v0 - x0 - x2) / ((x1 - x0) * (x1 - x2))
+        + y2 * (2 * v0 - x0 - x1) / ((x2 - x0) * (x2 - x1))
+    )
+
+
+def voltage_for(v, f, f_target) -> float:
+    """Control voltage giving f_target on a monotonic tuning curve, by linear interpolation."""
+    v, f = _trace(v, f)
+    f_target = _number(f_target, "f_target")
+    steps = np.diff(f)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("tuning curve is not monotonic")
+    if not f.min() <= f_target <= f.max():
+        raise MeasureError(f"{f_target} Hz lies outside the curve ({f.min()} to {f.max()} Hz)")
+    if steps[0] < 0:
+        v, f = v[::-1], f[::-1]
+    return float(np.interp(f_target, f, v))
+
+
+def overlap_pct(bands) -> float:
+    """Least overlap of adjacent bands, as a percentage of the slower band's span."""
+    try:
+        table = np.asarray(bands, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError("bands: not pairs of numbers") from error
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise MeasureError("bands: not a sequence of (f_low, f_high) pairs")
+    if table.shape[0] < 2:
+        raise MeasureError(f"{table.shape[0]} bands, at least 2 needed")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("bands: contains NaN or infinity")
+    low, high = table[:, 0], table[:, 1]
+    if np.any(high <= low):
+        raise MeasureError(f"band {int(np.flatnonzero(high <= low)[0])} is inverted")
+    if np.any(np.diff(low) <= 0):
+        raise MeasureError("bands are not in ascending order of f_low")
+
+    overlaps = (high[:-1] - low[1:]) / (high[:-1] - low[:-1]) * 100
+    return float(overlaps.min())
+
+
+# pump charge balance
+
+def charge_zero_crossing(skews, charges) -> float:
+    """Skew at which the least-squares line of charge against skew crosses zero, in seconds."""
+    skews = _series(skews, "skews", least=2)
+    charges = _series(charges, "charges", least=2)
+    if skews.size != charges.size:
+        raise MeasureError(f"{skews.size} skews but {charges.size} charges")
+    if np.ptp(skews) == 0:
+        raise MeasureError("all skews are equal")
+
+    # fit a line about the mean
+    dx, dy = skews - skews.mean(), charges - charges.mean()
+    slope = np.dot(dx, dy) / np.dot(dx, dx)
+    if slope <= 0:
+        raise MeasureError(f"charge falls with skew (slope {slope:.3e}): swapped edge or sign")
+    return float(skews.mean() - charges.mean() / slope)
+
+
+# summaries
+
+def worst(values, key=abs):
+    """The value with the largest key."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    for value in values:
+        _number(value, "value")
+    return max(values, key=key)
+
+
+def _window(t, i, t_start, t_stop) -> tuple[np.ndarray, np.ndarray]:
+    """Samples clipped to the window, with interpolated values at its ends."""
+    t, i = _trace(t, i)
+    t_start, t_stop = _number(t_start, "t_start"), _number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasureError(f"window ends ({t_stop}) before it starts ({t_start})")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(f"window {t_start:.6e} to {t_stop:.6e} s lies outside the data")
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    return times, np.interp(times, t, i)
+
+
+def mean_power(t, i, vdd, t_start, t_stop) -> float:
+    """Average of vdd*|i| over the window by trapezoids, in watts."""
+    vdd = _positive(vdd, "vdd")
+    times, currents = _window(t, i, t_start, t_stop)
+    return float(vdd * np.trapezoid(np.abs(currents), times) / (times[-1] - times[0]))
+
+
+def charge(t, i, t_start, t_stop) -> float:
+    """Signed integral of a current over the window, in coulombs."""
+    times, currents = _window(t, i, t_start, t_stop)
+    return float(np.trapezoid(currents, times))

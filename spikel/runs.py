@@ -1,0 +1,129 @@
+# Bench runs in ngspice
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BLOCKS = ["bias", "pfd_cp", "loop_filter", "vco", "out_buffer", "prescaler", "counter", "window_comparator"]
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import header as corner_header  # noqa: E402
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    under_signoff: bool
+
+
+def corner_from_environment(name: str | None, bench: str) -> Corner:
+    """Take the corner from signoff's variables, or build it for a run by hand."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                      Path(os.environ["SIGNOFF_NETLIST"]), workdir, True)
+
+    # build header and netlist from the sources
+    name = name or "tt_1v80_25C"
+    parsed = corner_header.parse(name)
+    workdir = ROOT / "build" / bench / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(corner_header.header(name))
+    netlist = workdir / "cells.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{block}.spice").read_text() + "\n" for block in BLOCKS))
+    return Corner(name, parsed["vdd"], parsed["temp"], header, netlist, workdir, False)
+
+
+def kit_cells(deck: str, netlist: Path) -> str:
+    """Subcircuits of the kit cells that the deck or the blocks use and the netlist lacks."""
+    text = netlist.read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", deck + text))
+    library = KIT_CELLS.read_text()
+    parts = []
+    for name in sorted(used):
+        if name in defined:
+            continue
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", library, re.MULTILINE | re.DOTALL)
+        if not match:
+            raise RunError(f"kit cell {name} not found in {KIT_CELLS}")
+        parts.append(match.group(0))
+    return "\n".join(parts) + "\n"
+
+
+# a transient fallback of two steps only, so that a probe that fails ends at once
+SHORT_FALLBACK = "optran 1 1 1 1e-12 2e-12 0"
+SOLVERS = [
+    ".options method=trap",
+    ".options method=trap klu",
+    ".options method=trap itl1=500",
+    ".options method=trap klu gminsteps=50 srcsteps=50",
+    ".options method=trap gminsteps=50 srcsteps=50",
+]
+
+
+def _write_and_run(corner: Corner, folder: Path, name: str, body: str) -> subprocess.CompletedProcess:
+    deck = "\n".join([
+        f"{name} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        kit_cells(body, corner.netlist),
+        f".include {ROOT / 'spice' / 'spikel_pll.spice'}" if "spikel_pll" in body else "",
+        body,
+        ".end",
+    ])
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    bad = re.search(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small",
+                    result.stdout + result.stderr, re.MULTILINE)
+    if result.returncode != 0 or bad:
+        raise RunError(f"ngspice failed in {folder} ({bad.group(0) if bad else result.returncode})")
+    return result
+
+
+def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str) -> str:
+    """The first solver setting whose operating point converges, so that .ic holds.
+
+    When the operating point fails, ngspice falls back to a transient from zero that drops .ic,
+    and which setting converges differs from one circuit to the next."""
+    netlist, _, _ = body.partition(".control")
+    for solver in SOLVERS:
+        probe = re.sub(r"^\.options method=trap.*$", solver, netlist, flags=re.MULTILINE)
+        probe += ".control\nset num_threads=1\n" + SHORT_FALLBACK + "\ntran 1e-12 2e-12\n.endc\n"
+        result = _write_and_run(corner, folder, f"{name} operating point", probe)
+        if "Transient op started" not in result.stdout:
+            return solver
+        print(f"  {solver}: operating point fell back to a transient", flush=True)
+    raise RunError(f"no solver setting gives an operating point that keeps .ic, in {folder}")
+
+
+def run_deck(corner: Corner, name: str, body: str) -> Path:
+    """Write a deck in its own folder under the corner's work folder, run it, return the folder."""
+    folder = corner.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"  running {name}", flush=True)
+    if ".ic " in body:
+        solver = _solver_keeping_ic(corner, folder, name, body)
+        body = re.sub(r"^\.options method=trap.*$", solver, body, flags=re.MULTILINE)
+        body = body.replace(".control\n", ".control\n" + SHORT_FALLBACK + "\n", 1)
+    result = _write_and_run(corner, folder, name, body)
+    if ".ic " in body and "Transient op started" in result.stdout:
+        raise RunError(f"the operating point fell back to a transient, which drops .ic, in {folder}")
+    return folder

@@ -1,0 +1,341 @@
+# Measurement tests
+
+import math
+
+import numpy as np
+import pytest
+
+from spikel.measure import (
+    MeasureError,
+    charge_zero_crossing,
+    edges,
+    frequency,
+    kv_at,
+    charge,
+    mean_power,
+    overlap_pct,
+    phase_errors,
+    read_wrdata,
+    ripple_fundamental,
+    settled_error,
+    spur_dbc,
+    voltage_for,
+    worst,
+)
+
+PS = 1e-12
+NS = 1e-9
+
+
+def square_wave(period, cycles, delay=0.2 * NS, edge=10 * PS, high=1.8):
+    """Trapezoid wave starting low: rises at delay + k*period, falls half a period later."""
+    times, values = [0.0], [0.0]
+    for k in range(cycles):
+        start = delay + k * period
+        times += [start, start + edge, start + period / 2, start + period / 2 + edge]
+        values += [0.0, high, high, 0.0]
+    return np.array(times), np.array(values)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# read_wrdata
+
+WRDATA = """ time                 v(ref)               i(vdd)
+ 0.00000000e+00  0.00000000e+00 -1.00000000e-03
+ 1.00000000e-10  9.00000000e-01 -2.00000000e-03
+ 2.50000000e-10  1.80000000e+00 -1.50000000e-03
+"""
+
+
+def test_read_wrdata_columns(tmp_path):
+    data = read_wrdata(write(tmp_path / "run.txt", WRDATA))
+    assert list(data) == ["time", "v(ref)", "i(vdd)"]
+    assert data["time"][2] == pytest.approx(2.5e-10)
+    assert data["v(ref)"].tolist() == [0.0, 0.9, 1.8]
+    assert data["i(vdd)"][1] == pytest.approx(-2e-3)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        pytest.param("", id="empty"),
+        pytest.param(" time v(ref)\n", id="no-rows"),
+        pytest.param(" time v(ref)\n 0 0.1\n 1e-10 high\n", id="text-cell"),
+        pytest.param(" time v(ref)\n 0 0.1\n 1e-10\n", id="ragged-row"),
+        pytest.param(" time v(ref)\n 0 0.1\n 1e-10 nan\n", id="nan"),
+        pytest.param(" time v(ref)\n 0 0.1\n 1e-10 0.2\n 1e-10 0.3\n", id="time-repeats"),
+        pytest.param(" v(ref) time\n 0.1 0\n 0.2 1e-10\n", id="time-not-first"),
+    ],
+)
+def test_read_wrdata_refuses_bad_file(tmp_path, text):
+    with pytest.raises(MeasureError):
+        read_wrdata(write(tmp_path / "bad.txt", text))
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+# edges
+
+def test_edges_of_square_wave():
+    t, v = square_wave(1 * NS, 5)
+    rises = edges(t, v, 0.9, "rise")
+    falls = edges(t, v, 0.9, "fall")
+    assert rises == pytest.approx(0.205 * NS + np.arange(5) * NS, abs=1e-3 * PS)
+    assert falls == pytest.approx(0.705 * NS + np.arange(5) * NS, abs=1e-3 * PS)
+
+
+def test_edges_refuse_bad_input():
+    t, v = square_wave(1 * NS, 3)
+    with pytest.raises(MeasureError):
+        edges(t, v, 0.9, "up")
+    with pytest.raises(MeasureError):
+        edges(t, np.where(t > 1 * NS, np.nan, v), 0.9)
+    with pytest.raises(MeasureError):
+        edges(t[::-1], v, 0.9)
+    with pytest.raises(MeasureError):
+        edges([], [], 0.9)
+
+
+# frequency
+
+def test_frequency_of_1ghz_square_wave():
+    t, v = square_wave(1 * NS, 50)
+    rises = edges(t, v, 0.9)
+    assert frequency(rises) == pytest.approx(1e9, rel=1e-4)
+    assert frequency(rises, t_start=10 * NS, t_stop=30 * NS) == pytest.approx(1e9, rel=1e-4)
+    assert frequency(edges(t, v, 0.9, "fall")) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_frequency_too_few_edges():
+    t, v = square_wave(1 * NS, 50)
+    rises = edges(t, v, 0.9)
+    with pytest.raises(MeasureError):
+        frequency(rises[:2])
+    with pytest.raises(MeasureError):
+        frequency(rises, t_start=10 * NS, t_stop=11.5 * NS)
+    with pytest.raises(MeasureError):
+        frequency([])
+
+
+# phase_errors and settled_error
+
+REF = np.arange(100) * 20 * NS + 3 * NS
+FB = REF + 150 * PS
+
+
+def test_phase_errors_fb_lagging():
+    times, errors = phase_errors(REF, FB)
+    assert times == pytest.approx(REF)
+    assert errors == pytest.approx(np.full(100, 150 * PS), abs=1e-6 * PS)
+
+
+def test_phase_errors_swapped_edges():
+    _, errors = phase_errors(FB, REF)
+    assert errors == pytest.approx(np.full(100, -150 * PS), abs=1e-6 * PS)
+
+
+def test_phase_errors_missing_fb_edge():
+    with pytest.raises(MeasureError):
+        phase_errors(REF, np.delete(FB, 50))
+    with pytest.raises(MeasureError):
+        phase_errors(REF[:1], FB)
+    with pytest.raises(MeasureError):
+        phase_errors(REF, [])
+
+
+@pytest.mark.parametrize("tail", [[10 * PS, -30 * PS], [-30 * PS, 10 * PS]])
+def test_settled_error_picks_largest(tail):
+    errors = [900 * PS] + [5 * PS] * 38 + tail
+    assert settled_error(errors) == pytest.approx(30 * PS)
+    assert settled_error(errors, count=41) == pytest.approx(900 * PS)
+
+
+def test_settled_error_too_few():
+    with pytest.raises(MeasureError):
+        settled_error([1 * PS] * 39)
+    with pytest.raises(MeasureError):
+        settled_error([1 * PS] * 39 + [math.nan])
+
+
+# ripple_fundamental and spur_dbc
+
+def ripple_trace():
+    steps = np.random.default_rng(7).uniform(20 * PS, 300 * PS, 4000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    v = 0.85 + 2.5e-3 * np.sin(2 * np.pi * 50e6 * t + 0.4) + 1.0e-3 * np.sin(2 * np.pi * 150e6 * t)
+    return t, v
+
+
+def test_ripple_fundamental_of_sine_with_harmonic():
+    t, v = ripple_trace()
+    assert ripple_fundamental(t, v, 50e6, 100 * NS, 20) == pytest.approx(2.5e-3, rel=0.01)
+
+
+def test_ripple_fundamental_window_past_data():
+    t, v = ripple_trace()
+    with pytest.raises(MeasureError):
+        ripple_fundamental(t, v, 50e6, t[-1] - 30 * NS, 2)
+    with pytest.raises(MeasureError):
+        ripple_fundamental(t, v, 50e6, -1 * NS, 2)
+
+
+def test_spur_dbc():
+    assert spur_dbc(400e6, 2.5e-3, 50e6) == pytest.approx(-40.0, abs=1e-9)
+    assert spur_dbc(400e6, 5e-3, 50e6) == pytest.approx(-40.0 + 20 * math.log10(2), abs=1e-9)
+    for args in [(0, 2.5e-3, 50e6), (400e6, -2.5e-3, 50e6), (400e6, 2.5e-3, 0)]:
+        with pytest.raises(MeasureError):
+            spur_dbc(*args)
+
+
+# tuning curves
+
+VOLTS = np.array([0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30])
+
+
+def test_kv_at_of_linear_curve():
+    assert kv_at(VOLTS, 600e6 + 400e6 * (VOLTS - 0.85), 0.85) == pytest.approx(400e6)
+
+
+def test_kv_at_of_quadratic_curve():
+    hertz = 600e6 + 400e6 * (VOLTS - 0.85) + 100e6 * (VOLTS - 0.85) ** 2
+    assert kv_at(VOLTS, hertz, 0.60) == pytest.approx(350e6)
+    assert kv_at(VOLTS, hertz, 0.40) == pytest.approx(310e6)
+    assert kv_at(VOLTS, hertz, 1.30) == pytest.approx(490e6)
+
+
+def test_kv_at_refuses_bad_curve():
+    hertz = 600e6 + 400e6 * (VOLTS - 0.85)
+    with pytest.raises(MeasureError):
+        kv_at(VOLTS, hertz, 1.35)
+    with pytest.raises(MeasureError):
+        kv_at(VOLTS[:2], hertz[:2], 0.45)
+    with pytest.raises(MeasureError):
+        kv_at(VOLTS[::-1], hertz, 0.85)
+
+
+def test_voltage_for_either_slope():
+    rising = 600e6 + 400e6 * (VOLTS - 0.85)
+    assert voltage_for(VOLTS, rising, 640e6) == pytest.approx(0.95)
+    assert voltage_for(VOLTS, rising[::-1], 640e6) == pytest.approx(0.75)
+
+
+def test_voltage_for_refuses_bad_target():
+    rising = 600e6 + 400e6 * (VOLTS - 0.85)
+    with pytest.raises(MeasureError):
+        voltage_for(VOLTS, rising, 900e6)
+    bent = rising.copy()
+    bent[3] = bent[5]
+    with pytest.raises(MeasureError):
+        voltage_for(VOLTS, bent, 640e6)
+
+
+# overlap_pct
+
+@pytest.mark.parametrize(
+    "bands, expected",
+    [
+        pytest.param([(400e6, 600e6), (500e6, 750e6), (700e6, 900e6)], 20.0, id="worst-last"),
+        pytest.param([(400e6, 600e6), (580e6, 750e6), (650e6, 900e6)], 10.0, id="worst-first"),
+    ],
+)
+def test_overlap_pct_known_bands(bands, expected):
+    assert overlap_pct(bands) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize(
+    "bands",
+    [
+        pytest.param([(400e6, 600e6)], id="one-band"),
+        pytest.param([(400e6, 600e6), (750e6, 500e6)], id="inverted"),
+        pytest.param([(500e6, 750e6), (400e6, 600e6)], id="descending"),
+        pytest.param([(400e6, 600e6), (500e6, math.nan)], id="nan"),
+    ],
+)
+def test_overlap_pct_refuses_bad_bands(bands):
+    with pytest.raises(MeasureError):
+        overlap_pct(bands)
+
+
+# charge_zero_crossing
+
+def test_charge_zero_crossing_of_known_line():
+    skews = np.array([-100, -50, 0, 50, 100]) * PS
+    charges = 2e-3 * (skews - 12 * PS)
+    assert charge_zero_crossing(skews, charges) == pytest.approx(12 * PS)
+
+
+def test_charge_zero_crossing_refuses_bad_points():
+    skews = np.array([-100, 0, 100]) * PS
+    with pytest.raises(MeasureError):
+        charge_zero_crossing(skews, -2e-3 * (skews - 12 * PS))
+    with pytest.raises(MeasureError):
+        charge_zero_crossing([10 * PS, 10 * PS], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        charge_zero_crossing([10 * PS], [1e-15])
+
+
+# worst
+
+@pytest.mark.parametrize("values", [[0.1, -0.3, 0.2], [0.2, -0.3, 0.1]])
+def test_worst_both_orders(values):
+    assert worst(values) == -0.3
+    assert worst(values, key=lambda value: value) == 0.2
+
+
+def test_worst_refuses_bad_values():
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([0.1, math.nan])
+
+
+# mean_power
+
+def test_mean_power_of_constant_current():
+    t = np.array([0, 1, 3, 10]) * NS
+    assert mean_power(t, np.full(4, -1e-3), 1.8, 0, 10 * NS) == pytest.approx(1.8e-3)
+
+
+def test_mean_power_of_ramp_with_partial_window():
+    t = np.array([0, 2, 7, 10]) * NS
+    current = t / NS * 1e-4
+    assert mean_power(t, current, 1.8, 1 * NS, 5 * NS) == pytest.approx(1.8 * 3e-4)
+
+
+def test_mean_power_window_outside_data():
+    t = np.array([0, 1, 3, 10]) * NS
+    with pytest.raises(MeasureError):
+        mean_power(t, np.full(4, 1e-3), 1.8, 5 * NS, 12 * NS)
+    with pytest.raises(MeasureError):
+        mean_power(t, np.full(4, 1e-3), 1.8, 5 * NS, 5 * NS)
+
+
+# charge
+
+def test_charge_of_pulse_keeps_sign():
+    t = np.array([0, 1, 1.001, 1.251, 1.252, 20]) * NS
+    current = np.array([0, 0, 80e-6, 80e-6, 0, 0])
+    assert charge(t, current, 0, 20 * NS) == pytest.approx(80e-6 * 0.251 * NS, rel=1e-3)
+    assert charge(t, -current, 0, 20 * NS) == pytest.approx(-80e-6 * 0.251 * NS, rel=1e-3)
+
+
+def test_charge_of_ramp_with_partial_window():
+    t = np.array([0, 2, 7, 10]) * NS
+    assert charge(t, t / NS * 1e-4, 1 * NS, 5 * NS) == pytest.approx(3e-4 * 4 * NS)
+
+
+def test_charge_rejects_reversed_or_outside_window():
+    t = np.array([0, 1, 3, 10]) * NS
+    with pytest.raises(MeasureError):
+        charge(t, np.ones(4), 5 * NS, 2 * NS)
+    with pytest.raises(MeasureError):
+        charge(t, np.ones(4), 5 * NS, 11 * NS)
+    with pytest.raises(MeasureError):
+        charge(t, np.array([0, np.nan, 0, 0]), 0, 5 * NS)

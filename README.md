@@ -1,0 +1,91 @@
+# Spikel
+
+Spikel is a clock-generation IP for SKY130 (sky130A): an integer-N charge-pump PLL that multiplies a
+50 MHz reference by N = 12, 14, ... 20 to make the 600 MHz to 1 GHz forwarded clock of a die-to-die
+link. It runs from one 1.8 V supply (±5%) over −40 to 125 °C. A banded three-stage ring oscillator
+covers the range, and a drift tracker in the control logic moves the band by one step when the control
+voltage leaves its window, so the clock stays locked while the package heats and cools. Band steps are
+hitless: each band unit's switch is split into staggered parts with slow-slewing gate drivers, so one
+band step moves the frequency over microseconds and the loop follows it.
+
+```
+          +--------+ up/dn +--------+ cpout +--------+ vctrl +-------------+ ring +------------+
+ ref ---->| PFD,   |------>| pump,  |------>| loop   |------>| VCO: V-to-I,|----->| out_buffer |--> clk_out
+ 50 MHz   | reset  |       | dummy  |       | filter |       | 3 stages,   |      +------------+   (0.5 pF)
+      +-->| delay  |       | buffer |--+    +--------+       | band bank   |        | tap
+      |   +--------+       +--------+  | vbuf                +-------------+        v
+      |          pfd_cp                v                         ^ bt[6:0]    +-----------+ +-----------+
+      |                    +-------------------+  above, below   |            | prescaler | | counter   |
+      |                    | window_comparator |---------------> logic        | TSPC /2   |>| /6 ... /10|--+
+      |                    +-------------------+                              +-----------+ +-----------+  |
+      +-------------------------------------------------------------------------------------------------+ fb
+```
+
+The bias block (beta multiplier with start-up, PTAT and CTAT currents, the pump's unit current, the
+window ladder and the `vmid` preset buffer) feeds every block and is left out of the drawing.
+
+## Results
+
+Figures are from schematic simulation in ngspice with junction areas and estimated wire loads. No
+layout exists yet, so no figure is extracted. Each names the run that made it.
+
+RESULTS_TABLE
+
+Rows of the specification that are not met, and parts not built yet, are listed with their reasons in
+`signoff/pending`.
+
+## Using it
+
+You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 and Python 3.11, plus `signoff`, the
+project's sign-off tool, which judges the figures against the specification's limits. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off.
+
+Two commands do everything on a fresh machine, including the Python set-up:
+
+| Command | What it does |
+|---|---|
+| `make loop` | Runs the whole transistor loop at the typical corner and prints its figures (about MINUTES minutes). |
+| `make test` | Runs the unit tests of the measurement code and the scripts. |
+
+Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
+`make pump`, `make band-step`, `make preset`, `make block BLOCK=vco`, and `make tables`, which
+regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `.ci/run`
+sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+
+## Blocks
+
+Each block is one subcircuit in `spice/`, with the reason for every size beside the device. The top
+level `spice/spikel_pll.spice` only connects them.
+
+| Block | Function |
+|---|---|
+| `pfd_cp` | Tri-state PFD of two kit flip-flops with a reset delay, a current-steering pump of M binary-weighted 8 µA units held against a dummy branch by a rail-to-rail buffer, and the `cal` preset gate |
+| `loop_filter` | Third-order passive filter of high-resistance poly and MIM, 34 pF in all |
+| `vco` | Complementary V-to-I with PTAT and CTAT base current, three current-starved stages, a seven-unit band bank per stage with split, slew-limited switches, and a level restorer |
+| `out_buffer` | Tapered inverter chain into 0.5 pF; its second stage clocks the prescaler |
+| `prescaler` | TSPC divide-by-2 |
+| `counter` | Divide-by-M (M = 6 to 10) of TSPC flip-flops, with fb from a flip-flop |
+| `bias` | Beta multiplier, PTAT and CTAT references, the pump unit current as a fraction of VDD across the filter's resistor segment, window ladder and `vmid` buffer |
+| `window_comparator` | Two StrongARM comparators with SR latches, strobed on the falling edge of `ref` |
+
+## Ports of `spikel_pll`
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V ±5% and ground |
+| `ref` | in | 50 MHz reference |
+| `clk_out` | out | output clock, 0.5 pF load |
+| `fb` | out | divider output, to the logic |
+| `m[3:0]` | in | counter modulus, 6 to 10 |
+| `cp[3:0]` | in | pump units, equal to M |
+| `bt[6:0]`, `band_fast` | in | thermometer band code (bt[i] set below the band, band 0 slowest), fast switching during search |
+| `cal` | in | hold the PFD in reset and preset `cpout` to `vmid` |
+| `pd` | in | power down |
+| `above`, `below` | out | window comparator outputs, valid after the falling edge of `ref` |
+
+## Documents
+
+- `doc/benches.rst`: what each bench runs and prints.
+- `doc/logic.rst`: the control logic's description.
+- `doc/design_review.rst`: the review of the plan and the tests that cover each finding.
+- `doc/failures/`: design failures met, with cause and fix.

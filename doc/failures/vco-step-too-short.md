@@ -1,0 +1,21 @@
+# VCO band step faster than 3 us
+
+## Symptom
+
+The first `vco_step.sp` run at tt moved the frequency monotonically from band 4 to
+band 5 (828 to 945 MHz), but its 10 to 90% time was 2.5 us, short of 3 us.
+
+## Cause
+
+Each switch changes the load only while its gate is within about 0.7 V above
+threshold. A falling gate spends the first third of its ramp above that window, so
+every part has a dead time, and the slowest part's wide window adds a tail of about
+1 us at the end. The ramp times were set for the whole swing, not for the windows.
+
+## Fix
+
+The timing caps were raised more on the fast parts than on the slow ones (ratio
+1 : 1.45 : 1.9 : 2.35 instead of 1 : 1.6 : 2.2 : 2.8) and then scaled by 1.2, so
+the windows start later and spread more evenly. The deck runs to 7 us so the tail
+is inside the run. The step now takes 3.1 us (10 to 90%) at tt. The ramp rate follows `islew`, which the bias block holds only
+to about +/-35% over the corners, so the step time moves by the same amount.
