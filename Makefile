@@ -48,3 +48,7 @@ preset: venv
 
 signoff: venv
 	signoff run signoff/spikel.toml
+
+# plots for the documents, from the runs above (oscillator at four corners, loop at typical)
+plots: venv
+	$(PYTHON) scripts/plots.py

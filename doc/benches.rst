@@ -16,7 +16,9 @@ Built
    centre and 1.30 V (the window edges follow the supply). It prints ``f_low_mhz`` (band 0 at 0.40 V),
    ``f_high_mhz`` (band 7 at 1.30 V), ``overlap_pct`` (the least overlap of adjacent bands over
    0.40 to 1.30 V, as a share of the lower band's span), and the least Kv over the bands at each window
-   edge and the centre. The range and overlap rows run at -40 and 125 C at every corner.
+   edge and the centre. The range and overlap rows run at -40 and 125 C at every corner. Each point
+   runs for 90 ns and the frequency is taken over the last 40 ns, after the ring has left its
+   operating point.
 
 ``pump`` (``scripts/pump.py``)
    ``pfd_cp`` driving the loop filter and the powered-down VCO's input, with the bias block and the
@@ -28,14 +30,25 @@ Built
 
 ``loop`` (``scripts/characterise.py loop``)
    The whole transistor loop at N = 20. The script first runs the oscillator deck at every band at
-   0.47 VDD, picks the band nearest 1000 MHz, and refines the control voltage on the local slope until
-   the oscillator gives 1000 MHz within 0.05%. A 40 ns run of the loop with the reference held off then
-   gives the time of the first ``fb`` edge and the reference driver's delay, and the loop run places the
-   first reference edge 1 ns ahead of it. The loop filter starts at the preset voltage. After 2.4 us of
-   settling, the last 40 reference cycles give ``settled_error_ps`` (the largest phase error at the
-   detector), ``vco_mhz`` (from ``clk_out``), ``spur_dbc`` (the fundamental of the control voltage's
-   ripple at 50 MHz and the oscillator's Kv at the preset band and voltage) and ``power_mw`` (the IP's
-   supply alone, the drivers are on their own supply).
+   0.47 VDD, picks the band nearest 1000 MHz, refines the control voltage along the secant until the
+   oscillator gives 1000 MHz within 0.05%, and takes Kv from runs 20 mV either side. The loop filter is
+   then preset to that voltage with ``.ic``. Because ngspice drops ``.ic`` when its operating point falls
+   back to a transient, the script first tries solver settings in a fixed order until one converges,
+   and fails if none does.
+
+   The loop starts with ``cal`` held for 0.3 ns, so the detector leaves the operating point in reset.
+   Until the switch, the reference is the divider's own output passed back through a kit mux, so the
+   detector sees matched edges while the oscillator and the counter start. A short start run (80 ns)
+   gives the output frequency just before the switch, and the preset is corrected on Kv until that
+   frequency is within 0.05% of 1000 MHz. The switch is made 1 ns after an ``fb`` falling edge past
+   40 ns, and the mux then selects an independent 50 MHz clock whose first edge arrives 1 ns ahead of
+   the next ``fb`` edge.
+
+   After 1 us of settling, the last 40 reference cycles give ``settled_error_ps`` (the largest phase
+   error at the detector), ``vco_mhz`` (from ``clk_out``), ``spur_dbc`` (the fundamental of the control
+   voltage's ripple at 50 MHz with the oscillator's Kv at the preset) and ``power_mw`` (the IP's supply
+   alone, since the drivers are on their own supply). The bench also prints ``first_error_ps`` (the
+   step the loop actually started from), the preset and ``cpu_minutes``.
 
 Not built yet
 -------------

@@ -6,6 +6,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import decks, measure  # noqa: E402
 from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
@@ -18,6 +20,9 @@ GAIN_GUESS = 0.45
 GAIN_SPAN = 0.02
 PHASE_STEP = 1e-9
 SETTLE = 1.0e-6
+START_RUN = 80e-9
+START_SETTLE = 40e-9
+START_WINDOW = 15e-9
 OSCILLATOR_STOP = 40e-9
 OSCILLATOR_SETTLE = 10e-9
 HOLD_CYCLES = 40
@@ -84,24 +89,41 @@ def preset(corner):
     return band, control, points[control], gain
 
 
-def first_feedback_edge(corner, band: int, control: float) -> tuple[float, float]:
-    """Time of the first fb edge, and the reference driver's delay, before the loop acts."""
-    window = 40e-9
-    source_edge = window - 2e-9
-    vectors = ["v(ref)", "v(fb)", "v(xpll.vctrl)"]
-    body = decks.loop(band, control, source_edge, MODULUS) + transient(window, STEP, vectors)
+def start(corner, band: int, control: float) -> tuple[float, float, float, float]:
+    """Run the start-up with the reference following the divider, and choose the switch.
+
+    Returns the switch time, the first fb edge after it, the delay from the clock source to ref
+    (taken on the mux path that the start run exercises), and the output frequency before the
+    switch."""
+    vectors = ["v(ref)", "v(fb)", "v(fb_logic)", "v(xpll.vctrl)", "v(clk_out)"]
+    body = decks.loop(band, control, START_RUN, START_RUN, MODULUS) + transient(START_RUN, STEP, vectors)
     folder = run_deck(corner, "loop_start", body)
     waves = measure.read_wrdata(folder / "waves.txt")
+    time = waves["time"]
     if abs(waves["v(xpll.vctrl)"][0] - control) > 1e-3:
         raise RunError(f"control voltage starts at {waves['v(xpll.vctrl)'][0]:.4f} V, not the preset")
-    feedback = measure.edges(waves["time"], waves["v(fb)"], corner.vdd / 2)
-    reference = measure.edges(waves["time"], waves["v(ref)"], corner.vdd / 2)
-    if len(feedback) == 0 or feedback[0] > source_edge - 0.5e-9:
-        raise RunError("no fb edge before the reference starts; lengthen the start window")
-    if len(reference) != 1:
-        raise RunError(f"expected one reference edge in the start run, saw {len(reference)}")
-    driver_delay = reference[0] - (source_edge + 150e-12 / 2)
-    return feedback[0], driver_delay
+
+    # switch while fb is low, after the counter and oscillator have started
+    level = corner.vdd / 2
+    falling = measure.edges(time, waves["v(fb)"], level, "fall")
+    rising = measure.edges(time, waves["v(fb)"], level)
+    candidates = [t for t in falling if t > START_SETTLE]
+    if not candidates:
+        raise RunError("no fb falling edge after the start-up settling time")
+    switch_at = candidates[0] + 1e-9
+    following = rising[rising > switch_at + 2e-9]
+    if len(following) == 0:
+        raise RunError("no fb edge after the switch within the start run")
+
+    # delay of the mux and clock buffer, from fb_logic to ref
+    sources = measure.edges(time, waves["v(fb_logic)"], level)
+    outputs = measure.edges(time, waves["v(ref)"], level)
+    delays = [outputs[outputs > s][0] - s for s in sources[:3] if len(outputs[outputs > s])]
+    if not delays:
+        raise RunError("no ref edge follows fb_logic in the start run")
+    output = measure.edges(time, waves["v(clk_out)"], level)
+    hertz = measure.frequency(output, switch_at - START_WINDOW, switch_at)
+    return switch_at, following[0], float(np.median(delays)), hertz
 
 
 def loop_bench(corner) -> dict[str, float]:
@@ -109,16 +131,26 @@ def loop_bench(corner) -> dict[str, float]:
     print(f"preset band {band}, {control:.5f} V, {preset_hz / 1e6:.3f} MHz, "
           f"Kv {gain / 1e6:.1f} MHz/V", flush=True)
 
-    # place the first reference edge one step ahead of the first fb edge
-    feedback, driver_delay = first_feedback_edge(corner, band, control)
-    if feedback - PHASE_STEP < 1e-9:
-        raise RunError(f"first fb edge at {feedback * 1e9:.2f} ns leaves no room for the phase step")
+    # correct the preset for what the start-up does to the control voltage
+    for _ in range(4):
+        switch_at, feedback, driver_delay, start_hz = start(corner, band, control)
+        print(f"  start at {control:.5f} V gives {start_hz / 1e6:.3f} MHz before the switch", flush=True)
+        if abs(start_hz / TARGET_HZ - 1) < PRESET_TOLERANCE:
+            break
+        control = round(control + (TARGET_HZ - start_hz) / gain, 5)
+    else:
+        raise RunError("the start-up run did not reach the target within 0.05%")
+
+    # place the first clock edge one step ahead of the first fb edge after the switch
     source_edge = feedback - PHASE_STEP - driver_delay - 150e-12 / 2
+    if source_edge <= switch_at:
+        raise RunError("the first clock edge would come before the switch")
+    print(f"  switch at {switch_at * 1e9:.2f} ns, first clock edge at {source_edge * 1e9:.2f} ns", flush=True)
 
     # run the loop to lock and hold
     stop = source_edge + SETTLE + HOLD_CYCLES / REF_HZ + 2e-9
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"]
-    body = decks.loop(band, control, source_edge, MODULUS) + transient(stop, STEP, vectors)
+    body = decks.loop(band, control, switch_at, source_edge, MODULUS) + transient(stop, STEP, vectors)
     folder = run_deck(corner, "loop", body)
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
@@ -135,7 +167,8 @@ def loop_bench(corner) -> dict[str, float]:
     if len(nearby) != len(held):
         raise RunError(f"{len(nearby)} fb edges against {len(held)} reference edges in the hold window")
     _, errors = measure.phase_errors(held, nearby)
-    first_error = feedback[feedback > reference[0] - half][0] - reference[0]
+    first = reference[reference > source_edge][0]
+    first_error = feedback[feedback > first - half][0] - first
 
     # output, ripple and supply over the hold window
     output = measure.edges(time, waves["v(clk_out)"], corner.vdd / 2)
@@ -152,6 +185,7 @@ def loop_bench(corner) -> dict[str, float]:
         "ripple_uv": ripple * 1e6,
         "kv_mhz_per_v": gain / 1e6,
         "preset_v": control,
+        "preset_mhz": start_hz / 1e6,
         "preset_band": band,
     }
 

@@ -29,7 +29,7 @@ def main() -> int:
 
     # solve the whole IP at rest with the reference low
     corner = corner_from_environment(args.corner, "check_netlists")
-    body = decks.loop(band=4, preset=0.85, ref_delay=1.0) + """
+    body = decks.loop(band=4, preset=0.85, switch_at=1.0, ref_delay=1.0) + """
 .control
 set num_threads=1
 op

@@ -13,8 +13,8 @@ from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E40
 BANDS = range(8)
 RANGE_LOW = 0.40
 RANGE_HIGH = 1.30
-STOP = 40e-9
-SETTLE = 10e-9
+STOP = 90e-9
+SETTLE = 50e-9
 
 
 def control_points(vdd: float) -> dict[str, float]:

@@ -3,11 +3,13 @@
 BUFFER = "sky130_fd_sc_hd__buf_2"
 CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
+MUX = "sky130_fd_sc_hd__mux2_1"
 
 REF_PERIOD = 20e-9
 SOLVER = ".options method=trap"
 PLL_PORTS = ("vdd vss ref clk_out fb m0 m1 m2 m3 cp0 cp1 cp2 cp3 bt0 bt1 bt2 bt3 bt4 bt5 bt6 "
              "band_fast cal pd above below").split()
+CAL_HOLD = 0.3e-9
 PRESET_NODES = ["cpout", "vctrl", "xfilter.zero", "xfilter.r2mid", "xfilter.r3a", "xfilter.r3b"]
 
 
@@ -83,19 +85,31 @@ def oscillator(band: int, control: float, stepped: str | None = None, step_at: f
     ])
 
 
-def loop(band: int, preset: float, ref_delay: float, modulus: int = 10) -> str:
-    """The whole transistor loop at a preset band and control voltage."""
+def loop(band: int, preset: float, switch_at: float, ref_delay: float, modulus: int = 10) -> str:
+    """The whole transistor loop at a preset band and control voltage.
+
+    cal is held for the first CAL_HOLD so that the detector leaves the operating point in reset.
+    Until switch_at the reference is the divider's own output, passed back through a kit mux, so the
+    detector sees matched edges while the oscillator and the counter start. Then the mux selects an
+    independent 50 MHz clock whose first edge is at ref_delay."""
     nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "fb": "fb",
-            "above": "above", "below": "below",
-            **tied({**band_bits(band), "band_fast": 0, "cal": 0, "pd": 0,
+            "above": "above", "below": "below", "cal": "cal",
+            **tied({**band_bits(band), "band_fast": 0, "pd": 0,
                     **binary_bits("m", modulus), **binary_bits("cp", modulus)})}
     ports = " ".join(nets[port] for port in PLL_PORTS)
+    edge = 150e-12
+    high = REF_PERIOD / 2 - edge
     return "\n".join([
         supplies(),
         ties(),
-        clock_driver("ref", REF_PERIOD, ref_delay),
-        "* the logic's flops take their own copy of the reference",
-        clock_driver("ref_logic", REF_PERIOD, ref_delay),
+        step_driver("cal", 1, CAL_HOLD),
+        "* reference: the divider's output until the switch, then the clock",
+        f"vsrc_clock src_clock 0 pulse(0 {{vdd}} {ref_delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {REF_PERIOD:.6e})",
+        f"vsrc_select select 0 pwl(0 0 {switch_at:.6e} 0 {switch_at + 100e-12:.6e} {{vdd}})",
+        f"xmux fb_logic src_clock select 0 0 vdrv vdrv src_ref {MUX}",
+        f"xdrv_ref src_ref 0 0 vdrv vdrv ref {CLOCK_BUFFER}",
+        "* the logic's flops take their own copy of the clock",
+        f"xdrv_ref_logic src_clock 0 0 vdrv vdrv ref_logic {CLOCK_BUFFER}",
         f"xpll {ports} spikel_pll",
         "cload clk_out 0 0.5p",
         "* the logic's inputs",

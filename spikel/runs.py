@@ -108,7 +108,7 @@ def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str) -> st
         probe = re.sub(r"^\.options method=trap.*$", solver, netlist, flags=re.MULTILINE)
         probe += ".control\nset num_threads=1\n" + SHORT_FALLBACK + "\ntran 1e-12 2e-12\n.endc\n"
         result = _write_and_run(corner, folder, f"{name} operating point", probe)
-        if "Transient op started" not in result.stdout:
+        if "Transient op started" not in result.stdout + result.stderr:
             return solver
         print(f"  {solver}: operating point fell back to a transient", flush=True)
     raise RunError(f"no solver setting gives an operating point that keeps .ic, in {folder}")
@@ -124,6 +124,6 @@ def run_deck(corner: Corner, name: str, body: str) -> Path:
         body = re.sub(r"^\.options method=trap.*$", solver, body, flags=re.MULTILINE)
         body = body.replace(".control\n", ".control\n" + SHORT_FALLBACK + "\n", 1)
     result = _write_and_run(corner, folder, name, body)
-    if ".ic " in body and "Transient op started" in result.stdout:
+    if ".ic " in body and "Transient op started" in result.stdout + result.stderr:
         raise RunError(f"the operating point fell back to a transient, which drops .ic, in {folder}")
     return folder

@@ -1,0 +1,51 @@
+# Deck pieces and corner names
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from header import header, parse  # noqa: E402
+
+from spikel import decks  # noqa: E402
+
+
+def test_band_bits_are_a_thermometer_from_the_bottom():
+    assert decks.band_bits(0) == {f"bt{i}": 0 for i in range(7)}
+    assert decks.band_bits(3) == {"bt0": 1, "bt1": 1, "bt2": 1, "bt3": 0, "bt4": 0, "bt5": 0, "bt6": 0}
+    assert decks.band_bits(7) == {f"bt{i}": 1 for i in range(7)}
+
+
+def test_band_outside_the_bank_raises():
+    with pytest.raises(ValueError):
+        decks.band_bits(8)
+    with pytest.raises(ValueError):
+        decks.band_bits(-1)
+
+
+def test_binary_bits_put_the_least_significant_bit_first():
+    assert decks.binary_bits("m", 10) == {"m0": 0, "m1": 1, "m2": 0, "m3": 1}
+    assert decks.binary_bits("cp", 6) == {"cp0": 0, "cp1": 1, "cp2": 1, "cp3": 0}
+
+
+def test_loop_deck_ties_every_port_and_presets_the_filter():
+    body = decks.loop(band=5, preset=0.8123, switch_at=50e-9, ref_delay=60e-9)
+    instance = next(line for line in body.splitlines() if line.startswith("xpll "))
+    assert len(instance.split()) == len(decks.PLL_PORTS) + 2
+    assert "v(xpll.xfilter.zero)=0.812300" in body
+    assert body.count("tie_high") > 2 and "bt4" not in instance
+
+
+def test_corner_names_parse_with_their_passives():
+    assert parse("ss_1v71_125C") == {"process": "ss", "vdd": 1.71, "temp": 125, "passives": "high"}
+    assert parse("ff_1v89_m40C")["temp"] == -40
+    assert parse("ss_1v71_m40C_rlow")["passives"] == "low"
+    assert ".temp -40" in header("tt_1v80_m40C")
+
+
+def test_unknown_corner_name_raises():
+    with pytest.raises(ValueError):
+        parse("nokit_1v80_25C")
+    with pytest.raises(ValueError):
+        parse("tt_180_25C")
