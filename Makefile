@@ -2,8 +2,9 @@
 
 PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
+TRANSISTORS ?=
 
-.PHONY: venv test loop oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test loop behavioural oscillator pump check-netlists tables block band-step preset plots signoff
 
 # set up the Python environment
 venv: .venv/.installed
@@ -19,6 +20,11 @@ test: venv
 # the transistor loop at one corner, with its figures
 loop: venv
 	$(PYTHON) scripts/characterise.py loop --corner $(CORNER)
+
+# the loop on behavioural blocks, with the blocks named in TRANSISTORS on their netlists:
+# make behavioural TRANSISTORS="loop_filter pfd_cp"
+behavioural: venv
+	$(PYTHON) scripts/behavioural.py --corner $(CORNER) --transistors $(TRANSISTORS)
 
 oscillator: venv
 	$(PYTHON) scripts/oscillator.py --corner $(CORNER)

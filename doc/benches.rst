@@ -21,12 +21,18 @@ Built
    operating point.
 
 ``pump`` (``scripts/pump.py``)
-   ``pfd_cp`` driving the loop filter and the powered-down VCO's input, with the bias block and the
-   window comparators on ``vbuf``. The filter is preset to 0.40 V, the window centre and 1.30 V. At each
-   voltage two skews of -40 and +40 ps between ``ref`` and ``fb`` are run, the net charge into the
-   filter is integrated over one reference cycle after three cycles of settling, and the zero crossing
+   ``pfd_cp`` driving the loop filter and the VCO's input stage (``vco_control``, the V-to-I and ring
+   reference of ``vco``, powered as in the loop; the ring behind it does not load ``vctrl``), with the
+   bias block and the window comparators on ``vbuf``. The filter is preset with ``.ic`` to 0.40 V, the
+   window centre and 1.30 V, one after the other in one ngspice run, so a mismatch sample keeps its
+   draw. After one settling cycle, ``fb`` is 30 ps early in the second cycle and 30 ps late in the
+   third; the net charge into the filter over each of those cycles (from 5 ns before one ``ref`` edge
+   to 5 ns before the next) is integrated from a probe in series with the filter, and the zero crossing
    of charge against skew is the static phase offset. ``phase_offset_ps`` is the largest magnitude of
-   the three. The mismatch row runs 20 fixed-seed samples at each corner.
+   the three. The mismatch row runs 20 fixed-seed samples at each corner. The run uses ``trtol=1`` and
+   a 200 ps step cap, with breakpoints every 20 ps from 0.3 ns before to 1.6 ns after each measured
+   edge; at tt and at ss_1v71_125C this reads within 1.1 ps of a 5 ps cap everywhere. A sample takes
+   about 25 s of CPU.
 
 ``loop`` (``scripts/characterise.py loop``)
    The whole transistor loop at N = 20. The script first runs the oscillator deck at every band at
@@ -49,6 +55,52 @@ Built
    voltage's ripple at 50 MHz with the oscillator's Kv at the preset) and ``power_mw`` (the IP's supply
    alone, since the drivers are on their own supply). The bench also prints ``first_error_ps`` (the
    step the loop actually started from), the preset and ``cpu_minutes``.
+
+   A corner takes 38 to 41 minutes of CPU (schematic runs of 2026-12-20, with other runs sharing the
+   machine), about 9 of them for the preset and start runs. That is over the 30 minutes a corner that
+   the plan allows, so the bench's ``minutes`` is set to 75 and the two-run form (a settling run on
+   behavioural oscillator and dividers, then ten transistor cycles) is listed as pending.
+
+``behavioural`` (``scripts/behavioural.py``)
+   The ``loop`` bench on behavioural stand-ins, kept in ``benches/behavioural/blocks.sp`` outside the
+   IP. Each stand-in has its block's name and port order, so ``spice/spikel_pll.spice`` connects them
+   as it connects the real blocks. The VCO integrates its frequency, which is 1 GHz at band 6 and
+   0.762 V, rises by 0.64 of itself per volt and by 11.5% a band, and it shapes a square wave with 30 ps
+   edges. The prescaler and the counter count clock edges in master-slave registers that hold the count
+   as a voltage. The detector is tri-state with a 100 ps reset delay, and the pump gives one unit of the
+   ``icp`` current (8 uA) for each unit of the ``cp`` code. The filter has the schematic's values. The
+   bias stand-in pushes the nominal currents into the consumers' diodes and sets ``vmid``, ``vwin_hi``
+   and ``vwin_lo`` at 17, 24 and 10 36ths of VDD. Every consumer stand-in loads its bias pins like the
+   real diodes, so a real block placed among stand-ins sees the bias it expects. The stand-ins follow the
+   supply but not process or temperature.
+
+   To run chosen blocks from their transistor netlists, name them in ``TRANSISTORS``, for example
+   ``make behavioural TRANSISTORS="loop_filter pfd_cp"`` (or pass ``--transistors`` to the script).
+   The script then writes a block file with the real netlists of those blocks and the stand-ins of the
+   others, and it refuses a name that is not a block.
+
+   Unlike ``loop``, the codes and the reference come from ideal sources. The run otherwise follows
+   ``loop`` at N = 20. ``cal`` is held for 0.3 ns, ``ref`` follows ``fb`` until the switch, and the
+   preset (from 0.762 V at band 6) is corrected on start-up runs until the output is within 0.05% of
+   1000 MHz. The 50 MHz clock then arrives 1 ns ahead of ``fb``. After 1 us of settling, the last 40
+   reference cycles give ``settled_error_ps`` and ``vco_mhz``. The script also prints
+   ``first_error_ps``, ``preset_v`` and ``cpu_seconds`` (the CPU time of every ngspice run it made),
+   and it exits non-zero when ngspice fails or a figure cannot be measured. Because the stand-ins' edges
+   carry no breakpoints, the runs use ``trtol=1``.
+
+   These figures are from the behavioural bench at tt_1v80_25C. With stand-ins only, the settled error
+   is still the tail of the step response, which falls from -5 ps to -1.3 ps over the hold window. With
+   ``bias`` and ``pfd_cp`` on transistors, the error levels out at +16.5 ps instead, a static offset of
+   the transistor detector and pump in this testbench. It has not been split between the pump's own
+   offset and the difference between the 150 ps ``ref`` edge and the faster stand-in ``fb`` edge.
+
+   ====================== ==================== =========== ===============
+   Blocks on transistors  ``settled_error_ps`` ``vco_mhz`` ``cpu_seconds``
+   ====================== ==================== =========== ===============
+   none                   5.03                 999.995     51
+   ``loop_filter``        4.66                 999.996     52
+   ``bias``, ``pfd_cp``   16.5                 999.994     600
+   ====================== ==================== =========== ===============
 
 Not built yet
 -------------

@@ -50,7 +50,8 @@ Findings on the plan
      - ``cal`` rises at ``BIAS``. ``vmid`` comes from a preset buffer that settles ``cpout`` within 10 mV
        in under 1 us.
      - ``lock_time`` (model with the measured preset); preset run of the bias block
-     - not yet for the model
+     - preset run at tt: ``cpout`` within 10 mV 1.34 us after ``pd`` falls, 0.83 us after ``vmid``
+       settles; not yet for the model
    * - 5
      - N rewritten from 16 to 20 while locked: the control voltage rails, a per-cycle edge rule never
        sees a loss, and ``locked`` stays high.
@@ -73,15 +74,16 @@ Findings on the plan
      - Split, staggered switches with slew-limited gate drivers make the frequency change over at least
        3 us. The tracker waits 256 cycles after a step.
      - band-step run of the VCO (``make band-step``); ``ramp_error`` (model)
-     - covered by the band-step run; the ramp is not yet built
+     - covered by the band-step run (band 4 to 5 at tt moves over 3.18 us, 10% to 90%); the ramp is
+       not yet built
    * - 8
      - Every ``loop`` run repeated the whole model with two 5 ms ramps before a 30-minute transistor run,
        well past the time allowed.
      - major
      - ``loop`` runs only the step comparison's needs, its ``minutes`` is set from a measured run, and it
        moves to the two-run form past 30 minutes a corner. Planted faults never aim at ``loop``.
-     - CPU time recorded for each landing
-     - covered
+     - CPU time printed by ``loop`` (``cpu_minutes``)
+     - recorded: 38 to 41 minutes a corner, over 30, so the two-run form is pending
    * - 9
      - The transistor loop preset from a two-point tuning curve is 2.1% off frequency, so the agreement
        figure measures the preset and not the loop.

@@ -97,7 +97,7 @@ def start(corner, band: int, control: float) -> tuple[float, float, float, float
     switch."""
     vectors = ["v(ref)", "v(fb)", "v(fb_logic)", "v(xpll.vctrl)", "v(clk_out)"]
     body = decks.loop(band, control, START_RUN, START_RUN, MODULUS) + transient(START_RUN, STEP, vectors)
-    folder = run_deck(corner, "loop_start", body)
+    folder = run_deck(corner, "loop_start", body, circuit="loop")
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     if abs(waves["v(xpll.vctrl)"][0] - control) > 1e-3:
@@ -151,7 +151,7 @@ def loop_bench(corner) -> dict[str, float]:
     stop = source_edge + SETTLE + HOLD_CYCLES / REF_HZ + 2e-9
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"]
     body = decks.loop(band, control, switch_at, source_edge, MODULUS) + transient(stop, STEP, vectors)
-    folder = run_deck(corner, "loop", body)
+    folder = run_deck(corner, "loop", body, circuit="loop")
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
 

@@ -1,64 +1,12 @@
 * Spikel current-starved ring oscillator
 .subckt vco vdd vss vctrl bt0 bt1 bt2 bt3 bt4 bt5 bt6 band_fast pd iptat ictat islew out
 
-* power-down and fast-mode inverters
-* minimum inverters, each drives a few switch gates
-Xpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpdb_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* fast-mode inverter, minimum size, drives the slew pass gates
 Xfastb_n fastb band_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfastb_p fastb band_fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* V-to-I, PMOS half: carries the low end of vctrl
-* power-down switch, a few hundred ohms in series with Rp
-Xrp_off rp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Rp about 58 kohm in six segments, sets the slope below mid-range
-Xrp1 rp_top rp1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp5 rp4 rp5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp6 rp5 sp vss sky130_fd_pr__res_high_po w=0.69 l=20
-* input device in its own well tied to its source, so no body effect; at 0.4 V in, VSG
-* stays near 0.7 V against |VT| 0.48 at ff -40 C (tables/gmid_pfet_01v8_lvt_ff_m40C.csv, L 1)
-Xip np vctrl sp sp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* NMOS diode for the subtracted copy, L 1 for matching at 10-30 uA
-Xnp np np vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* V-to-I, NMOS half: carries the high end of vctrl
-* lvt at L 1 has VT 0.42 to 0.52 over the corners (tables/gmid_nfet_01v8_lvt_*.csv), so
-* this half takes over from about 0.6 V as the PMOS half fades
-Xin pn vctrl sn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Rn about 38 kohm in four segments, steeper than Rp because the ring saturates at the top
-Xrn1 sn rn1 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn4 rn3 rn_bot vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn_off rn_bot pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS diode collecting the NMOS half and the base current, lvt for headroom at 1.71 V
-Xpn pn pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpn_off pn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* base current from the PTAT and CTAT pins
-* diodes at 10 uA: about 2.5 uA/um at L 1 puts the pins near 0.75 V (tables/gmid_nfet_01v8_tt_25C.csv)
-Xdptat iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdctat ictat ictat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xoff_ptat iptat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xoff_ctat ictat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PTAT 2.75 x and CTAT 0.5 x: the base rises 30% from -40 to 125 C, which the ring
-* needs at mid band; the V-to-I halves add almost no temperature slope of their own
-Xmptat pn iptat vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-Xmctat pn ictat vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* sum into the ring reference: NMOS half plus base, less the PMOS half
-Xsum_p nbias pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsum_n nbias np vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* reference diode, one sixteenth of a bottom starver
-Xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xnb_off nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* top reference, one sixteenth of a top starver
-Xpb_m pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpb_off pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* V-to-I, base current and the ring reference diodes, sized in vco_control
+Xctl vdd vss vctrl pd iptat ictat pbias nbias vco_control
 
 * ring, sized in vco_stage
 Xst0 n2 n0 pbias nbias vdd vss vco_stage
@@ -140,6 +88,70 @@ cw_d1 d1 vss 1f
 cw_nbias nbias vss 5f
 * wire estimate
 cw_pbias pbias vss 5f
+* wire estimate, limiter gates run to all 28 drivers
+cw_ns ns vss 10f
+* wire estimate
+cw_ps ps vss 10f
+.ends vco
+
+* V-to-I, base current and ring reference of the VCO; its input is the loop's control node
+.subckt vco_control vdd vss vctrl pd iptat ictat pbias nbias
+* power-down inverter, minimum size, drives the off switches below
+Xpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpdb_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* V-to-I, PMOS half: carries the low end of vctrl
+* power-down switch, a few hundred ohms in series with Rp
+Xrp_off rp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Rp about 58 kohm in six segments, sets the slope below mid-range
+Xrp1 rp_top rp1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrp5 rp4 rp5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrp6 rp5 sp vss sky130_fd_pr__res_high_po w=0.69 l=20
+* input device in its own well tied to its source, so no body effect; at 0.4 V in, VSG
+* stays near 0.7 V against |VT| 0.48 at ff -40 C (tables/gmid_pfet_01v8_lvt_ff_m40C.csv, L 1)
+Xip np vctrl sp sp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* NMOS diode for the subtracted copy, L 1 for matching at 10-30 uA
+Xnp np np vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* V-to-I, NMOS half: carries the high end of vctrl
+* lvt at L 1 has VT 0.42 to 0.52 over the corners (tables/gmid_nfet_01v8_lvt_*.csv), so
+* this half takes over from about 0.6 V as the PMOS half fades
+Xin pn vctrl sn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Rn about 38 kohm in four segments, steeper than Rp because the ring saturates at the top
+Xrn1 sn rn1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrn4 rn3 rn_bot vss sky130_fd_pr__res_high_po w=0.69 l=20
+Xrn_off rn_bot pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS diode collecting the NMOS half and the base current, lvt for headroom at 1.71 V
+Xpn pn pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xpn_off pn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* base current from the PTAT and CTAT pins
+* diodes at 10 uA: about 2.5 uA/um at L 1 puts the pins near 0.75 V (tables/gmid_nfet_01v8_tt_25C.csv)
+Xdptat iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdctat ictat ictat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xoff_ptat iptat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoff_ctat ictat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PTAT 2.75 x and CTAT 0.5 x: the base rises 30% from -40 to 125 C, which the ring
+* needs at mid band; the V-to-I halves add almost no temperature slope of their own
+Xmptat pn iptat vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+Xmctat pn ictat vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sum into the ring reference: NMOS half plus base, less the PMOS half
+Xsum_p nbias pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsum_n nbias np vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference diode, one sixteenth of a bottom starver
+Xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xnb_off nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* top reference, one sixteenth of a top starver
+Xpb_m pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpb_off pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire estimate
 cw_np np vss 1f
 * wire estimate
@@ -148,11 +160,7 @@ cw_pn pn vss 1f
 cw_sp sp vss 1f
 * wire estimate
 cw_sn sn vss 1f
-* wire estimate, limiter gates run to all 28 drivers
-cw_ns ns vss 10f
-* wire estimate
-cw_ps ps vss 10f
-.ends vco
+.ends vco_control
 
 * one starved inverter stage
 .subckt vco_stage in out pbias nbias vdd vss

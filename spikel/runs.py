@@ -114,16 +114,35 @@ def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str) -> st
     raise RunError(f"no solver setting gives an operating point that keeps .ic, in {folder}")
 
 
-def run_deck(corner: Corner, name: str, body: str) -> Path:
-    """Write a deck in its own folder under the corner's work folder, run it, return the folder."""
+def _solver_for(body: str, solver: str) -> str:
+    body = re.sub(r"^\.options method=trap.*$", solver, body, flags=re.MULTILINE)
+    return body.replace(".control\n", ".control\n" + SHORT_FALLBACK + "\n", 1)
+
+
+def run_deck(corner: Corner, name: str, body: str, circuit: str | None = None) -> Path:
+    """Write a deck in its own folder under the corner's work folder, run it, return the folder.
+
+    A deck with .ic needs an operating point that converges, or ngspice drops .ic. The first
+    solver setting is tried in the run itself; only when its operating point falls back are the
+    others probed. Decks that name the same circuit reuse the setting that was found."""
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     print(f"  running {name}", flush=True)
-    if ".ic " in body:
+    if ".ic " not in body:
+        _write_and_run(corner, folder, name, body)
+        return folder
+    solver = _CHOSEN.get((corner.workdir, circuit), SOLVERS[0])
+    result = _write_and_run(corner, folder, name, _solver_for(body, solver))
+    if "Transient op started" in result.stdout + result.stderr:
+        print(f"  {solver}: operating point fell back to a transient; probing the others", flush=True)
         solver = _solver_keeping_ic(corner, folder, name, body)
-        body = re.sub(r"^\.options method=trap.*$", solver, body, flags=re.MULTILINE)
-        body = body.replace(".control\n", ".control\n" + SHORT_FALLBACK + "\n", 1)
-    result = _write_and_run(corner, folder, name, body)
-    if ".ic " in body and "Transient op started" in result.stdout + result.stderr:
-        raise RunError(f"the operating point fell back to a transient, which drops .ic, in {folder}")
+        result = _write_and_run(corner, folder, name, _solver_for(body, solver))
+        if "Transient op started" in result.stdout + result.stderr:
+            raise RunError(f"the operating point fell back to a transient, which drops .ic, in {folder}")
+    if circuit:
+        _CHOSEN[(corner.workdir, circuit)] = solver
     return folder
+
+
+# solver settings found for a circuit at a corner, so that later runs of it skip the probe
+_CHOSEN: dict[tuple[Path, str], str] = {}

@@ -29,7 +29,58 @@ window ladder and the `vmid` preset buffer) feeds every block and is left out of
 Figures are from schematic simulation in ngspice with junction areas and estimated wire loads. No
 layout exists yet, so no figure is extracted. Each names the run that made it.
 
-RESULTS_TABLE
+Runs of 2026-12-20, each by the bench named at one corner (`make oscillator CORNER=...`, `make pump
+CORNER=...`, `make loop CORNER=...`, and `signoff sim signoff/spikel.toml pump --corner ...` for the
+mismatch samples). All figures are schematic.
+
+### Oscillator range (oscillator bench)
+
+| Corner | Temperature | Lowest, band 0 at 0.40 V (MHz) | Highest, band 7 at 1.30 V (MHz) | Least band overlap (%) | Least Kv at window low, centre, high (MHz/V) |
+|---|---|---|---|---|---|
+| tt 1.80 V | -40 °C | 340.6 | 1556 | 75.8 | 348, 391, 283 |
+| tt 1.80 V | 125 °C | 443.3 | 1272 | 65.3 | 252, 219, 155 |
+| ss 1.71 V | -40 °C | 296.8 | 1372 | 61.6 | 228, 266, 176 |
+| ss 1.71 V | 125 °C | 373.1 | 1132 | 53.2 | 179, 154, 106 |
+| ff 1.89 V | -40 °C | 379.9 | 1691 | 85.7 | 485, 531, 428 |
+| ff 1.89 V | 125 °C | 524.4 | 1410 | 75.1 | 327, 296, 207 |
+
+The limits are at most 600 MHz, at least 1000 MHz and at least 10%, so every range row is met.
+
+### Static phase offset (pump bench)
+
+| Corner | Offset, nominal (ps) | Largest of 20 mismatch samples (ps) | Limit (ps) |
+|---|---|---|---|
+| tt_1v80_25C | 17.6 | 46.4 | 120 |
+| ss_1v71_125C | 22.7 | 71.4 | 120 |
+| ff_1v89_m40C | 17.4 | 36.8 | 120 |
+
+### Transistor loop at N = 20 (loop bench)
+
+| Corner | Preset band, control (V) | Largest error over the last 40 cycles (ps) | Output (MHz) | Spur (dBc) | Power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt_1v80_25C | 6, 0.76235 | 75.2 | 999.927 | -52.2 | 4.44 | 39.4 |
+| ss_1v71_125C | 7, 0.73175 | 435.8 (not met) | 999.590 | -49.3 | 3.97 | 38.0 |
+| ff_1v89_m40C | 5, 0.86683 | 6.8 | 999.983 | -58.9 | 5.05 | 40.9 |
+
+The limits are 200 ps, 999 to 1001 MHz, -32 dBc and 16 mW (power at the typical corner only). The
+slow, hot corner does not settle within the hold window; its cause is recorded under
+`doc/failures/` and the row is listed in `signoff/pending`. The spur is computed from the control
+voltage's ripple at 50 MHz and the oscillator's Kv at the preset, and it is an estimate from the
+schematic pump, not from a drawn one.
+
+### Other runs at tt_1v80_25C
+
+| Run | Figure |
+|---|---|
+| One band step, band 4 to 5 at 0.85 V in tracking mode (`make band-step`) | 825.1 to 942.9 MHz (14.3%), 10% to 90% in 3.18 us |
+| Preset path from 0 V (`make preset`) | `vmid` settles 0.51 us after `pd` falls, `cpout` within 10 mV of it 1.34 us after, C2 1.98 us after |
+
+The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots`) from the oscillator runs at
+four corners and the tt loop run above, and by `scripts/band_step.py` for the band step.
+
+![Tuning curves](doc/plots/tuning.png)
+
+![Lock transient](doc/plots/lock.png)
 
 Rows of the specification that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
@@ -44,7 +95,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole transistor loop at the typical corner and prints its figures (about MINUTES minutes). |
+| `make loop` | Runs the whole transistor loop at the typical corner and prints its figures (about 40 minutes of CPU). |
 | `make test` | Runs the unit tests of the measurement code and the scripts. |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,

@@ -1,0 +1,27 @@
+# Loop bench: the operating point fell back and dropped the preset
+
+## Symptom
+
+At tt_1v80_25C the whole-loop deck with `.options method=trap` printed "Transient op started"
+instead of an operating point. ngspice then runs a short transient from zero to find a starting
+state, and that transient ignores `.ic`, so the filter began near 0 V and not at the preset
+control voltage. The loop spent its settling time acquiring from the slowest part of the band,
+and the first figures of that run (schematic) were not of a loop started at the preset.
+
+## Cause
+
+The operating point of the full loop (about 850 devices, two kit flip-flops in the detector, the
+TSPC prescaler and counter, and the bias block's start-up path) does not always converge with
+the default iteration limits. Which solver setting converges differs from one corner and one
+circuit to the next. At tt the plain setting converged with the filter preset to 0.75961 V and
+failed at 0.76235 V, where KLU converged. At ss_1v71_125C and ff_1v89_m40C the plain setting
+converged.
+
+## Fix
+
+`spikel/runs.py` runs a deck that uses `.ic` with the plain setting first. If its log shows
+"Transient op started", it probes the settings in a fixed order (plain, KLU, 500 iterations,
+gmin and source stepping with and without KLU), each with a two-point fallback transient so a
+failing probe ends at once, and reruns with the first one that converges. A run that still falls
+back fails the bench. The setting found is reused by the later runs of the same circuit at that
+corner. The start run also checks that the control voltage begins at the preset.
