@@ -62,3 +62,12 @@ failure the sequencer returns to ``SEARCH``. In ``LOCKED`` with ``track_en`` set
 cycles steps to the next faster band and ``below`` held for 16 cycles to the next slower one. The tracker
 then waits 256 cycles, longer than a band transition. At band 0 or band 7 it sets ``band_limit`` instead
 of stepping.
+
+Changing N
+----------
+
+A write to ``n`` drives the counter's ``m[3:0]`` and the pump's ``cp_code`` at once. The counter is a
+shift register with a feedback gate and no reload, so the new modulus changes the cycle within five
+``fb`` clocks, wherever the count stands. The next ``fb`` period after a write can therefore be of any
+length from one to ten prescaler cycles. The lock detector sees this as a loss, and the sequencer returns
+to ``ACQUIRE`` as it does for any loss.

@@ -99,7 +99,8 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make test` | Runs the unit tests of the measurement code and the scripts. |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
-`make pump`, `make band-step`, `make preset`, `make block BLOCK=vco`, and `make tables`, which
+`make pump`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
+behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `.ci/run`
 sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
@@ -115,7 +116,7 @@ level `spice/spikel_pll.spice` only connects them.
 | `vco` | Complementary V-to-I with PTAT and CTAT base current, three current-starved stages, a seven-unit band bank per stage with split, slew-limited switches, and a level restorer |
 | `out_buffer` | Tapered inverter chain into 0.5 pF; its second stage clocks the prescaler |
 | `prescaler` | TSPC divide-by-2 |
-| `counter` | Divide-by-M (M = 6 to 10) of TSPC flip-flops, with fb from a flip-flop |
+| `counter` | Divide-by-M (M = 6 to 10): five TSPC flip-flops in a shift register with one feedback gate, fb from a flip-flop. Every state joins the M cycle within five clocks, so no reset is needed. A new M changes the cycle within five clocks, not at the next reload as a down counter would |
 | `bias` | Beta multiplier, PTAT and CTAT references, the pump unit current as a fraction of VDD across the filter's resistor segment, window ladder and `vmid` buffer |
 | `window_comparator` | Two StrongARM comparators with SR latches, strobed on the falling edge of `ref` |
 
