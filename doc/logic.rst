@@ -68,6 +68,6 @@ Changing N
 
 A write to ``n`` drives the counter's ``m[3:0]`` and the pump's ``cp_code`` at once. The counter is a
 shift register with a feedback gate and no reload, so the new modulus changes the cycle within five
-``fb`` clocks, wherever the count stands. The next ``fb`` period after a write can therefore be of any
-length from one to ten prescaler cycles. The lock detector sees this as a loss, and the sequencer returns
-to ``ACQUIRE`` as it does for any loss.
+``fb`` clocks, wherever the count stands, and the ``fb`` period in which the write lands can be shorter or
+longer than either modulus. The lock detector sees the change as a loss, and the sequencer returns to
+``ACQUIRE`` as it does for any loss.
