@@ -114,7 +114,9 @@ Cases from a second reading of the plan
      - ``cal_fail`` only when the end band's count is off by more than the control voltage can correct
        (about four counts). Lock from reset runs at both temperature ends.
      - ``logic`` case of an end band within reach; ``lock_time`` at both temperature ends
-     - not yet (rule in the logic's description)
+     - not yet (rule in the logic's description). On the schematic VCO, band 7 at ``vmid`` gives
+       1028.7 MHz at ss_1v71_125C (oscillator bench), 2.9% above the target, so the case does not
+       arise at N = 20 today.
    * - 11
      - The temperature ramp starts wherever the search leaves the control voltage, so it can finish
        without a single band step, and a band switch that slips would still pass.
