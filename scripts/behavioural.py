@@ -131,19 +131,11 @@ def start(corner, band: int, control: float) -> tuple[float, float, float]:
 
     # switch while fb is low, after the oscillator and dividers have started
     level = corner.vdd / 2
-    falling = measure.edges(time, waves["v(fb)"], level, "fall")
-    rising = measure.edges(time, waves["v(fb)"], level)
-    candidates = [t for t in falling if t > START_SETTLE]
-    if not candidates:
-        raise RunError("no fb falling edge after the start-up settling time")
-    switch_at = candidates[0] + 1e-9
-    following = rising[rising > switch_at + 2e-9]
-    if len(following) == 0:
-        raise RunError("no fb edge after the switch within the start run")
+    switch_at, feedback = measure.switch_point(time, waves["v(fb)"], level, START_SETTLE)
 
     output = measure.edges(time, waves["v(clk_out)"], level)
     hertz = measure.frequency(output, switch_at - START_WINDOW, switch_at)
-    return switch_at, following[0], hertz
+    return switch_at, feedback, hertz
 
 
 def preset(corner, band: int) -> tuple[float, float, float]:
@@ -186,19 +178,8 @@ def loop_bench(corner, band: int) -> dict[str, float]:
     time = waves["time"]
 
     # phase error at the detector over the hold window
-    reference = measure.edges(time, waves["v(ref)"], corner.vdd / 2)
-    feedback = measure.edges(time, waves["v(fb)"], corner.vdd / 2)
-    hold_start = time[-1] - HOLD_CYCLES / REF_HZ - 1e-12
-    held = reference[reference >= hold_start]
-    if len(held) < HOLD_CYCLES:
-        raise RunError(f"only {len(held)} reference edges in the hold window")
-    half = 0.5 / REF_HZ
-    nearby = feedback[(feedback > held[0] - half) & (feedback < held[-1] + half)]
-    if len(nearby) != len(held):
-        raise RunError(f"{len(nearby)} fb edges against {len(held)} reference edges in the hold window")
-    _, errors = measure.phase_errors(held, nearby)
-    first = reference[reference > source_edge][0]
-    first_error = feedback[feedback > first - half][0] - first
+    hold_start, errors, first_error = measure.hold_window(
+        time, waves["v(ref)"], waves["v(fb)"], corner.vdd / 2, HOLD_CYCLES, REF_HZ, source_edge)
 
     # output frequency over the same window
     output = measure.edges(time, waves["v(clk_out)"], corner.vdd / 2)

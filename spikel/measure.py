@@ -159,6 +159,54 @@ def phase_errors(ref_edges, fb_edges) -> tuple[np.ndarray, np.ndarray]:
     return ref, errors
 
 
+def switch_point(t, fb, level, after, delay=1e-9, clearance=2e-9) -> tuple[float, float]:
+    """A time `delay` after the first fb falling edge past `after`, and the first fb rising edge
+    at least `clearance` later."""
+    t, fb = _trace(t, fb)
+    falling = edges(t, fb, level, "fall")
+    falling = falling[falling > after]
+    if not falling.size:
+        raise MeasureError(f"no fb falling edge after {after:.6e} s")
+    switch = float(falling[0] + delay)
+    rising = edges(t, fb, level)
+    rising = rising[rising > switch + clearance]
+    if not rising.size:
+        raise MeasureError(f"no fb rising edge after the switch at {switch:.6e} s")
+    return switch, float(rising[0])
+
+
+def hold_window(t, ref, fb, level, cycles, f_ref, after) -> tuple[float, np.ndarray, float]:
+    """Phase errors over the last `cycles` reference periods of a run.
+
+    Returns the window's start, the error at each reference edge in it, and the error at the first
+    reference edge after `after` (positive when fb lags)."""
+    t, ref = _trace(t, ref)
+    _, fb = _trace(t, fb)
+    cycles = _whole(cycles, "cycles")
+    period = 1 / _positive(f_ref, "f_ref")
+    reference = edges(t, ref, level)
+    feedback = edges(t, fb, level)
+
+    # pair every reference edge in the window with one fb edge
+    start = t[-1] - cycles * period - 1e-12
+    held = reference[reference >= start]
+    if held.size < cycles:
+        raise MeasureError(f"only {held.size} reference edges in the hold window, not {cycles}")
+    nearby = feedback[(feedback > held[0] - period / 2) & (feedback < held[-1] + period / 2)]
+    if nearby.size != held.size:
+        raise MeasureError(f"{nearby.size} fb edges against {held.size} reference edges in the hold window")
+    _, errors = phase_errors(held, nearby)
+
+    # error at the first reference edge after the start
+    later = reference[reference > after]
+    if not later.size:
+        raise MeasureError(f"no reference edge after {after:.6e} s")
+    following = feedback[feedback > later[0] - period / 2]
+    if not following.size:
+        raise MeasureError(f"no fb edge near the reference edge at {later[0]:.6e} s")
+    return float(start), errors, float(following[0] - later[0])
+
+
 def settled_error(errors, count=40) -> float:
     """Largest |error| over the last count errors."""
     count = _whole(count, "count")

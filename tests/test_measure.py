@@ -10,6 +10,8 @@ from spikel.measure import (
     charge_zero_crossing,
     edges,
     frequency,
+    hold_window,
+    switch_point,
     kv_at,
     charge,
     mean_power,
@@ -162,6 +164,89 @@ def test_settled_error_too_few():
         settled_error([1 * PS] * 39)
     with pytest.raises(MeasureError):
         settled_error([1 * PS] * 39 + [math.nan])
+
+
+
+# hold_window
+
+def clocks(rising, period, edge=10 * PS, high=1.8):
+    """Trapezoid wave rising at each given time and falling half a period later."""
+    times, values = [0.0], [0.0]
+    for start in rising:
+        times += [start, start + edge, start + period / 2, start + period / 2 + edge]
+        values += [0.0, high, high, 0.0]
+    return np.array(times), np.array(values)
+
+
+def on_grid(*traces):
+    """Both traces on the union of their time points."""
+    grid = np.unique(np.concatenate([times for times, _ in traces]))
+    return grid, [np.interp(grid, times, values) for times, values in traces]
+
+
+def loop_traces(lags, period=20 * NS, first=10 * NS):
+    rising = first + period * np.arange(len(lags))
+    return on_grid(clocks(rising, period), clocks(rising + np.asarray(lags), period))
+
+
+def test_switch_point_after_settling():
+    time, fb = clocks(10 * NS + 20 * NS * np.arange(5), 20 * NS)
+    switch, following = switch_point(time, fb, 0.9, after=25 * NS)
+    assert switch == pytest.approx(41 * NS, abs=10 * PS)
+    assert following == pytest.approx(50 * NS, abs=10 * PS)
+
+    # a falling edge too close to the next rise moves on a cycle
+    switch, following = switch_point(time, fb, 0.9, after=25 * NS, delay=8.5 * NS)
+    assert following == pytest.approx(70 * NS, abs=10 * PS)
+
+
+def test_switch_point_refuses_short_runs():
+    time, fb = clocks(10 * NS + 20 * NS * np.arange(3), 20 * NS)
+    with pytest.raises(MeasureError):
+        switch_point(time, fb, 0.9, after=65 * NS)
+    with pytest.raises(MeasureError):
+        switch_point(time, fb, 0.9, after=45 * NS)
+    with pytest.raises(MeasureError):
+        switch_point(time, fb[:-1], 0.9, after=5 * NS)
+
+
+def test_hold_window_known_errors():
+    lags = [1 * NS] + [30 * PS] * 59 + [-80 * PS] + [20 * PS] * 39
+    time, (ref, fb) = loop_traces(lags)
+    start, errors, first = hold_window(time, ref, fb, 0.9, 40, 50e6, after=5 * NS)
+    assert errors.size == 40
+    assert errors[0] == pytest.approx(-80 * PS, abs=1 * PS)
+    assert np.allclose(errors[1:], 20 * PS, atol=1 * PS)
+    assert settled_error(errors, 40) == pytest.approx(80 * PS, abs=1 * PS)
+    assert first == pytest.approx(1 * NS, abs=1 * PS)
+    assert start == pytest.approx(time[-1] - 40 * 20 * NS, abs=2 * PS)
+
+
+def test_hold_window_sign_follows_fb():
+    time, (ref, fb) = loop_traces([0.0] + [45 * PS] * 49)
+    _, errors, _ = hold_window(time, ref, fb, 0.9, 40, 50e6, after=0.0)
+    assert np.all(errors > 40 * PS)
+    _, errors, _ = hold_window(time, fb, ref, 0.9, 40, 50e6, after=0.0)
+    assert np.all(errors < -40 * PS)
+
+
+def test_hold_window_refuses_short_or_broken_runs():
+    time, (ref, fb) = loop_traces([10 * PS] * 30)
+    with pytest.raises(MeasureError):
+        hold_window(time, ref, fb, 0.9, 40, 50e6, after=0.0)
+
+    # a missing fb edge in the window
+    time, (ref, fb) = loop_traces([10 * PS] * 50)
+    fb[(time > 700 * NS) & (time < 720 * NS)] = 0.0
+    with pytest.raises(MeasureError):
+        hold_window(time, ref, fb, 0.9, 40, 50e6, after=0.0)
+
+    # nothing after the start
+    time, (ref, fb) = loop_traces([10 * PS] * 50)
+    with pytest.raises(MeasureError):
+        hold_window(time, ref, fb, 0.9, 40, 50e6, after=2e-6)
+    with pytest.raises(MeasureError):
+        hold_window(time, ref, fb[:-5], 0.9, 40, 50e6, after=0.0)
 
 
 # ripple_fundamental and spur_dbc
