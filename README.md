@@ -5,8 +5,8 @@ Spikel is a clock-generation IP for SKY130 (sky130A): an integer-N charge-pump P
 link. It runs from one 1.8 V supply (±5%) over −40 to 125 °C. A banded three-stage ring oscillator
 covers the range, and a drift tracker in the control logic moves the band by one step when the control
 voltage leaves its window, so the clock stays locked while the package heats and cools. Band steps are
-hitless: each band unit's switch is split into staggered parts with slow-slewing gate drivers, so one
-band step moves the frequency over microseconds and the loop follows it.
+made slow for the loop to follow: each band unit's switch is split into staggered parts with
+slow-slewing gate drivers, so one band step moves the frequency over about 3 us.
 
 ```
           +--------+ up/dn +--------+ cpout +--------+ vctrl +-------------+ ring +------------+
