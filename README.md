@@ -24,6 +24,10 @@ slow-slewing gate drivers, so one band step moves the frequency over about 3 us.
 The bias block (beta multiplier with start-up, PTAT and CTAT currents, the pump's unit current, the
 window ladder and the `vmid` preset buffer) feeds every block and is left out of the drawing.
 
+The analog blocks exist as schematics. The control logic (`spikel_ctrl`: sequencer, band search, drift
+tracker, lock detector and registers), the loop's model, the drawn `pfd_cp` and the datasheet are not
+built yet. `doc/logic.rst` describes the logic to be built.
+
 ## Results
 
 Figures are from schematic simulation in ngspice with junction areas and estimated wire loads. No
