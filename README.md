@@ -26,7 +26,7 @@ window ladder and the `vmid` preset buffer) feeds every block and is left out of
 
 The analog blocks exist as schematics. The control logic (`spikel_ctrl`: sequencer, band search, drift
 tracker, lock detector and registers), the loop's model, the drawn `pfd_cp` and the datasheet are not
-built yet. `doc/logic.rst` describes the logic to be built.
+built yet. The document Control logic describes the logic to be built.
 
 ## Results
 
@@ -141,7 +141,11 @@ level `spice/spikel_pll.spice` only connects them.
 
 ## Documents
 
-- `doc/benches.rst`: what each bench runs and prints.
-- `doc/logic.rst`: the control logic's description.
-- `doc/design_review.rst`: the review of the plan and the tests that cover each finding.
-- `doc/failures/`: design failures met, with cause and fix.
+The documents are in `doc/`:
+
+| Document | Contents |
+|---|---|
+| Benches | what each bench runs and prints |
+| Control logic | the description of the logic to be built |
+| Design review | the review of the plan and the tests that cover each finding |
+| Failure notes (`doc/failures/`) | design failures met, with cause and fix |

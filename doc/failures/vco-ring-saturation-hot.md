@@ -30,5 +30,5 @@ frequency little.
 
 Open. A fix belongs in the ring stage, for example wider starvers with a lower overdrive
 at the top current, so that they stay in saturation at 1.71 V and 125 C. The 40 ns runs of
-the oscillator bench also read the top points before the band units have settled (see
-vco-floating-band-nodes.md), which lowers the quoted figures further.
+the oscillator bench also read the top points before the band units have settled (see the
+note "VCO band units: floating plate node while a unit is off"), which lowers the quoted figures further.
