@@ -69,3 +69,8 @@ the ramp timing are re-tuned.
 Note that the first cut itself starts slowly at ss_1v71_125C, band 0 and 0.40 V. The node
 spread grows from about 10 nV with a 0.9 ns e-folding time, so the ring swings only after
 about 20 ns, and the first 50 ns of a run there include start-up.
+
+In the closed loop the creep shows as a control voltage that settles 18 to 83 mV below the
+preset over the first 0.3 us (ff_1v89_m40C to ss_1v71_125C, loop bench, schematic), and at
+ss_1v71_125C the loop has not settled within its hold window (see the note "Loop bench: no
+lock within the hold window at the slow, hot corner").
