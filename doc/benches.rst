@@ -32,8 +32,8 @@ Built
    the three. The mismatch row runs 20 fixed-seed samples at each corner. The run uses ``trtol=1`` and
    a 200 ps step cap, with breakpoints every 20 ps from 0.3 ns before to 1.6 ns after each measured
    edge; at tt and at ss_1v71_125C this reads within 1.1 ps of a 5 ps cap everywhere. A sample takes
-   25 s of CPU alone at tt. Over the 21 runs of a corner, with other runs sharing the machine, it took
-   22 s at tt, 24 s at ss_1v71_125C and 33 s at ff_1v89_m40C on average.
+   25 s of CPU alone at tt and 23 s at ff_1v89_m40C. Over the 21 runs of a corner, with other runs
+   sharing the machine, it took 22 s at tt, 24 s at ss_1v71_125C and 33 s at ff_1v89_m40C on average.
 
 ``loop`` (``scripts/characterise.py loop``)
    The whole transistor loop at N = 20. The script first runs the oscillator deck at every band at
