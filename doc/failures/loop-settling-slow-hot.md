@@ -19,10 +19,11 @@ three reference cycles.
 At every corner the control voltage settles well below the preset that gave 1000 MHz in the start
 run, by 2.4% of frequency at ss. The loop must then move the oscillator that far while it also
 pulls in the 1 ns step, so the phase swings much further than the step. The creep of the band
-units' floating plates (see the VCO note) raises the frequency by about 1.5% over the first
-300 ns at tt, which accounts for most of the drop. It has not been shown to account for all of
-it. At ss the low Kv also leaves the loop's slow tail (the zero at R2·C2, about 0.4 us when hot)
-with 436 ps to go when the hold window opens.
+units' floating plates (see the VCO note) accounts for most of the drop. The oscillator deck alone
+at ss_1v71_125C, band 7 and 0.73175 V (schematic, 400 ns run) reads 1001.1 MHz over the start
+run's window (31 to 46 ns), 1020.0 MHz over 250 to 300 ns and 1022.2 MHz over 350 to 400 ns, a
+rise of 2.1% that is still going on. At ss the low Kv also leaves the loop's slow tail (the zero
+at R2·C2, about 0.4 us when hot) with 436 ps to go when the hold window opens.
 
 ## Status
 
