@@ -58,7 +58,7 @@ Built
    step the loop actually started from), the preset and ``cpu_minutes``.
 
    A corner takes 38 to 41 minutes of CPU when run by hand with up to seven other runs on the machine,
-   about 9 of them for the preset and start runs, and 56 to 66 minutes under ``signoff run`` with eight
+   about 9 of them for the preset and start runs, and 56 to 68 minutes under ``signoff run`` with eight
    runs on eight cores (schematic runs of 2026-12-20). That is over the 30 minutes a corner that the
    plan allows, so the bench's ``minutes`` is set to 110 and the two-run form (a settling run on
    behavioural oscillator and dividers, then ten transistor cycles) is listed as pending.

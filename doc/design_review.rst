@@ -83,7 +83,7 @@ Findings on the plan
      - ``loop`` runs only the step comparison's needs, its ``minutes`` is set from a measured run, and it
        moves to the two-run form past 30 minutes a corner. Planted faults never aim at ``loop``.
      - CPU time printed by ``loop`` (``cpu_minutes``)
-     - recorded: 38 to 66 minutes a corner, over 30, so the two-run form is pending
+     - recorded: 38 to 68 minutes a corner, over 30, so the two-run form is pending
    * - 9
      - The transistor loop preset from a two-point tuning curve is 2.1% off frequency, so the agreement
        figure measures the preset and not the loop.

@@ -67,7 +67,7 @@ The limits are at most 600 MHz, at least 1000 MHz and at least 10%, so every ran
 | ff_1v89_m40C | 5, 0.86683 | 6.8 | 999.983 | -58.9 | 5.05 | 40.9 |
 
 Under `signoff run` in CI, with eight runs sharing the machine, the same benches gave these figures
-to within 0.7 ps and 0.1 dB, in 56 to 66 CPU minutes a corner.
+to within 0.7 ps and 0.1 dB, in 56 to 68 CPU minutes a corner.
 
 The limits are 200 ps, 999 to 1001 MHz, -32 dBc and 16 mW (power at the typical corner only). The
 slow, hot corner does not settle within the hold window; its cause is recorded under
@@ -102,7 +102,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole transistor loop at the typical corner and prints its figures (40 to 65 minutes of CPU). |
+| `make loop` | Runs the whole transistor loop at the typical corner and prints its figures (40 to 70 minutes of CPU). |
 | `make test` | Runs the unit tests of the measurement code and the scripts. |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
