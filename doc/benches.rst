@@ -31,7 +31,7 @@ Built
    of charge against skew is the static phase offset. ``phase_offset_ps`` is the largest magnitude of
    the three. The mismatch row runs 20 fixed-seed samples at each corner. The run uses ``trtol=1`` and
    a 200 ps step cap, with breakpoints every 20 ps from 0.3 ns before to 1.6 ns after each measured
-   edge; at tt and at ss_1v71_125C this reads within 1.1 ps of a 5 ps cap everywhere. A sample takes
+   edge; at tt and at ss_1v71_125C (schematic) this reads within 1.1 ps of a 5 ps cap everywhere. A sample takes
    25 s of CPU alone at tt and 23 s at ff_1v89_m40C. Over the 21 runs of a corner, with other runs
    sharing the machine, it took 22 s at tt, 24 s at ss_1v71_125C and 33 s at ff_1v89_m40C on average.
 
@@ -90,7 +90,8 @@ Built
    and it exits non-zero when ngspice fails or a figure cannot be measured. Because the stand-ins' edges
    carry no breakpoints, the runs use ``trtol=1``.
 
-   These figures are from the behavioural bench at tt_1v80_25C. With stand-ins only, the settled error
+   These figures are from runs of ``make behavioural`` at tt_1v80_25C on 2026-12-20, with behavioural
+   stand-ins and the named blocks from their schematics. With stand-ins only, the settled error
    is still the tail of the step response, which falls from -5 ps to -1.3 ps over the hold window. With
    ``bias`` and ``pfd_cp`` on transistors, the error levels out at +16.5 ps instead, a static offset of
    the transistor detector and pump in this testbench. It has not been split between the pump's own

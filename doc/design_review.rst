@@ -50,7 +50,7 @@ Findings on the plan
      - ``cal`` rises at ``BIAS``. ``vmid`` comes from a preset buffer that settles ``cpout`` within 10 mV
        in under 1 us.
      - ``lock_time`` (model with the measured preset); preset run of the bias block
-     - preset run at tt: ``cpout`` within 10 mV 1.34 us after ``pd`` falls, 0.83 us after ``vmid``
+     - preset run at tt (``make preset``, schematic): ``cpout`` within 10 mV 1.34 us after ``pd`` falls, 0.83 us after ``vmid``
        settles; not yet for the model
    * - 5
      - N rewritten from 16 to 20 while locked: the control voltage rails, a per-cycle edge rule never
@@ -74,7 +74,7 @@ Findings on the plan
      - Split, staggered switches with slew-limited gate drivers make the frequency change over at least
        3 us. The tracker waits 256 cycles after a step.
      - band-step run of the VCO (``make band-step``); ``ramp_error`` (model)
-     - covered by the band-step run (band 4 to 5 at tt moves over 3.18 us, 10% to 90%); the ramp is
+     - covered by the band-step run (``make band-step``, schematic: band 4 to 5 at tt moves over 3.18 us, 10% to 90%); the ramp is
        not yet built
    * - 8
      - Every ``loop`` run repeated the whole model with two 5 ms ramps before a 30-minute transistor run,
@@ -115,7 +115,7 @@ Cases from a second reading of the plan
        (about four counts). Lock from reset runs at both temperature ends.
      - ``logic`` case of an end band within reach; ``lock_time`` at both temperature ends
      - not yet (rule in the logic's description). On the schematic VCO, band 7 at ``vmid`` gives
-       1028.7 MHz at ss_1v71_125C (oscillator bench), 2.9% above the target, so the case does not
+       1028.7 MHz at ss_1v71_125C (oscillator bench, schematic), 2.9% above the target, so the case does not
        arise at N = 20 today.
    * - 11
      - The temperature ramp starts wherever the search leaves the control voltage, so it can finish

@@ -23,5 +23,5 @@ changes brought a sample to about 25 s:
 - Breakpoints every 20 ps, from a bench-only source tied to nothing, cover 0.3 ns before to 1.6
   ns after each measured edge, with a 200 ps cap between edges. The earlier bursts failed because
   they were too short: at ss_1v71_125C the pulses run until 1.17 ns after the source edge, and
-  bursts ending at 1.0 ns read 3 ps off at 1.3 V. With 1.6 ns the crossings at tt_1v80_25C and
+  bursts ending at 1.0 ns read 3 ps off at 1.3 V. With 1.6 ns the crossings (pump bench, schematic) at tt_1v80_25C and
   ss_1v71_125C are within 1.1 ps of a 5 ps cap over the whole run.

@@ -1,0 +1,20 @@
+# Loop bench: time-out under signoff
+
+## Symptom
+
+Under `signoff run` the `loop` bench at tt_1v80_25C had not finished after its 30 minutes, so
+`lock_typical`, `frequency_typical`, `spur` and `power` had no value.
+
+## Cause
+
+The bench was given the 30 minutes a corner that the plan allows, before its CPU time had been
+measured. By hand a corner takes 38 to 41 CPU minutes (schematic, loop bench). Under signoff,
+with eight runs on eight cores, the same corners took 56 to 68 CPU minutes, because the machine is
+shared by more runs and because at tt the start runs fall back and probe the solver settings.
+
+## Fix
+
+The bench's `minutes` is set to 110, from the figures measured under signoff, and the CPU time of
+each run is printed (`cpu_minutes`). The time is over the plan's 30 minutes, so the two-run form
+(a settling run on behavioural oscillator and dividers, then ten transistor cycles) is listed as
+pending.
