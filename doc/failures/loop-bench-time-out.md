@@ -9,8 +9,9 @@ Under `signoff run` the `loop` bench at tt_1v80_25C had not finished after its 3
 
 The bench was given the 30 minutes a corner that the plan allows, before its CPU time had been
 measured. By hand a corner takes 38 to 41 CPU minutes (schematic, loop bench). Under signoff,
-with eight runs on eight cores, the same corners took 56 to 68 CPU minutes, because the machine is
-shared by more runs and because at tt the start runs fall back and probe the solver settings.
+with eight runs on eight cores, the same corners took 56 to 68 CPU minutes. At tt the start runs
+fell back and probed the solver settings, which adds some of that. The rest has not been traced,
+and the busier machine is the likely cause.
 
 ## Fix
 
