@@ -1,0 +1,887 @@
+# Edge-by-edge loop model
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from spikel import measure
+from spikel.parameters import MODULI, ModelError, Parameter, Parameters  # noqa: F401
+
+REF_HZ = 50e6
+REF_PERIOD = 1 / REF_HZ
+STROBE = REF_PERIOD / 2
+UNITS = 7
+TEMPERATURE_TOLERANCE = 0.5
+
+# The oscillator's frequency is taken as linear in vctrl over one piece of a cycle, and the pump's
+# amplitude as fixed, so a piece is split until vctrl moves less than SWING and cpout less than
+# CPOUT_SWING. A locked cycle never splits.
+SWING = 0.02
+CPOUT_SWING = 0.1
+SHORTEST_PIECE = 1e-13
+
+# a decayed pump current is set to its target once below this share of a unit
+SETTLED = 1e-9
+
+
+# interpolation
+
+def over_temperature(temperatures, values, temperature: float, name: str):
+    """Lagrange interpolation through one to three temperatures; refuses to extrapolate."""
+    low, high = temperatures[0], temperatures[-1]
+    if not low - TEMPERATURE_TOLERANCE <= temperature <= high + TEMPERATURE_TOLERANCE:
+        raise ModelError(f"{name}: {temperature} C lies outside the fitted {low} to {high} C")
+    if len(temperatures) == 1:
+        return values[0]
+    weights = []
+    for i, ti in enumerate(temperatures):
+        weight = 1.0
+        for j, tj in enumerate(temperatures):
+            if j != i:
+                weight *= (temperature - tj) / (ti - tj)
+        weights.append(weight)
+    if isinstance(values[0], (list, tuple, np.ndarray)):
+        return np.tensordot(weights, np.asarray(values, dtype=float), axes=1)
+    return sum(w * v for w, v in zip(weights, values))
+
+
+def over_voltage(voltages, values, voltage: float) -> float:
+    """Linear interpolation, held at the end values."""
+    if voltage <= voltages[0]:
+        return float(values[0])
+    for k in range(1, len(voltages)):
+        if voltage <= voltages[k]:
+            share = (voltage - voltages[k - 1]) / (voltages[k] - voltages[k - 1])
+            return float(values[k - 1] + share * (values[k] - values[k - 1]))
+    return float(values[-1])
+
+
+# tuning curves
+
+def _pchip_slopes(x: list[float], y: list[float]) -> list[float]:
+    """Knot slopes of the monotone piecewise cubic through the points (Fritsch and Carlson)."""
+    h = [b - a for a, b in zip(x, x[1:])]
+    delta = [(y[k + 1] - y[k]) / h[k] for k in range(len(h))]
+    if len(x) == 2:
+        return [delta[0], delta[0]]
+    slopes = [0.0] * len(x)
+    for k in range(1, len(x) - 1):
+        if delta[k - 1] * delta[k] <= 0:
+            slopes[k] = 0.0
+        else:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            slopes[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+
+    def end(h0, h1, d0, d1):
+        slope = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if slope * d0 <= 0:
+            return 0.0
+        if d0 * d1 <= 0 and abs(slope) > abs(3 * d0):
+            return 3 * d0
+        return slope
+
+    slopes[0] = end(h[0], h[1], delta[0], delta[1])
+    slopes[-1] = end(h[-1], h[-2], delta[-1], delta[-2])
+    return slopes
+
+
+def _hermite(x: list[float], y: list[float], slopes: list[float], at: float) -> tuple[float, float]:
+    """Value and slope of the piecewise cubic at a point inside the knots."""
+    k = 0
+    while k < len(x) - 2 and at > x[k + 1]:
+        k += 1
+    h = x[k + 1] - x[k]
+    t = (at - x[k]) / h
+    t2, t3 = t * t, t * t * t
+    value = ((2 * t3 - 3 * t2 + 1) * y[k] + (t3 - 2 * t2 + t) * h * slopes[k]
+             + (-2 * t3 + 3 * t2) * y[k + 1] + (t3 - t2) * h * slopes[k + 1])
+    slope = ((6 * t2 - 6 * t) * y[k] / h + (3 * t2 - 4 * t + 1) * slopes[k]
+             + (-6 * t2 + 6 * t) * y[k + 1] / h + (3 * t2 - 2 * t) * slopes[k + 1])
+    return value, slope
+
+
+class Tuning:
+    """Ring frequency against vctrl through the measured points, with the period linear in the band
+    units switched in between the measured bands."""
+
+    def __init__(self, parameters: Parameters):
+        self.temperatures = parameters["tuning_temperatures"]
+        self.bands = parameters["tuning_bands"]
+        self.voltages = parameters["tuning_voltages"]
+        self.low, self.high = self.voltages[0], self.voltages[-1]
+        self.hertz = parameters["tuning_hz"]
+        self.slopes = [[_pchip_slopes(self.voltages, row) for row in curves] for curves in self.hertz]
+        self.ins = [UNITS - band for band in self.bands]
+        self._at = {}
+
+    def _curves_at(self, temperature: float):
+        """Each measured band's knot values and slopes at this temperature."""
+        key = round(temperature, 4)
+        if key not in self._at:
+            values = over_temperature(self.temperatures, self.hertz, temperature, "tuning curve")
+            slopes = over_temperature(self.temperatures, self.slopes, temperature, "tuning curve")
+            curves = [([float(v) for v in value], [float(s) for s in slope])
+                      for value, slope in zip(np.asarray(values, dtype=float), np.asarray(slopes, dtype=float))]
+            if len(self._at) > 4000:
+                self._at.clear()
+            self._at[key] = curves
+        return self._at[key]
+
+    def _temperature_weights(self, temperature: float):
+        return self._curves_at(temperature)
+
+    def _band_period(self, curve, control: float, inside: bool) -> tuple[float, float]:
+        frequency, gain = _hermite(self.voltages, curve[0], curve[1], control)
+        if frequency <= 0:
+            raise ModelError(f"tuning curve gives {frequency:.3e} Hz at {control:.3f} V")
+        return 1 / frequency, -gain / frequency ** 2 if inside else 0.0
+
+    def period(self, control: float, units_in: float, temperature: float) -> tuple[float, float, float]:
+        """Period, its slope against vctrl and its slope against the units switched in."""
+        clamped = min(max(control, self.low), self.high)
+        inside = clamped == control
+        curves = self._curves_at(temperature)
+        ins = self.ins
+
+        # bracket the units switched in between measured bands
+        if len(ins) == 1:
+            if abs(units_in - ins[0]) > 1e-6:
+                raise ModelError(f"band {UNITS - units_in:g} was not fitted; only band {self.bands[0]} was")
+            period, slope = self._band_period(curves[0], clamped, inside)
+            return period, slope, 0.0
+        second = next((k for k in range(1, len(ins)) if ins[k] <= units_in), len(ins) - 1)
+        first = second - 1
+        p1, d1 = self._band_period(curves[first], clamped, inside)
+        p2, d2 = self._band_period(curves[second], clamped, inside)
+        share = (units_in - ins[first]) / (ins[second] - ins[first])
+        period = p1 + share * (p2 - p1)
+        if period <= 0:
+            raise ModelError(f"tuning curve gives a period of {period:.3e} s at {control:.3f} V")
+        return period, d1 + share * (d2 - d1), (p2 - p1) / (ins[second] - ins[first])
+
+    def frequency(self, control: float, band: float, temperature: float) -> float:
+        return 1 / self.period(control, UNITS - band, temperature)[0]
+
+    def gain(self, control: float, band: float, temperature: float) -> float:
+        """Kv in Hz/V: the local slope of the fitted curve."""
+        period, slope, _ = self.period(control, UNITS - band, temperature)
+        return -slope / period ** 2
+
+    def voltage_for(self, frequency: float, band: float, temperature: float) -> float | None:
+        """Control voltage inside the fitted range that gives the frequency, or None."""
+        low = self.frequency(self.low, band, temperature)
+        high = self.frequency(self.high, band, temperature)
+        if not min(low, high) <= frequency <= max(low, high):
+            return None
+        a, b = self.low, self.high
+        for _ in range(60):
+            middle = (a + b) / 2
+            if (self.frequency(middle, band, temperature) - frequency) * (high - low) > 0:
+                b = middle
+            else:
+                a = middle
+        return (a + b) / 2
+
+
+# filter
+
+class Filter:
+    """C1 at cpout, R2 in series with C2, R3 to vctrl with C3, at one temperature."""
+
+    def __init__(self, parameters: Parameters, temperature: float):
+        temperatures = parameters["filter_temperatures"]
+        values = {name: over_temperature(temperatures, parameters[name], temperature, f"filter {name}")
+                  for name in ("c1", "r2", "c2", "r3", "c3")}
+        self.c1, self.r2, self.c2, self.r3, self.c3 = (float(values[n]) for n in ("c1", "r2", "c2", "r3", "c3"))
+        if min(self.c1, self.r2, self.c2, self.r3, self.c3) <= 0:
+            raise ModelError(f"filter values at {temperature} C are not all positive")
+
+    def matrix(self, conductance: float = 0.0) -> np.ndarray:
+        c1, r2, c2, r3, c3 = self.c1, self.r2, self.c2, self.r3, self.c3
+        return np.array([
+            [-(1 / r2 + 1 / r3 + conductance) / c1, 1 / (r2 * c1), 1 / (r3 * c1)],
+            [1 / (r2 * c2), -1 / (r2 * c2), 0.0],
+            [1 / (r3 * c3), 0.0, -1 / (r3 * c3)],
+        ])
+
+    def transimpedance(self, s):
+        """vctrl over the pump current, in ohms."""
+        tau2, tau3 = self.r2 * self.c2, self.r3 * self.c3
+        inner = (self.c1 + self.c3 + s * self.c1 * tau3) * (1 + s * tau2) + self.c2 * (1 + s * tau3)
+        return (1 + s * tau2) / (s * inner)
+
+    def transimpedance_phase(self, omega: float) -> float:
+        """Unwrapped phase of the transimpedance at omega, in radians."""
+        tau2, tau3 = self.r2 * self.c2, self.r3 * self.c3
+        # inner(s) = a0 + a1 s + a2 s^2, with real negative roots
+        a0 = self.c1 + self.c2 + self.c3
+        a1 = (self.c1 + self.c3) * tau2 + self.c1 * tau3 + self.c2 * tau3
+        a2 = self.c1 * tau3 * tau2
+        poles = np.roots([a2, a1, a0])
+        lag = sum(math.atan2(omega, -pole.real) for pole in poles)
+        return math.atan(omega * tau2) - math.pi / 2 - lag
+
+
+class Modes:
+    """Eigen-decomposition of the filter with an optional conductance to vmid at cpout."""
+
+    def __init__(self, network: Filter, conductance: float = 0.0):
+        values, vectors = np.linalg.eig(network.matrix(conductance))
+        if np.max(np.abs(values.imag)) > 1e-6 * np.max(np.abs(values.real)):
+            raise ModelError("the filter's modes are not real")
+        self.rates = [float(v) for v in values.real]
+        self.vectors = vectors.real
+        self.inverse = np.linalg.inv(self.vectors)
+        self.input = [float(v) for v in self.inverse[:, 0] / network.c1]
+        self.inverse_rows = [[float(v) for v in row] for row in self.inverse]
+        self.rows = [[float(v) for v in row] for row in self.vectors]
+
+
+def _p1(rate: float, t: float) -> float:
+    return math.expm1(rate * t) / rate if abs(rate * t) > 1e-12 else t
+
+
+def _p2(rate: float, t: float) -> float:
+    x = rate * t
+    if abs(x) < 1e-3:
+        return t * t * (0.5 + x / 6 + x * x / 24 + x ** 3 / 120)
+    return (_p1(rate, t) - t) / rate
+
+
+def _forced(rate: float, tau: float, t: float) -> tuple[float, float]:
+    """Response of a mode to exp(-t/tau) and its integral."""
+    sum_rate = rate + 1 / tau
+    decay = math.exp(-t / tau)
+    if abs(sum_rate * t) < 1e-9:
+        value = t * math.exp(rate * t)
+        integral = t * t / 2
+    else:
+        value = (math.exp(rate * t) - decay) / sum_rate
+        integral = (_p1(rate, t) - tau * (1 - decay)) / sum_rate
+    return value, integral
+
+
+def propagate(modes: Modes, state, currents, targets, taus, constant: float, t: float):
+    """Filter state, pump currents and the integral of vctrl after t, in closed form."""
+    up, down = currents
+    up_target, down_target = targets
+    up_tau, down_tau = taus
+    c0 = up_target - down_target + constant
+    cu = up - up_target
+    cd = down_target - down
+    x1, x2, x3 = state
+    rows = modes.rows
+    z = [0.0, 0.0, 0.0]
+    area = [0.0, 0.0, 0.0]
+    for i, rate in enumerate(modes.rates):
+        inverse = modes.inverse_rows[i]
+        start = inverse[0] * x1 + inverse[1] * x2 + inverse[2] * x3
+        drive = modes.input[i]
+        p1 = _p1(rate, t)
+        value = math.exp(rate * t) * start + drive * c0 * p1
+        total = start * p1 + drive * c0 * _p2(rate, t)
+        if cu:
+            v, a = _forced(rate, up_tau, t)
+            value += drive * cu * v
+            total += drive * cu * a
+        if cd:
+            v, a = _forced(rate, down_tau, t)
+            value += drive * cd * v
+            total += drive * cd * a
+        z[i] = value
+        area[i] = total
+    z1, z2, z3 = z
+    new_state = [rows[0][0] * z1 + rows[0][1] * z2 + rows[0][2] * z3,
+                 rows[1][0] * z1 + rows[1][1] * z2 + rows[1][2] * z3,
+                 rows[2][0] * z1 + rows[2][1] * z2 + rows[2][2] * z3]
+    control_area = rows[2][0] * area[0] + rows[2][1] * area[1] + rows[2][2] * area[2]
+    new_up = up_target + (up - up_target) * math.exp(-t / up_tau) if cu else up_target
+    new_down = down_target + (down - down_target) * math.exp(-t / down_tau) if cd else down_target
+    return new_state, (new_up, new_down), control_area
+
+
+# pump, leakage and window
+
+class Pump:
+    def __init__(self, parameters: Parameters, temperature: float, vdd: float):
+        temperatures = parameters["pump_temperatures"]
+        self.voltages = parameters["pump_voltages"]
+        self.up = over_temperature(temperatures, parameters["pump_up"], temperature, "pump current")
+        self.down = over_temperature(temperatures, parameters["pump_down"], temperature, "pump current")
+        self.vdd = vdd
+
+    def currents(self, cpout: float) -> tuple[float, float]:
+        """UP and DN current of one unit; each fades to zero at the rail it drives towards."""
+        up = over_voltage(self.voltages, self.up, cpout)
+        down = over_voltage(self.voltages, self.down, cpout)
+        top, bottom = self.voltages[-1], self.voltages[0]
+        if cpout > top:
+            up *= max(0.0, (self.vdd - cpout) / (self.vdd - top))
+        if cpout < bottom:
+            down *= max(0.0, cpout / bottom)
+        return max(up, 0.0), max(down, 0.0)
+
+
+@dataclass
+class Cycle:
+    fb_rises: tuple
+    fb_falls: tuple
+    above: bool | None
+    below: bool | None
+    vctrl: float
+    frequency: float
+    phase_error: float
+    slips: int
+
+
+@dataclass
+class _Unit:
+    target: float
+    mode: str = "tracking"
+    start: float = -math.inf
+    offset: float = 0.0
+
+
+def _check_flag(value, name: str) -> bool:
+    if isinstance(value, (bool, np.bool_)) or value in (0, 1):
+        return bool(value)
+    raise ModelError(f"{name} must be 0 or 1, not {value!r}")
+
+
+def _check_whole(value, name: str, low: int, high: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
+        raise ModelError(f"{name} must be a whole number from {low} to {high}, not {value!r}")
+    return int(value)
+
+
+def _check_temperature(temperature) -> float:
+    try:
+        value = float(temperature)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"temperature {temperature!r} is not a number") from error
+    if not math.isfinite(value):
+        raise ModelError(f"temperature {temperature!r} is not finite")
+    return value
+
+
+class Loop:
+    """One PLL, advanced one reference period at a time from a rising ref edge.
+
+    Times inside a period run from its ref edge. Pending events are kept in that frame and moved
+    back by one period at its end; band ramps run on the absolute clock in self.origin."""
+
+    def __init__(self, parameters: Parameters, temperature_c: float, *, vctrl=None, band=None,
+                 phase_error=None, n=None):
+        if not isinstance(parameters, Parameters):
+            raise ModelError("parameters must be a Parameters object")
+        parameters.require("tuning", "pump", "filter", "dividers")
+        self.p = parameters
+        self.vdd = parameters["vdd"]
+        self.tuning = Tuning(parameters)
+        self.temperature = self._temperature(temperature_c)
+        self._caches = {}
+
+        self.origin = 0.0
+        self.t = 0.0
+        self.currents = (0.0, 0.0)
+        self.up_active = self.down_active = False
+        self.up_set = self.down_set = False
+        self.up_time = self.down_time = 0.0
+        self.events = []
+        self.slips = 0
+        self.fb_level = False
+        self.phase = 0.0
+        self.fall_pending = False
+        self.cal = False
+        self.cp_code = 0
+        self.preset_on = False
+        self.moving = False
+
+        started = [value is not None for value in (vctrl, band, n)]
+        if any(started) and not all(started):
+            raise ModelError("a start from a state needs vctrl, band and n")
+        if phase_error is not None and not all(started):
+            raise ModelError("phase_error needs vctrl, band and n")
+
+        if not any(started):
+            self.state = [0.0, 0.0, 0.0]
+            self.powered = self.ready = False
+            self.units = [_Unit(1.0) for _ in range(UNITS)]
+            self.m_latched = self.m_input = None
+            return
+
+        # start running from the given state
+        try:
+            control = float(vctrl)
+            error = 0.0 if phase_error is None else float(phase_error)
+        except (TypeError, ValueError) as failure:
+            raise ModelError(f"vctrl {vctrl!r} or phase_error {phase_error!r} is not a number") from failure
+        if not math.isfinite(control) or not 0 <= control <= self.vdd:
+            raise ModelError(f"vctrl {vctrl!r} lies outside 0 to {self.vdd} V")
+        if not math.isfinite(error) or abs(error) >= REF_PERIOD / 2:
+            raise ModelError(f"phase_error {phase_error!r} must lie within half a reference period")
+        band = _check_whole(band, "band", 0, UNITS)
+        n = _check_whole(n, "n", 2 * MODULI[0], 2 * MODULI[-1])
+        if n % 2:
+            raise ModelError(f"n must be even, not {n}")
+        self.state = [control] * 3
+        self.powered = self.ready = True
+        self.units = [_Unit(0.0 if i < band else 1.0) for i in range(UNITS)]
+        self.m_latched = self.m_input = n // 2
+        self.cp_code = n // 2
+        self._place_divider(control, error)
+
+    def _place_divider(self, control: float, error: float) -> None:
+        """Divider count such that fb rises at phase_error, and the detector state that goes with it."""
+        frequency = self.tuning.frequency(control, UNITS - self._units_in(0.0), self.temperature)
+        cycles = 2 * self.m_latched
+        crossing = error - self.p["divider_rise_delay"]
+        if crossing >= 0:
+            self.phase = cycles - crossing * frequency
+            return
+        self.phase = -crossing * frequency
+        fall_crossing = crossing + self._fall_cycles() / frequency
+        if self.phase < self._fall_cycles():
+            self.fall_pending = True
+        elif fall_crossing + self.p["divider_fall_delay"] >= 0:
+            self.events.append((fall_crossing + self.p["divider_fall_delay"], "fb_fall"))
+        if error >= 0:
+            self.events.append((error, "fb_rise"))
+        else:
+            self.fb_level = self.phase < self._fall_cycles() or fall_crossing + self.p["divider_fall_delay"] >= 0
+            self.down_set, self.down_time = True, error
+            on = error + self.p["pump_down_on"]
+            if on < 0:
+                self.down_active = True
+                amplitude = self._pump().currents(control)[1] * self.cp_code
+                self.currents = (0.0, amplitude * -math.expm1(on / self.p["pump_down_rise"]))
+            else:
+                self.events.append((on, "down_on"))
+        self.events.sort(key=lambda item: item[0])
+
+    # helpers
+    def _temperature(self, temperature) -> float:
+        value = _check_temperature(temperature)
+        self.tuning._temperature_weights(value)
+        return value
+
+    def _cache(self):
+        key = round(self.temperature, 2)
+        if key not in self._caches:
+            network = Filter(self.p, self.temperature)
+            entry = {"modes": Modes(network), "pump": Pump(self.p, self.temperature, self.vdd),
+                     "leakage": over_temperature(self.p["filter_temperatures"], self.p["leakage"],
+                                                 self.temperature, "leakage"),
+                     "offset": over_temperature(self.p["filter_temperatures"], self.p["buffer_offset"],
+                                                self.temperature, "buffer offset")}
+            if "startup" in self.p.parts:
+                entry["preset_modes"] = Modes(network, 1 / self.p["preset_resistance"])
+            if len(self._caches) > 4000:
+                self._caches.clear()
+            self._caches[key] = entry
+        return self._caches[key]
+
+    def _pump(self) -> Pump:
+        return self._cache()["pump"]
+
+    def _fall_cycles(self) -> float:
+        return self.p["fb_high_cycles"][MODULI.index(self.m_latched)]
+
+    def _unit_table(self, target: float, mode: str):
+        direction = "in" if target > 0.5 else "out"
+        return self.p[f"unit_time_{mode}"], self.p[f"unit_{direction}_{mode}"]
+
+    def _share(self, unit: _Unit, absolute: float) -> float:
+        if unit.start == -math.inf:
+            return unit.target
+        times, shares = self._unit_table(unit.target, unit.mode)
+        elapsed = absolute - unit.start + unit.offset
+        if elapsed >= times[-1]:
+            unit.start = -math.inf
+            return unit.target
+        return float(np.interp(elapsed, times, shares))
+
+    def _moving(self) -> bool:
+        if not self.moving:
+            return False
+        self.moving = any(unit.start != -math.inf for unit in self.units)
+        return self.moving
+
+    def _units_in(self, t: float) -> float:
+        if not self._moving():
+            return float(sum(unit.target for unit in self.units))
+        return sum(self._share(unit, self.origin + t) for unit in self.units)
+
+    def _set_band(self, band: int, fast: bool) -> None:
+        mode = "fast" if fast else "tracking"
+        for index, unit in enumerate(self.units):
+            target = 0.0 if index < band else 1.0
+            share = self._share(unit, self.origin)
+            if unit.start == -math.inf and share == target:
+                unit.target, unit.mode = target, mode
+                continue
+            if target == unit.target and mode == unit.mode:
+                continue
+            if "band_step" not in self.p.parts:
+                raise ModelError("a band change needs the band_step part, which was not fitted")
+
+            # start the new ramp from where the unit stands
+            times, shares = self._unit_table(target, mode)
+            order = np.argsort(shares, kind="stable")
+            offset = float(np.interp(share, np.asarray(shares)[order], np.asarray(times)[order]))
+            unit.target, unit.mode, unit.start, unit.offset = target, mode, self.origin, offset
+            self.moving = True
+
+    def _vco(self, t: float, control: float, step: float) -> tuple[float, float, float]:
+        """Frequency, its slope against vctrl and its slope in time over the next step."""
+        if not (self.powered and self.ready):
+            return 0.0, 0.0, 0.0
+        units = self._units_in(t)
+        period, slope, per_unit = self.tuning.period(control, units, self.temperature)
+        frequency = 1 / period
+        gain = -slope * frequency ** 2
+        drift = 0.0
+        if self._moving() and step > 0:
+            drift = -per_unit * frequency ** 2 * (self._units_in(t + step) - units) / step
+        return frequency, gain, drift
+
+    def _schedule(self, time: float, kind: str) -> None:
+        self.events.append((time, kind))
+        self.events.sort(key=lambda item: item[0])
+
+    # continuous part
+    def _piece_inputs(self):
+        cache = self._cache()
+        amplitude_up, amplitude_down = cache["pump"].currents(self.state[0])
+        targets = (amplitude_up * self.cp_code if self.up_active else 0.0,
+                   amplitude_down * self.cp_code if self.down_active else 0.0)
+        taus = (self.p["pump_up_rise"] if targets[0] > self.currents[0] else self.p["pump_up_fall"],
+                self.p["pump_down_rise"] if targets[1] > self.currents[1] else self.p["pump_down_fall"])
+        constant = over_voltage(self.p["leakage_voltages"], cache["leakage"], self.state[0]) if self.powered else 0.0
+        modes = cache["modes"]
+        saturated = False
+        if self.preset_on:
+            vmid = self.p["vmid"]
+            limit = self.p["preset_current"]
+            conductance = 1 / self.p["preset_resistance"]
+            drive = (vmid - self.state[0]) * conductance
+            if abs(drive) <= limit:
+                modes = cache["preset_modes"]
+                constant += vmid * conductance
+            else:
+                constant += math.copysign(limit, drive)
+                saturated = True
+        return modes, targets, taus, constant, saturated
+
+    def _advance(self, until: float) -> None:
+        """Run the continuous state to until, or stop just after a divider crossing."""
+        while self.t < until:
+            step = until - self.t
+            modes, targets, taus, constant, saturated = self._piece_inputs()
+            frequency, gain, drift = self._vco(self.t, self.state[2], step)
+
+            # shorten the piece until vctrl and cpout stay nearly linear over it
+            while True:
+                state, currents, area = propagate(modes, self.state, self.currents, targets, taus, constant, step)
+                linear = abs(state[2] - self.state[2]) <= SWING and abs(state[0] - self.state[0]) <= CPOUT_SWING
+                if saturated:
+                    limit = self.p["preset_current"] * self.p["preset_resistance"]
+                    linear = linear and abs(self.p["vmid"] - state[0]) >= limit
+                if linear or step <= SHORTEST_PIECE:
+                    break
+                step /= 2
+            if self.t + step > until:
+                step = until - self.t
+
+            # stop at the next divider count that moves fb
+            start_control = self.state[2]
+
+            def gained(s, area_s):
+                return frequency * s + gain * (area_s - start_control * s) + drift * s * s / 2
+
+            target = self._next_crossing() if frequency > 0 else math.inf
+            if self.phase + gained(step, area) >= target:
+                s = self._solve_crossing(modes, targets, taus, constant, target - self.phase, step,
+                                         gained, frequency, gain, drift)
+                state, currents, area = propagate(modes, self.state, self.currents, targets, taus, constant, s)
+                self._commit(state, currents, s)
+                self.phase = target
+                self._crossing()
+                return
+            self._commit(state, currents, step)
+            if frequency > 0:
+                self.phase += gained(step, area)
+
+    def _commit(self, state, currents, step: float) -> None:
+        self.state = state
+        up, down = currents
+        if not self.up_active and abs(up) < SETTLED * 8e-6:
+            up = 0.0
+        if not self.down_active and abs(down) < SETTLED * 8e-6:
+            down = 0.0
+        self.currents = (up, down)
+        self.t += step
+
+    def _solve_crossing(self, modes, targets, taus, constant, need, step, gained, frequency, gain, drift) -> float:
+        """Time within the piece at which the divider's count reaches need, by guarded Newton steps."""
+        low, high = 0.0, step
+        s = min(max(need / frequency, 0.0), step)
+        for _ in range(60):
+            state, _, area = propagate(modes, self.state, self.currents, targets, taus, constant, s)
+            value = gained(s, area) - need
+            if abs(value) < 1e-10:
+                return s
+            if value > 0:
+                high = s
+            else:
+                low = s
+            if high - low < 1e-17:
+                break
+            rate = frequency + gain * (state[2] - self.state[2]) + drift * s
+            guess = s - value / rate if rate > 0 else (low + high) / 2
+            s = guess if low < guess < high else (low + high) / 2
+        return high
+
+    def _next_crossing(self) -> float:
+        rise = 2 * self.m_latched
+        if self.fall_pending:
+            return min(rise, self._fall_cycles())
+        return rise
+
+    def _crossing(self) -> None:
+        """The divider reaches a count that moves fb."""
+        if self.fall_pending and self.phase < 2 * self.m_latched:
+            self.fall_pending = False
+            self._schedule(self.t + self.p["divider_fall_delay"], "fb_fall")
+            return
+        self.phase -= 2 * self.m_latched
+        self.m_latched = self.m_input
+        self.fall_pending = True
+        self._schedule(self.t + self.p["divider_rise_delay"], "fb_rise")
+
+    # detector
+    def _detector_active(self) -> bool:
+        return self.powered and self.ready and not self.cal
+
+    def _reset(self) -> None:
+        self.error = self.down_time - self.up_time
+        self.up_set = self.down_set = False
+        self._schedule(self.t + self.p["pump_up_off"], "up_off")
+        self._schedule(self.t + self.p["pump_down_off"], "down_off")
+
+    def _event(self, kind: str) -> None:
+        if kind == "ref":
+            if not self._detector_active():
+                return
+            if self.up_set:
+                self.slips += 1
+                return
+            self.up_set, self.up_time = True, self.t
+            self._schedule(self.t + self.p["pump_up_on"], "up_on")
+            if self.down_set:
+                self._reset()
+        elif kind == "fb_rise":
+            self.fb_level = True
+            self.rises.append(self.t)
+            if not self._detector_active():
+                return
+            if self.down_set:
+                self.slips += 1
+                return
+            self.down_set, self.down_time = True, self.t
+            self._schedule(self.t + self.p["pump_down_on"], "down_on")
+            if self.up_set:
+                self._reset()
+        elif kind == "fb_fall":
+            self.fb_level = False
+            self.falls.append(self.t)
+        elif kind == "up_on":
+            self.up_active = self._detector_active()
+        elif kind == "down_on":
+            self.down_active = self._detector_active()
+        elif kind == "up_off":
+            self.up_active = False
+        elif kind == "down_off":
+            self.down_active = False
+        elif kind == "ready":
+            self.ready = self.powered
+        elif kind == "strobe":
+            self.above, self.below = self._window()
+
+    def _window(self) -> tuple[bool | None, bool | None]:
+        if "window" not in self.p.parts:
+            return None, None
+        if not (self.powered and self.ready):
+            return False, False
+        cpout = self.state[0]
+        vbuf = cpout + over_voltage(self.p["leakage_voltages"], self._cache()["offset"], cpout)
+        above = vbuf > self.p["window_high"] + self.p["window_high_offset"]
+        below = vbuf < self.p["window_low"] + self.p["window_low_offset"]
+        return bool(above), bool(below)
+
+    # one reference period
+    def cycle(self, pd, cal, m, cp_code, band, band_fast, temperature_c) -> Cycle:
+        pd = _check_flag(pd, "pd")
+        cal = _check_flag(cal, "cal")
+        m = _check_whole(m, "m", MODULI[0], MODULI[-1])
+        cp_code = _check_whole(cp_code, "cp_code", 0, 15)
+        band = _check_whole(band, "band", 0, UNITS)
+        fast = _check_flag(band_fast, "band_fast")
+        temperature = self._temperature(temperature_c)
+        if cal and not pd:
+            self.p.require("startup")
+        self.temperature, self.cal, self.cp_code = temperature, cal, cp_code
+        self.t = 0.0
+        self.rises, self.falls = [], []
+        self.error = None
+        self.above = self.below = None
+
+        # power and bias
+        if pd:
+            self.powered = self.ready = False
+            self.events = [(time, kind) for time, kind in self.events if kind != "ready"]
+        elif not self.powered:
+            self.p.require("startup")
+            self.powered, self.ready = True, False
+            self._schedule(self.p["bias_startup"], "ready")
+        self.m_input = m
+        if self.m_latched is None:
+            self.m_latched = m
+
+        # logic outputs as they stand at the ref edge
+        self._set_band(band, fast)
+        if cal or pd:
+            self.up_set = self.down_set = False
+            self.up_active = self.down_active = False
+            self.events = [(time, kind) for time, kind in self.events if kind not in ("up_on", "down_on")]
+        self._schedule(0.0, "ref")
+        self._schedule(STROBE, "strobe")
+
+        # run the period event by event
+        while True:
+            self.preset_on = cal and self.powered and self.ready
+            next_time = min(self.events[0][0] if self.events else math.inf, REF_PERIOD)
+            if self.t < next_time:
+                self._advance(next_time)
+                continue
+            if next_time >= REF_PERIOD:
+                break
+            _, kind = self.events.pop(0)
+            self._event(kind)
+
+        # report
+        if self.error is None:
+            if self.up_set:
+                self.error = REF_PERIOD - self.up_time
+            elif self.down_set:
+                self.error = -(REF_PERIOD - self.down_time)
+            else:
+                self.error = 0.0
+        frequency = self._vco(REF_PERIOD, self.state[2], 0.0)[0]
+        self.up_time -= REF_PERIOD
+        self.down_time -= REF_PERIOD
+        self.events = [(time - REF_PERIOD, kind) for time, kind in self.events]
+        self.origin += REF_PERIOD
+        return Cycle(tuple(self.rises), tuple(self.falls), self.above, self.below, float(self.state[2]),
+                     float(frequency), float(self.error), self.slips)
+
+
+# loop dynamics
+
+def _operating_point(parameters: Parameters, n: int, band: float, vctrl: float, temperature_c: float):
+    parameters.require("tuning", "pump", "filter")
+    n = _check_whole(n, "n", 2 * MODULI[0], 2 * MODULI[-1])
+    if n % 2:
+        raise ModelError(f"n must be even, not {n}")
+    temperature = _check_temperature(temperature_c)
+    tuning = Tuning(parameters)
+    if not tuning.low <= vctrl <= tuning.high:
+        raise ModelError(f"vctrl {vctrl} V lies outside the fitted {tuning.low} to {tuning.high} V")
+    gain = tuning.gain(vctrl, band, temperature)
+    up, down = Pump(parameters, temperature, parameters["vdd"]).currents(vctrl)
+    current = (n // 2) * (up + down) / 2
+    delay = 0.0
+    if "dividers" in parameters.parts:
+        delay += parameters["divider_rise_delay"]
+    delay += (parameters["pump_up_on"] + parameters["pump_down_on"]) / 2
+    return Filter(parameters, temperature), gain, current, delay
+
+
+def loop_response(parameters: Parameters, n: int, band: float, vctrl: float, temperature_c: float,
+                  frequencies_hz) -> np.ndarray:
+    """Open-loop gain Icp Kv Z(s) exp(-s d) / (N s) at each frequency, continuous-time."""
+    network, gain, current, delay = _operating_point(parameters, n, band, vctrl, temperature_c)
+    s = 2j * np.pi * np.asarray(frequencies_hz, dtype=float)
+    return current * gain * network.transimpedance(s) * np.exp(-s * delay) / (n * s)
+
+
+def bandwidth_and_margin(parameters: Parameters, n: int, band: float, vctrl: float,
+                         temperature_c: float) -> tuple[float, float]:
+    """Open-loop unity-gain frequency in Hz and phase margin in degrees."""
+    network, gain, current, delay = _operating_point(parameters, n, band, vctrl, temperature_c)
+    if gain <= 0:
+        raise ModelError(f"Kv is {gain:.3e} Hz/V at {vctrl:.3f} V, band {band}: the loop has no gain")
+
+    def magnitude(frequency):
+        s = 2j * math.pi * frequency
+        return abs(current * gain * network.transimpedance(s) / (n * s))
+
+    low, high = 1e3, 1e10
+    if not magnitude(low) > 1 > magnitude(high):
+        raise ModelError("the open-loop gain does not cross unity between 1 kHz and 10 GHz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-12:
+            break
+    crossover = math.sqrt(low * high)
+    omega = 2 * math.pi * crossover
+    phase = network.transimpedance_phase(omega) - math.pi / 2 - omega * delay
+    return crossover, 180 + math.degrees(phase)
+
+
+def sampled_margin(parameters: Parameters, n: int, band: float, vctrl: float, temperature_c: float,
+                   aliases: int = 200) -> tuple[float, float]:
+    """Unity-gain frequency and phase margin of the sampled loop, from the sum over the reference's aliases."""
+    network, gain, current, delay = _operating_point(parameters, n, band, vctrl, temperature_c)
+    bandwidth, margin = bandwidth_and_margin(parameters, n, band, vctrl, temperature_c)
+    shifts = 2j * math.pi * REF_HZ * np.arange(-aliases, aliases + 1)
+
+    def sampled(frequency):
+        s = 2j * math.pi * frequency + shifts
+        terms = current * gain * network.transimpedance(s) * np.exp(-s * delay) / (n * s)
+        centre = terms[aliases]
+        return np.sum(terms), centre
+
+    low, high = bandwidth / 4, min(bandwidth * 4, REF_HZ / 2 * 0.999)
+    if not abs(sampled(low)[0]) > 1 > abs(sampled(high)[0]):
+        raise ModelError("the sampled loop's gain does not cross unity below half the reference")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(sampled(middle)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-12:
+            break
+    crossover = math.sqrt(low * high)
+    total, centre = sampled(crossover)
+    omega = 2 * math.pi * crossover
+    continuous = network.transimpedance_phase(omega) - math.pi / 2 - omega * delay
+    phase = continuous + np.angle(total / centre)
+    return crossover, 180 + math.degrees(phase)
+
+
+def spur_dbc(kv_hz_per_v, ripple_v, f_ref_hz) -> float:
+    """Reference spur 20 log10(Kv dV / (2 f_ref)), Kv in Hz/V and dV the ripple's fundamental peak."""
+    try:
+        return measure.spur_dbc(kv_hz_per_v, ripple_v, f_ref_hz)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
+
+
+from spikel.ripple import ripple_fundamental  # noqa: E402,F401

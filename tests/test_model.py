@@ -1,0 +1,213 @@
+# Loop model tests
+
+import cmath
+import json
+import math
+
+import pytest
+
+from cases import nominal
+from spikel import model, ripple
+from spikel.model import Loop, ModelError, Parameters
+
+REF = 20e-9
+
+
+def second_order(**changes):
+    """Nominal pump and tuning with a filter that is nearly R2 and C2 alone."""
+    values = dict(c1=[3e-12] * 3, r2=[1.81e3] * 3, c2=[300e-12] * 3, r3=[100.0] * 3, c3=[10e-15] * 3)
+    values.update(changes)
+    return nominal.parameters(**values)
+
+
+def locked_voltage(parameters, band=6, temperature=25.0, hertz=1e9):
+    return model.Tuning(parameters).voltage_for(hertz, band, temperature)
+
+
+# loop dynamics
+
+def test_phase_step_follows_the_second_order_closed_form():
+    parameters = second_order()
+    control = locked_voltage(parameters)
+    gain = model.Tuning(parameters).gain(control, 6, 25.0)
+    step = 200e-12
+    loop = Loop(parameters, 25.0, vctrl=control, band=6, phase_error=step, n=20)
+    errors = [loop.cycle(0, 0, 10, 10, 6, 0, 25.0).phase_error for _ in range(300)]
+
+    def closed_form(current):
+        total = 3e-12 + 300e-12 + 10e-15
+        natural = math.sqrt(current * gain / (20 * total))
+        damping = 1.81e3 * 300e-12 * natural / 2
+        damped = natural * math.sqrt(1 - damping ** 2)
+        return [step * math.exp(-damping * natural * k * REF)
+                * (math.cos(damped * k * REF) - damping * natural / damped * math.sin(damped * k * REF))
+                for k in range(300)]
+
+    right = closed_form(80e-6)
+    worst = max(abs(a - b) for a, b in zip(errors, right))
+    print(f"largest difference from the closed form: {worst * 1e12:.2f} ps of a {step * 1e12:.0f} ps step")
+    assert worst < 0.05 * step
+
+    # a pump of twice the current would be caught
+    wrong = closed_form(160e-6)
+    assert max(abs(a - b) for a, b in zip(errors, wrong)) > 0.15 * step
+
+
+def test_phase_error_sign_follows_the_feedback_edge():
+    parameters = second_order()
+    control = locked_voltage(parameters)
+    late = Loop(parameters, 25.0, vctrl=control, band=6, phase_error=300e-12, n=20).cycle(0, 0, 10, 10, 6, 0, 25.0)
+    early = Loop(parameters, 25.0, vctrl=control, band=6, phase_error=-300e-12, n=20).cycle(0, 0, 10, 10, 6, 0, 25.0)
+    assert late.phase_error == pytest.approx(300e-12, abs=1e-13)
+    assert early.phase_error == pytest.approx(-300e-12, abs=1e-13)
+    assert late.vctrl > control > early.vctrl
+    assert late.fb_rises[0] == pytest.approx(300e-12, abs=1e-13)
+
+
+def test_bandwidth_and_margin_match_the_hand_calculation():
+    parameters = second_order()
+    control = locked_voltage(parameters)
+    gain = model.Tuning(parameters).gain(control, 6, 25.0)
+    bandwidth, margin = model.bandwidth_and_margin(parameters, 20, 6, control, 25.0)
+
+    # |K (1 + s tau) / (s^2 C)| = 1, with K = Icp Kv / N
+    scale = 80e-6 * gain / 20 / (303.01e-12)
+    tau = 1.81e3 * 300e-12
+    omega = math.sqrt((scale ** 2 * tau ** 2 + math.sqrt(scale ** 4 * tau ** 4 + 4 * scale ** 2)) / 2)
+    assert bandwidth == pytest.approx(omega / (2 * math.pi), rel=0.03)
+    assert margin == pytest.approx(math.degrees(math.atan(omega * tau)), abs=2.0)
+
+
+def test_band_step_moves_the_frequency_slowly_in_tracking_mode():
+    parameters = nominal.parameters()
+    tuning = model.Tuning(parameters)
+    held = parameters["vmid"]
+    loop = Loop(parameters, 25.0, vctrl=held, band=3, n=20)
+    before = tuning.frequency(held, 3, 25.0)
+    after = tuning.frequency(held, 4, 25.0)
+    seen = []
+    for _ in range(250):
+        seen.append(loop.cycle(0, 1, 10, 10, 4, 0, 25.0).frequency)
+    assert before < seen[50] < after
+    assert seen[-1] == pytest.approx(after, rel=1e-6)
+
+
+def test_preset_brings_cpout_to_vmid():
+    parameters = nominal.parameters()
+    loop = Loop(parameters, 25.0)
+    first = loop.cycle(1, 0, 10, 10, 0, 1, 25.0)
+    assert first.frequency == 0 and first.fb_rises == ()
+    for _ in range(100):
+        cycle = loop.cycle(0, 1, 10, 10, 0, 1, 25.0)
+    assert cycle.vctrl == pytest.approx(parameters["vmid"], abs=0.01)
+    assert cycle.frequency > 0
+
+
+# ripple and spur
+
+def test_ripple_matches_a_hand_worked_mismatch():
+    parameters = nominal.parameters(
+        pump_up=[[11e-6] * 3] * 3, pump_down=[[10e-6] * 3] * 3,
+        pump_up_on=0.3e-9, pump_down_on=0.3e-9, pump_up_off=0.6e-9, pump_down_off=0.6e-9,
+        pump_up_rise=1e-16, pump_up_fall=1e-16, pump_down_rise=1e-16, pump_down_fall=1e-16,
+        c1=[2e-12] * 3, r2=[1e3] * 3, c2=[1e-18] * 3, r3=[10e3] * 3, c3=[0.2e-12] * 3)
+    details = ripple.ripple_details(parameters, 20, 0.85, 25.0)
+
+    # equation 16: DN runs longer by t_PFD (I_up / I_dn - 1)
+    assert details["skew"] == pytest.approx(-0.3e-9 * 0.1, rel=1e-6)
+
+    # -100 uA from 0.27 to 0.3 ns, +10 uA from 0.3 to 0.6 ns
+    omega = 2 * math.pi / REF
+
+    def block(amplitude, start, end):
+        return amplitude * (cmath.exp(-1j * omega * start) - cmath.exp(-1j * omega * end)) / (1j * omega)
+
+    current = 2 / REF * (block(-100e-6, 0.27e-9, 0.3e-9) + block(10e-6, 0.3e-9, 0.6e-9))
+    impedance = 1 / (omega * abs(2.2e-12 + 1j * omega * 2e-12 * 10e3 * 0.2e-12))
+    assert details["current"] == pytest.approx(abs(current), rel=1e-3)
+    assert details["ripple"] == pytest.approx(abs(current) * impedance, rel=5e-3)
+
+
+def test_rectangular_pulse_fundamental():
+    amplitude, width = 100e-6, 1e-9
+    found = ripple.pulse_fundamental(amplitude, 0.0, width, 1e-18, 1e-18, REF)
+    assert abs(found) == pytest.approx(2 * amplitude / math.pi * math.sin(math.pi * width / REF), rel=1e-6)
+
+
+def test_spur_formula():
+    assert model.spur_dbc(400e6, 1e-3, 50e6) == pytest.approx(20 * math.log10(0.004), abs=1e-9)
+    assert model.spur_dbc(400e6, 2e-3, 50e6) - model.spur_dbc(400e6, 1e-3, 50e6) == pytest.approx(6.0206, abs=1e-3)
+    assert model.spur_dbc(400e6, 1e-3, 100e6) - model.spur_dbc(400e6, 1e-3, 50e6) == pytest.approx(-6.0206, abs=1e-3)
+    for bad in ((0.0, 1e-3, 50e6), (400e6, -1e-3, 50e6), (400e6, float("nan"), 50e6), ("x", 1e-3, 50e6)):
+        with pytest.raises(ModelError):
+            model.spur_dbc(*bad)
+
+
+# parameters
+
+def test_parameters_survive_a_file(tmp_path):
+    parameters = nominal.parameters()
+    parameters.to_json(tmp_path / "parameters.json")
+    again = Parameters.from_json(tmp_path / "parameters.json")
+    assert again.names() == parameters.names()
+    assert again["tuning_hz"] == parameters["tuning_hz"]
+    assert again.run("c1") == "test case"
+
+
+def _edited(tmp_path, change):
+    nominal.parameters().to_json(tmp_path / "parameters.json")
+    data = json.loads((tmp_path / "parameters.json").read_text())
+    change(data)
+    (tmp_path / "parameters.json").write_text(json.dumps(data))
+    return tmp_path / "parameters.json"
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("c2"),
+    lambda data: data.update(c4=data["c2"]),
+    lambda data: data["r2"].update(value=[9.5e3, "nan", 10e3]),
+    lambda data: data["r2"].update(value=[9.5e3, float("nan"), 10e3]),
+    lambda data: data["r2"].update(value=[9.5e3, 10e3]),
+    lambda data: data["r2"].update(value=[9.5e3, -1.0, 10e3]),
+    lambda data: data["r2"].update(unit="kohm"),
+    lambda data: data["r2"].pop("run"),
+    lambda data: data["tuning_bands"].update(value=[0, 7.5]),
+    lambda data: data["tuning_hz"]["value"][1][0].reverse(),
+    lambda data: data["pump_voltages"].update(value=[0.85, 0.4, 1.3]),
+    lambda data: data["pump_up"].update(value=[[8e-6] * 3] * 2),
+    lambda data: data.pop("vdd"),
+])
+def test_garbled_or_missing_parameters_are_refused(tmp_path, change):
+    with pytest.raises(ModelError):
+        Parameters.from_json(_edited(tmp_path, change))
+
+
+def test_unreadable_file_is_refused(tmp_path):
+    (tmp_path / "parameters.json").write_text("{not json")
+    with pytest.raises(ModelError):
+        Parameters.from_json(tmp_path / "parameters.json")
+    with pytest.raises(ModelError):
+        Parameters.from_json(tmp_path / "missing.json")
+
+
+def test_loop_refuses_bad_inputs():
+    parameters = nominal.parameters()
+    with pytest.raises(ModelError):
+        Loop(parameters, 150.0)
+    loop = Loop(parameters, 25.0, vctrl=0.85, band=3, n=20)
+    for bad in ((0, 0, 11, 10, 3, 0, 25.0), (0, 0, 10, 10, 8, 0, 25.0), (0, 2, 10, 10, 3, 0, 25.0),
+                (0, 0, 10, 16, 3, 0, 25.0), (0, 0, 10, 10, 3, 0, float("nan"))):
+        with pytest.raises(ModelError):
+            loop.cycle(*bad)
+    with pytest.raises(ModelError):
+        Loop(parameters, 25.0, vctrl=0.85, band=3)
+    with pytest.raises(ModelError):
+        Loop(parameters, 25.0, vctrl=0.85, band=3, n=21)
+
+
+def test_loop_needs_its_parts():
+    values = nominal.entries()
+    for name in ("c1", "r2", "c2", "r3", "c3", "filter_temperatures", "leakage_voltages", "leakage", "buffer_offset"):
+        values.pop(name)
+    with pytest.raises(ModelError):
+        Loop(Parameters(values), 25.0)
