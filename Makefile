@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 
-.PHONY: venv test loop behavioural oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test loop model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
 
 # set up the Python environment
 venv: .venv/.installed
@@ -20,6 +20,14 @@ test: venv
 # the transistor loop at one corner, with its figures
 loop: venv
 	$(PYTHON) scripts/characterise.py loop --corner $(CORNER)
+
+# the block runs, the fitted model and its figures at one corner
+model: venv
+	$(PYTHON) scripts/characterise.py model --corner $(CORNER)
+
+# the model's tuning curves against a dense grid of ring runs (about 10 CPU minutes), after make model
+check-fit: venv
+	$(PYTHON) scripts/check_fit.py --corner $(CORNER)
 
 # the loop on behavioural blocks, with the blocks named in TRANSISTORS on their netlists:
 # make behavioural TRANSISTORS="loop_filter pfd_cp"

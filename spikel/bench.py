@@ -88,6 +88,7 @@ def loop_figures(parameters: Parameters) -> tuple[dict[str, float], list[Point]]
     spur_point = spur_points[0]
     details = ripple.ripple_details(parameters, SPUR_N, spur_point.vctrl, temperature)
     spur = model.spur_dbc(spur_point.gain, details["ripple"], REF_HZ)
+    coupled = ripple.ripple_details(parameters, SPUR_N, spur_point.vctrl, temperature, feedthrough=True)
 
     figures = {
         "bw_min_mhz": min(p.bandwidth for p in points) / 1e6,
@@ -97,6 +98,7 @@ def loop_figures(parameters: Parameters) -> tuple[dict[str, float], list[Point]]
         "pm_sampled_min_deg": min(p.sampled for p in points),
         "kv_min_mhz_per_v": min(p.gain for p in points) / 1e6,
         "kv_max_mhz_per_v": max(p.gain for p in points) / 1e6,
+        "spur_feedthrough_dbc": model.spur_dbc(spur_point.gain, coupled["ripple"], REF_HZ),
         "spur_ripple_uv": details["ripple"] * 1e6,
         "spur_skew_ps": details["skew"] * 1e12,
         "spur_band": spur_point.band,

@@ -525,6 +525,19 @@ def pump_parameters(runs: Runs, currents, timing, temperatures) -> dict[str, Par
         width = later + values[f"pump_{key}_off"] - on_edge - values[f"pump_{key}_on"]
         fitted = pulse_charge(plateau, width, values[f"pump_{key}_rise"], values[f"pump_{key}_fall"])
         print(f"  {label} pulse charge: simulated {simulated * 1e15:.2f} fC, fitted {fitted * 1e15:.2f} fC", flush=True)
+
+    # current at cpout that no switch channel carries, over the aligned cycle
+    aligned = ref_edges[0]
+    period = decks.REF_PERIOD
+    inside = (time >= aligned - 1e-9) & (time <= aligned - 1e-9 + period)
+    residual = waves["i(vsense)"] - waves["up"] + waves["down"]
+    phasor = 2 / period * np.trapezoid(residual[inside] * np.exp(-2j * np.pi * (time[inside] - aligned) / period),
+                                       time[inside])
+    charge = measure.charge(time, residual, aligned - 1e-9, aligned - 1e-9 + period)
+    print(f"  feedthrough over the aligned cycle: {charge * 1e15:.2f} fC net, fundamental {abs(phasor) * 1e6:.3f} uA",
+          flush=True)
+    entries["pump_feedthrough"] = Parameter([float(phasor.real), float(phasor.imag)], "A", source)
+    entries["pump_feedthrough_charge"] = Parameter(float(charge), "C", source)
     return entries
 
 

@@ -239,7 +239,8 @@ class Modes:
 
 
 def _p1(rate: float, t: float) -> float:
-    return math.expm1(rate * t) / rate if abs(rate * t) > 1e-12 else t
+    x = rate * t
+    return math.expm1(x) / rate if abs(x) > 1e-12 else t
 
 
 def _p2(rate: float, t: float) -> float:
@@ -377,6 +378,9 @@ class Loop:
             raise ModelError("parameters must be a Parameters object")
         parameters.require("tuning", "pump", "filter", "dividers")
         self.p = parameters
+        self.timing = {name: parameters[f"pump_{name}"] for name in (
+            "up_on", "down_on", "up_off", "down_off", "up_rise", "up_fall", "down_rise", "down_fall")}
+        self.leakage_voltages = parameters["leakage_voltages"]
         self.vdd = parameters["vdd"]
         self.tuning = Tuning(parameters)
         self.temperature = self._temperature(temperature_c)
@@ -397,6 +401,8 @@ class Loop:
         self.cp_code = 0
         self.preset_on = False
         self.moving = False
+        self._vco_cache = None
+        self.tuning_key = 0
 
         started = [value is not None for value in (vctrl, band, n)]
         if any(started) and not all(started):
@@ -532,11 +538,18 @@ class Loop:
             offset = float(np.interp(share, np.asarray(shares)[order], np.asarray(times)[order]))
             unit.target, unit.mode, unit.start, unit.offset = target, mode, self.origin, offset
             self.moving = True
+            self.tuning_key += 1
 
     def _vco(self, t: float, control: float, step: float) -> tuple[float, float, float]:
         """Frequency, its slope against vctrl and its slope in time over the next step."""
         if not (self.powered and self.ready):
             return 0.0, 0.0, 0.0
+        if not self._moving():
+            key = (self.temperature, self.tuning_key)
+            cached = self._vco_cache
+            if cached and cached[0] == key and abs(control - cached[1]) < 1e-4:
+                frequency, gain = cached[2] + cached[3] * (control - cached[1]), cached[3]
+                return frequency, gain, 0.0
         units = self._units_in(t)
         period, slope, per_unit = self.tuning.period(control, units, self.temperature)
         frequency = 1 / period
@@ -544,11 +557,15 @@ class Loop:
         drift = 0.0
         if self._moving() and step > 0:
             drift = -per_unit * frequency ** 2 * (self._units_in(t + step) - units) / step
+        else:
+            self._vco_cache = ((self.temperature, self.tuning_key), control, frequency, gain)
         return frequency, gain, drift
 
     def _schedule(self, time: float, kind: str) -> None:
-        self.events.append((time, kind))
-        self.events.sort(key=lambda item: item[0])
+        index = len(self.events)
+        while index > 0 and self.events[index - 1][0] > time:
+            index -= 1
+        self.events.insert(index, (time, kind))
 
     # continuous part
     def _piece_inputs(self):
@@ -556,9 +573,10 @@ class Loop:
         amplitude_up, amplitude_down = cache["pump"].currents(self.state[0])
         targets = (amplitude_up * self.cp_code if self.up_active else 0.0,
                    amplitude_down * self.cp_code if self.down_active else 0.0)
-        taus = (self.p["pump_up_rise"] if targets[0] > self.currents[0] else self.p["pump_up_fall"],
-                self.p["pump_down_rise"] if targets[1] > self.currents[1] else self.p["pump_down_fall"])
-        constant = over_voltage(self.p["leakage_voltages"], cache["leakage"], self.state[0]) if self.powered else 0.0
+        timing = self.timing
+        taus = (timing["up_rise"] if targets[0] > self.currents[0] else timing["up_fall"],
+                timing["down_rise"] if targets[1] > self.currents[1] else timing["down_fall"])
+        constant = over_voltage(self.leakage_voltages, cache["leakage"], self.state[0]) if self.powered else 0.0
         modes = cache["modes"]
         saturated = False
         if self.preset_on:
@@ -630,7 +648,7 @@ class Loop:
         for _ in range(60):
             state, _, area = propagate(modes, self.state, self.currents, targets, taus, constant, s)
             value = gained(s, area) - need
-            if abs(value) < 1e-10:
+            if abs(value) < 1e-8:
                 return s
             if value > 0:
                 high = s
@@ -667,8 +685,8 @@ class Loop:
     def _reset(self) -> None:
         self.error = self.down_time - self.up_time
         self.up_set = self.down_set = False
-        self._schedule(self.t + self.p["pump_up_off"], "up_off")
-        self._schedule(self.t + self.p["pump_down_off"], "down_off")
+        self._schedule(self.t + self.timing["up_off"], "up_off")
+        self._schedule(self.t + self.timing["down_off"], "down_off")
 
     def _event(self, kind: str) -> None:
         if kind == "ref":
@@ -678,7 +696,7 @@ class Loop:
                 self.slips += 1
                 return
             self.up_set, self.up_time = True, self.t
-            self._schedule(self.t + self.p["pump_up_on"], "up_on")
+            self._schedule(self.t + self.timing["up_on"], "up_on")
             if self.down_set:
                 self._reset()
         elif kind == "fb_rise":
@@ -690,7 +708,7 @@ class Loop:
                 self.slips += 1
                 return
             self.down_set, self.down_time = True, self.t
-            self._schedule(self.t + self.p["pump_down_on"], "down_on")
+            self._schedule(self.t + self.timing["down_on"], "down_on")
             if self.up_set:
                 self._reset()
         elif kind == "fb_fall":

@@ -42,6 +42,8 @@ SCHEMA = {
     "pump_up_fall": ("pump", "scalar", "s"),
     "pump_down_rise": ("pump", "scalar", "s"),
     "pump_down_fall": ("pump", "scalar", "s"),
+    "pump_feedthrough": ("pump", "list", "A"),
+    "pump_feedthrough_charge": ("pump", "scalar", "C"),
 
     "filter_temperatures": ("filter", "list", "C"),
     "c1": ("filter", "T", "F"),
@@ -162,6 +164,8 @@ class Parameters:
             checked = _number(value, name)
         elif shape == "list":
             checked = _numbers(value, name)
+            if name == "pump_feedthrough" and len(checked) != 2:
+                raise ModelError(f"{name}: expected the real and imaginary part of one phasor")
         elif shape == "bands":
             checked = [int(band) for band in _numbers(value, name)]
             if any(band != raw or not 0 <= band <= 7 for band, raw in zip(checked, value)):

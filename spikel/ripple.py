@@ -77,8 +77,12 @@ def timing_of(parameters: Parameters) -> dict:
         ("up_rise", "up_rise"), ("up_fall", "up_fall"), ("down_rise", "down_rise"), ("down_fall", "down_fall"))}
 
 
-def ripple_details(parameters: Parameters, n: int, vctrl: float, temperature_c: float) -> dict:
-    """The locked loop's ripple: skew, net current fundamental and the control voltage's fundamental."""
+def ripple_details(parameters: Parameters, n: int, vctrl: float, temperature_c: float,
+                   feedthrough: bool = False) -> dict:
+    """The locked loop's ripple: skew, net current fundamental and the control voltage's fundamental.
+
+    With feedthrough, the current at cpout that no switch channel carries, taken from the pump's
+    aligned cycle, is added to the paper's channel currents, and its net charge to the lock balance."""
     from spikel.model import Filter, Pump, over_temperature, over_voltage
 
     parameters.require("pump", "filter")
@@ -89,7 +93,11 @@ def ripple_details(parameters: Parameters, n: int, vctrl: float, temperature_c: 
     table = over_temperature(parameters["filter_temperatures"], parameters["leakage"], temperature_c, "leakage")
     leakage = over_voltage(parameters["leakage_voltages"], table, vctrl)
     period = 1 / REF_HZ
-    current, skew = net_fundamental(units * up, units * down, leakage, timing_of(parameters), period)
+    extra = parameters["pump_feedthrough_charge"] / period if feedthrough else 0.0
+    current, skew = net_fundamental(units * up, units * down, leakage + extra, timing_of(parameters), period)
+    if feedthrough:
+        real, imaginary = parameters["pump_feedthrough"]
+        current += complex(real, imaginary)
 
     # the whole filter carries the current to vctrl, where the paper keeps C1 and R3 C3 alone
     network = Filter(parameters, temperature_c)

@@ -44,6 +44,8 @@ def entries() -> dict:
         "pump_up_fall": Parameter(5e-12, "s", run),
         "pump_down_rise": Parameter(5e-12, "s", run),
         "pump_down_fall": Parameter(5e-12, "s", run),
+        "pump_feedthrough": Parameter([0.0, 0.0], "A", run),
+        "pump_feedthrough_charge": Parameter(0.0, "C", run),
         "filter_temperatures": Parameter(TEMPERATURES, "C", run),
         "c1": Parameter([1.66e-12] * 3, "F", run),
         "r2": Parameter([9.5e3, 9.75e3, 10.3e3], "ohm", run),
