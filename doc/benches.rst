@@ -63,6 +63,13 @@ Built
    plan allows, so the bench's ``minutes`` is set to 110 and the two-run form (a settling run on
    behavioural oscillator and dividers, then ten transistor cycles) is listed as pending.
 
+``model`` (``scripts/characterise.py model``)
+   The block runs that fit the loop model, the fit, and the model's loop figures at one corner:
+   ``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg`` and ``spur_dbc``, with every fitted parameter and the run
+   it came from. The runs, the equations and the operating points over which the figures are taken are
+   described in the document Loop model. The runs are made two at a time, and the bench prints the CPU
+   time of each.
+
 ``behavioural`` (``scripts/behavioural.py``)
    The ``loop`` bench on behavioural stand-ins, kept in ``benches/behavioural/blocks.sp`` outside the
    IP. Each stand-in has its block's name and port order, so ``spice/spikel_pll.spice`` connects them
@@ -108,11 +115,12 @@ Built
 Not built yet
 -------------
 
-``model``
-   The edge-by-edge model with the analytical ripple model and the cocotb bench of the logic around it.
-   The 5 ms temperature ramp starts with the control voltage near a window edge, at N = 12 and 20, in
-   both directions, so that band steps occur both ways, including the 17% step from band 6 to band 7 at
-   the lowest bandwidth. The bench fails if the steps it was set up to cause did not occur.
+``model``, cocotb runs
+   The cocotb bench of the logic around the model, which will add ``lock_time_us`` and the ramp figures to
+   the bench. The 5 ms temperature ramp starts with the control voltage near a window edge, at N = 12 and
+   20, in both directions, so that band steps occur both ways, including the 17% step from band 6 to band
+   7 at the lowest bandwidth. The bench fails if the steps it was set up to cause did not occur. The jitter
+   estimate is not built either.
 
 ``loop`` with the drawn pump
    Once ``pfd_cp`` is drawn, the ``loop`` run that gives ``spur_dbc`` uses the netlist extracted from its

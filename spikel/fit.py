@@ -17,7 +17,7 @@ from spikel.runs import ROOT, Corner, kit_cells
 
 PARTS = ("tuning", "band_step", "pump", "filter", "dividers", "window", "startup")
 TEMPERATURES = (-40.0, 25.0, 125.0)
-TUNING_BANDS = (0, 7)
+TUNING_BANDS = (0, 4, 7)
 RANGE = (0.40, 1.30)
 WINDOW = (0.50 / 1.8, 0.85 / 1.8, 1.20 / 1.8)
 MODULUS = 10
@@ -26,8 +26,8 @@ UNITS = 7
 WORKERS = 2
 
 # ring runs
-RING_STOP = 26e-9
-RING_SETTLE = 10e-9
+RING_STOP = 22e-9
+RING_SETTLE = 6e-9
 RING_STEP = 20e-12
 GATE_LEVELS = (1.0, 0.8, 0.7, 0.6, 0.5, 0.35, 0.0)
 
@@ -930,7 +930,7 @@ def fit(corner: Corner, parts=None, bands=None, temperatures=None, records: list
     """Make the block runs for the chosen parts at the corner and fit the model's parameters.
 
     bands and temperatures narrow the tuning runs (and the temperature sweeps of the pump and
-    filter); by default bands 0 and 7 at -40, 25 and 125 C. records, if given, receives each run
+    filter); by default bands 0, 4 and 7 at -40, 25 and 125 C. records, if given, receives each run
     with its CPU time."""
     chosen = PARTS if parts is None else tuple(parts)
     unknown = sorted(set(chosen) - set(PARTS))
