@@ -38,9 +38,9 @@ fitted current limit. The bias start-up delays the pump, the oscillator and the 
 falls. The window comparators decide on ``vbuf`` (v1 plus the buffer's offset) against the ladder taps
 plus each comparator's threshold, at the falling ``ref`` edge.
 
-Tuning curves are the measured frequencies of bands 0 and 7 at five control voltages (0.40 V, both
+Tuning curves are the measured frequencies of bands 0, 4 and 7 at five control voltages (0.40 V, both
 window edges, the centre and 1.30 V), joined by monotone piecewise cubics, at -40, 25 and 125 C. The
-period is linear in the number of units switched in between the two bands, and between temperatures
+period is linear in the number of units switched in between measured bands, and between temperatures
 the curves are interpolated through the three. Kv is the slope of the curve, and outside 0.40 to 1.30 V
 the curve is held flat. During a band step, the unit's share of its load follows its four gates' ramps
 (measured with the ring off) through the share against gate voltage (measured in short ring runs with
@@ -58,8 +58,8 @@ Block runs
      - Parameters
    * - ``tuning_m40C``, ``tuning_25C``, ``tuning_125C``
      - VCO with bias, filter as source, output chain into 0.5 pF, prescaler and counter clock load; bands
-       0 and 7 at five voltages, 26 ns each with one ring node held low at the operating point so that the
-       ring starts at once; frequency from 10 to 26 ns.
+       0, 4 and 7 at five voltages, 22 ns each with one ring node held low at the operating point so that
+       the ring starts at once; frequency from 6 to 22 ns.
      - ``tuning_hz`` at ``tuning_voltages``, ``tuning_bands``, ``tuning_temperatures``
    * - ``band_step_ring``
      - The same deck at band 3 and the window centre, with the four gates of unit 3 held at seven levels.

@@ -9,8 +9,8 @@ against ring runs of every band at nine voltages (tt_1v80_25C, 25 C, schematic, 
 
 ## Cause
 
-A unit that is switched out still leaves part of its load on the ring node, and that part depends on
-the band, so the period does not grow by the same step for each unit switched in.
+The period does not grow by the same step for each unit switched in: the middle bands run faster than
+a straight line between bands 0 and 7 gives. Why the steps differ was not traced.
 
 ## Fix
 
