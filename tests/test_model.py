@@ -211,3 +211,23 @@ def test_loop_needs_its_parts():
         values.pop(name)
     with pytest.raises(ModelError):
         Loop(Parameters(values), 25.0)
+
+
+def test_tuning_passes_through_its_points_and_follows_a_line():
+    parameters = nominal.parameters()
+    tuning = model.Tuning(parameters)
+    voltages = parameters["tuning_voltages"]
+    measured = parameters["tuning_hz"][1]
+    for band, row in zip(parameters["tuning_bands"], measured):
+        for voltage, hertz in zip(voltages, row):
+            assert tuning.frequency(voltage, band, 25.0) == pytest.approx(hertz, rel=1e-12)
+
+    # the nominal curves are straight lines, so the slope is their gain everywhere
+    assert tuning.gain(0.7, 0, 25.0) == pytest.approx(455e6 * 0.4, rel=1e-9)
+    assert tuning.gain(1.0, 7, 25.0) == pytest.approx(2.2 * 455e6 * 0.4, rel=1e-9)
+
+    # between temperatures, and flat outside the fitted range
+    between = tuning.frequency(0.85, 0, 75.0)
+    assert tuning.frequency(0.85, 0, 25.0) < between < tuning.frequency(0.85, 0, 125.0)
+    assert tuning.gain(1.35, 0, 25.0) == 0.0
+    assert tuning.frequency(1.35, 0, 25.0) == pytest.approx(tuning.frequency(1.30, 0, 25.0))

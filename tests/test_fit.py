@@ -1,0 +1,111 @@
+# Fit measurement tests
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from spikel import fit, model
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from header import header  # noqa: E402
+
+
+def filter_response(frequency, c1, r2, c2, r3, c3):
+    s = 2j * np.pi * frequency
+    admittance = s * c1 + s * c2 / (1 + s * r2 * c2) + s * c3 / (1 + s * r3 * c3)
+    return 1 / admittance, 1 / (1 + s * r3 * c3)
+
+
+def test_filter_fit_recovers_its_values():
+    frequency = np.logspace(4, 9, 51)
+    values = dict(c1=1.66e-12, r2=9.75e3, c2=32.7e-12, r3=16.0e3, c3=0.27e-12)
+    impedance, transfer = filter_response(frequency, **values)
+    fitted = fit.fit_filter(frequency, impedance, transfer)
+    for name, value in values.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3), name
+
+    # R2 and R3 swapped would be seen
+    swapped, transfer = filter_response(frequency, **{**values, "r2": 16.0e3, "r3": 9.75e3})
+    assert fit.fit_filter(frequency, swapped, transfer)["r2"] == pytest.approx(16.0e3, rel=1e-3)
+
+
+def test_pulse_timing_of_an_exponential_pulse():
+    time = np.arange(0, 10e-9, 1e-12)
+    on, off, rise, fall, height = 2.3e-9, 5.0e-9, 20e-12, 40e-12, 80e-6
+    current = np.where(time < on, 0.0, height * -np.expm1(-(time - on) / rise))
+    reached = height * -math.expm1(-(off - on) / rise)
+    current = np.where(time < off, current, reached * np.exp(-(time - off) / fall))
+    plateau, start, found_rise, end, found_fall = fit._pulse_timing(time, current, 2.0e-9, 4.6e-9, 3.0e-9, 4.6e-9)
+    assert plateau == pytest.approx(height, rel=1e-3)
+    assert start == pytest.approx(0.3e-9, abs=2e-12)
+    assert end == pytest.approx(0.4e-9, abs=2e-12)
+    assert found_rise == pytest.approx(rise, rel=0.05)
+    assert found_fall == pytest.approx(fall, rel=0.05)
+
+
+def test_threshold_between_the_overdrives_that_flip():
+    overdrives = fit.OVERDRIVES
+    assert fit._threshold([False, False, True, True, True, True], overdrives, True) == pytest.approx(-1e-3)
+    assert fit._threshold([True, True, True, True, False, False], overdrives, False) == pytest.approx(1e-3)
+    with pytest.raises(fit.FitError):
+        fit._threshold([False, True, False, True, True, True], overdrives, True)
+    with pytest.raises(fit.FitError):
+        fit._threshold([True, True, False, False, False, False], overdrives, True)
+    with pytest.raises(fit.FitError):
+        fit._threshold([False] * 6, overdrives, True)
+
+
+def test_preceding_delay_takes_the_nearest_earlier_edge():
+    sources = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-9
+    targets = sources + 0.4e-9
+    assert fit._preceding_delay(sources, targets) == pytest.approx(0.4e-9)
+    with pytest.raises(fit.FitError):
+        fit._preceding_delay(sources, np.array([0.5e-9]))
+
+
+def test_unknown_part_is_refused(tmp_path):
+    corner = fit.Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, False)
+    with pytest.raises(model.ModelError):
+        fit.fit(corner, parts=["nokit"])
+    with pytest.raises(model.ModelError):
+        fit.fit(corner, parts=["tuning"], bands=[9])
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT") and not Path("/opt/pdk").exists(), reason="no PDK")
+def test_control_temperature_overrides_the_header(tmp_path):
+    """The fit runs set each temperature with 'option temp' after a header that holds '.temp'."""
+    (tmp_path / "header.spice").write_text(header("tt_1v80_25C"))
+    deck = "\n".join([
+        "temperature override",
+        ".include header.spice",
+        "vt top 0 0.1",
+        "xr top 0 0 sky130_fd_pr__res_high_po w=1.41 l=20",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let r_header = -0.1/i(vt)",
+        "print r_header",
+        "option temp=125",
+        "op",
+        "let r_hot = -0.1/i(vt)",
+        "print r_hot",
+        ".endc",
+        ".end",
+    ])
+    reference = deck.replace(".include header.spice", ".include header.spice\n.temp 125")
+    values = {}
+    for name, text in (("control", deck), ("deck", reference)):
+        (tmp_path / f"{name}.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True)
+        found = dict(line.replace(" ", "").split("=") for line in result.stdout.splitlines()
+                     if line.startswith("r_"))
+        values[name] = {key: float(value) for key, value in found.items()}
+    print(values)
+    # the header's 25 C first, then 125 C; a later .temp line wins over the header's
+    assert values["control"]["r_hot"] > values["control"]["r_header"] * 1.03
+    assert values["deck"]["r_header"] == pytest.approx(values["control"]["r_hot"], rel=1e-6)
