@@ -91,7 +91,8 @@ Block runs
    * - ``startup``
      - Bias, ``pfd_cp`` with ``cal`` held, filter and the powered-down VCO from 0 V; ``pd`` falls at
        0.2 us.
-     - ``bias_startup`` (``vmid`` within 1%), ``vmid``, ``preset_resistance``, ``preset_current``
+     - ``bias_startup`` (the preset current reaches half its limit), ``vmid``, ``preset_resistance``,
+       ``preset_current``
 
 The ring runs use KLU. A run whose operating point falls back to a transient fails, as does any ngspice
 error.

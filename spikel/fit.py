@@ -902,11 +902,12 @@ def startup_parameters(runs: Runs, job) -> dict[str, Parameter]:
         raise FitError("vmid has not settled within the start-up run")
     startup = float(time[outside[-1] + 1] - released)
 
-    # preset current limit and the resistance in its linear range
+    # preset current limit, the time it starts to flow, and the resistance in its linear range
+    limit = float(np.max(np.abs(current[time > released])))
+    flowing_from = _crossing(time, np.abs(current), 0.5 * limit, released, "rise") - released
     after = time > released + startup
     drive = final - cpout[after]
     flowing = current[after]
-    limit = float(np.max(np.abs(flowing)))
     linear = (np.abs(flowing) < 0.5 * limit) & (np.abs(drive) > 2e-3)
     if np.count_nonzero(linear) < 5:
         raise FitError("too few samples in the preset's linear range")
@@ -915,11 +916,12 @@ def startup_parameters(runs: Runs, job) -> dict[str, Parameter]:
         raise FitError(f"the preset path's resistance comes out as {resistance:.3e} ohm")
     settled = np.flatnonzero(np.abs(cpout - final) > 0.01)
     settle_time = float(time[settled[-1] + 1] - released) if settled.size else 0.0
-    print(f"  start-up: vmid {final:.4f} V within 1% {startup * 1e6:.3f} us after pd; preset limit "
+    print(f"  start-up: vmid {final:.4f} V within 1% {startup * 1e6:.3f} us after pd, preset current at half its "
+          f"limit {flowing_from * 1e6:.3f} us after pd; preset limit "
           f"{limit * 1e6:.2f} uA, {resistance / 1e3:.2f} kohm; cpout within 10 mV {settle_time * 1e6:.3f} us after pd",
           flush=True)
     source = runs.source(name)
-    return {"bias_startup": Parameter(startup, "s", source), "vmid": Parameter(final, "V", source),
+    return {"bias_startup": Parameter(flowing_from, "s", source), "vmid": Parameter(final, "V", source),
             "preset_resistance": Parameter(resistance, "ohm", source),
             "preset_current": Parameter(limit, "A", source)}
 
