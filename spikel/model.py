@@ -13,6 +13,7 @@ REF_PERIOD = 1 / REF_HZ
 STROBE = REF_PERIOD / 2
 UNITS = 7
 TEMPERATURE_TOLERANCE = 0.5
+CACHE_STEP = 0.05
 
 # The oscillator's frequency is taken as linear in vctrl over one piece of a cycle, and the pump's
 # amplitude as fixed, so a piece is split until vctrl moves less than SWING and cpout less than
@@ -117,10 +118,10 @@ class Tuning:
 
     def _curves_at(self, temperature: float):
         """Each measured band's knot values and slopes at this temperature."""
-        key = round(temperature, 4)
+        key = round(temperature, 2)
         if key not in self._at:
-            values = over_temperature(self.temperatures, self.hertz, temperature, "tuning curve")
-            slopes = over_temperature(self.temperatures, self.slopes, temperature, "tuning curve")
+            values = over_temperature(self.temperatures, self.hertz, key, "tuning curve")
+            slopes = over_temperature(self.temperatures, self.slopes, key, "tuning curve")
             curves = [([float(v) for v in value], [float(s) for s in slope])
                       for value, slope in zip(np.asarray(values, dtype=float), np.asarray(slopes, dtype=float))]
             if len(self._at) > 4000:
@@ -473,14 +474,14 @@ class Loop:
         return value
 
     def _cache(self):
-        key = round(self.temperature, 2)
+        """Filter modes, pump and leakage at the temperature, held over 0.05 C steps."""
+        key = round(self.temperature / CACHE_STEP) * CACHE_STEP
         if key not in self._caches:
-            network = Filter(self.p, self.temperature)
-            entry = {"modes": Modes(network), "pump": Pump(self.p, self.temperature, self.vdd),
-                     "leakage": over_temperature(self.p["filter_temperatures"], self.p["leakage"],
-                                                 self.temperature, "leakage"),
-                     "offset": over_temperature(self.p["filter_temperatures"], self.p["buffer_offset"],
-                                                self.temperature, "buffer offset")}
+            network = Filter(self.p, key)
+            entry = {"modes": Modes(network), "pump": Pump(self.p, key, self.vdd),
+                     "leakage": over_temperature(self.p["filter_temperatures"], self.p["leakage"], key, "leakage"),
+                     "offset": over_temperature(self.p["filter_temperatures"], self.p["buffer_offset"], key,
+                                                "buffer offset")}
             if "startup" in self.p.parts:
                 entry["preset_modes"] = Modes(network, 1 / self.p["preset_resistance"])
             if len(self._caches) > 4000:
