@@ -24,9 +24,9 @@ slow-slewing gate drivers, so one band step moves the frequency over about 3 us.
 The bias block (beta multiplier with start-up, PTAT and CTAT currents, the pump's unit current, the
 window ladder and the `vmid` preset buffer) feeds every block and is left out of the drawing.
 
-The analog blocks exist as schematics. The control logic (`spikel_ctrl`: sequencer, band search, drift
-tracker, lock detector and registers), the loop's model, the drawn `pfd_cp` and the datasheet are not
-built yet. The document Control logic describes the logic to be built.
+The analog blocks exist as schematics, and the loop's model is fitted from them at each corner. The
+control logic (`spikel_ctrl`: sequencer, band search, drift tracker, lock detector and registers), the
+drawn `pfd_cp` and the datasheet are not built yet. The document Control logic describes the logic to be built.
 
 ## Results
 
@@ -75,6 +75,25 @@ slow, hot corner does not settle within the hold window; its cause is recorded u
 voltage's ripple at 50 MHz and the oscillator's Kv at the preset, and it is an estimate from the
 schematic pump, not from a drawn one.
 
+### Loop model (model bench)
+
+The model bench fits the edge-by-edge model from block runs at the corner and takes the loop's figures
+over every N, both window edges and the centre, and -40, 25 and 125 C (the document Loop model gives
+the runs and the operating points). Runs of `signoff sim signoff/spikel.toml model --corner ...` on
+2026-12-21; the figures are from the model, fitted to schematic block runs.
+
+| Corner | Least bandwidth (MHz) | Greatest bandwidth (MHz) | Least phase margin (deg) | Spur at 1 GHz (dBc) | CPU (min) |
+|---|---|---|---|---|---|
+| tt_1v80_25C | 1.03 | 5.09 (not met) | 46.3 (not met) | -83.5 | 6.2 |
+| ss_1v71_125C | 0.73 (not met) | 3.23 | 51.4 | -123.9 | 7.8 |
+| ff_1v89_m40C | 1.47 | 5.98 (not met) | 49.1 (not met) | -84.0 | 7.7 |
+
+The limits are 1 to 4 MHz and 50 deg. The greatest bandwidth and the least margin fall at N = 20 and
+-40 C, on band 7 near the window's lower edge, where Kv is 875 to 1088 MHz/V; the least bandwidth at
+N = 12 and 125 C at the window's upper edge. The spur is the analytical ripple model's and leaves out
+the pump's charge sharing and feedthrough. The CPU time is that of the block runs with up to eight
+other simulations on the machine.
+
 ### Other runs at tt_1v80_25C
 
 | Run | Figure |
@@ -106,7 +125,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make test` | Runs the unit tests of the measurement code and the scripts. |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
-`make pump`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
+`make pump`, `make model`, `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `.ci/run`
 sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
