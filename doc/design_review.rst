@@ -26,7 +26,8 @@ Findings on the plan
      - The pump unit is a fraction of VDD across the filter's own resistor segment, so Icp·R2 holds. C3
        is at most C1/5. The poles are placed for 53 deg at every N, corner and window edge.
      - ``phase_margin``, ``bandwidth_low``, ``bandwidth_high`` (model)
-     - not yet (hand calculation in the loop filter's source only)
+     - covered by the model bench, with the filter from its AC run at each temperature; not met on the
+       schematic fit of 2026-12-21 (46.3 deg and 5.09 MHz at tt, 0.73 MHz at ss), pending
    * - 2
      - Fast corner at -40 C, N = 12, control voltage at the lower window edge: an nfet_01v8 V-to-I input
        sits at threshold, so Kv collapses while a two-point tuning curve hides it.
@@ -34,7 +35,8 @@ Findings on the plan
      - The V-to-I input stays 0.15 V above threshold down to 0.40 V. The oscillator bench measures five
        voltages a band and prints Kv at the window edges and centre.
      - ``oscillator`` Kv figures; ``bandwidth_low`` (model)
-     - covered by the oscillator bench; the model is not yet built
+     - covered by the oscillator bench and by the model bench, which takes Kv as the local slope at both
+       window edges and the centre
    * - 3
      - N = 20 with the target just above a band boundary: the binary search ends a whole step plus a
        count away, beyond the control voltage's reach from ``vmid``, and a new search repeats it.
@@ -51,7 +53,7 @@ Findings on the plan
        in under 1 us.
      - ``lock_time`` (model with the measured preset); preset run of the bias block
      - preset run at tt (``make preset``, schematic): ``cpout`` within 10 mV 1.34 us after ``pd`` falls, 0.83 us after ``vmid``
-       settles; not yet for the model
+       settles; the model's preset path, fitted at the same corner, gives 1.36 us
    * - 5
      - N rewritten from 16 to 20 while locked: the control voltage rails, a per-cycle edge rule never
        sees a loss, and ``locked`` stays high.
@@ -74,8 +76,8 @@ Findings on the plan
      - Split, staggered switches with slew-limited gate drivers make the frequency change over at least
        3 us. The tracker waits 256 cycles after a step.
      - band-step run of the VCO (``make band-step``); ``ramp_error`` (model)
-     - covered by the band-step run (``make band-step``, schematic: band 4 to 5 at tt moves over 3.18 us, 10% to 90%); the ramp is
-       not yet built
+     - covered by the band-step run (``make band-step``, schematic: band 4 to 5 at tt moves over 3.18 us, 10% to 90%);
+       the model's quasi-static step gives 3.32 us; the ramp is not yet built
    * - 8
      - Every ``loop`` run repeated the whole model with two 5 ms ramps before a 30-minute transistor run,
        well past the time allowed.

@@ -97,6 +97,11 @@ Block runs
 The ring runs use KLU. A run whose operating point falls back to a transient fails, as does any ngspice
 error.
 
+The header that every run includes sets the corner's temperature with ``.temp``. The runs at other
+temperatures set theirs with ``option temp=`` in the control section before each analysis, which
+overrides the header's (a test compares it with a deck whose later ``.temp`` line sets the same
+temperature). Note that ``.options temp=`` in the netlist does not override a ``.temp`` line.
+
 Figures
 -------
 

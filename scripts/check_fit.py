@@ -23,6 +23,29 @@ def grid(corner, temperature: float, bands: list[int]) -> list[dict]:
             for band in bands for voltage in VOLTAGES]
 
 
+def preset_time(parameters, temperature: float) -> float:
+    """Time from pd falling to cpout within 10 mV of vmid, with cal held, to one reference period."""
+    loop = model.Loop(parameters, temperature)
+    loop.cycle(1, 0, 10, 10, 0, 1, temperature)
+    last = 0
+    for k in range(1, 200):
+        loop.cycle(0, 1, 10, 10, 0, 1, temperature)
+        if abs(loop.state[0] - parameters["vmid"]) > 0.01:
+            last = k
+    return (last + 1) * model.REF_PERIOD
+
+
+def band_step(parameters, temperature: float, control: float, band: int = 4) -> tuple[float, float, float]:
+    """Frequency before and after one band step in tracking mode with the pump off, and its 10 to 90% time."""
+    tuning = model.Tuning(parameters)
+    loop = model.Loop(parameters, temperature, vctrl=control, band=band, n=20)
+    hertz = np.array([loop.cycle(0, 0, 10, 0, band + 1, 0, temperature).frequency for _ in range(500)])
+    before = tuning.frequency(control, band, temperature)
+    after = hertz[-1]
+    share = (hertz - before) / (after - before)
+    return before, after, (np.argmax(share > 0.9) - np.argmax(share > 0.1)) * model.REF_PERIOD
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_1v80_25C")
@@ -39,6 +62,14 @@ def main() -> int:
     tuning = model.Tuning(parameters)
     temperatures = [corner.temp] + [t for t in tuning.temperatures if t != corner.temp]
     print(f"tuning check at {corner.name} against {path}", flush=True)
+
+    # the preset and a band step, from the model alone
+    print(f"model preset: cpout within 10 mV of vmid {preset_time(parameters, corner.temp) * 1e6:.2f} us "
+          "after pd falls", flush=True)
+    centre = round(0.85 / 1.8 * corner.vdd, 4)
+    before, after, duration = band_step(parameters, corner.temp, centre)
+    print(f"model band step 4 to 5 at {centre} V: {before / 1e6:.1f} to {after / 1e6:.1f} MHz, "
+          f"10 to 90% in {duration * 1e6:.2f} us", flush=True)
 
     # dense ring runs, two at a time
     runs = fit.Runs(corner)
