@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 
-.PHONY: venv test loop behavioural oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test lint loop behavioural oscillator pump check-netlists tables block band-step preset plots signoff
 
 # set up the Python environment
 venv: .venv/.installed
@@ -13,9 +13,13 @@ venv: .venv/.installed
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-# unit tests of the measurements and scripts
-test: venv
+# unit tests of the measurements, scripts and logic, after the lint
+test: venv lint
 	$(PYTHON) -m pytest -v
+
+# Verilator and Yosys lint of spikel_ctrl
+lint:
+	scripts/lint.sh
 
 # the transistor loop at one corner, with its figures
 loop: venv
