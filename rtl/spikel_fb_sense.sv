@@ -22,9 +22,8 @@ module spikel_fb_sense #(
 
     // convert to binary
     always_comb begin
-        binary[WIDTH-1] = gray_seen[WIDTH-1];
-        for (int i = WIDTH - 2; i >= 0; i--) begin
-            binary[i] = binary[i+1] ^ gray_seen[i];
+        for (int i = 0; i < WIDTH; i++) begin
+            binary[i] = ^(gray_seen >> i);
         end
     end
 
