@@ -1,67 +1,137 @@
 Control logic
 =============
 
-``spikel_ctrl`` is the synthesisable SystemVerilog that starts, calibrates and tracks the loop. It is
-not built yet, and this page is its description. The logic runs in three clock domains: ``pclk`` for the
-APB registers (up to 100 MHz), ``ref`` for every control function (50 MHz), and ``fb`` for one free-running
-Gray counter. The ``fb`` count crosses into ``ref`` through two-stage synchronisers sampled on the falling
-edge of ``ref``, so a locked ``fb`` edge never lies near the sample.
+``spikel_ctrl`` is the synthesisable SystemVerilog in ``rtl/`` that starts, calibrates and tracks the loop.
+It runs in three clock domains: ``pclk`` for the APB registers (up to 100 MHz), ``ref`` for every control
+function (50 MHz), and ``fb`` for one free-running Gray counter of feedback edges. The ``fb`` count crosses
+into ``ref`` through two-stage synchronisers clocked on the falling edge of ``ref``, so a locked ``fb``
+edge never lies near the sample and the count is exact once the loop is locked. Every output towards the
+analog blocks comes straight from a flip-flop clocked by ``ref``, so none of them can glitch.
+
+Ports
+-----
+
+================ ========= ===================================================================================
+Port             Direction Function
+================ ========= ===================================================================================
+``rst_n``        in        asynchronous reset, active low, released in each domain by its own synchroniser
+``pclk``         in        APB clock, up to 100 MHz
+``psel``         in        APB select
+``penable``      in        APB enable
+``pwrite``       in        APB write
+``paddr[4:0]``   in        byte address
+``pwdata[31:0]`` in        write data
+``prdata[31:0]`` out       read data, zero unless a read is selected
+``pready``       out       always 1 (no wait states)
+``pslverr``      out       error on an illegal N, an unmapped address or an address off a word boundary
+``ref_clk``      in        50 MHz reference, the ``ref`` domain
+``fb``           in        divider output
+``above``        in        window comparator, control voltage above the window; valid after the falling edge
+                           of ``ref`` and registered on its next rising edge
+``below``        in        window comparator, control voltage below the window, timed as ``above``
+``m[3:0]``       out       counter modulus, N/2
+``cp_code[3:0]`` out       pump units, N/2
+``band_t[6:0]``  out       thermometer band code, ``band_t[i]`` set for every i below the band (band 0 slowest)
+``band_fast``    out       fast band switching, set in ``BIAS`` and ``SEARCH``
+``cal``          out       hold the PFD in reset and preset ``cpout`` to ``vmid``
+``pd``           out       power down, set in ``OFF``
+================ ========= ===================================================================================
 
 Registers
 ---------
 
-======== ====== ==========================================================================================
+Reserved bits read as zero and are ignored on writes.
+
+======== ====== ======================================================================================
 Register Offset Fields
-======== ====== ==========================================================================================
-CTRL     0x00   ``enable``, ``start`` (self-clearing, runs calibration), ``track_en``, ``soft_reset``
-CONFIG   0x04   ``n[4:0]``, even from 12 to 20. Any other value returns PSLVERR and is not stored.
-                ``cp_code`` follows as n/2.
-BAND     0x08   ``override``, ``band[2:0]``. Reads back the band in use.
-STATUS   0x0C   ``locked``, ``lost`` (sticky, write 1 to clear), ``cal_done``, ``cal_fail``,
-                ``band_limit``, ``state[2:0]``
-COUNT    0x10   last frequency count
-======== ====== ==========================================================================================
+======== ====== ======================================================================================
+CTRL     0x00   ``enable`` [0], ``start`` [1] (reads 0), ``track_en`` [2], ``soft_reset`` [3] (reads 0)
+CONFIG   0x04   ``n`` [4:0], reset value 20
+BAND     0x08   ``band`` [2:0], ``override`` [3]. A write sets the override band; a read returns the band
+                in use.
+STATUS   0x0C   ``locked`` [0], ``lost`` [1] (sticky, write 1 to clear), ``cal_done`` [2], ``cal_fail``
+                [3], ``band_limit`` [4], ``state`` [10:8]
+COUNT    0x10   ``count`` [7:0], feedback edges in the last 32 reference cycles
+======== ====== ======================================================================================
 
-Sequencer
----------
+A write to CONFIG is refused with PSLVERR, and not stored, unless the whole value written is 12, 14, 16,
+18 or 20. ``m`` and ``cp_code`` follow the stored N at once. Settings reach the ``ref`` domain as one word,
+about 100 to 200 ns after the write, so a CONFIG write followed by a CTRL write is always seen in that
+order. Two settings written closer together than that may be merged, but ``start`` and ``soft_reset`` are
+never lost. STATUS, COUNT and the band read back through BAND lag the ``ref`` domain by the same time.
 
-The sequencer runs ``OFF``, ``BIAS``, ``SEARCH``, ``ACQUIRE`` and ``LOCKED``. ``cal`` is asserted on entry
-to ``BIAS`` and held for 50 reference cycles, so the filter is precharged to ``vmid`` before the first
-count. In ``SEARCH`` the logic sets ``band_fast`` and runs a binary search over the 3-bit band. Each trial
-band is held for 16 cycles and then ``fb`` is counted over 32 reference cycles against 32. A last trial
-counts the neighbouring band on the other side of the target and keeps whichever count is nearer 32. The
-band left is then at most half a step plus one count from the target, which the control voltage reaches
-from ``vmid`` at every corner. In ``ACQUIRE`` the loop is closed.
+Starting the loop
+-----------------
 
-Calibration fails only when an end band cannot reach the target. The search holds the control voltage at
-``vmid``, and the control voltage still covers about 13% (about four counts of 32) on either side, so an
-end band whose count is off by four counts or less in the same direction enters ``ACQUIRE`` as any other
-band does. Only an end band that counts wrong by more than that sets ``cal_fail``, parks the sequencer and
-turns the pump off.
+You write N to CONFIG, then ``enable`` and ``start`` together to CTRL, with ``track_en`` if the loop is to
+follow temperature. ``start`` has no effect while ``enable`` is clear. You then poll STATUS until
+``locked`` or ``cal_fail`` is set. Clearing ``enable`` powers the loop down from any state.
+
+=== =========== ==== ===== ============= =========================================================
+No. State       pd   cal   band_fast     Leaves for
+=== =========== ==== ===== ============= =========================================================
+0   ``OFF``     1    0     0             ``BIAS`` on ``start``
+1   ``BIAS``    0    1     1             ``SEARCH`` after 50 cycles (``ACQUIRE`` with ``override``)
+2   ``SEARCH``  0    1     1             ``ACQUIRE``, or ``PARK`` if calibration fails
+3   ``ACQUIRE`` 0    0     0             ``LOCKED``; ``BIAS`` after a second recovery failure
+4   ``LOCKED``  0    0     0             ``ACQUIRE`` on loss of lock
+5   ``PARK``    0    1     0             ``BIAS`` on ``start``, ``OFF`` when disabled
+=== =========== ==== ===== ============= =========================================================
+
+``cal`` rises on entry to ``BIAS`` and holds the filter at ``vmid`` for 50 reference cycles while the bias
+settles, so the first count starts from the preset. A ``start`` in any state runs calibration again from
+``BIAS`` and clears ``cal_done``, ``cal_fail``, ``band_limit`` and the relock rule below.
+
+Band search
+-----------
+
+In ``SEARCH`` a binary search runs over the 3-bit band from band 4. Each trial band is held for 16 cycles
+and ``fb`` is then counted over 32 reference cycles, so a trial takes 49 cycles with the count's own
+latency. A trial that counts 32 or less keeps its bit, because the target is then at or above that band.
+After the third trial, one more trial counts the neighbouring band on the other side of the target (the
+band above if the last trial counted 32 or less, the band below otherwise), and the band whose count is
+nearer 32 is kept. On a tie the last binary trial is kept. If the last binary trial was band 7 and counted
+32 or less, no band lies above it and the search ends there. The search takes 196 cycles (3.9 µs).
+
+Calibration fails only at an end band. If the band kept is band 0 or band 7 and its count is further than
+3 from 32, the sequencer sets ``cal_fail``, parks in ``PARK`` with ``cal`` asserted (PFD in reset, so the
+pump is off, and ``cpout`` held at ``vmid``) and leaves the oscillator running, so COUNT keeps showing the
+end band's count. An end band within 3 counts enters ``ACQUIRE`` as any other band does, because the
+control voltage can pull it that far from ``vmid`` at the lowest supply and the least Kv/f. The search
+restarts if N changes while it runs.
 
 Lock detector
 -------------
 
-The detector accumulates the difference between the ``ref`` and ``fb`` edge counts. Lock is declared when
-the difference has stayed unchanged for 64 cycles. Loss of lock is flagged when the difference departs
-from its locked value by two, or by one for 64 consecutive cycles. A slip or a small frequency error is
-then caught, while a band step that briefly carries an ``fb`` edge past the sample is not.
+The detector subtracts the synchronised ``fb`` edge count from a count of ``ref`` edges, modulo 256. Lock
+is declared when the difference has stayed unchanged for 64 consecutive cycles. Loss of lock is flagged
+when the difference departs from its value at lock by two, or by one for 64 consecutive cycles. A slip or
+a small frequency error is then caught, while a band step that briefly carries an ``fb`` edge past the
+sample is not. On a loss, ``lost`` is set and the sequencer returns to ``ACQUIRE``.
 
-After a loss, lock is declared again only when the difference has stayed unchanged for 64 cycles and the
-window comparators report neither ``above`` nor ``below``. In band 0 or band 7 the window condition is not
+After a loss, lock is declared again only when the difference has stayed unchanged for 64 cycles with
+neither ``above`` nor ``below`` set in any of them. In band 0 or band 7 the window condition is not
 applied, because no further band can be reached there. Without this rule a clock held a fraction of a
-percent off frequency by a saturated control voltage would be declared locked again before the 256-cycle
-recovery could step the band.
+percent off frequency by a saturated control voltage would be declared locked again before recovery could
+step the band. The rule stays in force until lock is declared or calibration is started again.
 
-Recovery and tracking
----------------------
+Recovery
+--------
 
-On loss of lock the sequencer returns to ``ACQUIRE``. If lock is not regained in 256 cycles, the band
-steps by one toward the side where the window comparators see the control voltage, and after a second
-failure the sequencer returns to ``SEARCH``. In ``LOCKED`` with ``track_en`` set, ``above`` held for 16
-cycles steps to the next faster band and ``below`` held for 16 cycles to the next slower one. The tracker
-then waits 256 cycles, longer than a band transition. At band 0 or band 7 it sets ``band_limit`` instead
-of stepping.
+``ACQUIRE`` has a 256-cycle timer, after a search as well as after a loss. If lock is not declared in that
+time, the band steps by one toward the side that the comparators report (``above`` to the next faster band,
+``below`` to the next slower one, nothing if neither is set or the end band is reached) and the timer
+restarts. A second failure returns the sequencer to ``BIAS``, so the filter is precharged to ``vmid``
+again before a new search.
+
+Drift tracking
+--------------
+
+In ``LOCKED`` with ``track_en`` set and no override, ``above`` held for 16 consecutive cycles steps to the
+next faster band and ``below`` held for 16 cycles steps to the next slower one. ``band_fast`` stays clear,
+so the band transition is slow and the loop follows it. The tracker then ignores the comparators for 256
+cycles, longer than a band transition. At band 7 with ``above``, or band 0 with ``below``, it sets
+``band_limit`` instead of stepping. ``band_limit`` clears on the next step or a new calibration.
 
 Changing N
 ----------
@@ -69,5 +139,59 @@ Changing N
 A write to ``n`` drives the counter's ``m[3:0]`` and the pump's ``cp_code`` at once. The counter is a
 shift register with a feedback gate and no reload, so the new modulus changes the cycle within five
 ``fb`` clocks, wherever the count stands, and the ``fb`` period in which the write lands can be shorter or
-longer than either modulus. The lock detector sees the change as a loss, and the sequencer returns to
-``ACQUIRE`` as it does for any loss.
+longer than either modulus. The lock detector sees the change as a loss, and the sequencer recovers as it
+does from any loss, with a band step and then a new search if the new target is out of the band's reach.
+
+Band override and soft reset
+----------------------------
+
+With ``override`` set, the band written to BAND is used in every state, the search is skipped (``BIAS``
+goes straight to ``ACQUIRE``), and neither recovery nor the tracker moves the band. When ``override`` is
+cleared the band in use stays where it was and tracking resumes.
+
+``soft_reset`` returns the ``ref`` domain to its reset state (``OFF``, status bits and the relock rule
+cleared) and clears ``enable``, ``track_en`` and ``lost``. CONFIG and BAND keep their contents, so a new
+``start`` with ``enable`` runs the same set-up again.
+
+Clock-domain crossings
+----------------------
+
+============================== ==================================================================================
+Crossing                       Scheme
+============================== ==================================================================================
+``rst_n`` into each domain     asynchronous assertion, release through two flip-flops of that domain's clock
+CTRL, CONFIG, BAND to ``ref``  one 13-bit word held in ``pclk`` flip-flops and taken by a toggle handshake
+                               through two-stage synchronisers; ``start`` and ``soft_reset`` travel as toggles
+Status and COUNT to ``pclk``   one 19-bit word by the same handshake; a loss travels as a toggle, and ``lost`` is
+                               kept in the ``pclk`` domain
+``fb`` count to ``ref``        8-bit Gray code from ``fb`` flip-flops, two stages on the falling edge of ``ref``
+``above``, ``below``           already synchronous to ``ref`` (latched on its falling edge), one rising-edge register
+============================== ==================================================================================
+
+Modules
+-------
+
+========================= ====================================================================
+Module                    Contents
+========================= ====================================================================
+``spikel_ctrl``           top level
+``spikel_apb_regs``       APB registers, in ``pclk``
+``spikel_word_sync``      word transfer between domains by toggle handshake
+``spikel_sync``           two-stage synchroniser, on either clock edge
+``spikel_reset_sync``     reset synchroniser
+``spikel_fb_counter``     Gray counter of ``fb`` rising edges
+``spikel_fb_sense``       synchronised ``fb`` count in ``ref``, in binary
+``spikel_freq_meter``     ``fb`` edges over 32 reference cycles
+``spikel_lock_detect``    lock and loss detector with the relock rule
+``spikel_tracker``        drift tracker
+``spikel_sequencer``      states, band search, recovery and the registered analog controls
+========================= ====================================================================
+
+Verification
+------------
+
+``make lint`` runs Verilator (``--lint-only -Wall``) and a generic Yosys synthesis through ``read_slang``
+that must finish with no warning, latch or combinational loop. ``make test`` runs the lint and then the
+unit tests, which include two cocotb runs in Icarus: direct-stimulus tests of the registers and sequences
+around an idealised loop (``tests/logic/``), and the reset test, which fails on any unknown output during
+and after reset and after a read of every register.

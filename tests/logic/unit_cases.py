@@ -125,6 +125,8 @@ async def search_and_lock(dut):
     assert states == ["OFF", "BIAS", "SEARCH", "ACQUIRE", "LOCKED"]
     assert recorder.bands() == [4, 6, 7, 6]
     assert recorder.cycles_in("BIAS") == 50
+    print(f"search: {recorder.cycles_in('SEARCH')} cycles in SEARCH, {recorder.cycles_in('ACQUIRE')} in ACQUIRE")
+    assert recorder.cycles_in("SEARCH") == 4 * 49
 
     # cal over BIAS and SEARCH, band_fast only while searching
     for record in recorder.records:
