@@ -210,6 +210,9 @@ class LoopDriver:
             result = self.loop.cycle(pd=outputs.pd, cal=outputs.cal, m=outputs.m, cp_code=outputs.cp_code,
                                      band=band, band_fast=outputs.band_fast, temperature_c=temperature)
 
+            if result.above is None or result.below is None:
+                raise HarnessError("the loop gives no comparator decisions (no window part)")
+
             # schedule this cycle's feedback edges and comparator decisions
             rises = pack_edges(result.fb_rises)
             falls = pack_edges(result.fb_falls)
