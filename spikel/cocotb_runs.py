@@ -89,3 +89,111 @@ def run(module: str, workdir: Path, module_dir: Path = BENCH_DIR, testcase: str 
     cases = read_junit(junit)
     figures = json.loads(results_json.read_text()) if results_json.is_file() else {}
     return cases, figures
+
+
+# runs for the model bench
+
+RAMP_CYCLES = 250_000
+LOCK_RUNS = ((12, -40.0), (12, 125.0), (20, -40.0), (20, 125.0))
+LOCK_LIMIT_US = 40.0
+BIG_STEP = (6, 7)
+
+
+def _model_run(test: str, workdir: Path, settings: dict) -> dict:
+    cases, figures = run("model_runs", workdir, testcase=test, settings=settings)
+    figures["passed"] = cases == [(test, True)]
+    return figures
+
+
+def lock_from_reset(parameters_json: Path, workdir: Path, n: int, temperature_c: float) -> dict:
+    """Reset, program N and start with tracking on; the figures include lock_time_us, or None."""
+    return _model_run("lock_from_reset", workdir,
+                      {"parameters": str(parameters_json), "n": n, "temperature": temperature_c})
+
+
+def temperature_ramp(parameters_json: Path, workdir: Path, n: int, band: int, cycles: int = RAMP_CYCLES,
+                     temperatures=(-40.0, 125.0)) -> dict:
+    """Lock at the band at the low temperature, hand the band to the tracker, then ramp to the high
+    temperature and back over the cycles."""
+    return _model_run("temperature_ramp", workdir,
+                      {"parameters": str(parameters_json), "n": n, "band": band, "cycles": cycles,
+                       "temperatures": list(temperatures)})
+
+
+def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: int = 2,
+                     cycles: int = RAMP_CYCLES) -> dict:
+    """Lock from reset at N = 12 and 20 at both temperature ends, and the temperature ramps at N = 12 and
+    20 from near each window edge. Prints every run and returns the bench's figures. Raises
+    CocotbRunError, after printing, if a run failed to run or a band step it was set up for did not occur."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from spikel.model import Tuning
+    from spikel.scenarios import ramp_plans
+
+    workdir = Path(workdir)
+    window = (parameters["window_low"] + parameters["window_low_offset"],
+              parameters["window_high"] + parameters["window_high_offset"])
+    plans = ramp_plans(Tuning(parameters), window)
+    for plan in plans:
+        expected = ", ".join(f"{a} to {b} near {t:.0f} C" for t, a, b in plan.steps) or "none"
+        print(f"ramp plan: N = {plan.n}, {plan.edge} edge: band {plan.band} at {plan.control:.3f} V; "
+              f"expected steps {expected}", flush=True)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        locks = [pool.submit(lock_from_reset, parameters_json, workdir / f"lock_n{n}_{temperature:g}C", n, temperature)
+                 for n, temperature in LOCK_RUNS]
+        ramps = [pool.submit(temperature_ramp, parameters_json, workdir / f"ramp_n{plan.n}_{plan.edge}", plan.n,
+                             plan.band, cycles) for plan in plans]
+        lock_results = [job.result() for job in locks]
+        ramp_results = [job.result() for job in ramps]
+
+    # lock from reset
+    problems = []
+    times = []
+    for (n, temperature), result in zip(LOCK_RUNS, lock_results):
+        if result.get("lock_time_us") is None or not result["passed"]:
+            print(f"lock: N = {n} at {temperature:g} C did not lock within {LOCK_LIMIT_US:g} us")
+            times.append(LOCK_LIMIT_US)
+        else:
+            times.append(result["lock_time_us"])
+
+    # ramps, and the steps they were set up for
+    steps = 0
+    directions = set()
+    big_step = False
+    for plan, result in zip(plans, ramp_results):
+        if not result["passed"] or "ramp_slips" not in result:
+            problems.append(f"ramp N = {plan.n} from the {plan.edge} edge did not run to its end")
+            continue
+        up = sum(1 for _, a, b in plan.steps if b > a)
+        down = len(plan.steps) - up
+        steps += result["steps_up"] + result["steps_down"]
+        directions |= {"up"} if result["steps_up"] else set()
+        directions |= {"down"} if result["steps_down"] else set()
+        big_step |= any({a, b} == set(BIG_STEP) for _, a, b in result["steps"])
+        print(f"ramp: N = {plan.n} from the {plan.edge} edge: steps up {result['steps_up']} "
+              f"(expected {up}), down {result['steps_down']} (expected {down}), "
+              f"slips {result['ramp_slips']}, lock drops {result['ramp_lock_drops']}, "
+              f"peak error {result['ramp_error_ns']:.3f} ns, {result['cpu_seconds']:.0f} s of simulator CPU")
+        if result["steps_up"] < up or result["steps_down"] < down or result["jumps"]:
+            problems.append(f"ramp N = {plan.n} from the {plan.edge} edge missed the steps it was set up for")
+    if directions != {"up", "down"}:
+        problems.append(f"the ramps stepped only {', '.join(sorted(directions)) or 'never'}")
+    if not big_step:
+        problems.append(f"no ramp made the step between bands {BIG_STEP[0]} and {BIG_STEP[1]}")
+
+    ran = [result for result in ramp_results if "ramp_slips" in result]
+    figures = {
+        "lock_time_us": max(times),
+        "ramp_band_steps": steps,
+        "ramp_slips": sum(result["ramp_slips"] for result in ran) if ran else None,
+        "ramp_lock_drops": sum(result["ramp_lock_drops"] for result in ran) if ran else None,
+        "ramp_error_ns": max(result["ramp_error_ns"] for result in ran) if ran else None,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    if problems:
+        for problem in problems:
+            print(f"logic runs: {problem}")
+        raise CocotbRunError("; ".join(problems))
+    return figures

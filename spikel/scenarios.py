@@ -1,0 +1,221 @@
+"""Operating points for the logic's cases and ramps, found from the fitted tuning curves."""
+
+from dataclasses import dataclass, field
+
+REF_HZ = 50e6
+TARGET_COUNT = 32
+REACH_COUNTS = 3
+MODULI = (12, 14, 16, 18, 20)
+TEMPERATURES = (-40.0, 125.0)
+BANDS = range(8)
+GRID = 34
+RAMP_POINTS = 2000
+
+
+class ScenarioError(ValueError):
+    pass
+
+
+def count_at(tuning, band: int, n: int, temperature: float, control: float) -> float:
+    """Feedback edges over 32 reference cycles at a fixed band and control voltage."""
+    return TARGET_COUNT * tuning.frequency(control, band, temperature) / (n * REF_HZ)
+
+
+def _grid(low: float, high: float, points: int = GRID) -> list[float]:
+    return [low + (high - low) * k / points for k in range(points + 1)]
+
+
+def _root(function, low: float, high: float) -> float | None:
+    """The first sign change of function between low and high, refined by bisection."""
+    points = _grid(low, high)
+    values = [function(point) for point in points]
+    for a, fa, b, fb in zip(points, values, points[1:], values[1:]):
+        if fa == 0:
+            return a
+        if fa * fb < 0:
+            for _ in range(50):
+                middle = (a + b) / 2
+                fm = function(middle)
+                if fa * fm <= 0:
+                    b = middle
+                else:
+                    a, fa = middle, fm
+            return (a + b) / 2
+    return None
+
+
+@dataclass
+class Point:
+    n: int
+    band: int
+    temperature: float
+    note: str
+    held: dict = field(default_factory=dict)
+
+
+def held_note(held: dict) -> str:
+    """Words for a set of held band units (logic band b reaches the model as min(max(b, lowest), highest))."""
+    if not held:
+        return "no band unit held"
+    if "highest" in held:
+        k = held["highest"]
+        return f"band units {k} to 6 held switched in, so the logic's bands {k} to 7 give band {k}"
+    k = held["lowest"]
+    return f"band units 0 to {k - 1} held switched out, so the logic's bands 0 to {k} give band {k}"
+
+
+def band_boundary(tuning, vmid: float, temperatures=TEMPERATURES) -> Point:
+    """N, band and temperature that put the target midway, in counts, between two adjacent bands."""
+    for n in MODULI[::-1]:
+        for band in range(7):
+            def excess(temperature, band=band, n=n):
+                return (count_at(tuning, band, n, temperature, vmid)
+                        + count_at(tuning, band + 1, n, temperature, vmid) - 2 * TARGET_COUNT)
+
+            temperature = _root(excess, *temperatures)
+            if temperature is None:
+                continue
+            below = count_at(tuning, band, n, temperature, vmid)
+            above = count_at(tuning, band + 1, n, temperature, vmid)
+            if below < TARGET_COUNT < above:
+                return Point(n, band, temperature,
+                             f"bands {band} and {band + 1} count {below:.2f} and {above:.2f} at vmid")
+    raise ScenarioError("no N and temperature in range puts the target midway between two bands")
+
+
+def end_band_beyond(tuning, vmid: float, share: float, temperatures=TEMPERATURES) -> Point:
+    """An end band that misses the target at vmid by the given share: a fitted end band if one does at
+    some N and temperature in range, or else an inner band made the end band by holding band units."""
+    choices = [(7, 7), (0, 0)] + [(7, k) for k in range(6, 0, -1)] + [(0, j) for j in range(1, 7)]
+    for end, band in choices:
+        for n in MODULI:
+            target = n * REF_HZ
+
+            def miss(temperature, band=band, end=end, target=target):
+                frequency = tuning.frequency(vmid, band, temperature)
+                ratio = target / frequency if end == 7 else frequency / target
+                return ratio - 1 - share
+
+            temperature = _root(miss, *temperatures)
+            if temperature is None:
+                continue
+            held = {} if band == end else ({"highest": band} if end == 7 else {"lowest": band})
+            count = count_at(tuning, band, n, temperature, vmid)
+            return Point(n, end, temperature, f"the end band counts {count:.2f} at vmid", held)
+    raise ScenarioError(f"no band in range misses the target by {share:.0%} at vmid")
+
+
+def end_band_far_short(tuning, vmid: float, n: int, temperature: float, counts: float) -> Point:
+    """The fastest fitted band that counts at least `counts` short of 32 at vmid, held as band 7."""
+    for band in range(7, -1, -1):
+        count = count_at(tuning, band, n, temperature, vmid)
+        if count <= TARGET_COUNT - counts:
+            held = {} if band == 7 else {"highest": band}
+            return Point(n, 7, temperature, f"the end band counts {count:.2f} at vmid", held)
+    raise ScenarioError(f"no band counts {counts} short of 32 at N = {n} and {temperature} C")
+
+
+def saturation(tuning, shortfall: float, temperatures=TEMPERATURES) -> tuple[Point, float]:
+    """A band and two temperatures: at the first the band reaches the target inside its range, at the
+    second its frequency at the end of the range misses the target by the given share."""
+    for n in MODULI[::-1]:
+        target = n * REF_HZ
+        for band in range(1, 7):
+            for edge, sign in ((tuning.high, 1), (tuning.low, -1)):
+                def miss(temperature, band=band, edge=edge, sign=sign):
+                    return sign * (1 - tuning.frequency(edge, band, temperature) / target) - shortfall
+
+                temperature = _root(miss, *temperatures)
+                if temperature is None:
+                    continue
+                for start in sorted(temperatures, key=lambda t: -abs(t - temperature)):
+                    control = tuning.voltage_for(target, band, start)
+                    if control is not None and abs(start - temperature) > 20:
+                        edge_name = "top" if sign > 0 else "bottom"
+                        return (Point(n, band, start, f"locks at {control:.3f} V; at the range's {edge_name}",
+                                      {}), temperature)
+    raise ScenarioError(f"no band saturates {shortfall:.1%} from the target in range")
+
+
+def last_band_drift(tuning, window_high: float, temperatures=TEMPERATURES) -> tuple[Point, float]:
+    """A band held as the last one, an N and two temperatures: the lock voltage lies inside the window at
+    the first and between the window's top and the range's top at the second."""
+    for band in range(7, -1, -1):
+        for n in MODULI:
+            target = n * REF_HZ
+            for cold, hot in (temperatures, temperatures[::-1]):
+                start = tuning.voltage_for(target, band, cold)
+                end = tuning.voltage_for(target, band, hot)
+                if start is None or end is None or start > window_high - 0.1 or end <= window_high + 0.02:
+                    continue
+                held = {} if band == 7 else {"highest": band}
+                return (Point(n, 7, cold, f"band {band} locks at {start:.3f} V, and at {end:.3f} V at {hot:g} C",
+                              held), hot)
+    raise ScenarioError("no band's lock voltage crosses the window's top in range")
+
+
+def other_reachable_band(tuning, n: int, temperature: float, vmid: float, window) -> int:
+    """A band other than the search's that reaches the target inside the window."""
+    target = n * REF_HZ
+    nearest = min(BANDS, key=lambda b: abs(tuning.frequency(vmid, b, temperature) - target))
+    for band in sorted(BANDS, key=lambda b: abs(b - nearest)):
+        control = tuning.voltage_for(target, band, temperature)
+        if band != nearest and control is not None and window[0] < control < window[1]:
+            return band
+    raise ScenarioError(f"no second band reaches N = {n} inside the window at {temperature} C")
+
+
+def triangle_temperatures(low: float, high: float, points: int = RAMP_POINTS) -> list[float]:
+    half = points // 2
+    rising = [low + (high - low) * k / half for k in range(half + 1)]
+    return rising + rising[-2::-1]
+
+
+def predict_steps(tuning, n: int, band: int, window, temperatures: list[float]) -> list[tuple[float, int, int]]:
+    """Band steps that the tracker makes as the temperature follows the list, taking the lock voltage as
+    settled at each point: (temperature, from band, to band)."""
+    target = n * REF_HZ
+    steps = []
+    for temperature in temperatures:
+        while True:
+            control = tuning.voltage_for(target, band, temperature)
+            if control is None:
+                high = tuning.frequency(tuning.high, band, temperature) < target
+                control = window[1] + 1 if high else window[0] - 1
+            if control > window[1] and band < 7:
+                steps.append((temperature, band, band + 1))
+                band += 1
+            elif control < window[0] and band > 0:
+                steps.append((temperature, band, band - 1))
+                band -= 1
+            else:
+                break
+    return steps
+
+
+@dataclass
+class RampPlan:
+    n: int
+    edge: str
+    band: int
+    control: float
+    steps: list
+
+
+def ramp_plans(tuning, window, moduli=(12, 20), low: float = -40.0, high: float = 125.0) -> list[RampPlan]:
+    """For each N, a start band at the low temperature whose lock voltage lies nearest each window edge,
+    with the band steps that the ramp is expected to make from it."""
+    temperatures = triangle_temperatures(low, high)
+    plans = []
+    for n in moduli:
+        target = n * REF_HZ
+        inside = []
+        for band in BANDS:
+            control = tuning.voltage_for(target, band, low)
+            if control is not None and window[0] <= control <= window[1]:
+                inside.append((control, band))
+        if not inside:
+            raise ScenarioError(f"no band locks inside the window at N = {n} and {low} C")
+        for edge, (control, band) in (("upper", max(inside)), ("lower", min(inside))):
+            plans.append(RampPlan(n, edge, band, control, predict_steps(tuning, n, band, window, temperatures)))
+    return plans

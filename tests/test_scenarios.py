@@ -1,0 +1,108 @@
+"""Tests of the operating points found for the logic's cases and ramps."""
+
+import pytest
+
+from spikel import scenarios
+
+
+class LinearTuning:
+    """Bands 12% apart, 40% a volt, a drift of `drift` per degree from 25 C."""
+
+    low, high = 0.4, 1.3
+
+    def __init__(self, drift=-0.0005, base=500e6):
+        self.drift = drift
+        self.base = base
+
+    def centre(self, band, temperature):
+        return self.base * 1.12**band * (1 + self.drift * (temperature - 25))
+
+    def frequency(self, control, band, temperature):
+        control = min(max(control, self.low), self.high)
+        return self.centre(band, temperature) * (1 + 0.4 * (control - 0.85))
+
+    def voltage_for(self, frequency, band, temperature):
+        control = 0.85 + (frequency / self.centre(band, temperature) - 1) / 0.4
+        return control if self.low <= control <= self.high else None
+
+
+WINDOW = (0.5, 1.2)
+
+
+def test_count_at():
+    tuning = LinearTuning(drift=0)
+    assert scenarios.count_at(tuning, 0, 20, 25, 0.85) == pytest.approx(16.0)
+    assert scenarios.count_at(tuning, 0, 10 + 2, 25, 0.85) == pytest.approx(32 * 500 / 600)
+
+
+def test_band_boundary():
+    tuning = LinearTuning()
+    point = scenarios.band_boundary(tuning, 0.85)
+    below = scenarios.count_at(tuning, point.band, point.n, point.temperature, 0.85)
+    above = scenarios.count_at(tuning, point.band + 1, point.n, point.temperature, 0.85)
+    assert below + above == pytest.approx(64, abs=1e-6)
+    assert below < 32 < above
+
+
+def test_end_band_beyond_holds_units_when_needed():
+    tuning = LinearTuning()
+    point = scenarios.end_band_beyond(tuning, 0.85, 0.08)
+    band = point.held.get("highest", point.held.get("lowest", point.band))
+    frequency = tuning.frequency(0.85, band, point.temperature)
+    target = point.n * 50e6
+    if point.band == 7:
+        assert target / frequency == pytest.approx(1.08, abs=1e-6)
+    else:
+        assert frequency / target == pytest.approx(1.08, abs=1e-6)
+    assert -40 <= point.temperature <= 125
+
+
+def test_end_band_far_short():
+    tuning = LinearTuning(drift=0)
+    point = scenarios.end_band_far_short(tuning, 0.85, 20, 25.0, 6)
+    # band 5 counts 28.2 and band 4 counts 25.2
+    assert point.held == {"highest": 4} and point.band == 7
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.end_band_far_short(LinearTuning(drift=0, base=2e9), 0.85, 20, 25.0, 6)
+
+
+def test_saturation():
+    tuning = LinearTuning()
+    point, temperature = scenarios.saturation(tuning, 0.005)
+    target = point.n * 50e6
+    top = tuning.frequency(tuning.high, point.band, temperature)
+    bottom = tuning.frequency(tuning.low, point.band, temperature)
+    assert min(abs(top / target - 0.995), abs(bottom / target - 1.005)) < 1e-6
+    assert tuning.voltage_for(target, point.band, point.temperature) is not None
+    assert abs(point.temperature - temperature) > 20
+
+
+def test_last_band_drift():
+    tuning = LinearTuning()
+    point, hot = scenarios.last_band_drift(tuning, WINDOW[1])
+    band = point.held.get("highest", 7)
+    target = point.n * 50e6
+    assert tuning.voltage_for(target, band, point.temperature) < WINDOW[1] - 0.1
+    assert tuning.voltage_for(target, band, hot) > WINDOW[1] + 0.02
+
+
+def test_predict_steps_both_ways():
+    tuning = LinearTuning(drift=-0.002)
+    temperatures = scenarios.triangle_temperatures(-40, 125)
+    # falling frequency with heat pushes the lock voltage up: band 3 leaves the window's top near 25.5 C
+    # and band 4 near 79 C; cooling, band 5 leaves its bottom near -2.8 C
+    steps = scenarios.predict_steps(tuning, 16, 3, WINDOW, temperatures)
+    assert [(a, b) for _, a, b in steps] == [(3, 4), (4, 5), (5, 4)]
+    assert [t for t, _, _ in steps] == pytest.approx([25.5, 79.0, -2.8], abs=0.5)
+
+
+def test_ramp_plans_start_at_the_edges():
+    tuning = LinearTuning()
+    plans = scenarios.ramp_plans(tuning, WINDOW)
+    assert [(plan.n, plan.edge) for plan in plans] == [(12, "upper"), (12, "lower"), (20, "upper"), (20, "lower")]
+    for plan in plans:
+        assert WINDOW[0] <= plan.control <= WINDOW[1]
+    upper, lower = plans[2], plans[3]
+    assert upper.control > lower.control and upper.band < lower.band
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.ramp_plans(LinearTuning(base=5e9), WINDOW)
