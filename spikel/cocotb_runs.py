@@ -1,4 +1,4 @@
-"""cocotb runs of spikel_ctrl in Icarus."""
+"""cocotb runs of spikel_ctrl in Icarus or Verilator."""
 
 import json
 import shutil
@@ -25,15 +25,29 @@ def sources(rtl_dir: Path = RTL) -> list[Path]:
     return found + [BENCH_DIR / "spikel_bench.sv"]
 
 
-def _runner(build_dir: Path, rtl_dir: Path):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise CocotbRunError("Icarus Verilog (iverilog, vvp) is not installed")
+TOOLS = {"icarus": ("iverilog", "vvp"), "verilator": ("verilator",)}
+BUILD_ARGUMENTS = {"icarus": [], "verilator": ["--timing", "--sched-zero-delay"]}
+
+
+def build(build_dir: Path, simulator: str = "icarus", rtl_dir: Path = RTL) -> Path:
+    """Compile the bench once; runs can share the folder."""
+    if simulator not in TOOLS:
+        raise CocotbRunError(f"unknown simulator {simulator}")
+    missing = [tool for tool in TOOLS[simulator] if shutil.which(tool) is None]
+    if missing:
+        raise CocotbRunError(f"{simulator} is not installed (no {', '.join(missing)})")
     from cocotb_tools.runner import get_runner
 
-    runner = get_runner("icarus")
-    runner.build(sources=sources(rtl_dir), hdl_toplevel=TOP, build_dir=build_dir, always=True,
-                 timescale=("1ps", "1ps"), log_file=build_dir / "build.log")
-    return runner
+    build_dir = Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    runner = get_runner(simulator)
+    try:
+        runner.build(sources=sources(rtl_dir), hdl_toplevel=TOP, build_dir=build_dir, always=True,
+                     build_args=BUILD_ARGUMENTS[simulator], timescale=("1ps", "1ps"),
+                     log_file=build_dir / "build.log")
+    except (SystemExit, RuntimeError) as stop:
+        raise CocotbRunError(f"{simulator} could not build the bench ({stop}); see {build_dir / 'build.log'}") from None
+    return build_dir
 
 
 def read_junit(path: Path) -> list[tuple[str, bool]]:
@@ -54,14 +68,16 @@ def read_junit(path: Path) -> list[tuple[str, bool]]:
 
 
 def run(module: str, workdir: Path, module_dir: Path = BENCH_DIR, testcase: str | None = None,
-        settings: dict | None = None, rtl_dir: Path = RTL) -> tuple[list[tuple[str, bool]], dict]:
-    """Run one cocotb test module in its own folder; return the test verdicts and the figures it wrote."""
+        settings: dict | None = None, rtl_dir: Path = RTL, simulator: str = "icarus",
+        build_dir: Path | None = None) -> tuple[list[tuple[str, bool]], dict]:
+    """Run one cocotb test module in its own folder, on a bench built there or in build_dir; return the
+    test verdicts and the figures that the module wrote."""
     workdir = Path(workdir).resolve()
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
-    build_dir = workdir / "build"
-    build_dir.mkdir()
+    if build_dir is None:
+        build_dir = build(workdir / "build", simulator, rtl_dir)
     results_json = workdir / "figures.json"
     settings_json = workdir / "settings.json"
     settings_json.write_text(json.dumps(settings or {}))
@@ -77,9 +93,12 @@ def run(module: str, workdir: Path, module_dir: Path = BENCH_DIR, testcase: str 
         "COCOTB_ANSI_OUTPUT": "0",
     }
 
-    runner = _runner(build_dir, rtl_dir)
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner(simulator)
     try:
-        runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=workdir,
+        runner.test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_dir,
+                    test_dir=workdir,
                     results_xml=str(junit), extra_env=environment, testcase=testcase, seed=1)
     except (SystemExit, RuntimeError) as stop:
         # the runner exits on a failed test under pytest; the verdicts are read below
@@ -99,29 +118,33 @@ LOCK_LIMIT_US = 40.0
 BIG_STEP = (6, 7)
 
 
-def _model_run(test: str, workdir: Path, settings: dict) -> dict:
-    cases, figures = run("model_runs", workdir, testcase=test, settings=settings)
+def _model_run(test: str, workdir: Path, settings: dict, simulator: str, build_dir: Path | None) -> dict:
+    cases, figures = run("model_runs", workdir, testcase=test, settings=settings, simulator=simulator,
+                         build_dir=build_dir)
     figures["passed"] = cases == [(test, True)]
     return figures
 
 
-def lock_from_reset(parameters_json: Path, workdir: Path, n: int, temperature_c: float) -> dict:
+def lock_from_reset(parameters_json: Path, workdir: Path, n: int, temperature_c: float,
+                    simulator: str = "icarus", build_dir: Path | None = None) -> dict:
     """Reset, program N and start with tracking on; the figures include lock_time_us, or None."""
     return _model_run("lock_from_reset", workdir,
-                      {"parameters": str(parameters_json), "n": n, "temperature": temperature_c})
+                      {"parameters": str(parameters_json), "n": n, "temperature": temperature_c},
+                      simulator, build_dir)
 
 
 def temperature_ramp(parameters_json: Path, workdir: Path, n: int, band: int, cycles: int = RAMP_CYCLES,
-                     temperatures=(-40.0, 125.0)) -> dict:
+                     temperatures=(-40.0, 125.0), simulator: str = "icarus",
+                     build_dir: Path | None = None) -> dict:
     """Lock at the band at the low temperature, hand the band to the tracker, then ramp to the high
     temperature and back over the cycles."""
     return _model_run("temperature_ramp", workdir,
                       {"parameters": str(parameters_json), "n": n, "band": band, "cycles": cycles,
-                       "temperatures": list(temperatures)})
+                       "temperatures": list(temperatures)}, simulator, build_dir)
 
 
 def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: int = 2,
-                     cycles: int = RAMP_CYCLES) -> dict:
+                     cycles: int = RAMP_CYCLES, simulator: str = "verilator") -> dict:
     """Lock from reset at N = 12 and 20 at both temperature ends, and the temperature ramps at N = 12 and
     20 from near each window edge. Prints every run and returns the bench's figures. Raises
     CocotbRunError, after printing, if a run failed to run or a band step it was set up for did not occur."""
@@ -139,11 +162,13 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
         print(f"ramp plan: N = {plan.n}, {plan.edge} edge: band {plan.band} at {plan.control:.3f} V; "
               f"expected steps {expected}", flush=True)
 
+    # one build serves every run
+    shared = build(workdir / f"build_{simulator}", simulator)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        locks = [pool.submit(lock_from_reset, parameters_json, workdir / f"lock_n{n}_{temperature:g}C", n, temperature)
-                 for n, temperature in LOCK_RUNS]
+        locks = [pool.submit(lock_from_reset, parameters_json, workdir / f"lock_n{n}_{temperature:g}C", n,
+                             temperature, simulator, shared) for n, temperature in LOCK_RUNS]
         ramps = [pool.submit(temperature_ramp, parameters_json, workdir / f"ramp_n{plan.n}_{plan.edge}", plan.n,
-                             plan.band, cycles) for plan in plans]
+                             plan.band, cycles, (-40.0, 125.0), simulator, shared) for plan in plans]
         lock_results = [job.result() for job in locks]
         ramp_results = [job.result() for job in ramps]
 

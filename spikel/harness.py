@@ -87,8 +87,10 @@ def pack_edges(times: list[float]) -> int:
     for slot in range(EDGE_SLOTS):
         if slot < len(times):
             picoseconds = int(round(times[slot] / PICOSECOND))
-            if not 0 <= picoseconds < 20000:
+            if not -1 <= picoseconds <= 20000:
                 raise HarnessError(f"feedback edge at {times[slot]:.4e} s lies outside the cycle")
+            # an edge within half a picosecond of either end rounds onto the cycle's ends
+            picoseconds = min(max(picoseconds, 0), 19999)
         else:
             picoseconds = NO_EDGE
         word |= picoseconds << (32 * slot)

@@ -51,7 +51,13 @@ def test_pack_edges():
     assert pack_edges([]) == (1 << 128) - 1
 
 
-@pytest.mark.parametrize("times", [[-1e-12], [20e-9], [1e-9] * 5])
+def test_pack_edges_rounds_onto_the_cycle():
+    word = pack_edges([0.4e-12, 19.9996e-9])
+    assert word & 0xFFFFFFFF == 0
+    assert (word >> 32) & 0xFFFFFFFF == 19999
+
+
+@pytest.mark.parametrize("times", [[-2e-12], [20.002e-9], [1e-9] * 5])
 def test_pack_edges_refuses(times):
     with pytest.raises(HarnessError):
         pack_edges(times)

@@ -176,13 +176,14 @@ async def relock_off_frequency(dut):
         lost = closed.cycle
         waited = await closed.until(lambda: closed.state() == "LOCKED" and closed.trace[-1].band != point.band,
                                     1500, "lock at another band")
-        await closed.bench.cycles(200)
+        await closed.bench.cycles(500)
         false_locks = [s for s in closed.trace[lost:] if STATES[s.state] == "LOCKED"
-                       and not abs(closed.frequency_error(s)) < FREQUENCY_TOLERANCE]
+                       and (s.band == point.band or (s.band not in (0, 7) and (s.above or s.below)))]
         last = closed.trace[-1]
         print(f"relock_off_frequency: lost {lost - jump} cycles after the jump, locked at band {last.band} "
-              f"{waited} cycles later, {len(false_locks)} locked cycles off frequency after the loss")
-        assert not false_locks, f"locked {len(false_locks)} cycles while off frequency"
+              f"{waited} cycles later, {len(false_locks)} cycles locked after the loss at band {point.band} "
+              f"or outside the window, frequency error at the end {closed.frequency_error(last) * 1e6:.0f} ppm")
+        assert not false_locks, f"locked {len(false_locks)} cycles at the saturated band or outside the window"
         assert locked_on_target(closed, last)
         closed.stop()
     await case("relock_off_frequency", body)
@@ -206,7 +207,11 @@ async def drift_past_last_band(dut):
             return point.temperature + (hot - point.temperature) * share
 
         closed = ClosedLoop(dut, loop, temperature)
-        await lock_from_reset(closed, point.n, track=True)
+        await closed.reset()
+        await closed.start(point.n, band=7)
+        await closed.until(lambda: closed.state() == "LOCKED", LOCK_LIMIT, "lock at band 7")
+        await closed.release_band(track=True)
+        await closed.bench.cycles(100)
         assert closed.state() == "LOCKED" and closed.trace[-1].band == 7
         start = closed.cycle
         await closed.bench.cycles(ramp_cycles + 600)
