@@ -24,14 +24,14 @@ async def case(name: str, body):
         await body()
     except AssertionError as failure:
         figures[f"case_{name}"] = "fail"
-        print(f"case {name}: fail: {failure}", flush=True)
+        print(f"{name}: check failed: {failure}", flush=True)
         raise
     except Exception as error:
         figures[f"case_{name}"] = "error"
-        print(f"case {name}: error: {type(error).__name__}: {error}", flush=True)
+        print(f"{name}: could not run: {type(error).__name__}: {error}", flush=True)
         raise
     figures[f"case_{name}"] = "pass"
-    print(f"case {name}: pass", flush=True)
+    print(f"{name}: checks passed", flush=True)
 
 
 class HeldUnits:
