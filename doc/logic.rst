@@ -26,7 +26,7 @@ Port             Direction Function
 ``pslverr``      out       error on an illegal N, an unmapped address or an address off a word boundary
 ``ref_clk``      in        50 MHz reference, the ``ref`` domain
 ``fb``           in        divider output
-``above``        in        window comparator, control voltage above the window; valid after the falling edge
+``above``        in        window comparator, control voltage above the window, valid after the falling edge
                            of ``ref`` and registered on its next rising edge
 ``below``        in        window comparator, control voltage below the window, timed as ``above``
 ``m[3:0]``       out       counter modulus, N/2
@@ -47,7 +47,7 @@ Register Offset Fields
 ======== ====== ======================================================================================
 CTRL     0x00   ``enable`` [0], ``start`` [1] (reads 0), ``track_en`` [2], ``soft_reset`` [3] (reads 0)
 CONFIG   0x04   ``n`` [4:0], reset value 20
-BAND     0x08   ``band`` [2:0], ``override`` [3]. A write sets the override band; a read returns the band
+BAND     0x08   ``band`` [2:0], ``override`` [3]. A write sets the override band, and a read returns the band
                 in use.
 STATUS   0x0C   ``locked`` [0], ``lost`` [1] (sticky, write 1 to clear), ``cal_done`` [2], ``cal_fail``
                 [3], ``band_limit`` [4], ``state`` [10:8]
@@ -73,7 +73,7 @@ No. State       pd   cal   band_fast     Leaves for
 0   ``OFF``     1    0     0             ``BIAS`` on ``start``
 1   ``BIAS``    0    1     1             ``SEARCH`` after 50 cycles (``ACQUIRE`` with ``override``)
 2   ``SEARCH``  0    1     1             ``ACQUIRE``, or ``PARK`` if calibration fails
-3   ``ACQUIRE`` 0    0     0             ``LOCKED``; ``BIAS`` after a second recovery failure
+3   ``ACQUIRE`` 0    0     0             ``LOCKED``, or ``BIAS`` after a second recovery failure
 4   ``LOCKED``  0    0     0             ``ACQUIRE`` on loss of lock
 5   ``PARK``    0    1     0             ``BIAS`` on ``start``, ``OFF`` when disabled
 === =========== ==== ===== ============= =========================================================
@@ -161,8 +161,8 @@ Crossing                       Scheme
 ============================== ==================================================================================
 ``rst_n`` into each domain     asynchronous assertion, release through two flip-flops of that domain's clock
 CTRL, CONFIG, BAND to ``ref``  one 13-bit word held in ``pclk`` flip-flops and taken by a toggle handshake
-                               through two-stage synchronisers; ``start`` and ``soft_reset`` travel as toggles
-Status and COUNT to ``pclk``   one 19-bit word by the same handshake; a loss travels as a toggle, and ``lost`` is
+                               through two-stage synchronisers, with ``start`` and ``soft_reset`` as toggles in it
+Status and COUNT to ``pclk``   one 19-bit word by the same handshake, with a loss as a toggle in it, and ``lost``
                                kept in the ``pclk`` domain
 ``fb`` count to ``ref``        8-bit Gray code from ``fb`` flip-flops, two stages on the falling edge of ``ref``
 ``above``, ``below``           already synchronous to ``ref`` (latched on its falling edge), one rising-edge register
@@ -193,5 +193,72 @@ Verification
 ``make lint`` runs Verilator (``--lint-only -Wall``) and a generic Yosys synthesis through ``read_slang``
 that must finish with no warning, latch or combinational loop. ``make test`` runs the lint and then the
 unit tests, which include two cocotb runs in Icarus: direct-stimulus tests of the registers and sequences
-around an idealised loop (``tests/logic/``), and the reset test, which fails on any unknown output during
-and after reset and after a read of every register.
+around an idealised loop (``tests/logic/``), and the reset test.
+
+The testbench ``benches/logic/spikel_bench.sv`` makes ``ref`` (50 MHz) and ``pclk`` (100 MHz), and
+``spikel/harness.py`` closes the loop around the model. At each rising edge of ``ref`` the harness reads the
+logic's outputs, calls ``Loop.cycle`` once, and hands the testbench that cycle's ``fb`` edge times and the
+comparators' decisions. The testbench then makes the ``fb`` edges with delays and sets ``above`` and
+``below`` 0.5 ns after the falling edge of ``ref``, so Python runs once per reference cycle.
+
+Logic bench
+~~~~~~~~~~~
+
+The ``logic`` bench (``scripts/logic.py``) runs the reset test, fits the model from block runs at the
+typical corner through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and then runs the cases below in one
+Icarus simulation. It prints each case by name with its verdict, then ``unknown_outputs`` (outputs with an
+unknown bit during or after reset, or while any register is read) and ``failures`` (cases that failed). A
+case that cannot run stops the bench with a non-zero exit. You can run chosen cases with ``--case NAME``.
+
+Three cases need an end band that misses the target, which the fitted oscillator never does at a legal N
+inside the temperature range. Those cases hold some band units of the model switched in (or out), so that
+an inner band of the fitted bank is the end band that the logic sees. No fitted value is changed, and each
+case prints what it holds.
+
+============================== ========================================================== ========================================
+Case                           Scenario                                                   Checks
+============================== ========================================================== ========================================
+``cal_cannot_succeed``         N = 20 at 25 C, the fastest band that counts 6 or more     ``cal_fail`` set, ``PARK``, ``cal``
+                               short of 32 at ``vmid`` held as band 7                     asserted, never ``ACQUIRE``
+``end_band_beyond``            N and temperature at which an end band at ``vmid`` misses  no ``cal_fail``, lock at the end band
+                               the target by 8%                                           within 0.1%
+``band_boundary``              N and temperature that put the target midway, in counts,   four trials, lock at either band within
+                               between two bands at ``vmid``                              0.1%
+``n_rewritten``                lock at N = 20 and 25 C, then N = 12 written               loss seen, lock at N = 12 within 0.1%
+``relock_off_frequency``       a band locked near the top of its range, then the          after the loss, never locked at that
+                               temperature stepped to where its range ends 0.5% short,    band or with a comparator set, lock at
+                               tracking off                                               another band within 0.1%
+``drift_past_last_band``       a band held as band 7, locked inside the window, then      ``band_limit`` set, band stays 7, lock
+                               warmed until its lock voltage passes the window's top      held
+``illegal_n``                  N = 13, 22, 10, 0 and 52 written while locked              PSLVERR each time, N and lock kept
+``soft_reset_mid_search``      ``soft_reset`` written 60 cycles into ``SEARCH``           ``OFF``, ``pd`` set, CTRL and status
+                                                                                          clear, a new start locks
+``band_override``              a band other than the search's, written with ``override``  no ``SEARCH``, lock at that band, BAND
+                               before ``start``                                           reads it back
+``lock_at_temperature_ends``   N = 12 and 20, each at -40 and 125 C                       lock within 0.1%, no ``cal_fail``
+============================== ========================================================== ========================================
+
+The bench's rows are ``logic_bench`` (``failures``, at most 0) and ``logic_reset`` (``unknown_outputs``, at
+most 0), judged once at the typical corner because the logic is simulated at register-transfer level.
+The planted fault ``tests/faults/relock_rule.patch`` writes the relock rule's window condition with the
+wrong logic, so one comparator alone no longer holds off lock. ``relock_off_frequency`` then stays locked
+at the saturated band and fails.
+
+Lock and ramp runs for the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``spikel.cocotb_runs.model_bench_runs`` gives the model bench its logic figures. It runs lock from reset
+at N = 12 and 20 at -40 and 125 C, and the lock flag must then hold for 300 cycles. ``lock_time_us`` is the
+worst time from the release of ``rst_n`` to the flag in the ``ref`` domain (STATUS shows it about 0.2 us
+later). It then runs the 5 ms ramp from -40 to 125 C and back (250,000 reference cycles) at N = 12 and 20,
+each started from the band whose lock voltage at -40 C lies nearest the upper edge of the drift window and
+from the one nearest the lower edge. The start band is forced with ``override`` until lock, then released
+with ``track_en`` set.
+
+Before the runs, the band steps that each ramp should make are predicted from the fitted tuning curves.
+The function fails if a ramp makes fewer steps in either direction than predicted, if no ramp steps up or
+none steps down, or if no ramp makes the 17% step between bands 6 and 7. It prints ``ramp_band_steps`` and
+returns ``ramp_slips`` and ``ramp_lock_drops`` (summed over the ramps) and ``ramp_error_ns`` (the largest
+magnitude of the phase error at the detector). The temperature moves in steps of 0.1 C, because the
+model's cost per cycle halves when it can reuse its curves. The runs share one build, in Verilator by
+default, and two run at a time.

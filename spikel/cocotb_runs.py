@@ -3,6 +3,8 @@
 import json
 import shutil
 import sys
+import threading
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -48,6 +50,31 @@ def build(build_dir: Path, simulator: str = "icarus", rtl_dir: Path = RTL) -> Pa
     except (SystemExit, RuntimeError) as stop:
         raise CocotbRunError(f"{simulator} could not build the bench ({stop}); see {build_dir / 'build.log'}") from None
     return build_dir
+
+
+def _follow(log: Path, done: threading.Event) -> None:
+    """Echo the test modules' own lines of a simulation log as they appear.
+
+    cocotb's own log lines and tracebacks are indented and stay in the log only, so that no source line
+    of a traceback reads as a figure."""
+    position = 0
+    while True:
+        finished = done.is_set()
+        if log.is_file():
+            with log.open(errors="replace") as stream:
+                stream.seek(position)
+                while True:
+                    line = stream.readline()
+                    if not line.endswith("\n") and not finished:
+                        break
+                    if not line:
+                        break
+                    position = stream.tell()
+                    if line[:1].strip() and not line.startswith("Traceback"):
+                        print(line, end="", flush=True)
+        if finished:
+            return
+        time.sleep(0.2)
 
 
 def read_junit(path: Path) -> list[tuple[str, bool]]:
@@ -96,14 +123,21 @@ def run(module: str, workdir: Path, module_dir: Path = BENCH_DIR, testcase: str 
     from cocotb_tools.runner import get_runner
 
     runner = get_runner(simulator)
+    log = workdir / "sim.log"
+    done = threading.Event()
+    follower = threading.Thread(target=_follow, args=(log, done), daemon=True)
+    follower.start()
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_dir,
-                    test_dir=workdir,
-                    results_xml=str(junit), extra_env=environment, testcase=testcase, seed=1)
+                    test_dir=workdir, results_xml=str(junit), extra_env=environment, testcase=testcase, seed=1,
+                    log_file=log)
     except (SystemExit, RuntimeError) as stop:
         # the runner exits on a failed test under pytest; the verdicts are read below
         if not junit.is_file():
-            raise CocotbRunError(f"simulation of {module} stopped: {stop}") from None
+            raise CocotbRunError(f"simulation of {module} stopped: {stop}; see {log}") from None
+    finally:
+        done.set()
+        follower.join()
 
     cases = read_junit(junit)
     figures = json.loads(results_json.read_text()) if results_json.is_file() else {}

@@ -132,8 +132,10 @@ def saturation(tuning, shortfall: float, temperatures=TEMPERATURES) -> tuple[Poi
                     control = tuning.voltage_for(target, band, start)
                     if control is not None and abs(start - temperature) > 20:
                         edge_name = "top" if sign > 0 else "bottom"
-                        return (Point(n, band, start, f"locks at {control:.3f} V; at the range's {edge_name}",
-                                      {}), temperature)
+                        note = (f"band {band} locks at {control:.3f} V at {start:g} C, and at {temperature:.1f} C "
+                                f"its frequency at the {edge_name} of the range misses the target by "
+                                f"{shortfall:.1%}")
+                        return Point(n, band, start, note, {}), temperature
     raise ScenarioError(f"no band saturates {shortfall:.1%} from the target in range")
 
 

@@ -160,8 +160,7 @@ async def relock_off_frequency(dut):
     async def body():
         parameters, tuning = setup()
         point, hot = scenarios.saturation(tuning, 0.005)
-        print(f"relock_off_frequency: N = {point.n}, band {point.band} {point.note} at "
-              f"{point.temperature:g} C; at {hot:.1f} C the band's range ends 0.5% short of the target")
+        print(f"relock_off_frequency: N = {point.n}, {point.note}; tracking off")
         closed = ClosedLoop(dut, Loop(parameters, point.temperature), point.temperature)
         await closed.reset()
         await closed.start(point.n, band=point.band)

@@ -48,5 +48,5 @@ async def reset_outputs(dut):
         unknown |= read
 
     figures["unknown_outputs"] = len(unknown)
-    print(f"reset: unknown_outputs = {len(unknown)}")
+    print(f"reset: {len(unknown)} outputs unknown")
     assert not unknown, f"unknown outputs after reset: {sorted(unknown)}"
