@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 
-.PHONY: venv test lint loop model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test lint logic loop model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
 
 # set up the Python environment
 venv: .venv/.installed
@@ -20,6 +20,10 @@ test: venv lint
 # Verilator and Yosys lint of spikel_ctrl
 lint:
 	scripts/lint.sh
+
+# the reset test and the cases of spikel_ctrl around the model fitted at the typical corner
+logic: venv
+	$(PYTHON) scripts/logic.py
 
 # the transistor loop at one corner, with its figures
 loop: venv

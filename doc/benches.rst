@@ -105,6 +105,14 @@ Built
    ``bias``, ``pfd_cp``   16.5                 999.994     600
    ====================== ==================== =========== ===============
 
+``logic`` (``scripts/logic.py``)
+   The Icarus reset test of ``spikel_ctrl``, then the block runs that fit the model at the typical corner,
+   then ten self-checking cocotb cases of the logic closed around the model, each printed with its
+   verdict. It prints ``unknown_outputs`` and ``failures``. The cases and the harness are described in
+   the document Control logic. The bench has ``no_corners``, because the logic is simulated at
+   register-transfer level, and both rows are judged at the typical corner. Under ``signoff sim`` on
+   2026-12-21 it took 6.8 CPU minutes, of which the block runs took 6.7 and the cocotb runs about 10 s.
+
 Not built yet
 -------------
 
@@ -119,9 +127,5 @@ Not built yet
    layout at every corner, and the bench fails if that netlist is missing. The schematic pump can hide a
    layout asymmetry, for example the UP gate coupling to ``cpout`` more strongly than the DN gate.
 
-``logic`` and ``flow``
-   The cocotb self-checking bench of ``spikel_ctrl`` around the model, its Icarus reset test, and the
-   kit's stock OpenROAD flow at the slow and fast corners with a 5% derate. The logic bench includes lock
-   from reset at both temperature ends of each process corner, an end band that the control voltage can
-   still pull onto the target, and a clock held off frequency by a saturated control voltage after a
-   loss of lock.
+``flow``
+   The kit's stock OpenROAD flow on ``spikel_ctrl`` at the slow and fast corners with a 5% derate.

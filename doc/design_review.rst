@@ -42,7 +42,9 @@ Findings on the plan
      - A last trial counts the neighbouring band and keeps the nearer count. Acquisition timeout steps
        the band toward the side the comparators report.
      - ``logic`` case with the target on a band boundary; ``lock_time``
-     - not yet
+     - ``logic`` case ``band_boundary`` (model fitted at tt_1v80_25C, logic bench of 2026-12-21): at N = 12
+       and -33.4 C bands 1 and 2 count 30.45 and 33.55 at ``vmid``, the fourth trial runs and the loop
+       locks at band 2; ``lock_time`` not yet in the model bench
    * - 4
      - First enable with C2 at 0 V: ``cal`` rose only at ``SEARCH`` and the ladder tap charges 32 pF too
        slowly, so the first count is slow and the search picks a band that is too fast.
@@ -58,7 +60,9 @@ Findings on the plan
      - major
      - The detector accumulates the ref and fb count difference, with lock and loss rules on it.
      - ``logic`` cases; ``ramp_lock``
-     - not yet
+     - ``logic`` case ``n_rewritten`` (model fitted at tt_1v80_25C, logic bench of 2026-12-21): N = 20 to 12
+       while locked is flagged as a loss and locks again at 600 MHz after 829 cycles; ``ramp_lock`` not
+       yet in the model bench
    * - 6
      - The 5 ms ramp at the slow corner starts at -40 C, where no bench ran, and the ring drifts by 1.5 to
        2.2 times over temperature, beyond the band bank.
@@ -112,11 +116,15 @@ Cases from a second reading of the plan
        another 0.17 V of control voltage would reach 1000 MHz.
      - major
      - ``cal_fail`` only when the end band's count is off by more than the control voltage can correct
-       (about four counts). Lock from reset runs at both temperature ends.
+       (3 counts, the reach from ``vmid`` at 1.71 V and the least Kv/f). Lock from reset runs at both
+       temperature ends.
      - ``logic`` case of an end band within reach; ``lock_time`` at both temperature ends
-     - not yet (rule in the logic's description). On the schematic VCO, band 7 at ``vmid`` gives
-       1028.7 MHz at ss_1v71_125C (oscillator bench, schematic), 2.9% above the target, so the case does not
-       arise at N = 20 today.
+     - ``logic`` cases ``end_band_beyond`` and ``cal_cannot_succeed`` (model fitted at tt_1v80_25C, logic
+       bench of 2026-12-21): an end band counting 29.63 at ``vmid`` enters ``ACQUIRE`` and locks, and one
+       counting 25.65 sets ``cal_fail``. Both hold band units of the model so that an inner band is the
+       end band, because no fitted end band misses the target at a legal N in range. Lock from reset at
+       both temperature ends runs in the case ``lock_at_temperature_ends``; ``lock_time`` not yet in the
+       model bench
    * - 11
      - The temperature ramp starts wherever the search leaves the control voltage, so it can finish
        without a single band step, and a band switch that slips would still pass.
@@ -124,7 +132,9 @@ Cases from a second reading of the plan
      - Ramp runs start near the window edges so that steps occur in both directions, including the 17%
        step at the lowest bandwidth, and the bench fails if the required steps did not occur.
      - ramp rows (model)
-     - not yet (rule in the bench description)
+     - the ramp runs are built (``spikel.cocotb_runs.model_bench_runs``) but the model bench does not call
+       them yet. Run by hand on the model fitted at tt_1v80_25C (2026-12-21), they made the four predicted
+       steps, up and down, including band 7 to 6 at N = 20
    * - 12
      - The spur row can pass on the schematic pump although the drawn pump couples the UP gate to
        ``cpout`` more strongly than the DN gate.
@@ -141,4 +151,6 @@ Cases from a second reading of the plan
      - After a loss, lock is declared again only when ``above`` and ``below`` are both clear, except in an
        end band.
      - ``logic`` case of a clock held off frequency after a loss
-     - not yet (rule in the logic's description)
+     - ``logic`` case ``relock_off_frequency`` (model fitted at tt_1v80_25C, logic bench of 2026-12-21):
+       with band 4 saturated 0.5% short at N = 20, the loop stays unlocked until recovery steps to band 5,
+       then locks. The planted fault ``relock_rule`` fails this case

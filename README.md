@@ -24,9 +24,9 @@ slow-slewing gate drivers, so one band step moves the frequency over about 3 us.
 The bias block (beta multiplier with start-up, PTAT and CTAT currents, the pump's unit current, the
 window ladder and the `vmid` preset buffer) feeds every block and is left out of the drawing.
 
-The analog blocks exist as schematics. The control logic (`spikel_ctrl`: sequencer, band search, drift
-tracker, lock detector and registers), the loop's model, the drawn `pfd_cp` and the datasheet are not
-built yet. The document Control logic describes the logic to be built.
+The analog blocks exist as schematics, and the control logic `spikel_ctrl` (sequencer, band search,
+drift tracker, lock detector and APB registers) as SystemVerilog in `rtl/`. The drawn `pfd_cp` and the
+datasheet are not built yet.
 
 ## Results
 
@@ -89,12 +89,34 @@ four corners and the tt loop run above, and by `scripts/band_step.py` for the ba
 
 ![Lock transient](doc/plots/lock.png)
 
+### Control logic around the model (logic bench and the model's logic runs)
+
+These figures come from the RTL of `spikel_ctrl` in cocotb, closed around the loop model fitted from the
+schematic block runs at tt_1v80_25C, on 2026-12-21. The logic bench ran under `signoff sim
+signoff/spikel.toml logic`, and its two rows are met.
+
+| Figure | Value | Limit |
+|---|---|---|
+| `logic.unknown_outputs` (Icarus reset test) | 0 | 0 |
+| `logic.failures` (ten cases, listed in the document Control logic) | 0 | 0 |
+| Lock from reset, N = 12 and 20 at -40 and 125 °C, worst | 6.64 us | 15 us |
+| 5 ms ramps (N = 12 and 20, each from both window edges): slips, lock drops | 0, 0 | 0, 0 |
+| 5 ms ramps: peak phase error at the detector | 1.56 ns | 15 ns |
+| 5 ms ramps: band steps made, of those predicted | 4 of 4 (one up, three down, one of them band 7 to 6) | |
+
+The lock and ramp runs were made by hand with `spikel.cocotb_runs.model_bench_runs`, on parameters that
+`spikel.fit.fit` made from block runs at tt_1v80_25C. The model bench does not call them yet, so `lock_time` and the ramp rows stay pending. The logic
+bench took 6.8 CPU minutes, 6.7 of them in the block runs. The four lock runs and four ramps took 6.2 CPU
+minutes in Verilator with one shared build, and one ramp alone took 95 s in Verilator and 114 s in
+Icarus, about 80% of it in the model.
+
 Rows of the specification that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 ## Using it
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 and Python 3.11, plus `signoff`, the
+You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, Icarus Verilog, Verilator and
+Yosys with `read_slang`, plus `signoff`, the
 project's sign-off tool, which judges the figures against the specification's limits. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off.
 
@@ -103,12 +125,13 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the whole transistor loop at the typical corner and prints its figures (40 to 70 minutes of CPU). |
-| `make test` | Runs the unit tests of the measurement code and the scripts. |
+| `make test` | Lints the logic, then runs the unit tests of the measurement code, the scripts and the logic (cocotb in Icarus). |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
 `make pump`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
-regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `.ci/run`
+regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
+lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU). `.ci/run`
 sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Blocks
@@ -149,6 +172,6 @@ The documents are in `doc/`:
 | Document | Contents |
 |---|---|
 | Benches | what each bench runs and prints |
-| Control logic | the description of the logic to be built |
+| Control logic | the logic's ports, registers, sequences and benches |
 | Design review | the review of the plan and the tests that cover each finding |
 | Failure notes (`doc/failures/`) | design failures met, with cause and fix |
