@@ -199,7 +199,9 @@ The testbench ``benches/logic/spikel_bench.sv`` makes ``ref`` (50 MHz) and ``pcl
 ``spikel/harness.py`` closes the loop around the model. At each rising edge of ``ref`` the harness reads the
 logic's outputs, calls ``Loop.cycle`` once, and hands the testbench that cycle's ``fb`` edge times and the
 comparators' decisions. The testbench then makes the ``fb`` edges with delays and sets ``above`` and
-``below`` 0.5 ns after the falling edge of ``ref``, so Python runs once per reference cycle.
+``below`` 0.5 ns after the falling edge of ``ref``, so Python runs once per reference cycle. Icarus hands
+the harness the outputs as they stand just before the edge's own updates and Verilator just after them,
+so the same run in the two simulators can differ by one reference cycle.
 
 Logic bench
 ~~~~~~~~~~~

@@ -23,6 +23,14 @@ def test_unit_cases(tmp_path):
     assert all(passed for _, passed in cases)
 
 
+def test_registers_in_verilator(tmp_path):
+    # the model's ramps run in Verilator, so its build of the bench must work too
+    cases, _ = cocotb_runs.run("unit_cases", tmp_path / "verilator", module_dir=TESTS, testcase="registers",
+                               simulator="verilator")
+    report(cases)
+    assert cases == [("registers", True)]
+
+
 def test_reset_outputs_known(tmp_path):
     cases, figures = cocotb_runs.run("reset_check", tmp_path / "reset")
     report(cases)

@@ -99,7 +99,7 @@ signoff/spikel.toml logic`, and its two rows are met.
 |---|---|---|
 | `logic.unknown_outputs` (Icarus reset test) | 0 | 0 |
 | `logic.failures` (ten cases, listed in the document Control logic) | 0 | 0 |
-| Lock from reset, N = 12 and 20 at -40 and 125 °C, worst | 6.64 us | 15 us |
+| Lock from reset, N = 12 and 20 at -40 and 125 °C, worst | 6.64 us (6.68 us in Icarus) | 15 us |
 | 5 ms ramps (N = 12 and 20, each from both window edges): slips, lock drops | 0, 0 | 0, 0 |
 | 5 ms ramps: peak phase error at the detector | 1.56 ns | 15 ns |
 | 5 ms ramps: band steps made, of those predicted | 4 of 4 (one up, three down, one of them band 7 to 6) | |
