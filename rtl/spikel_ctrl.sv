@@ -140,7 +140,7 @@ module spikel_ctrl (
                         reg_cal_fail, reg_cal_done, reg_locked})
     );
 
-    // turn the toggles into pulses; register the comparators
+    // turn the toggles into pulses and register the comparators
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             last_start_toggle      <= 1'b0;

@@ -29,7 +29,7 @@ module spikel_lock_detect (
     logic              near;
     logic              relock;
 
-    // reference edges less feedback edges, modulo 256
+    // subtract feedback edges from reference edges, modulo 256
     assign difference = ref_count - fb_count;
     assign departure  = difference - locked_difference;
     assign unchanged  = difference == last_difference;

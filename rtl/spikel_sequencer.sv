@@ -131,7 +131,7 @@ module spikel_sequencer (
                     end
                 end
 
-                // binary search, then the neighbour on the other side
+                // search the bands, then count the neighbour on the other side
                 SEARCH: begin
                     if (override) begin
                         state_next    = ACQUIRE;
@@ -191,7 +191,7 @@ module spikel_sequencer (
                     end
                 end
 
-                // closed loop: wait for lock, step once, then search again
+                // wait for lock, step the band once, then search again
                 ACQUIRE: begin
                     if (detect_locked) begin
                         state_next       = LOCKED;

@@ -8,7 +8,6 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
-REF_PERIOD = 20e-9
 EDGE_SLOTS = 4
 NO_EDGE = 0xFFFFFFFF
 PICOSECOND = 1e-12

@@ -4,7 +4,6 @@ from dataclasses import dataclass, field
 
 REF_HZ = 50e6
 TARGET_COUNT = 32
-REACH_COUNTS = 3
 MODULI = (12, 14, 16, 18, 20)
 TEMPERATURES = (-40.0, 125.0)
 BANDS = range(8)
