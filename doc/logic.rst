@@ -109,6 +109,11 @@ when the difference departs from its value at lock by two, or by one for 64 cons
 a small frequency error is then caught, while a band step that briefly carries an ``fb`` edge past the
 sample is not. On a loss, ``lost`` is set and the sequencer returns to ``ACQUIRE``.
 
+Note that the detector counts edges, so it can declare lock while the frequency is still settling, as long
+as no edge slips for 64 cycles. Around the model fitted at tt_1v80_25C (lock runs of 2026-12-21), the flag
+rose at N = 12 and -40 C with the output still 0.37% low, and 300 cycles later the error was 1 ppm with the
+flag held.
+
 After a loss, lock is declared again only when the difference has stayed unchanged for 64 cycles with
 neither ``above`` nor ``below`` set in any of them. In band 0 or band 7 the window condition is not
 applied, because no further band can be reached there. Without this rule a clock held a fraction of a
