@@ -110,8 +110,8 @@ Built
    then ten self-checking cocotb cases of the logic closed around the model, each printed with its
    verdict. It prints ``unknown_outputs`` and ``failures``. The cases and the harness are described in
    the document Control logic. The bench has ``no_corners``, because the logic is simulated at
-   register-transfer level, and both rows are judged at the typical corner. Under ``signoff sim`` on
-   2026-12-21 it took 6.8 CPU minutes, of which the block runs took 6.7 and the cocotb runs about 10 s.
+   register-transfer level, and both rows are judged at the typical corner. Two runs under ``signoff sim``
+   on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs.
 
 Not built yet
 -------------

@@ -106,7 +106,7 @@ signoff/spikel.toml logic`, and its two rows are met.
 
 The lock and ramp runs were made by hand with `spikel.cocotb_runs.model_bench_runs`, on parameters that
 `spikel.fit.fit` made from block runs at tt_1v80_25C. The model bench does not call them yet, so `lock_time` and the ramp rows stay pending. The logic
-bench took 6.8 CPU minutes, 6.7 of them in the block runs. The four lock runs and four ramps took 6.2 CPU
+bench took 6.8 and 5.4 CPU minutes in two runs, all but about 10 s of it in the block runs. The four lock runs and four ramps took 6.2 CPU
 minutes in Verilator with one shared build, and one ramp alone took 95 s in Verilator and 114 s in
 Icarus, about 80% of it in the model.
 
