@@ -112,6 +112,14 @@ Built
    ``bias``, ``pfd_cp``   16.5                 999.994     600
    ====================== ==================== =========== ===============
 
+``logic`` (``scripts/logic.py``)
+   The Icarus reset test of ``spikel_ctrl``, then the block runs that fit the model at the typical corner,
+   then ten self-checking cocotb cases of the logic closed around the model, each printed with its
+   verdict. It prints ``unknown_outputs`` and ``failures``. The cases and the harness are described in
+   the document Control logic. The bench has ``no_corners``, because the logic is simulated at
+   register-transfer level, and both rows are judged at the typical corner. Two runs under ``signoff sim``
+   on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs.
+
 Not built yet
 -------------
 
@@ -127,9 +135,5 @@ Not built yet
    layout at every corner, and the bench fails if that netlist is missing. The schematic pump can hide a
    layout asymmetry, for example the UP gate coupling to ``cpout`` more strongly than the DN gate.
 
-``logic`` and ``flow``
-   The cocotb self-checking bench of ``spikel_ctrl`` around the model, its Icarus reset test, and the
-   kit's stock OpenROAD flow at the slow and fast corners with a 5% derate. The logic bench includes lock
-   from reset at both temperature ends of each process corner, an end band that the control voltage can
-   still pull onto the target, and a clock held off frequency by a saturated control voltage after a
-   loss of lock.
+``flow``
+   The kit's stock OpenROAD flow on ``spikel_ctrl`` at the slow and fast corners with a 5% derate.
