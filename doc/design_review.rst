@@ -55,7 +55,7 @@ Findings on the plan
        in under 1 us.
      - ``lock_time`` (model with the measured preset); preset run of the bias block
      - preset run at tt (``make preset``, schematic): ``cpout`` within 10 mV 1.34 us after ``pd`` falls, 0.83 us after ``vmid``
-       settles; the model's preset path, fitted at the same corner, gives 1.36 us
+       settles; the model's preset path, fitted at the same corner, gives 1.38 us
    * - 5
      - N rewritten from 16 to 20 while locked: the control voltage rails, a per-cycle edge rule never
        sees a loss, and ``locked`` stays high.

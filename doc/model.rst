@@ -141,6 +141,71 @@ III-A), the UP inverter's delay as the difference of the fitted delays (III-B), 
 fall (III-C) and the leakage (III-D). The net current's fundamental is then carried to ``vctrl`` through
 the whole third-order filter, where the paper keeps C1 and R3 with C3 alone (III-E).
 
+Checks
+------
+
+These checks were run by hand once on the schematic fit at tt_1v80_25C (``make model`` and
+``make check-fit``, 2026-12-21). Runs at the other corners' temperature ends use band 3 only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - Model
+     - Transistors
+   * - Tuning curves, every band at nine voltages at 25 C and band 3 at -40 and 125 C
+     - worst frequency error 1.5% (bands 5 and 6), worst Kv error 5.9%
+     - dense ring runs of the same deck
+   * - Bands 0 and 7 alone, before band 4 was added
+     - worst frequency error 3.9% (band 5), worst Kv error 10.3%
+     - the same runs
+   * - Preset from 0 V with ``cal`` held: ``cpout`` within 10 mV of ``vmid``
+     - 1.38 us after ``pd`` falls
+     - 1.32 us (the ``startup`` run)
+   * - Band 4 to 5 at 0.85 V in tracking mode
+     - 827.3 to 931.3 MHz, 10 to 90% in 3.32 us
+     - 825.1 to 942.9 MHz, 3.18 us (``make band-step``, 2026-12-20)
+   * - Phase step of 200 ps in a loop made nearly second-order
+     - within 5% of the step of the closed form at every edge (unit test)
+     - (closed form)
+
+The middle bands run up to 1.5% faster than the period's straight line between the measured bands, so
+the model's frequency is low there. The pump's fitted pulses carry 179 and 183 fC against 184 and 185 fC
+simulated for the 2 ns pulses at tt, because the exponential leaves out the current's overshoot at turn-on.
+
+CPU
+---
+
+The block runs take about 6 to 8 CPU minutes a corner with other simulations sharing the machine. At
+tt_1v80_25C (schematic, 2026-12-21) they took:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Run
+     - CPU (s)
+   * - ``tuning_m40C``, ``tuning_25C``, ``tuning_125C``
+     - 110, 104, 77
+   * - ``band_step_ring``, ``band_step_drivers``
+     - 48, 8
+   * - ``pump_currents``, ``pump_timing``
+     - 7, 9
+   * - ``filter_ac``
+     - 8
+   * - ``dividers``
+     - 22
+   * - ``window_taps``, ``window``
+     - 1, 7
+   * - ``startup``
+     - 11
+   * - the fit and the loop figures in Python
+     - 1
+
+A locked reference period of ``Loop.cycle`` takes about 0.3 ms of CPU, and 0.35 ms while the
+temperature moves every cycle.
+
 Running it
 ----------
 
