@@ -145,7 +145,7 @@ Checks
 ------
 
 These checks were run by hand once on the schematic fit at tt_1v80_25C (``make model`` and
-``make check-fit``, 2026-12-21). Runs at the other corners' temperature ends use band 3 only.
+``make check-fit``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
