@@ -10,8 +10,18 @@ Xff_up ref vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
 Xff_dn fb vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 
 * reset path
-* one and-or-invert gate: clear when both are set, or while cal or pd is high
-Xrst qup qdn cal pd vss vss vdd vdd rstb sky130_fd_sc_hd__a211oi_1
+* clear when both are set, or while cal or pd is high
+Xrst qup qdn cal pd vss vss vdd vdd rstb_aoi sky130_fd_sc_hd__a211oi_1
+
+* reset delay
+* The flip-flops' own reset loop already holds both switches on for 420 to 445 ps at
+* ss_1v71_125C, but nothing in the cells guarantees it. Four inverters therefore add a delay
+* that by itself covers twice the slower switch's turn-on, 60 ps at ss_1v71_125C (PMOS at
+* 0.40 V, schematic, benches/blocks/pfd_cp_turn_on.sp). Two stages give under 100 ps there.
+Xdly1 rstb_aoi rst_d1 vdd vss pfd_cp_delay
+Xdly2 rst_d1 rstb_d2 vdd vss pfd_cp_delay
+Xdly3 rstb_d2 rst_d3 vdd vss pfd_cp_delay
+Xdly4 rst_d3 rstb vdd vss pfd_cp_delay
 
 * switch drivers
 * Each flip-flop output splits into true and complement through a pass gate and an
@@ -122,6 +132,10 @@ cw_up_t up_t vss 0.5f
 cw_up_c up_c vss 0.5f
 cw_dn_t dn_t vss 0.5f
 cw_dn_c dn_c vss 0.5f
+cw_rstb_aoi rstb_aoi vss 0.5f
+cw_rst_d1 rst_d1 vss 0.5f
+cw_rstb_d2 rstb_d2 vss 0.5f
+cw_rst_d3 rst_d3 vss 0.5f
 cw_rstb rstb vss 1f
 cw_upb upb vss 1f
 cw_upd upd vss 1f
@@ -163,6 +177,15 @@ cw_vcp vcp vss 5f
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pfd_cp_inv
+
+
+* reset delay stage
+.subckt pfd_cp_delay a y vdd vss
+* size 1 of tables/inverter_delay_ss_125C.csv: 37 to 42 ps into one like it at ss_1v71_125C,
+* and about 55 ps for the last stage into both flip-flops' reset pins
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+.ends pfd_cp_delay
 
 
 * true and complement with matched delay

@@ -301,21 +301,82 @@ def overlap_pct(bands) -> float:
 
 # pump charge balance
 
-def charge_zero_crossing(skews, charges) -> float:
-    """Skew at which the least-squares line of charge against skew crosses zero, in seconds."""
+def _charge_line(skews, charges) -> tuple[np.ndarray, np.ndarray]:
     skews = _series(skews, "skews", least=2)
     charges = _series(charges, "charges", least=2)
     if skews.size != charges.size:
         raise MeasureError(f"{skews.size} skews but {charges.size} charges")
+    return skews, charges
+
+
+def charge_slope(skews, charges) -> float:
+    """Slope of the least-squares line of charge against skew, in coulombs per second."""
+    skews, charges = _charge_line(skews, charges)
     if np.ptp(skews) == 0:
         raise MeasureError("all skews are equal")
-
-    # fit a line about the mean
     dx, dy = skews - skews.mean(), charges - charges.mean()
-    slope = np.dot(dx, dy) / np.dot(dx, dx)
+    return float(np.dot(dx, dy) / np.dot(dx, dx))
+
+
+def charge_zero_crossing(skews, charges) -> float:
+    """Skew at which the least-squares line of charge against skew crosses zero, in seconds."""
+    skews, charges = _charge_line(skews, charges)
+    slope = charge_slope(skews, charges)
     if slope <= 0:
         raise MeasureError(f"charge falls with skew (slope {slope:.3e}): swapped edge or sign")
     return float(skews.mean() - charges.mean() / slope)
+
+
+def deadzone_ratio(skews, charges, inner, outer) -> float:
+    """Slope of charge against skew over |skew| <= inner, divided by the slope over |skew| >= outer.
+
+    Near 1 when the pump answers small skews as it answers large ones; near 0 in a dead zone."""
+    skews, charges = _charge_line(skews, charges)
+    inner, outer = _positive(inner, "inner"), _positive(outer, "outer")
+    if outer <= inner:
+        raise MeasureError(f"outer skew {outer:.3e} s is not beyond inner skew {inner:.3e} s")
+
+    # split the points, allowing for rounding in the skews
+    slack = 1e-6 * inner
+    near = np.abs(skews) <= inner + slack
+    far = np.abs(skews) >= outer - slack
+    for name, chosen in (("inner", near), ("outer", far)):
+        if np.unique(skews[chosen]).size < 2:
+            raise MeasureError(f"fewer than two distinct {name} skews")
+
+    # large skews must move charge the right way
+    far_slope = charge_slope(skews[far], charges[far])
+    if far_slope <= 0:
+        raise MeasureError(f"charge falls with skew (slope {far_slope:.3e}): swapped edge or sign")
+    return charge_slope(skews[near], charges[near]) / far_slope
+
+
+# pulses
+
+def pulse_width(t, v, level, t_start, t_stop, polarity="high") -> float:
+    """Width at level of the one pulse inside the window; a high pulse rises first, a low one falls first."""
+    t, v = _trace(t, v)
+    t_start, t_stop = _number(t_start, "t_start"), _number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasureError(f"window ends ({t_stop}) before it starts ({t_start})")
+    if polarity == "high":
+        leading, trailing = "rise", "fall"
+    elif polarity == "low":
+        leading, trailing = "fall", "rise"
+    else:
+        raise MeasureError(f"polarity must be 'high' or 'low', not {polarity!r}")
+
+    # one edge of each kind
+    found = []
+    for direction in (leading, trailing):
+        times = edges(t, v, level, direction)
+        times = times[(times > t_start) & (times < t_stop)]
+        if times.size != 1:
+            raise MeasureError(f"{times.size} {direction} edges at {level} in the window, one needed")
+        found.append(times[0])
+    if found[1] <= found[0]:
+        raise MeasureError(f"the {trailing} edge comes before the {leading} edge: not a {polarity} pulse")
+    return float(found[1] - found[0])
 
 
 # summaries
@@ -328,6 +389,14 @@ def worst(values, key=abs):
     for value in values:
         _number(value, "value")
     return max(values, key=key)
+
+
+def least(values) -> float:
+    """The smallest value."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return min(_number(value, "value") for value in values)
 
 
 def _window(t, i, t_start, t_stop) -> tuple[np.ndarray, np.ndarray]:

@@ -7,16 +7,20 @@ import pytest
 
 from spikel.measure import (
     MeasureError,
+    charge_slope,
     charge_zero_crossing,
+    deadzone_ratio,
     edges,
     frequency,
     hold_window,
     switch_point,
     kv_at,
     charge,
+    least,
     mean_power,
     overlap_pct,
     phase_errors,
+    pulse_width,
     read_wrdata,
     ripple_fundamental,
     settled_error,
@@ -364,6 +368,136 @@ def test_charge_zero_crossing_refuses_bad_points():
         charge_zero_crossing([10 * PS, 10 * PS], [1e-15, 2e-15])
     with pytest.raises(MeasureError):
         charge_zero_crossing([10 * PS], [1e-15])
+
+
+# charge_slope and deadzone_ratio
+
+def test_charge_slope_of_known_line():
+    skews = np.array([-10, 0, 10]) * PS
+    assert charge_slope(skews, 64e-6 * skews + 3e-15) == pytest.approx(64e-6)
+    assert charge_slope(skews, -64e-6 * skews) == pytest.approx(-64e-6)
+
+
+def dead_zone_charge(skews, half_width, current=64e-6):
+    """Charge of a pump that answers only the skew beyond half_width either side of zero."""
+    return current * np.sign(skews) * np.maximum(np.abs(skews) - half_width, 0)
+
+
+def test_deadzone_ratio_of_linear_pump():
+    skews = np.array([-30, 30, -10, 0, 10, -100, 100]) * PS
+    charges = 64e-6 * (skews - 20 * PS)
+    assert deadzone_ratio(skews, charges, 10 * PS, 100 * PS) == pytest.approx(1.0)
+
+
+def test_deadzone_ratio_of_known_dead_zone():
+    # inner points at -5k, 0 and +5k ps*I give half the slope; the outer ones 95/100 of it
+    skews = np.array([-30, 30, -10, 0, 10, -100, 100]) * PS
+    charges = dead_zone_charge(skews, 5 * PS)
+    assert deadzone_ratio(skews, charges, 10 * PS, 100 * PS) == pytest.approx(0.5 / 0.95)
+
+
+def test_deadzone_ratio_with_doubled_inner_gain():
+    skews = np.array([-10, 0, 10, -100, 100]) * PS
+    charges = np.where(np.abs(skews) <= 10 * PS, 2 * 64e-6 * skews, 64e-6 * skews)
+    assert deadzone_ratio(skews, charges, 10 * PS, 100 * PS) == pytest.approx(2.0)
+
+
+def test_deadzone_ratio_ignores_point_order():
+    skews = np.array([-100, -30, -10, 0, 10, 30, 100]) * PS
+    charges = dead_zone_charge(skews, 5 * PS)
+    order = np.array([6, 2, 0, 4, 1, 5, 3])
+    forward = deadzone_ratio(skews, charges, 10 * PS, 100 * PS)
+    assert deadzone_ratio(skews[order], charges[order], 10 * PS, 100 * PS) == pytest.approx(forward)
+
+
+@pytest.mark.parametrize(
+    "skews, charges",
+    [
+        pytest.param([-10, 10, -100, 100], [-1, 1, 10, -10], id="outer-slope-negative"),
+        pytest.param([0, 10, 100], [0, 1, 10], id="one-outer-point"),
+        pytest.param([10, -100, 100], [1, -10, 10], id="one-inner-point"),
+        pytest.param([-10, 10, -100, 100], [-1, 1, 10], id="ragged"),
+        pytest.param([-10, 10, -100, 100], [-1, math.nan, -10, 10], id="nan"),
+    ],
+)
+def test_deadzone_ratio_refuses_bad_points(skews, charges):
+    with pytest.raises(MeasureError):
+        deadzone_ratio(np.array(skews) * PS, np.array(charges) * 1e-15, 10 * PS, 100 * PS)
+
+
+def test_deadzone_ratio_refuses_garbled_charges():
+    with pytest.raises(MeasureError):
+        deadzone_ratio(np.array([-10, 10, -100, 100]) * PS, ["-1e-15", "high", "-1e-14", "1e-14"],
+                       10 * PS, 100 * PS)
+
+
+def test_deadzone_ratio_refuses_bad_limits():
+    skews = np.array([-10, 10, -100, 100]) * PS
+    charges = 64e-6 * skews
+    with pytest.raises(MeasureError):
+        deadzone_ratio(skews, charges, 100 * PS, 10 * PS)
+    with pytest.raises(MeasureError):
+        deadzone_ratio(skews, charges, 0, 100 * PS)
+
+
+# pulse_width
+
+def gate_pulse(start, width, edge=80 * PS, high=1.71, low=0.0):
+    """A trapezoid from low to high and back; the width is at mid-swing."""
+    times = np.array([0, start - edge / 2, start + edge / 2, start + width - edge / 2,
+                      start + width + edge / 2, 30 * NS])
+    return times, np.array([low, low, high, high, low, low])
+
+
+def test_pulse_width_of_high_and_low_pulses():
+    t, v = gate_pulse(22.6 * NS, 560 * PS)
+    assert pulse_width(t, v, 0.855, 21 * NS, 25 * NS, "high") == pytest.approx(560 * PS)
+    assert pulse_width(t, 1.71 - v, 0.855, 21 * NS, 25 * NS, "low") == pytest.approx(560 * PS)
+
+
+def test_pulse_width_refuses_wrong_polarity():
+    t, v = gate_pulse(22.6 * NS, 560 * PS)
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, 0.855, 21 * NS, 25 * NS, "low")
+
+
+def test_pulse_width_refuses_open_or_missing_pulse():
+    t, v = gate_pulse(22.6 * NS, 560 * PS)
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, 0.855, 21 * NS, 22.9 * NS, "high")
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, 0.855, 24 * NS, 28 * NS, "high")
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, 0.855, 25 * NS, 21 * NS, "high")
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, 0.855, 21 * NS, 25 * NS, "both")
+    with pytest.raises(MeasureError):
+        pulse_width(t, np.where(t > 23 * NS, np.nan, v), 0.855, 21 * NS, 25 * NS, "high")
+
+
+def test_pulse_width_refuses_two_pulses():
+    t1, v1 = gate_pulse(22.6 * NS, 560 * PS)
+    t2, v2 = gate_pulse(24.0 * NS, 300 * PS)
+    t = np.concatenate((t1[:-1], t2[2:]))
+    v = np.concatenate((v1[:-1], v2[2:]))
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, 0.855, 21 * NS, 26 * NS, "high")
+
+
+# least
+
+@pytest.mark.parametrize("values", [[553e-12, 570e-12], [570e-12, 553e-12]])
+def test_least_both_orders(values):
+    assert least(values) == 553e-12
+
+
+def test_least_refuses_bad_values():
+    with pytest.raises(MeasureError):
+        least([])
+    with pytest.raises(MeasureError):
+        least([553e-12, math.nan])
+    with pytest.raises(MeasureError):
+        least([553e-12, "short"])
 
 
 # worst
