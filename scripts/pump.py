@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Pump bench: static phase offset from the zero crossing of net charge per cycle."""
+"""Pump bench: static phase offset, UP and DN overlap, and dead zone from net charge per cycle."""
 
 import argparse
+import os
+import resource
 import sys
 from pathlib import Path
 
@@ -10,22 +12,24 @@ from spikel import decks, measure  # noqa: E402
 from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
 
 MODULUS = 10
-SKEW = 30e-12
+PS = 1e-12
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
 PERIOD = decks.REF_PERIOD
 OPEN_BEFORE = 5e-9
-STOP = FIRST_EDGE + 3 * PERIOD - OPEN_BEFORE + 1e-9
 
-# The measured quantity is the charge that a 30 ps skew moves, so the input edges and the pump's
-# pulses need steps near 20 ps, which the truncation error alone does not ask for: with a 100 ps
-# ceiling everywhere, the offset at tt and 1.3 V read 12.3 ps against 18.7 ps with a 5 ps
-# ceiling. A bench-only source, tied to nothing, puts breakpoints every MARK_STEP from 0.3 ns
-# before to 1.6 ns after each measured edge, and a 200 ps ceiling serves between edges. The
-# pulses (over 2 uA) run 0.41 to 0.86 ns after the edge at tt and 0.56 to 1.17 ns at
-# ss_1v71_125C, where marks that ended at 1.0 ns read 3 ps off. Against the 5 ps ceiling, the
-# three voltages read 8.6, 5.9 and 17.6 ps (against 9.6, 6.4, 18.7) at tt and 6.4, 0.1 and
-# 21.9 ps (against 6.1, 0.3, 22.2) at ss_1v71_125C, in a fifth of the time.
+# fb skew of each measured cycle, positive when fb is late; a first cycle at the first skew settles
+OFFSET_SKEWS = (-30 * PS, 30 * PS)
+INNER = 10 * PS
+OUTER = 100 * PS
+DEADZONE_SKEWS = (-INNER, 0.0, INNER, -OUTER, OUTER)
+
+# The measured quantity is the charge that a few tens of ps of skew moves, so the input edges and
+# the pump's pulses need steps near 20 ps, which the truncation error alone does not ask for: with a
+# 100 ps ceiling everywhere, the offset at tt and 1.3 V read 12.3 ps against 18.7 ps with a 5 ps
+# ceiling. A bench-only source, tied to nothing, puts breakpoints every MARK_STEP from 0.3 ns before
+# to 1.6 ns after each measured edge, and a 200 ps ceiling serves between edges. The net current
+# stays over 2 uA until at most 1.35 ns after the source edge (ss_1v71_125C, 1.3 V, fb 100 ps late).
 STEP = 5e-12
 MAX_STEP = 200e-12
 MARK_STEP = 20e-12
@@ -33,40 +37,55 @@ MARK_FROM = -0.3e-9
 MARK_TO = 1.6e-9
 
 
-def step_marks() -> str:
+def mismatch_sample() -> bool:
+    """signoff sets SIGNOFF_SEED for a mismatch sample and leaves it empty for the nominal run."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
+def cycle_edge(cycle: int) -> float:
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def cycle_window(cycle: int) -> tuple[float, float]:
+    """From shortly before one ref edge to shortly before the next, once the comparators' kick has settled."""
+    return cycle_edge(cycle) - OPEN_BEFORE, cycle_edge(cycle + 1) - OPEN_BEFORE
+
+
+def step_marks(skews: tuple[float, ...]) -> str:
     """A source on its own node whose corners fall every MARK_STEP across the measured edges."""
     times = []
-    for cycle in (1, 2):
-        edge = FIRST_EDGE + cycle * PERIOD
-        count = round((MARK_TO - MARK_FROM) / MARK_STEP)
-        times += [edge + MARK_FROM + k * MARK_STEP for k in range(count + 1)]
+    count = round((MARK_TO - MARK_FROM) / MARK_STEP)
+    for cycle in range(1, len(skews) + 1):
+        times += [cycle_edge(cycle) + MARK_FROM + k * MARK_STEP for k in range(count + 1)]
     points = " ".join(f"{time:.5e} {k % 2}" for k, time in enumerate(times))
     return "\n".join(["* step marks: breakpoints only, this node reaches no device",
                       f"vmarks marks 0 pwl(0 0 {points})", "rmarks marks 0 1meg"])
 
 
-def feedback_source() -> str:
-    """fb early by SKEW in the second cycle and late by SKEW in the third; the first settles."""
+def feedback_source(skews: tuple[float, ...]) -> str:
+    """fb moved by each skew in turn, after a settling cycle at the first skew."""
     lines = ["vsrc_fb src_fb 0 pwl(0 0"]
-    for cycle, skew in enumerate((-SKEW, -SKEW, SKEW)):
-        start = FIRST_EDGE + cycle * PERIOD + skew
+    for cycle, skew in enumerate((skews[0],) + skews):
+        start = cycle_edge(cycle) + skew
         lines.append(f"+ {start:.5e} 0 {start + EDGE:.5e} {{vdd}} {start + PERIOD / 2:.5e} {{vdd}} "
                      f"{start + PERIOD / 2 + EDGE:.5e} 0")
     lines[-1] += ")"
     return "\n".join(lines + [f"xdrv_fb src_fb 0 0 vdrv vdrv fb {decks.CLOCK_BUFFER}"])
 
 
-def pump_body(controls: list[float]) -> str:
+def pump_body(controls: list[float], skews: tuple[float, ...], gates: bool, max_step: float) -> str:
     """pfd_cp into the filter and the VCO's input, the filter preset to each voltage."""
     nets = decks.tied({**decks.binary_bits("cp", MODULUS), "cal": 0, "pd": 0})
     codes = " ".join(nets[f"cp{i}"] for i in range(4))
+    stop = cycle_edge(len(skews) + 1) - OPEN_BEFORE + 1e-9
+    saved = "i(vsense) v(xpump.upb) v(xpump.dn)" if gates else "i(vsense)"
     lines = [
         decks.supplies(),
         ".param control=0.85",
         decks.ties(),
         decks.clock_driver("ref", PERIOD, FIRST_EDGE, EDGE),
-        feedback_source(),
-        step_marks(),
+        feedback_source(skews),
+        step_marks(skews),
         f"xbias vdd 0 {nets['pd']} icp ibuf iptat ictat islew vmid vwin_hi vwin_lo bias",
         f"xpump vdd 0 ref fb {codes} {nets['cal']} {nets['pd']} icp ibuf vmid sense vbuf pfd_cp",
         "* current probe into the filter",
@@ -84,47 +103,78 @@ def pump_body(controls: list[float]) -> str:
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save i(vsense)",
     ]
 
-    # one sample keeps its mismatch across alterparam and reset
+    # one sample keeps its mismatch across alterparam and reset; reset drops the save list
     for index, control in enumerate(controls):
-        lines += [f"alterparam control = {control:.5f}", "reset",
-                  f"tran {STEP:.1e} {STOP:.5e} 0 {MAX_STEP:.1e}", f"wrdata current{index}.txt i(vsense)"]
+        lines += [f"alterparam control = {control:.5f}", "reset", f"save {saved}",
+                  f"tran {STEP:.1e} {stop:.5e} 0 {max_step:.1e}", f"wrdata current{index}.txt {saved}"]
     lines.append(".endc")
     return "\n".join(lines)
+
+
+def gate_widths(waves, cycle: int, vdd: float) -> tuple[float, float]:
+    """UP and DN widths at the switch gates, at mid-swing: upb low and dn high."""
+    start = cycle_edge(cycle) + MARK_FROM
+    stop = cycle_edge(cycle) + PERIOD / 4
+    up = measure.pulse_width(waves["time"], waves["v(xpump.upb)"], vdd / 2, start, stop, "low")
+    down = measure.pulse_width(waves["time"], waves["v(xpump.dn)"], vdd / 2, start, stop, "high")
+    return up, down
 
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name for a run outside signoff")
+    parser.add_argument("--step-cap", type=float, help="one step cap in ps over the whole run, for checking the marks")
     args = parser.parse_args()
 
     corner = corner_from_environment(args.corner, "pump")
     controls = [0.40, round(0.85 / 1.8 * corner.vdd, 4), 1.30]
-    print(f"pump bench at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    max_step = args.step_cap * PS if args.step_cap else MAX_STEP
 
-    # windows open shortly before a ref edge, once the comparators' kick has settled
-    early = (FIRST_EDGE + PERIOD - OPEN_BEFORE, FIRST_EDGE + 2 * PERIOD - OPEN_BEFORE)
-    late = (FIRST_EDGE + 2 * PERIOD - OPEN_BEFORE, FIRST_EDGE + 3 * PERIOD - OPEN_BEFORE)
-    offsets = []
+    # A mismatch sample feeds only the offset row, so it runs the two offset cycles alone. The
+    # nominal run adds the overlap and dead-zone cycles, which would more than double a sample.
+    sample = mismatch_sample()
+    skews = OFFSET_SKEWS if sample else OFFSET_SKEWS + DEADZONE_SKEWS
+    kind = f"mismatch sample {os.environ['SIGNOFF_SEED']}" if sample else "nominal run"
+    print(f"pump bench at {corner.name}, {corner.vdd} V, {corner.temp} C, {kind}", flush=True)
+    if args.step_cap:
+        print(f"  step cap {args.step_cap} ps everywhere", flush=True)
+
+    offsets, overlaps, ratios = [], [], []
     try:
-        folder = run_deck(corner, "pump", pump_body(controls))
+        folder = run_deck(corner, "pump", pump_body(controls, skews, not sample, max_step))
         for index, control in enumerate(controls):
             waves = measure.read_wrdata(folder / f"current{index}.txt")
 
             # a positive probe current flows from the pump into the filter
-            charges = [measure.charge(waves["time"], waves["i(vsense)"], *window) for window in (early, late)]
-            offset = measure.charge_zero_crossing([-SKEW, SKEW], charges)
+            charges = [measure.charge(waves["time"], waves["i(vsense)"], *cycle_window(cycle))
+                       for cycle in range(1, len(skews) + 1)]
+            offset = measure.charge_zero_crossing(OFFSET_SKEWS, charges[:len(OFFSET_SKEWS)])
             offsets.append(offset)
-            print(f"  {control:.3f} V: {charges[0] * 1e15:+.3f} fC at {-SKEW * 1e12:+.0f} ps, "
-                  f"{charges[1] * 1e15:+.3f} fC at {SKEW * 1e12:+.0f} ps, offset {offset * 1e12:+.1f} ps",
+            report = ", ".join(f"{charge * 1e15:+.3f} fC at {skew / PS:+.0f} ps" for skew, charge in zip(skews, charges))
+            print(f"  {control:.3f} V: {report}", flush=True)
+            print(f"    offset {offset / PS:+.1f} ps", flush=True)
+            if sample:
+                continue
+
+            # overlap at zero skew, and the slope near zero against the slope far out
+            up, down = gate_widths(waves, 1 + skews.index(0.0), corner.vdd)
+            overlaps.append(measure.least([up, down]))
+            ratio = measure.deadzone_ratio(skews, charges, INNER, OUTER)
+            ratios.append(ratio)
+            print(f"    UP {up / PS:.1f} ps, DN {down / PS:.1f} ps at zero skew, dead-zone ratio {ratio:.3f}",
                   flush=True)
     except (RunError, measure.MeasureError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"phase_offset_ps = {abs(measure.worst(offsets)) * 1e12:.4g}")
+    print(f"phase_offset_ps = {abs(measure.worst(offsets)) / PS:.4g}")
+    if not sample:
+        print(f"overlap_ps = {measure.least(overlaps) / PS:.4g}")
+        print(f"deadzone_ratio = {measure.least(ratios):.4g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 
