@@ -14,22 +14,29 @@ Xff_dn fb vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 Xrst qup qdn cal pd vss vss vdd vdd rstb_aoi sky130_fd_sc_hd__a211oi_1
 
 * reset delay
-* The flip-flops' own reset loop already holds both switches on for 420 to 445 ps at
-* ss_1v71_125C, but nothing in the cells guarantees it. Four inverters therefore add a delay
-* that by itself covers twice the slower switch's turn-on, 60 ps at ss_1v71_125C (PMOS at
-* 0.40 V, schematic, benches/blocks/pfd_cp_turn_on.sp). Two stages give under 100 ps there.
+* The delay alone, 185 ps at ss_1v71_125C, covers twice the slower switch's turn-on there
+* (60 ps, PMOS at 0.40 V, schematic, benches/blocks/pfd_cp_turn_on.sp, 2026-12-21), so the
+* UP and DN overlap does not rest on the kit cells' timing. Two stages give under 100 ps.
 Xdly1 rstb_aoi rst_d1 vdd vss pfd_cp_delay
 Xdly2 rst_d1 rstb_d2 vdd vss pfd_cp_delay
 Xdly3 rstb_d2 rst_d3 vdd vss pfd_cp_delay
 Xdly4 rst_d3 rstb vdd vss pfd_cp_delay
 
+* pulse gates
+* Both windows end when the delayed reset falls, through equal gates, so the flip-flops'
+* reset-to-output time and its mismatch stay out of the UP and DN widths. Without them the
+* reset-to-output mismatch alone was 25 ps in one ss_1v71_125C mismatch sample (schematic,
+* pump bench, 2026-12-21).
+Xgate_up qup rstb vss vss vdd vdd up_pulse sky130_fd_sc_hd__and2_1
+Xgate_dn qdn rstb vss vss vdd vdd dn_pulse sky130_fd_sc_hd__and2_1
+
 * switch drivers
-* Each flip-flop output splits into true and complement through a pass gate and an
+* Each gated pulse splits into true and complement through a pass gate and an
 * inverter of the same delay, and equal inverters then drive the switch gates. The UP
 * window runs from upd rising to upb rising, the DN window from dnb falling to dn falling,
 * so each window sees one edge through each branch and the two widths match.
-Xspl_up qup up_t up_c vdd vss pfd_cp_split
-Xspl_dn qdn dn_t dn_c vdd vss pfd_cp_split
+Xspl_up up_pulse up_t up_c vdd vss pfd_cp_split
+Xspl_dn dn_pulse dn_t dn_c vdd vss pfd_cp_split
 Xdrv_upb up_t upb vdd vss pfd_cp_inv
 Xdrv_upd up_c upd vdd vss pfd_cp_inv
 Xdrv_dn dn_c dn vdd vss pfd_cp_inv
@@ -128,6 +135,8 @@ cw_pdb pdb vss 2f
 cw_calb calb vss 2f
 cw_qup qup vss 1f
 cw_qdn qdn vss 1f
+cw_up_pulse up_pulse vss 0.5f
+cw_dn_pulse dn_pulse vss 0.5f
 cw_up_t up_t vss 0.5f
 cw_up_c up_c vss 0.5f
 cw_dn_t dn_t vss 0.5f
@@ -190,8 +199,9 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps
 
 * true and complement with matched delay
 .subckt pfd_cp_split a t c vdd vss
-* pass gate, always on. Its size was tuned against the inverter below until the charge
-* per cycle at zero skew fell under 1 fC at tt (benches/blocks/pfd_cp.sp).
+* pass gate, always on. Its size was tuned against the inverter below, when the flip-flop
+* drove it, for under 1 fC per cycle at zero skew at tt. Behind the pulse gate, a PMOS of
+* 0.42 or 1.68 moves the offset by under 3 ps (pump bench, tt_1v80_25C, 2026-12-21).
 Xtn t vdd a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtp t vss a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * inverter, the same strength as the switch drivers
