@@ -21,19 +21,86 @@ Built
    operating point.
 
 ``pump`` (``scripts/pump.py``)
-   ``pfd_cp`` driving the loop filter and the VCO's input stage (``vco_control``, the V-to-I and ring
+   ``pfd_cp`` drives the loop filter and the VCO's input stage (``vco_control``, the V-to-I and ring
    reference of ``vco``, powered as in the loop; the ring behind it does not load ``vctrl``), with the
    bias block and the window comparators on ``vbuf``. The filter is preset with ``.ic`` to 0.40 V, the
    window centre and 1.30 V, one after the other in one ngspice run, so a mismatch sample keeps its
-   draw. After one settling cycle, ``fb`` is 30 ps early in the second cycle and 30 ps late in the
-   third; the net charge into the filter over each of those cycles (from 5 ns before one ``ref`` edge
-   to 5 ns before the next) is integrated from a probe in series with the filter, and the zero crossing
-   of charge against skew is the static phase offset. ``phase_offset_ps`` is the largest magnitude of
-   the three. The mismatch row runs 20 fixed-seed samples at each corner. The run uses ``trtol=1`` and
-   a 200 ps step cap, with breakpoints every 20 ps from 0.3 ns before to 1.6 ns after each measured
-   edge; at tt and at ss_1v71_125C (schematic) this reads within 1.1 ps of a 5 ps cap everywhere. A sample takes
-   25 s of CPU alone at tt and 23 s at ff_1v89_m40C. Over the 21 runs of a corner, with other runs
-   sharing the machine, it took 22 s at tt, 24 s at ss_1v71_125C and 33 s at ff_1v89_m40C on average.
+   draw. After one settling cycle, ``fb`` is moved against ``ref`` by a set skew in each cycle,
+   positive when ``fb`` is late. The net charge into the filter over each cycle, from 5 ns before one
+   ``ref`` edge to 5 ns before the next, is integrated from a probe in series with the filter.
+
+   ====================== ============================ ==================================================
+   Figure                 Skews (cycles in this order) Measured as
+   ====================== ============================ ==================================================
+   ``phase_offset_ps``    -30, +30 ps                  zero crossing of the line through the two charges,
+                                                       largest magnitude of the three voltages
+   ``overlap_ps``         0 ps                         narrower of the UP pulse (``upb`` below VDD/2) and
+                                                       the DN pulse (``dn`` above VDD/2) at the output
+                                                       switch gates, least of the three voltages
+   ``deadzone_ratio``     -10, 0, +10, -100, +100 ps   least-squares slope of charge against skew over
+                                                       the three inner cycles, divided by the slope over
+                                                       the two outer ones, least of the three voltages
+   ``cpu_seconds``                                     CPU time of the run's ngspice processes
+   ====================== ============================ ==================================================
+
+   A dead zone, where a switch has not turned fully on before the reset turns both off, flattens the
+   charge near zero skew and pulls the ratio well under 1. The row ``deadzone`` asks for 0.8 or more.
+   Note that the ratio reads above 1 on this pump. The current is highest just after a switch turns on,
+   while the charge held on the common node flows out, so near zero skew each extra picosecond of
+   pulse carries a little more charge than it does 100 ps further out.
+
+   Only the row ``phase_offset_mismatch`` has samples, so a mismatch sample runs the -30 and +30 ps
+   cycles alone and prints only ``phase_offset_ps``. The other five cycles would more than double a
+   sample's time. The script tells the runs apart by ``SIGNOFF_SEED``, which signoff sets to the sample
+   number in a sample and leaves empty in the nominal run. A run by hand is a nominal run. To repeat a
+   signoff run by hand, set ``SPICE_USERINIT_DIR`` to the ``spice`` folder of that signoff run, because
+   its start-up file changes the mismatch draws and, slightly, the nominal figures.
+
+   The run uses ``trtol=1`` and a 200 ps step cap, with breakpoints every 20 ps from 0.3 ns before to
+   1.6 ns after each measured edge. The net current is back under 2 uA by 1.20 ns after the edge in
+   every cycle. To check this scheme, pass ``--step-cap 5`` for a 5 ps cap over the whole run (about 6
+   CPU minutes). Against it, the bench read within 0.7 ps in offset, 0.5 ps in overlap and 0.06 in the
+   ratio at each voltage at tt_1v80_25C and ss_1v71_125C (schematic, 2026-12-21).
+
+   These figures are from ``signoff sim signoff/spikel.toml pump --corner NAME -j 2`` on 2026-12-21
+   (schematic), each a nominal run and 20 samples, with other benches sharing the machine.
+
+   ============== ========= ============ ============== ============== ========= ============ =========
+   Corner         Offset    Worst of 20  ``overlap_ps`` Dead-zone      CPU,      CPU, mean    CPU, all
+                  (ps)      (ps)                        ratio          nominal   of a sample  21 runs
+   ============== ========= ============ ============== ============== ========= ============ =========
+   tt_1v80_25C    18.1      66.8         178.4          1.095          69 s      20.5 s       8.0 min
+   ss_1v71_125C   24.1      93.0         263.7          1.090          75 s      23.3 s       9.0 min
+   ff_1v89_m40C   18.3      51.5         120.7          1.108          61 s      28.7 s       10.6 min
+   ============== ========= ============ ============== ============== ========= ============ =========
+
+   The reset delay in ``pfd_cp`` was sized with ``benches/blocks/pfd_cp_turn_on.sp`` (run it with
+   ``make block BLOCK=pfd_cp_turn_on CORNER=NAME``). The deck holds UP alone and then DN alone for 2 ns
+   at each control voltage. A switch counts as fully on once its drain current reaches 90% of its value
+   1.7 ns after its gate crosses VDD/2, and the turn-on time runs from that crossing. The current first
+   overshoots by up to a third, so the 90% point falls on its first rise. The deck also prints the delay
+   of the four reset inverters alone and the pulse widths at the gates at zero skew.
+
+   These are schematic figures from runs of the deck on 2026-12-21. The slower switch is the UP
+   (PMOS) switch at 0.40 V at every corner, and both the delay alone and the overlap stay above twice
+   its turn-on.
+
+   ============== ======= ============ ============ ========== ========== ===========
+   Corner         Control UP turn-on   DN turn-on   UP width   DN width   Delay alone
+                  (V)     (ps)         (ps)         (ps)       (ps)       (ps)
+   ============== ======= ============ ============ ========== ========== ===========
+   tt_1v80_25C    0.40    41.2         32.4         178.0      194.1      142.8
+   tt_1v80_25C    0.85    37.4         29.8         184.3      192.7      142.8
+   tt_1v80_25C    1.30    34.1         37.1         200.1      191.5      142.8
+   ss_1v71_125C   0.40    58.7         43.9         264.7      280.0      190.1
+   ss_1v71_125C   0.807   51.8         41.1         273.1      278.6      190.1
+   ss_1v71_125C   1.30    51.4         48.7         287.5      277.2      190.1
+   ff_1v89_m40C   0.40    32.9         22.8         116.6      128.7      110.6
+   ff_1v89_m40C   0.892   30.4         20.7         122.4      127.5      110.6
+   ff_1v89_m40C   1.30    27.2         27.0         134.3      126.5      110.6
+   ============== ======= ============ ============ ========== ========== ===========
+
+   The deck takes about 3 CPU minutes a corner.
 
 ``loop`` (``scripts/characterise.py loop``)
    The whole transistor loop at N = 20. The script first runs the oscillator deck at every band at

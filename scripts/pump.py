@@ -24,12 +24,13 @@ INNER = 10 * PS
 OUTER = 100 * PS
 DEADZONE_SKEWS = (-INNER, 0.0, INNER, -OUTER, OUTER)
 
-# The measured quantity is the charge that a few tens of ps of skew moves, so the input edges and
-# the pump's pulses need steps near 20 ps, which the truncation error alone does not ask for: with a
-# 100 ps ceiling everywhere, the offset at tt and 1.3 V read 12.3 ps against 18.7 ps with a 5 ps
-# ceiling. A bench-only source, tied to nothing, puts breakpoints every MARK_STEP from 0.3 ns before
-# to 1.6 ns after each measured edge, and a 200 ps ceiling serves between edges. The net current
-# stays over 2 uA until at most 1.35 ns after the source edge (ss_1v71_125C, 1.3 V, fb 100 ps late).
+# The measured quantity is the charge that a few ps of skew moves, so the input edges and the
+# pump's pulses need steps near 20 ps, which the truncation error alone does not ask for. A
+# bench-only source, tied to nothing, puts breakpoints every MARK_STEP from 0.3 ns before to 1.6 ns
+# after each measured edge, and a 200 ps ceiling serves between edges. The net current is back
+# under 2 uA by 1.20 ns after the source edge at the latest (ss_1v71_125C, schematic, 2026-12-21).
+# Against a 5 ps ceiling everywhere (--step-cap 5) the figures agree to 0.7 ps of offset, 0.5 ps
+# of overlap and 0.06 of dead-zone ratio at tt_1v80_25C and ss_1v71_125C.
 STEP = 5e-12
 MAX_STEP = 200e-12
 MARK_STEP = 20e-12

@@ -14,9 +14,9 @@ Xff_dn fb vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 Xrst qup qdn cal pd vss vss vdd vdd rstb_aoi sky130_fd_sc_hd__a211oi_1
 
 * reset delay
-* The delay alone, 185 ps at ss_1v71_125C, covers twice the slower switch's turn-on there
-* (60 ps, PMOS at 0.40 V, schematic, benches/blocks/pfd_cp_turn_on.sp, 2026-12-21), so the
-* UP and DN overlap does not rest on the kit cells' timing. Two stages give under 100 ps.
+* The delay alone, 190 ps at ss_1v71_125C, covers twice the slower switch's turn-on there
+* (59 ps, PMOS at 0.40 V, schematic, benches/blocks/pfd_cp_turn_on.sp, 2026-12-21), so the
+* UP and DN overlap does not rest on the kit cells' timing. Two stages would give under 100 ps.
 Xdly1 rstb_aoi rst_d1 vdd vss pfd_cp_delay
 Xdly2 rst_d1 rstb_d2 vdd vss pfd_cp_delay
 Xdly3 rstb_d2 rst_d3 vdd vss pfd_cp_delay
@@ -190,8 +190,8 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 
 * reset delay stage
 .subckt pfd_cp_delay a y vdd vss
-* size 1 of tables/inverter_delay_ss_125C.csv: 37 to 42 ps into one like it at ss_1v71_125C,
-* and about 55 ps for the last stage into both flip-flops' reset pins
+* size 1 of tables/inverter_delay_ss_125C.csv, 37 to 42 ps into one like it at ss_1v71_125C;
+* the last stage also drives both reset pins and both pulse gates
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 .ends pfd_cp_delay

@@ -6,8 +6,8 @@ The detector's reset path was one and-or-invert gate, so the time during which U
 
 ## Cause
 
-The reset delay that the specification asks for had been left to the flip-flops. With the cells as they are, the loop happened to be long enough: without a delay, the UP and DN widths at the switch gates were 421 to 446 ps at ss_1v71_125C, against a slowest turn-on of 60 ps (schematic, `benches/blocks/pfd_cp_turn_on.sp`, 2026-12-21). A faster flip-flop or a drawn layout with less load would shorten it with no check to catch it.
+The reset delay that the specification asks for had been left to the flip-flops. With the cells as they were, the loop happened to be long enough: the UP and DN widths at the switch gates were 421 to 446 ps at ss_1v71_125C, against a slowest turn-on of 60 ps (schematic, `benches/blocks/pfd_cp_turn_on.sp`, 2026-12-21). A faster flip-flop or a drawn layout with less load would shorten it with no check to catch it.
 
 ## Fix
 
-Four inverters between the gate and the flip-flops' reset pins add 185 ps at ss_1v71_125C and 140 ps at tt_1v80_25C, which by itself covers twice the slowest turn-on. The pump bench now prints the UP and DN overlap at zero skew and the dead-zone ratio, and the project row `deadzone` holds the ratio at 0.8 or more at every corner.
+Four inverters between the gate and the flip-flops' reset pins add 190 ps at ss_1v71_125C and 143 ps at tt_1v80_25C, which by itself covers twice the slowest turn-on (59 ps at ss_1v71_125C in the final circuit). Both pulses now end on this delayed reset through equal `and2` gates (see the note on the offset spread), so the overlap is the gate, the delay and the pulse gate: 264 ps at ss_1v71_125C and 178 ps at tt_1v80_25C (schematic, pump bench, 2026-12-21). The pump bench prints the overlap and the dead-zone ratio, and the project row `deadzone` holds the ratio at 0.8 or more at every corner.
