@@ -63,14 +63,15 @@ Built
    ratio at each voltage at tt_1v80_25C and ss_1v71_125C (schematic, 2026-12-21).
 
    These figures are from ``signoff sim signoff/spikel.toml pump --corner NAME -j 2`` on 2026-12-21
-   (schematic), each a nominal run and 20 samples, with other benches sharing the machine.
+   (schematic), each a nominal run and 20 samples, with other benches sharing the machine. CPU time
+   follows the load: two runs of the same netlist at ss_1v71_125C took 9.0 and 10.3 minutes.
 
    ============== ========= ============ ============== ============== ========= ============ =========
    Corner         Offset    Worst of 20  ``overlap_ps`` Dead-zone      CPU,      CPU, mean    CPU, all
                   (ps)      (ps)                        ratio          nominal   of a sample  21 runs
    ============== ========= ============ ============== ============== ========= ============ =========
    tt_1v80_25C    18.1      66.8         178.4          1.095          69 s      20.5 s       8.0 min
-   ss_1v71_125C   24.1      93.0         263.7          1.090          75 s      23.3 s       9.0 min
+   ss_1v71_125C   24.1      93.0         263.7          1.090          78 s      27.0 s       10.3 min
    ff_1v89_m40C   18.3      51.5         120.7          1.108          61 s      28.7 s       10.6 min
    ============== ========= ============ ============== ============== ========= ============ =========
 
