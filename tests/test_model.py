@@ -4,6 +4,7 @@ import cmath
 import json
 import math
 
+import numpy as np
 import pytest
 
 from cases import nominal
@@ -231,3 +232,34 @@ def test_tuning_passes_through_its_points_and_follows_a_line():
     assert tuning.frequency(0.85, 0, 25.0) < between < tuning.frequency(0.85, 0, 125.0)
     assert tuning.gain(1.35, 0, 25.0) == 0.0
     assert tuning.frequency(1.35, 0, 25.0) == pytest.approx(tuning.frequency(1.30, 0, 25.0))
+
+
+def test_new_modulus_takes_effect_at_the_next_feedback_edge():
+    parameters = nominal.parameters()
+    control = locked_voltage(parameters)
+    loop = Loop(parameters, 25.0, vctrl=control, band=6, n=20)
+    rises = []
+    for k in range(6):
+        cycle = loop.cycle(0, 0, 10 if k < 2 else 6, 0, 6, 0, 25.0)
+        rises += [k * REF + t for t in cycle.fb_rises]
+    periods = np.diff(rises)
+    assert periods[0] == pytest.approx(20e-9, rel=1e-3)
+    assert periods[-1] == pytest.approx(12e-9, rel=1e-3)
+
+
+def test_wrong_band_slips_and_the_window_sees_the_rail():
+    parameters = nominal.parameters()
+    loop = Loop(parameters, 25.0, vctrl=0.85, band=7, n=12)
+    for _ in range(60):
+        cycle = loop.cycle(0, 0, 6, 6, 7, 0, 25.0)
+    assert cycle.slips > 0
+    assert cycle.below and not cycle.above
+
+
+def test_power_down_stops_the_oscillator():
+    parameters = nominal.parameters()
+    loop = Loop(parameters, 25.0, vctrl=0.85, band=3, n=20)
+    loop.cycle(0, 0, 10, 10, 3, 0, 25.0)
+    cycle = loop.cycle(1, 0, 10, 10, 3, 0, 25.0)
+    cycle = loop.cycle(1, 0, 10, 10, 3, 0, 25.0)
+    assert cycle.frequency == 0 and cycle.fb_rises == () and cycle.above is False and cycle.below is False
