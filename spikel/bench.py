@@ -81,8 +81,9 @@ def loop_figures(parameters: Parameters) -> tuple[dict[str, float], list[Point]]
 
     # spur at 1 GHz, at the corner's temperature, on the search's band
     temperature = parameters["temperature"]
-    spur_points = [p for p in points if p.n == SPUR_N and p.reason == "search band"
-                   and abs(p.temperature - temperature) < 0.5]
+    at_target = [p for p in points if p.n == SPUR_N and abs(p.temperature - temperature) < 0.5
+                 and p.reason in ("search band", "lock in the window")]
+    spur_points = sorted(at_target, key=lambda p: p.reason != "search band")
     if not spur_points:
         raise ModelError(f"no band locks at {SPUR_N * REF_HZ / 1e6:g} MHz at {temperature} C")
     spur_point = spur_points[0]
