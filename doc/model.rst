@@ -42,7 +42,7 @@ Tuning curves are the measured frequencies of bands 0, 4 and 7 at five control v
 window edges, the centre and 1.30 V), joined by monotone piecewise cubics, at -40, 25 and 125 C. The
 period is linear in the number of units switched in between measured bands, and between temperatures
 the curves are interpolated through the three. Kv is the slope of the curve, and outside 0.40 to 1.30 V
-the curve is held flat. During a band step, the unit's share of its load follows its four gates' ramps
+the curve is held flat. During a band step, the unit's share of its load follows its gates' ramps
 (measured with the ring off) through the share against gate voltage (measured in short ring runs with
 the gates held), so the frequency changes quasi-statically over the step.
 
@@ -62,7 +62,8 @@ Block runs
        the ring starts at once; frequency from 6 to 22 ns.
      - ``tuning_hz`` at ``tuning_voltages``, ``tuning_bands``, ``tuning_temperatures``
    * - ``band_step_ring``
-     - The same deck at band 3 and the window centre, with the four gates of unit 3 held at seven levels.
+     - The same deck at band 3 and the window centre, with the gates of unit 3's switch parts held at seven
+       levels.
      - ``switch_gate``, ``switch_share``
    * - ``band_step_drivers``
      - The VCO powered down (ring off) with the bias running; bit 3 stepped out and in, in tracking mode

@@ -230,22 +230,42 @@ def tuning_parameters(runs: Runs, plan: dict, temperatures) -> dict[str, Paramet
 
 # band step
 
+def unit_gates(corner: Corner, unit: int) -> list[str]:
+    """The gate nodes of one band unit's switch parts, from the driver that band bit feeds in the VCO."""
+    text = corner.netlist.read_text()
+    found = re.search(r"^\.subckt\s+vco\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise FitError(f"{corner.netlist} holds no vco subcircuit")
+    for line in found.group(0).splitlines():
+        nodes = line.split()
+        if len(nodes) > 2 and nodes[0].lower().startswith("x") and nodes[1] == f"bt{unit}":
+            gates = []
+            for node in nodes[2:]:
+                if not node.startswith("g"):
+                    break
+                gates.append(node)
+            if gates:
+                return gates
+    raise FitError(f"no driver of bt{unit} with gate outputs in the vco subcircuit")
+
+
 def band_step_ring(runs: Runs, pool):
-    """Ring runs with the four gates of one band unit forced to each level."""
+    """Ring runs with the gates of one band unit's switch parts held at each level."""
     corner = runs.corner
     centre = _control(corner)[1]
-    forcing = [f"vgate{j} xvco.g{STEPPED_BAND}{j} 0 {corner.vdd:.4f}" for j in range(4)]
+    gates = unit_gates(corner, STEPPED_BAND)
+    forcing = [f"vgate{j} xvco.{gate} 0 {corner.vdd:.4f}" for j, gate in enumerate(gates)]
     points = []
     for share in GATE_LEVELS:
         point = {"temperature": corner.temp, "vcontrol": centre}
-        point.update({f"vgate{j}": share * corner.vdd for j in range(4)})
+        point.update({f"vgate{j}": share * corner.vdd for j in range(len(gates))})
         points.append(point)
     name = "band_step_ring"
     return name, pool.submit(runs.run, name, ring_points(corner, points, STEPPED_BAND, forcing))
 
 
 def band_step_drivers(runs: Runs, pool):
-    """The unit's four gate drivers with the ring off, through a step out and in, slow then fast."""
+    """The unit's gate drivers with the ring off, through a step out and in, slow then fast."""
     corner = runs.corner
     vdd = corner.vdd
     out_slow = 0.1e-6
@@ -271,7 +291,7 @@ def band_step_drivers(runs: Runs, pool):
     ]
     lines = oscillator_body(corner, STEPPED_BAND, _control(corner)[1], extra, vco_pd="tie_high", loads=False,
                             stepped=bit, fast="band_fast")
-    gates = " ".join(f"v(xvco.g{STEPPED_BAND}{j})" for j in range(4))
+    gates = " ".join(f"v(xvco.{gate})" for gate in unit_gates(corner, STEPPED_BAND))
     lines += [SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save v({bit}) {gates}", f"tran 1n {stop:.6e} 0 20n", f"wrdata gates.txt v({bit}) {gates}", ".endc"]
     name = "band_step_drivers"
@@ -314,9 +334,10 @@ def band_step_parameters(runs: Runs, ring, drivers) -> dict[str, Parameter]:
         for direction in ("out", "in"):
             start = starts[f"{direction}_{mode}"]
             share = np.zeros_like(grid)
-            for j in range(4):
-                gate = np.interp(start + grid, time, waves[f"v(xvco.g{STEPPED_BAND}{j})"])
-                share += np.interp(gate, levels, shares) / 4
+            gates = unit_gates(corner, STEPPED_BAND)
+            for gate in gates:
+                voltage = np.interp(start + grid, time, waves[f"v(xvco.{gate})"])
+                share += np.interp(voltage, levels, shares) / len(gates)
             final = 1.0 if direction == "in" else 0.0
             if abs(share[-1] - final) > 0.02:
                 raise FitError(f"the unit's {direction} ramp in {mode} mode has not ended within {window:.3g} s "

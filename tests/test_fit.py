@@ -109,3 +109,17 @@ def test_control_temperature_overrides_the_header(tmp_path):
     # the header's 25 C first, then 125 C; a later .temp line wins over the header's
     assert values["control"]["r_hot"] > values["control"]["r_header"] * 1.03
     assert values["deck"]["r_header"] == pytest.approx(values["control"]["r_hot"], rel=1e-6)
+
+
+def test_unit_gates_follow_the_driver_of_the_band_bit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt vco vdd vss vctrl bt0 bt1 out",
+        "Xr0 bt0 g0a g0b ps ns vkeep vdd vss vco_ramp",
+        "Xr1 bt1 g1a g1b ps ns vkeep vdd vss vco_ramp",
+        ".ends vco",
+    ]))
+    corner = fit.Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "h", netlist, tmp_path, False)
+    assert fit.unit_gates(corner, 1) == ["g1a", "g1b"]
+    with pytest.raises(fit.FitError):
+        fit.unit_gates(corner, 3)
