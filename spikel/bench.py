@@ -1,6 +1,5 @@
 # The model bench: block runs, fit, loop figures
 
-import math
 import resource
 import time
 from dataclasses import dataclass

@@ -13,7 +13,7 @@ import numpy as np
 
 from spikel import decks, measure
 from spikel.parameters import MODULI, ModelError, Parameter, Parameters
-from spikel.runs import ROOT, Corner, kit_cells
+from spikel.runs import Corner, kit_cells
 
 PARTS = ("tuning", "band_step", "pump", "filter", "dividers", "window", "startup")
 TEMPERATURES = (-40.0, 25.0, 125.0)
