@@ -92,7 +92,9 @@ The limits are 1 to 4 MHz and 50 deg. The greatest bandwidth and the least margi
 -40 C, on band 7 near the window's lower edge, where Kv is 875 to 1088 MHz/V; the least bandwidth at
 N = 12 and 125 C at the window's upper edge. The spur is the analytical ripple model's and leaves out
 the pump's charge sharing and feedthrough. The CPU time is that of the block runs with up to eight
-other simulations on the machine.
+other simulations on the machine. These runs were made before the detector's reset delay was added.
+With it, the pump's fitted on delays at tt grow from 388 and 357 ps to 460 and 432 ps (pump runs alone,
+schematic), which moves the phase margins above by about 0.1 deg; the spur was not rerun.
 
 ### Other runs at tt_1v80_25C
 
