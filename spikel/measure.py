@@ -37,6 +37,18 @@ def _whole(value, name: str) -> int:
     return int(value)
 
 
+def _pair(value, name: str) -> tuple[float, float]:
+    """A (low, high) pair of finite numbers with low below high."""
+    try:
+        low, high = value
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not a (low, high) pair ({value!r})") from error
+    low, high = _number(low, name), _number(high, name)
+    if high <= low:
+        raise MeasureError(f"{name}: {high} is not above {low}")
+    return low, high
+
+
 def _series(values, name: str, least: int = 1) -> np.ndarray:
     try:
         array = np.asarray(values, dtype=float)
@@ -136,6 +148,17 @@ def frequency(edge_times, t_start=None, t_stop=None) -> float:
     if times.size < 3:
         raise MeasureError(f"{times.size} edges in the window, at least 3 needed")
     return (times.size - 1) / (times[-1] - times[0])
+
+
+def creep_pct(edge_times, early, late) -> float:
+    """Frequency change from the early window to the late one, as a percentage of the early frequency."""
+    early = _pair(early, "early window")
+    late = _pair(late, "late window")
+    if late[0] < early[1]:
+        raise MeasureError("the late window starts before the early one ends")
+    f_early = frequency(edge_times, *early)
+    f_late = frequency(edge_times, *late)
+    return (f_late / f_early - 1) * 100
 
 
 # phase error
@@ -261,6 +284,32 @@ def kv_at(v, f, v0) -> float:
         + y1 * (2 * v0 - x0 - x2) / ((x1 - x0) * (x1 - x2))
         + y2 * (2 * v0 - x0 - x1) / ((x2 - x0) * (x2 - x1))
     )
+
+
+def gain_extremes(voltages, curves, window, span) -> dict[str, float]:
+    """Least and greatest local gain over the tuning points where the loop can sit.
+
+    curves holds one frequency list per band over voltages. A point counts when its voltage lies
+    inside window and its frequency inside span, both inclusive. The gain at a point is kv_at's,
+    in Hz/V; the gain over frequency is per volt."""
+    voltages = _increasing(voltages, "voltages", least=3)
+    v_low, v_high = _pair(window, "window")
+    f_low, f_high = _pair(span, "span")
+    gains = []
+    for curve in curves:
+        curve = _series(curve, "curve", least=voltages.size)
+        if curve.size != voltages.size:
+            raise MeasureError(f"a curve has {curve.size} points, the voltages {voltages.size}")
+        for voltage, hertz in zip(voltages, curve):
+            if v_low <= voltage <= v_high and f_low <= hertz <= f_high:
+                gain = kv_at(voltages, curve, voltage)
+                gains.append((gain, gain / hertz))
+    if not gains:
+        raise MeasureError("no tuning point lies inside both the window and the span")
+    kv, kv_per_f = np.array(gains).T
+    return {"kv_min": float(kv.min()), "kv_max": float(kv.max()),
+            "kv_per_f_min": float(kv_per_f.min()), "kv_per_f_max": float(kv_per_f.max()),
+            "points": len(gains)}
 
 
 def voltage_for(v, f, f_target) -> float:

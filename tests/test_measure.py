@@ -8,8 +8,10 @@ import pytest
 from spikel.measure import (
     MeasureError,
     charge_zero_crossing,
+    creep_pct,
     edges,
     frequency,
+    gain_extremes,
     hold_window,
     switch_point,
     kv_at,
@@ -424,3 +426,74 @@ def test_charge_rejects_reversed_or_outside_window():
         charge(t, np.ones(4), 5 * NS, 11 * NS)
     with pytest.raises(MeasureError):
         charge(t, np.array([0, np.nan, 0, 0]), 0, 5 * NS)
+
+
+# creep
+
+def two_rate_edges(first_period, second_period, change_at, stop):
+    """Edges every first_period until change_at, then every second_period until stop."""
+    first = np.arange(0.5 * NS, change_at, first_period)
+    second = first[-1] + np.arange(1, int((stop - first[-1]) / second_period) + 1) * second_period
+    return np.concatenate((first, second))
+
+
+@pytest.mark.parametrize("second_period, expected", [(0.99 * NS, 1 / 0.99 - 1), (1.01 * NS, 1 / 1.01 - 1)])
+def test_creep_pct_follows_the_later_rate(second_period, expected):
+    times = two_rate_edges(1 * NS, second_period, 500 * NS, 1001 * NS)
+    assert creep_pct(times, (30 * NS, 50 * NS), (950 * NS, 1000 * NS)) == pytest.approx(expected * 100, rel=1e-3)
+
+
+def test_creep_pct_of_steady_clock_is_zero():
+    times = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
+    assert creep_pct(times, (30 * NS, 50 * NS), (950 * NS, 1000 * NS)) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("early, late", [
+    ((950 * NS, 1000 * NS), (30 * NS, 50 * NS)),
+    ((50 * NS, 30 * NS), (950 * NS, 1000 * NS)),
+    ((30 * NS,), (950 * NS, 1000 * NS)),
+    ((30 * NS, 50 * NS), (1100 * NS, 1200 * NS)),
+    ((30 * NS, 50 * NS), "late"),
+])
+def test_creep_pct_refuses_bad_windows(early, late):
+    times = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
+    with pytest.raises(MeasureError):
+        creep_pct(times, early, late)
+
+
+# gain where the loop can sit
+
+VOLTAGES = [0.40, 0.50, 0.85, 1.20, 1.30]
+
+
+def line(offset_mhz, slope_mhz_per_v):
+    return [(offset_mhz + slope_mhz_per_v * v) * 1e6 for v in VOLTAGES]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_extremes_of_known_lines(order):
+    curves = [line(400, 300), line(700, 400)][::order]
+    gains = gain_extremes(VOLTAGES, curves, (0.50, 1.20), (600e6, 1000e6))
+    assert gains["kv_min"] == pytest.approx(300e6)
+    assert gains["kv_max"] == pytest.approx(400e6)
+    assert gains["kv_per_f_min"] == pytest.approx(300 / 760)
+    assert gains["kv_per_f_max"] == pytest.approx(300 / 655)
+    assert gains["points"] == 3
+
+
+def test_gain_extremes_keeps_a_falling_slope_negative():
+    gains = gain_extremes(VOLTAGES, [line(1200, -400)], (0.50, 1.20), (600e6, 1000e6))
+    assert gains["kv_max"] == pytest.approx(-400e6)
+
+
+@pytest.mark.parametrize("voltages, curves, window, span", [
+    (VOLTAGES, [line(2000, 300)], (0.50, 1.20), (600e6, 1000e6)),
+    (VOLTAGES, [line(400, 300)[:4]], (0.50, 1.20), (600e6, 1000e6)),
+    (VOLTAGES[::-1], [line(400, 300)], (0.50, 1.20), (600e6, 1000e6)),
+    (VOLTAGES, [line(400, 300)], (1.20, 0.50), (600e6, 1000e6)),
+    (VOLTAGES, [line(400, 300)], (0.50, 1.20), (600e6,)),
+    (VOLTAGES, [line(400, 300)[:4] + [float("nan")]], (0.50, 1.20), (600e6, 1000e6)),
+])
+def test_gain_extremes_refuses_bad_input(voltages, curves, window, span):
+    with pytest.raises(MeasureError):
+        gain_extremes(voltages, curves, window, span)
