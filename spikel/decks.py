@@ -10,6 +10,7 @@ SOLVER = ".options method=trap"
 PLL_PORTS = ("vdd vss ref clk_out fb m0 m1 m2 m3 cp0 cp1 cp2 cp3 bt0 bt1 bt2 bt3 bt4 bt5 bt6 "
              "band_fast cal pd above below").split()
 CAL_HOLD = 0.3e-9
+KICK_NODE = "xvco.n0"
 PRESET_NODES = ["cpout", "vctrl", "xfilter.zero", "xfilter.r2mid", "xfilter.r3a", "xfilter.r3b"]
 
 
@@ -61,8 +62,12 @@ def clock_driver(pin: str, period: float, delay: float, edge: float = 150e-12) -
     ])
 
 
-def oscillator(band: int, control: float, stepped: str | None = None, step_at: float = 0.0) -> str:
-    """VCO with its real source and loads: bias, filter, output chain and prescaler."""
+def oscillator(band: int, control: float, stepped: str | None = None, step_at: float = 0.0,
+               kick: bool = False) -> str:
+    """VCO with its real source and loads: bias, filter, output chain and prescaler.
+
+    With kick, the operating point holds one ring node at 0 V, so the ring swings from the first
+    nanosecond instead of growing out of its metastable point."""
     nets = tied({**band_bits(band), "band_fast": 0, "pd": 0})
     lines = [supplies(), ties()]
     if stepped:
@@ -82,7 +87,7 @@ def oscillator(band: int, control: float, stepped: str | None = None, step_at: f
         "xpre vdd 0 tap half prescaler",
         "* the counter's clock input",
         "xcountload half 0 0 vdd vdd half_load sky130_fd_sc_hd__clkbuf_2",
-    ])
+    ] + ([f".ic v({KICK_NODE})=0"] if kick else []))
 
 
 def loop(band: int, preset: float, switch_at: float, ref_delay: float, modulus: int = 10) -> str:
