@@ -49,3 +49,8 @@ def test_unknown_corner_name_raises():
         parse("nokit_1v80_25C")
     with pytest.raises(ValueError):
         parse("tt_180_25C")
+
+
+def test_oscillator_kick_holds_one_ring_node_only_when_asked():
+    assert ".ic v(xvco.n0)=0" in decks.oscillator(3, 0.85, kick=True)
+    assert ".ic" not in decks.oscillator(3, 0.85)
