@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Oscillator bench: tuning curves of every band at one corner and temperature."""
+"""Oscillator bench: tuning curves of every band and the free-running creep, at one corner and temperature."""
 
 import argparse
 import csv
+import resource
 import sys
 from pathlib import Path
 
@@ -13,8 +14,21 @@ from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E40
 BANDS = range(8)
 RANGE_LOW = 0.40
 RANGE_HIGH = 1.30
-STOP = 90e-9
-SETTLE = 50e-9
+LOCK_SPAN = (600e6, 1000e6)
+
+POINT_STOP = 32e-9
+POINT_WINDOW = (12e-9, 32e-9)
+CREEP_STOP = 1e-6
+CREEP_EARLY = (30e-9, 50e-9)
+CREEP_LATE = (950e-9, 1000e-9)
+CREEP_BANDS = (7, 0)
+
+STEPS_PER_CYCLE = 50
+STEP_LEAST = 20e-12
+STEP_MOST = 40e-12
+# Edges interpolated from 40 ps steps scatter by several ps, which is 0.05% over a 20 ns window.
+CREEP_STEP_MOST = 25e-12
+BANK_GUESS = 3
 
 
 def control_points(vdd: float) -> dict[str, float]:
@@ -28,50 +42,88 @@ def control_points(vdd: float) -> dict[str, float]:
     }
 
 
-def sweep_body(band: int, voltages: list[float]) -> str:
-    """One ngspice run per band: the control voltage is stepped with alter between transients."""
-    lines = [decks.oscillator(band, voltages[0]), decks.SOLVER, ".control",
+def step_for(hertz: float) -> float:
+    """About 50 steps a cycle, never finer than 20 ps nor coarser than 40 ps."""
+    return min(STEP_MOST, max(STEP_LEAST, 1 / (STEPS_PER_CYCLE * hertz)))
+
+
+def band_body(band: int, voltages: list[float], step: float, creep_at: float | None) -> str:
+    """One ngspice run per band. The control voltage is stepped with alter between transients;
+    a creep run, when asked for, comes first and lasts 1 us."""
+    first = creep_at if creep_at is not None else voltages[0]
+    lines = [decks.oscillator(band, first, kick=True), decks.SOLVER, ".control",
              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(clk_out)"]
+    if creep_at is not None:
+        lines += [f"alter vcontrol dc = {creep_at:.5f}", f"tran {step:.3e} {CREEP_STOP:.3e}",
+                  "wrdata creep.txt v(clk_out)", "destroy all"]
     for index, voltage in enumerate(voltages):
-        lines += [f"alter vcontrol dc = {voltage:.5f}", f"tran 20p {STOP:.3e}",
+        lines += [f"alter vcontrol dc = {voltage:.5f}", f"tran {step:.3e} {POINT_STOP:.3e}",
                   f"wrdata point{index}.txt v(clk_out)", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def band_curve(corner, band: int, voltages: list[float]) -> list[float]:
-    folder = run_deck(corner, f"band{band}", sweep_body(band, voltages))
-    frequencies = []
-    for index in range(len(voltages)):
-        waves = measure.read_wrdata(folder / f"point{index}.txt")
-        rising = measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
-        frequencies.append(measure.frequency(rising, t_start=SETTLE))
-    return frequencies
+def rising_edges(corner, path: Path):
+    waves = measure.read_wrdata(path)
+    return measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
+
+
+def run_band(corner, band: int, voltages: list[float], step: float, creep_at: float | None):
+    """Frequencies at the voltages, and the creep run's edges when there is one."""
+    folder = run_deck(corner, f"band{band}", band_body(band, voltages, step, creep_at))
+    hertz = [measure.frequency(rising_edges(corner, folder / f"point{index}.txt"), *POINT_WINDOW)
+             for index in range(len(voltages))]
+    creep_edges = rising_edges(corner, folder / "creep.txt") if creep_at is not None else None
+    return hertz, creep_edges
+
+
+def estimate(band: int, fastest: float, slowest: float) -> float:
+    """A band's frequency between the end bands, with 1/f linear in the band as for equal units."""
+    return 1 / (1 / fastest + (7 - band) / 7 * (1 / slowest - 1 / fastest))
 
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="corner name for a run outside signoff")
+    parser.add_argument("--corner", help="corner name for a run outside signoff, for example ss_1v71_m40C")
     args = parser.parse_args()
 
     corner = corner_from_environment(args.corner, "oscillator")
     points = control_points(corner.vdd)
     voltages = list(points.values())
+    others = [v for v in voltages if v != points["centre"]]
     print(f"oscillator bench at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    # sweep every band
-    curves = {}
+    curves, creep = {}, {}
     try:
+        # run the end bands, each with its creep run at the centre
+        centre = {}
+        for band in CREEP_BANDS:
+            step = STEP_LEAST if band == 7 else min(CREEP_STEP_MOST, step_for(centre[7] / BANK_GUESS))
+            hertz, creep_edges = run_band(corner, band, others, step, points["centre"])
+            creep[band] = measure.creep_pct(creep_edges, CREEP_EARLY, CREEP_LATE)
+            centre[band] = measure.frequency(creep_edges, *CREEP_LATE)
+            curves[band] = hertz[:2] + [centre[band]] + hertz[2:]
+            print(f"  band {band}: creep {creep[band]:+.4f}% at {points['centre']} V", flush=True)
+
+        # run the other bands with steps from their estimated frequency
         for band in BANDS:
-            curves[band] = band_curve(corner, band, voltages)
-            print(f"  band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in curves[band]) + " MHz",
-                  flush=True)
+            if band not in curves:
+                step = step_for(estimate(band, centre[7], centre[0]))
+                curves[band], _ = run_band(corner, band, voltages, step, None)
+        for band in BANDS:
+            print(f"  band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in curves[band]) + " MHz", flush=True)
+
+        # measure range, overlap and gain
         overlap = measure.overlap_pct([(curves[b][0], curves[b][-1]) for b in BANDS])
-        gains = {name: [measure.kv_at(voltages, curves[b], points[name]) for b in BANDS]
-                 for name in ("window_low", "centre", "window_high")}
+        window = (points["window_low"], points["window_high"])
+        gains = measure.gain_extremes(voltages, [curves[b] for b in BANDS], window, LOCK_SPAN)
+        edge_gains = {name: [measure.kv_at(voltages, curves[b], points[name]) for b in BANDS]
+                      for name in ("window_low", "centre", "window_high")}
     except (RunError, measure.MeasureError) as error:
         print(f"oscillator bench failed: {error}", file=sys.stderr)
         return 1
+    cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start) / 60
 
     # keep the table beside the run
     with open(corner.workdir / "tuning.csv", "w", newline="") as handle:
@@ -81,14 +133,24 @@ def main() -> int:
             writer.writerow([band] + [f"{f / 1e6:.3f}" for f in curves[band]])
 
     figures = {
-        "f_low_mhz": min(curves[b][0] for b in BANDS) / 1e6,
-        "f_high_mhz": max(curves[b][-1] for b in BANDS) / 1e6,
+        "f_low_mhz": curves[0][0] / 1e6,
+        "f_high_mhz": curves[7][-1] / 1e6,
+        "f_low_window_mhz": curves[0][1] / 1e6,
+        "f_high_window_mhz": curves[7][3] / 1e6,
         "overlap_pct": overlap,
-        "kv_window_low_mhz_per_v": min(gains["window_low"]) / 1e6,
-        "kv_centre_mhz_per_v": min(gains["centre"]) / 1e6,
-        "kv_window_high_mhz_per_v": min(gains["window_high"]) / 1e6,
-        "kv_spread": max(max(g) for g in gains.values()) / min(min(g) for g in gains.values()),
+        "creep_b7_pct": creep[7],
+        "creep_b0_pct": creep[0],
+        "creep_pct": abs(measure.worst(creep.values())),
+        "kv_min_mhz_per_v": gains["kv_min"] / 1e6,
+        "kv_max_mhz_per_v": gains["kv_max"] / 1e6,
+        "kv_per_f_min": gains["kv_per_f_min"],
+        "kv_per_f_max": gains["kv_per_f_max"],
+        "kv_points": gains["points"],
+        "kv_window_low_mhz_per_v": min(edge_gains["window_low"]) / 1e6,
+        "kv_centre_mhz_per_v": min(edge_gains["centre"]) / 1e6,
+        "kv_window_high_mhz_per_v": min(edge_gains["window_high"]) / 1e6,
         "span_min_pct": min(curves[b][-1] / curves[b][0] - 1 for b in BANDS) * 100,
+        "cpu_minutes": cpu_minutes,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

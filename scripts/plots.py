@@ -70,11 +70,14 @@ def lock(corner: str, out: Path) -> None:
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
+    parser.add_argument("--only", choices=["tuning", "lock"], help="make one plot, not both")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    tuning(["ss_1v71_125C", "tt_1v80_m40C", "tt_1v80_125C", "ff_1v89_m40C"], out / "tuning.png")
-    lock("tt_1v80_25C", out / "lock.png")
+    if args.only in (None, "tuning"):
+        tuning(["ss_1v71_125C", "tt_1v80_m40C", "tt_1v80_125C", "ff_1v89_m40C"], out / "tuning.png")
+    if args.only in (None, "lock"):
+        lock("tt_1v80_25C", out / "lock.png")
     return 0
 
 
