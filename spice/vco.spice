@@ -39,12 +39,14 @@ Xc61 n1 g6a g6b vss vco_cell
 Xc62 n2 g6a g6b vss vco_cell
 
 * off level of the band switch gates
-* An off switch is held just below threshold instead of at vss, so it sinks about 0.18 uA from
-* its plate. The plate's lowest point then settles a few tens of mV below vss within a few ring
-* cycles, and no plate is left to be pumped by the swing over microseconds. vkeep is the gate
-* voltage of 10 switch widths carrying both slew currents (about 1.8 uA).
+* The gates of removed parts sit at vkeep, the gate voltage of 10 switch widths that carry both
+* slew currents (about 1.8 uA), and not at vss. A removed part's switch is then a 0.18 uA sink,
+* so its plate settles within a few ring cycles, its lowest point a few tens of mV below vss where
+* the switch's own channel returns the current, and no plate is left to be pumped over microseconds.
+* With one switch width (1.8 uA) band 4 ran 3.2 to 4.7% faster, but band 7 at ff -40 C then
+* crept -0.10% from 30 ns to 1 us, most of it over the first 300 ns.
 Xkeep vkeep vkeep vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
-* 200 fF takes the gate charge of a fast-mode band step
+* 200 fF holds vkeep while a ramp's limiter current starts and stops
 Xkeep_c vkeep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * slew bias for the band drivers
@@ -107,7 +109,7 @@ Xpdb_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * V-to-I, PMOS half: carries the low end of vctrl
 * power-down switch, a few hundred ohms in series with Rp
 Xrp_off rp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Rp about 115 kohm in twelve segments, about 8 uA/V below mid-range
+* Rp about 115 kohm in twelve segments, 10 to 14 uA/V at the low end
 Xrp1 rp_top rp1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -121,7 +123,7 @@ Xrp10 rp9 rp10 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrp11 rp10 rp11 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrp12 rp11 sp vss sky130_fd_pr__res_high_po w=0.69 l=20
 * input device in its own well tied to its source, so no body effect; W 24 keeps it near weak
-* inversion, so it still conducts at the window's upper edge at 1.71 V
+* inversion, so it fades as late as it can at the window's upper edge at 1.71 V
 Xip np vctrl sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * NMOS diode for the subtracted copy, L 1 for matching at 2-15 uA
 Xnp np np vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -179,12 +181,13 @@ cw_sn sn vss 1f
 
 * one starved inverter stage
 .subckt vco_stage in out pbias nbias vdd vss
-* top starver 8x its reference, lvt for headroom under the inverter; 40 to 60 uA/um at the
-* top band keeps it saturated while the stage switches, so the stage stays starved
+* top starver 8x its reference, lvt for headroom under the inverter; narrow, so that it and not
+* the inverter sets the edge current (ring gain near 1000 MHz about 0.65 at ss 125 C, against 0.45
+* with 16 um at 16x)
 Xtop t pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * inverter: PMOS lvt at its least length, NMOS lvt at minimum length, p/n 2.7 for equal
 * edges (34 against 104 uA/um at 1 V, ss 125 C, tables/gmid_*_lvt_ss_125C.csv); it makes a
-* stage load of about 35 fF, against which the band unit is sized
+* stage load of about 40 fF, against which the band unit is sized
 Xp out in t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xn out in b vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * bottom starver 8x its reference, sized like the top one
