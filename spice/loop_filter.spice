@@ -1,25 +1,27 @@
 * Third-order loop filter
 *
-* Hand calculation at N = 20, typical: Icp = 80 uA, Kv = 400 MHz/V.
-*   crossover  wc = Icp*Kv*R2/N = 80u*400M*9.78k/20 = 15.6 Mrad/s (2.5 MHz with C2 open)
-*   zero       1/(R2*C2) = 1/(9.78k*32.4p) = 3.2 Mrad/s, wc/4.9
-*   pole       (C1+C2)/(R2*C1*C2) = 66 Mrad/s, 4.2*wc
-*   third pole 1/(R3*C3) = 1/(14.7k*0.30p) = 230 Mrad/s, 15*wc
-* The open loop then crosses at 2.3 MHz with 60 deg of margin. Over N = 12 to 20, Kv/f from
-* 0.25 to 0.55 per volt, and passives from R -17%, C -11% to R +21%, C +11.5% (Icp*R2 held by
-* the pump reference), the crossover stays within 0.94 to 3.2 MHz and the margin at or above 50.9 deg.
-* C3 together with the VCO input stays under C1/5 so that the third pole does not load C1.
+* Hand calculation. The pump unit is Iu = 8 uA with Iu*R2 = 0.0439 vdd, and Icp = N/2 * Iu, so the
+* crossover wc = Icp*Kv*R2/N = Iu*R2*Kv/2 does not depend on N. At 1.8 V and Kv = 300 MHz/V:
+*   crossover  wc = 79m*300M/2 = 11.9 Mrad/s (1.9 MHz with C2 open)
+*   zero       1/(R2*C2) = 1/(9.78k*19.8p) = 5.2 Mrad/s, wc/2.3
+*   pole       (C1+C2)/(R2*C1*C2) = 133 Mrad/s, 11*wc
+*   third pole 1/(R3*(C3+Cvco)) = 1/(14.7k*0.14p) = 490 Mrad/s, 41*wc
+* Kv where the loop can sit (600 to 1000 MHz, vctrl inside the drift window) is 186 to 471 MHz/V,
+* schematic, from the oscillator bench at all three corners and both temperature ends (signoff sim,
+* 2026-12-21). With each corner's passives and temperature (R -17% to +21%, C -11% to +11%) the
+* crossover stays within 1.20 to 3.12 MHz and the margin at or above 55.1 deg for every N.
+* The VCO input adds 70 to 95 fF (AC at 10 MHz), so C3 with it stays under C1/5.
 
 .subckt loop_filter cpout vctrl vss
 
-* C1: 1.6 pF shunt at the pump output
-XC1 cpout vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+* C1: 0.8 pF shunt at the pump output
+XC1 cpout vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * R2: two filter segments, 9.78 kohm; the pump unit resistor uses the same segment
 XR2a cpout r2mid vss sky130_fd_pr__res_high_po w=1.41 l=20
 XR2b r2mid zero vss sky130_fd_pr__res_high_po w=1.41 l=20
 
-* C2: 18 units of 1.8 pF, 32.4 pF for the zero at wc/4.9
+* C2: 11 units of 1.8 pF, 19.8 pF for the zero at wc/2.3
 XC2a zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2b zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2c zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -31,21 +33,14 @@ XC2h zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2i zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2j zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2k zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2l zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2m zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2n zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2o zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2p zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2q zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2r zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * R3: three filter segments, 14.7 kohm
 XR3a cpout r3a vss sky130_fd_pr__res_high_po w=1.41 l=20
 XR3b r3a r3b vss sky130_fd_pr__res_high_po w=1.41 l=20
 XR3c r3b vctrl vss sky130_fd_pr__res_high_po w=1.41 l=20
 
-* C3: 0.25 pF, plus about 0.05 pF of VCO input
-XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+* C3: 0.05 pF, plus 70 to 95 fF of VCO input
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire estimates
 cw_cpout cpout vss 5f
