@@ -30,3 +30,7 @@ at R2·C2, about 0.4 us when hot) with 436 ps to go when the hold window opens.
 Open, listed as pending with its figure. The fix belongs in the VCO's band bank (the floating
 plates), not in the bench. A longer settling time would pass the row at the cost of a third more
 CPU, and would hide the disturbance, so it was not done.
+
+The band bank no longer floats (see the VCO note): the oscillator deck's creep from 30 ns to 1 us
+is now 0.035% at most over the three corners and both temperature ends (schematic, oscillator
+bench, 2026-12-21). The loop has not been run again with the new VCO and loop filter.

@@ -58,19 +58,49 @@ restores over about 100 ns.
 The switch must not be made regular-VT: its junction, not its channel, then carries the
 pumping, and the drift grows.
 
+## Fix
+
+The gates of removed parts now sit at `vkeep` instead of `vss`. `vkeep` is the gate voltage of a
+diode of ten switch widths that carries both slew currents (about 1.8 uA), so a removed part's
+switch is a 0.18 uA sink on its plate. The plate settles where the switch's own channel,
+conducting backwards at the bottom of each swing, returns that current. Near that point the plate
+sees a small-signal resistance of about 0.2 Mohm, so it settles within a few ring cycles, with its
+lowest point a few tens of mV below `vss`. In the old cut the same mechanism had only leakage to
+balance, which is why it took microseconds.
+
+The plate has no other DC path, so the sink's average is zero and it costs no supply current. The
+on state is unchanged and draws nothing from `vkeep`. No device was added to the plate, so a
+removed part's residual load is the switch alone. The limiters and the slew diodes moved onto
+`vkeep` with the gates, so the slew currents are unchanged.
+
+The sink was sized on three settings, each run 1 us at the window's centre in band 7 (schematic,
+oscillator deck, 2026-12-21):
+
+| Sink (diode widths) | Creep, 30 ns to 1 us | Other result |
+|---|---|---|
+| 45 nA (40) | -0.07% at ss_1v71_m40C, all of it before 100 ns | |
+| 0.18 uA (10) | -0.035% at most over the six points (table below) | chosen |
+| 0.6 uA (3) | -0.070% at ff_1v89_m40C | band 4 at 0.85 V 1.3% faster than at 0.18 uA |
+| 1.8 uA (1) | -0.10% at ff_1v89_m40C, over about 300 ns | band 4 3.2 to 4.7% faster |
+
+A res_high_po of about 1 Mohm to mid-supply was not used, because its model puts about 20 fF of
+poly capacitance at each end, several times the 3.7 fF part it would hold. A long device that
+conducts while the part is removed has the same problem in strong inversion, because its channel
+then couples the plate to its gate.
+
+The oscillator bench's creep figures (schematic, `signoff sim` at each corner and temperature end,
+2026-12-21):
+
+| Corner | Temperature | Band 7 at the window's centre | Band 0 at the window's centre |
+|---|---|---|---|
+| tt_1v80_25C | -40 C | -0.013% | -0.016% |
+| tt_1v80_25C | 125 C | -0.019% | -0.011% |
+| ss_1v71_125C | -40 C | -0.006% | +0.015% |
+| ss_1v71_125C | 125 C | +0.005% | +0.008% |
+| ff_1v89_m40C | -40 C | -0.028% | -0.003% |
+| ff_1v89_m40C | 125 C | -0.035% | +0.004% |
+
 ## Status
 
-Open. The netlist still holds the first cut. Fixing the plate level without the keeper's
-load needs a topology change. The node-side switch is the most promising one, but only
-after its start-up margin at the weakest corner is restored and the band bank (the plate
-is clipped near `vdd` minus a threshold, so the MIM must be about 1.6 times larger) and
-the ramp timing are re-tuned.
-
-Note that the first cut itself starts slowly at ss_1v71_125C, band 0 and 0.40 V. The node
-spread grows from about 10 nV with a 0.9 ns e-folding time, so the ring swings only after
-about 20 ns, and the first 50 ns of a run there include start-up.
-
-In the closed loop the creep shows as a control voltage that settles 18 to 83 mV below the
-preset over the first 0.3 us (ff_1v89_m40C to ss_1v71_125C, loop bench, schematic), and at
-ss_1v71_125C the loop has not settled within its hold window (see the note "Loop bench: no
-lock within the hold window at the slow, hot corner").
+Fixed. The oscillator bench prints `creep_pct` at both temperature ends of every corner, and the
+project row `creep` holds it to 0.1%.

@@ -26,9 +26,23 @@ at 0.065 V and the top starver's at 1.60 V (0.11 V from `vdd`), so both are in t
 the inverters, not the starvers, set the current. More reference current then moves the
 frequency little.
 
+## Fix
+
+The stage was resized so that the starvers, not the inverters, limit the edges where the loop
+sits. The starvers are half as wide as before (top `pfet_01v8_lvt` 8/0.35, bottom `nfet_01v8`
+4/0.3) and mirror 8 times the reference, not 16, so they run at a higher current density and
+stay saturated while the stage switches. The inverters are `pfet_01v8_lvt` 8/0.35 and
+`nfet_01v8_lvt` 3/0.15, which halves the stage's own load. Each band unit is two parts of 3.7 fF.
+The V-to-I's PMOS diode `xpn` was widened to W 40, so the NMOS half keeps about 0.3 V across it
+at 1.71 V.
+
+At `ss_1v71_125C` and 125 C, Kv/f in band 7 is now 0.19 per volt at the window's upper edge against
+0.25 at its lower edge, where the first cut (with its plates held) fell from 0.36 to 0.17. Kv at the
+upper edge is 208 MHz/V in band 7 and at least 126 MHz/V in every band, against 106 and 47 MHz/V
+before. The least Kv over the points where the loop can sit is 189 MHz/V there (schematic,
+oscillator bench, 2026-12-21).
+
 ## Status
 
-Open. A fix belongs in the ring stage, for example wider starvers with a lower overdrive
-at the top current, so that they stay in saturation at 1.71 V and 125 C. The 40 ns runs of
-the oscillator bench also read the top points before the band units have settled (see the
-note "VCO band units: floating plate node while a unit is off"), which lowers the quoted figures further.
+Fixed for the collapse. The remaining spread of Kv/f over process is recorded in "VCO gain over
+frequency wider than planned".
