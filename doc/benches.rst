@@ -12,13 +12,71 @@ Built
 
 ``oscillator`` (``scripts/oscillator.py``)
    The VCO with the bias block, the loop filter as its source impedance, the output chain into 0.5 pF,
-   the prescaler and the counter. Every band is run at 0.40 V, both edges of the drift window, its
-   centre and 1.30 V (the window edges follow the supply). It prints ``f_low_mhz`` (band 0 at 0.40 V),
-   ``f_high_mhz`` (band 7 at 1.30 V), ``overlap_pct`` (the least overlap of adjacent bands over
-   0.40 to 1.30 V, as a share of the lower band's span), and the least Kv over the bands at each window
-   edge and the centre. The range and overlap rows run at -40 and 125 C at every corner. Each point
-   runs for 90 ns and the frequency is taken over the last 40 ns, after the ring has left its
-   operating point.
+   the prescaler and the counter's clock input. Every band is run at 0.40 V, both edges of the drift
+   window, its centre and 1.30 V (the window edges follow the supply). One ngspice run serves each band,
+   and the control voltage is stepped with ``alter`` between transients. The operating point holds one
+   ring node at 0 V, so the ring swings from the start instead of growing out of its metastable point.
+   Each tuning point runs for 32 ns, and its frequency is taken from the rising edges of ``clk_out``
+   over 12 to 32 ns.
+
+   Bands 7 and 0 first run for 1 us at the window's centre. The change of frequency from the 30 to
+   50 ns window to the 950 to 1000 ns window, as a percentage, is that band's creep. The time step is
+   sized for about 50 steps a cycle and kept within 20 to 40 ps, and within 20 to 25 ps for the creep
+   runs, because edges taken from 40 ps steps scatter by several ps.
+
+   ================================ ===========================================================
+   Figure                           Meaning
+   ================================ ===========================================================
+   ``f_low_mhz``                    band 0 at 0.40 V
+   ``f_high_mhz``                   band 7 at 1.30 V
+   ``f_low_window_mhz``             band 0 at the window's lower edge
+   ``f_high_window_mhz``            band 7 at the window's upper edge
+   ``overlap_pct``                  least overlap of adjacent bands over 0.40 to 1.30 V, as a share
+                                    of the lower band's span
+   ``creep_pct``                    larger magnitude of ``creep_b7_pct`` and ``creep_b0_pct``
+   ``kv_min_mhz_per_v``             least local Kv over the points where the loop can sit (inside
+                                    the window, output 600 to 1000 MHz)
+   ``kv_max_mhz_per_v``             greatest local Kv over the same points
+   ``kv_per_f_min``                 least Kv/f over the same points, per volt
+   ``kv_per_f_max``                 greatest Kv/f over the same points, per volt
+   ``kv_window_low_mhz_per_v``      least Kv over all bands at the window's lower edge
+   ``kv_centre_mhz_per_v``          least Kv over all bands at the window's centre
+   ``kv_window_high_mhz_per_v``     least Kv over all bands at the window's upper edge
+   ``span_min_pct``                 least band span over 0.40 to 1.30 V
+   ``cpu_minutes``                  CPU time of the bench's ngspice runs
+   ================================ ===========================================================
+
+   The local Kv at a point is the slope of the quadratic through it and its two neighbours. The range,
+   overlap and creep rows run at -40 and 125 C at every corner's process and supply, for example
+   ``signoff sim signoff/spikel.toml oscillator --corner ss_1v71_125C --at temp=-40``. By hand, name
+   the temperature in the corner (``--corner ss_1v71_m40C``), and the passives follow the process.
+   Each run writes ``tuning.csv`` (the frequency in MHz of every band at the five voltages) beside it.
+
+   The figures below are schematic, from ``signoff sim`` at each corner and temperature end on
+   2026-12-21, with up to two other oscillator runs on the machine. The limits are at most 600 MHz for
+   both low figures, at least 1000 MHz for both high ones, at least 10% overlap and at most 0.1% creep.
+
+   ============== ====== ====== ======= ======== ========= ======= ====== ========= =========== =====
+   Corner         Temp   Low    High    Low in   High in   Overlap Creep  Kv        Kv/f        CPU
+                  (C)    (MHz)  (MHz)   window   window    (%)     (%)    (MHz/V)   (per V)     (min)
+   ============== ====== ====== ======= ======== ========= ======= ====== ========= =========== =====
+   tt_1v80_25C    -40    418.1  1585.6  433.8    1542.7    46.7    0.016  237-402   0.359-0.436 10.0
+   tt_1v80_25C    125    416.9  1247.4  433.5    1219.3    60.3    0.019  203-320   0.282-0.399 8.5
+   ss_1v71_125C   -40    340.2  1397.4  347.7    1355.0    23.4    0.015  186-296   0.276-0.367 8.4
+   ss_1v71_125C   125    353.6  1117.5  362.8    1085.6    49.5    0.008  189-240   0.214-0.344 8.1
+   ff_1v89_m40C   -40    494.1  1709.7  522.9    1684.5    66.1    0.028  298-471   0.432-0.501 11.0
+   ff_1v89_m40C   125    489.9  1387.7  516.0    1372.3    69.9    0.035  263-399   0.356-0.434 9.0
+   ============== ====== ====== ======= ======== ========= ======= ====== ========= =========== =====
+
+   Every range, overlap and creep row is met at all six points. Kv/f is outside the plan's 0.32 to
+   0.45 per volt at the slow and hot end and the fast and cold end; the note "VCO gain over frequency
+   wider than planned" in ``doc/failures/`` has the cause. A corner with both temperature ends takes
+   17 to 20 CPU minutes, over the plan's 8 (see "Oscillator bench: CPU over its budget"), so the
+   bench's ``minutes`` is 25 for each run.
+
+   A check of the time step, by hand on 2026-12-21 (schematic): band 7 at ``ss_1v71_125C`` and
+   125 C run with a 10 ps step crept +0.009%, against 0.008% from the bench's 20 to 25 ps step. Band 0
+   was not run at 10 ps.
 
 ``pump`` (``scripts/pump.py``)
    ``pfd_cp`` driving the loop filter and the VCO's input stage (``vco_control``, the V-to-I and ring

@@ -220,8 +220,8 @@ Xtb tb ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 Xpb gb in tb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnb gb in bb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbb bb ns low vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* timing caps 150 / 280 fF, plus about 6 fF of switch gates and drains; the two gates ramp
-* over 4 and 7 us at 60 nA, and their load windows tile about 4 us
+* timing caps 150 / 280 fF, plus about 11 fF of switch gates and drains; the two gates fall to
+* vkeep over about 3.5 and 6.3 us at 60 nA, and their load windows tile 3 to 4.5 us (10 to 90%)
 Xca ga vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 Xcb gb vss sky130_fd_pr__cap_mim_m3_1 w=11.83 l=11.83
 .ends vco_ramp

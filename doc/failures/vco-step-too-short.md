@@ -19,3 +19,11 @@ The timing caps were raised more on the fast parts than on the slow ones (ratio
 the windows start later and spread more evenly. The deck runs to 7 us so the tail
 is inside the run. The step now takes 3.1 us (10 to 90%) at tt. The ramp rate follows `islew`, which the bias block holds only
 to about +/-35% over the corners, so the step time moves by the same amount.
+
+The bank now has two parts a unit, with timing caps of 150 and 280 fF, and the removed parts'
+gates rest at `vkeep` rather than `vss`. With that bank, `make band-step` from band 4 to
+band 5 (schematic, 2026-12-21, one run each) gave 15.8% over 3.04 us at `tt_1v80_25C`, 15.1% over
+3.52 us at `ss_1v71_125C` and 13.6% over 2.07 us at `ff_1v89_m40C` (10 to 90%). The fast corner is
+short of 3 us again: `islew` is higher there and the windows are narrower. This is open; the timing
+caps were not re-sized for it in this round, and the model's ramp runs carry the fitted step time of
+each corner.
