@@ -138,6 +138,47 @@ def frequency(edge_times, t_start=None, t_stop=None) -> float:
     return (times.size - 1) / (times[-1] - times[0])
 
 
+def delay_from_latest(input_edges, output_edge) -> float:
+    """Time from the latest input edge before output_edge to it."""
+    inputs = _increasing(input_edges, "input edges", least=1)
+    output = _number(output_edge, "output edge")
+    before = inputs[inputs < output]
+    if not before.size:
+        raise MeasureError(f"no input edge before the output edge at {output:.6e} s")
+    return float(output - before[-1])
+
+
+def rise_time(t, v, low, high, near) -> float:
+    """Time from the low crossing to the high crossing of the rising edge that crosses mid-way nearest `near`."""
+    t, v = _trace(t, v)
+    low, high = _number(low, "low"), _number(high, "high")
+    if high <= low:
+        raise MeasureError(f"high level {high} is not above low level {low}")
+    middle = edges(t, v, (low + high) / 2)
+    if not middle.size:
+        raise MeasureError("no rising edge")
+    centre = middle[np.argmin(np.abs(middle - _number(near, "near")))]
+
+    # pair the crossings either side of the middle one
+    starts = edges(t, v, low)
+    ends = edges(t, v, high)
+    starts, ends = starts[starts <= centre], ends[ends >= centre]
+    if not starts.size or not ends.size:
+        raise MeasureError(f"the rising edge at {centre:.6e} s does not cross both levels")
+    return float(ends[0] - starts[-1])
+
+
+def cycles_per_reference(reference_edges, output_edges) -> np.ndarray:
+    """Output cycles counted in each reference cycle, with both ends interpolated between output edges."""
+    reference = _increasing(reference_edges, "reference edges", least=2)
+    output = _increasing(output_edges, "output edges", least=2)
+    if reference[0] < output[0] or reference[-1] >= output[-1]:
+        raise MeasureError("the output edges do not span the reference edges")
+    index = np.searchsorted(output, reference, side="right") - 1
+    position = index + (reference - output[index]) / (output[index + 1] - output[index])
+    return np.diff(position)
+
+
 # phase error
 
 def phase_errors(ref_edges, fb_edges) -> tuple[np.ndarray, np.ndarray]:
@@ -212,6 +253,41 @@ def settled_error(errors, count=40) -> float:
     count = _whole(count, "count")
     errors = _series(errors, "errors", least=count)
     return float(np.max(np.abs(errors[-count:])))
+
+
+# loop runs
+
+def step_agreement(run_errors, model_errors, step, tail=8) -> float:
+    """Largest difference between two phase-step responses, as a percentage of the step.
+
+    Each response is taken from its own final static error, the mean of its last `tail` values."""
+    run = _series(run_errors, "run errors", least=2)
+    model = _series(model_errors, "model errors", least=2)
+    step = _positive(step, "step")
+    tail = _whole(tail, "tail")
+    if run.size != model.size:
+        raise MeasureError(f"{run.size} run errors against {model.size} model errors")
+    if tail > run.size:
+        raise MeasureError(f"tail of {tail} is longer than the {run.size} errors")
+    difference = (run - run[-tail:].mean()) - (model - model[-tail:].mean())
+    return float(np.max(np.abs(difference)) / step * 100)
+
+
+def wrong_corrections(ref_moves, control_moves, kv) -> int:
+    """Runs whose control voltage did not move against their reference's displacement.
+
+    A reference edge moved early (a negative move) leaves fb late, so the oscillator must speed up:
+    the control voltage's move times kv must be positive. A move of zero counts as wrong."""
+    ref_moves = _series(ref_moves, "reference moves")
+    control_moves = _series(control_moves, "control moves")
+    kv = _number(kv, "kv")
+    if ref_moves.size != control_moves.size:
+        raise MeasureError(f"{ref_moves.size} reference moves against {control_moves.size} control moves")
+    if np.any(ref_moves == 0):
+        raise MeasureError("a reference move of zero asks for no correction")
+    if kv == 0:
+        raise MeasureError("kv is zero")
+    return int(np.count_nonzero(control_moves * kv * -ref_moves <= 0))
 
 
 # ripple and spur
@@ -341,6 +417,12 @@ def _window(t, i, t_start, t_stop) -> tuple[np.ndarray, np.ndarray]:
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
     return times, np.interp(times, t, i)
+
+
+def mean_value(t, v, t_start, t_stop) -> float:
+    """Time average of v over the window by trapezoids."""
+    times, values = _window(t, v, t_start, t_stop)
+    return float(np.trapezoid(values, times) / (times[-1] - times[0]))
 
 
 def mean_power(t, i, vdd, t_start, t_stop) -> float:

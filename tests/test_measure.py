@@ -8,6 +8,8 @@ import pytest
 from spikel.measure import (
     MeasureError,
     charge_zero_crossing,
+    cycles_per_reference,
+    delay_from_latest,
     edges,
     frequency,
     hold_window,
@@ -15,14 +17,18 @@ from spikel.measure import (
     kv_at,
     charge,
     mean_power,
+    mean_value,
     overlap_pct,
     phase_errors,
     read_wrdata,
+    rise_time,
     ripple_fundamental,
     settled_error,
     spur_dbc,
+    step_agreement,
     voltage_for,
     worst,
+    wrong_corrections,
 )
 
 PS = 1e-12
@@ -424,3 +430,150 @@ def test_charge_rejects_reversed_or_outside_window():
         charge(t, np.ones(4), 5 * NS, 11 * NS)
     with pytest.raises(MeasureError):
         charge(t, np.array([0, np.nan, 0, 0]), 0, 5 * NS)
+
+
+# delay_from_latest
+
+def test_delay_from_latest_takes_the_edge_just_before():
+    inputs = np.array([1.0, 2.0, 3.0, 4.0]) * NS
+    assert delay_from_latest(inputs, 3.25 * NS) == pytest.approx(0.25 * NS)
+    assert delay_from_latest(inputs, 4.9 * NS) == pytest.approx(0.9 * NS)
+
+
+def test_delay_from_latest_refuses_an_output_before_every_input():
+    with pytest.raises(MeasureError):
+        delay_from_latest([1 * NS, 2 * NS], 0.5 * NS)
+    with pytest.raises(MeasureError):
+        delay_from_latest([], 0.5 * NS)
+    with pytest.raises(MeasureError):
+        delay_from_latest([1 * NS], math.nan)
+
+
+# rise_time
+
+def test_rise_time_of_a_linear_edge():
+    print("20 to 80% of a 100 ps ramp")
+    t, v = square_wave(1 * NS, 3, edge=100 * PS)
+    assert rise_time(t, v, 0.2 * 1.8, 0.8 * 1.8, 1.2 * NS) == pytest.approx(60 * PS)
+
+
+def test_rise_time_picks_the_edge_near_the_time_given():
+    t = np.array([0, 1, 1.1, 2, 2.1, 3, 3.4, 4]) * NS
+    v = np.array([0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    assert rise_time(t, v, 0.36, 1.44, 1.0 * NS) == pytest.approx(60 * PS)
+    assert rise_time(t, v, 0.36, 1.44, 3.5 * NS) == pytest.approx(240 * PS)
+
+
+def test_rise_time_refuses_bad_levels_and_flat_traces():
+    t, v = square_wave(1 * NS, 3, edge=100 * PS)
+    with pytest.raises(MeasureError):
+        rise_time(t, v, 1.44, 0.36, 1 * NS)
+    with pytest.raises(MeasureError):
+        rise_time(t, np.zeros_like(v), 0.36, 1.44, 1 * NS)
+
+
+# cycles_per_reference
+
+def test_cycles_per_reference_of_a_locked_output():
+    print("1 GHz counted against 50 MHz, with the edges 0.3 ns apart")
+    output = np.arange(300) * NS + 0.3 * NS
+    reference = np.arange(10) * 20 * NS + 5 * NS
+    assert cycles_per_reference(reference, output) == pytest.approx(np.full(9, 20.0))
+
+
+def test_cycles_per_reference_interpolates_a_fractional_count():
+    output = np.arange(400) * 0.99 * NS
+    reference = np.array([10, 30, 50]) * NS
+    assert cycles_per_reference(reference, output) == pytest.approx([20 / 0.99] * 2)
+
+
+def test_cycles_per_reference_follows_a_frequency_step():
+    first = np.arange(0, 100) * NS
+    second = first[-1] + np.arange(1, 200) * 0.5 * NS
+    reference = np.array([20, 40, 99, 109]) * NS
+    counts = cycles_per_reference(reference, np.concatenate([first, second]))
+    assert counts == pytest.approx([20, 59, 20])
+
+
+def test_cycles_per_reference_refuses_edges_that_do_not_span():
+    output = np.arange(100) * NS
+    with pytest.raises(MeasureError):
+        cycles_per_reference([10 * NS, 120 * NS], output)
+    with pytest.raises(MeasureError):
+        cycles_per_reference([-1 * NS, 20 * NS], output)
+    with pytest.raises(MeasureError):
+        cycles_per_reference([20 * NS, 10 * NS], output)
+    with pytest.raises(MeasureError):
+        cycles_per_reference([10 * NS], output)
+
+
+# step_agreement
+
+def test_step_agreement_of_known_responses():
+    print("two decays from 1 ns, 50 ps apart at the second edge, on different static errors")
+    run = np.array([1000, 600, 300, 100, 20, 20, 20]) * PS
+    model = np.array([960, 515, 270, 65, -15, -15, -15]) * PS
+    assert step_agreement(run, model, 1 * NS, tail=3) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_agreement_takes_the_largest_either_way(order):
+    run = np.array([800, 400, 0, 0]) * PS
+    model = run + order * np.array([30, -120, 0, 0]) * PS
+    assert step_agreement(run, model, 1 * NS, tail=2) == pytest.approx(12.0)
+    assert step_agreement(model, run, 1 * NS, tail=2) == pytest.approx(12.0)
+
+
+def test_step_agreement_refuses_unequal_or_bad_inputs():
+    run = np.array([800, 400, 0, 0]) * PS
+    with pytest.raises(MeasureError):
+        step_agreement(run, run[:3], 1 * NS)
+    with pytest.raises(MeasureError):
+        step_agreement(run, run, 1 * NS, tail=5)
+    with pytest.raises(MeasureError):
+        step_agreement(run, np.array([800, math.nan, 0, 0]) * PS, 1 * NS, tail=2)
+    with pytest.raises(MeasureError):
+        step_agreement(run, run, 0, tail=2)
+
+
+# wrong_corrections
+
+def test_wrong_corrections_of_a_right_loop():
+    print("ref early raises vctrl, ref late lowers it, with a positive kv")
+    assert wrong_corrections([-300 * PS, 300 * PS], [4e-3, -4e-3], 640e6) == 0
+
+
+def test_wrong_corrections_catches_a_swapped_pump_and_an_inverted_kv():
+    assert wrong_corrections([-300 * PS, 300 * PS], [-4e-3, 4e-3], 640e6) == 2
+    assert wrong_corrections([-300 * PS, 300 * PS], [4e-3, -4e-3], -640e6) == 2
+    assert wrong_corrections([300 * PS, -300 * PS], [4e-3, 4e-3], 640e6) == 1
+    assert wrong_corrections([-300 * PS, 300 * PS], [4e-3, 4e-3], 640e6) == 1
+
+
+def test_wrong_corrections_counts_a_control_that_did_not_move():
+    assert wrong_corrections([-300 * PS, 300 * PS], [0.0, -4e-3], 640e6) == 1
+
+
+def test_wrong_corrections_refuses_bad_inputs():
+    with pytest.raises(MeasureError):
+        wrong_corrections([-300 * PS, 300 * PS], [4e-3], 640e6)
+    with pytest.raises(MeasureError):
+        wrong_corrections([0.0, 300 * PS], [4e-3, -4e-3], 640e6)
+    with pytest.raises(MeasureError):
+        wrong_corrections([-300 * PS, 300 * PS], [4e-3, -4e-3], 0)
+    with pytest.raises(MeasureError):
+        wrong_corrections([-300 * PS, 300 * PS], [math.nan, -4e-3], 640e6)
+
+
+# mean_value
+
+def test_mean_value_of_a_ramp():
+    t = np.array([0, 2, 7, 10]) * NS
+    assert mean_value(t, t / NS * 0.1, 1 * NS, 5 * NS) == pytest.approx(0.3)
+    assert mean_value(t, -t / NS * 0.1, 1 * NS, 5 * NS) == pytest.approx(-0.3)
+
+
+def test_mean_value_refuses_a_window_outside_the_data():
+    t = np.array([0, 1, 3, 10]) * NS
+    with pytest.raises(MeasureError):
+        mean_value(t, np.ones(4), 5 * NS, 12 * NS)
