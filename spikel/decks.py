@@ -85,24 +85,35 @@ def oscillator(band: int, control: float, stepped: str | None = None, step_at: f
     ])
 
 
-def loop(band: int, preset: float, switch_at: float, ref_delay: float, modulus: int = 10) -> str:
+def loop(band: int, preset: float, switch_at: float, ref_delay: float, modulus: int = 10,
+         state: dict[str, float] | None = None, pump_on: float | None = None) -> str:
     """The whole transistor loop at a preset band and control voltage.
 
     cal is held for the first CAL_HOLD so that the detector leaves the operating point in reset.
     Until switch_at the reference is the divider's own output, passed back through a kit mux, so the
     detector sees matched edges while the oscillator and the counter start. Then the mux selects an
-    independent 50 MHz clock whose first edge is at ref_delay."""
+    independent 50 MHz clock whose first edge is at ref_delay.
+
+    state gives each filter node its own preset. With pump_on, the pump's code stays at zero until
+    then and cal is not held, so the filter keeps its preset while the oscillator and the counter
+    start."""
+    codes = binary_bits("cp", modulus)
     nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "fb": "fb",
             "above": "above", "below": "below", "cal": "cal",
-            **tied({**band_bits(band), "band_fast": 0, "pd": 0,
-                    **binary_bits("m", modulus), **binary_bits("cp", modulus)})}
+            **tied({**band_bits(band), "band_fast": 0, "pd": 0, **binary_bits("m", modulus), **codes})}
+    drivers = [step_driver("cal", 1, CAL_HOLD)]
+    if pump_on is not None:
+        nets["cal"] = "tie_low"
+        drivers = [step_driver(pin, 0, pump_on) for pin, level in codes.items() if level]
+        nets.update({pin: pin for pin, level in codes.items() if level})
     ports = " ".join(nets[port] for port in PLL_PORTS)
+    presets = state or {node: preset for node in PRESET_NODES}
     edge = 150e-12
     high = REF_PERIOD / 2 - edge
     return "\n".join([
         supplies(),
         ties(),
-        step_driver("cal", 1, CAL_HOLD),
+        *drivers,
         "* reference: the divider's output until the switch, then the clock",
         f"vsrc_clock src_clock 0 pulse(0 {{vdd}} {ref_delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {REF_PERIOD:.6e})",
         f"vsrc_select select 0 pwl(0 0 {switch_at:.6e} 0 {switch_at + 100e-12:.6e} {{vdd}})",
@@ -116,5 +127,5 @@ def loop(band: int, preset: float, switch_at: float, ref_delay: float, modulus: 
         f"xfbload fb 0 0 vdrv vdrv fb_logic {BUFFER}",
         f"xabove ref_logic above 0 0 vdrv vdrv above_q {FLOP}",
         f"xbelow ref_logic below 0 0 vdrv vdrv below_q {FLOP}",
-        ".ic " + " ".join(f"v(xpll.{node})={preset:.6f}" for node in PRESET_NODES),
+        ".ic " + " ".join(f"v(xpll.{node})={presets[node]:.6f}" for node in PRESET_NODES),
     ])

@@ -98,13 +98,13 @@ def _write_and_run(corner: Corner, folder: Path, name: str, body: str) -> subpro
     return result
 
 
-def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str) -> str:
-    """The first solver setting whose operating point converges, so that .ic holds.
+def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str, failed: str) -> str:
+    """The first solver setting after `failed` whose operating point converges, so that .ic holds.
 
     When the operating point fails, ngspice falls back to a transient from zero that drops .ic,
     and which setting converges differs from one circuit to the next."""
     netlist, _, _ = body.partition(".control")
-    for solver in SOLVERS:
+    for solver in [setting for setting in SOLVERS if setting != failed]:
         probe = re.sub(r"^\.options method=trap.*$", solver, netlist, flags=re.MULTILINE)
         probe += ".control\nset num_threads=1\n" + SHORT_FALLBACK + "\ntran 1e-12 2e-12\n.endc\n"
         result = _write_and_run(corner, folder, f"{name} operating point", probe)
@@ -135,7 +135,7 @@ def run_deck(corner: Corner, name: str, body: str, circuit: str | None = None) -
     result = _write_and_run(corner, folder, name, _solver_for(body, solver))
     if "Transient op started" in result.stdout + result.stderr:
         print(f"  {solver}: operating point fell back to a transient; probing the others", flush=True)
-        solver = _solver_keeping_ic(corner, folder, name, body)
+        solver = _solver_keeping_ic(corner, folder, name, body, solver)
         result = _write_and_run(corner, folder, name, _solver_for(body, solver))
         if "Transient op started" in result.stdout + result.stderr:
             raise RunError(f"the operating point fell back to a transient, which drops .ic, in {folder}")

@@ -49,3 +49,16 @@ def test_unknown_corner_name_raises():
         parse("nokit_1v80_25C")
     with pytest.raises(ValueError):
         parse("tt_180_25C")
+
+
+def test_loop_deck_holds_the_pump_off_until_told():
+    print("pump code stepped on at 50 ns, filter preset node by node")
+    state = {node: 0.7 + 0.01 * index for index, node in enumerate(decks.PRESET_NODES)}
+    body = decks.loop(band=6, preset=0.8, switch_at=50e-9, ref_delay=60e-9, state=state, pump_on=50e-9)
+    instance = next(line for line in body.splitlines() if line.startswith("xpll ")).split()
+    ports = dict(zip(decks.PLL_PORTS, instance[1:-1]))
+    assert ports["cal"] == "tie_low" and ports["cp0"] == "tie_low" and ports["cp2"] == "tie_low"
+    assert ports["cp1"] == "cp1" and ports["cp3"] == "cp3"
+    assert "vsrc_cp1 src_cp1 0 pwl(0 0 5.0000e-08 0 5.0100e-08 {vdd})" in body
+    assert "vsrc_cal" not in body
+    assert "v(xpll.cpout)=0.700000" in body and "v(xpll.xfilter.r3b)=0.750000" in body
