@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 
-.PHONY: venv test loop behavioural oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test loop loop-full behavioural oscillator pump check-netlists tables block band-step preset plots signoff
 
 # set up the Python environment
 venv: .venv/.installed
@@ -17,9 +17,13 @@ venv: .venv/.installed
 test: venv
 	$(PYTHON) -m pytest -v
 
-# the transistor loop at one corner, with its figures
+# the loop bench at one corner: block fits, the settling run on stand-ins and three transistor runs
 loop: venv
 	$(PYTHON) scripts/characterise.py loop --corner $(CORNER)
+
+# the whole transistor loop at one corner, settled and held on transistors (40 to 70 CPU minutes)
+loop-full: venv
+	$(PYTHON) scripts/characterise.py loop-full --corner $(CORNER)
 
 # the loop on behavioural blocks, with the blocks named in TRANSISTORS on their netlists:
 # make behavioural TRANSISTORS="loop_filter pfd_cp"
@@ -55,6 +59,6 @@ preset: venv
 signoff: venv
 	signoff run signoff/spikel.toml
 
-# plots for the documents, from the runs above (oscillator at four corners, loop at typical)
+# plots for the documents, from the runs above (oscillator at four corners, loop-full at typical)
 plots: venv
 	$(PYTHON) scripts/plots.py

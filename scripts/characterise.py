@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from spikel import decks, measure  # noqa: E402
+from spikel import decks, measure, two_run  # noqa: E402
 from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
 
 REF_HZ = 50e6
@@ -173,12 +173,14 @@ def loop_bench(corner) -> dict[str, float]:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "loop-full"])
     parser.add_argument("--corner", help="corner name for a run outside signoff")
     args = parser.parse_args()
 
     corner = corner_from_environment(args.corner, args.bench)
     print(f"{args.bench} bench at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    if args.bench == "loop":
+        return two_run.main(corner)
     try:
         figures = loop_bench(corner)
     except (RunError, measure.MeasureError) as error:

@@ -41,7 +41,7 @@ def tuning(corners: list[str], out: Path) -> None:
 
 
 def lock(corner: str, out: Path) -> None:
-    waves = measure.read_wrdata(ROOT / "build/loop" / corner / "loop/waves.txt")
+    waves = measure.read_wrdata(ROOT / "build/loop-full" / corner / "loop/waves.txt")
     time = waves["time"]
     level = float(np.max(waves["v(ref)"])) / 2
     reference = measure.edges(time, waves["v(ref)"], level)

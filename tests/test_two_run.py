@@ -1,0 +1,135 @@
+# Two-run loop bench: tuning curve and stand-in blocks
+
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from spikel import two_run
+from spikel.measure import MeasureError
+from spikel.runs import ROOT, RunError, Corner
+
+VOLTS = [0.50, 0.675, 0.85, 1.025, 1.20]
+HERTZ = [700e6, 830e6, 930e6, 1010e6, 1070e6]
+
+
+def ngspice_values(tmp_path, function: str, points) -> np.ndarray:
+    """The .func evaluated by ngspice at each point, one behavioural source a point."""
+    lines = ["tuning function", function]
+    for index, x in enumerate(points):
+        lines += [f"b{index} out{index} 0 v = tuning_hz({x})/1e9", f"r{index} out{index} 0 1k"]
+    lines += [".control", "op", "print " + " ".join(f"v(out{index})" for index in range(len(points))),
+              ".endc", ".end"]
+    (tmp_path / "curve.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            check=True)
+    values = dict(re.findall(r"^v\(out(\d+)\) = (\S+)$", result.stdout, re.MULTILINE))
+    return np.array([float(values[str(index)]) for index in range(len(points))]) * 1e9
+
+
+def test_curve_passes_through_every_point():
+    print("fitting five points over the window")
+    curve = two_run.TuningCurve(VOLTS, HERTZ)
+    for volts, hertz in zip(VOLTS, HERTZ):
+        assert curve(volts) == pytest.approx(hertz, rel=1e-12)
+
+
+def test_curve_is_monotone_and_smooth_between_points():
+    curve = two_run.TuningCurve(VOLTS, HERTZ)
+    grid = np.linspace(0.5, 1.2, 701)
+    values = np.array([curve(x) for x in grid])
+    assert np.all(np.diff(values) > 0)
+
+    # the slope matches a difference of the values, with no step at a point
+    for x in [0.6, 0.675, 0.85, 1.1]:
+        difference = (curve(x + 1e-6) - curve(x - 1e-6)) / 2e-6
+        assert curve.slope(x) == pytest.approx(difference, rel=1e-4)
+
+
+def test_curve_of_a_straight_line_is_exact():
+    print("a straight line of 640 MHz/V through 1 GHz at 0.762 V")
+    volts = [0.5, 0.7, 0.762, 0.9, 1.2]
+    curve = two_run.TuningCurve(volts, [1e9 + 640e6 * (v - 0.762) for v in volts])
+    assert curve(0.8) == pytest.approx(1e9 + 640e6 * 0.038)
+    assert curve.slope(0.63) == pytest.approx(640e6)
+    assert curve.voltage_for(1e9) == pytest.approx(0.762, abs=1e-9)
+
+
+def test_curve_continues_in_lines_beyond_its_ends():
+    curve = two_run.TuningCurve(VOLTS, HERTZ)
+    assert curve(0.4) == pytest.approx(HERTZ[0] - 0.1 * curve.slope(0.5))
+    assert curve(1.3) == pytest.approx(HERTZ[-1] + 0.1 * curve.slope(1.2))
+    assert curve.slope(1.3) == pytest.approx(curve.slope(1.2))
+
+
+def test_curve_accepts_points_in_any_order():
+    order = [3, 0, 4, 2, 1]
+    curve = two_run.TuningCurve([VOLTS[k] for k in order], [HERTZ[k] for k in order])
+    assert curve(0.9) == pytest.approx(two_run.TuningCurve(VOLTS, HERTZ)(0.9))
+
+
+def test_curve_refuses_bad_points():
+    with pytest.raises(MeasureError):
+        two_run.TuningCurve([0.5], [700e6])
+    with pytest.raises(MeasureError):
+        two_run.TuningCurve([0.5, 0.5, 0.9], [700e6, 710e6, 900e6])
+    with pytest.raises(MeasureError):
+        two_run.TuningCurve([0.5, 0.7, 0.9], [700e6, 900e6, 800e6])
+    with pytest.raises(MeasureError):
+        two_run.TuningCurve([0.5, 0.7, 0.9], [700e6, float("nan"), 800e6])
+
+
+def test_voltage_for_a_target_outside_the_points_fails():
+    curve = two_run.TuningCurve(VOLTS, HERTZ)
+    assert curve(curve.voltage_for(1e9)) == pytest.approx(1e9)
+    with pytest.raises(MeasureError):
+        curve.voltage_for(1.2e9)
+
+
+def test_spice_function_matches_the_curve(tmp_path):
+    print("evaluating the .func in ngspice from 0.3 to 1.4 V")
+    curve = two_run.TuningCurve(VOLTS, HERTZ)
+    text = curve.spice()
+    assert text.startswith(".func tuning_hz(x) {") and "*-" not in text
+    points = np.round(np.arange(0.3, 1.401, 0.025), 4)
+    expected = np.array([curve(x) for x in points])
+    assert ngspice_values(tmp_path, text, points) == pytest.approx(expected, rel=1e-6)
+
+
+# stand-in block file
+
+def corner_with(tmp_path, text: str) -> Corner:
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return Corner("tt_1v80_25C", 1.8, 25, tmp_path / "header.spice", netlist, tmp_path, False)
+
+
+def fitted() -> two_run.Fit:
+    return two_run.Fit(6, two_run.TuningCurve(VOLTS, HERTZ), 1.0, 50e-12, 60e-12, 300e-12, 70e-12)
+
+
+def test_stand_ins_replace_the_oscillator_and_divider_only(tmp_path):
+    print("building the settling run's blocks from the corner's netlist")
+    blocks = ["bias", "pfd_cp", "loop_filter", "vco", "out_buffer", "prescaler", "counter", "window_comparator"]
+    text = "".join((ROOT / "spice" / f"{block}.spice").read_text() + "\n" for block in blocks)
+    corner = two_run.stand_in_corner(corner_with(tmp_path, text), fitted())
+    built = corner.netlist.read_text()
+
+    # one definition of each block, the real ones for the blocks on transistors
+    names = re.findall(r"^\.subckt\s+(\S+)", built, re.MULTILINE)
+    for block in blocks:
+        assert names.count(block) == 1, block
+    assert "XcalN cpout cal vmid" in built and "bphase 0 phase" in built
+    vco = re.search(r"^\.subckt vco .*?^\.ends", built, re.MULTILINE | re.DOTALL).group(0)
+    assert "sky130_fd_pr__" not in vco
+
+    # the fitted values come first
+    assert built.index(".func tuning_hz(x)") < built.index(".subckt vco ")
+    assert "counter_delay=3.000000e-10" in built and "frame_hz=1e+09" in built
+
+
+def test_stand_ins_refuse_a_netlist_without_the_block(tmp_path):
+    text = (ROOT / "spice" / "vco.spice").read_text()
+    with pytest.raises(RunError, match="0 definitions of out_buffer"):
+        two_run.stand_in_corner(corner_with(tmp_path, text), fitted())
