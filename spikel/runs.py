@@ -119,19 +119,20 @@ def _solver_for(body: str, solver: str) -> str:
     return body.replace(".control\n", ".control\n" + SHORT_FALLBACK + "\n", 1)
 
 
-def run_deck(corner: Corner, name: str, body: str, circuit: str | None = None) -> Path:
+def run_deck(corner: Corner, name: str, body: str, circuit: str | None = None,
+             first: str = SOLVERS[0]) -> Path:
     """Write a deck in its own folder under the corner's work folder, run it, return the folder.
 
-    A deck with .ic needs an operating point that converges, or ngspice drops .ic. The first
-    solver setting is tried in the run itself; only when its operating point falls back are the
-    others probed. Decks that name the same circuit reuse the setting that was found."""
+    A deck with .ic needs an operating point that converges, or ngspice drops .ic. The setting
+    `first` is tried in the run itself; only when its operating point falls back are the others
+    probed. Decks that name the same circuit reuse the setting that was found."""
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     print(f"  running {name}", flush=True)
     if ".ic " not in body:
         _write_and_run(corner, folder, name, body)
         return folder
-    solver = _CHOSEN.get((corner.workdir, circuit), SOLVERS[0])
+    solver = _CHOSEN.get((corner.workdir, circuit), first)
     result = _write_and_run(corner, folder, name, _solver_for(body, solver))
     if "Transient op started" in result.stdout + result.stderr:
         print(f"  {solver}: operating point fell back to a transient; probing the others", flush=True)

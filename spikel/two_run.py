@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from spikel import decks, measure
-from spikel.runs import ROOT, RunError, run_deck
+from spikel.runs import ROOT, SOLVERS, RunError, run_deck
 
 REF_HZ = 50e6
 MODULUS = 10
@@ -21,6 +21,10 @@ STOOD_IN = ("vco", "out_buffer", "prescaler", "counter")
 # The fit runs and the transistor runs share one step, so the ring's numerical frequency error is
 # the same in both and does not show up as a preset shift.
 STEP = 20e-12
+
+# KLU is tried first on the whole loop. At tt_1v80_25C its operating point converged where the
+# plain setting's fell back, and a ten-cycle run took 11% less CPU.
+LOOP_SOLVER = SOLVERS[1]
 
 # fit runs
 WINDOW_LOW = 10 / 36
@@ -60,10 +64,10 @@ def _cpu_minutes() -> float:
     return (used.ru_utime + used.ru_stime) / 60
 
 
-def timed_run(corner, name: str, body: str, circuit: str | None = None):
+def timed_run(corner, name: str, body: str, circuit: str | None = None, first: str = SOLVERS[0]):
     """run_deck, printing the CPU time that the run took."""
     before = _cpu_minutes()
-    folder = run_deck(corner, name, body, circuit)
+    folder = run_deck(corner, name, body, circuit, first)
     print(f"  {name}: {(_cpu_minutes() - before) * 60:.0f} s of CPU", flush=True)
     return folder
 
@@ -401,7 +405,7 @@ def start(corner, band: int, state: dict[str, float], name: str, stand_ins: bool
     accuracy = ".options trtol=1" if stand_ins else ""
     max_step = SETTLING_MAX_STEP if stand_ins else STEP
     folder = timed_run(corner, name, deck + transient(START_RUN, vectors, max_step, accuracy),
-                      circuit="settling" if stand_ins else "loop")
+                       "settling" if stand_ins else "loop", SOLVERS[0] if stand_ins else LOOP_SOLVER)
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     if abs(waves["v(xpll.vctrl)"][0] - state["vctrl"]) > 1e-3:
@@ -470,7 +474,7 @@ def settling_run(corner, fit: Fit) -> Settled:
     vectors = ["v(ref)", "v(fb)", *nodes]
     deck = decks.loop(fit.band, fit.preset, begun.switch_at, first, MODULUS, state=state, pump_on=begun.switch_at)
     folder = timed_run(corner, "settling", deck + transient(stop, vectors, SETTLING_MAX_STEP, ".options trtol=1"),
-                      circuit="settling")
+                       "settling")
     waves = measure.read_wrdata(folder / "waves.txt")
     time, level = waves["time"], corner.vdd / 2
 
@@ -523,7 +527,7 @@ def transistor_runs(corner, fit: Fit, settled: Settled) -> dict[str, float]:
         stop = first + move + RUN_CYCLES / REF_HZ + 2e-9
         deck = decks.loop(fit.band, state["vctrl"], begun.switch_at, first + move, MODULUS, state=state,
                           pump_on=begun.switch_at)
-        folder = timed_run(corner, f"transistor_{label}", deck + transient(stop, vectors), circuit="loop")
+        folder = timed_run(corner, f"transistor_{label}", deck + transient(stop, vectors), "loop", LOOP_SOLVER)
         waves[label] = measure.read_wrdata(folder / "waves.txt")
 
     # count, ripple and power over the undisturbed run's cycles
