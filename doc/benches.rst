@@ -36,12 +36,104 @@ Built
    sharing the machine, it took 22 s at tt, 24 s at ss_1v71_125C and 33 s at ff_1v89_m40C on average.
 
 ``loop`` (``scripts/characterise.py loop``)
-   The whole transistor loop at N = 20. The script first runs the oscillator deck at every band at
-   0.47 VDD, picks the band nearest 1000 MHz, refines the control voltage along the secant until the
-   oscillator gives 1000 MHz within 0.05%, and takes Kv from runs 20 mV either side. The loop filter is
-   then preset to that voltage with ``.ic``. Because ngspice drops ``.ic`` when its operating point falls
-   back to a transient, the script first tries solver settings in a fixed order until one converges,
-   and fails if none does.
+   The whole transistor loop takes longer than CI allows (see ``loop-full``), so this bench runs the
+   loop at N = 20 in two runs. A settling run, with the oscillator and the divider stood in by
+   behavioural blocks fitted at the corner, settles a 1 ns phase step and holds it. Three short runs
+   with every block on transistors then start from the state where the settling run ended, and show
+   the count and the sign of the correction. In the bench's output, a comment line names the run
+   that made the figures below it.
+
+   *Fit runs.* The ``oscillator`` bench's deck is run at the centre of the drift window (17/36 of
+   VDD) for the bands needed to find the one nearest 1000 MHz, and then at that band at five
+   voltages from 10/36 to 24/36 of VDD. A monotone piecewise-cubic curve through the points gives
+   the preset for 1000 MHz, which is run and added to the curve until it gives 1000 MHz within
+   0.05%. That run also gives the delay from ``ring`` to ``tap``. The prescaler and the counter are
+   then run on their own, clocked at the preset frequency through a kit clock buffer, for their
+   delays and the 20 to 80% time of ``fb``. The fit runs and the transistor runs share a 20 ps step,
+   so the ring's numerical frequency error is the same in both.
+
+   *Settling run.* ``pfd_cp``, ``loop_filter``, ``bias`` and ``window_comparator`` run from the
+   corner's netlist, and the stand-ins in ``benches/loop/stand_ins.sp`` take the place of ``vco``,
+   ``out_buffer``, ``prescaler`` and ``counter``, with the fitted curve and delays written ahead of
+   them. The stand-in oscillator integrates the fitted frequency. Its ``ring`` output, and ``tap``,
+   ``half`` and ``clk_out`` after it, carry the phase as a voltage rather than a clock, so that no
+   gigahertz edge sets the time step, and the counter stand-in makes ``fb`` from that phase.
+
+   The deck is the whole loop's, with the filter preset by ``.ic``. Until the switch, the reference
+   is ``fb`` passed back through a kit mux, and the pump's code is held at zero with ``cal`` low, so
+   the filter keeps its preset while the loop starts. A start run of 55 ns places the switch 1 ns
+   after an ``fb`` falling edge past 20 ns, and it checks that the stand-ins run at the fitted
+   frequency. The pump's code comes on at the switch through kit buffers, and the 50 MHz clock's
+   first edge reaches the detector 1 ns ahead of ``fb``. The run lasts 100 reference cycles (2 us)
+   from that edge and ends 1 ns before the next one. ``settled_error_ps`` is the largest phase error
+   over its last 40 cycles. The run uses ``trtol=1`` and a 200 ps step cap. Against a 25 ps cap,
+   every phase error of the run read within 4.3 ps (tt, schematic).
+
+   *Transistor runs.* Every block of ``spikel_pll`` runs on transistors from the settling run's
+   final filter voltages, at its band, with the same start. A start run gives the switch, the ``fb``
+   edge after it and the output frequency over the 10 ns before it. ``preset_shift_pct`` is that
+   frequency against the tuning curve at the same control voltage. If the frequency is 0.1% or more
+   from 1000 MHz, the whole filter is moved by the error over Kv and the start is run again. Three
+   runs of ten reference cycles follow, the first two cycles being the start-up. In the undisturbed
+   run the clock is placed so that ``ref`` leads ``fb`` by the settling run's final error, and the
+   other two runs move it 300 ps early and 300 ps late.
+
+   The undisturbed run's eight cycles after the switch give:
+
+   - ``vco_mhz``, the count of ``clk_out`` cycles in each reference cycle, with the edges
+     interpolated, averaged and multiplied by 50 MHz;
+   - ``spur_dbc``, from the fundamental of the ripple on ``vctrl`` at 50 MHz and Kv from the tuning
+     curve at the settled control voltage;
+   - ``power_mw``, the IP's supply alone.
+
+   The moved runs give the mean of ``vctrl`` over the same eight cycles, less the undisturbed run's
+   (``early_vctrl_mv`` and ``late_vctrl_mv``). A reference edge that comes early leaves ``fb``
+   late, so the oscillator must speed up, and with a positive Kv the control voltage must rise.
+   ``correction_sign`` counts the moved runs whose move, times the fitted Kv, does not oppose the
+   offset. The mean over the eight cycles is used because the phase response overshoots within them.
+   At tt the early run's control voltage over the last cycle alone was 0.9 mV below the undisturbed
+   run's, while its mean over the eight cycles was 3.6 mV above.
+
+   Once the model is built, the bench will also print ``agreement_pct`` and ``spur_error_db``.
+
+   These figures are from ``signoff sim signoff/spikel.toml loop --corner ...`` on 2026-12-21, all
+   schematic. The settling run's figure comes from the stand-ins, the others from the transistor
+   runs.
+
+   ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
+   Corner           Band, V     ``settled_error_ps`` ``preset_shift_pct`` ``vco_mhz`` ``spur_dbc`` ``power_mw`` early, late mV ``correction_sign``
+   ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
+   tt_1v80_25C      6, 0.76373  7.9                  0.24                 1003.97     -37.3        4.47         3.58, -3.56    0
+   ss_1v71_125C     7, 0.76542  14.3                 0.79                 1008.78     -43.7        4.01         5.94, -6.22    0
+   ff_1v89_m40C     5, 0.86428  12.7                 0.05                 1001.18     -36.5        5.07         2.48, -2.46    0
+   ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
+
+   The output count misses 999 to 1001 MHz at every corner, and the start runs correct more than
+   0.1% at tt and ss. With the control voltage held, the ring's frequency still rises after the
+   start, so in the undisturbed runs ``fb`` is ahead of ``ref`` by 0.63 ns at tt, 1.40 ns at ss and
+   0.19 ns at ff after eight cycles (see the failure note on the two-run form).
+
+   The bench took these CPU minutes in the same runs, with other runs on the machine:
+
+   ================ ======== ============= =============== =======
+   Corner           Fit runs Settling run  Transistor runs Bench
+   ================ ======== ============= =============== =======
+   tt_1v80_25C      1.1      2.9           10.0            14.0
+   ss_1v71_125C     1.1      3.0           7.8             11.9
+   ff_1v89_m40C     1.0      3.1           10.1            14.2
+   ================ ======== ============= =============== =======
+
+   A transistor run of ten cycles took 2.0 to 3.7 minutes and a start run 0.7 to 1.3 minutes, and
+   the same deck took 1.7 minutes at a quieter moment. At tt and ss the start was run twice because
+   its frequency was 0.1% or more off. The bench's ``minutes`` is 25.
+
+``loop-full`` (``scripts/characterise.py loop-full``, ``make loop-full``)
+   The whole transistor loop at N = 20, settled and held on transistors. The script first runs the
+   oscillator deck at every band at 0.47 VDD, picks the band nearest 1000 MHz, refines the control
+   voltage along the secant until the oscillator gives 1000 MHz within 0.05%, and takes Kv from runs
+   20 mV either side. The loop filter is then preset to that voltage with ``.ic``. Because ngspice
+   drops ``.ic`` when its operating point falls back to a transient, the script first tries solver
+   settings in a fixed order until one converges, and fails if none does.
 
    The loop starts with ``cal`` held for 0.3 ns, so the detector leaves the operating point in reset.
    Until the switch, the reference is the divider's own output passed back through a kit mux, so the
@@ -51,21 +143,19 @@ Built
    40 ns, and the mux then selects an independent 50 MHz clock whose first edge arrives 1 ns ahead of
    the next ``fb`` edge.
 
-   After 1 us of settling, the last 40 reference cycles give ``settled_error_ps`` (the largest phase
-   error at the detector), ``vco_mhz`` (from ``clk_out``), ``spur_dbc`` (the fundamental of the control
-   voltage's ripple at 50 MHz with the oscillator's Kv at the preset) and ``power_mw`` (the IP's supply
-   alone, since the drivers are on their own supply). The bench also prints ``first_error_ps`` (the
-   step the loop actually started from), the preset and ``cpu_minutes``.
+   After 1 us of settling, the last 40 reference cycles give ``settled_error_ps``, ``vco_mhz`` (from
+   ``clk_out``), ``spur_dbc`` (the fundamental of the control voltage's ripple at 50 MHz with the
+   oscillator's Kv at the preset) and ``power_mw`` (the IP's supply alone, since the drivers are on
+   their own supply). The script also prints ``first_error_ps`` (the step the loop actually started
+   from), the preset and ``cpu_minutes``.
 
    A corner takes 38 to 41 minutes of CPU when run by hand with up to seven other runs on the machine,
-   about 9 of them for the preset and start runs, and 56 to 68 minutes under ``signoff run`` with eight
-   runs on eight cores (schematic runs of 2026-12-20). That is over the 30 minutes a corner that the
-   plan allows, so the bench's ``minutes`` is set to 110 and the two-run form (a settling run on
-   behavioural oscillator and dividers, then ten transistor cycles) is listed as pending.
+   and 56 to 68 minutes under ``signoff run`` with eight runs on eight cores (schematic runs of
+   2026-12-20). It is not a CI bench, and its figures are recorded with the date of the run.
 
 ``behavioural`` (``scripts/behavioural.py``)
-   The ``loop`` bench on behavioural stand-ins, kept in ``benches/behavioural/blocks.sp`` outside the
-   IP. Each stand-in has its block's name and port order, so ``spice/spikel_pll.spice`` connects them
+   The whole loop of ``loop-full`` on behavioural stand-ins, kept in ``benches/behavioural/blocks.sp``
+   outside the IP. Each stand-in has its block's name and port order, so ``spice/spikel_pll.spice`` connects them
    as it connects the real blocks. The VCO integrates its frequency, which is 1 GHz at band 6 and
    0.762 V, rises by 0.64 of itself per volt and by 11.5% a band, and it shapes a square wave with 30 ps
    edges. The prescaler and the counter count clock edges in master-slave registers that hold the count
@@ -76,19 +166,24 @@ Built
    real diodes, so a real block placed among stand-ins sees the bias it expects. The stand-ins follow the
    supply but not process or temperature.
 
+   The ``loop`` bench's settling run uses stand-ins of its own (``benches/loop/stand_ins.sp``), fitted
+   at each corner, which carry the oscillator's phase in place of gigahertz clocks. The stand-ins
+   here keep fixed nominal values and make real clocks, so that a block run on transistors among them
+   sees the edges that it sees in the loop.
+
    To run chosen blocks from their transistor netlists, name them in ``TRANSISTORS``, for example
    ``make behavioural TRANSISTORS="loop_filter pfd_cp"`` (or pass ``--transistors`` to the script).
    The script then writes a block file with the real netlists of those blocks and the stand-ins of the
    others, and it refuses a name that is not a block.
 
-   Unlike ``loop``, the codes and the reference come from ideal sources. The run otherwise follows
-   ``loop`` at N = 20. ``cal`` is held for 0.3 ns, ``ref`` follows ``fb`` until the switch, and the
-   preset (from 0.762 V at band 6) is corrected on start-up runs until the output is within 0.05% of
-   1000 MHz. The 50 MHz clock then arrives 1 ns ahead of ``fb``. After 1 us of settling, the last 40
+   Unlike ``loop-full``, the codes and the reference come from ideal sources. The run otherwise follows
+   ``loop-full`` at N = 20. ``cal`` is held for 0.3 ns, ``ref`` follows ``fb`` until the switch, and
+   the preset (from 0.762 V at band 6) is corrected on start-up runs until the output is within 0.05%
+   of 1000 MHz. The 50 MHz clock then arrives 1 ns ahead of ``fb``. After 1 us of settling, the last 40
    reference cycles give ``settled_error_ps`` and ``vco_mhz``. The script also prints
    ``first_error_ps``, ``preset_v`` and ``cpu_seconds`` (the CPU time of every ngspice run it made),
-   and it exits non-zero when ngspice fails or a figure cannot be measured. Because the stand-ins' edges
-   carry no breakpoints, the runs use ``trtol=1``.
+   and it exits non-zero when ngspice fails or a figure cannot be measured. Because the stand-ins'
+   edges carry no breakpoints, the runs use ``trtol=1``.
 
    These figures are from runs of ``make behavioural`` at tt_1v80_25C on 2026-12-20, with behavioural
    stand-ins and the named blocks from their schematics. With stand-ins only, the settled error

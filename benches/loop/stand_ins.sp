@@ -47,7 +47,8 @@ bmodulus modulus 0 v = set(v(m0,vss)) + 2*set(v(m1,vss)) + 4*set(v(m2,vss)) + 8*
 
 * shape fb from the count of fb cycles
 * The count reaches hundreds within a run, so it is not given a node of its own, where the
-* solver's relative tolerance would allow a tenth of a cycle of error.
+* solver's relative tolerance would allow a tenth of a cycle of error. The tanh argument
+* spans 1.386 from 20 to 80% of the swing.
 bfb fb_drive vss v = 0.5*v(vdd,vss)*(1 + tanh(sin(2*pi*(0.5*frame_hz*(time - counter_delay) + v(clk,vss))
 + /max(v(modulus), 1))/(2*pi*0.5*frame_hz/max(v(modulus), 1)*fb_edge/1.386)))
 rfb fb_drive fb 100

@@ -19,3 +19,7 @@ The bench's `minutes` is set to 110, from the figures measured under signoff, an
 each run is printed (`cpu_minutes`). The time is over the plan's 30 minutes, so the two-run form
 (a settling run on behavioural oscillator and dividers, then ten transistor cycles) is listed as
 pending.
+
+The two-run form is now the `loop` bench, and the whole loop is the make target `loop-full`,
+outside CI. Under `signoff sim` with other runs on the machine, the two-run form took 11.9 to
+14.2 CPU minutes a corner (schematic, 2026-12-21), and its `minutes` is 25.

@@ -27,6 +27,11 @@ at R2·C2, about 0.4 us when hot) with 436 ps to go when the hold window opens.
 
 ## Status
 
-Open, listed as pending with its figure. The fix belongs in the VCO's band bank (the floating
+Open for the whole loop (`make loop-full`). The fix belongs in the VCO's band bank (the floating
 plates), not in the bench. A longer settling time would pass the row at the cost of a third more
 CPU, and would hide the disturbance, so it was not done.
+
+The CI bench is now the two-run form, whose settling run has a stand-in oscillator that follows
+the fitted tuning curve and does not creep. It settles to 14.3 ps at ss_1v71_125C (schematic, loop
+bench under `signoff sim`, 2026-12-21), and the creep shows in its transistor runs instead (see
+the note on the two-run form).
