@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 
-.PHONY: venv test loop loop-full behavioural oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test lint logic loop loop-full model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
 
 # set up the Python environment
 venv: .venv/.installed
@@ -13,9 +13,17 @@ venv: .venv/.installed
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-# unit tests of the measurements and scripts
-test: venv
+# unit tests of the measurements, scripts and logic, after the lint
+test: venv lint
 	$(PYTHON) -m pytest -v
+
+# Verilator and Yosys lint of spikel_ctrl
+lint:
+	scripts/lint.sh
+
+# the reset test and the cases of spikel_ctrl around the model fitted at the typical corner
+logic: venv
+	$(PYTHON) scripts/logic.py
 
 # the loop bench at one corner: block fits, the settling run on stand-ins and three transistor runs
 loop: venv
@@ -24,6 +32,14 @@ loop: venv
 # the whole transistor loop at one corner, settled and held on transistors (40 to 70 CPU minutes)
 loop-full: venv
 	$(PYTHON) scripts/characterise.py loop-full --corner $(CORNER)
+
+# the block runs, the fitted model and its figures at one corner
+model: venv
+	$(PYTHON) scripts/characterise.py model --corner $(CORNER)
+
+# the model's tuning curves against a dense grid of ring runs (about 10 CPU minutes), after make model
+check-fit: venv
+	$(PYTHON) scripts/check_fit.py --corner $(CORNER)
 
 # the loop on behavioural blocks, with the blocks named in TRANSISTORS on their netlists:
 # make behavioural TRANSISTORS="loop_filter pfd_cp"
