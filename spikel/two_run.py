@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-from spikel import decks, measure
+from spikel import decks, fit, measure, model, ripple
+from spikel.parameters import ModelError
 from spikel.runs import ROOT, SOLVERS, RunError, run_deck
 
 REF_HZ = 50e6
@@ -55,6 +56,10 @@ START_WINDOW = 10e-9
 # transistor runs
 RUN_CYCLES = 8
 REF_MOVE = 300e-12
+
+# model
+MODEL_PARTS = ("tuning", "pump", "filter", "dividers")
+AGREEMENT_TAIL = 8
 
 
 # runs
@@ -182,7 +187,7 @@ def _monotone_slopes(v: np.ndarray, f: np.ndarray) -> np.ndarray:
 # fit runs
 
 @dataclasses.dataclass
-class Fit:
+class StandIns:
     band: int
     curve: TuningCurve
     preset: float
@@ -308,7 +313,7 @@ def divider_delays(corner, period: float) -> tuple[float, float, float]:
     return prescaler, counter, edge
 
 
-def fit_blocks(corner) -> Fit:
+def fit_blocks(corner) -> StandIns:
     """Tuning curve over the window at the preset band, and the divider, from short transistor runs."""
     grid = list(np.round(np.linspace(WINDOW_LOW, WINDOW_HIGH, WINDOW_POINTS) * corner.vdd, 5))
     centre = grid[WINDOW_POINTS // 2]
@@ -337,12 +342,12 @@ def fit_blocks(corner) -> Fit:
 
     prescaler_delay, counter_delay, fb_edge = divider_delays(corner, 1 / hertz)
     curve = TuningCurve(list(points), list(points.values()))
-    return Fit(band, curve, preset, buffer_delay, prescaler_delay, counter_delay, fb_edge)
+    return StandIns(band, curve, preset, buffer_delay, prescaler_delay, counter_delay, fb_edge)
 
 
 # stand-ins
 
-def stand_in_corner(corner, fit: Fit):
+def stand_in_corner(corner, fitted: StandIns):
     """The corner with a block file of its own: the real pump, filter, bias and comparators, and
     the fitted stand-ins for the oscillator, output chain and divider."""
     text = corner.netlist.read_text()
@@ -357,10 +362,10 @@ def stand_in_corner(corner, fit: Fit):
     netlist.write_text("\n".join([
         text,
         "* fitted at this corner by the loop bench",
-        fit.curve.spice(),
-        f".param frame_hz={TARGET_HZ:.6g} buffer_delay={fit.buffer_delay:.6e} "
-        f"prescaler_delay={fit.prescaler_delay:.6e} counter_delay={fit.counter_delay:.6e} "
-        f"fb_edge={fit.fb_edge:.6e}",
+        fitted.curve.spice(),
+        f".param frame_hz={TARGET_HZ:.6g} buffer_delay={fitted.buffer_delay:.6e} "
+        f"prescaler_delay={fitted.prescaler_delay:.6e} counter_delay={fitted.counter_delay:.6e} "
+        f"fb_edge={fitted.fb_edge:.6e}",
         STAND_INS.read_text(),
     ]))
     return dataclasses.replace(corner, netlist=netlist, workdir=workdir)
@@ -457,14 +462,14 @@ class Settled:
     clock_delay: float
 
 
-def settling_run(corner, fit: Fit) -> Settled:
+def settling_run(corner, fitted: StandIns) -> Settled:
     """The loop on stand-ins, from the preset with a phase step, settled and held."""
-    state = {node: fit.preset for node in decks.PRESET_NODES}
-    begun = start(corner, fit.band, state, "settling_start", stand_ins=True)
-    print(f"  start at {fit.preset:.5f} V gives {begun.hertz / 1e6:.3f} MHz before the switch", flush=True)
-    if abs(begun.hertz / fit.curve(fit.preset) - 1) >= STAND_IN_TOLERANCE:
+    state = {node: fitted.preset for node in decks.PRESET_NODES}
+    begun = start(corner, fitted.band, state, "settling_start", stand_ins=True)
+    print(f"  start at {fitted.preset:.5f} V gives {begun.hertz / 1e6:.3f} MHz before the switch", flush=True)
+    if abs(begun.hertz / fitted.curve(fitted.preset) - 1) >= STAND_IN_TOLERANCE:
         raise RunError(f"the stand-ins run at {begun.hertz / 1e6:.4f} MHz at the preset, "
-                       f"against {fit.curve(fit.preset) / 1e6:.4f} MHz fitted")
+                       f"against {fitted.curve(fitted.preset) / 1e6:.4f} MHz fitted")
 
     # step the phase at the first clock edge and end just before a reference edge
     first = source_edge(begun, PHASE_STEP)
@@ -472,7 +477,7 @@ def settling_run(corner, fit: Fit) -> Settled:
     print(f"  switch at {begun.switch_at * 1e9:.2f} ns, first clock edge at {first * 1e9:.2f} ns", flush=True)
     nodes = [f"v(xpll.{node})" for node in decks.PRESET_NODES]
     vectors = ["v(ref)", "v(fb)", *nodes]
-    deck = decks.loop(fit.band, fit.preset, begun.switch_at, first, MODULUS, state=state, pump_on=begun.switch_at)
+    deck = decks.loop(fitted.band, fitted.preset, begun.switch_at, first, MODULUS, state=state, pump_on=begun.switch_at)
     folder = timed_run(corner, "settling", deck + transient(stop, vectors, SETTLING_MAX_STEP, ".options trtol=1"),
                        "settling")
     waves = measure.read_wrdata(folder / "waves.txt")
@@ -499,21 +504,21 @@ def settling_run(corner, fit: Fit) -> Settled:
 
 # transistor runs
 
-def transistor_runs(corner, fit: Fit, settled: Settled) -> dict[str, float]:
+def transistor_runs(corner, fitted: StandIns, settled: Settled) -> dict[str, float]:
     """Every block on transistors from the settled state: undisturbed, and ref early and late."""
     state = dict(settled.state)
     shift = None
     for attempt in range(PRESET_TRIES):
-        begun = start(corner, fit.band, state, f"transistor_start{attempt}", stand_ins=False)
+        begun = start(corner, fitted.band, state, f"transistor_start{attempt}", stand_ins=False)
         if shift is None:
-            shift = begun.hertz / fit.curve(state["vctrl"]) - 1
+            shift = begun.hertz / fitted.curve(state["vctrl"]) - 1
         print(f"  start at {state['vctrl']:.5f} V gives {begun.hertz / 1e6:.3f} MHz before the switch",
               flush=True)
         if abs(begun.hertz / TARGET_HZ - 1) < START_TOLERANCE:
             break
 
         # move the whole filter by the frequency error
-        step = (TARGET_HZ - begun.hertz) / fit.kv
+        step = (TARGET_HZ - begun.hertz) / fitted.kv
         state = {node: voltage + step for node, voltage in state.items()}
     else:
         raise RunError(f"the transistor start did not reach {TARGET_HZ / 1e6:.0f} MHz within "
@@ -525,7 +530,7 @@ def transistor_runs(corner, fit: Fit, settled: Settled) -> dict[str, float]:
     waves = {}
     for label, move in (("undisturbed", 0.0), ("early", -REF_MOVE), ("late", REF_MOVE)):
         stop = first + move + RUN_CYCLES / REF_HZ + 2e-9
-        deck = decks.loop(fit.band, state["vctrl"], begun.switch_at, first + move, MODULUS, state=state,
+        deck = decks.loop(fitted.band, state["vctrl"], begun.switch_at, first + move, MODULUS, state=state,
                           pump_on=begun.switch_at)
         folder = timed_run(corner, f"transistor_{label}", deck + transient(stop, vectors), "loop", LOOP_SOLVER)
         waves[label] = measure.read_wrdata(folder / "waves.txt")
@@ -538,7 +543,7 @@ def transistor_runs(corner, fit: Fit, settled: Settled) -> dict[str, float]:
     if reference.size != RUN_CYCLES + 1:
         raise RunError(f"{reference.size} reference edges in the undisturbed run, not {RUN_CYCLES + 1}")
     counts = measure.cycles_per_reference(reference, measure.edges(time, run["v(clk_out)"], level))
-    kv = fit.curve.slope(settled.state["vctrl"])
+    kv = fitted.curve.slope(settled.state["vctrl"])
     ripple = measure.ripple_fundamental(time, run["v(xpll.vctrl)"], REF_HZ, reference[0], RUN_CYCLES)
     power = measure.mean_power(time, run["i(vdd)"], corner.vdd, reference[0], reference[-1])
     _, errors = measure.phase_errors(reference, measure.edges(time, run["v(fb)"], level))
@@ -568,6 +573,38 @@ def transistor_runs(corner, fit: Fit, settled: Settled) -> dict[str, float]:
     }
 
 
+# model
+
+def model_comparison(corner, fitted: StandIns, settled: Settled, spur_dbc: float) -> dict[str, float]:
+    """The model fitted at the corner for the preset band, started from the settling run's state,
+    against the settling run's phase errors and the undisturbed run's spur."""
+    parameters = fit.fit(corner, parts=MODEL_PARTS, bands=(fitted.band,), temperatures=(corner.temp,))
+    parameters.to_json(corner.workdir / "model_parameters.json")
+
+    # step response from the settling run's preset and first error
+    loop = model.Loop(parameters, corner.temp, vctrl=fitted.preset, band=fitted.band,
+                      phase_error=settled.first_error, n=2 * MODULUS)
+    cycles = [loop.cycle(pd=0, cal=0, m=MODULUS, cp_code=MODULUS, band=fitted.band, band_fast=0,
+                         temperature_c=corner.temp) for _ in range(SETTLING_CYCLES)]
+    errors = np.array([cycle.phase_error for cycle in cycles])
+
+    # spur at the model's own lock point for the target
+    tuning = model.Tuning(parameters)
+    control = tuning.voltage_for(TARGET_HZ, fitted.band, corner.temp)
+    if control is None:
+        raise ModelError(f"the model's band {fitted.band} does not reach {TARGET_HZ / 1e6:.0f} MHz")
+    ripple_v = ripple.ripple_fundamental(parameters, 2 * MODULUS, control, corner.temp)
+    predicted = model.spur_dbc(tuning.gain(control, fitted.band, corner.temp), ripple_v, REF_HZ)
+
+    return {
+        "agreement_pct": measure.step_agreement(settled.errors, errors, PHASE_STEP, AGREEMENT_TAIL),
+        "model_start_mhz": cycles[0].frequency / 1e6,
+        "model_final_error_ps": errors[-1] * 1e12,
+        "model_spur_dbc": predicted,
+        "spur_error_db": abs(predicted - spur_dbc),
+    }
+
+
 # bench
 
 def _report(title: str, figures: dict[str, float]) -> None:
@@ -582,28 +619,32 @@ def main(corner) -> int:
     started = _cpu_minutes()
     try:
         print("fit runs: oscillator, output chain and divider on transistors", flush=True)
-        fit = fit_blocks(corner)
+        fitted = fit_blocks(corner)
         fit_cpu = _cpu_minutes() - started
-        print(f"  stand-ins: band {fit.band}, {fit.preset:.5f} V, Kv {fit.kv / 1e6:.1f} MHz/V, delays "
-              f"{fit.buffer_delay * 1e12:.1f}, {fit.prescaler_delay * 1e12:.1f} and "
-              f"{fit.counter_delay * 1e12:.1f} ps, fb edge {fit.fb_edge * 1e12:.1f} ps", flush=True)
+        print(f"  stand-ins: band {fitted.band}, {fitted.preset:.5f} V, Kv {fitted.kv / 1e6:.1f} MHz/V, "
+              f"delays {fitted.buffer_delay * 1e12:.1f}, {fitted.prescaler_delay * 1e12:.1f} and "
+              f"{fitted.counter_delay * 1e12:.1f} ps, fb edge {fitted.fb_edge * 1e12:.1f} ps", flush=True)
 
         print("settling run: pfd_cp, loop_filter, bias and window_comparator on transistors, "
               "the oscillator and divider stood in", flush=True)
-        settled = settling_run(stand_in_corner(corner, fit), fit)
+        settled = settling_run(stand_in_corner(corner, fitted), fitted)
         settling_cpu = _cpu_minutes() - started - fit_cpu
 
         print("transistor runs: every block on transistors, from the settled state", flush=True)
-        transistor = transistor_runs(corner, fit, settled)
+        transistor = transistor_runs(corner, fitted, settled)
         transistor_cpu = _cpu_minutes() - started - fit_cpu - settling_cpu
-    except (RunError, measure.MeasureError) as error:
+
+        print("model: fitted for the preset band, started from the settling run's state", flush=True)
+        compared = model_comparison(corner, fitted, settled, transistor["spur_dbc"])
+        model_cpu = _cpu_minutes() - started - fit_cpu - settling_cpu - transistor_cpu
+    except (RunError, fit.FitError, ModelError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
     _report("fit runs (transistors)", {
-        "preset_band": fit.band,
-        "preset_v": fit.preset,
-        "divider_delay_ps": (fit.buffer_delay + fit.prescaler_delay + fit.counter_delay) * 1e12,
+        "preset_band": fitted.band,
+        "preset_v": fitted.preset,
+        "divider_delay_ps": (fitted.buffer_delay + fitted.prescaler_delay + fitted.counter_delay) * 1e12,
         "fit_cpu_minutes": fit_cpu,
     })
     _report("settling run (stand-in oscillator and divider)", {
@@ -614,5 +655,7 @@ def main(corner) -> int:
     })
     _report("transistor runs (every block on transistors)",
             {**transistor, "transistor_cpu_minutes": transistor_cpu})
+    _report("model against the settling run and the undisturbed transistor run (model)",
+            {**compared, "model_cpu_minutes": model_cpu})
     _report("whole bench", {"cpu_minutes": _cpu_minutes() - started})
     return 0

@@ -105,8 +105,8 @@ def corner_with(tmp_path, text: str) -> Corner:
     return Corner("tt_1v80_25C", 1.8, 25, tmp_path / "header.spice", netlist, tmp_path, False)
 
 
-def fitted() -> two_run.Fit:
-    return two_run.Fit(6, two_run.TuningCurve(VOLTS, HERTZ), 1.0, 50e-12, 60e-12, 300e-12, 70e-12)
+def fitted() -> two_run.StandIns:
+    return two_run.StandIns(6, two_run.TuningCurve(VOLTS, HERTZ), 1.0, 50e-12, 60e-12, 300e-12, 70e-12)
 
 
 def test_stand_ins_replace_the_oscillator_and_divider_only(tmp_path):
