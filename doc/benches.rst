@@ -142,9 +142,14 @@ Built
    edge after it and the output frequency over the 10 ns before it. ``preset_shift_pct`` is that
    frequency against the tuning curve at the same control voltage. If the frequency is 0.1% or more
    from 1000 MHz, the whole filter is moved by the error over Kv and the start is run again. Three
-   runs of ten reference cycles follow, the first two cycles being the start-up. In the undisturbed
+   runs follow, each ten reference cycles long with the start-up in the first two. In the undisturbed
    run the clock is placed so that ``ref`` leads ``fb`` by the settling run's final error, and the
    other two runs move it 300 ps early and 300 ps late.
+
+   The start run writes the voltage of every node at 20 ns (ngspice's ``wrnodev``), before the
+   switch, and the three runs go on from that state with ``uic``. They make no operating point and do
+   not repeat the first 20 ns. In a test at tt, an undisturbed run resumed this way at 30 ns placed
+   every ``ref``, ``fb`` and ``clk_out`` edge within 7 ps of the same run made whole.
 
    The undisturbed run's eight cycles after the switch give:
 
@@ -162,7 +167,13 @@ Built
    At tt the early run's control voltage over the last cycle alone was 0.9 mV below the undisturbed
    run's, while its mean over the eight cycles was 3.6 mV above.
 
-   Once the model is built, the bench will also print ``agreement_pct`` and ``spur_error_db``.
+   *Model.* The model is fitted by the same command at the corner for what the comparison needs: the
+   tuning curve of the preset band at the corner's temperature, the pump, the filter and the dividers.
+   It starts from the settling run's preset, band and first phase error and runs the same 100
+   reference cycles. ``agreement_pct`` is the largest difference between the two phase errors at each
+   reference edge, each taken from its own final static error (the mean of its last eight), as a
+   percentage of the 1 ns step. ``spur_error_db`` is the difference between the model's spur at its
+   own lock point for 1000 MHz and the undisturbed run's ``spur_dbc``.
 
    These figures are from ``signoff sim signoff/spikel.toml loop --corner ...`` on 2026-12-21, all
    schematic. The settling run's figure comes from the stand-ins, the others from the transistor

@@ -24,7 +24,7 @@ STOOD_IN = ("vco", "out_buffer", "prescaler", "counter")
 STEP = 20e-12
 
 # KLU is tried first on the whole loop. At tt_1v80_25C its operating point converged where the
-# plain setting's fell back, and a ten-cycle run took 11% less CPU.
+# plain setting's fell back, and a ten-cycle run took 11 to 22% less CPU.
 LOOP_SOLVER = SOLVERS[1]
 
 # fit runs
@@ -373,8 +373,15 @@ def stand_in_corner(corner, fitted: StandIns):
 
 # start runs
 
-def transient(stop: float, vectors: list[str], max_step: float = STEP, accuracy: str = "") -> str:
+def transient(stop: float, vectors: list[str], max_step: float = STEP, accuracy: str = "",
+              dump_at: float | None = None, resumed: bool = False) -> str:
+    """The analysis lines. With dump_at, every node's voltage is written to state.txt at the first
+    time step past it and the run goes on; resumed starts from such a file's values (uic)."""
     saved = " ".join(vectors)
+    analysis = f"tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}" + (" uic" if resumed else "")
+    if dump_at is not None:
+        analysis = "\n".join([f"stop when time > {dump_at:.6e}", analysis, "wrnodev state.txt",
+                               "delete all", "resume"])
     return f"""
 {decks.SOLVER}
 {accuracy}
@@ -384,10 +391,26 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=14
 save {saved}
-tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}
+{analysis}
 wrdata waves.txt {saved}
 .endc
 """
+
+
+def read_state(path) -> tuple[float, list[str]]:
+    """The time and the .ic lines of a state that ngspice's wrnodev wrote."""
+    text = path.read_text() if path.is_file() else ""
+    recorded = re.search(r"^\* Recorded at simulation time: (\S+)$", text, re.MULTILINE)
+    lines = [line for line in text.splitlines() if line.startswith(".ic v(")]
+    if not recorded or not any(line.startswith(".ic v(xpll.vctrl)") for line in lines):
+        raise RunError(f"{path} holds no state with vctrl")
+    return float(recorded.group(1)), lines
+
+
+def resumed(deck: str, lines: list[str]) -> str:
+    """A deck whose .ic presets give way to every node's voltage from a written state."""
+    kept = [line for line in deck.splitlines() if not line.startswith(".ic ")]
+    return "\n".join(kept + lines)
 
 
 @dataclasses.dataclass
@@ -396,6 +419,7 @@ class Start:
     feedback: float
     driver_delay: float
     hertz: float
+    folder: object
 
 
 def start(corner, band: int, state: dict[str, float], name: str, stand_ins: bool) -> Start:
@@ -403,14 +427,17 @@ def start(corner, band: int, state: dict[str, float], name: str, stand_ins: bool
     switch.
 
     The output frequency is taken before the switch, from clk_out on transistors or from the
-    stand-in oscillator's phase."""
+    stand-in oscillator's phase. On transistors the run also writes its state at START_SETTLE, from
+    which the transistor runs go on."""
     probe = "v(xpll.ring)" if stand_ins else "v(clk_out)"
     vectors = ["v(ref)", "v(fb)", "v(fb_logic)", "v(xpll.vctrl)", probe]
     deck = decks.loop(band, state["vctrl"], START_RUN, START_RUN, MODULUS, state=state, pump_on=START_RUN)
-    accuracy = ".options trtol=1" if stand_ins else ""
-    max_step = SETTLING_MAX_STEP if stand_ins else STEP
-    folder = timed_run(corner, name, deck + transient(START_RUN, vectors, max_step, accuracy),
-                       "settling" if stand_ins else "loop", SOLVERS[0] if stand_ins else LOOP_SOLVER)
+    if stand_ins:
+        body = transient(START_RUN, vectors, SETTLING_MAX_STEP, ".options trtol=1")
+    else:
+        body = transient(START_RUN, vectors, dump_at=START_SETTLE)
+    folder = timed_run(corner, name, deck + body, "settling" if stand_ins else "loop",
+                       SOLVERS[0] if stand_ins else LOOP_SOLVER)
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     if abs(waves["v(xpll.vctrl)"][0] - state["vctrl"]) > 1e-3:
@@ -435,7 +462,7 @@ def start(corner, band: int, state: dict[str, float], name: str, stand_ins: bool
         hertz = TARGET_HZ + (phase[1] - phase[0]) / START_WINDOW
     else:
         hertz = measure.frequency(measure.edges(time, waves[probe], level), *window)
-    return Start(switch_at, feedback, float(np.median(delays)), hertz)
+    return Start(switch_at, feedback, float(np.median(delays)), hertz, folder)
 
 
 def source_edge(begun: Start, error: float, clock_delay: float | None = None) -> float:
@@ -524,16 +551,22 @@ def transistor_runs(corner, fitted: StandIns, settled: Settled) -> dict[str, flo
         raise RunError(f"the transistor start did not reach {TARGET_HZ / 1e6:.0f} MHz within "
                        f"{START_TOLERANCE:.1%} in {PRESET_TRIES} tries")
 
-    # three runs, the reference placed at the settled error and moved either way
+    # three runs from the start's state, the reference placed at the settled error and moved either way
+    # Each run goes on from the state that the start run wrote before its switch, so it makes no
+    # operating point and does not repeat the start-up. Its times are counted from that state, and it
+    # takes KLU whichever setting the start's operating point needed.
     first = source_edge(begun, settled.final_error, settled.clock_delay)
+    origin, lines = read_state(begun.folder / "state.txt")
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"]
     waves = {}
     for label, move in (("undisturbed", 0.0), ("early", -REF_MOVE), ("late", REF_MOVE)):
         stop = first + move + RUN_CYCLES / REF_HZ + 2e-9
-        deck = decks.loop(fitted.band, state["vctrl"], begun.switch_at, first + move, MODULUS, state=state,
-                          pump_on=begun.switch_at)
-        folder = timed_run(corner, f"transistor_{label}", deck + transient(stop, vectors), "loop", LOOP_SOLVER)
+        deck = decks.loop(fitted.band, state["vctrl"], begun.switch_at - origin, first + move - origin, MODULUS,
+                          state=state, pump_on=begun.switch_at - origin)
+        body = resumed(deck, lines) + transient(stop - origin, vectors, resumed=True)
+        folder = timed_run(corner, f"transistor_{label}", body, None, LOOP_SOLVER)
         waves[label] = measure.read_wrdata(folder / "waves.txt")
+        waves[label]["time"] = waves[label]["time"] + origin
 
     # count, ripple and power over the undisturbed run's cycles
     run = waves["undisturbed"]

@@ -133,3 +133,35 @@ def test_stand_ins_refuse_a_netlist_without_the_block(tmp_path):
     text = (ROOT / "spice" / "vco.spice").read_text()
     with pytest.raises(RunError, match="0 definitions of out_buffer"):
         two_run.stand_in_corner(corner_with(tmp_path, text), fitted())
+
+
+# written states
+
+def test_read_state_gives_the_time_and_every_node(tmp_path):
+    print("reading a state as ngspice's wrnodev writes it")
+    path = tmp_path / "state.txt"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: loop\n"
+                    "* Recorded at simulation time: 2.0002e-08\n"
+                    ".ic v(vdd) = 1.8\n.ic v(xpll.vctrl) = 0.759819\n.ic v(xpll.xfilter.zero) = 0.7598\n")
+    origin, lines = two_run.read_state(path)
+    assert origin == pytest.approx(20.002e-9)
+    assert lines == [".ic v(vdd) = 1.8", ".ic v(xpll.vctrl) = 0.759819", ".ic v(xpll.xfilter.zero) = 0.7598"]
+
+
+def test_read_state_refuses_a_missing_or_partial_file(tmp_path):
+    with pytest.raises(RunError):
+        two_run.read_state(tmp_path / "state.txt")
+    path = tmp_path / "partial.txt"
+    path.write_text("* Recorded at simulation time: 2e-08\n.ic v(vdd) = 1.8\n")
+    with pytest.raises(RunError):
+        two_run.read_state(path)
+
+
+def test_resumed_deck_takes_the_written_state_in_place_of_the_presets():
+    deck = "vdd vdd 0 1.8\n.ic v(xpll.vctrl)=0.76 v(xpll.cpout)=0.76\nxpll a b spikel_pll"
+    text = two_run.resumed(deck, [".ic v(xpll.vctrl) = 0.7598", ".ic v(vdd) = 1.8"])
+    assert "v(xpll.cpout)=0.76" not in text
+    assert text.splitlines() == ["vdd vdd 0 1.8", "xpll a b spikel_pll", ".ic v(xpll.vctrl) = 0.7598",
+                                 ".ic v(vdd) = 1.8"]
+    assert "uic" in two_run.transient(100e-9, ["v(fb)"], resumed=True)
+    assert "wrnodev state.txt" in two_run.transient(100e-9, ["v(fb)"], dump_at=20e-9)
