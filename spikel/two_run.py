@@ -24,7 +24,7 @@ STOOD_IN = ("vco", "out_buffer", "prescaler", "counter")
 STEP = 20e-12
 
 # KLU is tried first on the whole loop. At tt_1v80_25C its operating point converged where the
-# plain setting's fell back, and a ten-cycle run took 11 to 22% less CPU.
+# plain setting's fell back, and a ten-cycle run took 11% less CPU.
 LOOP_SOLVER = SOLVERS[1]
 
 # fit runs
