@@ -419,6 +419,7 @@ class Start:
     feedback: float
     driver_delay: float
     hertz: float
+    control: float
     folder: object
 
 
@@ -455,14 +456,15 @@ def start(corner, band: int, state: dict[str, float], name: str, stand_ins: bool
     if not delays:
         raise RunError(f"no ref edge follows fb_logic in {folder}")
 
-    # output frequency before the switch
+    # output frequency and control voltage before the switch
     window = (switch_at - START_WINDOW, switch_at)
     if stand_ins:
         phase = np.interp(window, time, waves[probe])
         hertz = TARGET_HZ + (phase[1] - phase[0]) / START_WINDOW
     else:
         hertz = measure.frequency(measure.edges(time, waves[probe], level), *window)
-    return Start(switch_at, feedback, float(np.median(delays)), hertz, folder)
+    control = measure.mean_value(time, waves["v(xpll.vctrl)"], *window)
+    return Start(switch_at, feedback, float(np.median(delays)), hertz, control, folder)
 
 
 def source_edge(begun: Start, error: float, clock_delay: float | None = None) -> float:
@@ -493,10 +495,11 @@ def settling_run(corner, fitted: StandIns) -> Settled:
     """The loop on stand-ins, from the preset with a phase step, settled and held."""
     state = {node: fitted.preset for node in decks.PRESET_NODES}
     begun = start(corner, fitted.band, state, "settling_start", stand_ins=True)
-    print(f"  start at {fitted.preset:.5f} V gives {begun.hertz / 1e6:.3f} MHz before the switch", flush=True)
-    if abs(begun.hertz / fitted.curve(fitted.preset) - 1) >= STAND_IN_TOLERANCE:
-        raise RunError(f"the stand-ins run at {begun.hertz / 1e6:.4f} MHz at the preset, "
-                       f"against {fitted.curve(fitted.preset) / 1e6:.4f} MHz fitted")
+    print(f"  start at {fitted.preset:.5f} V gives {begun.hertz / 1e6:.3f} MHz at {begun.control:.5f} V "
+          "before the switch", flush=True)
+    if abs(begun.hertz / fitted.curve(begun.control) - 1) >= STAND_IN_TOLERANCE:
+        raise RunError(f"the stand-ins run at {begun.hertz / 1e6:.4f} MHz at {begun.control:.5f} V, "
+                       f"against {fitted.curve(begun.control) / 1e6:.4f} MHz fitted")
 
     # step the phase at the first clock edge and end just before a reference edge
     first = source_edge(begun, PHASE_STEP)
@@ -538,9 +541,9 @@ def transistor_runs(corner, fitted: StandIns, settled: Settled) -> dict[str, flo
     for attempt in range(PRESET_TRIES):
         begun = start(corner, fitted.band, state, f"transistor_start{attempt}", stand_ins=False)
         if shift is None:
-            shift = begun.hertz / fitted.curve(state["vctrl"]) - 1
-        print(f"  start at {state['vctrl']:.5f} V gives {begun.hertz / 1e6:.3f} MHz before the switch",
-              flush=True)
+            shift = begun.hertz / fitted.curve(begun.control) - 1
+        print(f"  start at {state['vctrl']:.5f} V gives {begun.hertz / 1e6:.3f} MHz at {begun.control:.5f} V "
+              "before the switch", flush=True)
         if abs(begun.hertz / TARGET_HZ - 1) < START_TOLERANCE:
             break
 
