@@ -140,7 +140,7 @@ Built
    *Transistor runs.* Every block of ``spikel_pll`` runs on transistors from the settling run's
    final filter voltages, at its band, with the same start. A start run gives the switch, the ``fb``
    edge after it and the output frequency over the 10 ns before it. ``preset_shift_pct`` is that
-   frequency against the tuning curve at the same control voltage. If the frequency is 0.1% or more
+   frequency against the tuning curve at the control voltage over the same 10 ns. If the frequency is 0.1% or more
    from 1000 MHz, the whole filter is moved by the error over Kv and the start is run again. Three
    runs follow, each ten reference cycles long with the start-up in the first two. In the undisturbed
    run the clock is placed so that ``ref`` leads ``fb`` by the settling run's final error, and the

@@ -26,3 +26,9 @@ on through kit buffers at the switch, 8 to 10 ns before the clock's first edge. 
 the control voltage held within 0.1 mV of its preset until the switch in the same deck at tt. The
 `loop-full` target keeps the old start (cal held, pump on) and corrects the preset on its start
 runs.
+
+With the reset delay in the detector, the pump off and the stand-in divider, the control voltage
+at ss_1v71_125C still rose by 0.54 mV in the first 10 ns and fell back by 0.36 mV by 50 ns
+(schematic, loop bench's settling start run of 2026-12-21). The cause has not been traced. The
+bench therefore compares the start's frequency with the tuning curve at the control voltage
+measured over the same window, not at the preset.
