@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 
-.PHONY: venv test lint logic loop model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test lint logic loop loop-full model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
 
 # set up the Python environment
 venv: .venv/.installed
@@ -25,9 +25,13 @@ lint:
 logic: venv
 	$(PYTHON) scripts/logic.py
 
-# the transistor loop at one corner, with its figures
+# the loop bench at one corner: block fits, the settling run on stand-ins and three transistor runs
 loop: venv
 	$(PYTHON) scripts/characterise.py loop --corner $(CORNER)
+
+# the whole transistor loop at one corner, settled and held on transistors (40 to 70 CPU minutes)
+loop-full: venv
+	$(PYTHON) scripts/characterise.py loop-full --corner $(CORNER)
 
 # the block runs, the fitted model and its figures at one corner
 model: venv
@@ -71,6 +75,6 @@ preset: venv
 signoff: venv
 	signoff run signoff/spikel.toml
 
-# plots for the documents, from the runs above (oscillator at four corners, loop at typical)
+# plots for the documents, from the runs above (oscillator at four corners, loop-full at typical)
 plots: venv
 	$(PYTHON) scripts/plots.py

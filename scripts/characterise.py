@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from spikel import decks, measure  # noqa: E402
+from spikel import decks, measure, two_run  # noqa: E402
 from spikel import bench as model_bench  # noqa: E402
 from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
 
@@ -174,7 +174,7 @@ def loop_bench(corner) -> dict[str, float]:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "model"])
+    parser.add_argument("bench", choices=["loop", "loop-full", "model"])
     parser.add_argument("--corner", help="corner name for a run outside signoff")
     args = parser.parse_args()
 
@@ -182,6 +182,8 @@ def main() -> int:
     if args.bench == "model":
         return model_bench.run(corner)
     print(f"{args.bench} bench at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    if args.bench == "loop":
+        return two_run.main(corner)
     try:
         figures = loop_bench(corner)
     except (RunError, measure.MeasureError) as error:
