@@ -25,6 +25,12 @@ SHORTEST_PIECE = 1e-13
 # a decayed pump current is set to its target once below this share of a unit
 SETTLED = 1e-9
 
+# events that leave the filter's inputs as they are
+PASSIVE = frozenset(("ref", "fb_rise", "fb_fall", "strobe"))
+
+# error in ring cycles allowed to a last Newton step that is not checked
+UNCHECKED_STEP_ERROR = 1e-9
+
 
 # interpolation
 
@@ -52,9 +58,11 @@ def over_voltage(voltages, values, voltage: float) -> float:
     if voltage <= voltages[0]:
         return float(values[0])
     for k in range(1, len(voltages)):
-        if voltage <= voltages[k]:
-            share = (voltage - voltages[k - 1]) / (voltages[k] - voltages[k - 1])
-            return float(values[k - 1] + share * (values[k] - values[k - 1]))
+        high = voltages[k]
+        if voltage <= high:
+            low = voltages[k - 1]
+            before = values[k - 1]
+            return float(before + (voltage - low) / (high - low) * (values[k] - before))
     return float(values[-1])
 
 
@@ -237,69 +245,71 @@ class Modes:
         self.input = [float(v) for v in self.inverse[:, 0] / network.c1]
         self.inverse_rows = [[float(v) for v in row] for row in self.inverse]
         self.rows = [[float(v) for v in row] for row in self.vectors]
+        self.terms = [(rate, *row, drive) for rate, row, drive in zip(self.rates, self.inverse_rows, self.input)]
 
 
-def _p1(rate: float, t: float) -> float:
-    x = rate * t
-    return math.expm1(x) / rate if abs(x) > 1e-12 else t
-
-
-def _p2(rate: float, t: float) -> float:
-    x = rate * t
-    if abs(x) < 1e-3:
-        return t * t * (0.5 + x / 6 + x * x / 24 + x ** 3 / 120)
-    return (_p1(rate, t) - t) / rate
-
-
-def _forced(rate: float, tau: float, t: float) -> tuple[float, float]:
-    """Response of a mode to exp(-t/tau) and its integral."""
-    sum_rate = rate + 1 / tau
-    decay = math.exp(-t / tau)
-    if abs(sum_rate * t) < 1e-9:
-        value = t * math.exp(rate * t)
-        integral = t * t / 2
-    else:
-        value = (math.exp(rate * t) - decay) / sum_rate
-        integral = (_p1(rate, t) - tau * (1 - decay)) / sum_rate
-    return value, integral
-
-
-def propagate(modes: Modes, state, currents, targets, taus, constant: float, t: float):
+def propagate(modes, state, currents, targets, taus, constant, t):
     """Filter state, pump currents and the integral of vctrl after t, in closed form."""
     up, down = currents
     up_target, down_target = targets
-    up_tau, down_tau = taus
     c0 = up_target - down_target + constant
     cu = up - up_target
     cd = down_target - down
     x1, x2, x3 = state
-    rows = modes.rows
-    z = [0.0, 0.0, 0.0]
-    area = [0.0, 0.0, 0.0]
-    for i, rate in enumerate(modes.rates):
-        inverse = modes.inverse_rows[i]
-        start = inverse[0] * x1 + inverse[1] * x2 + inverse[2] * x3
-        drive = modes.input[i]
-        p1 = _p1(rate, t)
-        value = math.exp(rate * t) * start + drive * c0 * p1
-        total = start * p1 + drive * c0 * _p2(rate, t)
+    if cu:
+        up_tau = taus[0]
+        up_decay = math.exp(-t / up_tau)
+        up_rest = up_tau * (1 - up_decay)
+    if cd:
+        down_tau = taus[1]
+        down_decay = math.exp(-t / down_tau)
+        down_rest = down_tau * (1 - down_decay)
+
+    # each mode's response to its start, the constant and the two decaying currents
+    z = []
+    area = []
+    for rate, i1, i2, i3, drive in modes.terms:
+        start = i1 * x1 + i2 * x2 + i3 * x3
+        x = rate * t
+        if x > 1e-12 or x < -1e-12:
+            growth = math.expm1(x)
+            p1 = growth / rate
+        else:
+            growth = x
+            p1 = t
+        growth += 1.0
+        if -1e-3 < x < 1e-3:
+            p2 = t * t * (0.5 + x / 6 + x * x / 24 + x ** 3 / 120)
+        else:
+            p2 = (p1 - t) / rate
+        pushed = drive * c0
+        value = growth * start + pushed * p1
+        total = start * p1 + pushed * p2
         if cu:
-            v, a = _forced(rate, up_tau, t)
-            value += drive * cu * v
-            total += drive * cu * a
+            sum_rate = rate + 1 / up_tau
+            if -1e-9 < sum_rate * t < 1e-9:
+                value += drive * cu * t * growth
+                total += drive * cu * t * t / 2
+            else:
+                value += drive * cu * (growth - up_decay) / sum_rate
+                total += drive * cu * (p1 - up_rest) / sum_rate
         if cd:
-            v, a = _forced(rate, down_tau, t)
-            value += drive * cd * v
-            total += drive * cd * a
-        z[i] = value
-        area[i] = total
+            sum_rate = rate + 1 / down_tau
+            if -1e-9 < sum_rate * t < 1e-9:
+                value += drive * cd * t * growth
+                total += drive * cd * t * t / 2
+            else:
+                value += drive * cd * (growth - down_decay) / sum_rate
+                total += drive * cd * (p1 - down_rest) / sum_rate
+        z.append(value)
+        area.append(total)
+
     z1, z2, z3 = z
-    new_state = [rows[0][0] * z1 + rows[0][1] * z2 + rows[0][2] * z3,
-                 rows[1][0] * z1 + rows[1][1] * z2 + rows[1][2] * z3,
-                 rows[2][0] * z1 + rows[2][1] * z2 + rows[2][2] * z3]
-    control_area = rows[2][0] * area[0] + rows[2][1] * area[1] + rows[2][2] * area[2]
-    new_up = up_target + (up - up_target) * math.exp(-t / up_tau) if cu else up_target
-    new_down = down_target + (down - down_target) * math.exp(-t / down_tau) if cd else down_target
+    (r11, r12, r13), (r21, r22, r23), (r31, r32, r33) = modes.rows
+    new_state = [r11 * z1 + r12 * z2 + r13 * z3, r21 * z1 + r22 * z2 + r23 * z3, r31 * z1 + r32 * z2 + r33 * z3]
+    control_area = r31 * area[0] + r32 * area[1] + r33 * area[2]
+    new_up = up_target + cu * up_decay if cu else up_target
+    new_down = down_target - cd * down_decay if cd else down_target
     return new_state, (new_up, new_down), control_area
 
 
@@ -309,8 +319,9 @@ class Pump:
     def __init__(self, parameters: Parameters, temperature: float, vdd: float):
         temperatures = parameters["pump_temperatures"]
         self.voltages = parameters["pump_voltages"]
-        self.up = over_temperature(temperatures, parameters["pump_up"], temperature, "pump current")
-        self.down = over_temperature(temperatures, parameters["pump_down"], temperature, "pump current")
+        self.up = [float(v) for v in over_temperature(temperatures, parameters["pump_up"], temperature, "pump current")]
+        self.down = [float(v) for v in over_temperature(temperatures, parameters["pump_down"], temperature,
+                                                        "pump current")]
         self.vdd = vdd
 
     def currents(self, cpout: float) -> tuple[float, float]:
@@ -367,11 +378,71 @@ def _check_temperature(temperature) -> float:
     return value
 
 
+class _Stretch:
+    """Part of a period with fixed filter inputs and no pump target, evaluated from its start."""
+
+    __slots__ = ("start", "state", "currents", "modes", "targets", "taus", "constant", "frequency", "gain",
+                 "base", "end", "end_state", "end_currents", "end_gained", "known", "solved", "synced",
+                 "unchecked")
+
+    def gained(self, s: float, area: float) -> float:
+        return self.frequency * s + self.gain * (area - self.state[2] * s)
+
+    def evaluate(self, s: float):
+        return propagate(self.modes, self.state, self.currents, self.targets, self.taus, self.constant, s)
+
+    def crossing(self, need: float) -> float:
+        """Time after the start at which the phase gained reaches need, which it does before the end."""
+        if self.solved is not None and self.solved[0] == need:
+            return self.solved[1]
+
+        # bracket between evaluated points, then guess with vctrl linear between them
+        below = max((point for point in self.known if point[1] < need), default=(0.0, 0.0, self.state[2]))
+        above = min((point for point in self.known if point[1] >= need), default=None)
+        low, gained_low, control_low = below
+        high, gained_high = above[0], above[1]
+        rate = self.frequency + self.gain * (control_low - self.state[2])
+        width = high - low
+        curvature = (gained_high - gained_low - rate * width) / (width * width)
+        root = rate * rate + 4 * curvature * (need - gained_low)
+        s = low + (2 * (need - gained_low) / (rate + math.sqrt(root)) if root > 0 else (need - gained_low) / rate)
+        s = min(max(s, low), high)
+
+        # Guarded Newton steps. A step of ds leaves an error of at most Kv (dvctrl/dt) ds^2 / 2, so a
+        # step shorter than self.unchecked is taken without evaluating it.
+        for _ in range(60):
+            state, _, area = self.evaluate(s)
+            value = self.gained(s, area) - need
+            self.known.append((s, value + need, state[2]))
+            if abs(value) < 1e-8:
+                break
+            slope = self.frequency + self.gain * (state[2] - self.state[2])
+            if slope > 0 and abs(value) < slope * self.unchecked:
+                s = min(max(s - value / slope, low), high)
+                break
+            if value > 0:
+                high = s
+            else:
+                low = s
+            if high - low < 1e-17:
+                s = high
+                break
+            guess = s - value / slope if slope > 0 else (low + high) / 2
+            s = guess if low < guess < high else (low + high) / 2
+        self.solved = (need, s)
+        return s
+
+
 class Loop:
     """One PLL, advanced one reference period at a time from a rising ref edge.
 
     Times inside a period run from its ref edge. Pending events are kept in that frame and moved
     back by one period at its end; band ramps run on the absolute clock in self.origin."""
+
+    # While both pump targets are zero, the state is carried from the last change of the filter's
+    # inputs in one closed form and evaluated only where an event or a divider crossing needs it.
+    # Leakage is then held at its value at the start of that stretch.
+    merge_passive = True
 
     def __init__(self, parameters: Parameters, temperature_c: float, *, vctrl=None, band=None,
                  phase_error=None, n=None):
@@ -381,6 +452,16 @@ class Loop:
         self.p = parameters
         self.timing = {name: parameters[f"pump_{name}"] for name in (
             "up_on", "down_on", "up_off", "down_off", "up_rise", "up_fall", "down_rise", "down_fall")}
+        self.up_rise, self.up_fall = self.timing["up_rise"], self.timing["up_fall"]
+        self.down_rise, self.down_fall = self.timing["down_rise"], self.timing["down_fall"]
+        self.rise_delay = parameters["divider_rise_delay"]
+        self.fall_delay = parameters["divider_fall_delay"]
+        self.fall_cycles = dict(zip(MODULI, parameters["fb_high_cycles"]))
+        self.earliest_response = min(self.timing[name] for name in ("up_on", "down_on", "up_off", "down_off"))
+        if "startup" in parameters.parts:
+            self.vmid = parameters["vmid"]
+            self.preset_conductance = 1 / parameters["preset_resistance"]
+            self.preset_limit = parameters["preset_current"]
         self.leakage_voltages = parameters["leakage_voltages"]
         self.vdd = parameters["vdd"]
         self.tuning = Tuning(parameters)
@@ -404,6 +485,8 @@ class Loop:
         self.moving = False
         self._vco_cache = None
         self.tuning_key = 0
+        self.band_setting = None
+        self.stretch = None
 
         started = [value is not None for value in (vctrl, band, n)]
         if any(started) and not all(started):
@@ -476,24 +559,24 @@ class Loop:
     def _cache(self):
         """Filter modes, pump and leakage at the temperature, held over 0.05 C steps."""
         key = round(self.temperature / CACHE_STEP) * CACHE_STEP
-        if key not in self._caches:
+        entry = self._caches.get(key)
+        if entry is None:
             network = Filter(self.p, key)
-            entry = {"modes": Modes(network), "pump": Pump(self.p, key, self.vdd),
-                     "leakage": over_temperature(self.p["filter_temperatures"], self.p["leakage"], key, "leakage"),
-                     "offset": over_temperature(self.p["filter_temperatures"], self.p["buffer_offset"], key,
-                                                "buffer offset")}
-            if "startup" in self.p.parts:
-                entry["preset_modes"] = Modes(network, 1 / self.p["preset_resistance"])
+            temperatures = self.p["filter_temperatures"]
+            leakage = over_temperature(temperatures, self.p["leakage"], key, "leakage")
+            offset = over_temperature(temperatures, self.p["buffer_offset"], key, "buffer offset")
+            entry = {"network": network, "modes": Modes(network), "pump": Pump(self.p, key, self.vdd),
+                     "leakage": [float(v) for v in leakage], "offset": [float(v) for v in offset]}
             if len(self._caches) > 4000:
                 self._caches.clear()
             self._caches[key] = entry
-        return self._caches[key]
+        return entry
 
     def _pump(self) -> Pump:
         return self._cache()["pump"]
 
     def _fall_cycles(self) -> float:
-        return self.p["fb_high_cycles"][MODULI.index(self.m_latched)]
+        return self.fall_cycles[self.m_latched]
 
     def _unit_table(self, target: float, mode: str):
         direction = "in" if target > 0.5 else "out"
@@ -521,6 +604,9 @@ class Loop:
         return sum(self._share(unit, self.origin + t) for unit in self.units)
 
     def _set_band(self, band: int, fast: bool) -> None:
+        if (band, fast) == self.band_setting and not self.moving:
+            return
+        self.band_setting = (band, fast)
         mode = "fast" if fast else "tracking"
         for index, unit in enumerate(self.units):
             target = 0.0 if index < band else 1.0
@@ -570,67 +656,165 @@ class Loop:
 
     # continuous part
     def _piece_inputs(self):
-        cache = self._cache()
-        amplitude_up, amplitude_down = cache["pump"].currents(self.state[0])
-        targets = (amplitude_up * self.cp_code if self.up_active else 0.0,
-                   amplitude_down * self.cp_code if self.down_active else 0.0)
-        timing = self.timing
-        taus = (timing["up_rise"] if targets[0] > self.currents[0] else timing["up_fall"],
-                timing["down_rise"] if targets[1] > self.currents[1] else timing["down_fall"])
-        constant = over_voltage(self.leakage_voltages, cache["leakage"], self.state[0]) if self.powered else 0.0
-        modes = cache["modes"]
+        entry = self._entry
+        cpout = self.state[0]
+        up_target = down_target = 0.0
+        if self.up_active or self.down_active:
+            amplitude_up, amplitude_down = entry["pump"].currents(cpout)
+            if self.up_active:
+                up_target = amplitude_up * self.cp_code
+            if self.down_active:
+                down_target = amplitude_down * self.cp_code
+        up, down = self.currents
+        taus = (self.up_rise if up_target > up else self.up_fall,
+                self.down_rise if down_target > down else self.down_fall)
+        constant = over_voltage(self.leakage_voltages, entry["leakage"], cpout) if self.powered else 0.0
+        modes = entry["modes"]
         saturated = False
         if self.preset_on:
-            vmid = self.p["vmid"]
-            limit = self.p["preset_current"]
-            conductance = 1 / self.p["preset_resistance"]
-            drive = (vmid - self.state[0]) * conductance
-            if abs(drive) <= limit:
-                modes = cache["preset_modes"]
-                constant += vmid * conductance
+            drive = (self.vmid - cpout) * self.preset_conductance
+            if abs(drive) <= self.preset_limit:
+                modes = entry.get("preset_modes")
+                if modes is None:
+                    modes = entry["preset_modes"] = Modes(entry["network"], self.preset_conductance)
+                constant += self.vmid * self.preset_conductance
             else:
-                constant += math.copysign(limit, drive)
+                constant += math.copysign(self.preset_limit, drive)
                 saturated = True
-        return modes, targets, taus, constant, saturated
+        return modes, (up_target, down_target), taus, constant, saturated
 
     def _advance(self, until: float) -> None:
         """Run the continuous state to until, or stop just after a divider crossing."""
+        if self.merge_passive:
+            stretch = self.stretch or self._open_stretch()
+            if stretch is not None:
+                self._advance_stretch(stretch, until)
+                return
         while self.t < until:
             step = until - self.t
             modes, targets, taus, constant, saturated = self._piece_inputs()
-            frequency, gain, drift = self._vco(self.t, self.state[2], step)
+            start_state = self.state
+            start_currents = self.currents
+            start_control = start_state[2]
+            frequency, gain, drift = self._vco(self.t, start_control, step)
 
             # shorten the piece until vctrl and cpout stay nearly linear over it
             while True:
-                state, currents, area = propagate(modes, self.state, self.currents, targets, taus, constant, step)
-                linear = abs(state[2] - self.state[2]) <= SWING and abs(state[0] - self.state[0]) <= CPOUT_SWING
+                state, currents, area = propagate(modes, start_state, start_currents, targets, taus, constant, step)
+                linear = abs(state[2] - start_control) <= SWING and abs(state[0] - start_state[0]) <= CPOUT_SWING
                 if saturated:
-                    limit = self.p["preset_current"] * self.p["preset_resistance"]
-                    linear = linear and abs(self.p["vmid"] - state[0]) >= limit
+                    linear = linear and abs(self.vmid - state[0]) >= self.preset_limit / self.preset_conductance
                 if linear or step <= SHORTEST_PIECE:
                     break
                 step /= 2
             if self.t + step > until:
                 step = until - self.t
+            if frequency <= 0:
+                self._commit(state, currents, step)
+                continue
 
             # stop at the next divider count that moves fb
-            start_control = self.state[2]
-
-            def gained(s, area_s):
-                return frequency * s + gain * (area_s - start_control * s) + drift * s * s / 2
-
-            target = self._next_crossing() if frequency > 0 else math.inf
-            if self.phase + gained(step, area) >= target:
-                s = self._solve_crossing(modes, targets, taus, constant, target - self.phase, step,
-                                         gained, frequency, gain, drift)
-                state, currents, area = propagate(modes, self.state, self.currents, targets, taus, constant, s)
+            target = 2 * self.m_latched
+            if self.fall_pending:
+                target = min(target, self.fall_cycles[self.m_latched])
+            need = target - self.phase
+            gained = frequency * step + gain * (area - start_control * step) + drift * step * step / 2
+            if gained >= need:
+                state, currents, s = self._solve_crossing(modes, targets, taus, constant, need, step, gained,
+                                                          frequency, gain, drift)
                 self._commit(state, currents, s)
                 self.phase = target
                 self._crossing()
                 return
             self._commit(state, currents, step)
-            if frequency > 0:
-                self.phase += gained(step, area)
+            self.phase += gained
+
+    def _open_stretch(self) -> _Stretch | None:
+        if self.up_active or self.down_active or self._moving():
+            return None
+        modes, targets, taus, constant, saturated = self._piece_inputs()
+        if saturated:
+            return None
+
+        # the stretch ends at the next event that changes the inputs, or at the earliest time that a
+        # pending detector edge can make one
+        end = REF_PERIOD
+        detector = self._detector_active()
+        for time, kind in self.events:
+            if time >= end:
+                break
+            if kind not in PASSIVE:
+                end = time
+                break
+            if detector and kind in ("ref", "fb_rise"):
+                end = min(end, time + self.earliest_response)
+        step = end - self.t
+        state, currents, area = propagate(modes, self.state, self.currents, targets, taus, constant, step)
+        control = self.state[2]
+        if abs(state[2] - control) > SWING or abs(state[0] - self.state[0]) > CPOUT_SWING:
+            return None
+
+        stretch = _Stretch()
+        stretch.start, stretch.state, stretch.currents = self.t, self.state, self.currents
+        stretch.modes, stretch.targets, stretch.taus, stretch.constant = modes, targets, taus, constant
+        stretch.frequency, stretch.gain, _ = self._vco(self.t, control, step)
+        stretch.base = self.phase
+        stretch.end, stretch.end_state, stretch.end_currents = end, state, currents
+        stretch.end_gained = stretch.gained(step, area) if stretch.frequency > 0 else 0.0
+        stretch.known = [(step, stretch.end_gained, state[2])]
+        stretch.solved = None
+
+        # vctrl slews at most (cpout - vctrl) / (R3 C3) while cpout stays within CPOUT_SWING
+        network = self._entry["network"]
+        bound = abs(stretch.gain) * (abs(self.state[0] - control) + CPOUT_SWING) / (network.r3 * network.c3)
+        stretch.unchecked = math.sqrt(2 * UNCHECKED_STEP_ERROR / bound) if bound > 0 else math.inf
+        stretch.synced = self.t
+        self.stretch = stretch
+        return stretch
+
+    def _advance_stretch(self, stretch: _Stretch, until: float) -> None:
+        """Move to until or the stretch's end, or stop just after a divider crossing before them."""
+        until = min(until, stretch.end)
+        if stretch.frequency > 0:
+            target = 2 * self.m_latched
+            if self.fall_pending:
+                target = min(target, self.fall_cycles[self.m_latched])
+            need = target - stretch.base
+            if stretch.end_gained >= need:
+                s = stretch.crossing(need)
+                if stretch.start + s <= until:
+                    self.t = stretch.start + s
+                    self.phase = target
+                    self._crossing()
+                    stretch.base += self.phase - target
+                    return
+        self.t = until
+        if until == stretch.end:
+            self._sync()
+
+    def _sync(self) -> None:
+        """Evaluate the open stretch at the present time."""
+        stretch = self.stretch
+        if stretch.synced == self.t:
+            return
+        s = self.t - stretch.start
+        if self.t == stretch.end:
+            state, currents = stretch.end_state, stretch.end_currents
+            gained = stretch.end_gained
+            self.stretch = None
+        else:
+            state, currents, area = stretch.evaluate(s)
+            gained = stretch.gained(s, area) if stretch.frequency > 0 else 0.0
+            stretch.known.append((s, gained, state[2]))
+        self.state = state
+        up, down = currents
+        if not self.up_active and abs(up) < SETTLED * 8e-6:
+            up = 0.0
+        if not self.down_active and abs(down) < SETTLED * 8e-6:
+            down = 0.0
+        self.currents = (up, down)
+        self.phase = stretch.base + gained
+        stretch.synced = self.t
 
     def _commit(self, state, currents, step: float) -> None:
         self.state = state
@@ -642,42 +826,46 @@ class Loop:
         self.currents = (up, down)
         self.t += step
 
-    def _solve_crossing(self, modes, targets, taus, constant, need, step, gained, frequency, gain, drift) -> float:
-        """Time within the piece at which the divider's count reaches need, by guarded Newton steps."""
+    def _solve_crossing(self, modes, targets, taus, constant, need, step, gained, frequency, gain, drift):
+        """State, currents and time within the piece at which the divider's count reaches need.
+
+        The first guess takes vctrl as linear over the piece; guarded Newton steps follow."""
+        start_control = self.state[2]
+        curvature = (gained - frequency * step) / (step * step)
+        root = frequency * frequency + 4 * curvature * need
+        if root > 0:
+            s = 2 * need / (frequency + math.sqrt(root))
+        else:
+            s = need / frequency
         low, high = 0.0, step
-        s = min(max(need / frequency, 0.0), step)
+        s = min(max(s, low), high)
         for _ in range(60):
-            state, _, area = propagate(modes, self.state, self.currents, targets, taus, constant, s)
-            value = gained(s, area) - need
+            state, currents, area = propagate(modes, self.state, self.currents, targets, taus, constant, s)
+            value = frequency * s + gain * (area - start_control * s) + drift * s * s / 2 - need
             if abs(value) < 1e-8:
-                return s
+                return state, currents, s
             if value > 0:
                 high = s
             else:
                 low = s
             if high - low < 1e-17:
                 break
-            rate = frequency + gain * (state[2] - self.state[2]) + drift * s
+            rate = frequency + gain * (state[2] - start_control) + drift * s
             guess = s - value / rate if rate > 0 else (low + high) / 2
             s = guess if low < guess < high else (low + high) / 2
-        return high
-
-    def _next_crossing(self) -> float:
-        rise = 2 * self.m_latched
-        if self.fall_pending:
-            return min(rise, self._fall_cycles())
-        return rise
+        state, currents, _ = propagate(modes, self.state, self.currents, targets, taus, constant, high)
+        return state, currents, high
 
     def _crossing(self) -> None:
         """The divider reaches a count that moves fb."""
         if self.fall_pending and self.phase < 2 * self.m_latched:
             self.fall_pending = False
-            self._schedule(self.t + self.p["divider_fall_delay"], "fb_fall")
+            self._schedule(self.t + self.fall_delay, "fb_fall")
             return
         self.phase -= 2 * self.m_latched
         self.m_latched = self.m_input
         self.fall_pending = True
-        self._schedule(self.t + self.p["divider_rise_delay"], "fb_rise")
+        self._schedule(self.t + self.rise_delay, "fb_rise")
 
     # detector
     def _detector_active(self) -> bool:
@@ -751,6 +939,7 @@ class Loop:
         if cal and not pd:
             self.p.require("startup")
         self.temperature, self.cal, self.cp_code = temperature, cal, cp_code
+        self._entry = self._cache()
         self.t = 0.0
         self.rises, self.falls = [], []
         self.error = None
@@ -787,7 +976,14 @@ class Loop:
             if next_time >= REF_PERIOD:
                 break
             _, kind = self.events.pop(0)
+            if self.stretch is not None and (kind == "strobe" or kind not in PASSIVE):
+                self._sync()
+                if kind != "strobe":
+                    self.stretch = None
             self._event(kind)
+        if self.stretch is not None:
+            self._sync()
+            self.stretch = None
 
         # report
         if self.error is None:

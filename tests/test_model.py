@@ -263,3 +263,60 @@ def test_power_down_stops_the_oscillator():
     cycle = loop.cycle(1, 0, 10, 10, 3, 0, 25.0)
     cycle = loop.cycle(1, 0, 10, 10, 3, 0, 25.0)
     assert cycle.frequency == 0 and cycle.fb_rises == () and cycle.above is False and cycle.below is False
+
+
+# passive stretches against piece-by-piece
+
+def scripted_inputs():
+    """Power-up, preset with a fast search, acquisition, a tracking band step, a temperature ramp and a
+    new modulus, as (pd, cal, m, cp_code, band, band_fast, temperature) for each cycle."""
+    script = [(1, 0, 10, 10, 4, 0, 25.0)] * 5
+    script += [(0, 1, 10, 10, band, 1, 25.0) for band in [4] * 30 + [6] * 20 + [5] * 20 + [6] * 20]
+    script += [(0, 0, 10, 10, 6, 0, 25.0)] * 400
+    script += [(0, 0, 10, 10, 5, 0, 25.0)] * 600
+    script += [(0, 0, 10, 10, 5, 0, 25.0 + 0.1 * k) for k in range(300)]
+    script += [(0, 0, 9, 9, 5, 0, 55.0)] * 300
+    return script
+
+
+def test_passive_stretches_match_the_general_path(monkeypatch):
+    # a pump mismatch and a sloped leakage keep the lock off the cycle's ends and the stretches unequal
+    parameters = nominal.parameters(pump_up=[[8.4e-6] * 3] * 3, leakage=[[-3e-12, -1e-12, 2e-12]] * 3)
+    merged = Loop(parameters, 25.0)
+    general = Loop(parameters, 25.0)
+    general.merge_passive = False
+    edges = ([], [])
+    worst = {"vctrl": 0.0, "error": 0.0}
+
+    # count the closed-form evaluations of each path
+    evaluations = [0]
+    propagate = model.propagate
+
+    def counted(*arguments):
+        evaluations[0] += 1
+        return propagate(*arguments)
+
+    monkeypatch.setattr(model, "propagate", counted)
+    counts = [0, 0]
+    for k, inputs in enumerate(scripted_inputs()):
+        start = evaluations[0]
+        a = merged.cycle(*inputs)
+        counts[0] += evaluations[0] - start
+        start = evaluations[0]
+        b = general.cycle(*inputs)
+        counts[1] += evaluations[0] - start
+        assert (a.above, a.below, a.slips) == (b.above, b.below, b.slips), f"cycle {k}"
+        for found, cycle in zip(edges, (a, b)):
+            found += [k * REF + t for t in cycle.fb_rises] + [-(k * REF + t) for t in cycle.fb_falls]
+        worst["vctrl"] = max(worst["vctrl"], abs(a.vctrl - b.vctrl))
+        worst["error"] = max(worst["error"], abs(a.phase_error - b.phase_error))
+
+    # both paths give the same edges, control voltage and phase error
+    assert len(edges[0]) == len(edges[1])
+    worst["edge"] = max(abs(x - y) for x, y in zip(*edges))
+    print(f"{len(edges[0])} fb edges; largest differences: vctrl {worst['vctrl']:.2e} V, "
+          f"fb edge {worst['edge']:.2e} s, phase error {worst['error']:.2e} s; "
+          f"{counts[0]} and {counts[1]} evaluations")
+    assert counts[0] < 0.7 * counts[1]
+    assert worst["vctrl"] < 1e-8 and worst["edge"] < 1e-15 and worst["error"] < 1e-15
+    assert max(abs(x - y) for x, y in zip(merged.state, general.state)) < 1e-8
