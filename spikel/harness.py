@@ -12,6 +12,9 @@ EDGE_SLOTS = 4
 NO_EDGE = 0xFFFFFFFF
 PICOSECOND = 1e-12
 
+# the bench's ref period (twice REF_HALF in spikel_bench.sv)
+REF_PERIOD_PS = 20000
+
 # register offsets and fields
 CTRL = 0x00
 CONFIG = 0x04
@@ -157,7 +160,15 @@ class Bench:
         return decode_outputs(self.dut.outputs.value.to_unsigned())
 
     async def cycles(self, count: int):
-        for _ in range(count):
+        """Wait for count ref rising edges.
+
+        Between the first and the last edge a timer stands in for the edges, which saves a wake-up of
+        this coroutine every cycle in long runs."""
+        if count < 1:
+            return
+        await self.ref_edge
+        if count > 1:
+            await Timer((count - 2) * REF_PERIOD_PS + REF_PERIOD_PS // 2, "ps")
             await self.ref_edge
 
     async def wait_ns(self, nanoseconds: float):
@@ -201,12 +212,16 @@ class LoopDriver:
     async def _run(self):
         dut = self.bench.dut
         edge = self.bench.ref_edge
+        last_word = None
         last_rises = None
         last_falls = None
         while True:
             await edge
-            outputs = decode_outputs(dut.outputs.value.to_unsigned())
-            band = thermometer_band(outputs.band_t)
+            word = dut.outputs.value.to_unsigned()
+            if word != last_word:
+                outputs = decode_outputs(word)
+                band = thermometer_band(outputs.band_t)
+                last_word = word
             temperature = self.temperature_at(self.index)
             result = self.loop.cycle(pd=outputs.pd, cal=outputs.cal, m=outputs.m, cp_code=outputs.cp_code,
                                      band=band, band_fast=outputs.band_fast, temperature_c=temperature)
