@@ -66,6 +66,25 @@ def over_voltage(voltages, values, voltage: float) -> float:
     return float(values[-1])
 
 
+class _Table:
+    """over_voltage with the segments' slopes worked out once."""
+
+    def __init__(self, voltages, values):
+        self.voltages = [float(v) for v in voltages]
+        self.values = [float(v) for v in values]
+        self.slopes = [(b - a) / (y - x) for x, y, a, b in zip(self.voltages, self.voltages[1:], self.values,
+                                                               self.values[1:])]
+
+    def at(self, voltage: float) -> float:
+        voltages = self.voltages
+        if voltage <= voltages[0]:
+            return self.values[0]
+        for k in range(1, len(voltages)):
+            if voltage <= voltages[k]:
+                return self.values[k - 1] + (voltage - voltages[k - 1]) * self.slopes[k - 1]
+        return self.values[-1]
+
+
 # tuning curves
 
 def _pchip_slopes(x: list[float], y: list[float]) -> list[float]:
@@ -487,6 +506,7 @@ class Loop:
         self.tuning_key = 0
         self.band_setting = None
         self.stretch = None
+        self._entry = None
 
         started = [value is not None for value in (vctrl, band, n)]
         if any(started) and not all(started):
@@ -567,6 +587,7 @@ class Loop:
             offset = over_temperature(temperatures, self.p["buffer_offset"], key, "buffer offset")
             entry = {"network": network, "modes": Modes(network), "pump": Pump(self.p, key, self.vdd),
                      "leakage": [float(v) for v in leakage], "offset": [float(v) for v in offset]}
+            entry["leakage_table"] = _Table(self.leakage_voltages, entry["leakage"])
             if len(self._caches) > 4000:
                 self._caches.clear()
             self._caches[key] = entry
@@ -668,7 +689,7 @@ class Loop:
         up, down = self.currents
         taus = (self.up_rise if up_target > up else self.up_fall,
                 self.down_rise if down_target > down else self.down_fall)
-        constant = over_voltage(self.leakage_voltages, entry["leakage"], cpout) if self.powered else 0.0
+        constant = entry["leakage_table"].at(cpout) if self.powered else 0.0
         modes = entry["modes"]
         saturated = False
         if self.preset_on:
@@ -730,7 +751,7 @@ class Loop:
             self.phase += gained
 
     def _open_stretch(self) -> _Stretch | None:
-        if self.up_active or self.down_active or self._moving():
+        if self.up_active or self.down_active or (self.moving and self._moving()):
             return None
         modes, targets, taus, constant, saturated = self._piece_inputs()
         if saturated:
@@ -774,11 +795,12 @@ class Loop:
 
     def _advance_stretch(self, stretch: _Stretch, until: float) -> None:
         """Move to until or the stretch's end, or stop just after a divider crossing before them."""
-        until = min(until, stretch.end)
+        if until > stretch.end:
+            until = stretch.end
         if stretch.frequency > 0:
             target = 2 * self.m_latched
-            if self.fall_pending:
-                target = min(target, self.fall_cycles[self.m_latched])
+            if self.fall_pending and self.fall_cycles[self.m_latched] < target:
+                target = self.fall_cycles[self.m_latched]
             need = target - stretch.base
             if stretch.end_gained >= need:
                 s = stretch.crossing(need)
@@ -935,11 +957,12 @@ class Loop:
         cp_code = _check_whole(cp_code, "cp_code", 0, 15)
         band = _check_whole(band, "band", 0, UNITS)
         fast = _check_flag(band_fast, "band_fast")
-        temperature = self._temperature(temperature_c)
+        if temperature_c != self.temperature or self._entry is None:
+            self.temperature = self._temperature(temperature_c)
+            self._entry = self._cache()
         if cal and not pd:
             self.p.require("startup")
-        self.temperature, self.cal, self.cp_code = temperature, cal, cp_code
-        self._entry = self._cache()
+        self.cal, self.cp_code = cal, cp_code
         self.t = 0.0
         self.rises, self.falls = [], []
         self.error = None
@@ -969,7 +992,9 @@ class Loop:
         # run the period event by event
         while True:
             self.preset_on = cal and self.powered and self.ready
-            next_time = min(self.events[0][0] if self.events else math.inf, REF_PERIOD)
+            next_time = self.events[0][0] if self.events else REF_PERIOD
+            if next_time > REF_PERIOD:
+                next_time = REF_PERIOD
             if self.t < next_time:
                 self._advance(next_time)
                 continue
