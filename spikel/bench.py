@@ -1,11 +1,11 @@
 # The model bench: block runs, fit, loop figures
 
 import resource
-import time
 from dataclasses import dataclass
 
-from spikel import fit, model, ripple
+from spikel import cocotb_runs, fit, model, ripple
 from spikel.parameters import ModelError, Parameters
+from spikel.scenarios import ScenarioError
 
 REF_HZ = 50e6
 MODULI = (6, 7, 8, 9, 10)
@@ -114,18 +114,31 @@ def describe(point: Point) -> str:
             f"sampled {point.sampled:.1f} deg")
 
 
-def run(corner, parts=None) -> int:
+def cpu_seconds() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_figures(figures: dict) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def run(corner, parts=None, simulator: str = "verilator") -> int:
     """The whole bench at one corner; prints figures and returns the exit status."""
-    started = time.process_time()
+    started = cpu_seconds()
     records = []
     print(f"model bench at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
     try:
         parameters = fit.fit(corner, parts=parts, records=records)
-        parameters.to_json(corner.workdir / "parameters.json")
+        parameters_json = corner.workdir / "parameters.json"
+        parameters.to_json(parameters_json)
         figures, points = loop_figures(parameters)
     except (fit.FitError, ModelError) as error:
         print(f"model bench failed: {error}")
         return 1
+    fitted = cpu_seconds()
 
     # where the extremes fall
     print("operating points:", flush=True)
@@ -135,16 +148,20 @@ def run(corner, parts=None) -> int:
                           ("greatest bandwidth", max(points, key=lambda p: p.bandwidth)),
                           ("least phase margin", min(points, key=lambda p: p.margin))):
         print(f"{label}: {describe(chosen)}")
-
-    # CPU of every run and of the model itself
     for record in records:
         print(f"cpu of run {record.name}: {record.cpu:.1f} s")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    children = used.ru_utime + used.ru_stime
-    own = time.process_time() - started
-    print(f"cpu of the model and fit arithmetic: {own:.1f} s")
-    figures["cpu_minutes"] = (children + own) / 60
+    print(f"cpu of the block runs, fit and loop figures: {fitted - started:.1f} s", flush=True)
+    print_figures(figures)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    # the logic around the model: lock from reset and the temperature ramps
+    print(f"logic runs in {simulator}", flush=True)
+    try:
+        logic = cocotb_runs.model_bench_runs(parameters, parameters_json, corner.workdir / "logic",
+                                             simulator=simulator)
+    except (cocotb_runs.CocotbRunError, ScenarioError, ModelError) as error:
+        print(f"model bench failed: {error}")
+        return 1
+    print(f"cpu of the logic runs: {cpu_seconds() - fitted:.1f} s")
+    logic["cpu_minutes"] = (cpu_seconds() - started) / 60
+    print_figures(logic)
     return 0

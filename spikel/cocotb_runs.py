@@ -181,7 +181,8 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
                      cycles: int = RAMP_CYCLES, simulator: str = "verilator") -> dict:
     """Lock from reset at N = 12 and 20 at both temperature ends, and the temperature ramps at N = 12 and
     20 from near each window edge. Prints every run and returns the bench's figures. Raises
-    CocotbRunError, after printing, if a run failed to run or a band step it was set up for did not occur."""
+    CocotbRunError, after printing, if a run did not run to its end or a band step it was set up for
+    did not occur."""
     from concurrent.futures import ThreadPoolExecutor
 
     from spikel.model import Tuning
@@ -193,8 +194,9 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     plans = ramp_plans(Tuning(parameters), window)
     for plan in plans:
         expected = ", ".join(f"{a} to {b} near {t:.0f} C" for t, a, b in plan.steps) or "none"
-        print(f"ramp plan: N = {plan.n}, {plan.edge} edge: band {plan.band} at {plan.control:.3f} V; "
-              f"expected steps {expected}", flush=True)
+        start, turn = plan.temperatures
+        print(f"ramp plan: N = {plan.n}, {plan.edge} edge: band {plan.band} at {plan.control:.3f} V and {start:g} C, "
+              f"to {turn:g} C and back; expected steps {expected}", flush=True)
 
     # one build serves every run
     shared = build(workdir / f"build_{simulator}", simulator)
@@ -202,7 +204,7 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
         locks = [pool.submit(lock_from_reset, parameters_json, workdir / f"lock_n{n}_{temperature:g}C", n,
                              temperature, simulator, shared) for n, temperature in LOCK_RUNS]
         ramps = [pool.submit(temperature_ramp, parameters_json, workdir / f"ramp_n{plan.n}_{plan.edge}", plan.n,
-                             plan.band, cycles, (-40.0, 125.0), simulator, shared) for plan in plans]
+                             plan.band, cycles, plan.temperatures, simulator, shared) for plan in plans]
         lock_results = [job.result() for job in locks]
         ramp_results = [job.result() for job in ramps]
 
@@ -210,7 +212,9 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     problems = []
     times = []
     for (n, temperature), result in zip(LOCK_RUNS, lock_results):
-        if result.get("lock_time_us") is None or not result["passed"]:
+        if "lock_time_us" not in result:
+            problems.append(f"lock run N = {n} at {temperature:g} C did not run to its end")
+        elif result["lock_time_us"] is None or not result["passed"]:
             print(f"lock: N = {n} at {temperature:g} C did not lock within {LOCK_LIMIT_US:g} us")
             times.append(LOCK_LIMIT_US)
         else:
@@ -241,18 +245,14 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     if not big_step:
         problems.append(f"no ramp made the step between bands {BIG_STEP[0]} and {BIG_STEP[1]}")
 
-    ran = [result for result in ramp_results if "ramp_slips" in result]
-    figures = {
-        "lock_time_us": max(times),
-        "ramp_band_steps": steps,
-        "ramp_slips": sum(result["ramp_slips"] for result in ran) if ran else None,
-        "ramp_lock_drops": sum(result["ramp_lock_drops"] for result in ran) if ran else None,
-        "ramp_error_ns": max(result["ramp_error_ns"] for result in ran) if ran else None,
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value}")
     if problems:
         for problem in problems:
             print(f"logic runs: {problem}")
         raise CocotbRunError("; ".join(problems))
-    return figures
+    return {
+        "lock_time_us": max(times),
+        "ramp_band_steps": steps,
+        "ramp_slips": sum(result["ramp_slips"] for result in ramp_results),
+        "ramp_lock_drops": sum(result["ramp_lock_drops"] for result in ramp_results),
+        "ramp_error_ns": max(result["ramp_error_ns"] for result in ramp_results),
+    }

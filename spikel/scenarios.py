@@ -201,22 +201,36 @@ class RampPlan:
     band: int
     control: float
     steps: list
+    temperatures: tuple = (-40.0, 125.0)
 
 
 def ramp_plans(tuning, window, moduli=(12, 20), low: float = -40.0, high: float = 125.0) -> list[RampPlan]:
-    """For each N, a start band at the low temperature whose lock voltage lies nearest each window edge,
-    with the band steps that the ramp is expected to make from it."""
-    temperatures = triangle_temperatures(low, high)
+    """For each N and window edge, the start band whose lock voltage lies nearest that edge, with the band
+    steps that the ramp is expected to make from it.
+
+    A ramp runs from low to high and back unless the other order makes the first band step towards
+    its edge (up from the upper edge, down from the lower) and this order does not. Where the
+    oscillator speeds up with heat, the lock voltage falls while heating, so a ramp from the upper
+    edge steps up only when it starts hot."""
     plans = []
     for n in moduli:
         target = n * REF_HZ
-        inside = []
-        for band in BANDS:
-            control = tuning.voltage_for(target, band, low)
-            if control is not None and window[0] <= control <= window[1]:
-                inside.append((control, band))
-        if not inside:
-            raise ScenarioError(f"no band locks inside the window at N = {n} and {low} C")
-        for edge, (control, band) in (("upper", max(inside)), ("lower", min(inside))):
-            plans.append(RampPlan(n, edge, band, control, predict_steps(tuning, n, band, window, temperatures)))
+        for edge in ("upper", "lower"):
+            options = []
+            for order, (start, turn) in enumerate(((low, high), (high, low))):
+                inside = []
+                for band in BANDS:
+                    control = tuning.voltage_for(target, band, start)
+                    if control is not None and window[0] <= control <= window[1]:
+                        inside.append((control, band))
+                if not inside:
+                    continue
+                control, band = max(inside) if edge == "upper" else min(inside)
+                steps = predict_steps(tuning, n, band, window, triangle_temperatures(start, turn))
+                toward = [(after > before) == (edge == "upper") for _, before, after in steps]
+                score = (bool(toward) and toward[0], sum(toward), -order)
+                options.append((score, RampPlan(n, edge, band, control, steps, (start, turn))))
+            if not options:
+                raise ScenarioError(f"no band locks inside the window at N = {n} at {low} or {high} C")
+            plans.append(max(options, key=lambda option: option[0])[1])
     return plans

@@ -101,8 +101,22 @@ def test_ramp_plans_start_at_the_edges():
     plans = scenarios.ramp_plans(tuning, WINDOW)
     assert [(plan.n, plan.edge) for plan in plans] == [(12, "upper"), (12, "lower"), (20, "upper"), (20, "lower")]
     for plan in plans:
+        start = plan.temperatures[0]
         assert WINDOW[0] <= plan.control <= WINDOW[1]
+        assert tuning.voltage_for(plan.n * 50e6, plan.band, start) == pytest.approx(plan.control)
     upper, lower = plans[2], plans[3]
-    assert upper.control > lower.control and upper.band < lower.band
+    assert upper.band < lower.band
     with pytest.raises(scenarios.ScenarioError):
         scenarios.ramp_plans(LinearTuning(base=5e9), WINDOW)
+
+
+@pytest.mark.parametrize("drift, upper_start, lower_start", [(-0.002, -40.0, 125.0), (0.002, 125.0, -40.0)])
+def test_ramp_plans_move_the_voltage_towards_their_edge(drift, upper_start, lower_start):
+    # falling frequency with heat pushes the lock voltage up while heating, rising frequency while cooling
+    tuning = LinearTuning(drift=drift)
+    plans = scenarios.ramp_plans(tuning, WINDOW)
+    for plan in plans:
+        start = upper_start if plan.edge == "upper" else lower_start
+        assert plan.temperatures == (start, 125.0 if start < 0 else -40.0)
+        first = plan.steps[0]
+        assert (first[2] > first[1]) == (plan.edge == "upper"), plan

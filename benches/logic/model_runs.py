@@ -65,14 +65,14 @@ async def temperature_ramp(dut):
     figures = Figures()
     parameters = Parameters.from_json(setup["parameters"])
     n, band, cycles = setup["n"], setup["band"], setup["cycles"]
-    low, high = setup["temperatures"]
+    start, turn = setup["temperatures"]
     monitor = RampMonitor()
     ramp_start = None
 
     def temperature(index: int) -> float:
         if ramp_start is None:
-            return low
-        exact = triangle(index - ramp_start, cycles, low, high)
+            return start
+        exact = triangle(index - ramp_start, cycles, start, turn)
         return round(exact / TEMPERATURE_STEP) * TEMPERATURE_STEP
 
     def observe(record):
@@ -81,7 +81,7 @@ async def temperature_ramp(dut):
             monitor.update(record.outputs.state == STATE_LOCKED, band_in_use, record.result.phase_error,
                            record.result.slips)
 
-    closed = ClosedLoop(dut, Loop(parameters, low), temperature, keep_trace=False, observer=observe)
+    closed = ClosedLoop(dut, Loop(parameters, start), temperature, keep_trace=False, observer=observe)
 
     # lock at the chosen band, then hand the band to the tracker
     await closed.reset()
@@ -90,7 +90,7 @@ async def temperature_ramp(dut):
     await closed.release_band(track=True)
     await closed.bench.cycles(SETTLE_CYCLES)
     assert closed.state() == "LOCKED", f"lost before the ramp (state {closed.state()})"
-    print(f"ramp: N = {n}, locked at band {band} and {low:g} C, ramping {cycles} cycles to {high:g} C and back",
+    print(f"ramp: N = {n}, locked at band {band} and {start:g} C, ramping {cycles} cycles to {turn:g} C and back",
           flush=True)
 
     # ramp, reporting progress every tenth
