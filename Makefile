@@ -71,6 +71,7 @@ preset: venv
 signoff: venv
 	signoff run signoff/spikel.toml
 
-# plots for the documents, from the runs above (oscillator at four corners, loop at typical)
+# plots for the documents, from the runs above (oscillator at four corners, loop at typical), and the
+# model's lock from reset with the logic, from the parameters of the last make model at typical
 plots: venv
 	$(PYTHON) scripts/plots.py

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the documents: tuning curves and the lock transient."""
+"""Plots for the documents: tuning curves, the lock transient and the model's lock from reset."""
 
 import argparse
 import csv
@@ -13,7 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from spikel import measure  # noqa: E402
+from spikel import cocotb_runs, measure  # noqa: E402
+from spikel.parameters import Parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 50e6
@@ -67,14 +68,76 @@ def lock(corner: str, out: Path) -> None:
     print(f"wrote {out}")
 
 
+def lock_from_reset(corner: str, n: int, out: Path) -> None:
+    parameters = ROOT / "build/model" / corner / "parameters.json"
+    if not parameters.is_file():
+        raise SystemExit(f"no {parameters}: run make model CORNER={corner} first")
+    temperature = Parameters.from_json(parameters)["temperature"]
+
+    # run the logic around the model from reset, one row a reference cycle
+    folder = ROOT / "build/plots" / f"lock_from_reset_{corner}"
+    trace = folder.parent / f"lock_from_reset_{corner}.csv"
+    print(f"lock from reset around the model fitted at {corner}, N = {n}, {temperature:g} C", flush=True)
+    result = cocotb_runs.lock_from_reset(parameters, folder, n, temperature, trace=trace)
+    if result.get("lock_time_us") is None or not result["passed"]:
+        raise SystemExit(f"the loop did not lock; see {folder / 'sim.log'}")
+    with trace.open() as handle:
+        rows = list(csv.DictReader(handle))
+    time = np.array([float(row["time_us"]) for row in rows])
+    band = np.array([int(row["band"]) for row in rows])
+    vctrl = np.array([float(row["vctrl_v"]) for row in rows])
+    frequency = np.array([float(row["frequency_hz"]) for row in rows]) / 1e6
+    locked = np.array([int(row["locked"]) for row in rows])
+    states = [row["state"] for row in rows]
+
+    # shade the sequencer's states behind every panel
+    figure, axes = plt.subplots(4, 1, figsize=(6, 5.6), dpi=90, sharex=True,
+                                gridspec_kw={"height_ratios": [1, 1.4, 1.4, 0.6]})
+    shades = {"BIAS": "0.93", "SEARCH": "#e3ecf7", "ACQUIRE": "#f7eee0"}
+    start = 0
+    for index in range(1, len(states) + 1):
+        if index == len(states) or states[index] != states[start]:
+            if states[start] in shades:
+                for axis in axes:
+                    axis.axvspan(time[start], time[min(index, len(time) - 1)], color=shades[states[start]], lw=0)
+                axes[0].text((time[start] + time[min(index, len(time) - 1)]) / 2, 7.4, states[start].lower(),
+                             ha="center", va="top", fontsize=7)
+            start = index
+    axes[0].step(time, band, where="post", lw=1)
+    axes[0].set_ylim(-0.5, 7.8)
+    axes[0].set_ylabel("band")
+    axes[1].plot(time, vctrl, lw=0.8)
+    axes[1].set_ylabel("vctrl (V)")
+    axes[2].axhline(n * REF_HZ / 1e6, color="0.5", lw=0.8, ls="--")
+    axes[2].plot(time, frequency, lw=0.8)
+    axes[2].set_ylabel("output (MHz)")
+    axes[3].step(time, locked, where="post", lw=1)
+    axes[3].set_ylim(-0.2, 1.2)
+    axes[3].set_yticks([0, 1])
+    axes[3].set_ylabel("locked")
+    axes[3].set_xlabel("time from the release of reset (us)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].set_title(f"Lock from reset, model and logic, N = {n}, {corner} at {temperature:g} C, "
+                      f"locked at {result['lock_time_us']:.2f} us", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
+    parser.add_argument("--only", choices=["tuning", "lock", "lock_from_reset"], help="make one plot")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    tuning(["ss_1v71_125C", "tt_1v80_m40C", "tt_1v80_125C", "ff_1v89_m40C"], out / "tuning.png")
-    lock("tt_1v80_25C", out / "lock.png")
+    if args.only in (None, "tuning"):
+        tuning(["ss_1v71_125C", "tt_1v80_m40C", "tt_1v80_125C", "ff_1v89_m40C"], out / "tuning.png")
+    if args.only in (None, "lock"):
+        lock("tt_1v80_25C", out / "lock.png")
+    if args.only in (None, "lock_from_reset"):
+        lock_from_reset("tt_1v80_25C", 20, out / "lock_from_reset.png")
     return 0
 
 

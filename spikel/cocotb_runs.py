@@ -160,11 +160,13 @@ def _model_run(test: str, workdir: Path, settings: dict, simulator: str, build_d
 
 
 def lock_from_reset(parameters_json: Path, workdir: Path, n: int, temperature_c: float,
-                    simulator: str = "icarus", build_dir: Path | None = None) -> dict:
-    """Reset, program N and start with tracking on; the figures include lock_time_us, or None."""
-    return _model_run("lock_from_reset", workdir,
-                      {"parameters": str(parameters_json), "n": n, "temperature": temperature_c},
-                      simulator, build_dir)
+                    simulator: str = "icarus", build_dir: Path | None = None, trace: Path | None = None) -> dict:
+    """Reset, program N and start with tracking on; the figures include lock_time_us, or None. With
+    trace, every reference cycle from the release of reset is written there as CSV."""
+    settings = {"parameters": str(parameters_json), "n": n, "temperature": temperature_c}
+    if trace is not None:
+        settings["trace"] = str(Path(trace).resolve())
+    return _model_run("lock_from_reset", workdir, settings, simulator, build_dir)
 
 
 def temperature_ramp(parameters_json: Path, workdir: Path, n: int, band: int, cycles: int = RAMP_CYCLES,

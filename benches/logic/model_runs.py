@@ -1,12 +1,13 @@
 """Lock and temperature-ramp runs of spikel_ctrl around the model."""
 
+import csv
 import resource
 import time
 
 import cocotb
 
 from spikel.closed_loop import REF_PERIOD, ClosedLoop
-from spikel.harness import STATE_LOCKED, Figures, settings, thermometer_band
+from spikel.harness import STATE_LOCKED, STATES, Figures, settings, thermometer_band
 from spikel.loop_figures import RampMonitor, lock_time, triangle
 from spikel.model import Loop, Parameters
 
@@ -23,6 +24,17 @@ TEMPERATURE_STEP = 0.1
 def cpu_seconds() -> float:
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
+
+
+def write_trace(path: str, closed: ClosedLoop) -> None:
+    """One row a reference cycle from the release of reset."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_us", "state", "band", "vctrl_v", "frequency_hz", "phase_error_ns", "locked"])
+        for index, sample in enumerate(closed.trace[closed.released_at:]):
+            writer.writerow([f"{index * REF_PERIOD * 1e6:.3f}", STATES[sample.state], sample.band,
+                             f"{sample.vctrl:.6f}", f"{sample.frequency:.1f}", f"{sample.phase_error * 1e9:.4f}",
+                             int(sample.state == STATE_LOCKED)])
 
 
 @cocotb.test()
@@ -47,6 +59,8 @@ async def lock_from_reset(dut):
     seconds = lock_time(locked, closed.released_at, REF_PERIOD) if status["locked"] and held else None
     last = closed.trace[-1]
     error = closed.frequency_error(last)
+    if setup.get("trace"):
+        write_trace(setup["trace"], closed)
     figures["lock_time_us"] = None if seconds is None else seconds * 1e6
     figures["band"] = last.band
     figures["cal_fail"] = status["cal_fail"]
