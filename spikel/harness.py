@@ -81,21 +81,21 @@ def thermometer_band(code: int) -> int:
     return band
 
 
+# packed words with the slots from k on empty
+EMPTY_FROM = [sum(NO_EDGE << (32 * slot) for slot in range(first, EDGE_SLOTS)) for first in range(EDGE_SLOTS + 1)]
+
+
 def pack_edges(times: list[float]) -> int:
     """Edge times in seconds after the ref edge, packed as picosecond slots."""
     if len(times) > EDGE_SLOTS:
         raise HarnessError(f"{len(times)} feedback edges in one reference cycle, at most {EDGE_SLOTS}")
-    word = 0
-    for slot in range(EDGE_SLOTS):
-        if slot < len(times):
-            picoseconds = int(round(times[slot] / PICOSECOND))
-            if not -1 <= picoseconds <= 20000:
-                raise HarnessError(f"feedback edge at {times[slot]:.4e} s lies outside the cycle")
-            # an edge within half a picosecond of either end rounds onto the cycle's ends
-            picoseconds = min(max(picoseconds, 0), 19999)
-        else:
-            picoseconds = NO_EDGE
-        word |= picoseconds << (32 * slot)
+    word = EMPTY_FROM[len(times)]
+    for slot, time in enumerate(times):
+        picoseconds = int(round(time / PICOSECOND))
+        if not -1 <= picoseconds <= 20000:
+            raise HarnessError(f"feedback edge at {time:.4e} s lies outside the cycle")
+        # an edge within half a picosecond of either end rounds onto the cycle's ends
+        word |= min(max(picoseconds, 0), 19999) << (32 * slot)
     return word
 
 
