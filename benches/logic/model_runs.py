@@ -1,12 +1,13 @@
 """Lock and temperature-ramp runs of spikel_ctrl around the model."""
 
+import csv
 import resource
 import time
 
 import cocotb
 
 from spikel.closed_loop import REF_PERIOD, ClosedLoop
-from spikel.harness import STATE_LOCKED, Figures, settings, thermometer_band
+from spikel.harness import STATE_LOCKED, STATES, Figures, settings, thermometer_band
 from spikel.loop_figures import RampMonitor, lock_time, triangle
 from spikel.model import Loop, Parameters
 
@@ -23,6 +24,17 @@ TEMPERATURE_STEP = 0.1
 def cpu_seconds() -> float:
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
+
+
+def write_trace(path: str, closed: ClosedLoop) -> None:
+    """One row a reference cycle from the release of reset."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_us", "state", "band", "vctrl_v", "frequency_hz", "phase_error_ns", "locked"])
+        for index, sample in enumerate(closed.trace[closed.released_at:]):
+            writer.writerow([f"{index * REF_PERIOD * 1e6:.3f}", STATES[sample.state], sample.band,
+                             f"{sample.vctrl:.6f}", f"{sample.frequency:.1f}", f"{sample.phase_error * 1e9:.4f}",
+                             int(sample.state == STATE_LOCKED)])
 
 
 @cocotb.test()
@@ -47,6 +59,8 @@ async def lock_from_reset(dut):
     seconds = lock_time(locked, closed.released_at, REF_PERIOD) if status["locked"] and held else None
     last = closed.trace[-1]
     error = closed.frequency_error(last)
+    if setup.get("trace"):
+        write_trace(setup["trace"], closed)
     figures["lock_time_us"] = None if seconds is None else seconds * 1e6
     figures["band"] = last.band
     figures["cal_fail"] = status["cal_fail"]
@@ -65,14 +79,14 @@ async def temperature_ramp(dut):
     figures = Figures()
     parameters = Parameters.from_json(setup["parameters"])
     n, band, cycles = setup["n"], setup["band"], setup["cycles"]
-    low, high = setup["temperatures"]
+    start, turn = setup["temperatures"]
     monitor = RampMonitor()
     ramp_start = None
 
     def temperature(index: int) -> float:
         if ramp_start is None:
-            return low
-        exact = triangle(index - ramp_start, cycles, low, high)
+            return start
+        exact = triangle(index - ramp_start, cycles, start, turn)
         return round(exact / TEMPERATURE_STEP) * TEMPERATURE_STEP
 
     def observe(record):
@@ -81,7 +95,7 @@ async def temperature_ramp(dut):
             monitor.update(record.outputs.state == STATE_LOCKED, band_in_use, record.result.phase_error,
                            record.result.slips)
 
-    closed = ClosedLoop(dut, Loop(parameters, low), temperature, keep_trace=False, observer=observe)
+    closed = ClosedLoop(dut, Loop(parameters, start), temperature, keep_trace=False, observer=observe)
 
     # lock at the chosen band, then hand the band to the tracker
     await closed.reset()
@@ -90,7 +104,7 @@ async def temperature_ramp(dut):
     await closed.release_band(track=True)
     await closed.bench.cycles(SETTLE_CYCLES)
     assert closed.state() == "LOCKED", f"lost before the ramp (state {closed.state()})"
-    print(f"ramp: N = {n}, locked at band {band} and {low:g} C, ramping {cycles} cycles to {high:g} C and back",
+    print(f"ramp: N = {n}, locked at band {band} and {start:g} C, ramping {cycles} cycles to {turn:g} C and back",
           flush=True)
 
     # ramp, reporting progress every tenth
