@@ -264,7 +264,10 @@ with ``track_en`` set.
 
 Before the runs, the band steps that each ramp should make are predicted from the fitted tuning curves.
 The function fails if a ramp makes fewer steps in either direction than predicted, if no ramp steps up or
-none steps down, or if no ramp makes the 17% step between bands 6 and 7. It prints ``ramp_band_steps`` and
+none steps down, or if no ramp makes the largest band step in use at the corner. That is the 17% step
+between bands 6 and 7 wherever band 7 locks inside the window at a legal N somewhere from -40 to 125 C;
+where it does not (the fast corner, whose band 6 already reaches 1 GHz when hot), it is the step into the
+fastest band that does, the largest step the loop can meet there. It prints ``ramp_band_steps`` and
 returns ``ramp_slips`` and ``ramp_lock_drops`` (summed over the ramps) and ``ramp_error_ns`` (the largest
 magnitude of the phase error at the detector). The temperature moves in steps of 0.1 C, because the
 model's cost per cycle halves when it can reuse its curves. The runs share one build, in Verilator by

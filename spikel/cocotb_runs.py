@@ -149,7 +149,6 @@ def run(module: str, workdir: Path, module_dir: Path = BENCH_DIR, testcase: str 
 RAMP_CYCLES = 250_000
 LOCK_RUNS = ((12, -40.0), (12, 125.0), (20, -40.0), (20, 125.0))
 LOCK_LIMIT_US = 40.0
-BIG_STEP = (6, 7)
 
 
 def _model_run(test: str, workdir: Path, settings: dict, simulator: str, build_dir: Path | None) -> dict:
@@ -188,12 +187,16 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     from concurrent.futures import ThreadPoolExecutor
 
     from spikel.model import Tuning
-    from spikel.scenarios import ramp_plans
+    from spikel.scenarios import largest_step_in_use, ramp_plans
 
     workdir = Path(workdir)
     window = (parameters["window_low"] + parameters["window_low_offset"],
               parameters["window_high"] + parameters["window_high_offset"])
-    plans = ramp_plans(Tuning(parameters), window)
+    tuning = Tuning(parameters)
+    plans = ramp_plans(tuning, window)
+    big = largest_step_in_use(tuning, window)
+    print(f"ramp plan: the largest band step in use at this corner is between bands {big[0]} and {big[1]}",
+          flush=True)
     for plan in plans:
         expected = ", ".join(f"{a} to {b} near {t:.0f} C" for t, a, b in plan.steps) or "none"
         start, turn = plan.temperatures
@@ -235,7 +238,7 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
         steps += result["steps_up"] + result["steps_down"]
         directions |= {"up"} if result["steps_up"] else set()
         directions |= {"down"} if result["steps_down"] else set()
-        big_step |= any({a, b} == set(BIG_STEP) for _, a, b in result["steps"])
+        big_step |= any({a, b} == set(big) for _, a, b in result["steps"])
         print(f"ramp: N = {plan.n} from the {plan.edge} edge: steps up {result['steps_up']} "
               f"(expected {up}), down {result['steps_down']} (expected {down}), "
               f"slips {result['ramp_slips']}, lock drops {result['ramp_lock_drops']}, "
@@ -245,7 +248,7 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     if directions != {"up", "down"}:
         problems.append(f"the ramps stepped only {', '.join(sorted(directions)) or 'never'}")
     if not big_step:
-        problems.append(f"no ramp made the step between bands {BIG_STEP[0]} and {BIG_STEP[1]}")
+        problems.append(f"no ramp made the step between bands {big[0]} and {big[1]}")
 
     if problems:
         for problem in problems:

@@ -204,6 +204,22 @@ class RampPlan:
     temperatures: tuple = (-40.0, 125.0)
 
 
+def largest_step_in_use(tuning, window, moduli=MODULI, temperatures=TEMPERATURES) -> tuple[int, int]:
+    """The step into the fastest band that locks inside the window at a legal N somewhere over the
+    temperature range. Equal band units make the step into band 7 the largest (about 17%); where band 7
+    never locks inside the window, the step into the fastest band that does is the largest in use."""
+    top = None
+    for n in moduli:
+        for temperature in _grid(*temperatures):
+            for band in BANDS:
+                control = tuning.voltage_for(n * REF_HZ, band, temperature)
+                if control is not None and window[0] <= control <= window[1]:
+                    top = band if top is None else max(top, band)
+    if top is None or top == 0:
+        raise ScenarioError("no band above band 0 locks inside the window at a legal N in range")
+    return top - 1, top
+
+
 def ramp_plans(tuning, window, moduli=(12, 20), low: float = -40.0, high: float = 125.0) -> list[RampPlan]:
     """For each N and window edge, the start band whose lock voltage lies nearest that edge, with the band
     steps that the ramp is expected to make from it.

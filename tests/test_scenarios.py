@@ -120,3 +120,13 @@ def test_ramp_plans_move_the_voltage_towards_their_edge(drift, upper_start, lowe
         assert plan.temperatures == (start, 125.0 if start < 0 else -40.0)
         first = plan.steps[0]
         assert (first[2] > first[1]) == (plan.edge == "upper"), plan
+
+
+def test_largest_step_in_use_is_into_the_fastest_band_that_locks_in_the_window():
+    # base 500 MHz: band 7 (1105 MHz at 25 C) locks 1 GHz at 0.61 V, inside the window
+    assert scenarios.largest_step_in_use(LinearTuning(), WINDOW) == (6, 7)
+    # base 600 MHz: band 7 would need 0.24 V; band 6 reaches 1 GHz at 0.57 V only when hot
+    assert scenarios.largest_step_in_use(LinearTuning(base=600e6), WINDOW) == (5, 6)
+    assert scenarios.largest_step_in_use(LinearTuning(base=600e6), WINDOW, temperatures=(-40.0, 25.0)) == (4, 5)
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.largest_step_in_use(LinearTuning(base=5e9), WINDOW)
