@@ -297,6 +297,18 @@ Built
    described in the document Loop model. The runs are made two at a time, and the bench prints the CPU
    time of each.
 
+   The bench then closes the RTL of ``spikel_ctrl`` around the fitted model in cocotb (Verilator, one
+   build for every run, two runs at a time): lock from reset at N = 12 and 20 at -40 and 125 C
+   (``lock_time_us``, the worst), and the 5 ms ramp from one temperature end to the other and back at
+   N = 12 and 20, each started with the control voltage near one window edge, in the order that moves
+   the lock voltage towards that edge (``ramp_slips``, ``ramp_lock_drops``, ``ramp_error_ns``, the
+   largest phase error at the detector, and ``ramp_band_steps``, the steps made). The band steps each
+   ramp should make are predicted from the fitted curves first, and the bench fails if a ramp made fewer
+   steps in either direction than predicted, if the ramps did not step both ways, or if none made the
+   largest band step in use at the corner (the 17% step between bands 6 and 7 where band 7 locks inside
+   the window at a legal N; see the document Control logic). The model bench prints no jitter estimate
+   yet.
+
 ``behavioural`` (``scripts/behavioural.py``)
    The whole loop of ``loop-full`` on behavioural stand-ins, kept in ``benches/behavioural/blocks.sp``
    outside the IP. Each stand-in has its block's name and port order, so ``spice/spikel_pll.spice`` connects them
@@ -355,12 +367,9 @@ Built
 Not built yet
 -------------
 
-``model``, cocotb runs
-   The cocotb bench of the logic around the model, which will add ``lock_time_us`` and the ramp figures to
-   the bench. The 5 ms temperature ramp starts with the control voltage near a window edge, at N = 12 and
-   20, in both directions, so that band steps occur both ways, including the 17% step from band 6 to band
-   7 at the lowest bandwidth. The bench fails if the steps it was set up to cause did not occur. The jitter
-   estimate is not built either.
+``jitter`` estimate
+   The model bench's random jitter, an estimate from ``.noise`` runs of the blocks and the ring's
+   impulse sensitivity function, is not built yet.
 
 ``loop`` with the drawn pump
    Once ``pfd_cp`` is drawn, the ``loop`` run that gives ``spur_dbc`` uses the netlist extracted from its

@@ -75,6 +75,9 @@ SOLVERS = [
     ".options method=trap itl1=500",
     ".options method=trap klu gminsteps=50 srcsteps=50",
     ".options method=trap gminsteps=50 srcsteps=50",
+    # a 1 Tohm shunt at every node draws at most 2 pA, far below the pump's 8 uA units
+    ".options method=trap rshunt=1e12",
+    ".options method=trap klu rshunt=1e12",
 ]
 
 

@@ -25,3 +25,13 @@ gmin and source stepping with and without KLU), each with a two-point fallback t
 failing probe ends at once, and reruns with the first one that converges. A run that still falls
 back fails the bench. The setting found is reused by the later runs of the same circuit at that
 corner. The start run also checks that the control voltage begins at the preset.
+
+## Second occurrence
+
+At ff_1v89_m40C, after the oscillator repair, the two-run loop bench's first transistor run fell
+back with all five settings (schematic, `signoff sim signoff/spikel.toml loop --corner
+ff_1v89_m40C`, 2026-12-21), so the bench failed. Run by hand on the same deck, gear integration,
+more iterations and finer gmin and source stepping also fell back, while `rshunt=1e12` converged
+with and without KLU. Two settings with that shunt now close the probe order. The shunt loads every
+node with 1 Tohm, at most 2 pA, which is far below the pump's 8 uA units and the filter's other
+leakage, and it is used only where no other setting converges.
