@@ -26,8 +26,9 @@ Findings on the plan
      - The pump unit is a fraction of VDD across the filter's own resistor segment, so Icp·R2 holds. C3
        is at most C1/5. The poles are placed for 53 deg at every N, corner and window edge.
      - ``phase_margin``, ``bandwidth_low``, ``bandwidth_high`` (model)
-     - covered by the model bench, with the filter from its AC run at each temperature; not met on the
-       schematic fit of 2026-12-21 (46.3 deg and 5.09 MHz at tt, 0.73 MHz at ss), pending
+     - covered by the model bench, with the filter from its AC run at each temperature, and met on the
+       schematic fit after the oscillator repair (``signoff sim``, 2026-12-21): 51.3 deg and 1.00 to 2.07
+       MHz at ss, 53.4 deg and 1.29 to 2.76 MHz at tt, 54.5 deg and 1.83 to 3.39 MHz at ff
    * - 2
      - Fast corner at -40 C, N = 12, control voltage at the lower window edge: an nfet_01v8 V-to-I input
        sits at threshold, so Kv collapses while a two-point tuning curve hides it.
@@ -46,7 +47,8 @@ Findings on the plan
      - ``logic`` case with the target on a band boundary; ``lock_time``
      - ``logic`` case ``band_boundary`` (model fitted at tt_1v80_25C, logic bench of 2026-12-21): at N = 12
        and -33.4 C bands 1 and 2 count 30.45 and 33.55 at ``vmid``, the fourth trial runs and the loop
-       locks at band 2; ``lock_time`` not yet in the model bench
+       locks at band 2; ``lock_time`` from the model bench (schematic fit, 2026-12-21) is 6.66, 8.56 and
+       6.60 us at tt, ss and ff, against 15
    * - 4
      - First enable with C2 at 0 V: ``cal`` rose only at ``SEARCH`` and the ladder tap charges 32 pF too
        slowly, so the first count is slow and the search picks a band that is too fast.
@@ -63,8 +65,8 @@ Findings on the plan
      - The detector accumulates the ref and fb count difference, with lock and loss rules on it.
      - ``logic`` cases; ``ramp_lock``
      - ``logic`` case ``n_rewritten`` (model fitted at tt_1v80_25C, logic bench of 2026-12-21): N = 20 to 12
-       while locked is flagged as a loss and locks again at 600 MHz after 829 cycles; ``ramp_lock`` not
-       yet in the model bench
+       while locked is flagged as a loss and locks again at 600 MHz after 829 cycles; ``ramp_lock`` is 0
+       drops at every corner in the model bench (schematic fit, 2026-12-21)
    * - 6
      - The 5 ms ramp at the slow corner starts at -40 C, where no bench ran, and the ring drifts by 1.5 to
        2.2 times over temperature, beyond the band bank.
@@ -72,7 +74,9 @@ Findings on the plan
      - PTAT plus CTAT reference and minimum currents. The bank spans 2.2 and each band 35%. Range and
        overlap rows run at -40 and 125 C at every corner.
      - ``range_low``, ``range_high``, ``band_overlap`` at both temperatures; ramp rows (model)
-     - covered for the range rows; the ramp is not yet built
+     - covered: range, overlap and window range rows met at both temperature ends at every corner
+       (oscillator bench, schematic, 2026-12-21); the model bench's ramps gave 0 slips and 0 lock drops
+       at every corner
    * - 7
      - A 12% band step at 1 MHz bandwidth: a switch changes the load only while its gate crosses a fifth
        of the swing, so a 1 us gate ramp moves the frequency in 0.2 us and gives 14 ns of phase error.
@@ -80,8 +84,10 @@ Findings on the plan
      - Split, staggered switches with slew-limited gate drivers make the frequency change over at least
        3 us. The tracker waits 256 cycles after a step.
      - band-step run of the VCO (``make band-step``); ``ramp_error`` (model)
-     - covered by the band-step run (``make band-step``, schematic: band 4 to 5 at tt moves over 3.18 us, 10% to 90%);
-       the model's quasi-static step gives 3.32 us; the ramp is not yet built
+     - the band-step run (``make band-step``, schematic, 2026-12-21) moves band 4 to 5 over 3.04 us at tt
+       and 3.52 us at ss (10% to 90%), but only 2.07 us at ff, which is open; the model's ramps, built
+       from each corner's fitted step, give a peak phase error of 2.07, 2.47 and 1.97 ns at tt, ss and ff
+       (``ramp_error``, limit 15)
    * - 8
      - Every ``loop`` run repeated the whole model with two 5 ms ramps before a 30-minute transistor run,
        well past the time allowed.
@@ -89,7 +95,8 @@ Findings on the plan
      - ``loop`` runs only the step comparison's needs, its ``minutes`` is set from a measured run, and it
        moves to the two-run form past 30 minutes a corner. Planted faults never aim at ``loop``.
      - CPU time printed by ``loop`` (``cpu_minutes``)
-     - recorded: 38 to 68 minutes a corner, over 30, so the two-run form is pending
+     - the two-run form is the CI bench, at 12 to 14 CPU minutes a corner (``signoff sim``,
+       2026-12-21); the whole transistor loop is ``make loop-full``
    * - 9
      - The transistor loop preset from a two-point tuning curve is 2.1% off frequency, so the agreement
        figure measures the preset and not the loop.
@@ -99,8 +106,11 @@ Findings on the plan
      - ``loop`` (preset within 0.05%, printed)
      - covered
 
-Cases from a second reading of the plan
----------------------------------------
+Findings after the first loop
+-----------------------------
+
+The first loop's own figures (schematic, 2026-12-20) were read against the plan, and the revised plan
+was read again for faults in ordinary operation, at limits and mode changes, and against the budgets.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +123,95 @@ Cases from a second reading of the plan
      - Test or run
      - Status
    * - 10
+     - ss_1v71_125C, band 7: an off band unit's plate floats, so the free-running frequency rises 2.1% over
+       400 ns, and the loop's phase error is still 436 ps when the hold window opens.
+     - critical
+     - Every off plate is held at a defined level (the removed parts' gates rest at ``vkeep``).
+     - project row ``creep`` (oscillator bench); ``lock`` at every corner
+     - covered: creep at most 0.035% from 30 ns to 1 us at every corner and temperature end (oscillator
+       bench, schematic, 2026-12-21); ``lock`` is LOCK_FIGURES
+   * - 11
+     - Kv from about 106 MHz/V (ss, 125 C, window top) to 855 MHz/V (ff, -40 C), so the bandwidth spread
+       is several times what the rows allow.
+     - critical
+     - Starvers saturated at the window top at 1.71 V and 125 C, Kv/f 0.32 to 0.45 per volt, filter
+       re-sized from the measured Kv.
+     - ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` (model)
+     - rows met at every corner (model bench, schematic fit, 2026-12-21): 1.00 to 3.39 MHz and at least
+       51.3 deg. Kv where the loop can sit is 186 to 471 MHz/V and Kv/f 0.214 to 0.501 per volt, outside
+       the plan's 0.32 to 0.45 at the slow hot and fast cold ends (failure note on the gain spread), and
+       the least bandwidth at ss is 1.00 MHz against the plan's 1.2
+   * - 12
+     - The whole transistor loop takes 56 to 97 CPU minutes a corner, so CI cannot fit a 2-core machine.
+     - critical
+     - The two-run form in CI, the whole loop as a make target.
+     - CPU table in the README, CI time
+     - covered: the ``loop`` bench takes 12 to 14 CPU minutes a corner (``signoff sim``, 2026-12-21)
+   * - 13
+     - The detector's reset path gives whatever overlap the flip-flops' reset time gives, so at ss a switch
+       that has not fully turned on leaves a dead zone.
+     - major
+     - A reset delay of at least twice the slower switch's turn-on at ss.
+     - project row ``deadzone`` (pump bench)
+     - covered: overlap 264 ps at ss against a 58.7 ps turn-on, slope ratio 1.09 to 1.11 at every corner
+       (pump bench, schematic, 2026-12-21)
+   * - 14
+     - At the slowest corner and temperature end, N = 20 makes band 7 count 29 or 30 at ``vmid``, and
+       ``cal_fail`` is set although the loop would lock.
+     - critical
+     - ``cal_fail`` only when the end band is more than 3 counts from 32.
+     - ``logic`` cases ``end_band_beyond`` and ``cal_cannot_succeed``; ``lock_time`` at both temperature ends
+     - covered: both cases pass (logic bench, schematic fit at tt, 2026-12-21), and ``lock_time`` runs at
+       -40 and 125 C at every corner (model bench)
+   * - 15
+     - Band 7 reaching 1000 MHz only outside the window passes ``range_high``, but N = 20 then locks
+       with ``band_limit`` set where Kv has collapsed.
+     - major
+     - The range is reached inside the window at both temperature ends.
+     - rows ``range_low_window``, ``range_high_window``
+     - covered: band 0 at the window's lower edge gives at most 522.9 MHz and band 7 at its upper edge at
+       least 1085.6 MHz (oscillator bench, schematic, 2026-12-21)
+   * - 16
+     - The oscillator and model benches cost about 20 and 31 CPU minutes a corner, so CI reaches about
+       260 CPU minutes.
+     - major
+     - Quasi-static band step in the model, creep at two points, shared ngspice runs, CI under 200 CPU
+       minutes with the faults.
+     - CPU table in the README
+     - the model bench takes 9.1 to 9.8 CPU minutes a corner with its logic runs; the oscillator bench
+       takes 16.6 to 20.1 a corner, over its 8 (failure note on the oscillator bench's CPU); CI's total
+       is in the README
+   * - 17
+     - The ten-cycle transistor run started in lock has no defined disturbance, so an inverted Kv can pass.
+     - major
+     - Three ten-cycle runs from the settled state: undisturbed, and the reference 300 ps early and late.
+     - project row ``correction_sign``; ``frequency``, ``spur``, ``power``
+     - covered: CORRECTION_FIGURES
+   * - 18
+     - Kv/f of 0.30 to 0.45 per volt spreads the crossover 3.06 to 1, more than the 2.92 to 1 of the
+       1.2 to 3.5 MHz target.
+     - minor
+     - Kv/f 0.32 to 0.45 per volt.
+     - ``bandwidth_low``, ``bandwidth_high`` (model)
+     - not met as planned: Kv/f is 0.214 to 0.501 per volt. The model's crossover spans 1.00 to 3.39 MHz
+       over the corners, inside the rows' 1 to 4 MHz but not the plan's 1.2 to 3.5 MHz
+
+Cases from a second reading of the plan
+---------------------------------------
+
+These cases are numbered S1 to S4 to keep them apart from the findings after the first loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
      - Slow part at its slower temperature, N = 20: the fastest band gives about 935 MHz at ``vmid``, and
        the rule "the end band still counts wrong in the same direction" sets ``cal_fail``, although
        another 0.17 V of control voltage would reach 1000 MHz.
@@ -127,17 +226,18 @@ Cases from a second reading of the plan
        end band, because no fitted end band misses the target at a legal N in range. Lock from reset at
        both temperature ends runs in the case ``lock_at_temperature_ends``; ``lock_time`` not yet in the
        model bench
-   * - 11
+   * - S2
      - The temperature ramp starts wherever the search leaves the control voltage, so it can finish
        without a single band step, and a band switch that slips would still pass.
      - major
      - Ramp runs start near the window edges so that steps occur in both directions, including the 17%
        step at the lowest bandwidth, and the bench fails if the required steps did not occur.
      - ramp rows (model)
-     - the ramp runs are built (``spikel.cocotb_runs.model_bench_runs``) but the model bench does not call
-       them yet. Run by hand on the model fitted at tt_1v80_25C (2026-12-21), they made the four predicted
-       steps, up and down, including band 7 to 6 at N = 20
-   * - 12
+     - covered by the model bench (schematic fit, ``signoff sim``, 2026-12-21): every ramp made the steps
+       predicted for it, up and down, with band 7 to 6 at tt and both ways between 6 and 7 at ss. At ff
+       band 7 never locks inside the window at a legal N, so the largest step in use there is 5 to 6,
+       which the ramps made
+   * - S3
      - The spur row can pass on the schematic pump although the drawn pump couples the UP gate to
        ``cpout`` more strongly than the DN gate.
      - major
@@ -145,7 +245,7 @@ Cases from a second reading of the plan
        netlist at every corner, failing if it is missing.
      - ``spur`` with the extracted pump
      - not yet (the pump is not drawn)
-   * - 13
+   * - S4
      - Locked with tracking off, the die warms until the control voltage saturates at 995 MHz. Loss is
        flagged, but lock is declared again after 64 quiet cycles, over and over, so the 256-cycle
        recovery never steps the band.

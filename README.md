@@ -26,113 +26,100 @@ window ladder and the `vmid` preset buffer) feeds every block and is left out of
 
 The analog blocks exist as schematics, and the control logic `spikel_ctrl` (sequencer, band search,
 drift tracker, lock detector and APB registers) as SystemVerilog in `rtl/`. The loop's model is fitted
-from the schematics at each corner. The drawn `pfd_cp` and the datasheet are not built yet.
+from the schematics at each corner, and the logic is simulated around it. The drawn `pfd_cp`, the
+logic's flow, the jitter estimate and the datasheet are not built yet.
 
 ## Results
 
-Figures are from schematic simulation in ngspice with junction areas and estimated wire loads. No
-layout exists yet, so no figure is extracted. Each names the run that made it.
+Figures are from schematic simulation in ngspice with junction areas and estimated wire loads, or
+from the loop model fitted to such runs. No layout exists yet, so no figure is extracted. Each table
+names the run that made it. The limits are the specification's. Rows not met, and parts not built
+yet, are listed with their reasons in `signoff/pending`.
 
-Runs of 2026-12-20, each by the bench named at one corner (`make oscillator CORNER=...`, `make pump
-CORNER=...`, `make loop CORNER=...`, and `signoff sim signoff/spikel.toml pump --corner ...` for the
-mismatch samples). All figures are schematic.
+### Oscillator (oscillator bench)
 
-### Oscillator range (oscillator bench)
+Runs of `signoff sim signoff/spikel.toml oscillator --corner NAME --at temp=T` on 2026-12-21,
+schematic. "In window" is band 0 at the drift window's lower edge and band 7 at its upper edge. Kv
+and Kv/f are over the points where the loop can sit (600 to 1000 MHz, inside the window). Creep is
+the free-running frequency change from 30 ns to 1 us at the window's centre, bands 7 and 0.
 
-| Corner | Temperature | Lowest, band 0 at 0.40 V (MHz) | Highest, band 7 at 1.30 V (MHz) | Least band overlap (%) | Least Kv at window low, centre, high (MHz/V) |
-|---|---|---|---|---|---|
-| tt 1.80 V | -40 °C | 340.6 | 1556 | 75.8 | 348, 391, 283 |
-| tt 1.80 V | 125 °C | 443.3 | 1272 | 65.3 | 252, 219, 155 |
-| ss 1.71 V | -40 °C | 296.8 | 1372 | 61.6 | 228, 266, 176 |
-| ss 1.71 V | 125 °C | 373.1 | 1132 | 53.2 | 179, 154, 106 |
-| ff 1.89 V | -40 °C | 379.9 | 1691 | 85.7 | 485, 531, 428 |
-| ff 1.89 V | 125 °C | 524.4 | 1410 | 75.1 | 327, 296, 207 |
+| Corner | Temp (°C) | Band 0 at 0.40 V (MHz) | Band 7 at 1.30 V (MHz) | Band 0 in window (MHz) | Band 7 in window (MHz) | Least overlap (%) | Creep (%) | Kv (MHz/V) | Kv/f (per V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_25C | -40 | 418.1 | 1585.6 | 433.8 | 1542.7 | 46.7 | 0.016 | 237 to 402 | 0.359 to 0.436 |
+| tt_1v80_25C | 125 | 416.9 | 1247.4 | 433.5 | 1219.3 | 60.3 | 0.019 | 203 to 320 | 0.282 to 0.399 |
+| ss_1v71_125C | -40 | 340.2 | 1397.4 | 347.7 | 1355.0 | 23.4 | 0.015 | 186 to 296 | 0.276 to 0.367 |
+| ss_1v71_125C | 125 | 353.6 | 1117.5 | 362.8 | 1085.6 | 49.5 | 0.008 | 189 to 240 | 0.214 to 0.344 |
+| ff_1v89_m40C | -40 | 494.1 | 1709.7 | 522.9 | 1684.5 | 66.1 | 0.028 | 298 to 471 | 0.432 to 0.501 |
+| ff_1v89_m40C | 125 | 489.9 | 1387.7 | 516.0 | 1372.3 | 69.9 | 0.035 | 263 to 399 | 0.356 to 0.434 |
 
-The limits are at most 600 MHz, at least 1000 MHz and at least 10%, so every range row is met.
+Every range, window range, overlap and creep row is met. Kv/f leaves the plan's 0.32 to 0.45 per
+volt at the slow hot and fast cold ends (see the failure note on the gain spread).
 
-### Static phase offset (pump bench)
+One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schematic, 2026-12-21):
 
-| Corner | Offset, nominal (ps) | Largest of 20 mismatch samples (ps) | Limit (ps) |
-|---|---|---|---|
-| tt_1v80_25C | 17.6 | 46.4 | 120 |
-| ss_1v71_125C | 22.7 | 71.4 | 120 |
-| ff_1v89_m40C | 17.4 | 36.8 | 120 |
+| Corner | Control (V) | Before, after (MHz) | Step (%) | 10% to 90% (us) |
+|---|---|---|---|---|
+| tt_1v80_25C | 0.850 | 801.6, 928.1 | 15.8 | 3.04 |
+| ss_1v71_125C | 0.8075 | 698.2, 803.4 | 15.1 | 3.52 |
+| ff_1v89_m40C | 0.8925 | 955, 1085 | 13.6 | 2.07 (under the plan's 3 us) |
 
-### Transistor loop at N = 20 (loop bench)
+### Detector and pump (pump bench)
 
-| Corner | Preset band, control (V) | Largest error over the last 40 cycles (ps) | Output (MHz) | Spur (dBc) | Power (mW) | CPU (min) |
-|---|---|---|---|---|---|---|
-| tt_1v80_25C | 6, 0.76235 | 75.2 | 999.927 | -52.2 | 4.44 | 39.4 |
-| ss_1v71_125C | 7, 0.73175 | 435.8 (not met) | 999.590 | -49.3 | 3.97 | 38.0 |
-| ff_1v89_m40C | 5, 0.86683 | 6.8 | 999.983 | -58.9 | 5.05 | 40.9 |
+PUMP_SECTION
 
-Under `signoff run` in CI, with eight runs sharing the machine, the same benches gave these figures
-to within 0.7 ps and 0.1 dB, in 56 to 68 CPU minutes a corner.
+### Transistor loop at N = 20 (loop bench, two runs)
 
-The limits are 200 ps, 999 to 1001 MHz, -32 dBc and 16 mW (power at the typical corner only). The
-slow, hot corner does not settle within the hold window; its cause is recorded under
-`doc/failures/` and the row is listed in `signoff/pending`. The spur is computed from the control
-voltage's ripple at 50 MHz and the oscillator's Kv at the preset, and it is an estimate from the
-schematic pump, not from a drawn one.
+LOOP_SECTION
 
-### Loop model (model bench)
+### Loop model and logic (model bench)
 
-The model bench fits the edge-by-edge model from block runs at the corner and takes the loop's figures
-over every N, both window edges and the centre, and -40, 25 and 125 C (the document Loop model gives
-the runs and the operating points). Runs of `signoff sim signoff/spikel.toml model --corner ...` on
-2026-12-21; the figures are from the model, fitted to schematic block runs.
+Runs of `signoff sim signoff/spikel.toml model --corner NAME` on 2026-12-21. The bandwidth, margin and
+spur are from the model fitted to schematic block runs at the corner, over every N, both window edges
+and the centre, and -40, 25 and 125 °C. The lock and ramp figures are from the RTL of `spikel_ctrl`
+in cocotb (Verilator) closed around that model.
 
-| Corner | Least bandwidth (MHz) | Greatest bandwidth (MHz) | Least phase margin (deg) | Spur at 1 GHz (dBc) | CPU (min) |
-|---|---|---|---|---|---|
-| tt_1v80_25C | 1.03 | 5.09 (not met) | 46.3 (not met) | -83.5 | 6.2 |
-| ss_1v71_125C | 0.73 (not met) | 3.23 | 51.4 | -123.9 | 7.8 |
-| ff_1v89_m40C | 1.47 | 5.98 (not met) | 49.1 (not met) | -84.0 | 7.7 |
+| Corner | Bandwidth (MHz) | Least margin (deg) | Spur (dBc) | Lock from reset, worst (us) | Ramp slips, lock drops | Ramp peak error (ns) | Band steps in the ramps |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_25C | 1.29 to 2.76 | 53.4 | -81.6 | 6.66 | 0, 0 | 2.07 | 3 |
+| ss_1v71_125C | 1.00 to 2.07 | 51.3 | -80.4 | 8.56 | 0, 0 | 2.47 | 4 |
+| ff_1v89_m40C | 1.83 to 3.39 | 54.5 | -84.1 | 6.60 | 0, 0 | 1.97 | 2 |
 
-The limits are 1 to 4 MHz and 50 deg. The greatest bandwidth and the least margin fall at N = 20 and
--40 C, on band 7 near the window's lower edge, where Kv is 875 to 1088 MHz/V; the least bandwidth at
-N = 12 and 125 C at the window's upper edge. The spur is the analytical ripple model's and leaves out
-the pump's charge sharing and feedthrough. The CPU time is that of the block runs with up to eight
-other simulations on the machine. These runs were made before the detector's reset delay was added.
-With it, the pump's fitted on delays at tt grow from 388 and 357 ps to 460 and 432 ps (pump runs alone,
-schematic), which moves the phase margins above by about 0.1 deg; the spur was not rerun.
+The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns. The least bandwidth at ss is
+1.0008 MHz, just over the limit and short of the plan's 1.2 MHz. The model's spur is the analytical
+ripple model's and leaves out the pump's charge sharing, which is why it lies 18 to 26 dB below the
+transistor runs' (the stretch row on the spur prediction is not met). The ramps at each corner made
+every band step predicted for them, both ways, including the largest step in use there (6 and 7 at
+tt and ss, 5 and 6 at ff, where band 7 never locks inside the window).
 
-### Other runs at tt_1v80_25C
+![Lock from reset](doc/plots/lock_from_reset.png)
 
-| Run | Figure |
-|---|---|
-| One band step, band 4 to 5 at 0.85 V in tracking mode (`make band-step`) | 825.1 to 942.9 MHz (14.3%), 10% to 90% in 3.18 us |
-| Preset path from 0 V (`make preset`) | `vmid` settles 0.51 us after `pd` falls, `cpout` within 10 mV of it 1.34 us after, C2 1.98 us after |
+The plot is `make plots` after `make model` at tt_1v80_25C (model and RTL, 2026-12-21).
 
-The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots`) from the oscillator runs at
-four corners and the tt loop run above, and by `scripts/band_step.py` for the band step.
+### Control logic (logic bench)
+
+`signoff sim signoff/spikel.toml logic` on 2026-12-21: the Icarus reset test left no output unknown
+(`unknown_outputs` 0), and the ten self-checking cases around the model fitted at tt_1v80_25C all
+passed (`failures` 0), so both rows are met. Three of the cases (`cal_cannot_succeed`,
+`end_band_beyond`, `drift_past_last_band`) hold band units of the model switched in, so that an inner
+band acts as the end band, because no fitted end band misses its target in the way the case needs at
+a legal N.
+
+### The whole transistor loop (make loop-full)
+
+LOOPFULL_SECTION
+
+### Plots
 
 ![Tuning curves](doc/plots/tuning.png)
 
 ![Lock transient](doc/plots/lock.png)
 
-### Control logic around the model (logic bench and the model's logic runs)
+`make plots` draws the tuning curves from the oscillator runs at four corners and the lock transient
+from `make loop-full` at tt_1v80_25C. `scripts/band_step.py` draws `doc/plots/band_step.png`.
 
-These figures come from the RTL of `spikel_ctrl` in cocotb, closed around the loop model fitted from the
-schematic block runs at tt_1v80_25C, on 2026-12-21. The logic bench ran under `signoff sim
-signoff/spikel.toml logic`, and its two rows are met.
+### CPU time
 
-| Figure | Value | Limit |
-|---|---|---|
-| `logic.unknown_outputs` (Icarus reset test) | 0 | 0 |
-| `logic.failures` (ten cases, listed in the document Control logic) | 0 | 0 |
-| Lock from reset, N = 12 and 20 at -40 and 125 °C, worst | 6.64 us (6.68 us in Icarus) | 15 us |
-| 5 ms ramps (N = 12 and 20, each from both window edges): slips, lock drops | 0, 0 | 0, 0 |
-| 5 ms ramps: peak phase error at the detector | 1.56 ns | 15 ns |
-| 5 ms ramps: band steps made, of those predicted | 4 of 4 (one up, three down, one of them band 7 to 6) | |
-
-The lock and ramp runs were made by hand with `spikel.cocotb_runs.model_bench_runs`, on parameters that
-`spikel.fit.fit` made from block runs at tt_1v80_25C. The model bench does not call them yet, so `lock_time` and the ramp rows stay pending. The logic
-bench took 6.8 and 5.4 CPU minutes in two runs, all but about 10 s of it in the block runs. The four lock runs and four ramps took 6.2 CPU
-minutes in Verilator with one shared build, and one ramp alone took 95 s in Verilator and 114 s in
-Icarus, about 80% of it in the model.
-
-Rows of the specification that are not met, and parts not built yet, are listed with their reasons in
-`signoff/pending`.
+CPU_SECTION
 
 ## Using it
 
@@ -145,11 +132,11 @@ Two commands do everything on a fresh machine, including the Python set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole transistor loop at the typical corner and prints its figures (40 to 70 minutes of CPU). |
+| `make loop` | Runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (about 14 minutes of CPU). |
 | `make test` | Lints the logic, then runs the unit tests of the measurement code, the scripts and the logic (cocotb in Icarus). |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
-`make pump`, `make model`, `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
+`make pump`, `make model`, `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
 lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU). `.ci/run`
