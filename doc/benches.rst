@@ -120,17 +120,18 @@ Built
    CPU minutes). Against it, the bench read within 0.7 ps in offset, 0.5 ps in overlap and 0.06 in the
    ratio at each voltage at tt_1v80_25C and ss_1v71_125C (schematic, 2026-12-21).
 
-   These figures are from ``signoff sim signoff/spikel.toml pump --corner NAME -j 2`` on 2026-12-21
-   (schematic), each a nominal run and 20 samples, with other benches sharing the machine. CPU time
-   follows the load: two runs of the same netlist at ss_1v71_125C took 9.0 and 10.3 minutes.
+   These figures are from ``signoff sim signoff/spikel.toml pump --corner NAME -j 1`` on 2026-12-21
+   (schematic), after the oscillator's input stage and the loop filter were re-sized, each a nominal run
+   and 20 samples, with up to eight other runs on the machine. CPU time follows the load: two earlier
+   runs of one netlist at ss_1v71_125C took 9.0 and 10.3 minutes.
 
    ============== ========= ============ ============== ============== ========= ============ =========
    Corner         Offset    Worst of 20  ``overlap_ps`` Dead-zone      CPU,      CPU, mean    CPU, all
                   (ps)      (ps)                        ratio          nominal   of a sample  21 runs
    ============== ========= ============ ============== ============== ========= ============ =========
-   tt_1v80_25C    18.1      66.8         178.4          1.095          69 s      20.5 s       8.0 min
-   ss_1v71_125C   24.1      93.0         263.7          1.090          78 s      27.0 s       10.3 min
-   ff_1v89_m40C   18.3      51.5         120.7          1.108          61 s      28.7 s       10.6 min
+   tt_1v80_25C    18.5      67.5         178.4          1.097          76 s      31.4 s       11.7 min
+   ss_1v71_125C   20.6      94.6         263.7          1.085          72 s      32.0 s       11.9 min
+   ff_1v89_m40C   18.7      51.3         120.7          1.120          70 s      33.8 s       12.4 min
    ============== ========= ============ ============== ============== ========= ============ =========
 
    The reset delay in ``pfd_cp`` was sized with ``benches/blocks/pfd_cp_turn_on.sp`` (run it with
@@ -280,11 +281,17 @@ Built
    40 ns, and the mux then selects an independent 50 MHz clock whose first edge arrives 1 ns ahead of
    the next ``fb`` edge.
 
-   After 1 us of settling, the last 40 reference cycles give ``settled_error_ps``, ``vco_mhz`` (from
+   After 1.2 us of settling, the last 40 reference cycles give ``settled_error_ps``, ``vco_mhz`` (from
    ``clk_out``), ``spur_dbc`` (the fundamental of the control voltage's ripple at 50 MHz with the
    oscillator's Kv at the preset) and ``power_mw`` (the IP's supply alone, since the drivers are on
    their own supply). The script also prints ``first_error_ps`` (the step the loop actually started
    from), the preset and ``cpu_minutes``.
+
+   The model is then fitted at the corner as in the ``loop`` bench and started from the same preset,
+   band and first phase error. ``agreement_pct`` compares its phase errors with the loop's over the first
+   100 reference cycles (2 us), and ``spur_error_db`` its spur with the loop's, as in the ``loop`` bench.
+   The runs recorded below were made with 1 us of settling, so their 91 reference cycles were compared
+   by hand with the same code cut to that length.
 
    A corner takes 38 to 41 minutes of CPU when run by hand with up to seven other runs on the machine,
    and 56 to 68 minutes under ``signoff run`` with eight runs on eight cores (schematic runs of

@@ -5,12 +5,14 @@ import argparse
 import resource
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import decks, measure, two_run  # noqa: E402
 from spikel import bench as model_bench  # noqa: E402
+from spikel.model import ModelError  # noqa: E402
 from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
 
 REF_HZ = 50e6
@@ -20,7 +22,8 @@ PRESET_TOLERANCE = 0.0005
 GAIN_GUESS = 0.45
 GAIN_SPAN = 0.02
 PHASE_STEP = 1e-9
-SETTLE = 1.0e-6
+# with the hold window the run spans the model comparison's 100 reference cycles
+SETTLE = 1.2e-6
 START_RUN = 80e-9
 START_SETTLE = 40e-9
 START_WINDOW = 15e-9
@@ -158,10 +161,14 @@ def loop_bench(corner) -> dict[str, float]:
     ripple = measure.ripple_fundamental(time, waves["v(xpll.vctrl)"], REF_HZ, hold_start, HOLD_CYCLES)
     power = measure.mean_power(time, waves["i(vdd)"], corner.vdd, hold_start, time[-1])
 
+    # the model from the same preset and first error
+    spur = measure.spur_dbc(gain, ripple, REF_HZ)
+    compared = model_against_loop(corner, band, control, source_edge, waves, spur)
+
     return {
         "settled_error_ps": measure.settled_error(errors, HOLD_CYCLES) * 1e12,
         "vco_mhz": vco_hz / 1e6,
-        "spur_dbc": measure.spur_dbc(gain, ripple, REF_HZ),
+        "spur_dbc": spur,
         "power_mw": power * 1e3,
         "first_error_ps": first_error * 1e12,
         "ripple_uv": ripple * 1e6,
@@ -169,7 +176,27 @@ def loop_bench(corner) -> dict[str, float]:
         "preset_v": control,
         "preset_mhz": start_hz / 1e6,
         "preset_band": band,
+        **compared,
     }
+
+
+def model_against_loop(corner, band: int, control: float, source_edge: float, waves, spur: float) -> dict:
+    """The model fitted at the corner for the band, started from the loop's preset and first phase
+    error, against the loop's phase errors over the first 2 us and its spur."""
+    level = corner.vdd / 2
+    reference = measure.edges(waves["time"], waves["v(ref)"], level)
+    reference = reference[reference > source_edge]
+    _, errors = measure.phase_errors(reference, measure.edges(waves["time"], waves["v(fb)"], level))
+    if errors.size < two_run.SETTLING_CYCLES:
+        raise RunError(f"{errors.size} reference edges after the step, fewer than {two_run.SETTLING_CYCLES}")
+    errors = errors[:two_run.SETTLING_CYCLES]
+
+    # the loop bench's comparison, given the whole loop's start in place of the settling run's
+    start = SimpleNamespace(band=band, preset=control)
+    response = SimpleNamespace(errors=errors, first_error=float(errors[0]))
+    figures = two_run.model_comparison(corner, start, response, spur)
+    return {name: figures[name] for name in ("agreement_pct", "model_final_error_ps", "model_spur_dbc",
+                                             "spur_error_db")}
 
 
 def main() -> int:
@@ -186,7 +213,7 @@ def main() -> int:
         return two_run.main(corner)
     try:
         figures = loop_bench(corner)
-    except (RunError, measure.MeasureError) as error:
+    except (RunError, ModelError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
