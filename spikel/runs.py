@@ -72,12 +72,12 @@ SHORT_FALLBACK = "optran 1 1 1 1e-12 2e-12 0"
 SOLVERS = [
     ".options method=trap",
     ".options method=trap klu",
-    ".options method=trap itl1=500",
-    ".options method=trap klu gminsteps=50 srcsteps=50",
-    ".options method=trap gminsteps=50 srcsteps=50",
     # a 1 Tohm shunt at every node draws at most 2 pA, far below the pump's 8 uA units
     ".options method=trap rshunt=1e12",
     ".options method=trap klu rshunt=1e12",
+    ".options method=trap itl1=500",
+    ".options method=trap klu gminsteps=50 srcsteps=50",
+    ".options method=trap gminsteps=50 srcsteps=50",
 ]
 
 

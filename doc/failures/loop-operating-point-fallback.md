@@ -32,6 +32,9 @@ At ff_1v89_m40C, after the oscillator repair, the two-run loop bench's first tra
 back with all five settings (schematic, `signoff sim signoff/spikel.toml loop --corner
 ff_1v89_m40C`, 2026-12-21), so the bench failed. Run by hand on the same deck, gear integration,
 more iterations and finer gmin and source stepping also fell back, while `rshunt=1e12` converged
-with and without KLU. Two settings with that shunt now close the probe order. The shunt loads every
-node with 1 Tohm, at most 2 pA, which is far below the pump's 8 uA units and the filter's other
-leakage, and it is used only where no other setting converges.
+with and without KLU. Two settings with that shunt now follow the plain and KLU settings in the
+probe order, ahead of the others, which had not converged at that corner. The shunt loads every node
+with 1 Tohm, at most 2 pA, which is far below the pump's 8 uA units and the filter's other leakage,
+and it is used only where the plain and KLU settings do not converge. With the shunt last in the
+order, the probing took the fast corner's first transistor run to 324 s of CPU (schematic, loop
+bench, 2026-12-21), and the bench to 23.2 CPU minutes there.
