@@ -235,35 +235,31 @@ Built
    own lock point for 1000 MHz and the undisturbed run's ``spur_dbc``.
 
    These figures are from ``signoff sim signoff/spikel.toml loop --corner ...`` on 2026-12-21, all
-   schematic. The settling run's figure comes from the stand-ins, the others from the transistor
-   runs.
+   schematic, after the oscillator repair and the filter re-size. The settling run's figure comes from
+   the stand-ins, the others from the transistor runs.
 
    ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
    Corner           Band, V     ``settled_error_ps`` ``preset_shift_pct`` ``vco_mhz`` ``spur_dbc`` ``power_mw`` early, late mV ``correction_sign``
    ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
-   tt_1v80_25C      6, 0.76373  7.9                  0.24                 1003.97     -37.3        4.47         3.58, -3.56    0
-   ss_1v71_125C     7, 0.76542  14.3                 0.79                 1008.78     -43.7        4.01         5.94, -6.22    0
-   ff_1v89_m40C     5, 0.86428  12.7                 0.05                 1001.18     -36.5        5.07         2.48, -2.46    0
+   tt_1v80_25C      5, 1.0452   4.3                  -0.034               1000.10     -57.2        4.21         6.18, -6.04    0
+   ss_1v71_125C     7, 0.76423  8.2                  0.003                1000.38     -62.5        3.71         8.09, -8.34    0
+   ff_1v89_m40C     4, 0.98898  14.1                 -0.009               999.95      -62.7        4.77         4.61, -4.41    0
    ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
 
-   The output count misses 999 to 1001 MHz at every corner, and the start runs correct more than
-   0.1% at tt and ss. With the control voltage held, the ring's frequency still rises after the
-   start, so in the undisturbed runs ``fb`` is ahead of ``ref`` by 0.63 ns at tt, 1.40 ns at ss and
-   0.19 ns at ff after eight cycles (see the failure note on the two-run form).
+   Every row is met except ``agreement_pct``, which is 50.9, 34.9 and 55.3% at tt, ss and ff against
+   20. In the settling run the transistor pump makes no correction for the first two reference cycles
+   after the switch, while the model corrects from the first (at ss the errors read 981, 986 and 1014 ps
+   on the first three edges, against 981, 834 and 661 ps from the model), and the two responses are close
+   after that. The same model against the whole transistor loop agrees within 6.3% at ss (see
+   ``loop-full``), so the miss is in how the settling run starts. ``spur_error_db`` (17.9 to 25.9 dB)
+   is a stretch row: the ten-cycle runs hold 150 to 370 uV of ripple, against 55 uV in the whole loop
+   after 1 us of settling, whose spur lies within 3 dB of the model's.
 
-   The bench took these CPU minutes in the same runs, with other runs on the machine:
-
-   ================ ======== ============= =============== =======
-   Corner           Fit runs Settling run  Transistor runs Bench
-   ================ ======== ============= =============== =======
-   tt_1v80_25C      1.1      2.9           10.0            14.0
-   ss_1v71_125C     1.1      3.0           7.8             11.9
-   ff_1v89_m40C     1.0      3.1           10.1            14.2
-   ================ ======== ============= =============== =======
-
-   A transistor run of ten cycles took 2.0 to 3.7 minutes and a start run 0.7 to 1.3 minutes, and
-   the same deck took 1.7 minutes at a quieter moment. At tt and ss the start was run twice because
-   its frequency was 0.1% or more off. The bench's ``minutes`` is 25.
+   The bench took 13.5, 11.7 and 23.2 CPU minutes at tt, ss and ff in the same runs, with other runs on
+   the machine. The fit runs took 0.9 to 1.2 minutes, the settling run 3.1 to 5.2 and the transistor
+   runs 6.7 to 15.5. At ff the first transistor run probed the solver settings before the node shunt
+   converged (see the failure note on the operating point's fallback), which added about 4 minutes.
+   The bench's ``minutes`` is 40.
 
 ``loop-full`` (``scripts/characterise.py loop-full``, ``make loop-full``)
    The whole transistor loop at N = 20, settled and held on transistors. The script first runs the

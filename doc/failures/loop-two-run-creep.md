@@ -24,8 +24,9 @@ read 987.5 MHz over 5 to 10 ns, 1001.6 MHz over 20 to 25 ns and 1008.0 MHz over 
 runs over the 10 ns before the switch (about 20 to 30 ns), and the ring then keeps speeding up
 through the ten cycles, faster than the loop can follow.
 
-## Status
+## Fix
 
-Open. The fix belongs in the VCO's band bank. The bench corrects a start that is 0.1% or more off
-1000 MHz and prints the shift; it does not hide it. The settling run is not affected, because its
-stand-in oscillator follows the fitted curve.
+The fix was made in the VCO's band bank, whose off plates are now held (see the VCO note on
+floating band nodes). With it, the same bench gave `preset_shift_pct` of -0.034, 0.003 and -0.009
+and `vco_mhz` of 1000.10, 1000.38 and 999.95 at tt, ss and ff (schematic, `signoff sim`, 2026-12-21),
+so no start needed a second try and the output count is met at every corner.
