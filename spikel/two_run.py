@@ -42,6 +42,10 @@ NEAREST_POINT = 10e-3
 
 # settling run
 PHASE_STEP = 1e-9
+# The pump's cascode gate lines take about 150 ns to settle after the code comes on (schematic,
+# ss_1v71_125C, 2026-12-21), so the reference runs in step with fb for seven cycles before the
+# phase step.
+LEAD_IN_CYCLES = 7
 SETTLING_CYCLES = 100
 HOLD_CYCLES = 40
 SETTLING_MAX_STEP = 200e-12
@@ -481,6 +485,18 @@ def source_edge(begun: Start, error: float, clock_delay: float | None = None) ->
 
 # settling run
 
+def preset_shift(curve: TuningCurve, preset: float, control: float) -> float:
+    """The frequency at `control` against the preset's, as a fraction. The model starts from the
+    preset, so a shift of START_TOLERANCE or more fails the run."""
+    if not math.isfinite(control):
+        raise RunError(f"no control voltage at the phase step ({control})")
+    shift = curve(control) / curve(preset) - 1
+    if not abs(shift) < START_TOLERANCE:
+        raise RunError(f"vctrl is {control:.5f} V at the phase step, {shift:+.3%} from the preset "
+                       f"{preset:.5f} V in frequency, outside {START_TOLERANCE:.1%}")
+    return shift
+
+
 @dataclasses.dataclass
 class Settled:
     state: dict[str, float]
@@ -501,13 +517,16 @@ def settling_run(corner, fitted: StandIns) -> Settled:
         raise RunError(f"the stand-ins run at {begun.hertz / 1e6:.4f} MHz at {begun.control:.5f} V, "
                        f"against {fitted.curve(begun.control) / 1e6:.4f} MHz fitted")
 
-    # step the phase at the first clock edge and end just before a reference edge
-    first = source_edge(begun, PHASE_STEP)
-    stop = first + SETTLING_CYCLES / REF_HZ - 1e-9
-    print(f"  switch at {begun.switch_at * 1e9:.2f} ns, first clock edge at {first * 1e9:.2f} ns", flush=True)
+    # run the clock in step with fb while the pump settles, then step its phase
+    first = source_edge(begun, 0.0)
+    stepped = first + LEAD_IN_CYCLES / REF_HZ - PHASE_STEP
+    stop = stepped + SETTLING_CYCLES / REF_HZ - 1e-9
+    print(f"  switch and pump on at {begun.switch_at * 1e9:.2f} ns, first clock edge at {first * 1e9:.2f} ns, "
+          f"phase step at {stepped * 1e9:.2f} ns", flush=True)
     nodes = [f"v(xpll.{node})" for node in decks.PRESET_NODES]
     vectors = ["v(ref)", "v(fb)", *nodes]
-    deck = decks.loop(fitted.band, fitted.preset, begun.switch_at, first, MODULUS, state=state, pump_on=begun.switch_at)
+    deck = decks.loop(fitted.band, fitted.preset, begun.switch_at, first, MODULUS, state=state,
+                      pump_on=begun.switch_at, lead_in=LEAD_IN_CYCLES, advance=PHASE_STEP)
     folder = timed_run(corner, "settling", deck + transient(stop, vectors, SETTLING_MAX_STEP, ".options trtol=1"),
                        "settling")
     waves = measure.read_wrdata(folder / "waves.txt")
@@ -515,13 +534,21 @@ def settling_run(corner, fitted: StandIns) -> Settled:
 
     # phase error at every reference edge after the step
     reference = measure.edges(time, waves["v(ref)"], level)
-    reference = reference[reference > first]
+    reference = reference[reference > stepped]
+    if not reference.size:
+        raise RunError(f"no reference edge after the phase step in {folder}")
+
+    # control voltage at the step against the preset
+    control = float(np.interp(reference[0], time, waves["v(xpll.vctrl)"]))
+    shift = preset_shift(fitted.curve, fitted.preset, control)
+    print(f"  vctrl at the first stepped edge {control:.5f} V, {shift:+.3%} from the preset in frequency",
+          flush=True)
     _, errors = measure.phase_errors(reference, measure.edges(time, waves["v(fb)"], level))
     if errors.size != SETTLING_CYCLES:
         raise RunError(f"{errors.size} reference edges after the step, not {SETTLING_CYCLES}")
 
     # delay from the clock source's mid-point to ref, through the mux's clock input
-    sources = first + EDGE / 2 + np.arange(SETTLING_CYCLES) / REF_HZ
+    sources = stepped + EDGE / 2 + np.arange(SETTLING_CYCLES) / REF_HZ
     return Settled(
         state={node: float(waves[f"v(xpll.{node})"][-1]) for node in decks.PRESET_NODES},
         errors=errors,

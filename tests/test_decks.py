@@ -1,14 +1,16 @@
 # Deck pieces and corner names
 
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from header import header, parse  # noqa: E402
 
-from spikel import decks  # noqa: E402
+from spikel import decks, measure  # noqa: E402
 
 
 def test_band_bits_are_a_thermometer_from_the_bottom():
@@ -67,3 +69,29 @@ def test_loop_deck_holds_the_pump_off_until_told():
     assert "vsrc_cp1 src_cp1 0 pwl(0 0 5.0000e-08 0 5.0100e-08 {vdd})" in body
     assert "vsrc_cal" not in body
     assert "v(xpll.cpout)=0.700000" in body and "v(xpll.xfilter.r3b)=0.750000" in body
+
+
+def test_loop_deck_keeps_a_plain_clock_without_a_lead_in():
+    body = decks.loop(band=6, preset=0.8, switch_at=50e-9, ref_delay=60e-9)
+    assert "vsrc_clock src_clock 0 pulse(0 {vdd} 6.000000e-08 1.500e-10 1.500e-10 9.850000e-09 2.000000e-08)" in body
+
+
+def test_clock_steps_earlier_after_its_lead_in(tmp_path):
+    print("two edges from 10 ns, then the phase 1 ns earlier, run in ngspice")
+    body = decks.loop(band=6, preset=0.8, switch_at=5e-9, ref_delay=10e-9, lead_in=2, advance=1e-9)
+    source = next(line for line in body.splitlines() if line.startswith("vsrc_clock "))
+    deck = "\n".join(["clock source", ".param vdd=1.8", source, "r1 src_clock 0 1k", ".control",
+                      "tran 10p 130n", "wrdata clock.txt v(src_clock)", ".endc", ".end"])
+    (tmp_path / "clock.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, check=True)
+    data = np.loadtxt(tmp_path / "clock.txt")
+    rising = measure.edges(data[:, 0], data[:, 1], 0.9)
+    expected = np.array([10, 30, 49, 69, 89, 109, 129]) * 1e-9 + 75e-12
+    assert rising == pytest.approx(expected, abs=2e-12)
+
+
+def test_clock_refuses_a_step_that_does_not_fit():
+    with pytest.raises(ValueError):
+        decks.clock_source(10e-9, lead_in=3, advance=-1e-9)
+    with pytest.raises(ValueError):
+        decks.clock_source(10e-9, lead_in=3, advance=12e-9)

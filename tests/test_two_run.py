@@ -165,3 +165,21 @@ def test_resumed_deck_takes_the_written_state_in_place_of_the_presets():
                                  ".ic v(vdd) = 1.8"]
     assert "uic" in two_run.transient(100e-9, ["v(fb)"], resumed=True)
     assert "wrnodev state.txt" in two_run.transient(100e-9, ["v(fb)"], dump_at=20e-9)
+
+
+def test_preset_shift_in_frequency_either_way():
+    print("640 MHz/V through 1 GHz at 0.762 V, vctrl 1 mV either side and 1.6 mV above")
+    volts = [0.5, 0.7, 0.762, 0.9, 1.2]
+    curve = two_run.TuningCurve(volts, [1e9 + 640e6 * (v - 0.762) for v in volts])
+    assert two_run.preset_shift(curve, 0.762, 0.763) == pytest.approx(6.4e-4, rel=1e-6)
+    assert two_run.preset_shift(curve, 0.762, 0.761) == pytest.approx(-6.4e-4, rel=1e-6)
+    with pytest.raises(RunError):
+        two_run.preset_shift(curve, 0.762, 0.7636)
+    with pytest.raises(RunError):
+        two_run.preset_shift(curve, 0.762, 0.7604)
+
+
+def test_preset_shift_refuses_a_missing_voltage():
+    curve = two_run.TuningCurve(VOLTS, HERTZ)
+    with pytest.raises(RunError):
+        two_run.preset_shift(curve, 0.85, float("nan"))
