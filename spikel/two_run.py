@@ -537,15 +537,15 @@ def settling_run(corner, fitted: StandIns) -> Settled:
     reference = reference[reference > stepped]
     if not reference.size:
         raise RunError(f"no reference edge after the phase step in {folder}")
+    _, errors = measure.phase_errors(reference, measure.edges(time, waves["v(fb)"], level))
+    if errors.size != SETTLING_CYCLES:
+        raise RunError(f"{errors.size} reference edges after the step, not {SETTLING_CYCLES}")
 
     # control voltage at the step against the preset
     control = float(np.interp(reference[0], time, waves["v(xpll.vctrl)"]))
     shift = preset_shift(fitted.curve, fitted.preset, control)
     print(f"  vctrl at the first stepped edge {control:.5f} V, {shift:+.3%} from the preset in frequency",
           flush=True)
-    _, errors = measure.phase_errors(reference, measure.edges(time, waves["v(fb)"], level))
-    if errors.size != SETTLING_CYCLES:
-        raise RunError(f"{errors.size} reference edges after the step, not {SETTLING_CYCLES}")
 
     # delay from the clock source's mid-point to ref, through the mux's clock input
     sources = stepped + EDGE / 2 + np.arange(SETTLING_CYCLES) / REF_HZ
