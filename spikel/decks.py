@@ -90,28 +90,32 @@ def oscillator(band: int, control: float, stepped: str | None = None, step_at: f
     ] + ([f".ic v({KICK_NODE})=0"] if kick else []))
 
 
-def clock_source(first: float, lead_in: int = 0, advance: float = 0.0, edge: float = 150e-12) -> str:
-    """The 50 MHz reference source, its first edge at `first`. After lead_in edges the phase
-    steps `advance` earlier, and the waveform repeats one period from there."""
+def clock_source(first: float, lead_in: int = 0, advance: float = 0.0, stepped_edges: int = 0,
+                 edge: float = 150e-12) -> str:
+    """The 50 MHz reference source, its first edge at `first`. With lead_in, the phase steps
+    `advance` earlier after lead_in edges, stepped_edges more follow, and the source then stays low."""
     high = REF_PERIOD / 2 - edge
     if not lead_in:
         return f"vsrc_clock src_clock 0 pulse(0 {{vdd}} {first:.6e} {edge:.3e} {edge:.3e} {high:.6e} {REF_PERIOD:.6e})"
-    if not 0 <= advance < REF_PERIOD / 2 - edge or lead_in < 0:
-        raise ValueError(f"a step of {advance:.3e} s after {lead_in} edges does not fit the clock")
+    if lead_in < 0 or stepped_edges < 1 or not 0 <= advance < REF_PERIOD / 2 - edge:
+        raise ValueError(f"a step of {advance:.3e} s after {lead_in} edges, with {stepped_edges} after it, "
+                         "does not fit the clock")
 
-    # list each edge, then repeat the first stepped period
-    starts = [first + k * REF_PERIOD for k in range(lead_in)] + [first + lead_in * REF_PERIOD - advance]
+    # list every edge
+    # A repeated pwl (r=) put one stepped edge 43 ps early at tt_1v80_25C, 1.4 us into the
+    # settling run, so every corner is written out.
+    starts = [first + k * REF_PERIOD for k in range(lead_in)]
+    starts += [first + k * REF_PERIOD - advance for k in range(lead_in, lead_in + stepped_edges)]
     points = ["0 0"]
     for start in starts:
         points += [f"{start:.6e} 0", f"{start + edge:.6e} {{vdd}}", f"{start + edge + high:.6e} {{vdd}}",
                    f"{start + 2 * edge + high:.6e} 0"]
-    points.append(f"{starts[-1] + REF_PERIOD:.6e} 0")
-    return f"vsrc_clock src_clock 0 pwl({' '.join(points)}) r={starts[-1]:.6e}"
+    return f"vsrc_clock src_clock 0 pwl({' '.join(points)})"
 
 
 def loop(band: int, preset: float, switch_at: float, ref_delay: float, modulus: int = 10,
          state: dict[str, float] | None = None, pump_on: float | None = None, lead_in: int = 0,
-         advance: float = 0.0) -> str:
+         advance: float = 0.0, stepped_edges: int = 0) -> str:
     """The whole transistor loop at a preset band and control voltage.
 
     cal is held for the first CAL_HOLD so that the detector leaves the operating point in reset.
@@ -122,7 +126,7 @@ def loop(band: int, preset: float, switch_at: float, ref_delay: float, modulus: 
     state gives each filter node its own preset. With pump_on, the pump's code stays at zero until
     then and cal is not held, so the filter keeps its preset while the oscillator and the counter
     start. With lead_in, the clock's first lead_in edges come at its period from ref_delay, and
-    every later edge comes `advance` earlier."""
+    the stepped_edges after them come `advance` earlier (see clock_source)."""
     codes = binary_bits("cp", modulus)
     nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "clk_out": "clk_out", "fb": "fb",
             "above": "above", "below": "below", "cal": "cal",
@@ -139,7 +143,7 @@ def loop(band: int, preset: float, switch_at: float, ref_delay: float, modulus: 
         ties(),
         *drivers,
         "* reference: the divider's output until the switch, then the clock",
-        clock_source(ref_delay, lead_in, advance),
+        clock_source(ref_delay, lead_in, advance, stepped_edges),
         f"vsrc_select select 0 pwl(0 0 {switch_at:.6e} 0 {switch_at + 100e-12:.6e} {{vdd}})",
         f"xmux fb_logic src_clock select 0 0 vdrv vdrv src_ref {MUX}",
         f"xdrv_ref src_ref 0 0 vdrv vdrv ref {CLOCK_BUFFER}",

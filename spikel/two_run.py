@@ -526,7 +526,8 @@ def settling_run(corner, fitted: StandIns) -> Settled:
     nodes = [f"v(xpll.{node})" for node in decks.PRESET_NODES]
     vectors = ["v(ref)", "v(fb)", *nodes]
     deck = decks.loop(fitted.band, fitted.preset, begun.switch_at, first, MODULUS, state=state,
-                      pump_on=begun.switch_at, lead_in=LEAD_IN_CYCLES, advance=PHASE_STEP)
+                      pump_on=begun.switch_at, lead_in=LEAD_IN_CYCLES, advance=PHASE_STEP,
+                      stepped_edges=SETTLING_CYCLES + 1)
     folder = timed_run(corner, "settling", deck + transient(stop, vectors, SETTLING_MAX_STEP, ".options trtol=1"),
                        "settling")
     waves = measure.read_wrdata(folder / "waves.txt")

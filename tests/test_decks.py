@@ -77,21 +77,25 @@ def test_loop_deck_keeps_a_plain_clock_without_a_lead_in():
 
 
 def test_clock_steps_earlier_after_its_lead_in(tmp_path):
-    print("two edges from 10 ns, then the phase 1 ns earlier, run in ngspice")
-    body = decks.loop(band=6, preset=0.8, switch_at=5e-9, ref_delay=10e-9, lead_in=2, advance=1e-9)
+    print("two edges from 10 ns, then five 1 ns earlier, run in ngspice")
+    body = decks.loop(band=6, preset=0.8, switch_at=5e-9, ref_delay=10e-9, lead_in=2, advance=1e-9,
+                      stepped_edges=5)
     source = next(line for line in body.splitlines() if line.startswith("vsrc_clock "))
     deck = "\n".join(["clock source", ".param vdd=1.8", source, "r1 src_clock 0 1k", ".control",
-                      "tran 10p 130n", "wrdata clock.txt v(src_clock)", ".endc", ".end"])
+                      "tran 1n 190n 0 1n", "wrdata clock.txt v(src_clock)", ".endc", ".end"])
     (tmp_path / "clock.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, check=True)
     data = np.loadtxt(tmp_path / "clock.txt")
     rising = measure.edges(data[:, 0], data[:, 1], 0.9)
     expected = np.array([10, 30, 49, 69, 89, 109, 129]) * 1e-9 + 75e-12
+    assert data[-1, 1] == pytest.approx(0, abs=1e-9)
     assert rising == pytest.approx(expected, abs=2e-12)
 
 
 def test_clock_refuses_a_step_that_does_not_fit():
     with pytest.raises(ValueError):
-        decks.clock_source(10e-9, lead_in=3, advance=-1e-9)
+        decks.clock_source(10e-9, lead_in=3, advance=-1e-9, stepped_edges=4)
     with pytest.raises(ValueError):
-        decks.clock_source(10e-9, lead_in=3, advance=12e-9)
+        decks.clock_source(10e-9, lead_in=3, advance=12e-9, stepped_edges=4)
+    with pytest.raises(ValueError):
+        decks.clock_source(10e-9, lead_in=3, advance=1e-9)
