@@ -190,10 +190,15 @@ Built
    the filter keeps its preset while the loop starts. A start run of 55 ns places the switch 1 ns
    after an ``fb`` falling edge past 20 ns, and it checks that the stand-ins run at the fitted
    frequency. The pump's code comes on at the switch through kit buffers, and the 50 MHz clock's
-   first edge reaches the detector 1 ns ahead of ``fb``. The run lasts 100 reference cycles (2 us)
-   from that edge and ends 1 ns before the next one. ``settled_error_ps`` is the largest phase error
-   over its last 40 cycles. The run uses ``trtol=1`` and a 200 ps step cap. Against a 25 ps cap,
-   every phase error of the run read within 4.3 ps (tt, schematic).
+   first edge reaches the detector in step with ``fb``. The clock stays in step for seven cycles,
+   because the pump's cascode bias lines take about 150 ns to settle after its code changes (see the
+   failure note on the pump's code turn-on). Its eighth edge then comes 1 ns early, which is the
+   phase step. The control voltage at that edge must be within 0.1% of the preset in frequency,
+   read from the tuning curve, or the run fails, because the model starts from the preset. The run
+   lasts 100 reference cycles (2 us) from the step and ends 1 ns before the next edge.
+   ``settled_error_ps`` is the largest phase error over its last 40 cycles. The run uses
+   ``trtol=1`` and a 200 ps step cap. Against a 25 ps cap, every phase error of the run read within
+   4.3 ps (tt, schematic).
 
    *Transistor runs.* Every block of ``spikel_pll`` runs on transistors from the settling run's
    final filter voltages, at its band, with the same start. A start run gives the switch, the ``fb``
@@ -202,7 +207,9 @@ Built
    from 1000 MHz, the whole filter is moved by the error over Kv and the start is run again. Three
    runs follow, each ten reference cycles long with the start-up in the first two. In the undisturbed
    run the clock is placed so that ``ref`` leads ``fb`` by the settling run's final error, and the
-   other two runs move it 300 ps early and 300 ps late.
+   other two runs move it 300 ps early and 300 ps late. These runs have no lead-in, so the pump's
+   code comes on 8 to 10 ns before their first compared edge and their cycles fall while its bias
+   lines still settle.
 
    The start run writes the voltage of every node at 20 ns (ngspice's ``wrnodev``), before the
    switch, and the three runs go on from that state with ``uic``. They make no operating point and do

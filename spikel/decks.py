@@ -102,8 +102,9 @@ def clock_source(first: float, lead_in: int = 0, advance: float = 0.0, stepped_e
                          "does not fit the clock")
 
     # list every edge
-    # A repeated pwl (r=) put one stepped edge 43 ps early at tt_1v80_25C, 1.4 us into the
-    # settling run, so every corner is written out.
+    # Every corner is written out because with a repeated pwl (r=) one ref edge came 43 ps before
+    # the others, 1.4 us into the settling run at tt_1v80_25C, where the step fell to 1 ps at the
+    # source's edge.
     starts = [first + k * REF_PERIOD for k in range(lead_in)]
     starts += [first + k * REF_PERIOD - advance for k in range(lead_in, lead_in + stepped_edges)]
     points = ["0 0"]
