@@ -296,9 +296,9 @@ Built
    The runs recorded below were made with 1 us of settling, so their 91 reference cycles were compared
    by hand with the same code cut to that length.
 
-   A corner takes 38 to 41 minutes of CPU when run by hand with up to seven other runs on the machine,
-   and 56 to 68 minutes under ``signoff run`` with eight runs on eight cores (schematic runs of
-   2026-12-20). It is not a CI bench, and its figures are recorded with the date of the run.
+   A corner takes 44 to 54 minutes of CPU when run by hand with up to eight other runs on the machine
+   (schematic runs of 2026-12-21, after the oscillator repair). It is not a CI bench, and its figures
+   are recorded in the README with the date of the run.
 
 ``model`` (``scripts/characterise.py model``)
    The block runs that fit the loop model, the fit, and the model's loop figures at one corner:

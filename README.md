@@ -81,7 +81,25 @@ switch's turn-on at each corner (58.7 ps at ss, UP switch at 0.40 V, from the tu
 
 ### Transistor loop at N = 20 (loop bench, two runs)
 
-LOOP_SECTION
+Runs of `signoff sim signoff/spikel.toml loop --corner NAME` on 2026-12-21, schematic. The settling
+run (detector, pump, filter, bias and window comparator on transistors, the oscillator and dividers
+as stand-ins fitted at the corner) settles a 1 ns phase step and gives the settled error and the
+agreement with the model. Three ten-cycle runs with every block on transistors then start from its
+final state and give the output count, spur, power and the sign of the correction.
+
+| Corner | Band, preset (V) | Settled error (ps), settling run | Output (MHz), transistor run | Spur (dBc), transistor run | Power (mW), transistor run | Wrong-sign runs | Agreement with the model (%) |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_25C | 5, 1.0452 | 4.3 | 1000.10 | -57.2 | 4.21 | 0 | 50.9 (not met) |
+| ss_1v71_125C | 7, 0.76423 | 8.2 | 1000.38 | -62.5 | 3.71 | 0 | 34.9 (not met) |
+| ff_1v89_m40C | 4, 0.98898 | 14.1 | 999.95 | -62.7 | 4.77 | 0 | 55.3 (not met) |
+
+The limits are 200 ps, 999 to 1001 MHz, -32 dBc, 16 mW (at the typical corner), no wrong-sign run
+and 20%. The agreement misses because the settling run's transistor pump makes no correction for the
+first two reference cycles after the switch, while the model corrects from the first; after that the
+responses are close, and the same model agrees with the whole transistor loop within 2.2 to 9.9%
+(below). The spur is an estimate from the ripple on `vctrl` at 50 MHz and the measured Kv, with the
+schematic pump, not a drawn one. The ten-cycle runs still carry start-up ripple, so these spurs lie 15
+to 20 dB above the whole loop's.
 
 ### Loop model and logic (model bench)
 
@@ -118,7 +136,23 @@ a legal N.
 
 ### The whole transistor loop (make loop-full)
 
-LOOPFULL_SECTION
+`make loop-full CORNER=NAME` runs the loop of the plan's first form: every block on transistors at
+N = 20, a 1 ns step from a preset within 0.05%, 1 us of settling and 40 held cycles. It is not a CI
+bench. Runs of 2026-12-21, schematic, one corner a run with up to eight other simulations on the
+machine. The agreement and the spur error compare the model, fitted at the corner and started from
+the same preset and first error, over the run's first 90 reference cycles (1.8 us); they were computed
+afterwards from the runs' waveforms with the function that `loop-full` now calls itself, cut to the
+90 cycles that these runs hold (the target now settles 1.2 us, so that 100 cycles are compared).
+
+| Corner | Band, preset (V) | Settled error (ps) | Output (MHz) | Spur (dBc) | Power (mW) | Agreement with the model (%) | Model's spur against it (dB) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_25C | 5, 1.05001 | 2.8 | 999.998 | -75.9 | 4.20 | 2.2 | 7.2 | 51.5 |
+| ss_1v71_125C | 7, 0.77901 | 12.2 | 1000.01 | -77.4 | 3.70 | 6.3 | 2.9 | 44.1 |
+| ff_1v89_m40C | 4, 0.98917 | 11.1 | 999.999 | -80.5 | 4.75 | 9.9 | 4.6 | 54.0 |
+
+Every limit is met at every corner. At ff the first attempt failed when no solver setting kept the
+filter's preset through the operating point; with the node shunt added to the probe order (see the
+failure note on the operating point's fallback) the second attempt ran, and its CPU is given.
 
 ### Plots
 
