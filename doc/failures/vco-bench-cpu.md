@@ -24,6 +24,8 @@ the creep take about two thirds of the time.
 | a 60 ps step cap, step set by the truncation error | 38% faster per microsecond, but the frequency reads 0.8% low and a settled ring shows 0.09% of creep |
 | 40 ps steps for the creep runs | 20% faster; edges scatter by 3 to 7 ps rms, so a 20 ns window reads up to 0.06% off |
 | the bank cut from four to two parts a unit | about 160 transistors fewer in the deck than the first cut (about 420) |
+| the creep run split in three: the middle 50 to 930 ns, which no window reads, at about 25 steps a cycle, then the late 70 ns restarted from its node voltages at the band's step | 8.2 to 7.1 CPU minutes at ss_1v71_125C and 125 C, but 10.3 to 11.4 at ff_1v89_m40C and -40 C, where band 7 at about 1.45 GHz gains nothing from coarser steps (7.9 iterations a step at 40 ps against 4.7 at 20 ps); every figure within 0.01% of creep and 0.2% of Kv. Not kept, because it saves nothing at the corner that costs most |
+| `.options sparse`, looser `abstol` and `vntol`, step caps of 60 and 80 ps | 0 to 5% fewer iterations; above 40 ps the truncation error still holds band 7's step near 37 ps |
 
 ## Status
 
