@@ -242,31 +242,26 @@ Built
    own lock point for 1000 MHz and the undisturbed run's ``spur_dbc``.
 
    These figures are from ``signoff sim signoff/spikel.toml loop --corner ...`` on 2026-12-21, all
-   schematic, after the oscillator repair and the filter re-size. The settling run's figure comes from
-   the stand-ins, the others from the transistor runs.
+   schematic, after the oscillator repair, the filter re-size and the settling run's lead-in. The
+   settling run's figures come from the stand-ins, the others from the transistor runs.
 
-   ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
-   Corner           Band, V     ``settled_error_ps`` ``preset_shift_pct`` ``vco_mhz`` ``spur_dbc`` ``power_mw`` early, late mV ``correction_sign``
-   ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
-   tt_1v80_25C      5, 1.0452   4.3                  -0.034               1000.10     -57.2        4.21         6.18, -6.04    0
-   ss_1v71_125C     7, 0.76423  8.2                  0.003                1000.38     -62.5        3.71         8.09, -8.34    0
-   ff_1v89_m40C     4, 0.98898  14.1                 -0.009               999.95      -62.7        4.77         4.61, -4.41    0
-   ================ =========== ==================== ==================== =========== ============ ============ ============== ===================
+   ================ =========== ==================== ================= ==================== =========== ============ ============ ============== ===================
+   Corner           Band, V     ``settled_error_ps`` ``agreement_pct`` ``preset_shift_pct`` ``vco_mhz`` ``spur_dbc`` ``power_mw`` early, late mV ``correction_sign``
+   ================ =========== ==================== ================= ==================== =========== ============ ============ ============== ===================
+   tt_1v80_25C      5, 1.0452   4.5                  5.1               -0.026               1000.10     -56.9        4.21         6.19, -6.04    0
+   ss_1v71_125C     7, 0.76423  6.9                  6.8               0.004                1000.37     -62.7        3.71         8.09, -8.33    0
+   ff_1v89_m40C     4, 0.98898  11.6                 2.4               -0.008               999.96      -63.3        4.77         4.62, -4.42    0
+   ================ =========== ==================== ================= ==================== =========== ============ ============ ============== ===================
 
-   Every row is met except ``agreement_pct``, which is 50.9, 34.9 and 55.3% at tt, ss and ff against
-   20. In the settling run the transistor pump makes no correction for the first two reference cycles
-   after the switch, while the model corrects from the first (at ss the errors read 981, 986 and 1014 ps
-   on the first three edges, against 981, 834 and 661 ps from the model), and the two responses are close
-   after that. The same model against the whole transistor loop agrees within 6.3% at ss (see
-   ``loop-full``), so the miss is in how the settling run starts. ``spur_error_db`` (17.9 to 25.9 dB)
-   is a stretch row: the ten-cycle runs hold 150 to 370 uV of ripple, against 55 uV in the whole loop
-   after 1 us of settling, whose spur lies within 3 dB of the model's.
+   Every row is met. Without the lead-in, the same bench read 50.9, 34.9 and 55.3% of agreement,
+   because the pump made no correction on the first two stepped edges. ``spur_error_db`` (17.7 to 26.2
+   dB) misses its stretch row: the ten-cycle runs hold 140 to 390 uV of ripple, taken while the pump's
+   bias still settles, against 19 to 55 uV in the whole loop after 1 us of settling, whose spur lies
+   within 2.9 to 7.2 dB of the model's (see ``loop-full``).
 
-   The bench took 13.5, 11.7 and 23.2 CPU minutes at tt, ss and ff in the same runs, with other runs on
-   the machine. The fit runs took 0.9 to 1.2 minutes, the settling run 3.1 to 5.2 and the transistor
-   runs 6.7 to 15.5. At ff the first transistor run probed the solver settings before the node shunt
-   converged (see the failure note on the operating point's fallback), which added about 4 minutes.
-   The bench's ``minutes`` is 40.
+   The bench took 11.6, 13.7 and 14.8 CPU minutes at tt, ss and ff in the same runs, with other runs
+   on the machine. At ff the first transistor run probes the solver settings before the node shunt
+   converges (see the failure note on the operating point's fallback). The bench's ``minutes`` is 40.
 
 ``loop-full`` (``scripts/characterise.py loop-full``, ``make loop-full``)
    The whole transistor loop at N = 20, settled and held on transistors. The script first runs the

@@ -104,7 +104,8 @@ Findings on the plan
      - The ``loop`` script measures the oscillator at the preset band near the expected voltage and
        presets to N × 50 MHz within 0.1%.
      - ``loop`` (preset within 0.05%, printed)
-     - covered
+     - covered: ``agreement_pct`` 5.1, 6.8 and 2.4% at tt, ss and ff (loop bench, schematic, 2026-12-21),
+       and 2.2 to 9.9% against the whole transistor loop (``make loop-full``)
 
 Findings after the first loop
 -----------------------------
@@ -129,7 +130,8 @@ was read again for faults in ordinary operation, at limits and mode changes, and
      - Every off plate is held at a defined level (the removed parts' gates rest at ``vkeep``).
      - project row ``creep`` (oscillator bench); ``lock`` at every corner
      - covered: creep at most 0.035% from 30 ns to 1 us at every corner and temperature end (oscillator
-       bench, schematic, 2026-12-21); ``lock`` is LOCK_FIGURES
+       bench, schematic, 2026-12-21); ``lock`` is met at every corner, 4.5, 6.9 and 11.6 ps at tt, ss and ff (loop bench's settling run,
+       schematic, 2026-12-21), and 2.8 to 12.2 ps in the whole transistor loop (``make loop-full``)
    * - 11
      - Kv from about 106 MHz/V (ss, 125 C, window top) to 855 MHz/V (ff, -40 C), so the bandwidth spread
        is several times what the rows allow.
@@ -186,7 +188,10 @@ was read again for faults in ordinary operation, at limits and mode changes, and
      - major
      - Three ten-cycle runs from the settled state: undisturbed, and the reference 300 ps early and late.
      - project row ``correction_sign``; ``frequency``, ``spur``, ``power``
-     - covered: CORRECTION_FIGURES
+     - covered: no wrong-sign run at any corner; the control voltage moved by 4.6 to 8.1 mV against each
+       300 ps move (loop bench, schematic, 2026-12-21). The three runs start 8 to 10 ns after the pump's
+       code turns on, while its bias lines still settle, so their spur is not yet a figure the model can
+       be judged against
    * - 18
      - Kv/f of 0.30 to 0.45 per volt spreads the crossover 3.06 to 1, more than the 2.92 to 1 of the
        1.2 to 3.5 MHz target.

@@ -89,17 +89,17 @@ final state and give the output count, spur, power and the sign of the correctio
 
 | Corner | Band, preset (V) | Settled error (ps), settling run | Output (MHz), transistor run | Spur (dBc), transistor run | Power (mW), transistor run | Wrong-sign runs | Agreement with the model (%) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 5, 1.0452 | 4.3 | 1000.10 | -57.2 | 4.21 | 0 | 50.9 (not met) |
-| ss_1v71_125C | 7, 0.76423 | 8.2 | 1000.38 | -62.5 | 3.71 | 0 | 34.9 (not met) |
-| ff_1v89_m40C | 4, 0.98898 | 14.1 | 999.95 | -62.7 | 4.77 | 0 | 55.3 (not met) |
+| tt_1v80_25C | 5, 1.0452 | 4.5 | 1000.10 | -56.9 | 4.21 | 0 | 5.1 |
+| ss_1v71_125C | 7, 0.76423 | 6.9 | 1000.37 | -62.7 | 3.71 | 0 | 6.8 |
+| ff_1v89_m40C | 4, 0.98898 | 11.6 | 999.96 | -63.3 | 4.77 | 0 | 2.4 |
 
 The limits are 200 ps, 999 to 1001 MHz, -32 dBc, 16 mW (at the typical corner), no wrong-sign run
-and 20%. The agreement misses because the settling run's transistor pump makes no correction for the
-first two reference cycles after the switch, while the model corrects from the first; after that the
-responses are close, and the same model agrees with the whole transistor loop within 2.2 to 9.9%
-(below). The spur is an estimate from the ripple on `vctrl` at 50 MHz and the measured Kv, with the
-schematic pump, not a drawn one. The ten-cycle runs still carry start-up ripple, so these spurs lie 15
-to 20 dB above the whole loop's.
+and 20%, so every row is met. The pump's bias lines take about 150 ns to settle after its code turns
+on, so the settling run keeps the clock in step with `fb` for seven cycles before the step. The
+ten-cycle transistor runs do not wait for it, so their ripple and spur carry that settling and lie 15
+to 20 dB above the whole loop's; the stretch row on the model's spur prediction is not met on them.
+The spur is an estimate from the ripple on `vctrl` at 50 MHz and the measured Kv, with the schematic
+pump, not a drawn one.
 
 ### Loop model and logic (model bench)
 
@@ -116,8 +116,9 @@ in cocotb (Verilator) closed around that model.
 
 The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns. The least bandwidth at ss is
 1.0008 MHz, just over the limit and short of the plan's 1.2 MHz. The model's spur is the analytical
-ripple model's and leaves out the pump's charge sharing, which is why it lies 18 to 26 dB below the
-transistor runs' (the stretch row on the spur prediction is not met). The ramps at each corner made
+ripple model's. It lies 2.9 to 7.2 dB below the whole transistor loop's after 1 us of settling
+(`make loop-full`, below), and 18 to 26 dB below the loop bench's ten-cycle runs, which carry the
+pump's bias settling. The ramps at each corner made
 every band step predicted for them, both ways, including the largest step in use there (6 and 7 at
 tt and ss, 5 and 6 at ff, where band 7 never locks inside the window).
 
