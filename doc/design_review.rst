@@ -148,7 +148,8 @@ was read again for faults in ordinary operation, at limits and mode changes, and
      - critical
      - The two-run form in CI, the whole loop as a make target.
      - CPU table in the README, CI time
-     - covered: the ``loop`` bench takes 12 to 14 CPU minutes a corner (``signoff sim``, 2026-12-21)
+     - covered: the ``loop`` bench took 10.3 to 14.9 CPU minutes a corner in a clean clone's CI run of
+       2026-12-21, whose whole run took 180.7 CPU minutes
    * - 13
      - The detector's reset path gives whatever overlap the flip-flops' reset time gives, so at ss a switch
        that has not fully turned on leaves a dead zone.

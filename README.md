@@ -166,7 +166,23 @@ from `make loop-full` at tt_1v80_25C. `scripts/band_step.py` draws `doc/plots/ba
 
 ### CPU time
 
-CPU_SECTION
+CPU minutes of each bench as it printed them, in a clean clone's `.ci/run` with an empty HOME on
+2026-12-21 (8 cores; all benches ran at once). The whole run took 180.7 CPU minutes and 27.8 minutes
+of wall time, and it ended SIGNOFF OPEN with exit 0.
+
+| Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | Budget a corner |
+|---|---|---|---|---|
+| oscillator, -40 °C and 125 °C | 8.8 + 7.7 | 7.9 + 7.1 | 9.9 + 8.2 | 8 |
+| pump, nominal and 20 samples | 8.5 | 9.3 | 11.0 | 12 |
+| loop | 10.7 | 10.3 | 14.9 | 15 |
+| model, with its logic runs | 8.9 | 9.1 | 9.3 | 10 |
+| logic (at tt only) | 5.0 | | | 10 |
+| fault `circuit_model` (model bench) | 8.9 | 9.0 | 8.8 | |
+| fault `relock_rule` (logic bench) | 5.2 | | | |
+
+The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
+about 1.5. The oscillator bench is over its budget at every corner (see the failure note on the
+oscillator bench's CPU). The loop bench at ff includes the solver probing of its first transistor run.
 
 ## Using it
 
