@@ -3,8 +3,9 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: venv test lint logic loop loop-full model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test lint logic loop loop-full model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
 
 # set up the Python environment
 venv: .venv/.installed
@@ -71,6 +72,13 @@ band-step: venv
 # the preset path from 0 V
 preset: venv
 	$(PYTHON) scripts/run_deck.py benches/blocks/preset.sp --corner $(CORNER)
+
+# draw pfd_cp in Magic and write build/layout/pfd_cp.gds
+# (Magic exits 0 after a script error, so the target checks that the GDS was written)
+layout:
+	rm -f build/layout/pfd_cp.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pfd_cp.tcl </dev/null
+	test -s build/layout/pfd_cp.gds
 
 signoff: venv
 	signoff run signoff/spikel.toml

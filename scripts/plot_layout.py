@@ -1,0 +1,60 @@
+"""Plot of the drawn pfd_cp from its GDS."""
+
+import argparse
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# GDS layer, fill colour and whether it is drawn, bottom to top
+LAYERS = [
+    ((64, 20), 0x9ec5e8, "nwell"),
+    ((65, 20), 0x3cb043, "diff"),
+    ((66, 20), 0xd03030, "poly"),
+    ((67, 20), 0x8a6fd1, "li1"),
+    ((68, 20), 0x2060d0, "met1"),
+    ((69, 20), 0xd040c0, "met2"),
+    ((70, 20), 0x20b0b0, "met3"),
+    ((71, 20), 0xe0a020, "met4"),
+    ((89, 44), 0x606060, "capm"),
+]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", default="build/layout/pfd_cp.gds")
+    parser.add_argument("--out", default="doc/plots/pfd_cp_layout.png")
+    parser.add_argument("--width", type=int, default=900)
+    args = parser.parse_args()
+
+    print(f"plot_layout: reading {args.gds}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(args.gds, True)
+    layout = view.cellview(index).layout()
+    top = layout.top_cell()
+    if top is None or top.name != "pfd_cp":
+        sys.exit(f"plot_layout: top cell is not pfd_cp in {args.gds}")
+    view.clear_layers()
+    for (layer, datatype), colour, name in LAYERS:
+        props = lay.LayerProperties()
+        props.source = f"{layer}/{datatype}@{index + 1}"
+        props.name = name
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 1
+        props.transparent = True
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+
+    box = top.dbbox()
+    height = int(args.width * box.height() / box.width())
+    view.save_image(args.out, args.width, height)
+    print(f"plot_layout: {box.width():.1f} x {box.height():.1f} um, wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
