@@ -243,6 +243,21 @@ proc ring {kind x1 y1 x2 y2} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# Tap bar across a ring, joined to it through diffusion and local interconnect only,
+# so that metal1 can cross it
+proc tap_bar {kind x1 x2 y} {
+    if {$kind eq "ptap"} {
+        set tap psubdiff
+        set tapc psubdiffcont
+    } else {
+        set tap nsubdiff
+        set tapc nsubdiffcont
+    }
+    rect $tap $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $tapc [expr {$x1 + 0.165}] [expr {$y - 0.085}] [expr {$x2 - 0.165}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.08}] [expr {$y - 0.165}] [expr {$x2 - 0.08}] [expr {$y + 0.165}]
+}
+
 # Spines
 # A spine is a vertical metal3 line at the east of a block that joins every track of
 # its net in that block.
@@ -316,7 +331,7 @@ proc label_spine {block net} {
 # mirror's drain stripe and the cascode's source stripe are one metal1 line.
 proc source_column {row cx ytop bit} {
     set ym [expr {$ytop - 20.0}]
-    set yc [expr {$ym - 0.6 - 10.0}]
+    set yc [expr {$ym - 1.3 - 10.0}]
     set xc [expr {$cx + 1.54}]
     switch $bit {
         dummy { set nets_m {vdd vdd vdd}; set nets_c {{} vdd vdd} }
@@ -325,7 +340,7 @@ proc source_column {row cx ytop bit} {
     }
     device $row pmos $cx $ym 20.0 2.0 top $nets_m
     device $row pmos $xc $yc 10.0 0.5 bottom $nets_c
-    rect metal1 [expr {$cx + 1.03}] [expr {$ym - 0.6}] [expr {$cx + 1.26}] $ym
+    rect metal1 [expr {$cx + 1.03}] [expr {$ym - 1.3}] [expr {$cx + 1.26}] $ym
 }
 
 proc sink_column {row cx ytop bit} {
@@ -363,7 +378,7 @@ track_add $row body_m vdd [expr {$source_top - 10.0}]
 track_add $row body_c psum [expr {$source_top - 22.0}]
 track_add $row body_c2 vbp [expr {$source_top - 24.5}]
 track_add $row body_c3 vdd [expr {$source_top - 27.0}]
-set source_bottom [expr {$source_top - 30.6}]
+set source_bottom [expr {$source_top - 31.3}]
 set y [channel $row bottom {gp3 gp2 gp1 gp0 vcp vdd} [expr {$source_bottom - 0.9}] -1]
 set i 0
 foreach bit $source_order {
@@ -469,6 +484,10 @@ set ring_x2 [expr {max($pump_x2, [lindex $middle_x end] + 2.0) + 1.0}]
 set p_ring [ring ntap $ring_x1 $p_bottom $ring_x2 0.0]
 set n_ring [ring ptap $ring_x1 $n_bottom $ring_x2 $n_top]
 rect nwell [expr {$ring_x1 - 0.2}] [expr {$p_bottom - 0.2}] [expr {$ring_x2 + 0.2}] 0.2
+
+# Keep every PMOS within 15 um of an N tap
+tap_bar ntap $ring_x1 $ring_x2 [expr {$source_top - 20.65}]
+tap_bar ntap $ring_x1 $ring_x2 [expr {$pmiddle_top + 0.6}]
 
 # Tie each ring to its net where the net's tracks cross the ring's side
 proc ring_tie {rows net x} {
