@@ -7,12 +7,12 @@ load pfd_cp -force
 drc off
 
 # Manufacturing grid 5 nm; every coordinate below is in um
-proc snap {v} { expr {round($v * 200.0) / 200.0} }
+proc on_grid {v} { expr {round($v * 200.0) / 200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     paint $layer
 }
 
@@ -315,8 +315,8 @@ proc finish_spines {} {
 }
 
 proc label_at {net layer x y} {
-    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
-        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
+        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
     label $net c $layer
 }
 
@@ -512,24 +512,44 @@ foreach net $pump_nets {
     incr i
 }
 
-# Logic pins
-# Each pin on the logic's north edge rises on its own metal3 line through the rows
-# above and joins every track of its net that it crosses.
-set logic_north {pd cal pdb calb en0 enb0 en1 enb1 en2 enb2 en3 enb3 upd upb dnb dn}
-set logic_top [expr {$n_bottom - 3.0}]
-set pin_x [dict create]
-set x [expr {$unit_x0 + 4.0}]
-foreach net $logic_north {
-    dict set pin_x $net $x
-    set x [expr {$x + 3.2}]
+# Logic cell
+# pfd_cp_logic sits under the pump. Each pin on its north edge leaves the cell on a
+# metal2 stub and rises on its own metal3 line, joining every pump track of its net
+# that it crosses.
+source [file join $root layout pfd_cp_logic.tcl]
+pfd_cp_logic::draw
+
+# Read the pins from the cell's labels
+load pfd_cp_logic
+select top cell
+lassign [box values] - - logic_width logic_height
+set logic_width [expr {$logic_width * 0.005}]
+set logic_height [expr {$logic_height * 0.005}]
+set logic_pins {}
+foreach net {pd cal pdb calb en0 enb0 en1 enb1 en2 enb2 en3 enb3 upd upb dnb dn
+             ref fb cp0 cp1 cp2 cp3 vdd vss} {
+    set count [llength [findlabel -glob $net]]
+    for {set i 0} {$i < $count} {incr i} {
+        findlabel $net $i
+        lassign [box values] x1 y1 x2 y2
+        lappend logic_pins [list $net [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
+    }
 }
+load pfd_cp
+
+# Place the cell
+set logic_x0 [expr {$unit_x0 + 1.0}]
+set logic_y0 [expr {$n_bottom - 3.0 - $logic_height}]
+set logic_top [expr {$logic_y0 + $logic_height}]
+box values [on_grid $logic_x0]um [on_grid $logic_y0]um [on_grid $logic_x0]um [on_grid $logic_y0]um
+getcell pfd_cp_logic
 
 proc pin_riser {net x y_pin} {
-    global tracks
+    global tracks row_block
     set y_top $y_pin
     dict for {key track} $tracks {
         lassign [split $key /] row chan name
-        if {$name ne $net} { continue }
+        if {$name ne $net || [dict get $row_block $row] ne "pump"} { continue }
         set y [dict get $track y]
         via2 $x $y
         track_touch $key $x
@@ -538,9 +558,34 @@ proc pin_riser {net x y_pin} {
     rect metal3 [expr {$x - 0.2}] $y_pin [expr {$x + 0.2}] [expr {$y_top + 0.2}]
 }
 
-foreach net $logic_north {
-    pin_riser $net [dict get $pin_x $net] $logic_top
+# Join the pins
+# North pins rise into the pump. South pins are ports, labelled on a stub below the
+# cell. The east supply straps run north: vss to the NMOS ring, vdd to its spine.
+set east_vdd 0
+set east_vss 0
+foreach pin $logic_pins {
+    lassign $pin net px py
+    set x [expr {$logic_x0 + $px}]
+    if {$net in {vdd vss}} {
+        if {$net eq "vdd"} { set east_vdd [expr {max($east_vdd, $x)}] }
+        if {$net eq "vss"} { set east_vss [expr {max($east_vss, $x)}] }
+    } elseif {$py > $logic_height / 2.0} {
+        rect metal2 [expr {$x - 0.15}] [expr {$logic_top - 0.3}] [expr {$x + 0.15}] [expr {$logic_top + 1.0}]
+        via2 $x [expr {$logic_top + 0.75}]
+        pin_riser $net $x [expr {$logic_top + 0.55}]
+    } else {
+        rect metal2 [expr {$x - 0.15}] [expr {$logic_y0 - 1.0}] [expr {$x + 0.15}] [expr {$logic_y0 + 0.3}]
+        label_at $net metal2 $x [expr {$logic_y0 - 0.7}]
+    }
 }
+rect metal2 [expr {$east_vss - 0.3}] [expr {$logic_top - 0.3}] [expr {$east_vss + 0.3}] [expr {$n_bottom + 0.25}]
+via1 $east_vss [expr {$n_bottom + 0.25}]
+set vdd_join [expr {$logic_top + 2.0}]
+rect metal2 [expr {$east_vdd - 0.3}] [expr {$logic_top - 0.3}] [expr {$east_vdd + 0.3}] [expr {$vdd_join + 0.3}]
+set x [dict get $spines pump/vdd x]
+rect metal2 [expr {$east_vdd - 0.3}] [expr {$vdd_join - 0.3}] $x [expr {$vdd_join + 0.3}]
+via2 $x $vdd_join
+spine_touch pump vdd $vdd_join
 
 # Buffer rows
 # Devices stand in one row with their tops aligned, drains and sources to the channel
