@@ -4,6 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
 .PHONY: venv test lint logic loop loop-full model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
 
@@ -83,7 +84,10 @@ layout:
 signoff: venv
 	signoff run signoff/spikel.toml
 
-# plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), and the
-# model's lock from reset with the logic, from the parameters of the last make model at typical
+# plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), the
+# model's lock from reset with the logic, from the parameters of the last make model at typical, and the
+# drawn pfd_cp in KLayout
 plots: venv
 	$(PYTHON) scripts/plots.py
+	$(MAKE) layout
+	$(PYTHON_EXE) scripts/plot_layout.py

@@ -130,51 +130,7 @@ Xcdum vbuf vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XcalN cpout cal vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XcalP cpout calb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
-cw_pdb pdb vss 2f
-cw_calb calb vss 2f
-cw_qup qup vss 1f
-cw_qdn qdn vss 1f
-cw_up_pulse up_pulse vss 0.5f
-cw_dn_pulse dn_pulse vss 0.5f
-cw_up_t up_t vss 0.5f
-cw_up_c up_c vss 0.5f
-cw_dn_t dn_t vss 0.5f
-cw_dn_c dn_c vss 0.5f
-cw_rstb_aoi rstb_aoi vss 0.5f
-cw_rst_d1 rst_d1 vss 0.5f
-cw_rstb_d2 rstb_d2 vss 0.5f
-cw_rst_d3 rst_d3 vss 0.5f
-cw_rstb rstb vss 1f
-cw_upb upb vss 1f
-cw_upd upd vss 1f
-cw_dn dn vss 1f
-cw_dnb dnb vss 1f
-cw_psum psum vss 5f
-cw_nsum nsum vss 5f
-cw_gn0 gn0 vss 1f
-cw_gn1 gn1 vss 1f
-cw_gn2 gn2 vss 2f
-cw_gn3 gn3 vss 3f
-cw_gp0 gp0 vss 1f
-cw_gp1 gp1 vss 1f
-cw_gp2 gp2 vss 2f
-cw_gp3 gp3 vss 3f
-cw_en0 en0 vss 0.5f
-cw_en1 en1 vss 0.5f
-cw_en2 en2 vss 0.5f
-cw_en3 en3 vss 0.5f
-cw_enb0 enb0 vss 0.5f
-cw_enb1 enb1 vss 0.5f
-cw_enb2 enb2 vss 0.5f
-cw_enb3 enb3 vss 0.5f
-cw_ref_x ref_x vss 0.5f
-cw_refp_x refp_x vss 0.5f
-cw_vbp vbp vss 5f
-cw_vbq vbq vss 1f
-cw_vcn vcn vss 5f
-cw_vcp vcp vss 5f
-
+* no estimated wire loads: the extracted layout supplies them for every subcircuit in this file
 .ends pfd_cp
 
 
@@ -230,7 +186,6 @@ XoffP gp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Xm mid gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/ID 16 at L 0.5, VDSAT near 0.1 V, tables/gmid_nfet_01v8_tt_25C.csv
 Xc out casc mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_mid mid vss 0.5f
 .ends pfd_cp_sink
 
 
@@ -240,7 +195,6 @@ cw_mid mid vss 0.5f
 Xm mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * gm/ID 14 at L 0.5 (0.8 uA/um), tables/gmid_pfet_01v8_tt_25C.csv
 Xc out casc mid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-cw_mid mid vdd 0.5f
 .ends pfd_cp_source
 
 
@@ -292,16 +246,5 @@ Xcc y out sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xoff_ibuf ibuf pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_vpb vpb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_y y pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates
-cw_tailn tailn vss 1f
-cw_tailp tailp vss 1f
-cw_vpb vpb vss 2f
-cw_top1 top1 vss 1f
-cw_top2 top2 vss 1f
-cw_bot1 bot1 vss 1f
-cw_bot2 bot2 vss 1f
-cw_x x vss 1f
-cw_y y vss 1f
 
 .ends pfd_cp_buffer
