@@ -1,0 +1,140 @@
+Layout of pfd_cp
+================
+
+``pfd_cp`` is the one drawn block of Spikel. ``layout/pfd_cp.tcl`` paints every transistor, tap ring,
+MIM capacitor and wire of the pump and the dummy-node buffer at coordinates that it computes, and places
+the phase detector and switch drivers as the cell ``pfd_cp_logic``, which ``layout/pfd_cp_logic.tcl``
+draws from the kit's ``sky130_fd_sc_hd`` layouts. There is no router and no generator beyond the
+script itself. Transistors are drawn with the spacings of the kit's own Magic device generator.
+
+.. image:: plots/pfd_cp_layout.png
+   :alt: pfd_cp layout, metal and diffusion layers
+
+The block is 144.3 um by 122.7 um, and its layout covers 17,709 um\ :sup:`2`.
+
+Floorplan
+---------
+
+The pump is on the west and is built as four rows, north to south:
+
+#. The source row: 19 columns, each a 20/2 mirror device above its 10/0.5 cascode.
+#. The PMOS middle row: the steering switches, the cascode bias, the power-down clamps, the
+   preset gate and the PMOS half of every unit select.
+#. The NMOS middle row, column for column under the PMOS middle row.
+#. The sink row: 19 columns, each a 4/0.5 cascode above its 4/2 mirror device.
+
+In each unit column the mirror's drain and the cascode's source share one metal1 stripe, so the
+internal node of a unit has no other wire. The rows of the two middle rows line up, and the four
+steering switches stand side by side in the middle of them, under the middle unit column. The select
+switches of code bits 0 and 1 are to the west of them, and those of bits 2 and 3 to the east.
+
+The buffer is east of the pump, level with the middle rows and the switches. Its PMOS row holds the
+bias, the folded stage's current sources and cascodes and the output device, its second row the PMOS
+input pair, and its NMOS row the bias, the NMOS input pair, the folded stage's mirror and the output
+sink. The 0.5 pF dummy-node capacitor ``Xcdum`` and the 0.5 pF Miller capacitor ``Xcc`` stand over
+the buffer's rows, one above the other.
+
+``pfd_cp_logic`` is under the pump's west half. Each of its north pins rises on its own metal3 line
+into the middle rows and the sink row.
+
+Wiring
+------
+
+Every device terminal reaches a horizontal metal2 track, either over the device's own diffusion or in
+the channel above or below its row. A net with tracks in more than one row has a vertical metal3 spine
+east of the pump, and the buffer has spines of its own on its west side. The eight nets that the pump
+and the buffer share (``vdd``, ``vss``, ``cpout``, ``vbuf``, ``vcn``, ``vcp``, ``pd``, ``pdb``) join
+the two sets of spines on metal4 above the buffer. Large devices are drawn as parallel fingers of 10 um
+or less, which LVS merges back into the schematic's device.
+
+Matching
+--------
+
+Each unit row holds 17 unit columns between two end dummies. Every code bit has its centroid on the
+middle column, and the reference sits beside it. The source row has a third dummy where the sink row
+has the reference sink unit ``Xref_snk``, so that both rows have the same pitch (3.4 um) and order.
+
+====== ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+Row    1       2       3       4       5       6       7       8       9       10      11      12      13      14      15      16      17      18      19
+====== ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+source dummy   bit 3   bit 2   bit 3   bit 1   bit 3   bit 2   bit 3   refP    bit 0   dummy   bit 3   bit 2   bit 3   bit 1   bit 3   bit 2   bit 3   dummy
+sink   dummy   bit 3   bit 2   bit 3   bit 1   bit 3   bit 2   bit 3   refN    bit 0   ref_snk bit 3   bit 2   bit 3   bit 1   bit 3   bit 2   bit 3   dummy
+====== ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+
+``refP`` is ``XrefP_m`` with ``XrefP_c``, and ``refN`` is ``XrefN_m`` with ``XrefN_c``. A dummy column
+has every terminal on its rail, so LVS drops it and the schematic does not carry it.
+
+The UP and DN paths are drawn alike. ``XswP_dum`` and ``XswP_out`` stand side by side over
+``XswN_dum`` and ``XswN_out``, and ``psum`` and ``nsum`` each run on one track over their unit row's
+cascodes to the same kind of spine. In the buffer, both input pairs are split into two fingers each and
+placed in the order 1, 2, 2, 1, and so are the folded stage's current sources and cascodes.
+
+Guard rings and wells
+---------------------
+
+The PMOS rows of the pump sit in one n-well inside an N-tap ring tied to ``vdd``. Two N-tap bars cross
+that ring, between the source row's mirrors and cascodes and above the PMOS middle row, so that no PMOS
+lies more than 15 um from a tap. The NMOS rows of the pump sit inside a P-tap ring tied to ``vss``. The
+buffer has three rings: an N-tap ring to ``vdd`` round its PMOS row, an N-tap ring to ``tailp`` round
+the input pair's own well (its body is the tail), and a P-tap ring to ``vss`` round its NMOS row.
+
+``vss`` is the only net that taps the substrate, through the P-tap rings and the tap cells of
+``pfd_cp_logic``.
+
+Ports
+-----
+
+Every port of ``.subckt pfd_cp`` is labelled in the top cell.
+
+================== ====== ============================================
+Port               Layer  Where
+================== ====== ============================================
+``vdd``            metal3 pump spine
+``vss``            metal3 pump spine
+``icp``            metal3 pump spine
+``vmid``           metal3 pump spine
+``cpout``          metal3 pump spine
+``vbuf``           metal3 pump spine
+``ibuf``           metal3 buffer spine
+``ref``, ``fb``    metal2 stub below its south pin of ``pfd_cp_logic``
+``cp0`` to ``cp3`` metal2 stub below its south pin of ``pfd_cp_logic``
+``cal``, ``pd``    metal2 stub below its south pin of ``pfd_cp_logic``
+================== ====== ============================================
+
+Building and checking
+---------------------
+
+``make layout`` runs the script in Magic in batch and writes ``build/layout/pfd_cp.gds``. It takes under
+a second.
+
+While you draw, ``signoff extract signoff/pfd_cp.toml pfd_cp`` matches the layout against
+``spice/pfd_cp.spice`` and writes the extracted netlist to ``build/extracted/pfd_cp.spice`` in a few
+seconds. ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex`` runs the kit's KLayout deck, Magic's
+full rules, the match and the extraction. ``signoff/pfd_cp.toml`` is the block's analog configuration,
+and ``signoff/spikel.toml`` gives ``pfd_cp`` its layout, so every bench of the loop simulates the
+extracted block. The schematic carries no estimated wire loads.
+
+``make plots`` redraws ``doc/plots/pfd_cp_layout.png`` from the GDS.
+
+Results
+-------
+
+The drawn checks are from ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex``, and the offsets from
+``signoff sim signoff/pfd_cp.toml pump`` at each corner, on 2026-12-21. The offset is the pump bench's
+nominal run on the extracted ``pfd_cp``, loaded by the schematics of the loop filter, the VCO input and
+the window comparator. The schematic gave 18.5 ps at ``tt_1v80_25C``.
+
+=============================== ================================================= ==========
+Figure                          Value                                             Limit
+=============================== ================================================= ==========
+DRC                             no errors (KLayout deck and Magic's full rules)
+LVS                             circuits match uniquely
+``pfd_cp.area_um2``             17,709
+``pfd_cp.wiring_fF``            1,999 (capacitance only)
+``pump.phase_offset_ps``        32.96 (tt_1v80_25C), 35.65 (ss_1v71_125C),        120
+                                35.16 (ff_1v89_m40C)
+``pump.overlap_ps``             287.3 (tt), 419.4 (ss), 193.1 (ff)
+``pump.deadzone_ratio``         0.946 (tt), 0.969 (ss), 0.965 (ff)                at least 0.8
+=============================== ================================================= ==========
+
+Each pump run took 82 to 103 CPU seconds alone on the machine.
