@@ -6,7 +6,7 @@ file mkdir $out_dir
 load pfd_cp -force
 drc off
 
-# Manufacturing grid 5 nm; every coordinate below is in um
+# Round to the 5 nm grid (coordinates in um)
 proc on_grid {v} { expr {round($v * 200.0) / 200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -16,13 +16,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Track and spine geometry
+# Set the track and spine geometry
 set track_pitch 0.6
 set track_width 0.3
 set spine_pitch 0.9
 set spine_width 0.4
 
-# Vias, drawn with the enclosure the kit's Magic rules ask for
+# Draw vias with the enclosures of the kit's Magic rules
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
@@ -41,10 +41,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# MOS device
-# The gate runs vertically with the width along y, source stripe on the left and drain
-# stripe on the right, and the gate contact on the top or bottom end. Returns the
-# terminal geometry.
+# Draw a transistor with its width along y, source west and drain east
 proc mos {type cx y0 w l side} {
     set hl [expr {$l / 2.0}]
     set y1 [expr {$y0 + $w}]
@@ -56,7 +53,7 @@ proc mos {type cx y0 w l side} {
         set diffc pdiffc
     }
 
-    # gate and diffusion
+    # Paint the gate and diffusion
     rect $type [expr {$cx - $hl}] $y0 [expr {$cx + $hl}] $y1
     foreach sign {-1 1} {
         set inner [expr {$cx + $sign * $hl}]
@@ -70,7 +67,7 @@ proc mos {type cx y0 w l side} {
         rect metal1 [expr {$inner + $sign * 0.03}] $y0 [expr {$inner + $sign * 0.26}] $y1
     }
 
-    # gate contact
+    # Paint the gate contact
     if {$side eq "top"} {
         set edge $y1
         set far $y0
@@ -95,7 +92,7 @@ proc mos {type cx y0 w l side} {
             [expr {$cx + 0.145}] [expr {$edge + $dir * 0.435}]
         set pad [expr {$edge + $dir * 0.32}]
     } else {
-        # P+ implant needs the poly contact 0.235 from the diffusion
+        # Keep the poly contact 0.235 from P diffusion for the P+ implant
         set off [expr {$diff eq "pdiff" ? 0.045 : 0.0}]
         rect poly [expr {$cx - $hl}] $edge [expr {$cx + $hl}] [expr {$edge + $dir * (0.44 + $off)}]
         rect locali [expr {$cx - $hl}] [expr {$edge + $dir * (0.19 + $off)}] \
@@ -113,9 +110,7 @@ proc mos {type cx y0 w l side} {
         s [expr {$cx - $hl - 0.145}] d [expr {$cx + $hl + 0.145}]]
 }
 
-# Tracks
-# A track is a horizontal metal2 line for one net in one channel of a row. Its
-# extent grows with every via placed on it and is painted at the end.
+# Record metal2 tracks, painted at the end over the span of their vias
 set tracks [dict create]
 set rows [dict create]
 
@@ -132,7 +127,7 @@ proc track_touch {key x} {
     dict set tracks $key xs $xs
 }
 
-# Lay out a channel of tracks from y_start, one pitch apart, in the direction dir
+# Lay out a channel of tracks one pitch apart
 proc channel {row chan nets y_start dir} {
     global track_pitch
     set y $y_start
@@ -152,8 +147,7 @@ proc track_y {row chan net} {
     return [dict get $tracks $key y]
 }
 
-# Connect a source or drain stripe, over the body where the row has a track of the
-# net within the diffusion, or else in the channel away from the gate contact
+# Connect a source or drain over the body, or else in the channel away from the gate
 proc connect_sd {row dev which net} {
     global tracks
     if {$net eq ""} { return }
@@ -193,7 +187,7 @@ proc connect_gate {row dev net} {
     track_touch "$row/$chan/$net" $x
 }
 
-# Place a transistor and wire its three terminals: {source gate drain}
+# Place a transistor and wire its source, gate and drain
 proc device {row type cx y0 w l side nets} {
     lassign $nets s g d
     set dev [mos $type $cx $y0 $w $l $side]
@@ -203,8 +197,7 @@ proc device {row type cx y0 w l side nets} {
     return $dev
 }
 
-# Tap rings
-# A ring of tap diffusion with contacts, local interconnect and metal1 all round.
+# Draw a tap ring with contacts, local interconnect and metal1
 proc ring {kind x1 y1 x2 y2} {
     if {$kind eq "ptap"} {
         set tap psubdiff
@@ -243,8 +236,8 @@ proc ring {kind x1 y1 x2 y2} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Tap bar across a ring, joined to it through diffusion and local interconnect only,
-# so that metal1 can cross it
+# Draw a tap bar across a ring. It joins the ring through diffusion and local
+# interconnect only, so that metal1 can cross it.
 proc tap_bar {kind x1 x2 y} {
     if {$kind eq "ptap"} {
         set tap psubdiff
@@ -258,9 +251,7 @@ proc tap_bar {kind x1 x2 y} {
     rect locali [expr {$x1 + 0.08}] [expr {$y - 0.165}] [expr {$x2 - 0.08}] [expr {$y + 0.165}]
 }
 
-# Spines
-# A spine is a vertical metal3 line at the east of a block that joins every track of
-# its net in that block.
+# Record metal3 spines, one per net and block
 set spines [dict create]
 set row_block [dict create]
 
@@ -326,9 +317,9 @@ proc label_spine {block net} {
     label_at $net metal3 [dict get $spine x] [expr {[dict get $spine top] - 0.2}]
 }
 
-# Unit columns
-# The mirror device sits above (source) or below (sink) its cascode, offset so that the
-# mirror's drain stripe and the cascode's source stripe are one metal1 line.
+# Draw unit columns
+# The cascode is offset so that its source stripe and the mirror's drain stripe are one
+# metal1 line.
 proc source_column {row cx ytop bit} {
     set ym [expr {$ytop - 20.0}]
     set yc [expr {$ym - 1.3 - 10.0}]
@@ -358,9 +349,7 @@ proc sink_column {row cx ytop bit} {
     rect metal1 [expr {$cx + 1.03}] $yc [expr {$cx + 1.26}] [expr {$yc - 0.6}]
 }
 
-# Pump floorplan
-# Unit order per row, west to east, with a dummy at each end. Every code bit has its
-# centroid on the middle slot; the reference sits beside the middle.
+# Order the units west to east, every code bit centred on the middle slot
 set unit_pitch 3.4
 set source_order {dummy 3 2 3 1 3 2 3 ref 0 dummy 3 2 3 1 3 2 3 dummy}
 set sink_order   {dummy 3 2 3 1 3 2 3 ref 0 refsnk 3 2 3 1 3 2 3 dummy}
@@ -368,7 +357,7 @@ set unit_x0 2.5
 set unit_width [expr {[llength $source_order] * $unit_pitch}]
 set pump_x2 [expr {$unit_x0 + $unit_width}]
 
-# Source row
+# Draw the source row
 set y 0.0
 set row source
 dict set row_block $row pump
@@ -386,9 +375,7 @@ foreach bit $source_order {
     incr i
 }
 
-# Middle rows
-# Each column holds a PMOS device over an NMOS device, so the steering switches and the
-# select gates of each bit line up across the two rows.
+# List the middle columns, PMOS over NMOS
 proc select_columns {k} {
     return [list \
         [list XtgN_p$k pmos 0.42 0.15 [list vcn enb$k gn$k] XtgN_n$k nmos 0.42 0.15 [list vcn en$k gn$k]] \
@@ -425,7 +412,7 @@ foreach width $widths {
     set x [expr {$x + $width + $middle_gap}]
 }
 
-# P middle row: drains and sources up, gates down
+# Draw the PMOS middle row
 set row pmiddle
 dict set row_block $row pump
 set top_nets {vdd psum cpout vbuf vbq vcn vcp vbp gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 vmid}
@@ -441,7 +428,7 @@ foreach column $middle_columns cx $middle_x {
 }
 set p_bottom [expr {$y - 1.2}]
 
-# N middle row
+# Draw the NMOS middle row
 set row nmiddle
 dict set row_block $row pump
 set top_nets {vss nsum cpout vbuf vbq vcn vcp icp gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 vmid}
@@ -459,7 +446,7 @@ foreach column $middle_columns cx $middle_x {
     device $row $type $cx [expr {$nmiddle_top - $w}] $w $l bottom $nets
 }
 
-# Sink row
+# Draw the sink row
 set row sink
 dict set row_block $row pump
 set y [expr {$y - 1.0}]
@@ -478,7 +465,7 @@ foreach bit $sink_order {
 }
 set n_bottom [expr {$y - 1.2}]
 
-# Guard rings: ntap to vdd round the PMOS, ptap to vss round the NMOS
+# Draw the guard rings and the well
 set ring_x1 0.0
 set ring_x2 [expr {max($pump_x2, [lindex $middle_x end] + 2.0) + 1.0}]
 set p_ring [ring ntap $ring_x1 $p_bottom $ring_x2 0.0]
@@ -503,7 +490,7 @@ proc ring_tie {rows net x} {
 ring_tie {source pmiddle} vdd [expr {$ring_x2 - 0.25}]
 ring_tie {nmiddle sink} vss [expr {$ring_x2 - 0.25}]
 
-# Pump spines
+# Assign the pump spines
 set pump_spine_x0 [expr {$ring_x2 + 1.5}]
 set pump_nets {vdd vss vbp psum nsum cpout vbuf vbq vcn vcp icp gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 vmid pd pdb}
 set i 0
@@ -512,10 +499,7 @@ foreach net $pump_nets {
     incr i
 }
 
-# Logic cell
-# pfd_cp_logic sits under the pump. Each pin on its north edge leaves the cell on a
-# metal2 stub and rises on its own metal3 line, joining every pump track of its net
-# that it crosses.
+# Draw pfd_cp_logic
 source [file join $root layout pfd_cp_logic.tcl]
 pfd_cp_logic::draw
 
@@ -558,9 +542,7 @@ proc pin_riser {net x y_pin} {
     rect metal3 [expr {$x - 0.2}] $y_pin [expr {$x + 0.2}] [expr {$y_top + 0.2}]
 }
 
-# Join the pins
-# North pins rise into the pump. South pins are ports, labelled on a stub below the
-# cell. The east supply straps run north: vss to the NMOS ring, vdd to its spine.
+# Raise the north pins into the pump and label the south pins
 set east_vdd 0
 set east_vss 0
 foreach pin $logic_pins {
@@ -578,6 +560,8 @@ foreach pin $logic_pins {
         label_at $net metal2 $x [expr {$logic_y0 - 0.7}]
     }
 }
+
+# Join the east supply straps, vss to the NMOS ring and vdd to its spine
 rect metal2 [expr {$east_vss - 0.3}] [expr {$logic_top - 0.3}] [expr {$east_vss + 0.3}] [expr {$n_bottom + 0.25}]
 via1 $east_vss [expr {$n_bottom + 0.25}]
 set vdd_join [expr {$logic_top + 2.0}]
@@ -587,9 +571,7 @@ rect metal2 [expr {$east_vdd - 0.3}] [expr {$vdd_join - 0.3}] $x [expr {$vdd_joi
 via2 $x $vdd_join
 spine_touch pump vdd $vdd_join
 
-# Buffer rows
-# Devices stand in one row with their tops aligned, drains and sources to the channel
-# above and gates to the channel below. Returns the row's bottom and east edge.
+# Draw a row of devices with their tops aligned and their gates down
 proc device_row {row block x0 ytop top_nets gate_nets devices} {
     global row_block
     dict set row_block $row $block
@@ -621,7 +603,7 @@ foreach net $buffer_nets {
 }
 set bx [expr {$buffer_x0 + 1.5}]
 
-# Bias, folded stage and output PMOS
+# Draw the buffer's PMOS row
 set t1 {pmos 8 0.5 {vdd vpb top1}}
 set t2 {pmos 8 0.5 {vdd vpb top2}}
 set tc1 {pmos 10 0.5 {top1 vcp x}}
@@ -635,14 +617,14 @@ set buffer_top [expr {$pmiddle_top + 6.0}]
 lassign [device_row bufp buffer $bx $buffer_top {vdd vpb tailp top1 top2 x y vbuf} \
     {vpb vcp y pdb} $buffer_p] bufp_bottom bufp_x2
 
-# Input pair PMOS, in its own well tied to the tail
+# Draw the PMOS input pair in its own well
 set p1 {pmoslvt 10 0.5 {tailp vbuf bot1}}
 set p2 {pmoslvt 10 0.5 {tailp cpout bot2}}
 set pair_top [expr {$bufp_bottom - 2.5}]
 lassign [device_row bufpair buffer $bx $pair_top {tailp bot1 bot2} {vbuf cpout} \
     [list $p1 $p2 $p2 $p1]] pair_bottom pair_x2
 
-# Bias, input pair, folded stage and output NMOS
+# Draw the buffer's NMOS row
 set n1 {nmoslvt 2 0.5 {tailn vbuf top1}}
 set n2 {nmoslvt 2 0.5 {tailn cpout top2}}
 set buffer_n [concat \
@@ -657,7 +639,7 @@ lassign [device_row bufn buffer $bx $bufn_top \
     {vss ibuf tailn vpb top1 top2 bot1 bot2 x y vbuf} {ibuf vbuf cpout vcn x pd} \
     $buffer_n] bufn_bottom bufn_x2
 
-# Buffer guard rings and wells
+# Draw the buffer's guard rings and wells
 set buffer_x2 [expr {max($bufp_x2, $pair_x2, $bufn_x2) + 1.0}]
 ring ntap $buffer_x0 $bufp_bottom $buffer_x2 $buffer_top
 rect nwell [expr {$buffer_x0 - 0.2}] [expr {$bufp_bottom - 0.2}] [expr {$buffer_x2 + 0.2}] [expr {$buffer_top + 0.2}]
@@ -668,10 +650,7 @@ ring_tie bufp vdd [expr {$buffer_x0 + 0.25}]
 ring_tie bufpair tailp [expr {$buffer_x0 + 0.25}]
 ring_tie bufn vss [expr {$buffer_x0 + 0.25}]
 
-# MIM capacitors
-# Drawn as the kit's generator draws a 16 x 16 um cap_mim_m3_1, with the bottom plate
-# brought up to metal4 on the east. The top plate leaves west at its middle, the bottom
-# plate north and then west above the plate, each to its spine.
+# Draw a 16 x 16 um MIM as the kit's generator does and join its plates to their spines
 proc mim {cx cy top_net bottom_net} {
     global spines
     rect metal3 [expr {$cx - 8.2}] [expr {$cy - 8.2}] [expr {$cx + 9.66}] [expr {$cy + 8.2}]
@@ -695,14 +674,12 @@ proc mim {cx cy top_net bottom_net} {
 
 set mim_x [expr {($buffer_x0 + $buffer_x2) / 2.0 - 0.7}]
 set mim_y [expr {$buffer_top - 9.5}]
-# 0.5 pF holding the dummy node
+# Hold the dummy node
 mim $mim_x $mim_y vbuf vss
-# Miller capacitor
+# Add the Miller capacitor
 mim $mim_x [expr {$mim_y - 20.4}] y vbuf
 
-# Block joins
-# Nets shared by the pump and the buffer cross between their spines on metal4, above
-# the buffer.
+# Join the nets shared with the buffer on metal4
 set y [expr {$buffer_top + 1.5}]
 foreach net {vdd vss cpout vbuf vcn vcp pd pdb} {
     set x1 [dict get $spines "pump/$net" x]
@@ -715,18 +692,18 @@ foreach net {vdd vss cpout vbuf vcn vcp pd pdb} {
     set y [expr {$y + 1.2}]
 }
 
-# Finish wiring
+# Finish the wiring
 finish_tracks
 finish_spines
 
-# Ports
+# Label the ports
 foreach net {vdd vss icp vmid cpout vbuf} {
     label_spine pump $net
 }
 label_spine buffer ibuf
 port makeall
 
-# Write
+# Write the layout
 select top cell
 cd $out_dir
 save pfd_cp
