@@ -26,14 +26,15 @@ window ladder and the `vmid` preset buffer) feeds every block and is left out of
 
 The analog blocks exist as schematics, and the control logic `spikel_ctrl` (sequencer, band search,
 drift tracker, lock detector and APB registers) as SystemVerilog in `rtl/`. The loop's model is fitted
-from the schematics at each corner, and the logic is simulated around it. The drawn `pfd_cp`, the
-logic's flow, the jitter estimate and the datasheet are not built yet.
+from the schematics at each corner, and the logic is simulated around it. `pfd_cp` is drawn
+(`make layout`), and every bench simulates its extracted netlist. The logic's flow, the jitter
+estimate and the datasheet are not built yet.
 
 ## Results
 
 Figures are from schematic simulation in ngspice with junction areas and estimated wire loads, or
-from the loop model fitted to such runs. No layout exists yet, so no figure is extracted. Each table
-names the run that made it. The limits are the specification's. Rows not met, and parts not built
+from the loop model fitted to such runs, all made before `pfd_cp` was drawn. The extracted `pfd_cp`'s
+own figures are in the layout document. Each table names the run that made it. The limits are the specification's. Rows not met, and parts not built
 yet, are listed with their reasons in `signoff/pending`.
 
 ### Oscillator (oscillator bench)
@@ -245,4 +246,5 @@ The documents are in `doc/`:
 | Benches | what each bench runs and prints |
 | Control logic | the logic's ports, registers, sequences and benches |
 | Design review | the review of the plan and the tests that cover each finding |
+| Layout of pfd_cp | the drawn `pfd_cp`: floorplan, matching, guard rings, checks and extracted figures |
 | Failure notes (`doc/failures/`) | design failures met, with cause and fix |
