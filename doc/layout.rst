@@ -137,4 +137,10 @@ LVS                             circuits match uniquely
 ``pump.deadzone_ratio``         0.946 (tt), 0.969 (ss), 0.965 (ff)                at least 0.8
 =============================== ================================================= ==========
 
-Each pump run took 82 to 103 CPU seconds alone on the machine.
+Each pump run took 82 to 103 CPU seconds.
+
+The same bench on the schematic, which now carries no wire loads, gave 17.49 ps of offset and 160.7 ps
+of overlap at ``tt_1v80_25C`` (``--schematic``, same date). In both runs the offset is about 0.11 of the
+overlap, so the offset grew with the overlap. The overlap is set by the reset path in
+``pfd_cp_logic``, whose extracted wiring lengthens it, so a shorter reset delay there is the first
+place to win back offset.
