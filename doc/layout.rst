@@ -142,5 +142,4 @@ Each pump run took 82 to 103 CPU seconds.
 The same bench on the schematic, which now carries no wire loads, gave 17.49 ps of offset and 160.7 ps
 of overlap at ``tt_1v80_25C`` (``--schematic``, same date). In both runs the offset is about 0.11 of the
 overlap, so the offset grew with the overlap. The overlap is set by the reset path in
-``pfd_cp_logic``, whose extracted wiring lengthens it, so a shorter reset delay there is the first
-place to win back offset.
+``pfd_cp_logic``, and its extracted wiring lengthens it.
