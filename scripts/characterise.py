@@ -123,6 +123,8 @@ def start(corner, band: int, control: float) -> tuple[float, float, float, float
 
 
 def loop_bench(corner) -> dict[str, float]:
+    drawn = netlists.require_extracted(corner.netlist)
+    print(f"{netlists.DRAWN} from its extraction, {drawn['wiring_fF']:.0f} fF of wiring", flush=True)
     band, control, preset_hz, gain = preset(corner)
     print(f"preset band {band}, {control:.5f} V, {preset_hz / 1e6:.3f} MHz, "
           f"Kv {gain / 1e6:.1f} MHz/V", flush=True)
@@ -213,7 +215,7 @@ def main() -> int:
         return two_run.main(corner)
     try:
         figures = loop_bench(corner)
-    except (RunError, ModelError, measure.MeasureError) as error:
+    except (RunError, ModelError, measure.MeasureError, netlists.NetlistError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -13,6 +13,7 @@ BLOCKS = ["bias", "pfd_cp", "loop_filter", "vco", "out_buffer", "prescaler", "co
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import header as corner_header  # noqa: E402
+from spikel.netlists import DRAWN  # noqa: E402
 
 
 class RunError(RuntimeError):
@@ -46,8 +47,19 @@ def corner_from_environment(name: str | None, bench: str) -> Corner:
     header = workdir / "header.spice"
     header.write_text(corner_header.header(name))
     netlist = workdir / "cells.spice"
-    netlist.write_text("".join((ROOT / "spice" / f"{block}.spice").read_text() + "\n" for block in BLOCKS))
+    netlist.write_text("".join(block_source(block).read_text() + "\n" for block in BLOCKS))
     return Corner(name, parsed["vdd"], parsed["temp"], header, netlist, workdir, False)
+
+
+def block_source(block: str) -> Path:
+    """A drawn block's extraction once `signoff extract` has written it, else its schematic."""
+    extracted = ROOT / "build" / "extracted" / f"{block}.spice"
+    if block == DRAWN and extracted.is_file():
+        return extracted
+    if block == DRAWN:
+        print(f"note: {extracted} is missing, so {block} is simulated from its schematic "
+              "(make layout, then signoff extract signoff/pfd_cp.toml)", flush=True)
+    return ROOT / "spice" / f"{block}.spice"
 
 
 def kit_cells(deck: str, netlist: Path) -> str:

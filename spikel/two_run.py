@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from spikel import decks, fit, measure, model, ripple
+from spikel import decks, fit, measure, model, netlists, ripple
 from spikel.parameters import ModelError
 from spikel.runs import ROOT, SOLVERS, RunError, run_deck
 
@@ -682,6 +682,11 @@ def main(corner) -> int:
     exit status."""
     started = _cpu_minutes()
     try:
+        # the spur row holds the drawn pump, so a schematic pfd_cp fails the bench
+        drawn = netlists.require_extracted(corner.netlist)
+        print(f"{netlists.DRAWN} from its extraction: {drawn['devices']} devices, "
+              f"{drawn['wiring_fF']:.0f} fF of wiring", flush=True)
+
         print("fit runs: oscillator, output chain and divider on transistors", flush=True)
         fitted = fit_blocks(corner)
         fit_cpu = _cpu_minutes() - started
@@ -701,7 +706,7 @@ def main(corner) -> int:
         print("model: fitted for the preset band, started from the settling run's state", flush=True)
         compared = model_comparison(corner, fitted, settled, transistor["spur_dbc"])
         model_cpu = _cpu_minutes() - started - fit_cpu - settling_cpu - transistor_cpu
-    except (RunError, fit.FitError, ModelError, measure.MeasureError) as error:
+    except (RunError, fit.FitError, ModelError, measure.MeasureError, netlists.NetlistError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,47 @@
+# Extracted netlist check
+
+from pathlib import Path
+
+import pytest
+
+from spikel.netlists import NetlistError, require_extracted
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+
+
+def test_extracted_block_passes_with_its_wiring():
+    found = require_extracted(CASES / "extracted.spice")
+    assert found["devices"] == 2
+    assert found["wiring_fF"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_schematic_block_fails():
+    with pytest.raises(NetlistError, match="not extracted"):
+        require_extracted(CASES / "schematic.spice")
+
+
+def test_flat_netlist_without_capacitance_fails():
+    with pytest.raises(NetlistError, match="no wiring"):
+        require_extracted(CASES / "bare.spice")
+
+
+def test_missing_file_and_missing_cell_fail(tmp_path):
+    with pytest.raises(NetlistError, match="missing"):
+        require_extracted(tmp_path / "none.spice")
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        require_extracted(CASES / "extracted.spice", "vco")
+
+
+def test_garbled_netlists_fail(tmp_path):
+    unended = tmp_path / "unended.spice"
+    unended.write_text(".subckt pfd_cp a b\nX0 a b b b sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 a b 1f\n")
+    with pytest.raises(NetlistError, match="no .ends"):
+        require_extracted(unended)
+    twice = tmp_path / "twice.spice"
+    twice.write_text((CASES / "extracted.spice").read_text() * 2)
+    with pytest.raises(NetlistError, match="twice"):
+        require_extracted(twice)
+    short = tmp_path / "short.spice"
+    short.write_text(".subckt pfd_cp a b\nX0 a b b b sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 a b\n.ends\n")
+    with pytest.raises(NetlistError, match="unreadable"):
+        require_extracted(short)
