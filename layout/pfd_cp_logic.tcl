@@ -221,6 +221,14 @@ proc pfd_cp_logic::put {name cell orientation x y} {
         set width [dict get $widths $cell]
         place $x $y $width $orientation
         if {$cell eq "pfd_cp_split"} {draw_split} else {draw_inv $cell}
+
+        # Implants span the whole cell, as in the kit's cells, so that no sliver is left beside a neighbour
+        variable hints
+        foreach {layer y1 y2} {NSDM -0.19 1.015 PSDM 1.408 2.91} {
+            foreach value [list $x [expr {$y + $y1}] [expr {$x + $width}] [expr {$y + $y2}]] {
+                dict lappend hints $layer [expr {int(round($value * 200))}]
+            }
+        }
     } else {
         box values [expr {int(round($x * 200))}] [expr {int(round($y * 200))}] \
             [expr {int(round($x * 200))}] [expr {int(round($y * 200))}]
@@ -361,6 +369,7 @@ proc pfd_cp_logic::draw {} {
     variable row_height
     variable strap_width
     variable placed {}
+    variable hints {}
     variable segments {}
     variable trunks {}
     variable pins {}
@@ -466,6 +475,9 @@ proc pfd_cp_logic::draw {} {
         }
     }
 
+    foreach layer {NSDM PSDM} {
+        property MASKHINTS_$layer [dict get $hints $layer]
+    }
     property FIXED_BBOX "0 0 [expr {int(round($width * 200))}] [expr {int(round($height * 200))}]"
     if {$previous ne "" && $previous ne "pfd_cp_logic" && $previous ne "(UNNAMED)"} {
         load $previous -silent
