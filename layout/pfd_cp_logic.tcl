@@ -23,13 +23,15 @@ namespace eval pfd_cp_logic {
         {Xen3_nand  sky130_fd_sc_hd__nand2_1 N}
         {Xtap_ctl   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
         {Xff_up     sky130_fd_sc_hd__dfrtp_1 N}
-        {Xtap_up    sky130_fd_sc_hd__tapvpwrvgnd_1 N}
-        {Xrst       sky130_fd_sc_hd__a211oi_1 N}
-        {Xdly1      pfd_cp_delay N}
-        {Xdly2      pfd_cp_delay N}
-        {Xdly3      pfd_cp_delay N}
-        {Xdly4      pfd_cp_delay N}
-        {Xtap_dn    sky130_fd_sc_hd__tapvpwrvgnd_1 N}
+        {Xdly2      pfd_cp_delay FN}
+        {Xdly1      pfd_cp_delay FN}
+        {Xrst       sky130_fd_sc_hd__a211oi_1 FN}
+        {Xtap_rst   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
+        {Xdly3      pfd_cp_delay FN}
+        {Xdly4      pfd_cp_delay FN}
+        {Xtap_dn1   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
+        {Xtap_dn2   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
+        {Xtap_dn3   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
         {Xff_dn     sky130_fd_sc_hd__dfrtp_1 FN}
         {Xtap_end   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
     }
@@ -52,14 +54,14 @@ namespace eval pfd_cp_logic {
         sky130_fd_sc_hd__a211oi_1 {A1 {0.69 1.19} A2 {0.23 1.19} B1 {1.61 1.19}
                                    C1 {2.07 1.19} Y {2.53 1.19}}
         sky130_fd_sc_hd__dfrtp_1 {CLK {0.235 1.53} RESET_B {7.19 1.175} Q {8.965 1.53}}
-        pfd_cp_inv   {A {0.48 1.16} Y {0.92 1.68}}
-        pfd_cp_delay {A {0.48 1.16} Y {0.92 1.68}}
-        pfd_cp_split {A {1.84 1.16} T {1.115 2.0} C {2.565 2.0}}
+        pfd_cp_inv   {A {0.71 1.16} Y {1.15 1.68}}
+        pfd_cp_delay {A {0.71 1.16} Y {1.15 1.68}}
+        pfd_cp_split {A {2.05 1.16} T {1.325 2.0} C {2.815 2.0}}
         sky130_fd_sc_hd__tapvpwrvgnd_1 {C {0.23 1.36}}
     }
 
     variable widths {
-        pfd_cp_inv 1.84 pfd_cp_delay 1.84 pfd_cp_split 3.68
+        pfd_cp_inv 2.30 pfd_cp_delay 2.30 pfd_cp_split 4.14
     }
     variable kit_widths {
         sky130_fd_sc_hd__tapvpwrvgnd_1 0.46 sky130_fd_sc_hd__inv_1 1.38
@@ -167,9 +169,9 @@ proc pfd_cp_logic::draw_inv {type} {
     variable widths
     draw_rails [dict get $widths $type]
     if {$type eq "pfd_cp_inv"} {
-        draw_inverter 0.355 0.5 2 1.0
+        draw_inverter 0.585 0.5 2 1.0
     } else {
-        draw_inverter 0.355 0.65 1 0.65
+        draw_inverter 0.585 0.65 1 0.65
     }
 }
 
@@ -179,37 +181,37 @@ proc pfd_cp_logic::draw_split {} {
     draw_rails [dict get $widths pfd_cp_split]
 
     # Pass gate NMOS, gate tied high
-    rect ndiff 0.30 0.235 0.99 0.655
-    rect poly 0.57 0.105 0.72 2.30
-    rect poly 0.51 2.22 0.78 2.55
-    rect pc 0.56 2.30 0.73 2.47
-    rect locali 0.56 2.22 0.73 2.805
-    rect ndc 0.34 0.335 0.51 0.595
-    rect ndc 0.78 0.295 0.95 0.595
+    rect ndiff 0.51 0.235 1.2 0.655
+    rect poly 0.78 0.105 0.93 2.30
+    rect poly 0.72 2.22 0.99 2.55
+    rect pc 0.77 2.30 0.94 2.47
+    rect locali 0.77 2.22 0.94 2.805
+    rect ndc 0.55 0.335 0.72 0.595
+    rect ndc 0.99 0.295 1.16 0.595
 
     # Pass gate PMOS, gate tied low
-    rect pdiff 0.99 1.645 1.68 2.485
-    rect poly 1.26 0.42 1.41 2.615
-    rect poly 1.20 0.17 1.47 0.50
-    rect pc 1.25 0.25 1.42 0.42
-    rect locali 1.25 -0.085 1.42 0.50
-    rect pdc 1.03 1.705 1.20 2.425
-    rect pdc 1.47 1.705 1.64 2.385
+    rect pdiff 1.2 1.645 1.89 2.485
+    rect poly 1.47 0.42 1.62 2.615
+    rect poly 1.41 0.17 1.68 0.50
+    rect pc 1.46 0.25 1.63 0.42
+    rect locali 1.46 -0.085 1.63 0.50
+    rect pdc 1.24 1.705 1.41 2.425
+    rect pdc 1.68 1.705 1.85 2.385
 
     # Pass gate terminals
-    rect locali 0.34 0.255 0.51 1.325
-    rect locali 1.47 0.995 1.64 2.465
-    rect locali 0.70 0.295 1.03 1.90
-    rect locali 0.95 1.705 1.28 2.425
+    rect locali 0.55 0.255 0.72 1.325
+    rect locali 1.68 0.995 1.85 2.465
+    rect locali 0.91 0.295 1.24 1.90
+    rect locali 1.16 1.705 1.49 2.425
 
     # Complement inverter, the same as the switch driver
-    draw_inverter 2.00 0.5 2 1.0
+    draw_inverter 2.25 0.5 2 1.0
 
     # Join the input to both pass gate terminals and the inverter gate
-    square viali 0.425 1.16 0.17
-    square viali 1.555 1.16 0.17
-    square viali 2.125 1.16 0.17
-    rect metal1 0.31 1.0 2.24 1.32
+    square viali 0.635 1.16 0.17
+    square viali 1.765 1.16 0.17
+    square viali 2.375 1.16 0.17
+    rect metal1 0.52 1.0 2.49 1.32
 }
 
 # Place one instance of a kit cell or draw one transistor cell
@@ -222,13 +224,6 @@ proc pfd_cp_logic::put {name cell orientation x y} {
         place $x $y $width $orientation
         if {$cell eq "pfd_cp_split"} {draw_split} else {draw_inv $cell}
 
-        # Implants span the whole cell, as in the kit's cells, so that no sliver is left beside a neighbour
-        variable hints
-        foreach {layer y1 y2} {NSDM -0.19 1.015 PSDM 1.408 2.91} {
-            foreach value [list $x [expr {$y + $y1}] [expr {$x + $width}] [expr {$y + $y2}]] {
-                dict lappend hints $layer [expr {int(round($value * 200))}]
-            }
-        }
     } else {
         box values [expr {int(round($x * 200))}] [expr {int(round($y * 200))}] \
             [expr {int(round($x * 200))}] [expr {int(round($y * 200))}]
@@ -272,7 +267,7 @@ proc pfd_cp_logic::trunk {net channel track x1 x2} {
     foreach existing $trunks {
         lassign $existing other ochannel otrack ox1 ox2
         if {$other ne $net && $ochannel eq $channel && $otrack == $track
-                && $x1 < $ox2 + 0.5 && $ox1 < $x2 + 0.5} {
+                && $x1 < $ox2 + 0.455 && $ox1 < $x2 + 0.455} {
             error "trunk of $net overlaps $other in channel $channel track $track"
         }
     }
@@ -369,7 +364,6 @@ proc pfd_cp_logic::draw {} {
     variable row_height
     variable strap_width
     variable placed {}
-    variable hints {}
     variable segments {}
     variable trunks {}
     variable pins {}
@@ -439,12 +433,14 @@ proc pfd_cp_logic::draw {} {
     # Phase detector and reset path
     route ref "" 0 {Xff_up.CLK} {S Xff_up.CLK}
     route fb "" 0 {Xff_dn.CLK} {S Xff_dn.CLK}
+    # The reset gate sits with its A1 and A2 pins either side of the axis, so qup and qdn
+    # share one track and are drawn exactly alike
     route qup M 1 {Xff_up.Q Xrst.A1 Xgate_up.A} {}
-    route qdn M 2 {Xff_dn.Q Xrst.A2 Xgate_dn.A} {}
+    route qdn M 1 {Xff_dn.Q Xrst.A2 Xgate_dn.A} {}
     route rstb_aoi S 0 {Xrst.Y Xdly1.A} {}
     route rst_d1 S 1 {Xdly1.Y Xdly2.A} {}
-    route rstb_d2 S 0 {Xdly2.Y Xdly3.A} {}
-    route rst_d3 S 1 {Xdly3.Y Xdly4.A} {}
+    route rstb_d2 M 2 {Xdly2.Y Xdly3.A} {}
+    route rst_d3 S 0 {Xdly3.Y Xdly4.A} {}
     route rstb M 0 {Xdly4.Y Xff_up.RESET_B Xff_dn.RESET_B Xgate_up.B Xgate_dn.B} {}
 
     # Pulse path, the same track and span on both sides
@@ -475,9 +471,6 @@ proc pfd_cp_logic::draw {} {
         }
     }
 
-    foreach layer {NSDM PSDM} {
-        property MASKHINTS_$layer [dict get $hints $layer]
-    }
     property FIXED_BBOX "0 0 [expr {int(round($width * 200))}] [expr {int(round($height * 200))}]"
     if {$previous ne "" && $previous ne "pfd_cp_logic" && $previous ne "(UNNAMED)"} {
         load $previous -silent
