@@ -77,6 +77,36 @@ namespace eval pfd_cp_logic {
 
     variable segments {}
     variable pins {}
+
+    variable ports {
+        vdd vss ref fb cp0 cp1 cp2 cp3 cal pd pdb calb
+        en0 en1 en2 en3 enb0 enb1 enb2 enb3 upd upb dnb dn
+    }
+}
+
+# Label the metal2 under the box as a port of the cell
+proc pfd_cp_logic::port_label {net} {
+    variable ports
+    label $net FreeSans 0.2um 0 0 0 c metal2
+    port make [expr {[lsearch -exact $ports $net] + 1}]
+    if {$net eq "vdd"} {port use power; port class inout}
+    if {$net eq "vss"} {port use ground; port class inout}
+}
+
+# Length of a net's drawn metal1 and metal2 centre lines
+proc pfd_cp_logic::wire_length {net} {
+    variable segments
+    variable trunks
+    set length 0.0
+    foreach segment $segments {
+        lassign $segment other x y1 y2
+        if {$other eq $net} {set length [expr {$length + $y2 - $y1}]}
+    }
+    foreach existing $trunks {
+        lassign $existing other channel track x1 x2
+        if {$other eq $net} {set length [expr {$length + $x2 - $x1}]}
+    }
+    return $length
 }
 
 # Set the placement used by rect: origin, width and flip of the cell being drawn
@@ -93,7 +123,7 @@ proc pfd_cp_logic::rect {layer x1 y1 x2 y2} {
     }
     set coords {}
     foreach value [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]] {
-        lappend coords [expr {int(round($value * 200.0))}]
+        lappend coords [expr {int(round($value * 200.0))}]i
     }
     box values {*}$coords
     paint $layer
@@ -225,8 +255,8 @@ proc pfd_cp_logic::put {name cell orientation x y} {
         if {$cell eq "pfd_cp_split"} {draw_split} else {draw_inv $cell}
 
     } else {
-        box values [expr {int(round($x * 200))}] [expr {int(round($y * 200))}] \
-            [expr {int(round($x * 200))}] [expr {int(round($y * 200))}]
+        set corner [list [expr {int(round($x * 200))}]i [expr {int(round($y * 200))}]i]
+        box values {*}$corner {*}$corner
         if {$orientation eq "FN"} {getcell $cell h} else {getcell $cell}
         identify $name
         set width [dict get $kit_widths $cell]
@@ -311,8 +341,8 @@ proc pfd_cp_logic::edge_pin {net edge x} {
     }
     set half [expr {$pin_width / 2.0}]
     rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    label $net FreeSans 0.2um 0 0 0 c metal2
-    lappend pins [list $net $edge $x]
+    port_label $net
+    lappend pins [list $net $edge [format %.3f $x]]
 }
 
 # Connect one net: cell pins and edge pins joined by an optional channel trunk
@@ -375,7 +405,6 @@ proc pfd_cp_logic::draw {} {
     load pfd_cp_logic -silent
     select top cell
     catch {delete}
-    snap internal
     place 0 0
 
     # Rows and channels, bottom to top
@@ -458,7 +487,7 @@ proc pfd_cp_logic::draw {} {
         vdd 0.3 vss 1.2 vss [expr {$width - 1.8}] vdd [expr {$width - 0.9}]]
     foreach {net x} $straps {
         rect metal2 $x 0 [expr {$x + $strap_width}] $height
-        label $net FreeSans 0.2um 0 0 0 c metal2
+        port_label $net
     }
     foreach {net y} [list vss $lower_y vdd [expr {$lower_y + $row_height}] \
                           vss $upper_y vdd [expr {$upper_y + $row_height}]] {
@@ -485,5 +514,8 @@ if {[string match *pfd_cp_logic.tcl [lindex $::argv end]]} {
     file mkdir $root/build/layout
     gds write $root/build/layout/pfd_cp_logic.gds
     puts "pfd_cp_logic: [format %.2f $pfd_cp_logic::width] x [format %.2f $pfd_cp_logic::height] um"
+    foreach net {qup qdn up_pulse dn_pulse up_t dn_t up_c dn_c upd upb dnb dn} {
+        puts [format "  %-9s %6.2f um" $net [pfd_cp_logic::wire_length $net]]
+    }
     quit -noprompt
 }
