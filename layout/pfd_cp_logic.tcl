@@ -1,14 +1,12 @@
 # PFD and pump control logic
 
 namespace eval pfd_cp_logic {
-    variable kit sky130_fd_sc_hd
     variable row_height 2.72
-    variable site 0.46
 
     # Instances, per row, west to east: name, cell, orientation (N or FN)
     variable row_lower {
         {Xfeed_pd   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
-        {Xfeed_x    sky130_fd_sc_hd__tapvpwrvgnd_1 N}
+        {Xfeed_gap  sky130_fd_sc_hd__tapvpwrvgnd_1 N}
         {Xfeed_cal  sky130_fd_sc_hd__tapvpwrvgnd_1 N}
         {Xinv_pd    sky130_fd_sc_hd__inv_1 N}
         {Xinv_cal   sky130_fd_sc_hd__inv_1 N}
@@ -186,14 +184,6 @@ proc pfd_cp_logic::draw_inverter {x0 wn nfingers wp} {
     rect locali [expr {$xd - 0.08}] 0.295 [expr {$xd + 0.25}] 2.425
 }
 
-# Draw a via stack from li1 to metal2 centred on a point
-proc pfd_cp_logic::stack {x y} {
-    square viali $x $y 0.17
-    rect metal1 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
-    square via1 $x $y 0.26
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
 # Draw the switch driver or a reset delay stage at the current placement
 proc pfd_cp_logic::draw_inv {type} {
     variable widths
@@ -253,7 +243,6 @@ proc pfd_cp_logic::put {name cell orientation x y} {
         set width [dict get $widths $cell]
         place $x $y $width $orientation
         if {$cell eq "pfd_cp_split"} {draw_split} else {draw_inv $cell}
-
     } else {
         set corner [list [expr {int(round($x * 200))}]i [expr {int(round($y * 200))}]i]
         box values {*}$corner {*}$corner
@@ -462,6 +451,7 @@ proc pfd_cp_logic::draw {} {
     # Phase detector and reset path
     route ref "" 0 {Xff_up.CLK} {S Xff_up.CLK}
     route fb "" 0 {Xff_dn.CLK} {S Xff_dn.CLK}
+
     # The reset gate sits with its A1 and A2 pins either side of the axis, so qup and qdn
     # share one track and are drawn exactly alike
     route qup M 1 {Xff_up.Q Xrst.A1 Xgate_up.A} {}
@@ -513,6 +503,7 @@ if {[string match *pfd_cp_logic.tcl [lindex $::argv end]]} {
     load pfd_cp_logic
     file mkdir $root/build/layout
     gds write $root/build/layout/pfd_cp_logic.gds
+    puts "wrote build/layout/pfd_cp_logic.gds"
     puts "pfd_cp_logic: [format %.2f $pfd_cp_logic::width] x [format %.2f $pfd_cp_logic::height] um"
     foreach net {qup qdn up_pulse dn_pulse up_t dn_t up_c dn_c upd upb dnb dn} {
         puts [format "  %-9s %6.2f um" $net [pfd_cp_logic::wire_length $net]]
