@@ -122,7 +122,7 @@ Results
 The drawn checks are from ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex``, and the offsets from
 ``signoff sim signoff/pfd_cp.toml pump`` at each corner, on 2026-12-21. The offset is the pump bench's
 nominal run on the extracted ``pfd_cp``, loaded by the schematics of the loop filter, the VCO input and
-the window comparator. The schematic gave 18.5 ps at ``tt_1v80_25C``.
+the window comparator. The schematic with its estimated wire loads gave 18.5 ps at ``tt_1v80_25C``.
 
 =============================== ================================================= ==========
 Figure                          Value                                             Limit
@@ -130,16 +130,16 @@ Figure                          Value                                           
 DRC                             no errors (KLayout deck and Magic's full rules)
 LVS                             circuits match uniquely
 ``pfd_cp.area_um2``             17,709
-``pfd_cp.wiring_fF``            1,999 (capacitance only)
-``pump.phase_offset_ps``        32.96 (tt_1v80_25C), 35.65 (ss_1v71_125C),        120
-                                35.16 (ff_1v89_m40C)
-``pump.overlap_ps``             287.3 (tt), 419.4 (ss), 193.1 (ff)
-``pump.deadzone_ratio``         0.946 (tt), 0.969 (ss), 0.965 (ff)                at least 0.8
+``pfd_cp.wiring_fF``            2,004 (capacitance only)
+``pump.phase_offset_ps``        37.14 (tt_1v80_25C), 42.33 (ss_1v71_125C),        120
+                                37.27 (ff_1v89_m40C)
+``pump.overlap_ps``             298.4 (tt), 435.3 (ss), 201.0 (ff)
+``pump.deadzone_ratio``         0.946 (tt), 0.957 (ss), 0.975 (ff)                at least 0.8
 =============================== ================================================= ==========
 
-Each pump run took 82 to 103 CPU seconds.
+Each pump run took 97 to 101 CPU seconds.
 
 The same bench on the schematic, which now carries no wire loads, gave 17.49 ps of offset and 160.7 ps
-of overlap at ``tt_1v80_25C`` (``--schematic``, same date). In both runs the offset is about 0.11 of the
-overlap, so the offset grew with the overlap. The overlap is set by the reset path in
+of overlap at ``tt_1v80_25C`` (``--schematic``, same date). In both runs the offset is about 0.11 to
+0.12 of the overlap, so the offset grew with the overlap. The overlap is set by the reset path in
 ``pfd_cp_logic``, and its extracted wiring lengthens it.
