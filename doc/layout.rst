@@ -143,3 +143,7 @@ The same bench on the schematic, which now carries no wire loads, gave 17.49 ps 
 of overlap at ``tt_1v80_25C`` (``--schematic``, same date). In both runs the offset is about 0.11 to
 0.12 of the overlap, so the offset grew with the overlap. The overlap is set by the reset path in
 ``pfd_cp_logic``, and its extracted wiring lengthens it.
+
+The mismatch samples grow with the overlap too. At ``ss_1v71_125C`` the 20 samples of
+``signoff sim signoff/spikel.toml pump -j 1 --corner ss_1v71_125C --samples 20`` gave offsets from
+13.52 to 169.1 ps, and 4 of them exceed the specification's 120 ps. That run took 833 CPU seconds.
