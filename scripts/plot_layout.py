@@ -24,7 +24,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/layout/pfd_cp.gds")
     parser.add_argument("--out", default="doc/plots/pfd_cp_layout.png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args()
 
     print(f"plot_layout: reading {args.gds}")
