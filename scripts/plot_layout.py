@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# GDS layer, fill colour and whether it is drawn, bottom to top
+# Draw these GDS layers, bottom to top
 LAYERS = [
     ((64, 20), 0x9ec5e8, "nwell"),
     ((65, 20), 0x3cb043, "diff"),
