@@ -233,7 +233,6 @@ proc ring {kind x1 y1 x2 y2} {
         rect locali [expr {$a1 + 0.08}] [expr {$b1 + 0.08}] [expr {$a2 - 0.08}] [expr {$b2 - 0.08}]
         rect metal1 [expr {$a1 + 0.05}] [expr {$b1 + 0.05}] [expr {$a2 - 0.05}] [expr {$b2 - 0.05}]
     }
-    return [list $x1 $y1 $x2 $y2]
 }
 
 # Draw a tap bar across a ring. It joins the ring through diffusion and local
@@ -468,8 +467,8 @@ set n_bottom [expr {$y - 1.2}]
 # Draw the guard rings and the well
 set ring_x1 0.0
 set ring_x2 [expr {max($pump_x2, [lindex $middle_x end] + 2.0) + 1.0}]
-set p_ring [ring ntap $ring_x1 $p_bottom $ring_x2 0.0]
-set n_ring [ring ptap $ring_x1 $n_bottom $ring_x2 $n_top]
+ring ntap $ring_x1 $p_bottom $ring_x2 0.0
+ring ptap $ring_x1 $n_bottom $ring_x2 $n_top
 rect nwell [expr {$ring_x1 - 0.2}] [expr {$p_bottom - 0.2}] [expr {$ring_x2 + 0.2}] 0.2
 
 # Keep every PMOS within 15 um of an N tap
@@ -506,9 +505,7 @@ pfd_cp_logic::draw
 # Read the pins from the cell's labels
 load pfd_cp_logic
 select top cell
-lassign [box values] - - logic_width logic_height
-set logic_width [expr {$logic_width * 0.005}]
-set logic_height [expr {$logic_height * 0.005}]
+set logic_height [expr {[lindex [box values] 3] * 0.005}]
 set logic_pins {}
 foreach net {pd cal pdb calb en0 enb0 en1 enb1 en2 enb2 en3 enb3 upd upb dnb dn
              ref fb cp0 cp1 cp2 cp3 vdd vss} {
