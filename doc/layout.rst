@@ -144,6 +144,14 @@ of overlap at ``tt_1v80_25C`` (``--schematic``, same date). In both runs the off
 0.12 of the overlap, so the offset grew with the overlap. The overlap is set by the reset path in
 ``pfd_cp_logic``, and its extracted wiring lengthens it.
 
-The mismatch samples grow with the overlap too. At ``ss_1v71_125C`` the 20 samples of
-``signoff sim signoff/spikel.toml pump -j 1 --corner ss_1v71_125C --samples 20`` gave offsets from
-13.52 to 169.1 ps, and 4 of them exceed the specification's 120 ps. That run took 833 CPU seconds.
+The mismatch samples grow with the overlap too. The runs of ``signoff sim signoff/spikel.toml pump -j 1
+--corner NAME --samples 20`` on the extracted block (2026-12-21) gave the offsets below against the
+specification's 120 ps, and the row fails at ``ss_1v71_125C``.
+
+============== ===================== ============================ ============
+Corner         Largest of 20 (ps)    Samples over 120 ps          CPU (s)
+============== ===================== ============================ ============
+tt_1v80_25C    108.8                 0                            827
+ss_1v71_125C   169.1                 4                            833
+ff_1v89_m40C   79.94                 0                            845
+============== ===================== ============================ ============
