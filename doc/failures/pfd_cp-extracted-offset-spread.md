@@ -6,7 +6,8 @@ With `pfd_cp` simulated from its extraction, the pump bench's 20 mismatch sample
 gave offsets from 13.52 to 169.1 ps, and 4 of them exceed the specification's 120 ps
 (`signoff sim signoff/spikel.toml pump -j 1 --corner ss_1v71_125C --samples 20`, 2026-12-21). The
 nominal run there gave 42.33 ps. On the schematic with estimated wire loads the largest of the 20
-samples was 94.6 ps.
+samples was 94.6 ps. At `tt_1v80_25C` and `ff_1v89_m40C` the largest extracted samples are 108.8 and
+79.94 ps, inside the limit.
 
 ## Cause
 
