@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 
-.PHONY: venv test lint logic loop loop-full model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
+.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff
 
 # set up the Python environment
 venv: .venv/.installed
@@ -36,6 +36,10 @@ loop-full: venv
 # the block runs, the fitted model and its figures at one corner
 model: venv
 	$(PYTHON) scripts/characterise.py model --corner $(CORNER)
+
+# the noise runs and the jitter estimate alone, from the parameters of the last make model at CORNER
+noise: venv
+	$(PYTHON) scripts/noise.py --corner $(CORNER)
 
 # the model's tuning curves against a dense grid of ring runs (about 10 CPU minutes), after make model
 check-fit: venv

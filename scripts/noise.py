@@ -23,7 +23,7 @@ def main() -> int:
     if not fitted.is_file():
         print(f"no {fitted}: run make model CORNER={args.corner} first", file=sys.stderr)
         return 1
-    corner = corner_from_environment(args.corner, "noise")
+    corner = corner_from_environment(args.corner, "model")
     parameters = Parameters.from_json(fitted)
     started = bench.cpu_seconds()
     try:

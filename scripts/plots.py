@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the documents: tuning curves, the lock transient and the model's lock from reset."""
+"""Plots for the documents: tuning curves, the lock transient, the model's lock from reset and phase noise."""
 
 import argparse
 import csv
@@ -125,10 +125,37 @@ def lock_from_reset(corner: str, n: int, out: Path) -> None:
     print(f"wrote {out}")
 
 
+def phase_noise(corner: str, out: Path) -> None:
+    table = ROOT / "build/model" / corner / "noise/phase_noise.csv"
+    if not table.is_file():
+        raise SystemExit(f"no {table}: run make model CORNER={corner} or make noise CORNER={corner} first")
+    with table.open() as handle:
+        rows = list(csv.DictReader(handle))
+    frequency = np.array([float(row["frequency_hz"]) for row in rows])
+
+    figure, axis = plt.subplots(figsize=(6, 3.8), dpi=90)
+    labels = {"ring": "ring devices (ISF)", "vco_control": "V-to-I and references", "pump": "pump",
+              "filter": "filter resistors", "reference": "reference buffer"}
+    for name, label in labels.items():
+        axis.semilogx(frequency, [float(row[f"{name}_dbc"]) for row in rows], lw=1, label=label)
+    axis.semilogx(frequency, [float(row["total_dbc"]) for row in rows], color="k", lw=1.6, label="total")
+    axis.semilogx(frequency, [float(row["free_running_dbc"]) for row in rows], color="0.5", lw=1, ls="--",
+                  label="VCO free-running")
+    axis.set_xlabel("offset from 1 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_ylim(-170, -50)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title(f"Phase noise at 1 GHz by source, {corner}, estimate (model and schematic .noise)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
-    parser.add_argument("--only", choices=["tuning", "lock", "lock_from_reset"], help="make one plot")
+    parser.add_argument("--only", choices=["tuning", "lock", "lock_from_reset", "phase_noise"], help="make one plot")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -138,6 +165,8 @@ def main() -> int:
         lock("tt_1v80_25C", out / "lock.png")
     if args.only in (None, "lock_from_reset"):
         lock_from_reset("tt_1v80_25C", 20, out / "lock_from_reset.png")
+    if args.only in (None, "phase_noise"):
+        phase_noise("tt_1v80_25C", out / "phase_noise.png")
     return 0
 
 

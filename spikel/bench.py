@@ -3,7 +3,8 @@
 import resource
 from dataclasses import dataclass
 
-from spikel import cocotb_runs, fit, model, ripple
+from spikel import cocotb_runs, fit, model, noise, ripple
+from spikel.measure import MeasureError
 from spikel.parameters import ModelError, Parameters
 from spikel.scenarios import ScenarioError
 
@@ -153,6 +154,23 @@ def run(corner, parts=None, simulator: str = "verilator") -> int:
     print(f"cpu of the block runs, fit and loop figures: {fitted - started:.1f} s", flush=True)
     print_figures(figures)
 
+    # random jitter at 1 GHz
+    noise_records = []
+    try:
+        estimate = noise.run(corner, parameters, int(figures["spur_band"]), figures["spur_vctrl"],
+                             records=noise_records)
+    except (noise.NoiseError, fit.FitError, ModelError, MeasureError) as error:
+        print(f"model bench failed: {error}")
+        return 1
+    jittered = cpu_seconds()
+    for note in estimate.notes:
+        print(note)
+    print("random jitter and phase noise below are estimates from simulated sensitivities and device noise "
+          "(.noise at the loop's operating point and the ring's impulse sensitivity function), "
+          "not measured in a transient", flush=True)
+    print_figures(estimate.figures)
+    print(f"cpu of the noise runs: {jittered - fitted:.1f} s", flush=True)
+
     # the logic around the model: lock from reset and the temperature ramps
     print(f"logic runs in {simulator}", flush=True)
     try:
@@ -161,7 +179,7 @@ def run(corner, parts=None, simulator: str = "verilator") -> int:
     except (cocotb_runs.CocotbRunError, ScenarioError, ModelError) as error:
         print(f"model bench failed: {error}")
         return 1
-    print(f"cpu of the logic runs: {cpu_seconds() - fitted:.1f} s")
+    print(f"cpu of the logic runs: {cpu_seconds() - jittered:.1f} s")
     logic["cpu_minutes"] = (cpu_seconds() - started) / 60
     print_figures(logic)
     return 0
