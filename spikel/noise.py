@@ -605,13 +605,14 @@ def gated(frequencies, density, share, grid, period=1 / REF_HZ) -> np.ndarray:
     return share ** 2 * (on_grid(frequencies, density, grid) + folded)
 
 
-def control_analysis(run, grid) -> np.ndarray:
-    """Input-referred noise at vctrl (V^2/Hz) of the V-to-I, its references and the bias block."""
+def control_analysis(run, grid) -> tuple[np.ndarray, list]:
+    """Input-referred noise at vctrl (V^2/Hz) of the V-to-I, its references and the bias block, and
+    its largest sources at 1 MHz."""
     vectors = read_raw(run.folder / "control.raw")
     frequency = vectors["frequency"]
     output, replicas = vectors["onoise_spectrum"], _group(vectors, ".xsense_")[0]
     own = np.maximum(output - replicas, 0.0)
-    return on_grid(frequency, own * vectors["inoise_spectrum"] / output, grid)
+    return on_grid(frequency, own * vectors["inoise_spectrum"] / output, grid), largest(vectors, 1e6)
 
 
 def pump_analysis(run, grid, share) -> tuple[np.ndarray, float]:
@@ -623,13 +624,13 @@ def pump_analysis(run, grid, share) -> tuple[np.ndarray, float]:
     return gated(frequency, total, share, grid), float(np.interp(6.0, np.log10(frequency), buffer / total))
 
 
-def filter_analysis(run, grid) -> tuple[np.ndarray, np.ndarray]:
-    """Open-loop noise at vctrl from the filter's own devices, and from everything else."""
+def filter_analysis(run, grid) -> tuple[np.ndarray, float]:
+    """Open-loop noise at vctrl with the pump idle, and the filter's own share of it at 1 MHz."""
     vectors = read_raw(run.folder / "filter.raw")
     frequency = vectors["frequency"]
+    total = vectors["onoise_spectrum"]
     own = _group(vectors, ".xfilter.")[0]
-    rest = np.maximum(vectors["onoise_spectrum"] - own, 0.0)
-    return on_grid(frequency, own, grid), on_grid(frequency, rest, grid)
+    return on_grid(frequency, total, grid), float(np.interp(6.0, np.log10(frequency), own / total))
 
 
 def reference_analysis(corner, run, grid) -> tuple[np.ndarray, float]:
@@ -700,7 +701,10 @@ def run(corner, parameters: Parameters, band: int, vctrl: float, records: list |
 
     # V-to-I and references, pump, filter, reference buffer
     loop = loop_point(parameters, band, vctrl, grid)
-    control = control_analysis(finished["control"], grid) * loop.gain ** 2 / grid ** 2
+    referred, sources = control_analysis(finished["control"], grid)
+    control = referred * loop.gain ** 2 / grid ** 2
+    print("  V-to-I and references: " + ", ".join(f"{name} {part * 100:.0f}%" for name, part in sources)
+          + " of the noise at 1 MHz", flush=True)
     up_on = parameters["pump_up_off"] - parameters["pump_up_on"]
     down_on = parameters["pump_down_off"] - parameters["pump_down_on"]
     share = (up_on + down_on) / 2 * REF_HZ
@@ -711,17 +715,18 @@ def run(corner, parameters: Parameters, band: int, vctrl: float, records: list |
     if min(abs(up_current), abs(down_current)) < 0.5 * expected:
         raise NoiseError(f"the pump is not on in its noise run: UP {up_current:.3e} A, DN {down_current:.3e} A")
     pump, buffer_share = pump_analysis(finished["pump"], grid, share)
-    filter_noise, vctrl_rest = filter_analysis(finished["filter"], grid)
+    filter_noise, filter_share = filter_analysis(finished["filter"], grid)
     reference_phase, edge_jitter = reference_analysis(corner, finished["reference"], grid)
     print(f"  pump: UP {up_current * 1e6:.1f} uA, DN {down_current * 1e6:.1f} uA into cpout in the noise run; "
           f"on {up_on * 1e12:.0f} and {down_on * 1e12:.0f} ps a cycle, share {share:.4f}; "
           f"dummy-node buffer {buffer_share * 100:.2g}% of the on-state noise at 1 MHz", flush=True)
+    print(f"  filter: its own resistors give {filter_share * 100:.1f}% of the open-loop noise at vctrl at 1 MHz",
+          flush=True)
     print(f"  reference buffer: {edge_jitter * 1e15:.1f} fs rms a ref edge from its white noise", flush=True)
 
     # closed loop
     free_running = {"ring": ring, "vco_control": control}
     densities = output_densities(loop, grid, free_running, pump, filter_noise, reference_phase)
-    rest = output_densities(loop, grid, {}, np.zeros_like(grid), vctrl_rest, np.zeros_like(grid))["filter"]
     figures = {}
     total = sum(densities.values())
     figures["jitter_ps"] = math.sqrt(integrated_phase(grid, total)) / (2 * math.pi * CARRIER_HZ) * 1e12
@@ -738,8 +743,6 @@ def run(corner, parameters: Parameters, band: int, vctrl: float, records: list |
         "isf_doubled_shift_ratio": 2 * ratio,
         "free_running_1mhz_dbc": 10 * at_1mhz - 10 * math.log10(2),
         "phase_noise_1mhz_dbc": float(ssb_dbc(np.interp(1e6, grid, total))),
-        "jitter_vctrl_other_ps": math.sqrt(integrated_phase(grid, np.maximum(rest, 1e-300)))
-        / (2 * math.pi * CARRIER_HZ) * 1e12,
     })
     notes = [f"loop at N {N}, band {band}, vctrl {vctrl:.4f} V, {loop.temperature:g} C: Kv {loop.gain / 1e6:.1f} MHz/V, "
              f"Icp {loop.current * 1e6:.1f} uA"]
