@@ -22,11 +22,11 @@ STAGES = 3
 
 # ISF transient
 ISF_STEP = 5e-12
-ISF_LEAD = 15e-9
-ISF_PERIOD_FROM = 8e-9
+ISF_LEAD = 12e-9
+ISF_PERIOD_FROM = 7e-9
 ISF_SPACING_CYCLES = 5
-ISF_KICKS = 24
-ISF_DOUBLED = 6
+ISF_KICKS = 20
+ISF_DOUBLED = 5
 ISF_CHARGE = 1e-15
 ISF_KICK_WIDTH = 20e-12
 ISF_KICK_EDGE = 5e-12
@@ -493,9 +493,10 @@ def reference_deck(corner) -> str:
         "cw_ref ref 0 5f",
         fit.SOLVER,
     ]
-    control = [f"dc vsrc_ref 0 {corner.vdd:.4f} 1m", f"meas dc switching when v(ref)={half:.4f} rise=1",
-               "alter vsrc_ref dc = switching", "print switching",
-               *_noise_lines("v(ref)", "vsrc_ref", "reference.raw")]
+    control = [f"dc vsrc_ref 0 {corner.vdd:.4f} 20m", f"meas dc coarse when v(ref)={half:.4f} rise=1",
+               "let low = coarse - 0.025", "let high = coarse + 0.025", "dc vsrc_ref $&low $&high 0.25m",
+               f"meas dc switching when v(ref)={half:.4f} rise=1", "alter vsrc_ref dc = switching",
+               "print switching", "destroy all", *_noise_lines("v(ref)", "vsrc_ref", "reference.raw")]
     return "\n".join(lines + _control(control))
 
 
