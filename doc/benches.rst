@@ -302,6 +302,11 @@ Built
    described in the document Loop model. The runs are made two at a time, and the bench prints the CPU
    time of each.
 
+   The bench then estimates the random jitter at 1 GHz from ``.noise`` runs of each block and a kicked
+   ring transient at the loop's operating point (``jitter_ps``, with one ``jitter_*_ps`` line for each
+   source), as the section Random jitter of the document Loop model describes. It writes
+   ``noise/phase_noise.csv`` in its run folder, from which ``make plots`` draws ``doc/plots/phase_noise.png``.
+
    The bench then closes the RTL of ``spikel_ctrl`` around the fitted model in cocotb (Verilator, one
    build for every run, two runs at a time): lock from reset at N = 12 and 20 at -40 and 125 C
    (``lock_time_us``, the worst), and the 5 ms ramp from one temperature end to the other and back at
@@ -311,8 +316,7 @@ Built
    ramp should make are predicted from the fitted curves first, and the bench fails if a ramp made fewer
    steps in either direction than predicted, if the ramps did not step both ways, or if none made the
    largest band step in use at the corner (the 17% step between bands 6 and 7 where band 7 locks inside
-   the window at a legal N; see the document Control logic). The model bench prints no jitter estimate
-   yet.
+   the window at a legal N; see the document Control logic).
 
 ``behavioural`` (``scripts/behavioural.py``)
    The whole loop of ``loop-full`` on behavioural stand-ins, kept in ``benches/behavioural/blocks.sp``
@@ -371,10 +375,6 @@ Built
 
 Not built yet
 -------------
-
-``jitter`` estimate
-   The model bench's random jitter, an estimate from ``.noise`` runs of the blocks and the ring's
-   impulse sensitivity function, is not built yet.
 
 ``loop`` with the drawn pump
    Once ``pfd_cp`` is drawn, the ``loop`` run that gives ``spur_dbc`` uses the netlist extracted from its

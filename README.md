@@ -27,7 +27,7 @@ window ladder and the `vmid` preset buffer) feeds every block and is left out of
 The analog blocks exist as schematics, and the control logic `spikel_ctrl` (sequencer, band search,
 drift tracker, lock detector and APB registers) as SystemVerilog in `rtl/`. The loop's model is fitted
 from the schematics at each corner, and the logic is simulated around it. The drawn `pfd_cp`, the
-logic's flow, the jitter estimate and the datasheet are not built yet.
+logic's flow and the datasheet are not built yet.
 
 ## Results
 
