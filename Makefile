@@ -79,7 +79,8 @@ preset: venv
 signoff: venv
 	signoff run signoff/spikel.toml
 
-# plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), and the
-# model's lock from reset with the logic, from the parameters of the last make model at typical
+# plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), the
+# model's lock from reset with the logic, from the parameters of the last make model at typical, and the
+# phase noise by source from that run's noise estimate
 plots: venv
 	$(PYTHON) scripts/plots.py

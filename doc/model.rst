@@ -175,10 +175,177 @@ The middle bands run up to 1.5% faster than the period's straight line between t
 the model's frequency is low there. The pump's fitted pulses carry 179 and 183 fC against 184 and 185 fC
 simulated for the 2 ns pulses at tt, because the exponential leaves out the current's overshoot at turn-on.
 
+Random jitter
+-------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the bench does not
+measure random jitter. It estimates it from simulated sensitivities and device noise: ``.noise`` of
+each block at the loop's operating point, and the ring's impulse sensitivity function (ISF) from a
+kicked transient. Every jitter and phase noise figure below is such an estimate, made with the model's
+loop transfer functions and the schematic's device noise. A noiseless transient's jitter is never
+quoted as random jitter.
+
+The operating point is the one the spur uses: N = 20 at the corner's temperature, the search's band
+and its lock voltage from the fitted tuning curves. The sources, their runs and the way each reaches
+the output are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Source
+     - Run
+     - To the output phase
+   * - Ring devices (``jitter_ring_ps``)
+     - ``noise_stage``: one ``vco_stage`` with its input and output held at 12 points of an undisturbed
+       cycle of the ISF run and the bias lines at their mean, short-circuit noise current into the output
+       node for each device, split into white and flicker parts.
+     - Through the ISF of the node into the free-running phase, for all three stages, then high-passed
+       by ``1/(1+G)``.
+   * - V-to-I and references (``jitter_vco_control_ps``)
+     - ``noise_control``: ``vco_control`` and the bias block, the three stages on the bias lines, and
+       one replica of each starver whose currents, each as a share of its own, sum at the output; the
+       noise is referred to ``vctrl``.
+     - ``Kv^2 S_v / f^2`` with the model's local Kv, then ``1/(1+G)``.
+   * - Pump and dummy-node buffer (``jitter_pump_ps``)
+     - ``noise_pump``: ``pfd_cp`` at N = 20 with both steering switches forced on to ``cpout``, which is
+       held at the operating voltage.
+     - Gated by the UP and DN on-time (from the fitted delays) over the 20 ns cycle, then through the
+       filter's transimpedance and the VCO, and ``1/(1+G)``.
+   * - Filter (``jitter_filter_ps``)
+     - ``noise_filter``: the filter between the idle pump and the VCO's input, ``cpout`` held at DC
+       through 1 MH, noise at ``vctrl``.
+     - ``Kv^2 S_v / f^2``, then ``1/(1+G)``.
+   * - Reference buffer (``jitter_reference_ps``)
+     - ``noise_reference``: the kit clock buffer that drives ``ref`` in the benches, at the input
+       level where its output crosses mid-supply, with the detector's flip-flop and the window
+       comparators as load; noise referred to its input.
+     - As timing noise through the source's edge rate (supply over 150 ps), white part over one edge's
+       bandwidth ``1/(2 x 150 ps)``, then ``N^2 G/(1+G)``.
+
+G is the model's open loop ``Icp Kv Z(s) exp(-s d) / (N s)`` at the operating point. The total is the
+sum of the five densities, and ``jitter_ps`` is the rms jitter of its phase noise from 10 kHz to
+25 MHz at 1 GHz, ``sqrt(integral of S_phi df) / (2 pi f0)``, integrated with a power law between
+121 points. Each ``jitter_*_ps`` line is its own source's integral alone.
+
+The gated pump noise folds every band ``k f_ref`` onto f with weight ``d^2 sinc^2(k d)``, where d is the
+on-time share. White noise then scales with d and slow noise with d^2, so the units' flicker noise is
+much smaller at the output than their white noise suggests.
+
+ISF run
+~~~~~~~
+
+The ring runs in the oscillator deck of the tuning runs, at the operating point's band and control
+voltage, with ``method=trap`` and a step of 5 ps (200 steps a cycle). A 12 ns run first gives the
+period. The second run holds 25 kicks into ``xvco.n0``, 20 ps current pulses five cycles apart. The
+first 20 carry 1 fC each and fall at 20 evenly spaced phases of the cycle. The last five carry 2 fC
+and fall at the phases of every fourth single kick, so the bench can check that doubling the charge
+doubles the phase shift. It fails when the ratio is outside 2 +/- 15%.
+
+The rising crossings of ``xvco.n0`` at mid-supply set the phase (zero at the crossing). Around each
+kick, the edges from two cycles after the previous kick up to the kick, and from two cycles after it
+up to the next one, are fitted with one period and a step. The step gives the phase shift, and
+``Gamma(x) / q_max`` is the phase shift over the charge. ``isf_gamma_rms`` and ``isf_gamma_dc`` are its
+rms and mean over the cycle (trapezoidal over the sorted phases), times ``q_max``. Note that ``q_max``
+is taken as the charge that the kicked stage's top starver delivers in one cycle (``isf_qmax_fc``),
+which includes the stage's crowbar current. The phase noise does not depend on that choice, because
+it uses ``Gamma / q_max`` directly.
+
+Following "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), with the
+noise of each device d at each cycle point modulated by the cycle, the free-running density is
+
+.. code-block:: text
+
+   S_phi(f) = 3 sum_d [ mean_x( g(x)^2 W_d(x) ) + mean_x( g(x) sqrt(F_d(x, f)) )^2 ] / (2 pi f)^2
+
+with ``g = Gamma / q_max``, ``W_d`` the white and ``F_d`` the flicker density of the device's noise
+current into the node. The flicker part up-converts through the mean of ``g`` weighted by each
+device's own flicker, so a device whose flicker acts over only part of the cycle is not cancelled by
+the rest. L(f) is ``S_phi / 2``.
+
+Figures
+~~~~~~~
+
+These are estimates from the model bench under ``signoff sim`` at each corner on 2026-12-21 (model,
+with the schematic's ``.noise`` and the schematic ring's ISF). The limit is 12 ps, and 9 ps for the
+stretch row. Both are missed at every corner, and the row stays pending (see the failure note on the
+flicker noise of the VCO's V-to-I and references).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_1v80_25C
+     - ss_1v71_125C
+     - ff_1v89_m40C
+   * - Operating point (band, ``vctrl``, Kv)
+     - 6, 0.716 V, 402 MHz/V
+     - 7, 0.761 V, 242 MHz/V
+     - 4, 0.990 V, 489 MHz/V
+   * - ``jitter_ps``
+     - 63.4
+     - 63.5
+     - 50.6
+   * - ``jitter_vco_control_ps``
+     - 63.1
+     - 63.2
+     - 50.4
+   * - ``jitter_ring_ps``
+     - 5.88
+     - 5.52
+     - 5.09
+   * - ``jitter_filter_ps``
+     - 1.08
+     - 1.09
+     - 0.94
+   * - ``jitter_pump_ps``
+     - 0.38
+     - 0.44
+     - 0.29
+   * - ``jitter_reference_ps``
+     - 0.033
+     - 0.038
+     - 0.027
+   * - ``free_running_1mhz_dbc``, ``phase_noise_1mhz_dbc``
+     - -67.9, -76.0
+     - -71.5, -73.7
+     - -67.9, -79.5
+   * - ``isf_gamma_rms``, ``isf_gamma_dc``, ``isf_qmax_fc``
+     - 1.99, -0.027, 87.5
+     - 1.57, 0.115, 73.4
+     - 2.00, -0.235, 119.6
+   * - ``isf_doubled_shift_ratio``
+     - 1.989
+     - 2.077
+     - 1.996
+   * - CPU of the noise runs (s)
+     - 105
+     - 105
+     - 116
+
+The V-to-I and its references give nearly all of the jitter. At 1 MHz the ring's reference diode
+``Xnb`` alone gives 37 to 43% of that source's noise, then ``Xpb_m`` and the CTAT diode ``Xdctat``
+about 10% each. The ring's own devices would give about 6 ps. The pump's units are on for 98 to
+229 ps of each 20 ns cycle, and the dummy-node buffer gives under 0.001% of the pump's noise while
+they are on. The filter's own resistors give all the open-loop noise at ``vctrl`` at 1 MHz.
+
+Note that ``isf_gamma_dc`` rests on the difference of large parts of the ISF and is poorly resolved by
+20 kicks. At tt_1v80_25C an earlier run with 24 kicks gave -0.074 against -0.027 here, and the ring's
+jitter 5.95 ps against 5.88 ps.
+
+.. image:: plots/phase_noise.png
+
+The plot is ``make plots`` after ``make model`` at tt_1v80_25C (estimate, model and schematic ``.noise``,
+2026-12-21). ``make noise CORNER=...`` reruns the noise runs alone from the last ``make model`` at that
+corner.
+
 CPU
 ---
 
-The block runs take about 6 to 8 CPU minutes a corner with other simulations sharing the machine. At
+The block runs take about 6 to 8 CPU minutes a corner with other simulations sharing the machine, and
+the noise runs about 1.8 to 1.9 more (105 to 116 s under ``signoff sim`` on 2026-12-21, of which the
+ISF run is 85 to 100 s). At
 tt_1v80_25C (schematic, 2026-12-21) they took:
 
 .. list-table::

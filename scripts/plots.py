@@ -136,9 +136,10 @@ def phase_noise(corner: str, out: Path) -> None:
     figure, axis = plt.subplots(figsize=(6, 3.8), dpi=90)
     labels = {"ring": "ring devices (ISF)", "vco_control": "V-to-I and references", "pump": "pump",
               "filter": "filter resistors", "reference": "reference buffer"}
+    # draw the total underneath, since one source can lie on it
+    axis.semilogx(frequency, [float(row["total_dbc"]) for row in rows], color="0.75", lw=4, label="total")
     for name, label in labels.items():
         axis.semilogx(frequency, [float(row[f"{name}_dbc"]) for row in rows], lw=1, label=label)
-    axis.semilogx(frequency, [float(row["total_dbc"]) for row in rows], color="k", lw=1.6, label="total")
     axis.semilogx(frequency, [float(row["free_running_dbc"]) for row in rows], color="0.5", lw=1, ls="--",
                   label="VCO free-running")
     axis.set_xlabel("offset from 1 GHz (Hz)")
@@ -146,7 +147,8 @@ def phase_noise(corner: str, out: Path) -> None:
     axis.set_ylim(-170, -50)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title(f"Phase noise at 1 GHz by source, {corner}, estimate (model and schematic .noise)", fontsize=9)
+    axis.set_title(f"Phase noise at 1 GHz by source, {corner}\n"
+                   "estimate from the model and schematic .noise with the ring's ISF", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     print(f"wrote {out}")

@@ -20,6 +20,7 @@ def flat_jitter(level_dbc, low=10e3, high=25e6, carrier=1e9):
 
 
 def test_flat_profile_gives_closed_form():
+    print("flat -100 dBc/Hz from 10 kHz to 25 MHz at 1 GHz")
     frequency = np.logspace(3, 9, 7)
     jitter = noise.rms_jitter(frequency, np.full(7, -100.0))
     assert jitter == pytest.approx(flat_jitter(-100), rel=1e-6)
@@ -27,6 +28,7 @@ def test_flat_profile_gives_closed_form():
 
 
 def test_one_over_f_squared_profile_gives_closed_form():
+    print("-80 dBc/Hz at 100 kHz falling 20 dB a decade")
     frequency = np.array([1e4, 3e5, 25e6])
     ssb = -80 - 20 * np.log10(frequency / 1e5)
     expected = math.sqrt(2 * 1e-8 * 1e10 * (1 / 1e4 - 1 / 25e6)) / (2 * math.pi * 1e9)
@@ -87,6 +89,7 @@ def spread_kicks(count=24, spacing=5, start=10):
 
 
 def test_sine_isf_is_cosine():
+    print("24 kicks on a 1 GHz sine, one every 5 cycles, spread over the cycle")
     kicks = spread_kicks()
     time, wave = kicked_sine(kicks, np.full(kicks.size, 0.01))
     isf = noise.isf_from_kicks(edges(time, wave, 0.0), kicks, 0.01)
@@ -100,6 +103,7 @@ def test_sine_isf_is_cosine():
 
 
 def test_swapped_kick_sign_shows():
+    print("the same kicks with the charge negated")
     kicks = spread_kicks()
     time, wave = kicked_sine(kicks, np.full(kicks.size, -0.01))
     rising = edges(time, wave, 0.0)
@@ -118,6 +122,7 @@ def test_phase_shift_sign_follows_edge_time():
 
 
 def test_doubled_kicks_check_linearity():
+    print("doubled kicks on a linear and on a square-law phase response")
     doubled_kicks = (10 + 5 * np.arange(25, 31) + np.arange(6) / 6 + 0.013) * PERIOD
     kicks = np.concatenate([spread_kicks(), doubled_kicks])
     charges = np.where(np.arange(30) < 24, 0.01, 0.02)
@@ -152,6 +157,7 @@ def test_ring_white_noise_through_constant_sensitivity():
 
 
 def test_ring_flicker_follows_the_sensitivity_mean():
+    print("flicker over the whole cycle, then over the positive and the negative half")
     phases = np.linspace(0, 2 * math.pi, 48, endpoint=False)
     isf = noise.Isf(phases, 1e13 * np.cos(phases), PERIOD)
     grid = np.array([1e5])
@@ -171,6 +177,7 @@ def test_ring_flicker_follows_the_sensitivity_mean():
 # pump gating
 
 def test_gated_white_noise_scales_with_share():
+    print("white noise on for 1% of each reference cycle")
     frequency = np.logspace(3, 10, 71)
     grid = np.logspace(4, 7, 4)
     result = noise.gated(frequency, np.full(71, 1e-22), 0.01, grid)
@@ -226,6 +233,7 @@ def test_garbled_raw_file_fails(tmp_path):
 # closed loop
 
 def test_closed_loop_shapes_each_source():
+    print("open loop 1e4 at 10 kHz and 1e-4 at 100 MHz")
     grid = np.array([1e4, 1e8])
     open_loop = np.array([1e4 + 0j, 1e-4 + 0j])
     loop = noise.LoopPoint(6, 0.7, 25.0, 4e8, 8e-5, open_loop, np.array([1e4 + 0j, 1e2 + 0j]))

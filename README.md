@@ -126,6 +126,27 @@ tt and ss, 5 and 6 at ff, where band 7 never locks inside the window).
 
 The plot is `make plots` after `make model` at tt_1v80_25C (model and RTL, 2026-12-21).
 
+### Random jitter (model bench)
+
+The model bench estimates the random jitter at 1 GHz from `.noise` of each block at the loop's
+operating point and the ring's impulse sensitivity function from a kicked transient, carried through
+the model's loop transfer functions. These are estimates, not measurements, from runs of
+`signoff sim signoff/spikel.toml model --corner NAME` on 2026-12-21 (model with schematic `.noise`).
+The limit is 12 ps rms from 10 kHz to 25 MHz (stretch 9 ps), and it is not met.
+
+| Corner | Jitter (ps) | V-to-I and references (ps) | Ring devices (ps) | Filter (ps) | Pump (ps) | Reference buffer (ps) | L at 1 MHz (dBc/Hz) |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_25C | 63.4 | 63.1 | 5.88 | 1.08 | 0.38 | 0.03 | -76.0 |
+| ss_1v71_125C | 63.5 | 63.2 | 5.52 | 1.09 | 0.44 | 0.04 | -73.7 |
+| ff_1v89_m40C | 50.6 | 50.4 | 5.09 | 0.94 | 0.29 | 0.03 | -79.5 |
+
+The flicker noise of the VCO's V-to-I and its reference mirrors sets the figure (see the failure note
+on it). The sources, the ISF run and the equations are in the document Loop model.
+
+![Phase noise by source](doc/plots/phase_noise.png)
+
+The plot is `make plots` from the model bench's run at tt_1v80_25C (estimate, 2026-12-21).
+
 ### Control logic (logic bench)
 
 `signoff sim signoff/spikel.toml logic` on 2026-12-21: the Icarus reset test left no output unknown
@@ -180,7 +201,10 @@ of wall time, and it ended SIGNOFF OPEN with exit 0.
 | fault `circuit_model` (model bench) | 8.9 | 9.0 | 8.8 | |
 | fault `relock_rule` (logic bench) | 5.2 | | | |
 
-The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
+Since that run the model bench also makes the noise runs of the jitter estimate, which added 105 to
+116 CPU seconds a corner under `signoff sim` (2026-12-21), so the model bench took 11.9 CPU minutes at
+tt_1v80_25C and 13.3 at ff_1v89_m40C there, against its budget of 10. The fault `circuit_model` reruns
+them at each corner too. The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
 about 1.5. The oscillator bench is over its budget at every corner (see the failure note on the
 oscillator bench's CPU). The loop bench at ff includes the solver probing of its first transistor run.
 
@@ -199,7 +223,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make test` | Lints the logic, then runs the unit tests of the measurement code, the scripts and the logic (cocotb in Icarus). |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
-`make pump`, `make model`, `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
+`make pump`, `make model`, `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
 lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU). `.ci/run`

@@ -7,7 +7,11 @@ The model bench's random jitter estimate at 1 GHz, integrated from 10 kHz to 25 
 `.noise` and the ring's impulse sensitivity function, model bench, 2026-12-21). Nearly all of it
 comes from one source:
 
-JITTER_TABLE
+| Corner | Total (ps) | V-to-I and references (ps) | Ring devices (ps) | Filter (ps) | Pump (ps) | Reference buffer (ps) |
+|---|---|---|---|---|---|---|
+| tt_1v80_25C | 63.4 | 63.1 | 5.88 | 1.08 | 0.38 | 0.03 |
+| ss_1v71_125C | 63.5 | 63.2 | 5.52 | 1.09 | 0.44 | 0.04 |
+| ff_1v89_m40C | 50.6 | 50.4 | 5.09 | 0.94 | 0.29 | 0.03 |
 
 ## Cause
 
