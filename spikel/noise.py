@@ -95,14 +95,18 @@ def integrated_phase(frequencies, density, band=BAND_HZ) -> float:
     return float(np.sum(_power_law_area(f[:-1], f[1:], s[:-1], s[1:])))
 
 
+def density_jitter(frequencies, density, carrier=CARRIER_HZ, band=BAND_HZ) -> float:
+    """RMS jitter in seconds from a one-sided phase density in rad^2/Hz."""
+    carrier = measure._positive(carrier, "carrier")
+    return math.sqrt(integrated_phase(frequencies, density, band)) / (2 * math.pi * carrier)
+
+
 def rms_jitter(frequencies, ssb_dbc, carrier=CARRIER_HZ, band=BAND_HZ) -> float:
     """RMS jitter in seconds from single-sideband phase noise L(f) in dBc/Hz."""
     ssb = _finite_series(ssb_dbc, "phase noise")
     if np.any(ssb >= 0):
         raise MeasureError("phase noise must be in dBc/Hz, below 0")
-    carrier = measure._positive(carrier, "carrier")
-    phase = integrated_phase(frequencies, 2 * 10 ** (ssb / 10), band)
-    return math.sqrt(phase) / (2 * math.pi * carrier)
+    return density_jitter(frequencies, 2 * 10 ** (ssb / 10), carrier, band)
 
 
 def ssb_dbc(density) -> np.ndarray:
@@ -597,12 +601,11 @@ def gated(frequencies, density, share, grid, period=1 / REF_HZ) -> np.ndarray:
     share = measure._positive(share, "share")
     if share >= 1:
         raise MeasureError(f"share {share} is not below 1")
-    rate = 1 / period
-    folded = np.zeros_like(np.asarray(grid, dtype=float))
-    for k in range(1, int(100 / share) + 1):
-        band = k * rate
-        level = density[-1] if band >= frequencies[-1] else float(on_grid(frequencies, density, [band])[0])
-        folded += 2 * np.sinc(k * share) ** 2 * level
+    harmonics = np.arange(1, int(100 / share) + 1)
+    bands = harmonics / period
+    inside = on_grid(frequencies, density, np.minimum(bands, frequencies[-1]))
+    levels = np.where(bands >= frequencies[-1], density[-1], inside)
+    folded = np.sum(2 * np.sinc(harmonics * share) ** 2 * levels)
     return share ** 2 * (on_grid(frequencies, density, grid) + folded)
 
 
@@ -643,6 +646,8 @@ def reference_analysis(corner, run, grid) -> tuple[np.ndarray, float]:
     frequency = vectors["frequency"]
     total, flicker = _group(vectors, "")
     referred = vectors["inoise_spectrum"] / vectors["onoise_spectrum"]
+
+    # take the white level below 10 MHz, where the buffer's gain has not yet fallen
     white, flicker = split_noise(frequency, total * referred, flicker * referred, (1e5, 1e7))
     slope = corner.vdd / REFERENCE_EDGE
     edge_variance = white / (2 * REFERENCE_EDGE) / slope ** 2
@@ -730,23 +735,21 @@ def run(corner, parameters: Parameters, band: int, vctrl: float, records: list |
     densities = output_densities(loop, grid, free_running, pump, filter_noise, reference_phase)
     figures = {}
     total = sum(densities.values())
-    figures["jitter_ps"] = math.sqrt(integrated_phase(grid, total)) / (2 * math.pi * CARRIER_HZ) * 1e12
+    figures["jitter_ps"] = density_jitter(grid, total) * 1e12
     for name in SOURCES:
-        figures[f"jitter_{name}_ps"] = (math.sqrt(integrated_phase(grid, densities[name]))
-                                        / (2 * math.pi * CARRIER_HZ) * 1e12)
+        figures[f"jitter_{name}_ps"] = density_jitter(grid, densities[name]) * 1e12
     free = ring + control
     at_1mhz = float(np.interp(6.0, np.log10(grid), np.log10(free)))
-    qmax_gamma = isf.moments()
     figures.update({
-        "isf_gamma_rms": qmax_gamma[1] * qmax,
-        "isf_gamma_dc": qmax_gamma[0] * qmax,
+        "isf_gamma_rms": rms * qmax,
+        "isf_gamma_dc": mean * qmax,
         "isf_qmax_fc": qmax * 1e15,
         "isf_doubled_shift_ratio": 2 * ratio,
         "free_running_1mhz_dbc": 10 * at_1mhz - 10 * math.log10(2),
         "phase_noise_1mhz_dbc": float(ssb_dbc(np.interp(1e6, grid, total))),
     })
-    notes = [f"loop at N {N}, band {band}, vctrl {vctrl:.4f} V, {loop.temperature:g} C: Kv {loop.gain / 1e6:.1f} MHz/V, "
-             f"Icp {loop.current * 1e6:.1f} uA"]
+    notes = [f"loop at N {N}, band {band}, vctrl {vctrl:.4f} V, {loop.temperature:g} C: "
+             f"Kv {loop.gain / 1e6:.1f} MHz/V, Icp {loop.current * 1e6:.1f} uA"]
     estimate = Estimate(grid, densities, free_running, figures, notes)
     write_csv(corner.workdir / "noise" / "phase_noise.csv", estimate)
     return estimate
