@@ -330,6 +330,11 @@ about 10% each. The ring's own devices would give about 6 ps. The pump's units a
 229 ps of each 20 ns cycle, and the dummy-node buffer gives under 0.001% of the pump's noise while
 they are on. The filter's own resistors give all the open-loop noise at ``vctrl`` at 1 MHz.
 
+In the ISF runs the ring ran at 1023.6 MHz at tt_1v80_25C (period 976.97 ps), 1000.7 MHz at
+ss_1v71_125C and 1001.8 MHz at ff_1v89_m40C. At tt the operating point is in band 6, between the
+measured bands 4 and 7, where the model's frequency is low (see Checks), so the ring's ISF and device
+noise there are taken 2.4% above 1 GHz.
+
 Note that ``isf_gamma_dc`` rests on the difference of large parts of the ISF and is poorly resolved by
 20 kicks. At tt_1v80_25C an earlier run with 24 kicks gave -0.074 against -0.027 here, and the ring's
 jitter 5.95 ps against 5.88 ps.
