@@ -6,7 +6,7 @@ TRANSISTORS ?=
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lint logic loop loop-full model check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
+.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
 
 # set up the Python environment
 venv: .venv/.installed
@@ -38,6 +38,10 @@ loop-full: venv
 # the block runs, the fitted model and its figures at one corner
 model: venv
 	$(PYTHON) scripts/characterise.py model --corner $(CORNER)
+
+# the noise runs and the jitter estimate alone, from the parameters of the last make model at CORNER
+noise: venv
+	$(PYTHON) scripts/noise.py --corner $(CORNER)
 
 # the model's tuning curves against a dense grid of ring runs (about 10 CPU minutes), after make model
 check-fit: venv
@@ -86,7 +90,7 @@ signoff: venv
 
 # plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), the
 # model's lock from reset with the logic, from the parameters of the last make model at typical, and the
-# drawn pfd_cp in KLayout
+# phase noise by source from that run's noise estimate, and the drawn pfd_cp in KLayout
 plots: venv
 	$(PYTHON) scripts/plots.py
 	$(MAKE) layout
