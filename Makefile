@@ -89,7 +89,7 @@ signoff: venv
 	signoff run signoff/spikel.toml
 
 # plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), the
-# model's lock from reset with the logic, from the parameters of the last make model at typical, and the
+# model's lock from reset with the logic from the parameters of the last make model at typical, the
 # phase noise by source from that run's noise estimate, and the drawn pfd_cp in KLayout
 plots: venv
 	$(PYTHON) scripts/plots.py
