@@ -9,15 +9,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import decks, measure  # noqa: E402
-from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
+from spikel.runs import SOLVERS, RunError, corner_from_environment, run_deck  # noqa: E402
 
 BANDS = range(8)
 RANGE_LOW = 0.40
 RANGE_HIGH = 1.30
 LOCK_SPAN = (600e6, 1000e6)
 
-POINT_STOP = 32e-9
-POINT_WINDOW = (12e-9, 32e-9)
+# A point's frequency is fitted through both edge kinds over 8 to 22 ns, which reads as steadily as
+# the first and last rising edges over 12 to 32 ns did, in 10 ns less of each run.
+POINT_STOP = 22e-9
+POINT_WINDOW = (8e-9, 22e-9)
 CREEP_STOP = 1e-6
 CREEP_EARLY = (30e-9, 50e-9)
 CREEP_LATE = (950e-9, 1000e-9)
@@ -29,6 +31,8 @@ STEP_MOST = 40e-12
 # Edges interpolated from 40 ps steps scatter by several ps, which is 0.05% over a 20 ns window.
 CREEP_STEP_MOST = 25e-12
 BANK_GUESS = 3
+# KLU factors this deck's matrix in about half of Sparse 1.3's time, with the same figures
+SOLVER = SOLVERS[1]
 
 
 def control_points(vdd: float) -> dict[str, float]:
@@ -63,17 +67,24 @@ def band_body(band: int, voltages: list[float], step: float, creep_at: float | N
     return "\n".join(lines)
 
 
-def rising_edges(corner, path: Path):
+def clock_edges(corner, path: Path, direction: str = "rise"):
     waves = measure.read_wrdata(path)
-    return measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
+    return measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2, direction)
+
+
+def point_frequency(corner, path: Path) -> float:
+    rising, falling = (clock_edges(corner, path, direction) for direction in ("rise", "fall"))
+    return measure.fitted_frequency(rising, falling, *POINT_WINDOW)
 
 
 def run_band(corner, band: int, voltages: list[float], step: float, creep_at: float | None):
     """Frequencies at the voltages, and the creep run's edges when there is one."""
-    folder = run_deck(corner, f"band{band}", band_body(band, voltages, step, creep_at))
-    hertz = [measure.frequency(rising_edges(corner, folder / f"point{index}.txt"), *POINT_WINDOW)
-             for index in range(len(voltages))]
-    creep_edges = rising_edges(corner, folder / "creep.txt") if creep_at is not None else None
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    folder = run_deck(corner, f"band{band}", band_body(band, voltages, step, creep_at), first=SOLVER)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"  band {band}: {seconds:.0f} s of CPU at steps up to {step * 1e12:.1f} ps", flush=True)
+    hertz = [point_frequency(corner, folder / f"point{index}.txt") for index in range(len(voltages))]
+    creep_edges = clock_edges(corner, folder / "creep.txt") if creep_at is not None else None
     return hertz, creep_edges
 
 

@@ -150,6 +150,38 @@ def frequency(edge_times, t_start=None, t_stop=None) -> float:
     return (times.size - 1) / (times[-1] - times[0])
 
 
+def fitted_frequency(rising, falling, t_start, t_stop) -> float:
+    """Frequency from one least-squares period through the rising and the falling edges inside the window, in Hz.
+
+    Each edge kind keeps its own offset, so the duty cycle does not enter. Every edge counts, which
+    makes a short window as steady as a window twice as long read from its first and last edges."""
+    t_start, t_stop = _pair((t_start, t_stop), "window")
+    counts, times, kinds = [], [], []
+    for kind, (name, series) in enumerate((("rising edges", rising), ("falling edges", falling))):
+        inside = _increasing(series, name, least=0)
+        inside = inside[(inside >= t_start) & (inside <= t_stop)]
+        if inside.size < 3:
+            raise MeasureError(f"{inside.size} {name} in the window, at least 3 needed")
+        counts.append(np.arange(inside.size, dtype=float))
+        times.append(inside)
+        kinds.append(np.full(inside.size, kind))
+
+    # fit t = offset of the edge kind + k * period
+    kind = np.concatenate(kinds)
+    design = np.column_stack([np.concatenate(counts), kind == 0, kind == 1]).astype(float)
+    measured = np.concatenate(times)
+    solution = np.linalg.lstsq(design, measured, rcond=None)[0]
+    period = solution[0]
+    if period <= 0:
+        raise MeasureError(f"fitted period {period:.3e} s is not positive")
+
+    # refuse a missing or extra edge, which shifts every later edge by a period
+    worst = np.abs(measured - design @ solution).max()
+    if worst > period / 4:
+        raise MeasureError(f"an edge lies {worst:.3e} s off the fitted line, more than a quarter period")
+    return float(1 / period)
+
+
 def creep_pct(edge_times, early, late) -> float:
     """Frequency change from the early window to the late one, as a percentage of the early frequency."""
     early = _pair(early, "early window")

@@ -14,6 +14,7 @@ from spikel.measure import (
     creep_pct,
     delay_from_latest,
     edges,
+    fitted_frequency,
     frequency,
     gain_extremes,
     hold_window,
@@ -136,6 +137,53 @@ def test_frequency_too_few_edges():
         frequency(rises, t_start=10 * NS, t_stop=11.5 * NS)
     with pytest.raises(MeasureError):
         frequency([])
+
+
+def clock_edges(period, count, duty=0.5, first=1 * NS):
+    rising = first + period * np.arange(count)
+    return rising, rising + duty * period
+
+
+@pytest.mark.parametrize("period", [1 * NS, 0.5 * NS])
+def test_fitted_frequency_of_a_clock_with_uneven_duty(period):
+    rising, falling = clock_edges(period, 40, duty=0.3)
+    assert fitted_frequency(rising, falling, 8 * NS, 22 * NS) == pytest.approx(1 / period, rel=1e-9)
+    assert fitted_frequency(falling, rising, 8 * NS, 22 * NS) == pytest.approx(1 / period, rel=1e-9)
+
+
+def test_fitted_frequency_averages_edge_scatter():
+    print("1 GHz clock, 2 ps rms scatter on every edge, 8 to 22 ns")
+    rising, falling = clock_edges(1 * NS, 40)
+    scatter = np.random.default_rng(7).normal(0, 2 * PS, 2 * rising.size)
+    hertz = fitted_frequency(rising + scatter[:40], falling + scatter[40:], 8 * NS, 22 * NS)
+    assert hertz == pytest.approx(1e9, rel=2e-4)
+
+
+def test_fitted_frequency_follows_the_window():
+    early, late = clock_edges(1 * NS, 20), clock_edges(0.8 * NS, 30, first=21 * NS)
+    rising, falling = np.concatenate([early[0], late[0]]), np.concatenate([early[1], late[1]])
+    assert fitted_frequency(rising, falling, 2 * NS, 19 * NS) == pytest.approx(1e9, rel=1e-9)
+    assert fitted_frequency(rising, falling, 22 * NS, 40 * NS) == pytest.approx(1.25e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["few", "empty", "nan", "order", "window", "gap"])
+def test_fitted_frequency_refuses_bad_input(change):
+    rising, falling = clock_edges(1 * NS, 40)
+    window = (8 * NS, 22 * NS)
+    if change == "few":
+        window = (8 * NS, 10.2 * NS)
+    elif change == "empty":
+        rising = []
+    elif change == "nan":
+        rising = np.where(np.arange(40) == 12, np.nan, rising)
+    elif change == "order":
+        falling = falling[::-1]
+    elif change == "window":
+        window = (22 * NS, 8 * NS)
+    elif change == "gap":
+        rising = np.delete(rising, 15)
+    with pytest.raises(MeasureError):
+        fitted_frequency(rising, falling, *window)
 
 
 # phase_errors and settled_error
