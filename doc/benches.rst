@@ -16,8 +16,9 @@ Built
    window, its centre and 1.30 V (the window edges follow the supply). One ngspice run serves each band,
    and the control voltage is stepped with ``alter`` between transients. The operating point holds one
    ring node at 0 V, so the ring swings from the start instead of growing out of its metastable point.
-   Each tuning point runs for 32 ns, and its frequency is taken from the rising edges of ``clk_out``
-   over 12 to 32 ns.
+   Each tuning point runs for 22 ns. Its frequency is the least-squares period through the rising and
+   the falling edges of ``clk_out`` over 8 to 22 ns, with one offset for each edge kind, so that the
+   duty cycle does not enter. Every deck is solved with KLU.
 
    Bands 7 and 0 first run for 1 us at the window's centre. The change of frequency from the 30 to
    50 ns window to the 950 to 1000 ns window, as a percentage, is that band's creep. The time step is
@@ -53,26 +54,29 @@ Built
    Each run writes ``tuning.csv`` (the frequency in MHz of every band at the five voltages) beside it.
 
    The figures below are schematic, from ``signoff sim`` at each corner and temperature end on
-   2026-12-21, with up to two other oscillator runs on the machine. The limits are at most 600 MHz for
-   both low figures, at least 1000 MHz for both high ones, at least 10% overlap and at most 0.1% creep.
+   2026-12-21, with other simulations on the machine (load average 4 to 13). The limits are at most
+   600 MHz for both low figures, at least 1000 MHz for both high ones, at least 10% overlap and at
+   most 0.1% creep.
 
    ============== ====== ====== ======= ======== ========= ======= ====== ========= =========== =====
    Corner         Temp   Low    High    Low in   High in   Overlap Creep  Kv        Kv/f        CPU
                   (C)    (MHz)  (MHz)   window   window    (%)     (%)    (MHz/V)   (per V)     (min)
    ============== ====== ====== ======= ======== ========= ======= ====== ========= =========== =====
-   tt_1v80_25C    -40    418.1  1585.6  433.8    1542.7    46.7    0.016  237-402   0.359-0.436 10.0
-   tt_1v80_25C    125    416.9  1247.4  433.5    1219.3    60.3    0.019  203-320   0.282-0.399 8.5
-   ss_1v71_125C   -40    340.2  1397.4  347.7    1355.0    23.4    0.015  186-296   0.276-0.367 8.4
-   ss_1v71_125C   125    353.6  1117.5  362.8    1085.6    49.5    0.008  189-240   0.214-0.344 8.1
-   ff_1v89_m40C   -40    494.1  1709.7  522.9    1684.5    66.1    0.028  298-471   0.432-0.501 11.0
-   ff_1v89_m40C   125    489.9  1387.7  516.0    1372.3    69.9    0.035  263-399   0.356-0.434 9.0
+   tt_1v80_25C    -40    418.0  1585.7  433.8    1542.8    46.7    0.022  238-402   0.358-0.435 8.5
+   tt_1v80_25C    125    416.8  1247.5  433.5    1219.3    60.3    0.019  203-320   0.283-0.398 7.1
+   ss_1v71_125C   -40    340.2  1397.9  347.7    1355.2    23.3    0.018  187-295   0.277-0.366 8.1
+   ss_1v71_125C   125    353.6  1117.6  362.8    1085.8    49.6    0.008  189-240   0.214-0.344 6.7
+   ff_1v89_m40C   -40    494.2  1709.8  522.9    1684.5    66.1    0.022  299-471   0.434-0.501 9.8
+   ff_1v89_m40C   125    489.9  1387.8  515.9    1372.4    69.9    0.035  262-399   0.358-0.434 8.1
    ============== ====== ====== ======= ======== ========= ======= ====== ========= =========== =====
 
    Every range, overlap and creep row is met at all six points. Kv/f is outside the plan's 0.32 to
    0.45 per volt at the slow and hot end and the fast and cold end; the note "VCO gain over frequency
    wider than planned" in ``doc/failures/`` has the cause. A corner with both temperature ends takes
-   17 to 20 CPU minutes, over the plan's 8 (see "Oscillator bench: CPU over its budget"), so the
-   bench's ``minutes`` is 25 for each run.
+   14.8 to 17.9 CPU minutes, over the plan's 8 (see "Oscillator bench: CPU over its budget"), so the
+   bench's ``minutes`` is 25 for each run. Bands 7 and 0, whose runs hold the 1 us creep runs, take
+   about three quarters of it. The creep of one run scatters by about 0.01 percentage points, because
+   each edge is interpolated to about 1 ps rms and the early window is 20 ns long.
 
    A check of the time step, by hand on 2026-12-21 (schematic): band 7 at ``ss_1v71_125C`` and
    125 C run with a 10 ps step crept +0.009%, against 0.008% from the bench's 20 to 25 ps step. Band 0

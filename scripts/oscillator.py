@@ -31,7 +31,7 @@ STEP_MOST = 40e-12
 # Edges interpolated from 40 ps steps scatter by several ps, which is 0.05% over a 20 ns window.
 CREEP_STEP_MOST = 25e-12
 BANK_GUESS = 3
-# KLU factors this deck's matrix in about half of Sparse 1.3's time, with the same figures
+# KLU factors and solves this deck's matrix in about three quarters of Sparse 1.3's time
 SOLVER = SOLVERS[1]
 
 

@@ -45,15 +45,16 @@ the free-running frequency change from 30 ns to 1 us at the window's centre, ban
 
 | Corner | Temp (°C) | Band 0 at 0.40 V (MHz) | Band 7 at 1.30 V (MHz) | Band 0 in window (MHz) | Band 7 in window (MHz) | Least overlap (%) | Creep (%) | Kv (MHz/V) | Kv/f (per V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_25C | -40 | 418.1 | 1585.6 | 433.8 | 1542.7 | 46.7 | 0.016 | 237 to 402 | 0.359 to 0.436 |
-| tt_1v80_25C | 125 | 416.9 | 1247.4 | 433.5 | 1219.3 | 60.3 | 0.019 | 203 to 320 | 0.282 to 0.399 |
-| ss_1v71_125C | -40 | 340.2 | 1397.4 | 347.7 | 1355.0 | 23.4 | 0.015 | 186 to 296 | 0.276 to 0.367 |
-| ss_1v71_125C | 125 | 353.6 | 1117.5 | 362.8 | 1085.6 | 49.5 | 0.008 | 189 to 240 | 0.214 to 0.344 |
-| ff_1v89_m40C | -40 | 494.1 | 1709.7 | 522.9 | 1684.5 | 66.1 | 0.028 | 298 to 471 | 0.432 to 0.501 |
-| ff_1v89_m40C | 125 | 489.9 | 1387.7 | 516.0 | 1372.3 | 69.9 | 0.035 | 263 to 399 | 0.356 to 0.434 |
+| tt_1v80_25C | -40 | 418.0 | 1585.7 | 433.8 | 1542.8 | 46.7 | 0.022 | 238 to 402 | 0.358 to 0.435 |
+| tt_1v80_25C | 125 | 416.8 | 1247.5 | 433.5 | 1219.3 | 60.3 | 0.019 | 203 to 320 | 0.283 to 0.398 |
+| ss_1v71_125C | -40 | 340.2 | 1397.9 | 347.7 | 1355.2 | 23.3 | 0.018 | 187 to 295 | 0.277 to 0.366 |
+| ss_1v71_125C | 125 | 353.6 | 1117.6 | 362.8 | 1085.8 | 49.6 | 0.008 | 189 to 240 | 0.214 to 0.344 |
+| ff_1v89_m40C | -40 | 494.2 | 1709.8 | 522.9 | 1684.5 | 66.1 | 0.022 | 299 to 471 | 0.434 to 0.501 |
+| ff_1v89_m40C | 125 | 489.9 | 1387.8 | 515.9 | 1372.4 | 69.9 | 0.035 | 262 to 399 | 0.358 to 0.434 |
 
 Every range, window range, overlap and creep row is met. Kv/f leaves the plan's 0.32 to 0.45 per
-volt at the slow hot and fast cold ends (see the failure note on the gain spread).
+volt at the slow hot and fast cold ends (see the failure note on the gain spread). The creep of one
+run scatters by about 0.01 percentage points, so expect it to move by that much between runs.
 
 One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schematic, 2026-12-21):
 
@@ -173,6 +174,7 @@ of wall time, and it ended SIGNOFF OPEN with exit 0.
 | Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | Budget a corner |
 |---|---|---|---|---|
 | oscillator, -40 °C and 125 °C | 8.8 + 7.7 | 7.9 + 7.1 | 9.9 + 8.2 | 8 |
+| oscillator with shorter tuning points and KLU, `signoff sim` | 8.5 + 7.1 | 8.1 + 6.7 | 9.8 + 8.1 | 8 |
 | pump, nominal and 20 samples | 8.5 | 9.3 | 11.0 | 12 |
 | loop | 10.7 | 10.3 | 14.9 | 15 |
 | model, with its logic runs | 8.9 | 9.1 | 9.3 | 10 |
@@ -181,8 +183,15 @@ of wall time, and it ended SIGNOFF OPEN with exit 0.
 | fault `relock_rule` (logic bench) | 5.2 | | | |
 
 The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
-about 1.5. The oscillator bench is over its budget at every corner (see the failure note on the
-oscillator bench's CPU). The loop bench at ff includes the solver probing of its first transistor run.
+about 1.5. The loop bench at ff includes the solver probing of its first transistor run.
+
+The second oscillator row is from `signoff sim` runs of 2026-12-21 after the change, with other
+simulations on the machine (load average 4 to 13), so it does not compare directly with the CI run.
+Run at the same time as the bench before the change, it took 9.8 against 12.1 CPU minutes at
+`ff_1v89_m40C` and -40 °C, and 7.6 against 9.2 at `ss_1v71_125C` and 125 °C, about a fifth less.
+The oscillator bench is still over its budget at every corner. The runs of bands 7 and 0, which hold
+its two 1 us creep runs, take about three quarters of its CPU, and the note on the oscillator bench's
+CPU explains why they cannot be made cheaper.
 
 ## Using it
 
