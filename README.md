@@ -204,16 +204,12 @@ of wall time, and it ended SIGNOFF OPEN with exit 0.
 | fault `circuit_model` (model bench) | 8.9 | 9.0 | 8.8 | |
 | fault `relock_rule` (logic bench) | 5.2 | | | |
 
-<<<<<<< HEAD
 Since that run the model bench also makes the noise runs of the jitter estimate, which added 105 to
 116 CPU seconds a corner under `signoff sim` (2026-12-21), so the model bench took 11.9 CPU minutes at
 tt_1v80_25C and 13.3 at ff_1v89_m40C there, against its budget of 10. The fault `circuit_model` reruns
-them at each corner too. The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
-about 1.5. The oscillator bench is over its budget at every corner (see the failure note on the
-oscillator bench's CPU). The loop bench at ff includes the solver probing of its first transistor run.
-=======
-The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
-about 1.5. The loop bench at ff includes the solver probing of its first transistor run.
+them at each corner too. The faults took 31.9 CPU minutes against their 40, and `make test` with the
+lint and the netlist check about 1.5. The loop bench at ff includes the solver probing of its first
+transistor run.
 
 The second oscillator row is from `signoff sim` runs of 2026-12-21 after the change, with other
 simulations on the machine (load average 4 to 13), so it does not compare directly with the CI run.
@@ -222,7 +218,6 @@ Run at the same time as the bench before the change, it took 9.8 against 12.1 CP
 The oscillator bench is still over its budget at every corner. The runs of bands 7 and 0, which hold
 its two 1 us creep runs, take about three quarters of its CPU, and the note on the oscillator bench's
 CPU explains why they cannot be made cheaper.
->>>>>>> osccpu
 
 ## Using it
 
