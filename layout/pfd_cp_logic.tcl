@@ -40,7 +40,7 @@ namespace eval pfd_cp_logic {
         {drv_upd  pfd_cp_inv FN}
         {spl_up   pfd_cp_split FN}
         {drv_upb  pfd_cp_inv N}
-        {gate_up  sky130_fd_sc_hd__and2_1 FN}
+        {gate_up  sky130_fd_sc_hd__and2_4 FN}
         {tap  sky130_fd_sc_hd__tapvpwrvgnd_1 N}
     }
 
@@ -49,6 +49,7 @@ namespace eval pfd_cp_logic {
         sky130_fd_sc_hd__inv_1   {A {0.445 1.19} Y {0.905 1.19}}
         sky130_fd_sc_hd__nand2_1 {A {1.145 1.19} B {0.225 1.19} Y {0.685 1.19}}
         sky130_fd_sc_hd__and2_1  {A {0.23 1.19} B {1.15 1.19} X {2.07 1.19}}
+        sky130_fd_sc_hd__and2_4  {A {0.28 1.19} B {0.79 1.16} X {2.995 1.19}}
         sky130_fd_sc_hd__a211oi_1 {A1 {0.69 1.19} A2 {0.23 1.19} B1 {1.61 1.19}
                                    C1 {2.07 1.19} Y {2.53 1.19}}
         sky130_fd_sc_hd__dfrtp_1 {CLK {0.235 1.53} RESET_B {7.19 1.175} Q {8.965 1.53}}
@@ -64,6 +65,7 @@ namespace eval pfd_cp_logic {
     variable kit_widths {
         sky130_fd_sc_hd__tapvpwrvgnd_1 0.46 sky130_fd_sc_hd__inv_1 1.38
         sky130_fd_sc_hd__nand2_1 1.38 sky130_fd_sc_hd__and2_1 2.30
+        sky130_fd_sc_hd__and2_4 3.22
         sky130_fd_sc_hd__a211oi_1 2.76 sky130_fd_sc_hd__dfrtp_1 9.20
     }
 

@@ -27,8 +27,8 @@ Xdly4 rst_d3 rstb vdd vss pfd_cp_delay
 * reset-to-output time and its mismatch stay out of the UP and DN widths. Without them the
 * reset-to-output mismatch alone was 25 ps in one ss_1v71_125C mismatch sample (schematic,
 * pump bench, 2026-12-21).
-Xgate_up qup rstb vss vss vdd vdd up_pulse sky130_fd_sc_hd__and2_1
-Xgate_dn qdn rstb vss vss vdd vdd dn_pulse sky130_fd_sc_hd__and2_1
+Xgate_up qup rstb vss vss vdd vdd up_pulse sky130_fd_sc_hd__and2_4
+Xgate_dn qdn rstb vss vss vdd vdd dn_pulse sky130_fd_sc_hd__and2_4
 
 * switch drivers
 * Each gated pulse splits into true and complement through a pass gate and an
