@@ -60,7 +60,7 @@ namespace eval pfd_cp_logic {
     }
 
     variable widths {
-        pfd_cp_inv 2.30 pfd_cp_delay 2.30 pfd_cp_split 4.14
+        pfd_cp_inv 3.22 pfd_cp_delay 2.30 pfd_cp_split 4.14
     }
     variable kit_widths {
         sky130_fd_sc_hd__tapvpwrvgnd_1 0.46 sky130_fd_sc_hd__inv_1 1.38
@@ -191,7 +191,12 @@ proc pfd_cp_logic::draw_inv {type} {
     variable widths
     draw_rails [dict get $widths $type]
     if {$type eq "pfd_cp_inv"} {
+        # Two inverters share the middle source, and metal1 joins their drains
         draw_inverter 0.585 0.5 2 1.0
+        draw_inverter 1.465 0.5 2 1.0
+        square viali 1.15 1.68 0.17
+        square viali 2.03 1.68 0.17
+        rect metal1 1.01 1.52 2.19 1.84
     } else {
         draw_inverter 0.585 0.65 1 0.65
     }

@@ -136,11 +136,9 @@ XcalP cpout calb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 
 * switch gate driver
 .subckt pfd_cp_inv a y vdd vss
-* 1.5 times the size-1 inverter; a PMOS switch gate is about eight size-1 inputs, so
-* edges of 70 to 100 ps (tables/inverter_delay_tt_25C.csv). Both edges of a window pass
-* through equal drivers, so the edge rate drops out of the UP and DN widths.
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three times the size-1 inverter, drawn as four fingers
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends pfd_cp_inv
 
 
