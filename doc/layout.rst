@@ -119,10 +119,11 @@ extracted block. The schematic carries no estimated wire loads.
 Results
 -------
 
-The drawn checks are from ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex``, and the offsets from
-``signoff sim signoff/pfd_cp.toml pump`` at each corner, on 2026-12-21. The offset is the pump bench's
-nominal run on the extracted ``pfd_cp``, loaded by the schematics of the loop filter, the VCO input and
-the window comparator. The schematic with its estimated wire loads gave 18.5 ps at ``tt_1v80_25C``.
+The drawn checks are from ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex``, and the pump
+figures from ``signoff sim signoff/spikel.toml pump --corner NAME --samples 20 -j 3`` at each corner, on
+2026-12-21. The pump bench runs the extracted ``pfd_cp``, loaded by the schematics of the loop filter,
+the VCO input and the window comparator. Each corner is a nominal run and 20 fixed-seed mismatch
+samples.
 
 =============================== ================================================= ==========
 Figure                          Value                                             Limit
@@ -130,28 +131,31 @@ Figure                          Value                                           
 DRC                             no errors (KLayout deck and Magic's full rules)
 LVS                             circuits match uniquely
 ``pfd_cp.area_um2``             17,709
-``pfd_cp.wiring_fF``            2,004 (capacitance only)
-``pump.phase_offset_ps``        37.14 (tt_1v80_25C), 42.33 (ss_1v71_125C),        120
-                                37.27 (ff_1v89_m40C)
-``pump.overlap_ps``             298.4 (tt), 435.3 (ss), 201.0 (ff)
-``pump.deadzone_ratio``         0.946 (tt), 0.957 (ss), 0.975 (ff)                at least 0.8
+``pfd_cp.wiring_fF``            2,011 (capacitance only)
 =============================== ================================================= ==========
 
-Each pump run took 97 to 101 CPU seconds.
+============== ========== ============ =========== =========== ========== ==========
+Corner         Offset,    Worst of 20  Samples     Overlap     Dead-zone  CPU, 21
+               nominal    samples      over 120    (ps)        ratio      runs
+               (ps)       (ps)         ps                                 (min)
+============== ========== ============ =========== =========== ========== ==========
+tt_1v80_25C    21.12      78.79        0           334.4       0.912      12.4
+ss_1v71_125C   23.06      128.6        1           442.3       0.940      12.8
+ff_1v89_m40C   21.24      52.38        0           262.8       0.928      12.8
+============== ========== ============ =========== =========== ========== ==========
 
-The same bench on the schematic, which now carries no wire loads, gave 17.49 ps of offset and 160.7 ps
-of overlap at ``tt_1v80_25C`` (``--schematic``, same date). In both runs the offset is about 0.11 to
-0.12 of the overlap, so the offset grew with the overlap. The overlap is set by the reset path in
-``pfd_cp_logic``, and its extracted wiring lengthens it.
+The limits are 120 ps for the offsets and 0.8 for the dead-zone ratio, so the mismatch row still
+fails at ``ss_1v71_125C``. The failure note on the extracted offset spread gives the cause. The
+spread comes from the mismatch of the UP and DN widths along the detector, pulse gate, splitter and
+driver path, and its largest share is now the kit flip-flops' clock-to-output mismatch.
 
-The mismatch samples grow with the overlap too. The runs of ``signoff sim signoff/spikel.toml pump -j 1
---corner NAME --samples 20`` on the extracted block (2026-12-21) gave the offsets below against the
-specification's 120 ps, and the row fails at ``ss_1v71_125C``.
+Before the ``and2_4`` pulse gates and the four-finger drivers, the pump bench on the extraction gave
+nominal offsets of
+37.14, 42.33 and 37.27 ps, worst samples of 108.8, 169.1 and 79.94 ps and overlaps of 298.4, 435.3
+and 201.0 ps at ``tt_1v80_25C``, ``ss_1v71_125C`` and ``ff_1v89_m40C`` (2026-12-21). The 21 runs at
+``ss_1v71_125C`` took 15.2 CPU minutes then.
 
-============== ===================== ============================ ============
-Corner         Largest of 20 (ps)    Samples over 120 ps          CPU (s)
-============== ===================== ============================ ============
-tt_1v80_25C    108.8                 0                            827
-ss_1v71_125C   169.1                 4                            833
-ff_1v89_m40C   79.94                 0                            845
-============== ===================== ============================ ============
+The overlap still covers twice the slower switch's turn-on. A copy of the turn-on deck run on the
+extracted netlist at ``ss_1v71_125C`` (2026-12-21) gave 70.1 ps for UP and 70.7 ps for DN at 0.40 V,
+and 87.3 ps for DN at 1.30 V as the slowest, against 442.3 ps of overlap. The reset delay alone
+(``rstb_aoi`` to ``rstb``) was 310.1 ps there.

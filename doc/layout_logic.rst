@@ -7,7 +7,9 @@ cells of ``Xen0`` to ``Xen3``), the phase detector flip-flops, the reset gate an
 and the pulse path from the two pulse gates to the four switch drivers. The analog part and the
 switches are drawn in ``pfd_cp`` itself. The kit cells are placed from the PDK's ``sky130_fd_sc_hd``
 layouts. The delay stages, splitters and drivers are drawn by the script as row cells of the same
-height, rails and well as the kit cells, with a tap cell in every group.
+height, rails and well as the kit cells, with a tap cell in every group. Each switch driver is two
+two-finger inverters that share their middle source, with metal1 joining the two drains. The pulse
+gates are ``and2_4`` cells.
 
 The script defines ``pfd_cp_logic::draw``, which builds the cell in the running Magic session and
 returns to the cell that was being edited. Run on its own, it writes ``build/layout/pfd_cp_logic.gds``
@@ -34,17 +36,17 @@ Every driver output runs straight up to its pin.
 ======================================= ========== ========================================
 Nets                                    Drawn      Extracted capacitance (each)
 ======================================= ========== ========================================
-``qup``, ``qdn``                        13.73 um   4.09 fF, 3.90 fF
-``up_pulse``, ``dn_pulse``              9.53 um    3.04 fF, 3.05 fF
-``up_t``, ``dn_t``                      5.38 um    2.18 fF
-``up_c``, ``dn_c``                      5.38 um    1.97 fF
-``upd``, ``upb``, ``dnb``, ``dn``       2.92 um    0.90 to 0.95 fF
+``qup``, ``qdn``                        13.73 um   4.07 fF, 3.87 fF
+``up_pulse``, ``dn_pulse``              10.45 um   3.67 fF
+``up_t``, ``dn_t``                      5.38 um    2.64 fF
+``up_c``, ``dn_c``                      5.38 um    2.42 fF, 2.43 fF
+``upd``, ``upb``, ``dnb``, ``dn``       2.92 um    9.25, 9.56, 7.64, 8.92 fF
 ======================================= ========== ========================================
 
-The lengths are metal1 and metal2 centre lines printed by the script. The capacitances are from the
-extracted layout (``signoff extract``, capacitance only, 2026-12-21) and include the cells' own li1
-and diffusion, so ``up_t`` carries the pass gate's diffusion that ``up_c`` does not. ``qup`` and
-``qdn`` differ by their neighbours' coupling.
+The lengths are metal1 and metal2 centre lines printed by the script. The capacitances are the
+wiring capacitances of the extracted ``pfd_cp`` (``signoff extract``, capacitance only, 2026-12-21)
+and include the cells' own li1. The four switch gate nets also carry their wiring in the pump up to
+the switches. ``qup`` and ``qdn`` differ by their neighbours' coupling.
 
 Pins
 ----
@@ -60,10 +62,10 @@ Pin     Edge  Centre x     Pin     Edge  Centre x
 pd      N, S  2.530        enb2    N     17.245
 cal     N, S  3.450        en3     N     20.010
 pdb     N     4.585        enb3    N     20.925
-calb    N     5.965        upd     N     27.830
-cp0     S     6.670        upb     N     34.270
-en0     N     8.510        dnb     N     42.090
-enb0    N     9.425        dn      N     48.530
+calb    N     5.965        upd     N     25.990
+cp0     S     6.670        upb     N     32.430
+en0     N     8.510        dnb     N     43.930
+enb0    N     9.425        dn      N     50.370
 cp1     S     10.350       ref     S     22.315
 en1     N     12.190       fb      S     54.045
 enb1    N     13.105       vdd     W, E  0.3 to 0.9, 56.14 to 56.74

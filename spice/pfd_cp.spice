@@ -27,6 +27,9 @@ Xdly4 rst_d3 rstb vdd vss pfd_cp_delay
 * reset-to-output time and its mismatch stay out of the UP and DN widths. Without them the
 * reset-to-output mismatch alone was 25 ps in one ss_1v71_125C mismatch sample (schematic,
 * pump bench, 2026-12-21).
+* and2_4 for its larger input devices and faster output, which halved the gates' share of the
+* UP and DN width mismatch at ss_1v71_125C against and2_1 (extracted netlist with the gate
+* widths scaled, 20 pump bench samples at 0.40 V, 2026-12-21)
 Xgate_up qup rstb vss vss vdd vdd up_pulse sky130_fd_sc_hd__and2_4
 Xgate_dn qdn rstb vss vss vdd vdd dn_pulse sky130_fd_sc_hd__and2_4
 
@@ -136,7 +139,10 @@ XcalP cpout calb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 
 * switch gate driver
 .subckt pfd_cp_inv a y vdd vss
-* three times the size-1 inverter, drawn as four fingers
+* three times the size-1 inverter, drawn as four fingers. The PMOS switch gate is about
+* 18 fF, and its wire adds 9.6 fF (extracted). Against the 1.5-times driver the sharper
+* edges cut the nominal offset at ss_1v71_125C from 33.3 to 23.1 ps and the sigma of 20
+* samples from 39.4 to 26.2 ps (extracted, pump bench, 2026-12-21).
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends pfd_cp_inv
@@ -158,7 +164,9 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps
 * 0.42 or 1.68 moves the offset by under 3 ps (pump bench, tt_1v80_25C, 2026-12-21).
 Xtn t vdd a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtp t vss a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* inverter, the same strength as the switch drivers
+* inverter, half the switch driver. Doubling it and the pass gate moved no sample by more
+* than 12 ps at ss_1v71_125C (extracted netlist with the widths scaled, pump bench samples
+* at 0.40 V, 2026-12-21).
 Xcn c a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcp c a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pfd_cp_split

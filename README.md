@@ -66,19 +66,21 @@ One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schem
 
 ### Detector and pump (pump bench)
 
-Runs of `signoff sim signoff/spikel.toml pump --corner NAME` on 2026-12-21, schematic, each a nominal
-run and 20 fixed-seed mismatch samples. The overlap is the least UP or DN pulse at zero skew, and the
-dead-zone ratio is the slope of charge against skew within 10 ps of zero over the slope at 100 ps.
+Runs of `signoff sim signoff/spikel.toml pump --corner NAME --samples 20 -j 3` on 2026-12-21, on the
+extracted `pfd_cp`, each a nominal run and 20 fixed-seed mismatch samples. The overlap is the least UP
+or DN pulse at zero skew, and the dead-zone ratio is the slope of charge against skew within 10 ps of
+zero over the slope at 100 ps.
 
 | Corner | Offset, nominal (ps) | Largest of 20 samples (ps) | Overlap (ps) | Dead-zone ratio |
 |---|---|---|---|---|
-| tt_1v80_25C | 18.5 | 67.5 | 178.4 | 1.097 |
-| ss_1v71_125C | 20.6 | 94.6 | 263.7 | 1.085 |
-| ff_1v89_m40C | 18.7 | 51.3 | 120.7 | 1.120 |
+| tt_1v80_25C | 21.12 | 78.79 | 334.4 | 0.912 |
+| ss_1v71_125C | 23.06 | 128.6 (1 of 20 over the limit) | 442.3 | 0.940 |
+| ff_1v89_m40C | 21.24 | 52.38 | 262.8 | 0.928 |
 
-The limits are 120 ps for the offsets and 0.8 for the ratio. The overlap is more than twice the slower
-switch's turn-on at each corner (58.7 ps at ss, UP switch at 0.40 V, from the turn-on deck in
-`benches/blocks/`).
+The limits are 120 ps for the offsets and 0.8 for the ratio, so `phase_offset_mismatch` is still open
+at ss (see the failure note on the extracted offset spread). The overlap is more than twice the
+slower switch's turn-on (87.3 ps at ss, DN switch at 1.30 V, extracted, from a copy of the turn-on
+deck in `benches/blocks/`).
 
 ### Transistor loop at N = 20 (loop bench, two runs)
 

@@ -4,20 +4,77 @@
 
 With `pfd_cp` simulated from its extraction, the pump bench's 20 mismatch samples at `ss_1v71_125C`
 gave offsets from 13.52 to 169.1 ps, and 4 of them exceed the specification's 120 ps
-(`signoff sim signoff/spikel.toml pump -j 1 --corner ss_1v71_125C --samples 20`, 2026-12-21). The
+(`signoff sim signoff/spikel.toml pump --corner ss_1v71_125C --samples 20`, 2026-12-21). The
 nominal run there gave 42.33 ps. On the schematic with estimated wire loads the largest of the 20
-samples was 94.6 ps. At `tt_1v80_25C` and `ff_1v89_m40C` the largest extracted samples are 108.8 and
-79.94 ps, inside the limit.
+samples was 94.6 ps. At `tt_1v80_25C` and `ff_1v89_m40C` the largest extracted samples were 108.8
+and 79.94 ps, inside the limit.
+
+The UP and DN overlap at zero skew grew from 263.7 ps on the schematic to 435.3 ps on the extraction
+at `ss_1v71_125C`, so the spread was first put down to the overlap times the UP and DN current
+mismatch.
 
 ## Cause
 
-The UP and DN overlap at zero skew grew from 263.7 ps on the schematic to 435.3 ps on the extraction
-at `ss_1v71_125C`, and from 178.4 to 298.4 ps at `tt_1v80_25C`. A sample's offset is close to the
-overlap times the relative mismatch of the UP and DN currents, so the spread grows with the overlap.
-The overlap is set by the reset path in `pfd_cp_logic` (the reset gate, the four delay stages and the
-flip-flops' reset), whose extracted cells and wiring are slower than their schematic.
+The spread comes from a mismatch of the UP and DN widths, not from the overlap. In the worst sample
+(sample 5 at 0.40 V, extracted, `ss_1v71_125C`) the unit currents into the dummy branch were
+63.65 µA UP and 62.31 µA DN. Over the 435 ps overlap that difference moves the offset by about 9 ps,
+and in the direction opposite to the 169.1 ps seen. At the switch gates the DN pulse was 140 ps
+wider than the UP pulse at mid-swing, on average over the two measured cycles.
+
+Over all 20 samples at 0.40 V the difference of the gate widths tracks the offset (correlation
+0.88). Its spread splits into the stages below, each given as one sigma of the DN stage delay less
+the UP one.
+
+| Stage | Sigma (ps) |
+|---|---|
+| Flip-flop clock to output | 21.6 |
+| Pulse gate (`and2_1`), rising input | 15.5 |
+| Pulse gate, falling reset | 16.0 |
+| Splitter, window start | 13.2 |
+| Driver, window start | 10.7 |
+| Splitter and driver, window end | 4.1 and 5.0 |
+
+The extracted wiring slows every edge in this path, and the slower an edge, the more a device's
+threshold mismatch moves it in time. The flip-flop's share sits mostly in the stage that pulls its
+internal node `a_1283_21` down after the clock, which moved by 39 ps in the worst sample after the
+fix.
+
+## Fix
+
+Three attempts were made, each checked with the 20 samples at `ss_1v71_125C` (extracted, pump
+bench, 2026-12-21).
+
+| Attempt | Nominal (ps) | Worst of 20 (ps) | Over 120 ps | Sigma (ps) |
+|---|---|---|---|---|
+| Before | 42.33 | 169.1 | 4 | 44.2 |
+| 1. Pulse gates `and2_4` in place of `and2_1` | 33.34 | 178.3 | 2 | 39.4 |
+| 2. As 1, with switch drivers of twice the strength (four fingers) | 23.06 | 128.6 | 1 | 26.2 |
+| 3. As 2, with the splitter doubled | not drawn | | | |
+
+The sigma is the spread of each sample's worst offset over the three control voltages. The device
+order of the extraction changes with every layout change, so each attempt draws a different set of
+samples. Attempt 3 was tried on the extracted netlist of attempt 2 with the splitter's widths
+doubled, which keeps every draw. No sample at 0.40 V moved by more than 12 ps, so it was not drawn.
+
+Other trials on the extracted netlist with scaled widths, all at 0.40 V, were dropped. A reset
+delay stage of 1.5 times the strength shortened the overlap by 30 ps and left the worst sample at
+179 ps. An output stage four times as strong in the flip-flops (as `dfrtp_4`) slowed them and raised
+the worst sample to 193 ps. `nand2_1` and `nand2_2` pulse gates with the splitter outputs exchanged
+gave 167 and 145 ps.
+
+Attempt 2 is in the design. At the other corners it gives the figures below (extracted, pump bench,
+2026-12-21).
+
+| Corner | Nominal (ps) | Worst of 20 (ps) | Over 120 ps |
+|---|---|---|---|
+| `tt_1v80_25C` | 21.12 | 78.79 | 0 |
+| `ss_1v71_125C` | 23.06 | 128.6 | 1 |
+| `ff_1v89_m40C` | 21.24 | 52.38 | 0 |
 
 ## Status
 
-Open. At `ss_1v71_125C` the overlap is 435.3 ps, against the 117.4 ps (twice the slower switch's
-58.7 ps turn-on) that the dead zone needs.
+Open at `ss_1v71_125C`, where sample 8 reads 128.6 ps at 1.30 V. In that sample the DN flip-flop's
+clock-to-output time is 67 ps longer than the UP one's, relative to the nominal run (0.40 V run). The kit
+flip-flop's own mismatch now sets most of the spread, so the next step is a drawn detector
+flip-flop with larger devices, or a detector whose window start does not pass through the kit
+flip-flop.
