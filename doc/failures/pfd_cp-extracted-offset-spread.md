@@ -75,6 +75,12 @@ Attempt 2 is in the design. At the other corners it gives the figures below (ext
 
 Open at `ss_1v71_125C`, where sample 8 reads 128.6 ps at 1.30 V. In that sample the DN flip-flop's
 clock-to-output time is 67 ps longer than the UP one's, relative to the nominal run (0.40 V run). The kit
-flip-flop's own mismatch now sets most of the spread, so the next step is a drawn detector
-flip-flop with larger devices, or a detector whose window start does not pass through the kit
-flip-flop.
+flip-flop's own mismatch now sets most of the spread.
+
+A detector of set flip-flops looks like the next step. In a deck of 24 instances of each kit
+flip-flop, each behind its own `clkbuf_4` with 9 fF on its output and run once with mismatch at
+`ss_1v71_125C` (kit netlists, 2026-12-21), the clock-to-output time of `dfrtp_1` with its output
+rising had one sigma of 14.1 ps, and that of `dfstp_1` with its output falling 7.5 ps, at about the
+same mean (343 and 334 ps). With `dfstp_1` flip-flops (data tied low, set by the delayed reset) the
+pulse gates become `nor2b` cells, so the window start passes one gate stage, and the reset gate
+becomes an `o211a` on `qup`, `qdn`, `calb` and `pdb`.
