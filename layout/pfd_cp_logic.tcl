@@ -21,11 +21,13 @@ namespace eval pfd_cp_logic {
         {Xen3_nand  sky130_fd_sc_hd__nand2_1 N}
         {Xtap_ctl   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
         {Xff_up     sky130_fd_sc_hd__dfstp_1 N}
+        {Xdly2      pfd_cp_delay FN}
         {Xdly1      pfd_cp_delay FN}
         {Xtap_rst   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
         {Xrst       sky130_fd_sc_hd__o211a_1 N}
         {Xtap_dn1   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
-        {Xdly2      pfd_cp_delay FN}
+        {Xdly3      pfd_cp_delay FN}
+        {Xdly4      pfd_cp_delay FN}
         {Xff_dn     sky130_fd_sc_hd__dfstp_1 FN}
         {Xtap_end   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
     }
@@ -36,7 +38,7 @@ namespace eval pfd_cp_logic {
         {drv_upd  pfd_cp_inv FN}
         {spl_up   pfd_cp_split FN}
         {drv_upb  pfd_cp_inv N}
-        {gate_up  sky130_fd_sc_hd__nor2b_4 N}
+        {gate_up  sky130_fd_sc_hd__nor2b_4 FN}
         {tap  sky130_fd_sc_hd__tapvpwrvgnd_1 N}
     }
 
@@ -45,7 +47,7 @@ namespace eval pfd_cp_logic {
         sky130_fd_sc_hd__inv_1   {A {0.445 1.19} Y {0.905 1.19}}
         sky130_fd_sc_hd__nand2_1 {A {1.145 1.19} B {0.225 1.19} Y {0.685 1.19}}
         sky130_fd_sc_hd__and2_1  {A {0.23 1.19} B {1.15 1.19} X {2.07 1.19}}
-        sky130_fd_sc_hd__nor2b_4 {A {0.9 1.175} B_N {4.71 1.19} Y {2.46 1.175}}
+        sky130_fd_sc_hd__nor2b_4 {A {0.6 1.175} B_N {4.71 1.19} Y {2.46 1.175}}
         sky130_fd_sc_hd__o211a_1 {A1 {1.565 1.175} A2 {2.115 1.175} B1 {2.555 1.175}
                                   C1 {3.42 1.19} X {0.17 1.19}}
         sky130_fd_sc_hd__a211oi_1 {A1 {0.69 1.19} A2 {0.23 1.19} B1 {1.61 1.19}
@@ -472,7 +474,9 @@ proc pfd_cp_logic::draw {} {
     route qdn M 1 {Xff_dn.Q Xrst.A2 Xgate_dn.A} {}
     route rstb_aoi S 0 {Xrst.X Xdly1.A} {}
     route rst_d1 S 1 {Xdly1.Y Xdly2.A} {}
-    route rstb M 0 {Xdly2.Y Xff_up.SET_B Xff_dn.SET_B Xgate_up.B_N Xgate_dn.B_N} {}
+    route rstb_d2 M 2 {Xdly2.Y Xdly3.A} {}
+    route rst_d3 S 0 {Xdly3.Y Xdly4.A} {}
+    route rstb M 0 {Xdly4.Y Xff_up.SET_B Xff_dn.SET_B Xgate_up.B_N Xgate_dn.B_N} {}
 
     # Pulse path, the same track and span on both sides
     foreach side {up dn} true [list upb dnb] complement [list upd dn] {

@@ -17,11 +17,13 @@ Xff_dn fb vss rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfstp_1
 Xrst qup qdn calb pdb vss vss vdd vdd rstb_aoi sky130_fd_sc_hd__o211a_1
 
 * reset delay
-* Two stages: with the extracted wiring the reset path alone keeps the UP and DN overlap
-* far above twice the slower switch's turn-on (87 ps, DN at 1.30 V, ss_1v71_125C, extracted,
-* 2026-12-21), and a longer path lets the pulses run past the pump bench's fine steps.
+* The delay alone, 190 ps at ss_1v71_125C, covers twice the slower switch's turn-on there
+* (59 ps, PMOS at 0.40 V, schematic, benches/blocks/pfd_cp_turn_on.sp, 2026-12-21), so the
+* UP and DN overlap does not rest on the kit cells' timing. Two stages would give under 100 ps.
 Xdly1 rstb_aoi rst_d1 vdd vss pfd_cp_delay
-Xdly2 rst_d1 rstb vdd vss pfd_cp_delay
+Xdly2 rst_d1 rstb_d2 vdd vss pfd_cp_delay
+Xdly3 rstb_d2 rst_d3 vdd vss pfd_cp_delay
+Xdly4 rst_d3 rstb vdd vss pfd_cp_delay
 
 * pulse gates
 * Both windows end when the delayed reset falls, through equal gates, so the flip-flops'
