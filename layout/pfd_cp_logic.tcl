@@ -20,15 +20,17 @@ namespace eval pfd_cp_logic {
         {Xen3_and   sky130_fd_sc_hd__and2_1 N}
         {Xen3_nand  sky130_fd_sc_hd__nand2_1 N}
         {Xtap_ctl   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
-        {Xff_up     sky130_fd_sc_hd__dfstp_1 N}
+        {Xff_up     sky130_fd_sc_hd__dfrtp_1 N}
         {Xdly2      pfd_cp_delay FN}
         {Xdly1      pfd_cp_delay FN}
+        {Xrst       sky130_fd_sc_hd__a211oi_1 FN}
         {Xtap_rst   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
-        {Xrst       sky130_fd_sc_hd__o211a_1 N}
-        {Xtap_dn1   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
         {Xdly3      pfd_cp_delay FN}
         {Xdly4      pfd_cp_delay FN}
-        {Xff_dn     sky130_fd_sc_hd__dfstp_1 FN}
+        {Xtap_dn1   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
+        {Xtap_dn2   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
+        {Xtap_dn3   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
+        {Xff_dn     sky130_fd_sc_hd__dfrtp_1 FN}
         {Xtap_end   sky130_fd_sc_hd__tapvpwrvgnd_1 N}
     }
 
@@ -38,7 +40,7 @@ namespace eval pfd_cp_logic {
         {drv_upd  pfd_cp_inv FN}
         {spl_up   pfd_cp_split FN}
         {drv_upb  pfd_cp_inv N}
-        {gate_up  sky130_fd_sc_hd__nor2b_4 FN}
+        {gate_up  sky130_fd_sc_hd__and2_4 FN}
         {tap  sky130_fd_sc_hd__tapvpwrvgnd_1 N}
     }
 
@@ -47,12 +49,10 @@ namespace eval pfd_cp_logic {
         sky130_fd_sc_hd__inv_1   {A {0.445 1.19} Y {0.905 1.19}}
         sky130_fd_sc_hd__nand2_1 {A {1.145 1.19} B {0.225 1.19} Y {0.685 1.19}}
         sky130_fd_sc_hd__and2_1  {A {0.23 1.19} B {1.15 1.19} X {2.07 1.19}}
-        sky130_fd_sc_hd__nor2b_4 {A {0.6 1.175} B_N {4.71 1.19} Y {2.46 1.175}}
-        sky130_fd_sc_hd__o211a_1 {A1 {1.565 1.175} A2 {2.115 1.175} B1 {2.555 1.175}
-                                  C1 {3.42 1.19} X {0.17 1.19}}
+        sky130_fd_sc_hd__and2_4  {A {0.28 1.19} B {0.79 1.16} X {2.995 1.19}}
         sky130_fd_sc_hd__a211oi_1 {A1 {0.69 1.19} A2 {0.23 1.19} B1 {1.61 1.19}
                                    C1 {2.07 1.19} Y {2.53 1.19}}
-        sky130_fd_sc_hd__dfstp_1 {CLK {0.235 1.53} SET_B {7.195 1.175} Q {9.07 1.99}}
+        sky130_fd_sc_hd__dfrtp_1 {CLK {0.235 1.53} RESET_B {7.19 1.175} Q {8.965 1.53}}
         pfd_cp_inv   {A {0.71 1.16} Y {1.15 1.68}}
         pfd_cp_delay {A {0.71 1.16} Y {1.15 1.68}}
         pfd_cp_split {A {2.05 1.16} T {1.325 2.0} C {2.815 2.0}}
@@ -65,8 +65,8 @@ namespace eval pfd_cp_logic {
     variable kit_widths {
         sky130_fd_sc_hd__tapvpwrvgnd_1 0.46 sky130_fd_sc_hd__inv_1 1.38
         sky130_fd_sc_hd__nand2_1 1.38 sky130_fd_sc_hd__and2_1 2.30
-        sky130_fd_sc_hd__nor2b_4 5.06
-        sky130_fd_sc_hd__o211a_1 3.68 sky130_fd_sc_hd__dfstp_1 9.66
+        sky130_fd_sc_hd__and2_4 3.22
+        sky130_fd_sc_hd__a211oi_1 2.76 sky130_fd_sc_hd__dfrtp_1 9.20
     }
 
     # Strap and channel geometry (um)
@@ -311,7 +311,7 @@ proc pfd_cp_logic::track_via {x y} {
 proc pfd_cp_logic::pin_stack {cell pin x y} {
     if {$cell eq "pfd_cp_split" && $pin eq "A"} {
         square via1 $x $y 0.26
-    } elseif {$cell eq "sky130_fd_sc_hd__dfstp_1" && $pin eq "SET_B"} {
+    } elseif {$cell eq "sky130_fd_sc_hd__dfrtp_1" && $pin eq "RESET_B"} {
         rect metal1 [expr {$x - 0.145}] [expr {$y - 0.21}] [expr {$x + 0.145}] [expr {$y + 0.225}]
         square via1 $x $y 0.26
     } else {
@@ -435,29 +435,20 @@ proc pfd_cp_logic::draw {} {
     }
     place 0 0
 
-    # Tie the flip-flops' D inputs to the vss rail
-    # The cell's own li1 and metal1 block a path down from D, so the tie drops on metal2.
+    # Tie the flip-flops' D inputs high on li1, from the D pin to the rail
     foreach name {Xff_up Xff_dn} {
         lassign [dict get $placed $name] cell orientation x y w
         place $x $y $w $orientation
-        square viali 1.975 1.44 0.17
-        rect metal1 1.835 1.28 2.115 1.6
-        square via1 1.975 1.44 0.26
-        rect metal2 1.845 1.28 2.105 1.6
-        rect metal2 1.905 0 2.045 1.44
-        square via1 1.975 0 0.26
-        rect metal2 1.845 -0.16 2.105 0.16
+        rect locali 1.355 2.40 1.68 2.635
     }
     place 0 0
 
     # Control inputs and outputs
-    route pd S 3 {Xinv_pd.A} {S Xfeed_pd.C N Xfeed_pd.C}
-    route cal S 2 {Xinv_cal.A} {S Xfeed_cal.C N Xfeed_cal.C}
+    route pd S 3 {Xinv_pd.A Xrst.C1} {S Xfeed_pd.C N Xfeed_pd.C}
+    route cal S 2 {Xinv_cal.A Xrst.B1} {S Xfeed_cal.C N Xfeed_cal.C}
     route pdb M 0 {Xinv_pd.Y Xen0_and.B Xen0_nand.B Xen1_and.B Xen1_nand.B
         Xen2_and.B Xen2_nand.B Xen3_and.B Xen3_nand.B} {N Xinv_pd.Y}
     route calb "" 0 {Xinv_cal.Y} {N Xinv_cal.Y}
-    route pdb S 3 {Xinv_pd.Y Xrst.C1} {}
-    route calb S 2 {Xinv_cal.Y Xrst.B1} {}
     foreach k {0 1 2 3} {
         route cp$k S [expr {$k % 2}] [list Xen${k}_and.A Xen${k}_nand.A] [list S Xen${k}_and.A]
         route en$k "" 0 [list Xen${k}_and.X] [list N Xen${k}_and.X]
@@ -472,15 +463,15 @@ proc pfd_cp_logic::draw {} {
     # share one track and are drawn exactly alike
     route qup M 1 {Xff_up.Q Xrst.A1 Xgate_up.A} {}
     route qdn M 1 {Xff_dn.Q Xrst.A2 Xgate_dn.A} {}
-    route rstb_aoi S 0 {Xrst.X Xdly1.A} {}
+    route rstb_aoi S 0 {Xrst.Y Xdly1.A} {}
     route rst_d1 S 1 {Xdly1.Y Xdly2.A} {}
     route rstb_d2 M 2 {Xdly2.Y Xdly3.A} {}
     route rst_d3 S 0 {Xdly3.Y Xdly4.A} {}
-    route rstb M 0 {Xdly4.Y Xff_up.SET_B Xff_dn.SET_B Xgate_up.B_N Xgate_dn.B_N} {}
+    route rstb M 0 {Xdly4.Y Xff_up.RESET_B Xff_dn.RESET_B Xgate_up.B Xgate_dn.B} {}
 
     # Pulse path, the same track and span on both sides
     foreach side {up dn} true [list upb dnb] complement [list upd dn] {
-        route ${side}_pulse N 1 [list Xgate_$side.Y Xspl_$side.A] {}
+        route ${side}_pulse N 1 [list Xgate_$side.X Xspl_$side.A] {}
         route ${side}_t N 0 [list Xspl_$side.T Xdrv_$true.A] {}
         route ${side}_c N 0 [list Xspl_$side.C Xdrv_$complement.A] {}
         route $true "" 0 [list Xdrv_$true.Y] [list N Xdrv_$true.Y]

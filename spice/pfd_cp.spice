@@ -6,15 +6,12 @@ Xinv_pd pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
 Xinv_cal cal vss vss vdd vdd calb sky130_fd_sc_hd__inv_1
 
 * phase detector flip-flops
-* Set flip-flops that fall on the clock edge: the clock-to-output sigma of dfstp_1 falling was
-* 7.5 ps against 14.1 ps for dfrtp_1 rising (24 instances each into 9 fF, ss_1v71_125C, kit
-* netlists, 2026-12-21), and that mismatch reaches the UP and DN widths directly.
-Xff_up ref vss rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfstp_1
-Xff_dn fb vss rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfstp_1
+Xff_up ref vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
+Xff_dn fb vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 
 * reset path
-* set both once both have fallen, or while cal or pd is high
-Xrst qup qdn calb pdb vss vss vdd vdd rstb_aoi sky130_fd_sc_hd__o211a_1
+* clear when both are set, or while cal or pd is high
+Xrst qup qdn cal pd vss vss vdd vdd rstb_aoi sky130_fd_sc_hd__a211oi_1
 
 * reset delay
 * The delay alone, 190 ps at ss_1v71_125C, covers twice the slower switch's turn-on there
@@ -27,10 +24,14 @@ Xdly4 rst_d3 rstb vdd vss pfd_cp_delay
 
 * pulse gates
 * Both windows end when the delayed reset falls, through equal gates, so the flip-flops'
-* set-to-output time and its mismatch stay out of the UP and DN widths. The window start
-* passes the one NOR stage of nor2b_4, and the end passes its B_N inverter.
-Xgate_up qup rstb vss vss vdd vdd up_pulse sky130_fd_sc_hd__nor2b_4
-Xgate_dn qdn rstb vss vss vdd vdd dn_pulse sky130_fd_sc_hd__nor2b_4
+* reset-to-output time and its mismatch stay out of the UP and DN widths. Without them the
+* reset-to-output mismatch alone was 25 ps in one ss_1v71_125C mismatch sample (schematic,
+* pump bench, 2026-12-21).
+* and2_4 for its larger input devices and faster output, which halved the gates' share of the
+* UP and DN width mismatch at ss_1v71_125C against and2_1 (extracted netlist with the gate
+* widths scaled, 20 pump bench samples at 0.40 V, 2026-12-21)
+Xgate_up qup rstb vss vss vdd vdd up_pulse sky130_fd_sc_hd__and2_4
+Xgate_dn qdn rstb vss vss vdd vdd dn_pulse sky130_fd_sc_hd__and2_4
 
 * switch drivers
 * Each gated pulse splits into true and complement through a pass gate and an
