@@ -44,26 +44,37 @@ fix.
 Three attempts were made, each checked with the 20 samples at `ss_1v71_125C` (extracted, pump
 bench, 2026-12-21).
 
-| Attempt | Nominal (ps) | Worst of 20 (ps) | Over 120 ps | Sigma (ps) |
-|---|---|---|---|---|
-| Before | 42.33 | 169.1 | 4 | 44.2 |
-| 1. Pulse gates `and2_4` in place of `and2_1` | 33.34 | 178.3 | 2 | 39.4 |
-| 2. As 1, with switch drivers of twice the strength (four fingers) | 23.06 | 128.6 | 1 | 26.2 |
-| 3. As 2, with the splitter doubled | not drawn | | | |
+| Attempt | Nominal (ps) | Worst of 20 (ps) | Over 120 ps | Sigma (ps) | Overlap (ps) |
+|---|---|---|---|---|---|
+| Before | 42.33 | 169.1 | 4 | 44.2 | 435.3 |
+| 1. Pulse gates `and2_4` in place of `and2_1` | 33.34 | 178.3 | 2 | 39.4 | 454.1 |
+| 2. As 1, with switch drivers of twice the strength (four fingers) | 23.06 | 128.6 | 1 | 26.2 | 442.3 |
+| 3. As 2, with a detector of set flip-flops and two reset delay stages | 14.78 | 153.1 | 1 | 33.4 | 520.7 |
 
 The sigma is the spread of each sample's worst offset over the three control voltages. The device
 order of the extraction changes with every layout change, so each attempt draws a different set of
-samples. Attempt 3 was tried on the extracted netlist of attempt 2 with the splitter's widths
-doubled, which keeps every draw. No sample at 0.40 V moved by more than 12 ps, so it was not drawn.
+samples.
+
+Attempt 3 followed a deck of 24 instances of each kit flip-flop, each behind its own `clkbuf_4` with
+9 fF on its output and run once with mismatch at `ss_1v71_125C` (kit netlists, 2026-12-21). The
+clock-to-output time of `dfrtp_1` with its output rising had one sigma of 14.1 ps, and that of
+`dfstp_1` with its output falling 7.5 ps, at about the same mean (343 and 334 ps). The detector used
+`dfstp_1` flip-flops with their data tied low, `nor2b_4` pulse gates and an `o211a_1` reset gate on
+`qup`, `qdn`, `calb` and `pdb`. With the four delay stages kept, the overlap reached 640 ps, the
+dead-zone ratio fell to 0.665 at 1.30 V, and one sample read 401.8 ps with its charge against skew
+at about a sixth of the pump current. Two delay stages brought the overlap to 520.7 ps and the ratio to
+0.961, but the spread grew. In its worst sample (18, 0.40 V) the DN current start moved by 40 ps for
+60 ps of skew, and a rerun with a 5 ps step cap gave the same charges within 0.5 fC, so the charge
+against skew was not linear over ±30 ps. That was not explained, and attempt 3 was reverted.
 
 Other trials on the extracted netlist with scaled widths, all at 0.40 V, were dropped. A reset
 delay stage of 1.5 times the strength shortened the overlap by 30 ps and left the worst sample at
 179 ps. An output stage four times as strong in the flip-flops (as `dfrtp_4`) slowed them and raised
 the worst sample to 193 ps. `nand2_1` and `nand2_2` pulse gates with the splitter outputs exchanged
-gave 167 and 145 ps.
+gave 167 and 145 ps. A splitter of twice the width, on the netlist of attempt 2, moved no sample by
+more than 12 ps.
 
-Attempt 2 is in the design. At the other corners it gives the figures below (extracted, pump bench,
-2026-12-21).
+Attempt 2 is in the design. It gives the figures below (extracted, pump bench, 2026-12-21).
 
 | Corner | Nominal (ps) | Worst of 20 (ps) | Over 120 ps |
 |---|---|---|---|
@@ -74,13 +85,6 @@ Attempt 2 is in the design. At the other corners it gives the figures below (ext
 ## Status
 
 Open at `ss_1v71_125C`, where sample 8 reads 128.6 ps at 1.30 V. In that sample the DN flip-flop's
-clock-to-output time is 67 ps longer than the UP one's, relative to the nominal run (0.40 V run). The kit
-flip-flop's own mismatch now sets most of the spread.
-
-A detector of set flip-flops looks like the next step. In a deck of 24 instances of each kit
-flip-flop, each behind its own `clkbuf_4` with 9 fF on its output and run once with mismatch at
-`ss_1v71_125C` (kit netlists, 2026-12-21), the clock-to-output time of `dfrtp_1` with its output
-rising had one sigma of 14.1 ps, and that of `dfstp_1` with its output falling 7.5 ps, at about the
-same mean (343 and 334 ps). With `dfstp_1` flip-flops (data tied low, set by the delayed reset) the
-pulse gates become `nor2b` cells, so the window start passes one gate stage, and the reset gate
-becomes an `o211a` on `qup`, `qdn`, `calb` and `pdb`.
+clock-to-output time is 67 ps longer than the UP one's, relative to the nominal run (0.40 V run). The
+kit flip-flop's own mismatch now sets most of the spread. A drawn detector flip-flop with larger
+devices is the next step, once the nonlinearity seen in attempt 3 is understood.
