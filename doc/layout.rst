@@ -150,10 +150,9 @@ spread comes from the mismatch of the UP and DN widths along the detector, pulse
 driver path, and its largest share is now the kit flip-flops' clock-to-output mismatch.
 
 Before the ``and2_4`` pulse gates and the four-finger drivers, the pump bench on the extraction gave
-nominal offsets of
-37.14, 42.33 and 37.27 ps, worst samples of 108.8, 169.1 and 79.94 ps and overlaps of 298.4, 435.3
-and 201.0 ps at ``tt_1v80_25C``, ``ss_1v71_125C`` and ``ff_1v89_m40C`` (2026-12-21). The 21 runs at
-``ss_1v71_125C`` took 15.2 CPU minutes then.
+nominal offsets of 37.14, 42.33 and 37.27 ps, worst samples of 108.8, 169.1 and 79.94 ps and overlaps
+of 298.4, 435.3 and 201.0 ps at ``tt_1v80_25C``, ``ss_1v71_125C`` and ``ff_1v89_m40C`` (2026-12-21).
+The 21 runs at ``ss_1v71_125C`` took 15.2 CPU minutes then.
 
 The overlap still covers twice the slower switch's turn-on. A copy of the turn-on deck run on the
 extracted netlist at ``ss_1v71_125C`` (2026-12-21) gave 70.1 ps for UP and 70.7 ps for DN at 0.40 V,
