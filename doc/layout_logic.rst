@@ -89,14 +89,14 @@ other nwell 1.27 um from the rows (the row nwell ends 2.1 um inside the west and
 Checks
 ------
 
-These are development runs on the cell alone (2026-12-21). The schematic for the match was written
-for the run from ``spice/pfd_cp.spice``, with exactly the instances above and no wire estimates.
+The cell is checked inside ``pfd_cp`` by ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex``
+(2026-12-21, after the ``and2_4`` pulse gates and the four-finger drivers).
 
 ================================================ ======================= ============
-Check                                            Result                  CPU
+Check                                            Result                  Time
 ================================================ ======================= ============
-Magic ``drc(full)`` on the written GDS           0 errors                1.6 s
-Kit KLayout deck ``sky130A_mr.drc`` (FEOL, BEOL) 0 errors                4.3 s
-``signoff extract`` (Magic and netgen)           circuits match uniquely 1.9 s
-Drawing and writing the GDS                      57.04 x 12.00 um        0.6 s
+``drc`` (KLayout deck, Magic's full rules)       no errors               8 s
+``lvs`` (Magic and netgen)                       circuits match          3 s
+``pex`` (capacitance only)                       2,011 fF of wiring      3 s
+Drawing and writing the GDS of ``pfd_cp``        144.3 x 122.7 um        1.0 s
 ================================================ ======================= ============
