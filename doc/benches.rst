@@ -123,6 +123,10 @@ Built
    every cycle. To check this scheme, pass ``--step-cap 5`` for a 5 ps cap over the whole run (about 6
    CPU minutes). Against it, the bench read within 0.7 ps in offset, 0.5 ps in overlap and 0.06 in the
    ratio at each voltage at tt_1v80_25C and ss_1v71_125C (schematic, 2026-12-21).
+   The deck is solved with KLU, which takes about a third less time than Sparse 1.3 to factor and
+   solve its matrix. On the extracted ``pfd_cp`` the figures moved by 0.3 ps of offset at most, with
+   the same overlap and dead-zone ratio, at tt_1v80_25C and ss_1v71_125C (2026-12-21). The failure
+   note on the pump bench's CPU gives the profile of a sample and the changes that were tried.
 
    These figures are from ``signoff sim signoff/spikel.toml pump --corner NAME -j 1`` on 2026-12-21
    (schematic), after the oscillator's input stage and the loop filter were re-sized, each a nominal run

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import decks, measure  # noqa: E402
-from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
+from spikel.runs import SOLVERS, RunError, corner_from_environment, run_deck  # noqa: E402
 
 MODULUS = 10
 PS = 1e-12
@@ -30,12 +30,15 @@ DEADZONE_SKEWS = (-INNER, 0.0, INNER, -OUTER, OUTER)
 # after each measured edge, and a 200 ps ceiling serves between edges. The net current is back
 # under 2 uA by 1.20 ns after the source edge at the latest (ss_1v71_125C, schematic, 2026-12-21).
 # Against a 5 ps ceiling everywhere (--step-cap 5) the figures agree to 0.7 ps of offset, 0.5 ps
-# of overlap and 0.06 of dead-zone ratio at tt_1v80_25C and ss_1v71_125C.
+# of overlap and 0.06 of dead-zone ratio at tt_1v80_25C and ss_1v71_125C (schematic). On the
+# extracted pfd_cp at tt_1v80_25C a 5 ps ceiling without the marks agrees to 0.4 ps, 0.2 ps and 0.03.
 STEP = 5e-12
 MAX_STEP = 200e-12
 MARK_STEP = 20e-12
 MARK_FROM = -0.3e-9
 MARK_TO = 1.6e-9
+# KLU cuts the factor and solve time by a third, and the figures move by 0.3 ps at most
+SOLVER = SOLVERS[1]
 
 
 def mismatch_sample() -> bool:
@@ -144,7 +147,7 @@ def main() -> int:
 
     offsets, overlaps, ratios = [], [], []
     try:
-        folder = run_deck(corner, "pump", pump_body(controls, skews, not sample, max_step))
+        folder = run_deck(corner, "pump", pump_body(controls, skews, not sample, max_step), first=SOLVER)
         for index, control in enumerate(controls):
             waves = measure.read_wrdata(folder / f"current{index}.txt")
 

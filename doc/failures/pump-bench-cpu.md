@@ -1,0 +1,61 @@
+# Pump bench: CPU of a mismatch sample on the extracted block
+
+## Symptom
+
+With `pfd_cp` simulated from its extraction, a mismatch sample of the pump bench takes about 41 CPU s
+under `signoff sim signoff/spikel.toml pump --samples 20 -j 1`, against about 25 s on the schematic.
+The 60 samples of the row `phase_offset_mismatch` then cost about 41 CPU minutes, which puts CI
+over its budget.
+
+## Profile
+
+Sample 1 at `tt_1v80_25C`, rerun by hand with the signoff run's start-up file (extracted, 2026-12-21).
+Each of the three control voltages is one transient of 58 ns on 2886 equations.
+
+| Item | Each control voltage |
+|---|---|
+| Time points, accepted and rejected | 1376 and 77 |
+| Newton iterations, transient and operating point | 4614 and 547 (dynamic gmin stepping) |
+| Analysis time | 7.4 s, of which device load 5.0 s, factor 1.3 s, solve 0.5 s |
+| Parse, expansion and setup after `reset` | about 1.8 s |
+
+| Part of the run | Time points |
+|---|---|
+| Marked spans, -0.3 to +1.6 ns around the two measured edges | about 900 |
+| Settling cycle's edges at 2 and 12 ns | about 130 |
+| Falling edges of the measured cycles | about 80 |
+| Quiet time at the 200 ps ceiling | about 230 |
+
+Each mark is a breakpoint, and ngspice restarts with a step of a tenth of the mark spacing after
+every breakpoint, so the marked spans run at about 4 ps a step. A run saving every node with a 5 ps
+ceiling shows where the extracted nets switch. Nothing moves from -0.3 to -0.1 ns in the offset
+cycles. From the source edge to +0.5 ns the clock buffers, the window comparators and the detector's
+flip-flops switch, the pump current flows from +0.6 to +1.2 ns, and the reset path settles by +1.6 ns.
+
+## Changes tried
+
+Offsets of sample 1 at the three control voltages, against the bench as it stood (44.30, 18.83 and
+4.14 ps at `tt_1v80_25C`) and against a 5 ps ceiling without marks (43.70, 18.79 and 4.52 ps).
+
+| Change | Iterations | Result |
+|---|---|---|
+| KLU | 4574 | 44.22, 18.83, 4.14 ps. Kept |
+| marks from 50 ps before the earlier source edge | 4423 | 44.03, 18.87, 4.64 ps. In the nominal run at `tt_1v80_25C` with KLU, the offset at 0.40 V moved 1.1 ps and the dead-zone ratio at 1.30 V 0.058 |
+| the same, with a 1 ns ceiling between edges | 3914 | 44.09, 18.88, 4.60 ps. At `ss_1v71_125C` the ratio at 0.807 V moved 0.023 |
+| the same, without `trtol=1` | 3434 | at `ss_1v71_125C` the offset at 1.30 V moved 2 ps |
+| marks every 50 ps | 3406 | 45.80, 20.18, 1.71 ps |
+| marks from +0.4 ns | 4024 | 46.91, 19.63, 4.20 ps |
+| no marks | 2813 | 46.24, 20.26, 1.09 ps |
+| no marks, `chgtol` of 1e-15, 3e-16, 1e-16 and 1e-17 | 4504 to 9470 | 1e-17 agrees with the 5 ps ceiling to 0.06 ps but costs twice the bench |
+| no settling cycle | | the first cycle after the operating point moves 0.55 fC less than the next at 0.40 V, so the settling cycle stays |
+| `itl1=500` | | the operating point still falls back to gmin stepping, after 500 more iterations |
+
+## Status
+
+Open. KLU is in the bench. The figures moved by 0.3 ps of offset at most, with the same overlap and
+dead-zone ratio, at `tt_1v80_25C` and `ss_1v71_125C` (nominal run and samples 1 and 2, `signoff sim`,
+2026-12-21). A sample then took 23 to 30 CPU s at `tt_1v80_25C` and 27 to 31 s at `ss_1v71_125C`,
+against 31 to 33 s and 34 to 49 s before, with other simulations on the machine. The figures are
+sensitive to the steps over the whole span from the source edge to +1.2 ns, and the dead-zone ratio
+the most. The nominal run at `tt_1v80_25C` itself reads 0.022 to 0.027 of ratio away from the 5 ps
+ceiling.
