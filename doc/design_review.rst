@@ -250,7 +250,10 @@ These cases are numbered S1 to S4 to keep them apart from the findings after the
      - CI extracts ``pfd_cp`` from its layout and the ``loop`` run that gives ``spur_dbc`` uses that
        netlist at every corner, failing if it is missing.
      - ``spur`` with the extracted pump
-     - not yet (the pump is not drawn)
+     - covered: ``pfd_cp`` is drawn, and every bench of the models configuration simulates its
+       extraction. The loop bench, and ``make loop-full``, fail before any run unless ``pfd_cp`` in
+       their netlist is a flat extraction with wiring capacitance, so ``spur_dbc`` comes from the
+       extracted pump at every corner
    * - S4
      - Locked with tracking off, the die warms until the control voltage saturates at 995 MHz. Loss is
        flagged, but lock is declared again after 64 quiet cycles, over and over, so the 256-cycle
