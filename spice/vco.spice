@@ -108,46 +108,40 @@ Xpdb_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * V-to-I, PMOS half: carries the low end of vctrl
 * power-down switch, a few hundred ohms in series with Rp
-Xrp_off rp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Rp about 115 kohm in twelve segments, 10 to 14 uA/V at the low end
+Xrp_off rp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Rp about 57 kohm in six segments, 20 to 28 uA/V at the low end
 Xrp1 rp_top rp1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrp5 rp4 rp5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp6 rp5 rp6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp7 rp6 rp7 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp8 rp7 rp8 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp9 rp8 rp9 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp10 rp9 rp10 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp11 rp10 rp11 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrp12 rp11 sp vss sky130_fd_pr__res_high_po w=0.69 l=20
-* input device in its own well tied to its source, so no body effect; W 24 keeps it near weak
+Xrp6 rp5 sp vss sky130_fd_pr__res_high_po w=0.69 l=20
+* input device in its own well tied to its source, so no body effect; W 48 keeps it near weak
 * inversion, so it fades as late as it can at the window's upper edge at 1.71 V
-Xip np vctrl sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* NMOS diode for the subtracted copy, L 1 for matching at 2-15 uA
-Xnp np np vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xip np vctrl sp sp sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* NMOS diode for the subtracted copy, lvt under a 14 kohm source resistor: 0.1 to 0.2 V across it
+* at 7 to 14 uA cuts the mirror's own noise by about 10 dB and leaves np where the 4/1 diode had it
+* (VT 0.48 against 0.59 at L 1, tables/gmid_nfet_01v8_lvt_tt_25C.csv)
+Xnp np np np_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnp_r np_s vss vss sky130_fd_pr__res_high_po w=0.69 l=30
 
 * V-to-I, NMOS half: carries the high end of vctrl
 * lvt at L 1 has VT 0.42 to 0.52 over the corners (tables/gmid_nfet_01v8_lvt_*.csv), so
 * this half takes over from about 0.6 V as the PMOS half fades
-Xin pn vctrl sn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Rn about 77 kohm in eight segments
+Xin pn vctrl sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Rn about 38 kohm in four segments
 Xrn1 sn rn1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn4 rn3 rn4 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn5 rn4 rn5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn6 rn5 rn6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn7 rn6 rn7 vss sky130_fd_pr__res_high_po w=0.69 l=20
-Xrn8 rn7 rn_bot vss sky130_fd_pr__res_high_po w=0.69 l=20
-* square-law device, W/L 1/43, adds 2 to 6 uA/V over the upper half of the window so the
-* slope rises with vctrl; the ring's own gain falls there as its current rises
-Xsq pn vctrl rn_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrn_off rn_bot pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS diode collecting the NMOS half and the base current; W 40 puts it near weak inversion at
-* 30-50 uA, so the NMOS half keeps 0.3 V across it at 1.71 V and -40 C
-Xpn pn pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xrn4 rn3 rn_bot vss sky130_fd_pr__res_high_po w=0.69 l=20
+* two square-law devices, W/L 1/43 each, add 4 to 12 uA/V over the upper half of the window so
+* the slope rises with vctrl; the ring's own gain falls there as its current rises
+Xsq1 pn vctrl rn_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsq2 pn vctrl rn_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrn_off rn_bot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS diode for the NMOS half alone, 1 to 20 uA; W 16 keeps pn at or above its old level and its
+* pole near 100 MHz at the low end of that current (tables/gmid_pfet_01v8_lvt_tt_25C.csv, L 1)
+Xpn pn pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xpn_off pn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * base current from the PTAT and CTAT pins
@@ -158,18 +152,59 @@ Xoff_ptat iptat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 Xoff_ctat ictat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PTAT 1.375 x and CTAT 1.875 x: the base holds within 1% from -40 to 125 C, because a
 * rising base would lower the relative slope, and with it Kv/f, when hot
-Xmptat pn iptat vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
-Xmctat pn ictat vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* PMOS diode for the base alone, 1.7 uA/um at L 2 (VSG 0.84 V, gm/ID 5.5,
+* tables/gmid_pfet_01v8_lvt_tt_25C.csv)
+Xpbase pbase pbase vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpbase_off pbase pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sum into the ring reference: NMOS half plus base, less the PMOS half
-Xsum_p nbias pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xsum_n nbias np vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* reference diode, one eighth of a bottom starver
-Xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* base filter
+* The base carries no tuning signal, so its gate line is filtered at about 80 kHz (370 kohm, 5 pF
+* and the output gate). The bias block's, the diodes' and the base mirrors' noise then stops well
+* below the loop bandwidth.
+Xrf1 pbase rf1 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xrf2 rf1 rf2 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xrf3 rf2 rf3 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xrf4 rf3 pbase_f vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xcf pbase_f vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* filter bypass at power-up
+* The filter's 2 us time constant would still be settling when band search starts 1 us after pd
+* falls. A switch across it stays on until a 0.4 uA copy of the base current has charged 0.13 pF
+* to the inverter's threshold, about 0.4 us after the base current appears.
+Xtmr tmr pbase vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtmr_rst tmr pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtmr_c tmr vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xbyp1_n bypn tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbyp1_p bypn tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbyp2_n byp_b bypn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbyp2_p byp_b bypn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lvt, because pbase sits only 0.85 to 0.95 V above the switch's low gate
+Xbyp pbase byp_b pbase_f vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sum into the ring reference: base plus NMOS half, less the PMOS half, each doubled
+* base output 4 x the diode, 1.7 uA/um at L 2; the gate is filtered, so its area costs no speed
+Xsum_base nbias pbase_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+Xsum_p nbias pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xsum_n1 nbias np sn1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xsum_n1_r sn1 vss vss sky130_fd_pr__res_high_po w=0.69 l=30
+Xsum_n2 nbias np sn2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xsum_n2_r sn2 vss vss sky130_fd_pr__res_high_po w=0.69 l=30
+
+* ring reference diode, 30 fingers of 0.5/3, about 130 uA
+* The fingers keep the narrow width of the old 0.5/0.3 diode, so the ratio to the starvers moves
+* over the corners as it did. L 3 gives 9 times that diode's area per unit current: 5 uA a finger
+* at 1.06 V (about 15 uA/um at L 2, gm/ID 3.6, tables/gmid_nfet_01v8_tt_25C.csv).
+Xnb1 nbias nbias vss vco_ref
+Xnb2 nbias nbias vss vco_ref
+Xnb3 nbias nbias vss vco_ref
 Xnb_off nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* top reference, one eighth of a top starver
-Xpb_m pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* top reference, a copy of the diode into a PMOS diode of half a top starver
+Xpb_m1 pbias nbias vss vco_ref
+Xpb_m2 pbias nbias vss vco_ref
+Xpb_m3 pbias nbias vss vco_ref
+Xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35 ad=1.102 as=1.102 pd=8.18 ps=8.18
 Xpb_off pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimates
@@ -177,7 +212,23 @@ cw_np np vss 1f
 cw_pn pn vss 2f
 cw_sp sp vss 1f
 cw_sn sn vss 1f
+cw_pbase pbase vss 2f
+cw_tmr tmr vss 1f
 .ends vco_control
+
+* ten fingers of the ring reference
+.subckt vco_ref d g vss
+Xf1 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf2 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf3 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf4 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf5 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf6 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf7 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf8 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf9 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf10 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends vco_ref
 
 * one starved inverter stage
 .subckt vco_stage in out pbias nbias vdd vss
