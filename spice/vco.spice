@@ -150,10 +150,11 @@ Xdptat iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 Xdctat ictat ictat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xoff_ptat iptat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_ctat ictat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PTAT 1.375 x and CTAT 1.875 x: the base holds within 1% from -40 to 125 C, because a
-* rising base would lower the relative slope, and with it Kv/f, when hot
-Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
-Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* PTAT 0.9 x and CTAT 2.35 x: the base falls about 9% from -40 to 125 C, which cancels the rise of
+* the long reference diode's ratio to the short starvers when hot (ring currents within 4% of the
+* flat base of 0.5/0.3 diodes, tt_1v80_25C)
+Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
 * PMOS diode for the base alone, 1.7 uA/um at L 2 (VSG 0.84 V, gm/ID 5.5,
 * tables/gmid_pfet_01v8_lvt_tt_25C.csv)
 Xpbase pbase pbase vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -192,10 +193,10 @@ Xsum_n1_r sn1 vss vss sky130_fd_pr__res_high_po w=0.69 l=30
 Xsum_n2 nbias np sn2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsum_n2_r sn2 vss vss sky130_fd_pr__res_high_po w=0.69 l=30
 
-* ring reference diode, 30 fingers of 0.5/3, about 130 uA
-* The fingers keep the narrow width of the old 0.5/0.3 diode, so the ratio to the starvers moves
-* over the corners as it did. L 3 gives 9 times that diode's area per unit current: 5 uA a finger
-* at 1.06 V (about 15 uA/um at L 2, gm/ID 3.6, tables/gmid_nfet_01v8_tt_25C.csv).
+* ring reference diode, 30 fingers of 0.5/2.9, about 130 uA
+* The fingers keep the narrow width of a 0.5/0.3 diode, so the ratio to the starvers moves over the
+* corners as it did with one. L 2.9 gives such a diode 9 times the area per unit current: 4.3 uA a
+* finger at 1.06 V (about 15 uA/um at L 2, gm/ID 3.6, tables/gmid_nfet_01v8_tt_25C.csv).
 Xnb1 nbias nbias vss vco_ref
 Xnb2 nbias nbias vss vco_ref
 Xnb3 nbias nbias vss vco_ref
@@ -216,18 +217,18 @@ cw_pbase pbase vss 2f
 cw_tmr tmr vss 1f
 .ends vco_control
 
-* ten fingers of the ring reference
+* ten fingers of the ring reference diode
 .subckt vco_ref d g vss
-Xf1 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf2 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf3 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf4 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf5 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf6 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf7 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf8 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf9 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf10 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf1 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf2 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf3 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf4 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf5 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf6 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf7 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf8 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf9 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xf10 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends vco_ref
 
 * one starved inverter stage

@@ -583,12 +583,24 @@ def _group(vectors: dict, contains: str) -> tuple[np.ndarray, np.ndarray]:
     return total, flicker
 
 
-def largest(vectors: dict, frequency: float, count: int = 3) -> list[tuple[str, float]]:
-    """The sources with the largest share of the output density at a frequency."""
+def _instance(name: str) -> str:
+    """The first two instance names in a noise source's name, so that a subcircuit's devices group."""
+    path = [part for part in name.split(".")[1:] if part.startswith("x")]
+    return ".".join(path[:2]) if path else name
+
+
+def largest(vectors: dict, frequency: float, count: int = 3, leave_out: str | None = None) -> list[tuple[str, float]]:
+    """The instances with the largest share of the output density at a frequency, each with every
+    device inside it. Sources whose name holds leave_out count in neither the shares nor the total."""
     index = int(np.argmin(np.abs(np.log(vectors["frequency"] / frequency))))
-    shares = [(name.split(".", 1)[1] if "." in name else name, vectors[name][index] / vectors["onoise_spectrum"][index])
-              for name in _totals(vectors)]
-    return sorted(shares, key=lambda item: -item[1])[:count]
+    kept = [name for name in _totals(vectors) if not (leave_out and leave_out in name)]
+    total = sum(vectors[name][index] for name in kept)
+    if not total > 0:
+        raise NoiseError(f"no noise left at {frequency:.4g} Hz to share out")
+    shares: dict[str, float] = {}
+    for name in kept:
+        shares[_instance(name)] = shares.get(_instance(name), 0.0) + vectors[name][index] / total
+    return sorted(shares.items(), key=lambda item: -item[1])[:count]
 
 
 def gated(frequencies, density, share, grid, period=1 / REF_HZ) -> np.ndarray:
@@ -616,7 +628,8 @@ def control_analysis(run, grid) -> tuple[np.ndarray, list]:
     frequency = vectors["frequency"]
     output, replicas = vectors["onoise_spectrum"], _group(vectors, ".xsense_")[0]
     own = np.maximum(output - replicas, 0.0)
-    return on_grid(frequency, own * vectors["inoise_spectrum"] / output, grid), largest(vectors, 1e6)
+    return (on_grid(frequency, own * vectors["inoise_spectrum"] / output, grid),
+            largest(vectors, 1e6, 4, leave_out=".xsense_"))
 
 
 def pump_analysis(run, grid, share) -> tuple[np.ndarray, float]:

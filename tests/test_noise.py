@@ -212,6 +212,41 @@ def test_raw_file_and_source_groups():
         noise._group(vectors, ".xpump.")
 
 
+def control_vectors(first, second):
+    """Two fingers of one reference instance, one mirror, a resistor and a replica, at two frequencies."""
+    sources = {
+        "onoise.m.xctl.xnb1.xf1.msky130_fd_pr__nfet_01v8": [first, 1.0],
+        "onoise.m.xctl.xnb1.xf2.msky130_fd_pr__nfet_01v8": [first, 1.0],
+        "onoise.m.xctl.xsum_base.msky130_fd_pr__pfet_01v8_lvt": [second, 1.0],
+        "onoise_r.xctl.xrf1.rbody": [1.0, 1.0],
+        "onoise.m.xsense_bot.msky130_fd_pr__nfet_01v8": [50.0, 1.0],
+    }
+    vectors = {"frequency": np.array([1e6, 1e7])}
+    vectors.update({name: np.array(values) for name, values in sources.items()})
+    vectors["onoise.m.xctl.xnb1.xf1.msky130_fd_pr__nfet_01v8.1overf"] = np.array([first, 0.5])
+    vectors["onoise_spectrum"] = sum(np.array(values) for values in sources.values())
+    return vectors
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 5.0), (5.0, 3.0)])
+def test_largest_groups_fingers_and_leaves_out_replicas(first, second):
+    vectors = control_vectors(first, second)
+    shares = dict(noise.largest(vectors, 1e6, 3, leave_out=".xsense_"))
+    own = 2 * first + second + 1.0
+    assert shares == pytest.approx({"xctl.xnb1": 2 * first / own, "xctl.xsum_base": second / own,
+                                    "xctl.xrf1": 1.0 / own})
+    order = [name for name, _ in noise.largest(vectors, 1e6, 2, leave_out=".xsense_")]
+    assert order == (["xctl.xnb1", "xctl.xsum_base"] if 2 * first > second else ["xctl.xsum_base", "xctl.xnb1"])
+    assert noise.largest(vectors, 1e6, 1)[0][0] == "xsense_bot"
+
+
+def test_largest_with_nothing_left_fails():
+    vectors = control_vectors(0.0, 0.0)
+    vectors["onoise_r.xctl.xrf1.rbody"] = np.array([0.0, 1.0])
+    with pytest.raises(noise.NoiseError):
+        noise.largest(vectors, 1e6, leave_out=".xsense_")
+
+
 def test_garbled_raw_file_fails(tmp_path):
     text = (CASES / "stage_noise.raw").read_text()
     with pytest.raises(MeasureError):
