@@ -144,9 +144,9 @@ def phase_noise(corner: str, out: Path) -> None:
                   label="VCO free-running")
     axis.set_xlabel("offset from 1 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_ylim(-170, -50)
+    axis.set_ylim(-180, -50)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=7, loc="lower left", ncol=2)
     axis.set_title(f"Phase noise at 1 GHz by source, {corner}\n"
                    "estimate from the model and schematic .noise with the ring's ISF", fontsize=9)
     figure.tight_layout()
