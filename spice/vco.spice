@@ -119,9 +119,9 @@ Xrp6 rp5 sp vss sky130_fd_pr__res_high_po w=0.69 l=20
 * input device in its own well tied to its source, so no body effect; W 48 keeps it near weak
 * inversion, so it fades as late as it can at the window's upper edge at 1.71 V
 Xip np vctrl sp sp sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* NMOS diode for the subtracted copy, lvt under a 14 kohm source resistor: 0.1 to 0.2 V across it
-* at 7 to 14 uA cuts the mirror's own noise by about 10 dB and leaves np where the 4/1 diode had it
-* (VT 0.48 against 0.59 at L 1, tables/gmid_nfet_01v8_lvt_tt_25C.csv)
+* NMOS diode for the subtracted copy, lvt over 14 kohm: 0.1 to 0.2 V across the resistor at 7 to
+* 14 uA cuts the mirror's own noise by about 10 dB and leaves np where a 4/1 nfet_01v8 diode
+* would put it (VT 0.48 against 0.59 at L 1, tables/gmid_nfet_01v8_lvt_tt_25C.csv)
 Xnp np np np_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xnp_r np_s vss vss sky130_fd_pr__res_high_po w=0.69 l=30
 
@@ -134,10 +134,9 @@ Xrn1 sn rn1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 Xrn4 rn3 rn_bot vss sky130_fd_pr__res_high_po w=0.69 l=20
-* two square-law devices, W/L 1/43 each, add 4 to 12 uA/V over the upper half of the window so
-* the slope rises with vctrl; the ring's own gain falls there as its current rises
-Xsq1 pn vctrl rn_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsq2 pn vctrl rn_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* square-law device, W/L 1/21, adds 4 to 12 uA/V over the upper half of the window so the slope
+* rises with vctrl; the ring's own gain falls there as its current rises
+Xsq pn vctrl rn_bot vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrn_off rn_bot pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS diode for the NMOS half alone, 1 to 20 uA; W 16 keeps pn at or above its old level and its
 * pole near 100 MHz at the low end of that current (tables/gmid_pfet_01v8_lvt_tt_25C.csv, L 1)
@@ -150,11 +149,12 @@ Xdptat iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 Xdctat ictat ictat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xoff_ptat iptat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_ctat ictat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PTAT 0.9 x and CTAT 2.35 x: the base falls about 9% from -40 to 125 C, which cancels the rise of
-* the long reference diode's ratio to the short starvers when hot (ring currents within 4% of the
-* flat base of 0.5/0.3 diodes, tt_1v80_25C)
-Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=1 ad=2.726 as=2.726 pd=19.38 ps=19.38
+* PTAT 0.8 x and CTAT 2.45 x: the base falls about 11% from -40 to 125 C. The long reference
+* diode's ratio to the short starvers rises about as much when hot, so the bottom starvers gain
+* about 7% over the range and the top ones lose about as much, and the ring's frequency at a fixed
+* vctrl moves with temperature about as it did with a flat base and a 0.5/0.3 diode.
+Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8 w=9.8 l=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
 * PMOS diode for the base alone, 1.7 uA/um at L 2 (VSG 0.84 V, gm/ID 5.5,
 * tables/gmid_pfet_01v8_lvt_tt_25C.csv)
 Xpbase pbase pbase vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -184,27 +184,22 @@ Xbyp2_p byp_b bypn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * lvt, because pbase sits only 0.85 to 0.95 V above the switch's low gate
 Xbyp pbase byp_b pbase_f vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sum into the ring reference: base plus NMOS half, less the PMOS half, each doubled
+* sum into the ring reference: base plus NMOS half, less the PMOS half
 * base output 4 x the diode, 1.7 uA/um at L 2; the gate is filtered, so its area costs no speed
 Xsum_base nbias pbase_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* both halves copied twice
 Xsum_p nbias pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-Xsum_n1 nbias np sn1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xsum_n1_r sn1 vss vss sky130_fd_pr__res_high_po w=0.69 l=30
-Xsum_n2 nbias np sn2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xsum_n2_r sn2 vss vss sky130_fd_pr__res_high_po w=0.69 l=30
+Xsum_n nbias np sum_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xsum_n_r sum_s vss vss sky130_fd_pr__res_high_po w=1.41 l=30
 
-* ring reference diode, 30 fingers of 0.5/2.9, about 130 uA
-* The fingers keep the narrow width of a 0.5/0.3 diode, so the ratio to the starvers moves over the
-* corners as it did with one. L 2.9 gives such a diode 9 times the area per unit current: 4.3 uA a
-* finger at 1.06 V (about 15 uA/um at L 2, gm/ID 3.6, tables/gmid_nfet_01v8_tt_25C.csv).
-Xnb1 nbias nbias vss vco_ref
-Xnb2 nbias nbias vss vco_ref
-Xnb3 nbias nbias vss vco_ref
+* ring reference diode, 30 fingers of 0.5/3.1, about 130 uA
+* Fingers as narrow as a 0.5/0.3 diode keep its ratio to the starvers over the corners. L 3.1 gives
+* such a diode 9 times the area per unit current: 4.3 uA a finger at 1.06 V (about 15 uA/um at
+* L 2, gm/ID 3.6, tables/gmid_nfet_01v8_tt_25C.csv).
+Xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=3.1 nf=30 ad=2.25 as=2.4 pd=17.4 ps=18.6
 Xnb_off nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * top reference, a copy of the diode into a PMOS diode of half a top starver
-Xpb_m1 pbias nbias vss vco_ref
-Xpb_m2 pbias nbias vss vco_ref
-Xpb_m3 pbias nbias vss vco_ref
+Xpb_m pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=3.1 nf=30 ad=2.25 as=2.4 pd=17.4 ps=18.6
 Xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35 ad=1.102 as=1.102 pd=8.18 ps=8.18
 Xpb_off pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -216,20 +211,6 @@ cw_sn sn vss 1f
 cw_pbase pbase vss 2f
 cw_tmr tmr vss 1f
 .ends vco_control
-
-* ten fingers of the ring reference diode
-.subckt vco_ref d g vss
-Xf1 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf2 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf3 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf4 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf5 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf6 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf7 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf8 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf9 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xf10 d g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends vco_ref
 
 * one starved inverter stage
 .subckt vco_stage in out pbias nbias vdd vss
