@@ -266,10 +266,10 @@ the rest. L(f) is ``S_phi / 2``.
 Figures
 ~~~~~~~
 
-These are estimates from the model bench under ``signoff sim`` at each corner on 2026-12-21 (model,
-with the schematic's ``.noise`` and the schematic ring's ISF). The limit is 12 ps, and 9 ps for the
-stretch row. Both are missed at every corner, and the row stays pending (see the failure note on the
-flicker noise of the VCO's V-to-I and references).
+These are estimates from the model bench on 2026-12-21 (model, with the schematic's ``.noise`` and the
+schematic ring's ISF), under ``signoff sim`` at ss_1v71_125C and ff_1v89_m40C and from ``make model`` at
+tt_1v80_25C. The limit is 12 ps, and it is met at every corner. The stretch row's 9 ps is met at
+ff_1v89_m40C alone.
 
 .. list-table::
    :header-rows: 1
@@ -280,64 +280,73 @@ flicker noise of the VCO's V-to-I and references).
      - ss_1v71_125C
      - ff_1v89_m40C
    * - Operating point (band, ``vctrl``, Kv)
-     - 6, 0.716 V, 402 MHz/V
-     - 7, 0.761 V, 242 MHz/V
-     - 4, 0.990 V, 489 MHz/V
+     - 6, 0.710 V, 453 MHz/V
+     - 7, 0.805 V, 282 MHz/V
+     - 4, 0.783 V, 521 MHz/V
    * - ``jitter_ps``
-     - 63.4
-     - 63.5
-     - 50.6
+     - 9.90
+     - 9.45
+     - 8.37
    * - ``jitter_vco_control_ps``
-     - 63.1
-     - 63.2
-     - 50.4
+     - 7.93
+     - 7.80
+     - 6.81
    * - ``jitter_ring_ps``
-     - 5.88
-     - 5.52
-     - 5.09
+     - 5.79
+     - 5.17
+     - 4.75
    * - ``jitter_filter_ps``
-     - 1.08
-     - 1.09
-     - 0.94
+     - 1.16
+     - 1.19
+     - 0.98
    * - ``jitter_pump_ps``
-     - 0.38
-     - 0.44
-     - 0.29
+     - 0.40
+     - 0.47
+     - 0.30
    * - ``jitter_reference_ps``
-     - 0.033
-     - 0.038
-     - 0.027
+     - 0.034
+     - 0.039
+     - 0.028
    * - ``free_running_1mhz_dbc``, ``phase_noise_1mhz_dbc``
-     - -67.9, -76.0
-     - -71.5, -73.7
-     - -67.9, -79.5
+     - -83.9, -93.0
+     - -88.0, -91.2
+     - -83.4, -95.6
    * - ``isf_gamma_rms``, ``isf_gamma_dc``, ``isf_qmax_fc``
-     - 1.99, -0.027, 87.5
-     - 1.57, 0.115, 73.4
-     - 2.00, -0.235, 119.6
+     - 1.99, -0.042, 87.5
+     - 1.51, 0.073, 73.1
+     - 1.95, -0.243, 119.0
    * - ``isf_doubled_shift_ratio``
-     - 1.989
-     - 2.077
-     - 1.996
+     - 1.990
+     - 2.071
+     - 2.269
    * - CPU of the noise runs (s)
-     - 105
-     - 105
-     - 116
+     - 114
+     - 101
+     - 125
 
-The V-to-I and its references give nearly all of the jitter. At 1 MHz the ring's reference diode
-``Xnb`` alone gives 37 to 43% of that source's noise, then ``Xpb_m`` and the CTAT diode ``Xdctat``
-about 10% each. The ring's own devices would give about 6 ps. The pump's units are on for 98 to
-229 ps of each 20 ns cycle, and the dummy-node buffer gives under 0.001% of the pump's noise while
-they are on. The filter's own resistors give all the open-loop noise at ``vctrl`` at 1 MHz.
+The V-to-I and references still give the largest part, and the ring's own devices most of the
+rest. The bench prints the instances with the largest share of the control source's noise at 1 MHz,
+each with every device inside it and the replica starvers left out. There the reference diode ``Xnb``
+gives 32 to 36% of that source's noise, the filtered base output ``Xsum_base`` 8 to 15% and the top
+reference's copy ``Xpb_m`` 7%. At ff_1v89_m40C the CTAT diode ``Xdctat`` still gives 10%, because at
+1 MHz the base filter is only about 20 dB down. The reference's design and its earlier forms are in
+the failure note on the flicker noise of the VCO's V-to-I and references. The pump's units are on
+for 98 to 229 ps of each 20 ns cycle, and the dummy-node buffer gives under 0.001% of the pump's
+noise while they are on. The filter's own resistors give all the open-loop noise at ``vctrl`` at
+1 MHz.
 
-In the ISF runs the ring ran at 1023.6 MHz at tt_1v80_25C (period 976.97 ps), 1000.7 MHz at
-ss_1v71_125C and 1001.8 MHz at ff_1v89_m40C. At tt the operating point is in band 6, between the
+Note that the doubled kicks' ratio at ff_1v89_m40C, 2.269, lies near the bench's bound of 2.3. The
+operating point there is band 4 at 0.783 V, where the old reference put it at 0.990 V with a ratio of
+1.996.
+
+In the ISF runs the ring ran at 1024.0 MHz at tt_1v80_25C (period 976.57 ps), 1000.7 MHz at
+ss_1v71_125C and 1001.2 MHz at ff_1v89_m40C. At tt the operating point is in band 6, between the
 measured bands 4 and 7, where the model's frequency is low (see Checks), so the ring's ISF and device
 noise there are taken 2.4% above 1 GHz.
 
 Note that ``isf_gamma_dc`` rests on the difference of large parts of the ISF and is poorly resolved by
-20 kicks. At tt_1v80_25C an earlier run with 24 kicks gave -0.074 against -0.027 here, and the ring's
-jitter 5.95 ps against 5.88 ps.
+20 kicks. At tt_1v80_25C, with the earlier reference, a run with 24 kicks gave -0.074 against -0.027
+with 20, and the ring's jitter 5.95 ps against 5.88 ps.
 
 .. image:: plots/phase_noise.png
 
@@ -348,10 +357,9 @@ corner.
 CPU
 ---
 
-The block runs take about 6 to 8 CPU minutes a corner with other simulations sharing the machine, and
-the noise runs about 1.8 to 1.9 more (105 to 116 s under ``signoff sim`` on 2026-12-21, of which the
-ISF run is 85 to 100 s). At
-tt_1v80_25C (schematic, 2026-12-21) they took:
+The block runs take about 4.5 to 7 CPU minutes a corner with other simulations sharing the machine,
+and the noise runs about 1.7 to 1.9 more (101 to 125 s on 2026-12-21, of which the ISF run is 79 to 94 s).
+At tt_1v80_25C (``make model``, schematic, 2026-12-21) they took:
 
 .. list-table::
    :header-rows: 1
@@ -360,21 +368,26 @@ tt_1v80_25C (schematic, 2026-12-21) they took:
    * - Run
      - CPU (s)
    * - ``tuning_m40C``, ``tuning_25C``, ``tuning_125C``
-     - 110, 104, 77
+     - 53, 54, 52
    * - ``band_step_ring``, ``band_step_drivers``
-     - 48, 8
+     - 25, 5
    * - ``pump_currents``, ``pump_timing``
-     - 7, 9
+     - 8, 13
    * - ``filter_ac``
-     - 8
+     - 12
    * - ``dividers``
-     - 22
+     - 25
    * - ``window_taps``, ``window``
-     - 1, 7
+     - 1, 8
    * - ``startup``
      - 11
    * - the fit and the loop figures in Python
      - 1
+
+The ring runs' CPU depends on the machine's load. Run side by side on 2026-12-21, the ISF deck at
+tt_1v80_25C took 87 s with the low-noise reference against 79 s with the old one. In another pair it
+took 92 s against 61 s when the two references were drawn as 60 separate finger instances, which is
+why each is one device of 30 fingers.
 
 A locked reference period of ``Loop.cycle`` takes about 0.3 ms of CPU, and 0.35 ms while the
 temperature moves every cycle.

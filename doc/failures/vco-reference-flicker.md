@@ -2,10 +2,10 @@
 
 ## Symptom
 
-The model bench's random jitter estimate at 1 GHz, integrated from 10 kHz to 25 MHz, is about
+The model bench's random jitter estimate at 1 GHz, integrated from 10 kHz to 25 MHz, was about
 63 ps rms at every corner against the specification's 12 ps (estimate, model with schematic
 `.noise` and the ring's impulse sensitivity function, model bench, 2026-12-21). Nearly all of it
-comes from one source:
+came from one source:
 
 | Corner | Total (ps) | V-to-I and references (ps) | Ring devices (ps) | Filter (ps) | Pump (ps) | Reference buffer (ps) |
 |---|---|---|---|---|---|---|
@@ -15,24 +15,64 @@ comes from one source:
 
 ## Cause
 
-The ring's six starvers copy the current of two small reference devices in `vco_control`: `Xnb`
+The ring's six starvers copied the current of two small reference devices in `vco_control`: `Xnb`
 (nfet_01v8, 0.5/0.3 um, one eighth of a bottom starver) and `Xpb_m` (the same size, for the top
 reference). Their flicker noise, and that of the PTAT and CTAT mirrors and the bias block behind
-them, reaches every starver at once with the mirror's gain of 8, so it moves every edge of the cycle
-the same way and acts as a noise voltage at `vctrl`. Referred there, it is about 2e-12 V^2/Hz at
-1 MHz at tt_1v80_25C, which with Kv of 402 MHz/V gives -68 dBc/Hz of free-running phase noise at
+them, reached every starver at once with the mirror's gain of 8, so it moved every edge of the cycle
+the same way and acted as a noise voltage at `vctrl`. Referred there, it was about 2e-12 V^2/Hz at
+1 MHz at tt_1v80_25C, which with Kv of 402 MHz/V gave -68 dBc/Hz of free-running phase noise at
 1 MHz. The loop suppresses it only below its bandwidth (1.0 to 2.8 MHz over the corners), so the band
-from about 2 to 25 MHz carries most of the integral.
+from about 2 to 25 MHz carried most of the integral.
 
-At 1 MHz, `Xnb` alone gives 37 to 40% of this source's noise, `Xpb_m` about 10% and the CTAT diode
-`Xdctat` 8 to 10%, and the rest is spread over the other mirrors and the bias block. Removing `Xnb`'s
-noise alone would cut the source by only about 2 dB.
+At 3 MHz the noise of the starver currents, relative to their own size, was -126 dB/Hz at
+tt_1v80_25C (`.noise` of the control deck, schematic). `Xnb` gave 30% of it, the bias block about
+30% (mostly the white noise of its PTAT core), the PTAT and CTAT diodes and mirrors 24%, and `Xpb_m`
+7%. The reference needed about 16 dB less from 2 to 25 MHz.
+
+## Fix
+
+The ring's stage is unchanged. `vco_control` now works as follows.
+
+- The base current (PTAT and CTAT) is collected in its own PMOS diode `Xpbase` and reaches the
+  reference through `Xsum_base`, whose gate is filtered at about 80 kHz (370 kohm of `res_high_po`
+  and 5 pF of `cap_mim_m3_1`). The bias block's, the diodes' and the base mirrors' noise stops there.
+  A switch across the filter resistor stays on for about 0.4 us after the base current appears,
+  because the filter's 2 us time constant would otherwise still be settling when band search starts
+  1 us after `pd` falls. In a transient from `pd` with the bias block, both starver currents are within
+  0.5% of their final value 0.6 to 0.9 us after `pd` falls at the three corners.
+- The reference diode `Xnb` and its copy `Xpb_m` are nfet_01v8 15/3.1 in 30 fingers of 0.5 um, at
+  about 130 uA, four times the old reference current. The narrow fingers keep the old 0.5/0.3
+  diode's ratio to the starvers over the corners, and the long channel gives about 9 times its area
+  per unit current.
+- The V-to-I carries twice its old current (Rp 57 kohm, Rn 38 kohm, `Xip` 48/1, `Xin` 24/1, `Xsq`
+  0.84/18), and its mirrors copy it twice into the reference. The NMOS mirror of the PMOS half is
+  nfet_01v8_lvt over `res_high_po` (14 kohm for the 6/1 diode), which cuts its own noise by about
+  10 dB and leaves `np` where it was.
+- The long diode's ratio to the short starvers rises by about 15% from -40 to 125 C. The base is
+  now 0.8 times PTAT and 2.45 times CTAT, so it falls about 11% over the range. The bottom starvers
+  then gain about 7% from -40 to 125 C against the old design and the top ones lose about as much,
+  and the ring's frequency at a fixed `vctrl` follows temperature about as before.
+
+At 3 MHz the relative noise of the starver currents is now -144.3 dB/Hz at tt_1v80_25C, -143.5 at
+ss_1v71_125C and -146.0 at ff_1v89_m40C. `Xnb` gives 41% of it, `Xsum_base` 19% and `Xpb_m` 9%.
+Over the window the starver currents stay within 10% of the old design's at every corner and
+temperature end. The changes raise the VCO's supply current by 0.18 to 0.30 mA over the corners
+(0.22 mA at tt_1v80_25C), and its input capacitance at `vctrl` from 69 to 146 fF. The V-to-I's own pole is at or above 100 MHz at every
+corner. These figures are from the schematic's `.noise` and operating point runs of the control deck
+on 2026-12-21.
+
+## Attempts
+
+Each jitter figure is an estimate from the model bench (`make model` or `signoff sim`, schematic
+block runs, 2026-12-21) at the corner given.
+
+| Attempt | Change | Jitter (ps) | Cost |
+|---|---|---|---|
+| 0 | the old design | 63.4 at tt_1v80_25C | |
+| 1 | the base filter, a reference of 30 separate 0.5/3 fingers at four times the current, the V-to-I doubled, the degenerated mirror, a flat base | 9.02 at tt_1v80_25C | Kv 199 to 469 MHz/V against 186 to 435. The model bench failed, because the long diode's ratio rose with heat and no temperature ramp made the band step 5 to 6, the largest in use. |
+| 2 | attempt 1 with the base tilted (0.9 PTAT, 2.35 CTAT) and fingers of 0.5/2.9 | 9.94 at tt_1v80_25C, 9.67 at ss_1v71_125C | Every model and oscillator row met at those corners, but the 60 finger instances made every ring transient about 50% slower (the ISF run 92 s against 61 s in the same conditions, and the oscillator bench 12.7 and 11.3 CPU minutes at ss_1v71_125C). |
+| 3 | each reference as one 30-finger device, one leg for each mirror, a single square-law device, the base at 0.8 PTAT and 2.45 CTAT | RESULTS3 | The ring transients cost within about 10% of the old design's. |
 
 ## Status
 
-Open, and the row `jitter` stays in `signoff/pending`. Without this source the estimate would be
-about 6 ps, set by the ring's own devices. Reaching 12 ps needs this source below about 10 ps, a
-reduction of its density by about 16 dB over 2 to 25 MHz. That points to a V-to-I and reference
-chain with much larger gate area, a smaller mirror gain into the starvers, or a base current that is
-filtered before it joins the tuning current (the PTAT and CTAT parts carry no tuning signal). Each of
-these changes Kv and the tuning range, so it needs the oscillator, model and loop benches again.
+Fixed. The row `jitter` is met at every corner, and the stretch row (9 ps) is not.
