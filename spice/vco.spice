@@ -149,12 +149,11 @@ Xdptat iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 Xdctat ictat ictat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xoff_ptat iptat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_ctat ictat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PTAT 0.8 x and CTAT 2.45 x: the base falls about 11% from -40 to 125 C. The long reference
-* diode's ratio to the short starvers rises about as much when hot, so the bottom starvers gain
-* about 7% over the range and the top ones lose about as much, and the ring's frequency at a fixed
-* vctrl moves with temperature about as it did with a flat base and a 0.5/0.3 diode.
-Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8 w=9.8 l=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+* PTAT 1.125 x and CTAT 2.125 x: the base falls about 5% from -40 to 125 C, against the rise of
+* the long reference diode's ratio to the short starvers when hot. The ring then loses 10% from -40
+* to 125 C at a fixed vctrl (tt_1v80_25C, band 6), where a flat base and a 0.5/0.3 diode lost 12%.
+Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 * PMOS diode for the base alone, 1.7 uA/um at L 2 (VSG 0.84 V, gm/ID 5.5,
 * tables/gmid_pfet_01v8_lvt_tt_25C.csv)
 Xpbase pbase pbase vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -192,15 +191,16 @@ Xsum_p nbias pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=
 Xsum_n nbias np sum_s vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsum_n_r sum_s vss vss sky130_fd_pr__res_high_po w=1.41 l=30
 
-* ring reference diode, 30 fingers of 0.5/3.1, about 130 uA
-* Fingers as narrow as a 0.5/0.3 diode keep its ratio to the starvers over the corners. L 3.1 gives
-* such a diode 9 times the area per unit current: 4.3 uA a finger at 1.06 V (about 15 uA/um at
-* L 2, gm/ID 3.6, tables/gmid_nfet_01v8_tt_25C.csv).
-Xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=3.1 nf=30 ad=2.25 as=2.4 pd=17.4 ps=18.6
+* ring reference diode, 30 fingers of 0.5/2.85, about 130 uA, 4.3 uA a finger at 1.06 V (about
+* 15 uA/um at L 2, gm/ID 3.6, tables/gmid_nfet_01v8_tt_25C.csv)
+* Fingers as narrow as a 0.5/0.3 diode keep most of its ratio to the starvers over the corners, and
+* the long channel gives about 70 times its area per unit current. Note that ngspice takes nf=30
+* differently without ngbehavior=hsa: the diode is then about 10% stronger.
+Xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=2.85 nf=30 ad=2.25 as=2.4 pd=17.4 ps=18.6
 Xnb_off nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * top reference, a copy of the diode into a PMOS diode of half a top starver
-Xpb_m pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=3.1 nf=30 ad=2.25 as=2.4 pd=17.4 ps=18.6
-Xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=0.35 ad=1.102 as=1.102 pd=8.18 ps=8.18
+Xpb_m pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=2.85 nf=30 ad=2.25 as=2.4 pd=17.4 ps=18.6
+Xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.05 l=0.35 ad=1.175 as=1.175 pd=8.68 ps=8.68
 Xpb_off pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimates
