@@ -266,10 +266,9 @@ the rest. L(f) is ``S_phi / 2``.
 Figures
 ~~~~~~~
 
-These are estimates from the model bench on 2026-12-21 (model, with the schematic's ``.noise`` and the
-schematic ring's ISF), under ``signoff sim`` at ss_1v71_125C and ff_1v89_m40C and from ``make model`` at
-tt_1v80_25C. The limit is 12 ps, and it is met at every corner. The stretch row's 9 ps is met at
-ff_1v89_m40C alone.
+These are estimates from the model bench under ``signoff sim`` at each corner on 2026-12-21 (model, with
+the schematic's ``.noise`` and the schematic ring's ISF). The limit is 12 ps, and it is met at every
+corner. The stretch row's 9 ps is met at ff_1v89_m40C alone.
 
 .. list-table::
    :header-rows: 1
@@ -280,69 +279,65 @@ ff_1v89_m40C alone.
      - ss_1v71_125C
      - ff_1v89_m40C
    * - Operating point (band, ``vctrl``, Kv)
-     - 6, 0.710 V, 453 MHz/V
-     - 7, 0.805 V, 282 MHz/V
-     - 4, 0.783 V, 521 MHz/V
+     - 6, 0.785 V, 442 MHz/V
+     - 7, 0.895 V, 271 MHz/V
+     - 4, 0.985 V, 506 MHz/V
    * - ``jitter_ps``
-     - 9.90
-     - 9.45
-     - 8.37
+     - 9.63
+     - 9.62
+     - 8.35
    * - ``jitter_vco_control_ps``
-     - 7.93
-     - 7.80
-     - 6.81
+     - 7.79
+     - 7.89
+     - 6.64
    * - ``jitter_ring_ps``
-     - 5.79
-     - 5.17
-     - 4.75
+     - 5.54
+     - 5.35
+     - 4.97
    * - ``jitter_filter_ps``
-     - 1.16
-     - 1.19
-     - 0.98
+     - 1.15
+     - 1.17
+     - 0.97
    * - ``jitter_pump_ps``
      - 0.40
      - 0.47
-     - 0.30
+     - 0.29
    * - ``jitter_reference_ps``
      - 0.034
      - 0.039
      - 0.028
    * - ``free_running_1mhz_dbc``, ``phase_noise_1mhz_dbc``
-     - -83.9, -93.0
-     - -88.0, -91.2
-     - -83.4, -95.6
+     - -84.2, -93.1
+     - -88.1, -90.9
+     - -83.6, -95.4
    * - ``isf_gamma_rms``, ``isf_gamma_dc``, ``isf_qmax_fc``
-     - 1.99, -0.042, 87.5
-     - 1.51, 0.073, 73.1
-     - 1.95, -0.243, 119.0
+     - 1.98, -0.005, 87.3
+     - 1.56, 0.110, 73.2
+     - 2.01, -0.190, 119.1
    * - ``isf_doubled_shift_ratio``
-     - 1.990
-     - 2.071
-     - 2.269
+     - 2.035
+     - 2.072
+     - 2.048
    * - CPU of the noise runs (s)
-     - 114
-     - 101
-     - 125
+     - 97
+     - 100
+     - 106
 
 The V-to-I and references still give the largest part, and the ring's own devices most of the
 rest. The bench prints the instances with the largest share of the control source's noise at 1 MHz,
 each with every device inside it and the replica starvers left out. There the reference diode ``Xnb``
-gives 32 to 36% of that source's noise, the filtered base output ``Xsum_base`` 8 to 15% and the top
-reference's copy ``Xpb_m`` 7%. At ff_1v89_m40C the CTAT diode ``Xdctat`` still gives 10%, because at
-1 MHz the base filter is only about 20 dB down. The reference's design and its earlier forms are in
-the failure note on the flicker noise of the VCO's V-to-I and references. The pump's units are on
-for 98 to 229 ps of each 20 ns cycle, and the dummy-node buffer gives under 0.001% of the pump's
-noise while they are on. The filter's own resistors give all the open-loop noise at ``vctrl`` at
-1 MHz.
+gives 35 to 37% of that source's noise, and the filtered base output ``Xsum_base``, the top
+reference's copy ``Xpb_m`` and its PMOS diode ``Xpb`` 6 to 13% each. At ff_1v89_m40C the CTAT diode
+``Xdctat`` still gives 7%, because at 1 MHz the base filter is only about 20 dB down. The reference's
+design and its earlier forms are in the failure note on the flicker noise of the VCO's V-to-I and
+references. The pump's units are on for 98 to 229 ps of each 20 ns cycle, and the dummy-node buffer
+gives under 0.001% of the pump's noise while they are on. The filter's own resistors give all the
+open-loop noise at ``vctrl`` at 1 MHz.
 
-Note that the doubled kicks' ratio at ff_1v89_m40C, 2.269, lies near the bench's bound of 2.3. The
-operating point there is band 4 at 0.783 V, where the old reference put it at 0.990 V with a ratio of
-1.996.
-
-In the ISF runs the ring ran at 1024.0 MHz at tt_1v80_25C (period 976.57 ps), 1000.7 MHz at
-ss_1v71_125C and 1001.2 MHz at ff_1v89_m40C. At tt the operating point is in band 6, between the
+In the ISF runs the ring ran at 1023.5 MHz at tt_1v80_25C (period 977.08 ps), 1001.2 MHz at
+ss_1v71_125C and 1001.8 MHz at ff_1v89_m40C. At tt the operating point is in band 6, between the
 measured bands 4 and 7, where the model's frequency is low (see Checks), so the ring's ISF and device
-noise there are taken 2.4% above 1 GHz.
+noise there are taken 2.3% above 1 GHz.
 
 Note that ``isf_gamma_dc`` rests on the difference of large parts of the ISF and is poorly resolved by
 20 kicks. At tt_1v80_25C, with the earlier reference, a run with 24 kicks gave -0.074 against -0.027
@@ -357,9 +352,9 @@ corner.
 CPU
 ---
 
-The block runs take about 4.5 to 7 CPU minutes a corner with other simulations sharing the machine,
-and the noise runs about 1.7 to 1.9 more (101 to 125 s on 2026-12-21, of which the ISF run is 79 to 94 s).
-At tt_1v80_25C (``make model``, schematic, 2026-12-21) they took:
+The block runs take about 4 to 5 CPU minutes a corner with other simulations sharing the machine,
+and the noise runs about 1.6 to 1.8 more (97 to 106 s under ``signoff sim`` on 2026-12-21, of which
+the ISF run is 69 to 79 s). At tt_1v80_25C (``signoff sim``, schematic, 2026-12-21) they took:
 
 .. list-table::
    :header-rows: 1
@@ -368,19 +363,19 @@ At tt_1v80_25C (``make model``, schematic, 2026-12-21) they took:
    * - Run
      - CPU (s)
    * - ``tuning_m40C``, ``tuning_25C``, ``tuning_125C``
-     - 53, 54, 52
+     - 72, 69, 60
    * - ``band_step_ring``, ``band_step_drivers``
-     - 25, 5
+     - 32, 5
    * - ``pump_currents``, ``pump_timing``
-     - 8, 13
+     - 8, 10
    * - ``filter_ac``
-     - 12
+     - 10
    * - ``dividers``
-     - 25
+     - 21
    * - ``window_taps``, ``window``
-     - 1, 8
+     - 1, 9
    * - ``startup``
-     - 11
+     - 10
    * - the fit and the loop figures in Python
      - 1
 
@@ -400,6 +395,10 @@ You can run the bench at one corner with ``make model CORNER=ss_1v71_125C``, or 
 model calls ``spikel.fit.fit(corner, parts=..., bands=..., temperatures=...)``. ``Loop`` needs the parts
 ``tuning``, ``pump``, ``filter`` and ``dividers``. A band change needs ``band_step``, ``cal`` and power-up
 need ``startup``, and without ``window`` the comparators' decisions are returned as None.
+
+Note that ``make model`` runs ngspice without signoff's ``ngbehavior=hsa``, which reads ``nf`` on the
+VCO's two 30-finger reference devices differently. Its tuning curves then lie a few percent from the
+ones under ``signoff sim``, so quote the latter.
 
 ``make check-fit CORNER=...`` checks the tuning curves of the last bench run at that corner against a
 dense grid: every band at nine voltages at the corner's temperature, and band 3 at the other two.

@@ -39,40 +39,58 @@ The ring's stage is unchanged. `vco_control` now works as follows.
   A switch across the filter resistor stays on for about 0.4 us after the base current appears,
   because the filter's 2 us time constant would otherwise still be settling when band search starts
   1 us after `pd` falls. In a transient from `pd` with the bias block, both starver currents are within
-  0.5% of their final value 0.6 to 0.9 us after `pd` falls at the three corners.
-- The reference diode `Xnb` and its copy `Xpb_m` are nfet_01v8 15/3.1 in 30 fingers of 0.5 um, at
-  about 130 uA, four times the old reference current. The narrow fingers keep the old 0.5/0.3
-  diode's ratio to the starvers over the corners, and the long channel gives about 9 times its area
-  per unit current.
+  0.5% of their final value 0.5 to 0.8 us after `pd` falls at the three corners.
+- The reference diode `Xnb` and its copy `Xpb_m` are nfet_01v8 15/2.85 in 30 fingers of 0.5 um
+  (`nf=30`), at about 130 uA, four times the old reference current. The narrow fingers keep most of
+  the old 0.5/0.3 diode's ratio to the starvers over the corners, and the long channel gives about
+  70 times its area per unit current. Each is one device: drawn as 30 separate instances, the two
+  made every ring transient about 50% slower.
 - The V-to-I carries twice its old current (Rp 57 kohm, Rn 38 kohm, `Xip` 48/1, `Xin` 24/1, `Xsq`
   0.84/18), and its mirrors copy it twice into the reference. The NMOS mirror of the PMOS half is
   nfet_01v8_lvt over `res_high_po` (14 kohm for the 6/1 diode), which cuts its own noise by about
   10 dB and leaves `np` where it was.
-- The long diode's ratio to the short starvers rises by about 15% from -40 to 125 C. The base is
-  now 0.8 times PTAT and 2.45 times CTAT, so it falls about 11% over the range. The bottom starvers
-  then gain about 7% from -40 to 125 C against the old design and the top ones lose about as much,
-  and the ring's frequency at a fixed `vctrl` follows temperature about as before.
+- The long diode's ratio to the short starvers rises when hot. The base is now 1.125 times PTAT and
+  2.125 times CTAT, so it falls about 5% from -40 to 125 C. At a fixed `vctrl` the ring then loses
+  10% from -40 to 125 C (tt_1v80_25C, band 6), where the old design lost 12%.
 
-At 3 MHz the relative noise of the starver currents is now -144.3 dB/Hz at tt_1v80_25C, -143.5 at
-ss_1v71_125C and -146.0 at ff_1v89_m40C. `Xnb` gives 41% of it, `Xsum_base` 19% and `Xpb_m` 9%.
-Over the window the starver currents stay within 10% of the old design's at every corner and
-temperature end. The changes raise the VCO's supply current by 0.18 to 0.30 mA over the corners
-(0.22 mA at tt_1v80_25C), and its input capacitance at `vctrl` from 69 to 146 fF. The V-to-I's own pole is at or above 100 MHz at every
-corner. These figures are from the schematic's `.noise` and operating point runs of the control deck
-on 2026-12-21.
+At 3 MHz the relative noise of the starver currents is now -144.2 dB/Hz at tt_1v80_25C, -143.7 at
+ss_1v71_125C and -145.8 at ff_1v89_m40C. `Xnb` gives 41% of it, `Xsum_base` 19% and `Xpb_m` 9%.
+The changes raise the VCO's supply current by 0.19 to 0.28 mA over the corners (0.21 mA at
+tt_1v80_25C), and its input capacitance at `vctrl` from 69 to 146 fF. The V-to-I's own pole is at or
+above 100 MHz at every corner. These figures are from the schematic's `.noise`, AC and operating point
+runs of the control deck on 2026-12-21, with signoff's simulator settings.
+
+The ring's frequency moves little against the old design (schematic, 12 ns runs of the oscillator
+deck with signoff's settings, 2026-12-21):
+
+| Corner, temperature | Band, `vctrl` | Old (MHz) | New (MHz) |
+|---|---|---|---|
+| ff_1v89_m40C, -40 C | 0, 0.8925 V (`vmid`) | 634.6 | 634.3 |
+| ss_1v71_125C, 125 C | 7, 1.14 V (window top) | 1088.0 | 1064.9 |
+| tt_1v80_25C, -40 C | 6, 0.716 V | 1087.1 | 1037.9 |
+| tt_1v80_25C, 25 C | 6, 0.716 V | 1023.5 | 991.8 |
+| tt_1v80_25C, 125 C | 6, 0.716 V | 954.6 | 930.1 |
+
+Band 0 at `vmid` at ff_1v89_m40C and -40 C sets a hard limit: band search parks with `cal_fail`
+when the slowest band there runs more than 3 counts in 32 (about 656 MHz) above 600 MHz.
+
+ngspice reads `nf` differently without signoff's `ngbehavior=hsa`. Outside signoff (`make model`,
+`make noise` and the other scripts run by hand) the 30-finger diode is 5 to 9% stronger at a fixed
+gate voltage, so those runs place the tuning curves a few percent away from the signed-off ones.
 
 ## Attempts
 
-Each jitter figure is an estimate from the model bench (`make model` or `signoff sim`, schematic
-block runs, 2026-12-21) at the corner given.
+Each jitter figure is an estimate from the model bench (schematic block runs, 2026-12-21) at the
+corner given, run by `signoff sim` unless `make model` is named.
 
 | Attempt | Change | Jitter (ps) | Cost |
 |---|---|---|---|
-| 0 | the old design | 63.4 at tt_1v80_25C | |
-| 1 | the base filter, a reference of 30 separate 0.5/3 fingers at four times the current, the V-to-I doubled, the degenerated mirror, a flat base | 9.02 at tt_1v80_25C | Kv 199 to 469 MHz/V against 186 to 435. The model bench failed, because the long diode's ratio rose with heat and no temperature ramp made the band step 5 to 6, the largest in use. |
-| 2 | attempt 1 with the base tilted (0.9 PTAT, 2.35 CTAT) and fingers of 0.5/2.9 | 9.94 at tt_1v80_25C, 9.67 at ss_1v71_125C | Every model and oscillator row met at those corners, but the 60 finger instances made every ring transient about 50% slower (the ISF run 92 s against 61 s in the same conditions, and the oscillator bench 12.7 and 11.3 CPU minutes at ss_1v71_125C). |
-| 3 | each reference as one 30-finger device, one leg for each mirror, a single square-law device, the base at 0.8 PTAT and 2.45 CTAT | RESULTS3 | The ring transients cost within about 10% of the old design's. |
+| 0 | the old design | 63.4, 63.5, 50.6 at tt, ss, ff | |
+| 1 | the base filter, a reference of 30 separate 0.5/3 fingers at four times the current, the V-to-I doubled, the degenerated mirror, a flat base | 9.02 at tt (`make model`) | Kv 199 to 469 MHz/V against 186 to 435. The model bench failed, because the long diode's ratio rose with heat and no temperature ramp made the band step 5 to 6, the largest in use. |
+| 2 | attempt 1 with the base tilted (0.9 PTAT, 2.35 CTAT) and fingers of 0.5/2.9 | 9.94 at tt (`make model`), 9.67 at ss | Every model row at tt and ss and every oscillator row at ss met, but the 60 finger instances made every ring transient about 50% slower (the ISF run 92 s against 61 s side by side, and the oscillator bench 12.7 and 11.3 CPU minutes at ss). |
+| 3 | each reference one 30-finger device, one leg for each mirror, one square-law device, base 0.8 PTAT and 2.45 CTAT, L 3.1, trimmed in runs outside signoff | 9.90 at tt (`make model`), 9.45 at ss, 8.37 at ff | The lock from reset failed at ff (N = 12, -40 C): under signoff's settings the diode was weaker than trimmed, band 0 ran at 703 MHz at `vmid`, and band search parked. |
+| 3, retrimmed | L 2.85, base 1.125 PTAT and 2.125 CTAT, `Xpb` 4.05 um, trimmed with signoff's settings | 9.63, 9.62, 8.35 at tt, ss, ff | Every model row met at the three corners. The ring transients cost about 10% more than the old design's (the ISF run side by side). |
 
 ## Status
 
-Fixed. The row `jitter` is met at every corner, and the stretch row (9 ps) is not.
+Fixed. The row `jitter` is met at every corner, and the stretch row (9 ps) at ff_1v89_m40C alone.
