@@ -345,9 +345,10 @@ with 20, and the ring's jitter 5.95 ps against 5.88 ps.
 
 .. image:: plots/phase_noise.png
 
-The plot is ``make plots`` after ``make model`` at tt_1v80_25C (estimate, model and schematic ``.noise``,
-2026-12-21). ``make noise CORNER=...`` reruns the noise runs alone from the last ``make model`` at that
-corner.
+The plot is ``make plots`` drawn from the phase noise table of the model bench under ``signoff sim`` at
+tt_1v80_25C (estimate, model and schematic ``.noise``, 2026-12-21), copied to
+``build/model/tt_1v80_25C/noise/``. ``make noise CORNER=...`` reruns the noise runs alone from the last
+``make model`` at that corner.
 
 CPU
 ---
