@@ -110,12 +110,12 @@ in cocotb (Verilator) closed around that model.
 
 | Corner | Bandwidth (MHz) | Least margin (deg) | Spur (dBc) | Lock from reset, worst (us) | Ramp slips, lock drops | Ramp peak error (ns) | Band steps in the ramps |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 1.29 to 2.76 | 53.4 | -81.6 | 6.66 | 0, 0 | 2.07 | 3 |
-| ss_1v71_125C | 1.00 to 2.07 | 51.3 | -80.4 | 8.56 | 0, 0 | 2.47 | 4 |
-| ff_1v89_m40C | 1.83 to 3.39 | 54.5 | -84.1 | 6.60 | 0, 0 | 1.97 | 2 |
+| tt_1v80_25C | 1.40 to 3.02 | 54.0 | -83.1 | 6.58 | 0, 0 | 1.84 | 2 |
+| ss_1v71_125C | 1.13 to 2.22 | 53.8 | -81.7 | 6.86 | 0, 0 | 2.35 | 4 |
+| ff_1v89_m40C | 1.77 to 3.59 | 53.1 | -85.4 | 6.58 | 0, 0 | 1.82 | 2 |
 
 The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns. The least bandwidth at ss is
-1.0008 MHz, just over the limit and short of the plan's 1.2 MHz. The model's spur is the analytical
+1.13 MHz, short of the plan's 1.2 MHz. The model's spur is the analytical
 ripple model's. It lies 2.9 to 7.2 dB below the whole transistor loop's after 1 us of settling
 (`make loop-full`, below), and 18 to 26 dB below the loop bench's ten-cycle runs, which carry the
 pump's bias settling. The ramps at each corner made
@@ -132,16 +132,20 @@ The model bench estimates the random jitter at 1 GHz from `.noise` of each block
 operating point and the ring's impulse sensitivity function from a kicked transient, carried through
 the model's loop transfer functions. These are estimates, not measurements, from runs of
 `signoff sim signoff/spikel.toml model --corner NAME` on 2026-12-21 (model with schematic `.noise`).
-The limit is 12 ps rms from 10 kHz to 25 MHz (stretch 9 ps), and it is not met.
+The limit is 12 ps rms from 10 kHz to 25 MHz, and it is met at every corner. The stretch row's 9 ps
+is met at ff_1v89_m40C alone.
 
 | Corner | Jitter (ps) | V-to-I and references (ps) | Ring devices (ps) | Filter (ps) | Pump (ps) | Reference buffer (ps) | L at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 63.4 | 63.1 | 5.88 | 1.08 | 0.38 | 0.03 | -76.0 |
-| ss_1v71_125C | 63.5 | 63.2 | 5.52 | 1.09 | 0.44 | 0.04 | -73.7 |
-| ff_1v89_m40C | 50.6 | 50.4 | 5.09 | 0.94 | 0.29 | 0.03 | -79.5 |
+| tt_1v80_25C | 9.63 | 7.79 | 5.54 | 1.15 | 0.40 | 0.03 | -93.1 |
+| ss_1v71_125C | 9.62 | 7.89 | 5.35 | 1.17 | 0.47 | 0.04 | -90.9 |
+| ff_1v89_m40C | 8.35 | 6.64 | 4.97 | 0.97 | 0.29 | 0.03 | -95.4 |
 
-The flicker noise of the VCO's V-to-I and its reference mirrors sets the figure (see the failure note
-on it). The sources, the ISF run and the equations are in the document Loop model.
+The VCO's V-to-I and reference were redesigned for low flicker noise: the base current's gate line
+is filtered, the reference diodes are long 30-finger devices at four times the old current, and the
+V-to-I runs at twice its old current (see the failure note on the flicker noise of the VCO's V-to-I
+and references, which also gives the old figures of 51 to 64 ps). The sources, the ISF run and the
+equations are in the document Loop model.
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
