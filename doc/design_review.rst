@@ -27,8 +27,8 @@ Findings on the plan
        is at most C1/5. The poles are placed for 53 deg at every N, corner and window edge.
      - ``phase_margin``, ``bandwidth_low``, ``bandwidth_high`` (model)
      - covered by the model bench, with the filter from its AC run at each temperature, and met on the
-       schematic fit after the oscillator repair (``signoff sim``, 2026-12-21): 51.3 deg and 1.00 to 2.07
-       MHz at ss, 53.4 deg and 1.29 to 2.76 MHz at tt, 54.5 deg and 1.83 to 3.39 MHz at ff
+       schematic fit with the low-noise VCO reference (``signoff sim``, 2026-12-21): 53.8 deg and 1.13 to
+       2.22 MHz at ss, 54.0 deg and 1.40 to 3.02 MHz at tt, 53.1 deg and 1.77 to 3.59 MHz at ff
    * - 2
      - Fast corner at -40 C, N = 12, control voltage at the lower window edge: an nfet_01v8 V-to-I input
        sits at threshold, so Kv collapses while a two-point tuning curve hides it.

@@ -5,12 +5,12 @@
 *   crossover  wc = 79m*300M/2 = 11.9 Mrad/s (1.9 MHz with C2 open)
 *   zero       1/(R2*C2) = 1/(9.78k*19.8p) = 5.2 Mrad/s, wc/2.3
 *   pole       (C1+C2)/(R2*C1*C2) = 133 Mrad/s, 11*wc
-*   third pole 1/(R3*(C3+Cvco)) = 1/(14.7k*0.14p) = 490 Mrad/s, 41*wc
+*   third pole 1/(R3*(C3+Cvco)) = 1/(14.7k*0.2p) = 340 Mrad/s, 29*wc
 * Kv where the loop can sit (600 to 1000 MHz, vctrl inside the drift window) is 186 to 471 MHz/V,
 * schematic, from the oscillator bench at all three corners and both temperature ends (signoff sim,
 * 2026-12-21). With each corner's passives and temperature (R -17% to +21%, C -11% to +11%) the
 * crossover stays within 1.20 to 3.12 MHz and the margin at or above 55.1 deg for every N.
-* The VCO input adds 70 to 95 fF (AC at 10 MHz), so C3 with it stays under C1/5.
+* The VCO input adds about 145 fF (AC at 10 MHz), so C3 with it is about C1/4.
 
 .subckt loop_filter cpout vctrl vss
 
@@ -39,7 +39,7 @@ XR3a cpout r3a vss sky130_fd_pr__res_high_po w=1.41 l=20
 XR3b r3a r3b vss sky130_fd_pr__res_high_po w=1.41 l=20
 XR3c r3b vctrl vss sky130_fd_pr__res_high_po w=1.41 l=20
 
-* C3: 0.05 pF, plus 70 to 95 fF of VCO input
+* C3: 0.05 pF, plus about 145 fF of VCO input
 XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire estimates
