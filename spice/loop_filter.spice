@@ -6,10 +6,10 @@
 *   zero       1/(R2*C2) = 1/(9.78k*19.8p) = 5.2 Mrad/s, wc/2.3
 *   pole       (C1+C2)/(R2*C1*C2) = 133 Mrad/s, 11*wc
 *   third pole 1/(R3*(C3+Cvco)) = 1/(14.7k*0.2p) = 340 Mrad/s, 29*wc
-* Kv where the loop can sit (600 to 1000 MHz, vctrl inside the drift window) is 186 to 471 MHz/V,
+* Kv where the loop can sit (600 to 1000 MHz, vctrl inside the drift window) is 207 to 495 MHz/V,
 * schematic, from the oscillator bench at all three corners and both temperature ends (signoff sim,
 * 2026-12-21). With each corner's passives and temperature (R -17% to +21%, C -11% to +11%) the
-* crossover stays within 1.20 to 3.12 MHz and the margin at or above 55.1 deg for every N.
+* model bench gives a crossover of 1.13 to 3.59 MHz and a margin of at least 53.1 deg for every N.
 * The VCO input adds about 145 fF (AC at 10 MHz), so C3 with it is about C1/4.
 
 .subckt loop_filter cpout vctrl vss
