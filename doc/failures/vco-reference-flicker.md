@@ -89,7 +89,7 @@ corner given, run by `signoff sim` unless `make model` is named.
 | 1 | the base filter, a reference of 30 separate 0.5/3 fingers at four times the current, the V-to-I doubled, the degenerated mirror, a flat base | 9.02 at tt (`make model`) | Kv 199 to 469 MHz/V against 186 to 435. The model bench failed, because the long diode's ratio rose with heat and no temperature ramp made the band step 5 to 6, the largest in use. |
 | 2 | attempt 1 with the base tilted (0.9 PTAT, 2.35 CTAT) and fingers of 0.5/2.9 | 9.94 at tt (`make model`), 9.67 at ss | Every model row at tt and ss and every oscillator row at ss met, but the 60 finger instances made every ring transient about 50% slower (the ISF run 92 s against 61 s side by side, and the oscillator bench 12.7 and 11.3 CPU minutes at ss). |
 | 3 | each reference one 30-finger device, one leg for each mirror, one square-law device, base 0.8 PTAT and 2.45 CTAT, L 3.1, trimmed in runs outside signoff | 9.90 at tt (`make model`), 9.45 at ss, 8.37 at ff | The lock from reset failed at ff (N = 12, -40 C): under signoff's settings the diode was weaker than trimmed, band 0 ran at 703 MHz at `vmid`, and band search parked. |
-| 3, retrimmed | L 2.85, base 1.125 PTAT and 2.125 CTAT, `Xpb` 4.05 um, trimmed with signoff's settings | 9.63, 9.62, 8.35 at tt, ss, ff | Every model row met at the three corners. The ring transients cost about 10% more than the old design's (the ISF run side by side). |
+| 3, retrimmed | L 2.85, base 1.125 PTAT and 2.125 CTAT, `Xpb` 4.05 um, trimmed with signoff's settings | 9.63, 9.62, 8.35 at tt, ss, ff | Every model and oscillator row met at the three corners. Kv where the loop can sit is 207 to 495 MHz/V against 186 to 471, and the window's top at ss_1v71_125C and 125 C is 1062.7 MHz against 1085.6 (oscillator bench). The ring transients cost about 10% more than the old design's (the ISF run side by side). |
 
 ## Status
 
