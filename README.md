@@ -39,19 +39,20 @@ yet, are listed with their reasons in `signoff/pending`.
 
 ### Oscillator (oscillator bench)
 
-Runs of `signoff sim signoff/spikel.toml oscillator --corner NAME --at temp=T` on 2026-12-21,
-schematic. "In window" is band 0 at the drift window's lower edge and band 7 at its upper edge. Kv
-and Kv/f are over the points where the loop can sit (600 to 1000 MHz, inside the window). Creep is
-the free-running frequency change from 30 ns to 1 us at the window's centre, bands 7 and 0.
+Runs of `signoff sim signoff/spikel.toml oscillator --corner NAME` on 2026-12-21, schematic, with
+the low-noise VCO reference. "In window" is band 0 at the drift window's lower edge and band 7 at its
+upper edge. Kv and Kv/f are over the points where the loop can sit (600 to 1000 MHz, inside the
+window). Creep is the free-running frequency change from 30 ns to 1 us at the window's centre, bands
+7 and 0.
 
 | Corner | Temp (°C) | Band 0 at 0.40 V (MHz) | Band 7 at 1.30 V (MHz) | Band 0 in window (MHz) | Band 7 in window (MHz) | Least overlap (%) | Creep (%) | Kv (MHz/V) | Kv/f (per V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_25C | -40 | 418.0 | 1585.7 | 433.8 | 1542.8 | 46.7 | 0.022 | 238 to 402 | 0.358 to 0.435 |
-| tt_1v80_25C | 125 | 416.8 | 1247.5 | 433.5 | 1219.3 | 60.3 | 0.019 | 203 to 320 | 0.283 to 0.398 |
-| ss_1v71_125C | -40 | 340.2 | 1397.9 | 347.7 | 1355.2 | 23.3 | 0.018 | 187 to 295 | 0.277 to 0.366 |
-| ss_1v71_125C | 125 | 353.6 | 1117.6 | 362.8 | 1085.8 | 49.6 | 0.008 | 189 to 240 | 0.214 to 0.344 |
-| ff_1v89_m40C | -40 | 494.2 | 1709.8 | 522.9 | 1684.5 | 66.1 | 0.022 | 299 to 471 | 0.434 to 0.501 |
-| ff_1v89_m40C | 125 | 489.9 | 1387.8 | 515.9 | 1372.4 | 69.9 | 0.035 | 262 to 399 | 0.358 to 0.434 |
+| tt_1v80_25C | -40 | 390.5 | 1548.6 | 407.4 | 1502.4 | 51.2 | 0.021 | 249 to 422 | 0.385 to 0.476 |
+| tt_1v80_25C | 125 | 400.2 | 1248.5 | 414.8 | 1217.3 | 64.4 | 0.012 | 226 to 365 | 0.306 to 0.445 |
+| ss_1v71_125C | -40 | 309.3 | 1343.3 | 317.2 | 1295.3 | 31.5 | 0.017 | 207 to 357 | 0.323 to 0.418 |
+| ss_1v71_125C | 125 | 327.0 | 1098.8 | 336.2 | 1062.7 | 56.6 | 0.010 | 212 to 281 | 0.251 to 0.393 |
+| ff_1v89_m40C | -40 | 483.4 | 1719.9 | 514.5 | 1694.7 | 68.2 | 0.018 | 324 to 495 | 0.443 to 0.527 |
+| ff_1v89_m40C | 125 | 499.0 | 1436.9 | 522.3 | 1420.1 | 72.0 | 0.040 | 255 to 418 | 0.369 to 0.476 |
 
 Every range, window range, overlap and creep row is met. Kv/f leaves the plan's 0.32 to 0.45 per
 volt at the slow hot and fast cold ends (see the failure note on the gain spread). The creep of one
@@ -114,12 +115,12 @@ in cocotb (Verilator) closed around that model.
 
 | Corner | Bandwidth (MHz) | Least margin (deg) | Spur (dBc) | Lock from reset, worst (us) | Ramp slips, lock drops | Ramp peak error (ns) | Band steps in the ramps |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 1.29 to 2.76 | 53.4 | -81.6 | 6.66 | 0, 0 | 2.07 | 3 |
-| ss_1v71_125C | 1.00 to 2.07 | 51.3 | -80.4 | 8.56 | 0, 0 | 2.47 | 4 |
-| ff_1v89_m40C | 1.83 to 3.39 | 54.5 | -84.1 | 6.60 | 0, 0 | 1.97 | 2 |
+| tt_1v80_25C | 1.40 to 3.02 | 54.0 | -83.1 | 6.58 | 0, 0 | 1.84 | 2 |
+| ss_1v71_125C | 1.13 to 2.22 | 53.8 | -81.7 | 6.86 | 0, 0 | 2.35 | 4 |
+| ff_1v89_m40C | 1.77 to 3.59 | 53.1 | -85.4 | 6.58 | 0, 0 | 1.82 | 2 |
 
 The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns. The least bandwidth at ss is
-1.0008 MHz, just over the limit and short of the plan's 1.2 MHz. The model's spur is the analytical
+1.13 MHz, short of the plan's 1.2 MHz. The model's spur is the analytical
 ripple model's. It lies 2.9 to 7.2 dB below the whole transistor loop's after 1 us of settling
 (`make loop-full`, below), and 18 to 26 dB below the loop bench's ten-cycle runs, which carry the
 pump's bias settling. The ramps at each corner made
@@ -136,16 +137,20 @@ The model bench estimates the random jitter at 1 GHz from `.noise` of each block
 operating point and the ring's impulse sensitivity function from a kicked transient, carried through
 the model's loop transfer functions. These are estimates, not measurements, from runs of
 `signoff sim signoff/spikel.toml model --corner NAME` on 2026-12-21 (model with schematic `.noise`).
-The limit is 12 ps rms from 10 kHz to 25 MHz (stretch 9 ps), and it is not met.
+The limit is 12 ps rms from 10 kHz to 25 MHz, and it is met at every corner. The stretch row's 9 ps
+is met at ff_1v89_m40C alone.
 
 | Corner | Jitter (ps) | V-to-I and references (ps) | Ring devices (ps) | Filter (ps) | Pump (ps) | Reference buffer (ps) | L at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 63.4 | 63.1 | 5.88 | 1.08 | 0.38 | 0.03 | -76.0 |
-| ss_1v71_125C | 63.5 | 63.2 | 5.52 | 1.09 | 0.44 | 0.04 | -73.7 |
-| ff_1v89_m40C | 50.6 | 50.4 | 5.09 | 0.94 | 0.29 | 0.03 | -79.5 |
+| tt_1v80_25C | 9.63 | 7.79 | 5.54 | 1.15 | 0.40 | 0.03 | -93.1 |
+| ss_1v71_125C | 9.62 | 7.89 | 5.35 | 1.17 | 0.47 | 0.04 | -90.9 |
+| ff_1v89_m40C | 8.35 | 6.64 | 4.97 | 0.97 | 0.29 | 0.03 | -95.4 |
 
-The flicker noise of the VCO's V-to-I and its reference mirrors sets the figure (see the failure note
-on it). The sources, the ISF run and the equations are in the document Loop model.
+The VCO's V-to-I and reference were redesigned for low flicker noise: the base current's gate line
+is filtered, the reference diodes are long 30-finger devices at four times the old current, and the
+V-to-I runs at twice its old current (see the failure note on the flicker noise of the VCO's V-to-I
+and references, which also gives the old figures of 51 to 64 ps). The sources, the ISF run and the
+equations are in the document Loop model.
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
@@ -187,7 +192,9 @@ failure note on the operating point's fallback) the second attempt ran, and its 
 ![Lock transient](doc/plots/lock.png)
 
 `make plots` draws the tuning curves from the oscillator runs at four corners and the lock transient
-from `make loop-full` at tt_1v80_25C. `scripts/band_step.py` draws `doc/plots/band_step.png`.
+from `make loop-full` at tt_1v80_25C. The tuning curves shown are from the oscillator bench's runs
+above, copied to `build/oscillator/`, and the lock transient is from the reference before the
+low-noise one. `scripts/band_step.py` draws `doc/plots/band_step.png`.
 
 ### CPU time
 
@@ -206,20 +213,14 @@ of wall time, and it ended SIGNOFF OPEN with exit 0.
 | fault `circuit_model` (model bench) | 8.9 | 9.0 | 8.8 | |
 | fault `relock_rule` (logic bench) | 5.2 | | | |
 
-Since that run the model bench also makes the noise runs of the jitter estimate, which added 105 to
-116 CPU seconds a corner under `signoff sim` (2026-12-21), so the model bench took 11.9 CPU minutes at
-tt_1v80_25C and 13.3 at ff_1v89_m40C there, against its budget of 10. The fault `circuit_model` reruns
-them at each corner too. The faults took 31.9 CPU minutes against their 40, and `make test` with the
-lint and the netlist check about 1.5. The loop bench at ff includes the solver probing of its first
-transistor run.
-
-The second oscillator row is from `signoff sim` runs of 2026-12-21 after the change, with other
-simulations on the machine (load average 4 to 13), so it does not compare directly with the CI run.
-Run at the same time as the bench before the change, it took 9.8 against 12.1 CPU minutes at
-`ff_1v89_m40C` and -40 °C, and 7.6 against 9.2 at `ss_1v71_125C` and 125 °C, about a fifth less.
-The oscillator bench is still over its budget at every corner. The runs of bands 7 and 0, which hold
-its two 1 us creep runs, take about three quarters of its CPU, and the note on the oscillator bench's
-CPU explains why they cannot be made cheaper.
+Since that run the model bench also makes the noise runs of the jitter estimate, and the VCO has its
+low-noise reference. Under `signoff sim` on 2026-12-21, with other runs on the machine, the model
+bench took 10.8, 10.1 and 9.6 CPU minutes at tt, ss and ff (noise runs 97 to 106 s), and the
+oscillator bench 9.8 + 8.5, 8.8 + 7.9 and 10.7 + 8.8 with three runs at once. In an ISF run side by
+side with the old reference, the new one cost about 10% more. The fault `circuit_model` reruns the
+noise runs at each corner too. The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
+about 1.5. The oscillator bench is over its budget at every corner (see the failure note on the
+oscillator bench's CPU). The loop bench at ff includes the solver probing of its first transistor run.
 
 ## Using it
 
