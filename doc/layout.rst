@@ -158,3 +158,15 @@ The overlap still covers twice the slower switch's turn-on. A copy of the turn-o
 extracted netlist at ``ss_1v71_125C`` (2026-12-21) gave 70.1 ps for UP and 70.7 ps for DN at 0.40 V,
 and 87.3 ps for DN at 1.30 V as the slowest, against 442.3 ps of overlap. The reset delay alone
 (``rstb_aoi`` to ``rstb``) was 310.1 ps there.
+
+Planted layout fault
+--------------------
+
+``tests/faults/layout_leftover_trunk.patch`` is applied by ``signoff run signoff/pfd_cp.toml`` to a copy
+of the project. It leaves an old metal1 trunk of ``qup`` across the whole north channel of
+``pfd_cp_logic``, tied to the UP flip-flop's output by a metal2 riser. DRC and LVS still pass, because
+the trunk is on ``qup``'s own net. It raises ``qup``'s extracted wiring from 4.1 to 11.3 fF, so the UP
+window starts late. On the extraction the pump offset then reads 110.1, 132.4 and 99.1 ps at
+``tt_1v80_25C``, ``ss_1v71_125C`` and ``ff_1v89_m40C`` (pump bench by hand, 2026-12-21), and the row
+``pump_offset`` fails at ``ss_1v71_125C``. The UP switch's gate line is far less sensitive: 40 fF more
+on ``upb`` moved the offset at ``tt_1v80_25C`` only from 21 to 61 ps.

@@ -32,10 +32,11 @@ are not built yet.
 
 ## Results
 
-Figures are from schematic simulation in ngspice with junction areas and estimated wire loads, or
-from the loop model fitted to such runs, all made before `pfd_cp` was drawn. The extracted `pfd_cp`'s
-own figures are in the layout document. Each table names the run that made it. The limits are the specification's. Rows not met, and parts not built
-yet, are listed with their reasons in `signoff/pending`.
+Figures are from ngspice with junction areas, or from the loop model fitted to such runs. `pfd_cp`
+is simulated from its extraction (capacitance only) in every bench of the models configuration, and
+the other blocks from their schematics with estimated wire loads. Each table names the run that made
+it and says which it is. The limits are the specification's. Rows not met, and parts not built yet,
+are listed with their reasons in `signoff/pending`.
 
 ### Oscillator (oscillator bench)
 
@@ -83,6 +84,19 @@ The limits are 120 ps for the offsets and 0.8 for the ratio, so `phase_offset_mi
 at ss (see the failure note on the extracted offset spread). The overlap is more than twice the
 slower switch's turn-on (87.3 ps at ss, DN switch at 1.30 V, extracted, from a copy of the turn-on
 deck in `benches/blocks/`).
+
+### Drawn pfd_cp (analog configuration)
+
+`layout/pfd_cp.tcl` draws the pump, the dummy-node buffer and their capacitors, and places the
+detector, reset path and switch drivers that `layout/pfd_cp_logic.tcl` draws from the kit's cells
+(`make layout`). The block is 144.3 um by 122.7 um. `signoff run signoff/pfd_cp.toml` checks it with
+the kit's KLayout deck and Magic's full rules, matches it to its schematic in netgen, extracts it and
+runs the pump bench on the extraction at the three corners (row `pump_offset`). The planted fault
+`layout_leftover_trunk` leaves an old trunk on `qup` that DRC and LVS pass, and the pump offset
+catches it (132.4 ps at ss_1v71_125C, extracted, 2026-12-21). The document Layout of pfd_cp has the
+floorplan, the matching and the extracted figures.
+
+![pfd_cp layout](doc/plots/pfd_cp_layout.png)
 
 ### Transistor loop at N = 20 (loop bench, two runs)
 
