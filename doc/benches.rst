@@ -381,13 +381,19 @@ Built
    register-transfer level, and both rows are judged at the typical corner. Two runs under ``signoff sim``
    on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs.
 
+Drawn pump in the loop
+----------------------
+
+Every bench of the models configuration simulates ``pfd_cp`` from its extraction, which signoff
+makes from ``build/layout/pfd_cp.gds``. Runs by hand take ``build/extracted/pfd_cp.spice`` once
+``signoff extract signoff/pfd_cp.toml pfd_cp`` has written it, and otherwise fall back to the schematic
+with a note. The ``loop`` bench and ``make loop-full`` do not fall back: before any run they fail
+unless ``pfd_cp`` in their netlist is flat, holds kit devices only and carries wiring capacitance, so
+``spur_dbc`` always comes from the extracted pump. The schematic pump could hide a layout asymmetry,
+for example the UP gate coupling to ``cpout`` more strongly than the DN gate.
+
 Not built yet
 -------------
-
-``loop`` with the drawn pump
-   Once ``pfd_cp`` is drawn, the ``loop`` run that gives ``spur_dbc`` uses the netlist extracted from its
-   layout at every corner, and the bench fails if that netlist is missing. The schematic pump can hide a
-   layout asymmetry, for example the UP gate coupling to ``cpout`` more strongly than the DN gate.
 
 ``flow``
    The kit's stock OpenROAD flow on ``spikel_ctrl`` at the slow and fast corners with a 5% derate.
