@@ -12,6 +12,7 @@ from spikel import decks, measure  # noqa: E402
 from spikel.runs import SOLVERS, RunError, corner_from_environment, run_deck  # noqa: E402
 
 MODULUS = 10
+LOADS = ["bias", "loop_filter", "vco", "window_comparator"]
 PS = 1e-12
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
@@ -130,9 +131,19 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name for a run outside signoff")
     parser.add_argument("--step-cap", type=float, help="one step cap in ps over the whole run, for checking the marks")
+    parser.add_argument("--schematic-loads", action="store_true",
+                        help="take bias, loop_filter, vco and window_comparator from spice/, where the "
+                             "configuration holds pfd_cp alone")
     args = parser.parse_args()
 
     corner = corner_from_environment(args.corner, "pump")
+    if args.schematic_loads:
+        try:
+            corner = with_schematic_loads(corner, LOADS)
+        except RunError as error:
+            print(f"pump bench failed: {error}", file=sys.stderr)
+            return 1
+        print(f"  loads from their schematics: {', '.join(LOADS)}", flush=True)
     controls = [0.40, round(0.85 / 1.8 * corner.vdd, 4), 1.30]
     max_step = args.step_cap * PS if args.step_cap else MAX_STEP
 

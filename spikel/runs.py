@@ -1,5 +1,6 @@
 # Bench runs in ngspice
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -60,6 +61,21 @@ def block_source(block: str) -> Path:
         print(f"note: {extracted} is missing, so {block} is simulated from its schematic "
               "(make layout, then signoff extract signoff/pfd_cp.toml)", flush=True)
     return ROOT / "spice" / f"{block}.spice"
+
+
+def with_schematic_loads(corner: Corner, loads: list[str]) -> Corner:
+    """The corner with the named blocks' schematics added to its netlist, for a configuration that
+    holds only the block under test. A load that the netlist already defines is an error, so that
+    this never replaces a block that signoff supplies."""
+    text = corner.netlist.read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    clash = [block for block in loads if block in defined]
+    if clash:
+        raise RunError(f"{', '.join(clash)} already in {corner.netlist}; the loads must come from one place")
+    parts = [text] + [(ROOT / "spice" / f"{block}.spice").read_text() for block in loads]
+    netlist = corner.workdir / "cells_with_loads.spice"
+    netlist.write_text("\n".join(parts) + "\n")
+    return dataclasses.replace(corner, netlist=netlist)
 
 
 def kit_cells(deck: str, netlist: Path) -> str:

@@ -45,3 +45,29 @@ def test_garbled_netlists_fail(tmp_path):
     short.write_text(".subckt pfd_cp a b\nX0 a b b b sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 a b\n.ends\n")
     with pytest.raises(NetlistError, match="unreadable"):
         require_extracted(short)
+
+
+def _corner(tmp_path, text):
+    from spikel.runs import Corner
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "header.spice", netlist, tmp_path, True)
+
+
+def test_schematic_loads_join_the_drawn_block(tmp_path):
+    from spikel.runs import with_schematic_loads
+    corner = with_schematic_loads(_corner(tmp_path, (CASES / "extracted.spice").read_text()),
+                                  ["loop_filter", "window_comparator"])
+    text = corner.netlist.read_text()
+    assert corner.netlist != tmp_path / "cells.spice"
+    assert "extracted by Magic" in text
+    assert ".subckt loop_filter" in text and ".subckt window_comparator" in text
+    assert ".subckt vco " not in text
+    require_extracted(corner.netlist)
+
+
+def test_schematic_load_never_replaces_a_supplied_block(tmp_path):
+    from spikel.runs import RunError, with_schematic_loads
+    supplied = ".subckt loop_filter a b\nR1 a b 1k\n.ends loop_filter\n"
+    with pytest.raises(RunError, match="loop_filter already"):
+        with_schematic_loads(_corner(tmp_path, supplied), ["bias", "loop_filter"])
