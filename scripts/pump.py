@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import decks, measure  # noqa: E402
-from spikel.runs import SOLVERS, RunError, corner_from_environment, run_deck  # noqa: E402
+from spikel.runs import SOLVERS, RunError, corner_from_environment, run_deck, with_schematic_loads  # noqa: E402
 
 MODULUS = 10
 LOADS = ["bias", "loop_filter", "vco", "window_comparator"]

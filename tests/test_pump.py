@@ -60,3 +60,23 @@ def test_sample_deck_saves_the_probe_alone():
     assert saves == ["i(vsense)"] * 3
     nominal = pump.pump_body([0.4, 0.85, 1.3], pump.OFFSET_SKEWS + pump.DEADZONE_SKEWS, True, pump.MAX_STEP)
     assert "v(xpump.upb) v(xpump.dn)" in nominal
+
+
+def test_schematic_loads_reach_the_deck(monkeypatch, tmp_path):
+    from spikel.runs import Corner, RunError
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((Path(__file__).parent / "cases" / "netlists" / "extracted.spice").read_text())
+    corner = Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "header.spice", netlist, tmp_path, True)
+    seen = {}
+
+    def stop(corner, name, body, **kwargs):
+        seen["netlist"] = corner.netlist.read_text()
+        raise RunError("stopped before simulating")
+
+    monkeypatch.setattr(pump, "corner_from_environment", lambda name, bench: corner)
+    monkeypatch.setattr(pump, "run_deck", stop)
+    monkeypatch.setattr(sys, "argv", ["pump.py", "--schematic-loads"])
+    assert pump.main() == 1
+    for block in pump.LOADS:
+        assert f".subckt {block} " in seen["netlist"]
+    assert "extracted by Magic" in seen["netlist"]
