@@ -3,7 +3,7 @@
 import resource
 from dataclasses import dataclass
 
-from spikel import cocotb_runs, fit, model, noise, ripple
+from spikel import cocotb_runs, fit, model, netlists, noise, ripple
 from spikel.measure import MeasureError
 from spikel.parameters import ModelError, Parameters
 from spikel.scenarios import ScenarioError
@@ -136,7 +136,7 @@ def run(corner, parts=None, simulator: str = "verilator") -> int:
         parameters_json = corner.workdir / "parameters.json"
         parameters.to_json(parameters_json)
         figures, points = loop_figures(parameters)
-    except (fit.FitError, ModelError) as error:
+    except (fit.FitError, ModelError, netlists.NetlistError) as error:
         print(f"model bench failed: {error}")
         return 1
     fitted = cpu_seconds()
@@ -159,7 +159,7 @@ def run(corner, parts=None, simulator: str = "verilator") -> int:
     try:
         estimate = noise.run(corner, parameters, int(figures["spur_band"]), figures["spur_vctrl"],
                              records=noise_records)
-    except (noise.NoiseError, fit.FitError, ModelError, MeasureError) as error:
+    except (noise.NoiseError, fit.FitError, ModelError, MeasureError, netlists.NetlistError) as error:
         print(f"model bench failed: {error}")
         return 1
     jittered = cpu_seconds()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spikel import decks, measure
+from spikel import decks, measure, netlists
 from spikel.parameters import MODULI, ModelError, Parameter, Parameters
 from spikel.runs import Corner, kit_cells
 
@@ -443,18 +443,18 @@ def pump_timing_run(runs: Runs, pool):
     for k, skew in enumerate((0.0, SKEW, -SKEW)):
         ref_edges += [(first + k * period, 1), (first + k * period + period / 2, 0)]
         fb_edges += [(first + k * period + skew, 1), (first + k * period + skew + 5e-9, 0)]
-    device_up = "@m.xpump.xswp_out.msky130_fd_pr__pfet_01v8_lvt[id]"
-    device_down = "@m.xpump.xswn_out.msky130_fd_pr__nfet_01v8_lvt[id]"
+    probes = netlists.switch_probes(corner.netlist)
+    vectors = " ".join(vector for side in probes.values() for vector, _ in side)
     stop = first + 2 * period + 4e-9
     lines = _pump_stage(corner, "pout", "ref", "fb") + _clock_pwl(corner, "ref", ref_edges) \
         + _clock_pwl(corner, "fb", sorted(fb_edges)) + [
         "vsense pout cpout 0",
         f"vforce cpout 0 {_control(corner)[1]:.4f}",
         SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"save v(ref) v(fb) i(vsense) {device_up} {device_down}",
+        f"save v(ref) v(fb) i(vsense) {vectors}",
         f"tran 5p {stop:.6e} 0 20p",
-        "let up = " + device_up,
-        "let down = " + device_down,
+        "let up = " + netlists.probe_sum(probes["up"]),
+        "let down = " + netlists.probe_sum(probes["down"]),
         "wrdata timing.txt v(ref) v(fb) i(vsense) up down",
         ".endc",
     ]

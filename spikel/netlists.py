@@ -74,3 +74,50 @@ def _scale(value: str) -> float:
     if letter[0] not in units:
         raise NetlistError(f"unknown suffix in {value}")
     return units[letter[0]]
+
+
+def devices(netlist: Path, cell: str = DRAWN) -> list[tuple[str, list[str], str]]:
+    """Name, nodes and model of each kit device or subcircuit call in CELL."""
+    found = []
+    for line in subckt_body(netlist.read_text(), cell):
+        words = line.split()
+        if words[0][0].lower() != "x":
+            continue
+        plain = [w for w in words[1:] if "=" not in w]
+        found.append((words[0].lower(), [w.lower() for w in plain[:-1]], plain[-1].lower()))
+    return found
+
+
+def switch_probes(netlist: Path, instance: str = "xpump") -> dict[str, list[tuple[str, float]]]:
+    """Drain-current vectors of the UP and DN steering switches into cpout, with the sign that makes
+    each positive into cpout's side as drawn. The switches are found by their nets, so the probes
+    hold on the schematic and on an extraction, whose devices are renumbered and may be fingered."""
+    wanted = {"up": ("sky130_fd_pr__pfet_01v8_lvt", "upb"), "down": ("sky130_fd_pr__nfet_01v8_lvt", "dn")}
+    probes: dict[str, list[tuple[str, float]]] = {"up": [], "down": []}
+    for name, nodes, model in devices(netlist):
+        for side, (kind, gate) in wanted.items():
+            if model != kind or len(nodes) != 4 or nodes[1] != gate or "cpout" not in (nodes[0], nodes[2]):
+                continue
+            sign = 1.0 if nodes[0] == "cpout" else -1.0
+            probes[side].append((f"@m.{instance}.{name}.m{model}[id]", sign))
+    for side, found in probes.items():
+        if not found:
+            raise NetlistError(f"no {side} steering switch on cpout in {DRAWN}")
+    return probes
+
+
+def probe_sum(probes: list[tuple[str, float]]) -> str:
+    return " + ".join(f"({sign:+g} * {vector})" for vector, sign in probes)
+
+
+def buffer_sources(netlist: Path, instance: str = "xpump") -> list[str]:
+    """Name prefixes of the dummy-node buffer's devices in noise source names. On the schematic the
+    buffer is one instance; on an extraction its devices are those on its own nets or on ibuf."""
+    found = devices(netlist)
+    if any(model == "pfd_cp_buffer" for _, _, model in found):
+        return [f".{instance}.xbuf."]
+    names = [f".{instance}.{name}." for name, nodes, model in found
+             if model.startswith("sky130_fd_pr__") and any(n.startswith("xbuf_") or n == "ibuf" for n in nodes)]
+    if not names:
+        raise NetlistError(f"no device of the dummy-node buffer in {DRAWN}")
+    return names

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spikel import decks, fit, measure, model
+from spikel import decks, fit, measure, model, netlists
 from spikel.measure import MeasureError
 from spikel.parameters import ModelError, Parameters
 
@@ -447,10 +447,6 @@ def control_deck(corner, vctrl: float) -> str:
     return "\n".join(lines + _control(control))
 
 
-PUMP_SWITCHES = {"up": "@m.xpump.xswp_out.msky130_fd_pr__pfet_01v8_lvt[id]",
-                 "down": "@m.xpump.xswn_out.msky130_fd_pr__nfet_01v8_lvt[id]"}
-
-
 def pump_deck(corner, vctrl: float) -> str:
     """pfd_cp with UP and DN both steered to cpout, which is held at vctrl.
 
@@ -466,7 +462,9 @@ def pump_deck(corner, vctrl: float) -> str:
         "vforce_dnb xpump.dnb 0 0",
         fit.SOLVER,
     ]
-    control = ["op", f"let up_current = {PUMP_SWITCHES['up']}", f"let down_current = {PUMP_SWITCHES['down']}",
+    probes = netlists.switch_probes(corner.netlist)
+    control = ["op", f"let up_current = {netlists.probe_sum(probes['up'])}",
+               f"let down_current = {netlists.probe_sum(probes['down'])}",
                "print up_current down_current", *_noise_lines("v(sense)", "vhold", "pump.raw")]
     return "\n".join(lines + _control(control))
 
@@ -632,12 +630,12 @@ def control_analysis(run, grid) -> tuple[np.ndarray, list]:
             largest(vectors, 1e6, 4, leave_out=".xsense_"))
 
 
-def pump_analysis(run, grid, share) -> tuple[np.ndarray, float]:
+def pump_analysis(run, grid, share, buffer_names) -> tuple[np.ndarray, float]:
     """Noise current into cpout averaged over the reference cycle, and the buffer's share at 1 MHz."""
     vectors = read_raw(run.folder / "pump.raw")
     frequency = vectors["frequency"]
     total = vectors["onoise_spectrum"]
-    buffer = _group(vectors, ".xpump.xbuf.")[0]
+    buffer = sum(_group(vectors, name)[0] for name in buffer_names)
     return gated(frequency, total, share, grid), float(np.interp(6.0, np.log10(frequency), buffer / total))
 
 
@@ -733,7 +731,8 @@ def run(corner, parameters: Parameters, band: int, vctrl: float, records: list |
     expected = loop.current
     if min(abs(up_current), abs(down_current)) < 0.5 * expected:
         raise NoiseError(f"the pump is not on in its noise run: UP {up_current:.3e} A, DN {down_current:.3e} A")
-    pump, buffer_share = pump_analysis(finished["pump"], grid, share)
+    pump, buffer_share = pump_analysis(finished["pump"], grid, share,
+                                       netlists.buffer_sources(corner.netlist))
     filter_noise, filter_share = filter_analysis(finished["filter"], grid)
     reference_phase, edge_jitter = reference_analysis(corner, finished["reference"], grid)
     print(f"  pump: UP {up_current * 1e6:.1f} uA, DN {down_current * 1e6:.1f} uA into cpout in the noise run; "

@@ -71,3 +71,34 @@ def test_schematic_load_never_replaces_a_supplied_block(tmp_path):
     supplied = ".subckt loop_filter a b\nR1 a b 1k\n.ends loop_filter\n"
     with pytest.raises(RunError, match="loop_filter already"):
         with_schematic_loads(_corner(tmp_path, supplied), ["bias", "loop_filter"])
+
+
+def test_switch_probes_follow_the_nets_and_the_drawn_direction():
+    from spikel.netlists import probe_sum, switch_probes
+    probes = switch_probes(CASES / "switches.spice")
+    assert probes["up"] == [("@m.xpump.x3.msky130_fd_pr__pfet_01v8_lvt[id]", -1.0),
+                            ("@m.xpump.x7.msky130_fd_pr__pfet_01v8_lvt[id]", 1.0)]
+    assert probes["down"] == [("@m.xpump.x9.msky130_fd_pr__nfet_01v8_lvt[id]", 1.0)]
+    assert probe_sum(probes["up"]).startswith("(-1 * @m.xpump.x3.")
+
+
+def test_switch_probes_on_the_schematic(tmp_path):
+    from spikel.netlists import switch_probes
+    probes = switch_probes(Path(__file__).resolve().parent.parent / "spice" / "pfd_cp.spice")
+    assert probes["up"] == [("@m.xpump.xswp_out.msky130_fd_pr__pfet_01v8_lvt[id]", 1.0)]
+    assert probes["down"] == [("@m.xpump.xswn_out.msky130_fd_pr__nfet_01v8_lvt[id]", 1.0)]
+
+
+def test_switch_probes_fail_without_a_switch():
+    from spikel.netlists import switch_probes
+    with pytest.raises(NetlistError, match="steering switch"):
+        switch_probes(CASES / "extracted.spice")
+
+
+def test_buffer_sources_on_both_netlists():
+    from spikel.netlists import buffer_sources
+    assert buffer_sources(CASES / "switches.spice") == [".xpump.x11.", ".xpump.x12."]
+    schematic = Path(__file__).resolve().parent.parent / "spice" / "pfd_cp.spice"
+    assert buffer_sources(schematic) == [".xpump.xbuf."]
+    with pytest.raises(NetlistError, match="buffer"):
+        buffer_sources(CASES / "extracted.spice")
