@@ -107,7 +107,7 @@ def switch_probes(netlist: Path, instance: str = "xpump") -> dict[str, list[tupl
 
 
 def probe_sum(probes: list[tuple[str, float]]) -> str:
-    return " + ".join(f"({sign:+g} * {vector})" for vector, sign in probes)
+    return " + ".join(f"({sign:g} * {vector})" for vector, sign in probes)
 
 
 def buffer_sources(netlist: Path, instance: str = "xpump") -> list[str]:

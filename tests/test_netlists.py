@@ -1,5 +1,6 @@
 # Extracted netlist check
 
+import re
 from pathlib import Path
 
 import pytest
@@ -80,6 +81,7 @@ def test_switch_probes_follow_the_nets_and_the_drawn_direction():
                             ("@m.xpump.x7.msky130_fd_pr__pfet_01v8_lvt[id]", 1.0)]
     assert probes["down"] == [("@m.xpump.x9.msky130_fd_pr__nfet_01v8_lvt[id]", 1.0)]
     assert probe_sum(probes["up"]).startswith("(-1 * @m.xpump.x3.")
+    assert "+1" not in probe_sum(probes["up"])
 
 
 def test_switch_probes_on_the_schematic(tmp_path):
@@ -102,3 +104,19 @@ def test_buffer_sources_on_both_netlists():
     assert buffer_sources(schematic) == [".xpump.xbuf."]
     with pytest.raises(NetlistError, match="buffer"):
         buffer_sources(CASES / "extracted.spice")
+
+
+def test_probe_sum_is_an_expression_that_ngspice_reads(tmp_path):
+    import subprocess
+    from spikel.netlists import probe_sum
+    deck = tmp_path / "probe.sp"
+    deck.write_text("\n".join([
+        "* probe sum", "v1 a 0 1", "m1 a a 0 0 nm w=1u l=1u", ".model nm nmos level=1", ".control", "op",
+        f"let one = {probe_sum([('@m1[id]', 1.0)])}",
+        f"let none = {probe_sum([('@m1[id]', 1.0), ('@m1[id]', -1.0)])}",
+        "print one none", ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    printed = dict(re.findall(r"^(one|none) = (\S+)", result.stdout, re.MULTILINE))
+    assert "rror" not in result.stdout + result.stderr
+    assert float(printed["one"]) == pytest.approx(1e-5, rel=1e-3)
+    assert abs(float(printed["none"])) < 1e-12
