@@ -100,7 +100,12 @@ floorplan, the matching and the extracted figures.
 
 ### Transistor loop at N = 20 (loop bench, two runs)
 
-Runs of `signoff sim signoff/spikel.toml loop --corner NAME` on 2026-12-21, schematic. The settling
+Runs of `signoff sim signoff/spikel.toml loop --corner NAME` on 2026-12-21, schematic, made before
+`pfd_cp` was drawn and before the VCO's low-noise reference. On today's design (extracted pump,
+low-noise reference) the loop bench has not passed yet: in the clean clone's CI run of 2026-12-21 it
+stopped at ss_1v71_125C because the control voltage drifted 0.131% during the settling run's
+lead-in (see the failure note on the lead-in drift), and at the other corners on a probe of the
+steering switches that has since been mended. The settling
 run (detector, pump, filter, bias and window comparator on transistors, the oscillator and dividers
 as stand-ins fitted at the corner) settles a 1 ns phase step and gives the settled error and the
 agreement with the model. Three ten-cycle runs with every block on transistors then start from its
@@ -183,7 +188,7 @@ a legal N.
 
 `make loop-full CORNER=NAME` runs the loop of the plan's first form: every block on transistors at
 N = 20, a 1 ns step from a preset within 0.05%, 1 us of settling and 40 held cycles. It is not a CI
-bench. Runs of 2026-12-21, schematic, one corner a run with up to eight other simulations on the
+bench. Runs of 2026-12-21, schematic, before the drawn pump and the low-noise reference, one corner a run with up to eight other simulations on the
 machine. The agreement and the spur error compare the model, fitted at the corner and started from
 the same preset and first error, over the run's first 90 reference cycles (1.8 us); they were computed
 afterwards from the runs' waveforms with the function that `loop-full` now calls itself, cut to the
@@ -235,6 +240,17 @@ side with the old reference, the new one cost about 10% more. The fault `circuit
 noise runs at each corner too. The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
 about 1.5. The oscillator bench is over its budget at every corner (see the failure note on the
 oscillator bench's CPU). The loop bench at ff includes the solver probing of its first transistor run.
+
+A second clean-clone `.ci/run` on 2026-12-21, with the drawn `pfd_cp`, the analog configuration and
+the low-noise reference, took 196.4 CPU minutes and 33.8 minutes of wall time and ended SIGNOFF FAIL
+(exit 1). `signoff/pfd_cp.toml` passed whole: DRC, LVS, extraction, `pump_offset` at 21.0, 22.8 and
+21.2 ps (tt, ss, ff, extracted) and its planted layout fault. In `signoff/spikel.toml` the oscillator
+bench took 16.5, 15.7 and 17.8 CPU minutes at tt, ss and ff, and the pump bench, now on the
+extraction, 13.5, 14.1 and 14.7. The loop, model and logic benches stopped early: their fit of the
+pump's timing probed the steering switches by schematic device names, which the extraction does not
+keep (mended since: the switches are found by their nets), and the loop bench at ss_1v71_125C stopped
+on the lead-in drift. With those benches and both faults running whole, CI is expected to need about
+240 CPU minutes, over the 200 it may take. This is open.
 
 ## Using it
 
