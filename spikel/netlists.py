@@ -111,13 +111,14 @@ def probe_sum(probes: list[tuple[str, float]]) -> str:
 
 
 def buffer_sources(netlist: Path, instance: str = "xpump") -> list[str]:
-    """Name prefixes of the dummy-node buffer's devices in noise source names. On the schematic the
-    buffer is one instance; on an extraction its devices are those on its own nets or on ibuf."""
+    """Name prefixes of the dummy-node buffer's transistors in noise source names. On the schematic
+    the buffer is one instance; on an extraction its transistors are those on its own nets or on ibuf.
+    Its Miller capacitor has no noise source, so it is left out."""
     found = devices(netlist)
     if any(model == "pfd_cp_buffer" for _, _, model in found):
         return [f".{instance}.xbuf."]
     names = [f".{instance}.{name}." for name, nodes, model in found
-             if model.startswith("sky130_fd_pr__") and any(n.startswith("xbuf_") or n == "ibuf" for n in nodes)]
+             if "fet" in model and any(n.startswith("xbuf_") or n == "ibuf" for n in nodes)]
     if not names:
         raise NetlistError(f"no device of the dummy-node buffer in {DRAWN}")
     return names
