@@ -252,6 +252,14 @@ keep (mended since: the switches are found by their nets), and the loop bench at
 on the lead-in drift. With those benches and both faults running whole, CI is expected to need about
 240 CPU minutes, over the 200 it may take. This is open.
 
+After the probe was mended, `signoff sim` at tt_1v80_25C on the extracted pump and the low-noise
+reference (2026-12-21) met every row of the model and loop benches there. Model bench (model with
+schematic block runs and the extracted pump): bandwidth 1.30 to 2.95 MHz, phase margin 52.4 deg,
+jitter 9.57 ps (estimate), lock from reset 6.62 us, 10.7 CPU minutes. Loop bench (transistors,
+extracted pump): settled error 8.9 ps, 1000.95 MHz, spur -48.6 dBc, 4.54 mW, agreement 8.5%, no
+wrong-sign run, 14.8 CPU minutes. The spur prediction (stretch) missed by 29.4 dB. The ten-cycle runs
+still carry the pump's bias settling.
+
 ## Using it
 
 You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, Icarus Verilog, Verilator and
