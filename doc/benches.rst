@@ -202,8 +202,11 @@ Built
    first edge reaches the detector in step with ``fb``. The clock stays in step for seven cycles,
    because the pump's cascode bias lines take about 150 ns to settle after its code changes (see the
    failure note on the pump's code turn-on). Its eighth edge then comes 1 ns early, which is the
-   phase step. The control voltage at that edge must be within 0.1% of the preset in frequency,
-   read from the tuning curve, or the run fails, because the model starts from the preset. The run
+   phase step. Over the lead-in the pump's net charge moves the control voltage (0.13% in frequency at
+   ss_1v71_125C on the extracted pump, see the failure note on the lead-in drift), so the model
+   starts from the control voltage and phase error at that edge. ``lead_in_shift_pct`` is that
+   voltage's frequency against the preset's, read from the tuning curve, and the run fails if the
+   voltage lies outside the stand-in's tuning points. The run
    lasts 100 reference cycles (2 us) from the step and ends 1 ns before the next edge.
    ``settled_error_ps`` is the largest phase error over its last 40 cycles. The run uses
    ``trtol=1`` and a 200 ps step cap. Against a 25 ps cap, every phase error of the run read within

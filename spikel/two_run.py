@@ -485,16 +485,17 @@ def source_edge(begun: Start, error: float, clock_delay: float | None = None) ->
 
 # settling run
 
-def preset_shift(curve: TuningCurve, preset: float, control: float) -> float:
-    """The frequency at `control` against the preset's, as a fraction. The model starts from the
-    preset, so a shift of START_TOLERANCE or more fails the run."""
+def lead_in_shift(curve: TuningCurve, preset: float, control: float) -> float:
+    """The frequency at `control`, the control voltage at the phase step, against the preset's, as a
+    fraction. The lead-in moves vctrl by the pump's net charge while its bias settles; the model starts
+    from the voltage at the step, so the step must lie inside the stand-in's measured tuning points."""
     if not math.isfinite(control):
         raise RunError(f"no control voltage at the phase step ({control})")
-    shift = curve(control) / curve(preset) - 1
-    if not abs(shift) < START_TOLERANCE:
-        raise RunError(f"vctrl is {control:.5f} V at the phase step, {shift:+.3%} from the preset "
-                       f"{preset:.5f} V in frequency, outside {START_TOLERANCE:.1%}")
-    return shift
+    low, high = float(curve.voltages[0]), float(curve.voltages[-1])
+    if not low <= control <= high:
+        raise RunError(f"vctrl is {control:.5f} V at the phase step, outside the stand-in's tuning points "
+                       f"from {low:.5f} to {high:.5f} V")
+    return curve(control) / curve(preset) - 1
 
 
 @dataclasses.dataclass
@@ -505,6 +506,8 @@ class Settled:
     settled_error: float
     first_error: float
     clock_delay: float
+    step_control: float
+    lead_in_shift: float
 
 
 def settling_run(corner, fitted: StandIns) -> Settled:
@@ -544,7 +547,7 @@ def settling_run(corner, fitted: StandIns) -> Settled:
 
     # control voltage at the step against the preset
     control = float(np.interp(reference[0], time, waves["v(xpll.vctrl)"]))
-    shift = preset_shift(fitted.curve, fitted.preset, control)
+    shift = lead_in_shift(fitted.curve, fitted.preset, control)
     print(f"  vctrl at the first stepped edge {control:.5f} V, {shift:+.3%} from the preset in frequency",
           flush=True)
 
@@ -557,6 +560,8 @@ def settling_run(corner, fitted: StandIns) -> Settled:
         settled_error=measure.settled_error(errors, HOLD_CYCLES),
         first_error=float(errors[0]),
         clock_delay=float(np.median(reference - sources)),
+        step_control=control,
+        lead_in_shift=shift,
     )
 
 
@@ -645,8 +650,8 @@ def model_comparison(corner, fitted: StandIns, settled: Settled, spur_dbc: float
     parameters = fit.fit(corner, parts=MODEL_PARTS, bands=(fitted.band,), temperatures=(corner.temp,))
     parameters.to_json(corner.workdir / "model_parameters.json")
 
-    # step response from the settling run's preset and first error
-    loop = model.Loop(parameters, corner.temp, vctrl=fitted.preset, band=fitted.band,
+    # step response from the settling run's control voltage and phase error at the first stepped edge
+    loop = model.Loop(parameters, corner.temp, vctrl=settled.step_control, band=fitted.band,
                       phase_error=settled.first_error, n=2 * MODULUS)
     cycles = [loop.cycle(pd=0, cal=0, m=MODULUS, cp_code=MODULUS, band=fitted.band, band_fast=0,
                          temperature_c=corner.temp) for _ in range(SETTLING_CYCLES)]
@@ -719,6 +724,8 @@ def main(corner) -> int:
     _report("settling run (stand-in oscillator and divider)", {
         "settled_error_ps": settled.settled_error * 1e12,
         "first_error_ps": settled.first_error * 1e12,
+        "step_vctrl_v": settled.step_control,
+        "lead_in_shift_pct": settled.lead_in_shift * 100,
         "final_error_ps": settled.final_error * 1e12,
         "settling_cpu_minutes": settling_cpu,
     })

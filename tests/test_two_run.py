@@ -167,19 +167,27 @@ def test_resumed_deck_takes_the_written_state_in_place_of_the_presets():
     assert "wrnodev state.txt" in two_run.transient(100e-9, ["v(fb)"], dump_at=20e-9)
 
 
-def test_preset_shift_in_frequency_either_way():
-    print("640 MHz/V through 1 GHz at 0.762 V, vctrl 1 mV either side and 1.6 mV above")
+def test_lead_in_shift_in_frequency_either_way():
+    print("640 MHz/V through 1 GHz at 0.762 V, vctrl 1 mV either side and 4 mV above")
     volts = [0.5, 0.7, 0.762, 0.9, 1.2]
     curve = two_run.TuningCurve(volts, [1e9 + 640e6 * (v - 0.762) for v in volts])
-    assert two_run.preset_shift(curve, 0.762, 0.763) == pytest.approx(6.4e-4, rel=1e-6)
-    assert two_run.preset_shift(curve, 0.762, 0.761) == pytest.approx(-6.4e-4, rel=1e-6)
-    with pytest.raises(RunError):
-        two_run.preset_shift(curve, 0.762, 0.7636)
-    with pytest.raises(RunError):
-        two_run.preset_shift(curve, 0.762, 0.7604)
+    assert two_run.lead_in_shift(curve, 0.762, 0.763) == pytest.approx(6.4e-4, rel=1e-6)
+    assert two_run.lead_in_shift(curve, 0.762, 0.761) == pytest.approx(-6.4e-4, rel=1e-6)
+    assert two_run.lead_in_shift(curve, 0.762, 0.766) == pytest.approx(2.56e-3, rel=1e-6)
 
 
-def test_preset_shift_refuses_a_missing_voltage():
+def test_lead_in_shift_refuses_a_step_outside_the_tuning_points():
+    print("points from 0.5 to 1.2 V: the ends are in, a volt beyond either is out")
+    volts = [0.5, 0.7, 0.762, 0.9, 1.2]
+    curve = two_run.TuningCurve(volts, [1e9 + 640e6 * (v - 0.762) for v in volts])
+    assert two_run.lead_in_shift(curve, 0.762, 0.5) == pytest.approx(-0.16768, rel=1e-6)
+    assert two_run.lead_in_shift(curve, 0.762, 1.2) == pytest.approx(0.28032, rel=1e-6)
+    for control in (0.499, 1.201):
+        with pytest.raises(RunError):
+            two_run.lead_in_shift(curve, 0.762, control)
+
+
+def test_lead_in_shift_refuses_a_missing_voltage():
     curve = two_run.TuningCurve(VOLTS, HERTZ)
     with pytest.raises(RunError):
-        two_run.preset_shift(curve, 0.85, float("nan"))
+        two_run.lead_in_shift(curve, 0.85, float("nan"))
