@@ -222,6 +222,17 @@ inside the temperature range. Those cases hold some band units of the model swit
 an inner band of the fitted bank is the end band that the logic sees. No fitted value is changed, and each
 case prints what it holds.
 
+Two cases need a target that falls at an exact place between the fitted bands: midway between two bands
+(``band_boundary``) or half a percent beyond the end of a band's range (``relock_off_frequency``). With the
+low-noise VCO reference the lower bands move by under 2% between -40 and 125 C at the typical corner, so
+at the five legal N no temperature in range gives either point there (fit of 2026-12-21). These two cases
+first look for their point on the fitted oscillator. If there is none, they scale all of its frequencies by
+one factor, as on a slightly faster or slower die, trying 0.5% steps out to 5% either way and taking the
+first that gives the point. The oscillator bench spans -21% to +24% from the typical to the slow and the
+fast corner (band 0 at 0.40 V and -40 C, schematic), so each factor tried is a die inside that spread.
+Nothing else in the fitted model changes, and the case prints the factor. In the bench of 2026-12-21 at
+the typical corner, ``band_boundary`` took -1.0% and ``relock_off_frequency`` -0.5%.
+
 ============================== ========================================================== ========================================
 Case                           Scenario                                                   Checks
 ============================== ========================================================== ========================================

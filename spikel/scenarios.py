@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from spikel.parameters import Parameter, Parameters
+
 REF_HZ = 50e6
 TARGET_COUNT = 32
 MODULI = (12, 14, 16, 18, 20)
@@ -13,6 +15,54 @@ RAMP_POINTS = 2000
 
 class ScenarioError(ValueError):
     pass
+
+
+# Process shifts that a case may give the fitted oscillator, tried in this order: none, then half a
+# percent at a time to 5% either way. The oscillator bench spans -21% to +24% between the slow and the
+# fast corner (band 0 at 0.40 V and -40 C, schematic), so each shift is a die inside that spread.
+PROCESS_SHIFTS = (1.0,) + tuple(1 + sign * 0.005 * step for step in range(1, 11) for sign in (-1, 1))
+
+
+class ShiftedTuning:
+    """Fitted tuning curves with every frequency scaled by one factor, as on a faster or slower die."""
+
+    def __init__(self, tuning, factor: float):
+        self.tuning = tuning
+        self.factor = factor
+        self.low, self.high = tuning.low, tuning.high
+
+    def frequency(self, control, band, temperature):
+        return self.factor * self.tuning.frequency(control, band, temperature)
+
+    def voltage_for(self, frequency, band, temperature):
+        return self.tuning.voltage_for(frequency / self.factor, band, temperature)
+
+
+def shifted_parameters(parameters: Parameters, factor: float) -> Parameters:
+    """The fitted parameters with the oscillator's frequencies scaled by factor; nothing else changes."""
+    if factor == 1.0:
+        return parameters
+    entries = {name: Parameter(parameters[name], parameters.unit(name), parameters.run(name))
+               for name in parameters.names()}
+    curves = [[[factor * hertz for hertz in row] for row in band_rows] for band_rows in parameters["tuning_hz"]]
+    entries["tuning_hz"] = Parameter(curves, parameters.unit("tuning_hz"),
+                                     f"{parameters.run('tuning_hz')}, scaled by {factor:g} as a process shift")
+    return Parameters(entries)
+
+
+def with_process_shift(search, tuning, *args, **kwargs):
+    """The first of PROCESS_SHIFTS under which search(tuning, ...) finds its point: (result, factor)."""
+    for factor in PROCESS_SHIFTS:
+        try:
+            return search(ShiftedTuning(tuning, factor) if factor != 1.0 else tuning, *args, **kwargs), factor
+        except ScenarioError:
+            continue
+    raise ScenarioError(f"{search.__name__}: no point under any process shift within "
+                        f"{min(PROCESS_SHIFTS) - 1:+.1%} to {max(PROCESS_SHIFTS) - 1:+.1%}")
+
+
+def shift_note(factor: float) -> str:
+    return "the fitted oscillator" if factor == 1.0 else f"the fitted oscillator {factor - 1:+.1%} as a process shift"
 
 
 def count_at(tuning, band: int, n: int, temperature: float, control: float) -> float:

@@ -2,7 +2,9 @@
 
 import pytest
 
+from cases import nominal
 from spikel import scenarios
+from spikel.model import Tuning
 
 
 class LinearTuning:
@@ -130,3 +132,57 @@ def test_largest_step_in_use_is_into_the_fastest_band_that_locks_in_the_window()
     assert scenarios.largest_step_in_use(LinearTuning(base=600e6), WINDOW, temperatures=(-40.0, 25.0)) == (4, 5)
     with pytest.raises(scenarios.ScenarioError):
         scenarios.largest_step_in_use(LinearTuning(base=5e9), WINDOW)
+
+
+def test_shifted_tuning_scales_frequency_and_inverts():
+    tuning = LinearTuning()
+    shifted = scenarios.ShiftedTuning(tuning, 0.98)
+    assert shifted.frequency(0.9, 3, 60) == pytest.approx(0.98 * tuning.frequency(0.9, 3, 60), rel=1e-12)
+    control = shifted.voltage_for(700e6, 3, 60)
+    assert shifted.frequency(control, 3, 60) == pytest.approx(700e6, rel=1e-12)
+    assert control != pytest.approx(tuning.voltage_for(700e6, 3, 60), abs=1e-3)
+    assert (shifted.low, shifted.high) == (tuning.low, tuning.high)
+
+
+def test_process_shift_found_where_temperature_alone_cannot():
+    print("bands with a drift of -50 ppm/C: no target is midway at any temperature until scaled")
+    tuning = LinearTuning(drift=-0.00005)
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.band_boundary(tuning, 0.85)
+    point, factor = scenarios.with_process_shift(scenarios.band_boundary, tuning, 0.85)
+    assert factor != 1.0 and 0.95 <= factor <= 1.05
+    shifted = scenarios.ShiftedTuning(tuning, factor)
+    below = scenarios.count_at(shifted, point.band, point.n, point.temperature, 0.85)
+    above = scenarios.count_at(shifted, point.band + 1, point.n, point.temperature, 0.85)
+    assert below + above == pytest.approx(64, abs=1e-6)
+    # the nearest shift is taken: none nearer 1 finds a point
+    for nearer in scenarios.PROCESS_SHIFTS[:scenarios.PROCESS_SHIFTS.index(factor)]:
+        with pytest.raises(scenarios.ScenarioError):
+            scenarios.band_boundary(scenarios.ShiftedTuning(tuning, nearer), 0.85)
+
+
+def test_no_shift_when_temperature_suffices():
+    tuning = LinearTuning()
+    point, factor = scenarios.with_process_shift(scenarios.band_boundary, tuning, 0.85)
+    assert factor == 1.0
+    assert point == scenarios.band_boundary(tuning, 0.85)
+
+
+def test_process_shift_gives_up_past_five_percent():
+    tuning = LinearTuning(drift=0)
+    with pytest.raises(scenarios.ScenarioError, match="process shift"):
+        scenarios.with_process_shift(scenarios.end_band_beyond, tuning, 0.85, 0.5)
+
+
+def test_shifted_parameters_scale_the_oscillator_alone():
+    parameters = nominal.parameters()
+    shifted = scenarios.shifted_parameters(parameters, 1.03)
+    assert scenarios.shifted_parameters(parameters, 1.0) is parameters
+    before, after = Tuning(parameters), Tuning(shifted)
+    for band, control in ((0, 0.5), (6, 0.85), (7, 1.2)):
+        assert after.frequency(control, band, 25.0) == pytest.approx(1.03 * before.frequency(control, band, 25.0),
+                                                                      rel=1e-9)
+    for name in parameters.names():
+        if name != "tuning_hz":
+            assert shifted[name] == parameters[name]
+    assert "process shift" in shifted.run("tuning_hz")

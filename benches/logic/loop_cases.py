@@ -119,9 +119,11 @@ async def end_band_beyond(dut):
 async def band_boundary(dut):
     async def body():
         parameters, tuning = setup()
-        point = scenarios.band_boundary(tuning, parameters["vmid"])
-        print(f"band_boundary: N = {point.n} at {point.temperature:.1f} C: {point.note}")
-        closed = ClosedLoop(dut, Loop(parameters, point.temperature), point.temperature)
+        point, factor = scenarios.with_process_shift(scenarios.band_boundary, tuning, parameters["vmid"])
+        print(f"band_boundary: N = {point.n} at {point.temperature:.1f} C, {scenarios.shift_note(factor)}: "
+              f"{point.note}")
+        shifted = scenarios.shifted_parameters(parameters, factor)
+        closed = ClosedLoop(dut, Loop(shifted, point.temperature), point.temperature)
         await lock_from_reset(closed, point.n)
         await closed.bench.cycles(100)
         last = closed.trace[-1]
@@ -159,9 +161,10 @@ async def n_rewritten(dut):
 async def relock_off_frequency(dut):
     async def body():
         parameters, tuning = setup()
-        point, hot = scenarios.saturation(tuning, 0.005)
-        print(f"relock_off_frequency: N = {point.n}, {point.note}; tracking off")
-        closed = ClosedLoop(dut, Loop(parameters, point.temperature), point.temperature)
+        (point, hot), factor = scenarios.with_process_shift(scenarios.saturation, tuning, 0.005)
+        print(f"relock_off_frequency: N = {point.n}, {scenarios.shift_note(factor)}, {point.note}; tracking off")
+        shifted = scenarios.shifted_parameters(parameters, factor)
+        closed = ClosedLoop(dut, Loop(shifted, point.temperature), point.temperature)
         await closed.reset()
         await closed.start(point.n, band=point.band)
         await closed.until(lambda: closed.state() == "LOCKED", LOCK_LIMIT, "lock at the chosen band")
