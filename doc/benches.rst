@@ -395,6 +395,20 @@ unless ``pfd_cp`` in their netlist is flat, holds kit devices only and carries w
 ``spur_dbc`` always comes from the extracted pump. The schematic pump could hide a layout asymmetry,
 for example the UP gate coupling to ``cpout`` more strongly than the DN gate.
 
+Stored fit runs
+---------------
+
+The block runs that fit the model (``spikel/fit.py``, and the noise runs of the jitter estimate) go
+through ``spikel/runcache.py``. Each run is keyed by a hash of its deck with the corner's header and the
+blocks' netlist written out in full, the ngspice start-up file that signoff hands over, the size and
+time of the kit's model files that the header names, and the ngspice version. A finished, error-free
+run's files are kept under ``build/runcache/``, and a run with the same key copies them back instead of
+simulating. The logic bench at the typical corner fits from the same decks as the model bench there,
+and a planted fault that leaves the circuits alone (``relock_rule``) repeats them, so those runs are
+made once in a CI run. A fault in a circuit changes the netlist, and with it every key, so its runs are
+made afresh. The store lives in ``build/``, so a clean clone starts empty. ``rm -rf build/runcache``
+clears it.
+
 Not built yet
 -------------
 

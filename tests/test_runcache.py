@@ -1,0 +1,138 @@
+"""Tests of the store of finished fit runs."""
+
+import pytest
+
+from spikel import runcache
+
+
+@pytest.fixture
+def store(tmp_path, monkeypatch):
+    monkeypatch.setattr(runcache, "STORE", tmp_path / "store")
+    monkeypatch.setattr(runcache, "_version", "ngspice-test 1")
+    return tmp_path
+
+
+def files(folder, header_text="* corner\n.temp 25\n", netlist_text=".subckt a x\nr1 x 0 1k\n.ends\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text(netlist_text)
+    return header, netlist
+
+
+def deck_for(header, netlist, body="v1 x 0 1\n.op"):
+    return f"title\n.include {header}\n.include {netlist}\n{body}\n.end"
+
+
+def test_same_content_under_other_paths_gives_the_same_key(store):
+    h1, n1 = files(store / "bench_a")
+    h2, n2 = files(store / "bench_b")
+    k1 = runcache.key(deck_for(h1, n1), {str(h1): h1, str(n1): n1}, environment={})
+    k2 = runcache.key(deck_for(h2, n2), {str(h2): h2, str(n2): n2}, environment={})
+    assert k1 == k2
+
+
+@pytest.mark.parametrize("where", ["header", "netlist", "body", "start-up", "version"])
+def test_one_changed_byte_gives_another_key(store, tmp_path, monkeypatch, where):
+    h1, n1 = files(store / "a")
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    environment = {"SPICE_USERINIT_DIR": str(init)}
+    before = runcache.key(deck_for(h1, n1), {str(h1): h1, str(n1): n1}, environment=environment)
+    body = "v1 x 0 1\n.op"
+    if where == "header":
+        h1.write_text("* corner\n.temp 26\n")
+    elif where == "netlist":
+        n1.write_text(".subckt a x\nr1 x 0 2k\n.ends\n")
+    elif where == "body":
+        body = "v1 x 0 2\n.op"
+    elif where == "start-up":
+        (init / ".spiceinit").write_text("set ngbehavior=ps\n")
+    else:
+        monkeypatch.setattr(runcache, "_version", "ngspice-test 2")
+    after = runcache.key(deck_for(h1, n1, body), {str(h1): h1, str(n1): n1}, environment=environment)
+    assert after != before
+
+
+def test_key_reads_the_kit_files_that_the_header_names(store, tmp_path):
+    model = tmp_path / "models.spice"
+    model.write_text("* kit\n")
+    h1, n1 = files(store / "a", header_text=f".include {model}\n.temp 25\n")
+    includes = {str(h1): h1, str(n1): n1}
+    before = runcache.key(deck_for(h1, n1), includes, environment={})
+    model.write_text("* kit, another release\n")
+    assert runcache.key(deck_for(h1, n1), includes, environment={}) != before
+    model.unlink()
+    with pytest.raises(runcache.CacheError):
+        runcache.key(deck_for(h1, n1), includes, environment={})
+
+
+def test_a_named_file_missing_from_the_deck_or_the_disk_fails(store):
+    h1, n1 = files(store / "a")
+    with pytest.raises(runcache.CacheError):
+        runcache.key(f"title\n.include {h1}\n.end", {str(h1): h1, str(n1): n1}, environment={})
+    n1.unlink()
+    with pytest.raises(runcache.CacheError):
+        runcache.key(deck_for(h1, n1), {str(h1): h1, str(n1): n1}, environment={})
+
+
+def test_run_simulates_once_then_restores_the_files(store):
+    h1, n1 = files(store / "a")
+    deck = deck_for(h1, n1)
+    includes = {str(h1): h1, str(n1): n1}
+    calls = []
+
+    def simulate(folder, value):
+        def make():
+            calls.append(folder)
+            (folder / "run.log").write_text(f"x = {value}\n")
+            (folder / "data").mkdir(exist_ok=True)
+            (folder / "data" / "point0.txt").write_text(f"{value}\n")
+        return make
+
+    first = store / "run1"
+    first.mkdir()
+    assert runcache.run(deck, includes, first, simulate(first, 1)) is False
+    second = store / "run2"
+    second.mkdir()
+    assert runcache.run(deck, includes, second, simulate(second, 2)) is True
+    assert calls == [first]
+    assert (second / "run.log").read_text() == "x = 1\n"
+    assert (second / "data" / "point0.txt").read_text() == "1\n"
+
+
+def test_a_failed_run_is_not_stored(store):
+    h1, n1 = files(store / "a")
+    deck = deck_for(h1, n1)
+    includes = {str(h1): h1, str(n1): n1}
+    folder = store / "run"
+    folder.mkdir()
+
+    def fails():
+        (folder / "run.log").write_text("Error: no convergence\n")
+        raise RuntimeError("ngspice failed")
+
+    with pytest.raises(RuntimeError):
+        runcache.run(deck, includes, folder, fails)
+    made = []
+    assert runcache.run(deck, includes, folder, lambda: made.append(1)) is False
+    assert made == [1]
+
+
+def test_an_entry_that_lost_a_file_fails(store):
+    h1, n1 = files(store / "a")
+    deck = deck_for(h1, n1)
+    includes = {str(h1): h1, str(n1): n1}
+    folder = store / "run"
+    folder.mkdir()
+    runcache.run(deck, includes, folder, lambda: (folder / "run.log").write_text("x = 1\n"))
+    entry = runcache.STORE / runcache.key(deck, includes)
+    (entry / "run.log").unlink()
+    with pytest.raises(runcache.CacheError):
+        runcache.run(deck, includes, store / "run", lambda: None)
+
+
+def test_the_installed_ngspice_gives_a_version(monkeypatch):
+    monkeypatch.setattr(runcache, "_version", None)
+    assert "ngspice" in runcache.ngspice_version().lower()
