@@ -210,7 +210,9 @@ Built
    lasts 100 reference cycles (2 us) from the step and ends 1 ns before the next edge.
    ``settled_error_ps`` is the largest phase error over its last 40 cycles. The run uses
    ``trtol=1`` and a 200 ps step cap. Against a 25 ps cap, every phase error of the run read within
-   4.3 ps (tt, schematic).
+   4.3 ps (tt, schematic). The start and settling runs are solved with KLU. Against Sparse 1.3 on the
+   same settling deck, KLU took the same number of iterations in 28% less CPU, and every phase error
+   read within 6.7 ps (ss_1v71_125C, extracted pump, 2026-12-21).
 
    *Transistor runs.* Every block of ``spikel_pll`` runs on transistors from the settling run's
    final filter voltages, at its band, with the same start. A start run gives the switch, the ``fb``
