@@ -51,6 +51,11 @@ def held_units(loop, held: dict):
     return HeldUnits(loop, **held) if held else loop
 
 
+def model_band(held: dict, band: int) -> int:
+    """The model's band that a logic band gives with the held units."""
+    return min(max(band, held.get("lowest", 0)), held.get("highest", 7))
+
+
 def window(parameters) -> tuple[float, float]:
     return (parameters["window_low"] + parameters["window_low_offset"],
             parameters["window_high"] + parameters["window_high_offset"])
@@ -110,7 +115,10 @@ async def end_band_beyond(dut):
         print(f"end_band_beyond: trial bands {trial_bands(closed)}, {status}, "
               f"frequency error {closed.frequency_error(last) * 1e6:.0f} ppm")
         assert not status["cal_fail"] and status["locked"], status
-        assert last.band == point.band and locked_on_target(closed, last)
+        # with units held, every logic band from the end to the held unit gives the end band, and on a
+        # tie in counts the search keeps its last binary trial
+        assert model_band(point.held, last.band) == model_band(point.held, point.band), (last, point)
+        assert locked_on_target(closed, last)
         closed.stop()
     await case("end_band_beyond", body)
 

@@ -29,3 +29,13 @@ for `band_boundary` and -0.5% for `relock_off_frequency` (parameters of the logi
 tt_1v80_25C, 2026-12-21). Both cases pass on the RTL. With the `relock_rule` patch applied to a copy of
 the RTL, `relock_off_frequency` fails ("lock at another band not reached in 1500 cycles (state
 LOCKED)"). The scenario search has tests with a known answer.
+
+## A third case: the end band's check under held units
+
+With C2 at 13 units (CI run of 2026-12-21), `end_band_beyond` failed its check, `assert (1 == 0)`.
+In that case band units 0 to 4 are held switched out, so the logic's bands 0 to 5 all give the
+model's band 5. The search tried bands 4, 2, 1 and 0. Bands 1 and 0 counted alike, and on a tie the
+search keeps its last binary trial, band 1, as the logic's description says. The loop locked there on
+target. The check had asked for logic band 0 itself. It now asks that the band the logic kept gives
+the model's end band, which is what the case is about. All ten cases pass on the fitted model of that
+run. `relock_off_frequency` still fails with the `relock_rule` patch applied.
