@@ -125,8 +125,12 @@ Built
    ratio at each voltage at tt_1v80_25C and ss_1v71_125C (schematic, 2026-12-21).
    The deck is solved with KLU, which takes about a third less time than Sparse 1.3 to factor and
    solve its matrix. On the extracted ``pfd_cp`` the figures moved by 0.3 ps of offset at most, with
-   the same overlap and dead-zone ratio, at tt_1v80_25C and ss_1v71_125C (2026-12-21). The failure
-   note on the pump bench's CPU gives the profile of a sample and the changes that were tried.
+   the same overlap and dead-zone ratio, at tt_1v80_25C and ss_1v71_125C (2026-12-21). A mismatch
+   sample measures the offset alone, so its breakpoints start 50 ps before the earlier source edge
+   and a 1 ns cap serves between edges. Against the nominal run's scheme, sample 1 at tt_1v80_25C and
+   sample 8 at ss_1v71_125C read within 0.3 ps at each voltage in 9% to 19% less CPU (extracted,
+   2026-12-21). The failure note on the pump bench's CPU gives the profile of a sample and the changes
+   that were tried.
 
    These figures are from ``signoff sim signoff/spikel.toml pump --corner NAME -j 1`` on 2026-12-21
    (schematic), after the oscillator's input stage and the loop filter were re-sized, each a nominal run

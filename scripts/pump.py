@@ -41,6 +41,14 @@ MARK_TO = 1.6e-9
 # KLU cuts the factor and solve time by a third, and the figures move by 0.3 ps at most
 SOLVER = SOLVERS[1]
 
+# A mismatch sample measures the offset alone. Nothing moves before the earlier source edge there,
+# so its marks start 50 ps before it and a 1 ns ceiling serves between edges: 14% fewer iterations,
+# and the offsets of sample 1 at tt_1v80_25C read within 0.4 ps of a 5 ps ceiling without marks
+# (extracted, 2026-12-21). The nominal run keeps the wider marks, because its dead-zone ratio moves
+# by up to 0.06 with these.
+SAMPLE_MARK_FROM = min(OFFSET_SKEWS) - 50 * PS
+SAMPLE_MAX_STEP = 1e-9
+
 
 def mismatch_sample() -> bool:
     """signoff sets SIGNOFF_SEED for a mismatch sample and leaves it empty for the nominal run."""
@@ -56,12 +64,12 @@ def cycle_window(cycle: int) -> tuple[float, float]:
     return cycle_edge(cycle) - OPEN_BEFORE, cycle_edge(cycle + 1) - OPEN_BEFORE
 
 
-def step_marks(skews: tuple[float, ...]) -> str:
+def step_marks(skews: tuple[float, ...], mark_from: float = MARK_FROM) -> str:
     """A source on its own node whose corners fall every MARK_STEP across the measured edges."""
     times = []
-    count = round((MARK_TO - MARK_FROM) / MARK_STEP)
+    count = round((MARK_TO - mark_from) / MARK_STEP)
     for cycle in range(1, len(skews) + 1):
-        times += [cycle_edge(cycle) + MARK_FROM + k * MARK_STEP for k in range(count + 1)]
+        times += [cycle_edge(cycle) + mark_from + k * MARK_STEP for k in range(count + 1)]
     points = " ".join(f"{time:.5e} {k % 2}" for k, time in enumerate(times))
     return "\n".join(["* step marks: breakpoints only, this node reaches no device",
                       f"vmarks marks 0 pwl(0 0 {points})", "rmarks marks 0 1meg"])
@@ -78,7 +86,8 @@ def feedback_source(skews: tuple[float, ...]) -> str:
     return "\n".join(lines + [f"xdrv_fb src_fb 0 0 vdrv vdrv fb {decks.CLOCK_BUFFER}"])
 
 
-def pump_body(controls: list[float], skews: tuple[float, ...], gates: bool, max_step: float) -> str:
+def pump_body(controls: list[float], skews: tuple[float, ...], gates: bool, max_step: float,
+              mark_from: float = MARK_FROM) -> str:
     """pfd_cp into the filter and the VCO's input, the filter preset to each voltage."""
     nets = decks.tied({**decks.binary_bits("cp", MODULUS), "cal": 0, "pd": 0})
     codes = " ".join(nets[f"cp{i}"] for i in range(4))
@@ -90,7 +99,7 @@ def pump_body(controls: list[float], skews: tuple[float, ...], gates: bool, max_
         decks.ties(),
         decks.clock_driver("ref", PERIOD, FIRST_EDGE, EDGE),
         feedback_source(skews),
-        step_marks(skews),
+        step_marks(skews, mark_from),
         f"xbias vdd 0 {nets['pd']} icp ibuf iptat ictat islew vmid vwin_hi vwin_lo bias",
         f"xpump vdd 0 ref fb {codes} {nets['cal']} {nets['pd']} icp ibuf vmid sense vbuf pfd_cp",
         "* current probe into the filter",
@@ -145,11 +154,12 @@ def main() -> int:
             return 1
         print(f"  loads from their schematics: {', '.join(LOADS)}", flush=True)
     controls = [0.40, round(0.85 / 1.8 * corner.vdd, 4), 1.30]
-    max_step = args.step_cap * PS if args.step_cap else MAX_STEP
+    sample = mismatch_sample()
+    max_step = args.step_cap * PS if args.step_cap else (SAMPLE_MAX_STEP if sample else MAX_STEP)
+    mark_from = SAMPLE_MARK_FROM if sample else MARK_FROM
 
     # A mismatch sample feeds only the offset row, so it runs the two offset cycles alone. The
     # nominal run adds the overlap and dead-zone cycles, which would more than double a sample.
-    sample = mismatch_sample()
     skews = OFFSET_SKEWS if sample else OFFSET_SKEWS + DEADZONE_SKEWS
     kind = f"mismatch sample {os.environ['SIGNOFF_SEED']}" if sample else "nominal run"
     print(f"pump bench at {corner.name}, {corner.vdd} V, {corner.temp} C, {kind}", flush=True)
@@ -158,7 +168,8 @@ def main() -> int:
 
     offsets, overlaps, ratios = [], [], []
     try:
-        folder = run_deck(corner, "pump", pump_body(controls, skews, not sample, max_step), first=SOLVER)
+        folder = run_deck(corner, "pump", pump_body(controls, skews, not sample, max_step, mark_from),
+                         first=SOLVER)
         for index, control in enumerate(controls):
             waves = measure.read_wrdata(folder / f"current{index}.txt")
 

@@ -59,3 +59,10 @@ against 31 to 33 s and 34 to 49 s before, with other simulations on the machine.
 sensitive to the steps over the whole span from the source edge to +1.2 ns, and the dead-zone ratio
 the most. The nominal run at `tt_1v80_25C` itself reads 0.022 to 0.027 of ratio away from the 5 ps
 ceiling.
+
+Later on 2026-12-21 the mismatch samples, which measure the offset alone, took the third row's
+scheme: breakpoints from 50 ps before the earlier source edge and a 1 ns cap between edges. Rerun by
+hand with the CI run's header and netlist, sample 1 at tt_1v80_25C read 54.0, 34.4 and 22.3 ps against
+54.1, 34.2 and 22.3 ps, in 23.1 CPU s against 28.4. Sample 8 at ss_1v71_125C read 105.9, 110.2 and
+127.2 ps against 105.9, 110.4 and 127.5 ps, in 25.8 CPU s against 28.3 (extracted). The nominal run
+keeps the wider marks for its dead-zone ratio.
