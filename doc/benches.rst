@@ -407,7 +407,10 @@ Stored fit runs
 The block runs that fit the model (``spikel/fit.py``, and the noise runs of the jitter estimate) go
 through ``spikel/runcache.py``. Each run is keyed by a hash of its deck with the corner's header and the
 blocks' netlist written out in full, the ngspice start-up file that signoff hands over, the size and
-time of the kit's model files that the header names, and the ngspice version. A finished, error-free
+time of the kit's model files that the header names, and the ngspice version. Comment lines of the
+header and netlist are left out, because signoff heads each bench's netlist with the bench's name. So
+is the start-up file's source path, which names the project's root, when every file that the deck
+includes is named by its full path. A finished, error-free
 run's files are kept under ``build/runcache/``, and a run with the same key copies them back instead of
 simulating. The logic bench at the typical corner fits from the same decks as the model bench there,
 and a planted fault that leaves the circuits alone (``relock_rule``) repeats them, so those runs are

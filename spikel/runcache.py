@@ -24,6 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STORE = ROOT / "build" / "runcache"
 FORMAT = "spikel run cache 1"
 COMPLETE = ".complete"
+COMMENT = re.compile(rb"^[ \t]*\*.*\n?", re.MULTILINE)
+SOURCE_PATH = re.compile(rb"^[ \t]*setcs[ \t]+sourcepath\b.*$", re.MULTILINE | re.IGNORECASE)
 KIT_FILE = re.compile(r"^\s*\.(?:include|lib)\s+\"?([^\s\"]+)", re.MULTILINE | re.IGNORECASE)
 
 _version: str | None = None
@@ -71,7 +73,18 @@ def key(deck: str, includes: dict[str, Path], environment=os.environ) -> str:
 
     add("format", FORMAT.encode())
     add("ngspice", ngspice_version().encode())
+
+    # signoff's start-up file names the project's root as ngspice's source path, which differs in the
+    # copy that a planted fault runs in; it matters only to relative file names, so it is left out
+    # of the key when the deck and the files it includes name none
+    named = KIT_FILE.findall(deck)
+    for path in includes.values():
+        if path.is_file():
+            named += KIT_FILE.findall(path.read_text(errors="replace"))
+    absolute = all(Path(name).is_absolute() for name in named)
     for name, data in start_up_files(environment):
+        if absolute:
+            data = SOURCE_PATH.sub(b"", data)
         add(f"start-up {name}", data)
     replaced = 0
     for line in deck.splitlines():
@@ -82,7 +95,9 @@ def key(deck: str, includes: dict[str, Path], environment=os.environ) -> str:
                 text = path.read_bytes()
             except OSError as error:
                 raise CacheError(f"cannot read {path} for the run's key ({error})") from error
-            add("include", text)
+
+            # signoff heads each bench's netlist with a comment naming the bench
+            add("include", COMMENT.sub(b"", text))
             # the kit's model files, which the header names by path, by their size and time
             for named in KIT_FILE.findall(text.decode(errors="replace")):
                 try:

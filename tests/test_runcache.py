@@ -136,3 +136,45 @@ def test_an_entry_that_lost_a_file_fails(store):
 def test_the_installed_ngspice_gives_a_version(monkeypatch):
     monkeypatch.setattr(runcache, "_version", None)
     assert "ngspice" in runcache.ngspice_version().lower()
+
+
+def init_folder(tmp_path, name, root):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+def test_source_path_is_left_out_when_every_file_is_named_in_full(store, tmp_path):
+    print("the same deck from the project and from a fault's copy of it")
+    h1, n1 = files(store / "a")
+    includes = {str(h1): h1, str(n1): n1}
+    project = init_folder(tmp_path, "project", "/work/spikel")
+    copy = init_folder(tmp_path, "copy", "/var/tmp/signoff-x/spikel")
+    assert runcache.key(deck_for(h1, n1), includes, environment=project) == \
+        runcache.key(deck_for(h1, n1), includes, environment=copy)
+
+    # another start-up setting still counts
+    (tmp_path / "copy" / ".spiceinit").write_text("set ngbehavior=ps\nsetcs sourcepath = ( $sourcepath '/x' )\n")
+    assert runcache.key(deck_for(h1, n1), includes, environment=project) != \
+        runcache.key(deck_for(h1, n1), includes, environment=copy)
+
+
+def test_source_path_counts_when_a_file_is_named_relatively(store, tmp_path):
+    h1, n1 = files(store / "a")
+    includes = {str(h1): h1, str(n1): n1}
+    project = init_folder(tmp_path, "project", "/work/spikel")
+    copy = init_folder(tmp_path, "copy", "/var/tmp/signoff-x/spikel")
+    deck = deck_for(h1, n1, body=".include spice/extra.spice\nv1 x 0 1\n.op")
+    assert runcache.key(deck, includes, environment=project) != runcache.key(deck, includes, environment=copy)
+
+
+def test_comment_lines_of_an_included_file_do_not_count(store):
+    print("two benches' netlists that differ in their heading comment alone")
+    h1, n1 = files(store / "model", netlist_text="* The cells of bench model\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    h2, n2 = files(store / "logic", netlist_text="* The cells of bench logic\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    k1 = runcache.key(deck_for(h1, n1), {str(h1): h1, str(n1): n1}, environment={})
+    k2 = runcache.key(deck_for(h2, n2), {str(h2): h2, str(n2): n2}, environment={})
+    assert k1 == k2
+    n2.write_text("* The cells of bench logic\n.subckt a x\nr1 x 0 1k $ one value\n.ends\n")
+    assert runcache.key(deck_for(h2, n2), {str(h2): h2, str(n2): n2}, environment={}) != k1
