@@ -252,8 +252,9 @@ Built
 
    *Model.* The model is fitted by the same command at the corner for what the comparison needs: the
    tuning curve of the preset band at the corner's temperature, the pump, the filter and the dividers.
-   It starts from the settling run's preset, band and first phase error and runs the same 100
-   reference cycles. ``agreement_pct`` is the largest difference between the two phase errors at each
+   The pump and filter runs sweep -40, 25 and 125 °C as the model bench's do, so that the two benches
+   share those runs through the run store. The model starts from the settling run's control voltage,
+   band and phase error at the first stepped edge and runs the same 100 reference cycles. ``agreement_pct`` is the largest difference between the two phase errors at each
    reference edge, each taken from its own final static error (the mean of its last eight), as a
    percentage of the 1 ns step. ``spur_error_db`` is the difference between the model's spur at its
    own lock point for 1000 MHz and the undisturbed run's ``spur_dbc``.

@@ -963,31 +963,35 @@ def startup_parameters(runs: Runs, job) -> dict[str, Parameter]:
 
 # the whole fit
 
-def fit(corner: Corner, parts=None, bands=None, temperatures=None, records: list | None = None) -> Parameters:
+def fit(corner: Corner, parts=None, bands=None, temperatures=None, records: list | None = None,
+        tuning_temperatures=None) -> Parameters:
     """Make the block runs for the chosen parts at the corner and fit the model's parameters.
 
     bands and temperatures narrow the tuning runs (and the temperature sweeps of the pump and
-    filter); by default bands 0, 4 and 7 at -40, 25 and 125 C. records, if given, receives each run
-    with its CPU time."""
+    filter); by default bands 0, 4 and 7 at -40, 25 and 125 C. tuning_temperatures, if given,
+    narrows the tuning runs alone. records, if given, receives each run with its CPU time."""
     chosen = PARTS if parts is None else tuple(parts)
     unknown = sorted(set(chosen) - set(PARTS))
     if unknown:
         raise ModelError(f"unknown part {', '.join(unknown)}; the parts are {', '.join(PARTS)}")
     sweep = _temperatures(corner, temperatures)
+    tuning_sweep = sweep if tuning_temperatures is None else _temperatures(corner, tuning_temperatures)
     tuning_bands = tuple(sorted(set(TUNING_BANDS if bands is None else bands)))
     if any(not 0 <= band <= 7 for band in tuning_bands):
         raise ModelError(f"bands must lie from 0 to 7: {tuning_bands}")
 
     runs = Runs(corner)
     print(f"fit at {corner.name}: parts {', '.join(chosen)}; temperatures "
-          + ", ".join(f"{t:g}" for t in sweep) + " C", flush=True)
+          + ", ".join(f"{t:g}" for t in sweep) + " C"
+          + ("" if tuning_sweep == sweep else ", tuning at " + ", ".join(f"{t:g}" for t in tuning_sweep) + " C"),
+          flush=True)
     entries = {"vdd": Parameter(corner.vdd, "V", f"corner {corner.name}"),
                "temperature": Parameter(float(corner.temp), "C", f"corner {corner.name}")}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # the long ring runs first
         jobs = {}
         if "tuning" in chosen:
-            jobs["tuning"] = tuning_runs(runs, pool, sweep, tuning_bands)
+            jobs["tuning"] = tuning_runs(runs, pool, tuning_sweep, tuning_bands)
         if "band_step" in chosen:
             jobs["band_step"] = (band_step_ring(runs, pool), band_step_drivers(runs, pool))
         if "pump" in chosen:
@@ -1004,7 +1008,7 @@ def fit(corner: Corner, parts=None, bands=None, temperatures=None, records: list
         # collect in a fixed order
         try:
             if "tuning" in chosen:
-                entries.update(tuning_parameters(runs, jobs["tuning"], sweep))
+                entries.update(tuning_parameters(runs, jobs["tuning"], tuning_sweep))
             if "band_step" in chosen:
                 entries.update(band_step_parameters(runs, *jobs["band_step"]))
             if "pump" in chosen:
