@@ -402,22 +402,27 @@ unless ``pfd_cp`` in their netlist is flat, holds kit devices only and carries w
 ``spur_dbc`` always comes from the extracted pump. The schematic pump could hide a layout asymmetry,
 for example the UP gate coupling to ``cpout`` more strongly than the DN gate.
 
-Stored fit runs
----------------
+Stored runs
+-----------
 
-The block runs that fit the model (``spikel/fit.py``, and the noise runs of the jitter estimate) go
-through ``spikel/runcache.py``. Each run is keyed by a hash of its deck with the corner's header and the
-blocks' netlist written out in full, the ngspice start-up file that signoff hands over, the size and
-time of the kit's model files that the header names, and the ngspice version. Comment lines of the
-header and netlist are left out, because signoff heads each bench's netlist with the bench's name. So
-is the start-up file's source path, which names the project's root, when every file that the deck
-includes is named by its full path. A finished, error-free
-run's files are kept under ``build/runcache/``, and a run with the same key copies them back instead of
-simulating. The logic bench at the typical corner fits from the same decks as the model bench there,
-and a planted fault that leaves the circuits alone (``relock_rule``) repeats them, so those runs are
-made once in a CI run. A fault in a circuit changes the netlist, and with it every key, so its runs are
-made afresh. The store lives in ``build/``, so a clean clone starts empty. ``rm -rf build/runcache``
-clears it.
+Every ngspice run of the benches and fits goes through ``spikel/runcache.py``. A run is keyed by a hash
+of its deck and of every file that it includes. The corner's header and the blocks' netlist count by
+what ngspice reads of them: comment and blank lines are left out, continuations are joined and the
+subcircuits are taken in name order, because signoff and the benches write the same blocks with other
+headings, spacing and order. Other project files count by their content, and the kit's model files by
+their path, size and time. The key also holds the ngspice version and the start-up file that signoff
+hands over. The start-up file's source path, which names the project's root, is left out when every
+file that the deck includes is named by its full path, and a deck that includes a file by a relative
+name is never stored. A finished, error-free run's files are kept under ``build/runcache/``, and a run
+with the same key copies them back instead of simulating.
+
+Several benches make the same runs. The logic bench at the typical corner fits from the model bench's
+decks there. The loop bench's comparison model takes the model bench's pump, filter and divider runs.
+The pump bench's nominal runs in ``signoff/spikel.toml`` repeat those of ``signoff/pfd_cp.toml``. A
+planted fault that leaves the circuits alone (``relock_rule``) repeats the logic bench's fit in its copy
+of the project. Each of these runs is therefore made once in a CI run. A fault in a circuit changes
+the netlist, and with it every key, so its runs are made afresh. The store lives in ``build/``, so a
+clean clone starts empty. ``rm -rf build/runcache`` clears it.
 
 Not built yet
 -------------

@@ -1,14 +1,4 @@
-"""Finished ngspice fit runs, kept by the content of everything that the run reads.
-
-The model, logic and loop benches fit the model from the same block runs, and a planted fault that
-leaves the circuits alone (a patch to the RTL, say) repeats them unchanged. A run here is keyed by a
-hash of its deck with the corner's header and the blocks' netlist written out in full, the ngspice
-start-up file that signoff hands over, and the ngspice version. A run whose inputs differ in any byte
-gets a new key and runs again; a planted circuit fault therefore always runs afresh.
-
-One entry is a folder of the files that the run wrote, made by a finished, error-free run only, and
-renamed into place whole. A run that another process is making is waited for through a lock file.
-"""
+"""Store of finished ngspice runs."""
 
 import fcntl
 import hashlib
@@ -24,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 STORE = ROOT / "build" / "runcache"
 FORMAT = "spikel run cache 1"
 COMPLETE = ".complete"
-COMMENT = re.compile(rb"^[ \t]*\*.*\n?", re.MULTILINE)
 SOURCE_PATH = re.compile(rb"^[ \t]*setcs[ \t]+sourcepath\b.*$", re.MULTILINE | re.IGNORECASE)
 KIT_FILE = re.compile(r"^\s*\.(?:include|lib)\s+\"?([^\s\"]+)", re.MULTILINE | re.IGNORECASE)
 
@@ -33,6 +22,10 @@ _version: str | None = None
 
 class CacheError(RuntimeError):
     pass
+
+
+class Uncacheable(CacheError):
+    """The deck names a file that the key cannot pin down, so the run is always simulated."""
 
 
 def ngspice_version() -> str:
@@ -63,8 +56,52 @@ def start_up_files(environment=os.environ) -> list[tuple[str, bytes]]:
     return found
 
 
+def netlist_text(text: str) -> str:
+    """A netlist as ngspice reads it, for a key: no comment or blank lines, continuations joined and
+    subcircuits in name order, since signoff and the benches write the same blocks in other orders,
+    spacing and headings."""
+    lines = []
+    for line in text.splitlines():
+        line = line.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    blocks, top, current = {}, [], None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            current = [line]
+            blocks.setdefault(words[1].lower(), []).append(current)
+        elif current is not None:
+            current.append(line)
+            if words[0].lower() == ".ends":
+                current = None
+        else:
+            top.append(line)
+    if any(len(found) > 1 for found in blocks.values()):
+        raise Uncacheable("a subcircuit is defined twice, so its order matters")
+    ordered = ["\n".join(blocks[name][0]) for name in sorted(blocks)]
+    return "\n".join(top + ordered) + "\n"
+
+
+def _file_identity(path: Path) -> bytes:
+    """A kit file by its path, size and time; a project file by its content."""
+    try:
+        kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+        if kit and path.resolve().is_relative_to(Path(kit).resolve()):
+            status = path.stat()
+            return f"{path} {status.st_size} {status.st_mtime_ns}".encode()
+        return path.read_bytes()
+    except OSError as error:
+        raise CacheError(f"cannot read {path} for the run's key ({error})") from error
+
+
 def key(deck: str, includes: dict[str, Path], environment=os.environ) -> str:
-    """Hash of the deck with each of the named .include lines replaced by that file's content."""
+    """Hash of the deck and of every file that it includes: the named header and netlist by what
+    ngspice reads of them, the kit's files by path, size and time, any other file by its content."""
     digest = hashlib.sha256()
 
     def add(label: str, data: bytes) -> None:
@@ -73,39 +110,37 @@ def key(deck: str, includes: dict[str, Path], environment=os.environ) -> str:
 
     add("format", FORMAT.encode())
     add("ngspice", ngspice_version().encode())
+    texts = {}
+    for name, path in includes.items():
+        try:
+            texts[name] = path.read_text()
+        except OSError as error:
+            raise CacheError(f"cannot read {path} for the run's key ({error})") from error
 
     # signoff's start-up file names the project's root as ngspice's source path, which differs in the
     # copy that a planted fault runs in; it matters only to relative file names, so it is left out
     # of the key when the deck and the files it includes name none
-    named = KIT_FILE.findall(deck)
-    for path in includes.values():
-        if path.is_file():
-            named += KIT_FILE.findall(path.read_text(errors="replace"))
+    named = KIT_FILE.findall(deck) + [found for text in texts.values() for found in KIT_FILE.findall(text)]
     absolute = all(Path(name).is_absolute() for name in named)
     for name, data in start_up_files(environment):
         if absolute:
             data = SOURCE_PATH.sub(b"", data)
         add(f"start-up {name}", data)
+
     replaced = 0
     for line in deck.splitlines():
-        stripped = line.strip()
-        if stripped.lower().startswith(".include ") and stripped.split(None, 1)[1] in includes:
-            path = includes[stripped.split(None, 1)[1]]
-            try:
-                text = path.read_bytes()
-            except OSError as error:
-                raise CacheError(f"cannot read {path} for the run's key ({error})") from error
-
-            # signoff heads each bench's netlist with a comment naming the bench
-            add("include", COMMENT.sub(b"", text))
-            # the kit's model files, which the header names by path, by their size and time
-            for named in KIT_FILE.findall(text.decode(errors="replace")):
-                try:
-                    status = Path(named).stat()
-                except OSError as error:
-                    raise CacheError(f"cannot read {named}, named in {path} ({error})") from error
-                add("kit file", f"{named} {status.st_size} {status.st_mtime_ns}".encode())
+        match = KIT_FILE.match(line)
+        if match and match.group(1) in includes:
+            text = texts[match.group(1)]
+            add("include", netlist_text(text).encode())
+            for inner in KIT_FILE.findall(text):
+                add("included file", _file_identity(Path(inner)))
             replaced += 1
+        elif match:
+            if not Path(match.group(1)).is_absolute():
+                raise Uncacheable(f"the deck includes {match.group(1)} by a relative name")
+            add("line", line.encode())
+            add("included file", _file_identity(Path(match.group(1))))
         else:
             add("line", line.encode())
     if replaced != len(includes):
@@ -158,7 +193,11 @@ def run(deck: str, includes: dict[str, Path], folder: Path, simulate) -> bool:
     """Fill folder with the run's files: from the store when an entry with the deck's key exists,
     otherwise by simulate(), whose finished folder is then stored. simulate raises on a failed run,
     and nothing is stored then. Returns True when the files came from the store."""
-    entry = STORE / key(deck, includes)
+    try:
+        entry = STORE / key(deck, includes)
+    except Uncacheable:
+        simulate()
+        return False
     with _locked(entry):
         if _complete(entry):
             restore(entry, folder)

@@ -14,6 +14,7 @@ BLOCKS = ["bias", "pfd_cp", "loop_filter", "vco", "out_buffer", "prescaler", "co
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import header as corner_header  # noqa: E402
+from spikel import runcache  # noqa: E402
 from spikel.netlists import DRAWN  # noqa: E402
 
 
@@ -120,13 +121,24 @@ def _write_and_run(corner: Corner, folder: Path, name: str, body: str) -> subpro
         ".end",
     ])
     (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    bad = re.search(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small",
-                    result.stdout + result.stderr, re.MULTILINE)
-    if result.returncode != 0 or bad:
-        raise RunError(f"ngspice failed in {folder} ({bad.group(0) if bad else result.returncode})")
-    return result
+
+    def simulate():
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "run.log").write_text(result.stdout + result.stderr)
+        bad = re.search(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small",
+                        result.stdout + result.stderr, re.MULTILINE)
+        if result.returncode != 0 or bad:
+            raise RunError(f"ngspice failed in {folder} ({bad.group(0) if bad else result.returncode})")
+
+    # a deck that ran before, netlist and all, takes its files from the run store
+    includes = {str(corner.header): corner.header, str(corner.netlist): corner.netlist}
+    try:
+        stored = runcache.run(deck, includes, folder, simulate)
+    except runcache.CacheError as error:
+        raise RunError(f"run {name}: {error}") from error
+    if stored:
+        print(f"  {name}: taken from the run store, the same deck having run before", flush=True)
+    return subprocess.CompletedProcess(["ngspice", "-b", "run.sp"], 0, (folder / "run.log").read_text(), "")
 
 
 def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str, failed: str) -> str:

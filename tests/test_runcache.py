@@ -160,13 +160,47 @@ def test_source_path_is_left_out_when_every_file_is_named_in_full(store, tmp_pat
         runcache.key(deck_for(h1, n1), includes, environment=copy)
 
 
-def test_source_path_counts_when_a_file_is_named_relatively(store, tmp_path):
+def test_a_deck_with_a_relative_include_is_simulated_every_time(store):
     h1, n1 = files(store / "a")
     includes = {str(h1): h1, str(n1): n1}
-    project = init_folder(tmp_path, "project", "/work/spikel")
-    copy = init_folder(tmp_path, "copy", "/var/tmp/signoff-x/spikel")
     deck = deck_for(h1, n1, body=".include spice/extra.spice\nv1 x 0 1\n.op")
-    assert runcache.key(deck, includes, environment=project) != runcache.key(deck, includes, environment=copy)
+    with pytest.raises(runcache.Uncacheable):
+        runcache.key(deck, includes, environment={})
+    made = []
+    folder = store / "run"
+    folder.mkdir()
+    for _ in range(2):
+        assert runcache.run(deck, includes, folder, lambda: made.append(1)) is False
+    assert made == [1, 1]
+
+
+def test_a_project_file_included_by_path_counts_by_content(store, tmp_path):
+    h1, n1 = files(store / "a")
+    includes = {str(h1): h1, str(n1): n1}
+    top = tmp_path / "spikel_pll.spice"
+    top.write_text(".subckt spikel_pll a\nr1 a 0 1k\n.ends\n")
+    deck = deck_for(h1, n1, body=f".include {top}\nv1 x 0 1\n.op")
+    before = runcache.key(deck, includes, environment={})
+    top.write_text(".subckt spikel_pll a\nr1 a 0 2k\n.ends\n")
+    assert runcache.key(deck, includes, environment={}) != before
+
+
+def test_netlists_in_another_order_and_spacing_give_one_key(store):
+    print("signoff's netlist against the same blocks appended by a bench, with blank lines")
+    first = "* cells of bench pump\n.subckt b y\nr1 y 0 1k\n.ends b\n.subckt a x\nc1 x 0 1p\n.ends a\n"
+    second = "* pfd_cp alone, loads appended\n.subckt a x\n\nc1 x 0\n+ 1p\n.ends a\n\n.subckt b y\nr1 y 0 1k\n.ends b\n"
+    h1, n1 = files(store / "pump", netlist_text=first)
+    h2, n2 = files(store / "analog", netlist_text=second)
+    k1 = runcache.key(deck_for(h1, n1), {str(h1): h1, str(n1): n1}, environment={})
+    k2 = runcache.key(deck_for(h2, n2), {str(h2): h2, str(n2): n2}, environment={})
+    assert k1 == k2
+    n2.write_text(second.replace("1p", "2p"))
+    assert runcache.key(deck_for(h2, n2), {str(h2): h2, str(n2): n2}, environment={}) != k1
+
+
+def test_a_subcircuit_defined_twice_is_never_stored():
+    with pytest.raises(runcache.Uncacheable):
+        runcache.netlist_text(".subckt a x\nr1 x 0 1k\n.ends\n.subckt a x\nr1 x 0 2k\n.ends\n")
 
 
 def test_comment_lines_of_an_included_file_do_not_count(store):
