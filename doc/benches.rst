@@ -407,9 +407,10 @@ Stored runs
 
 Every ngspice run of the benches and fits goes through ``spikel/runcache.py``. A run is keyed by a hash
 of its deck and of every file that it includes. The corner's header and the blocks' netlist count by
-what ngspice reads of them: comment and blank lines are left out, continuations are joined and the
-subcircuits are taken in name order, because signoff and the benches write the same blocks with other
-headings, spacing and order. Other project files count by their content, and the kit's model files by
+what ngspice reads of them: comment and blank lines are left out, continuations are joined, and only
+the subcircuits that the deck's instances reach are taken, in name order. Signoff and the benches
+write the same blocks with other headings, spacing and order, and a run of the dividers does not
+depend on the loop filter's netlist. Other project files count by their content, and the kit's model files by
 their path, size and time. The key also holds the ngspice version and the start-up file that signoff
 hands over. The start-up file's source path, which names the project's root, is left out when every
 file that the deck includes is named by its full path, and a deck that includes a file by a relative
@@ -421,7 +422,8 @@ decks there. The loop bench's comparison model takes the model bench's pump, fil
 The pump bench's nominal runs in ``signoff/spikel.toml`` repeat those of ``signoff/pfd_cp.toml``. A
 planted fault that leaves the circuits alone (``relock_rule``) repeats the logic bench's fit in its copy
 of the project. Each of these runs is therefore made once in a CI run. A fault in a circuit changes
-the netlist, and with it every key, so its runs are made afresh. The store lives in ``build/``, so a
+the key of every run that reaches that circuit, so those runs are made afresh, while the others (for
+``circuit_model``, the divider, window and pump runs of the model bench) are taken from the store. The store lives in ``build/``, so a
 clean clone starts empty. ``rm -rf build/runcache`` clears it.
 
 Not built yet

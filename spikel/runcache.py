@@ -56,10 +56,8 @@ def start_up_files(environment=os.environ) -> list[tuple[str, bytes]]:
     return found
 
 
-def netlist_text(text: str) -> str:
-    """A netlist as ngspice reads it, for a key: no comment or blank lines, continuations joined and
-    subcircuits in name order, since signoff and the benches write the same blocks in other orders,
-    spacing and headings."""
+def _lines(text: str) -> list[str]:
+    """Lines as ngspice reads them: no comment or blank lines, continuations joined."""
     lines = []
     for line in text.splitlines():
         line = line.rstrip()
@@ -69,8 +67,27 @@ def netlist_text(text: str) -> str:
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    return lines
+
+
+def instances(text: str) -> set[str]:
+    """Names of the subcircuits that the X lines of a text instantiate."""
+    used = set()
+    for line in _lines(text):
+        words = line.split()
+        if words[0][0] in "xX":
+            names = [word for word in words[1:] if "=" not in word]
+            if names:
+                used.add(names[-1].lower())
+    return used
+
+
+def netlist_text(text: str, used: set[str] | None = None) -> str:
+    """A netlist as ngspice reads it, for a key: no comment or blank lines, continuations joined and
+    subcircuits in name order, since signoff and the benches write the same blocks in other orders,
+    spacing and headings. With used, only the subcircuits that those names reach are kept."""
     blocks, top, current = {}, [], None
-    for line in lines:
+    for line in _lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1:
             current = [line]
@@ -83,15 +100,29 @@ def netlist_text(text: str) -> str:
             top.append(line)
     if any(len(found) > 1 for found in blocks.values()):
         raise Uncacheable("a subcircuit is defined twice, so its order matters")
-    ordered = ["\n".join(blocks[name][0]) for name in sorted(blocks)]
+
+    # follow the instances from the deck down through the blocks
+    if used is None:
+        kept = set(blocks)
+    else:
+        kept, waiting = set(), [name for name in used if name in blocks]
+        while waiting:
+            name = waiting.pop()
+            if name not in kept:
+                kept.add(name)
+                waiting += [inner for inner in instances("\n".join(blocks[name][0])) if inner in blocks]
+    ordered = ["\n".join(blocks[name][0]) for name in sorted(kept)]
     return "\n".join(top + ordered) + "\n"
+
+
+def _is_kit(path: Path) -> bool:
+    return path.resolve().is_relative_to(Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve())
 
 
 def _file_identity(path: Path) -> bytes:
     """A kit file by its path, size and time; a project file by its content."""
     try:
-        kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-        if kit and path.resolve().is_relative_to(Path(kit).resolve()):
+        if _is_kit(path):
             status = path.stat()
             return f"{path} {status.st_size} {status.st_mtime_ns}".encode()
         return path.read_bytes()
@@ -127,12 +158,20 @@ def key(deck: str, includes: dict[str, Path], environment=os.environ) -> str:
             data = SOURCE_PATH.sub(b"", data)
         add(f"start-up {name}", data)
 
+    # only the blocks that the deck reaches count, so that a change to another block keeps the key
+    used = instances(deck)
+    for line in deck.splitlines():
+        match = KIT_FILE.match(line)
+        if match and match.group(1) not in includes and Path(match.group(1)).is_file() \
+                and not _is_kit(Path(match.group(1))):
+            used |= instances(Path(match.group(1)).read_text(errors="replace"))
+
     replaced = 0
     for line in deck.splitlines():
         match = KIT_FILE.match(line)
         if match and match.group(1) in includes:
             text = texts[match.group(1)]
-            add("include", netlist_text(text).encode())
+            add("include", netlist_text(text, used).encode())
             for inner in KIT_FILE.findall(text):
                 add("included file", _file_identity(Path(inner)))
             replaced += 1

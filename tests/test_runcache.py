@@ -20,7 +20,7 @@ def files(folder, header_text="* corner\n.temp 25\n", netlist_text=".subckt a x\
     return header, netlist
 
 
-def deck_for(header, netlist, body="v1 x 0 1\n.op"):
+def deck_for(header, netlist, body="xa x a\nxb y b\nv1 x 0 1\n.op"):
     return f"title\n.include {header}\n.include {netlist}\n{body}\n.end"
 
 
@@ -40,13 +40,13 @@ def test_one_changed_byte_gives_another_key(store, tmp_path, monkeypatch, where)
     (init / ".spiceinit").write_text("set ngbehavior=hsa\n")
     environment = {"SPICE_USERINIT_DIR": str(init)}
     before = runcache.key(deck_for(h1, n1), {str(h1): h1, str(n1): n1}, environment=environment)
-    body = "v1 x 0 1\n.op"
+    body = "xa x a\nv1 x 0 1\n.op"
     if where == "header":
         h1.write_text("* corner\n.temp 26\n")
     elif where == "netlist":
         n1.write_text(".subckt a x\nr1 x 0 2k\n.ends\n")
     elif where == "body":
-        body = "v1 x 0 2\n.op"
+        body = "xa x a\nv1 x 0 2\n.op"
     elif where == "start-up":
         (init / ".spiceinit").write_text("set ngbehavior=ps\n")
     else:
@@ -212,3 +212,34 @@ def test_comment_lines_of_an_included_file_do_not_count(store):
     assert k1 == k2
     n2.write_text("* The cells of bench logic\n.subckt a x\nr1 x 0 1k $ one value\n.ends\n")
     assert runcache.key(deck_for(h2, n2), {str(h2): h2, str(n2): n2}, environment={}) != k1
+
+
+def test_only_the_blocks_that_the_deck_reaches_count(store, tmp_path):
+    print("a deck of block a, which holds block c; block b is not used")
+    netlist = (".subckt a x\nxc x c\n.ends\n.subckt b y\nr1 y 0 1k\n.ends\n"
+               ".subckt c z\nr1 z 0 1k\n.ends\n")
+    h1, n1 = files(store / "a", netlist_text=netlist)
+    includes = {str(h1): h1, str(n1): n1}
+    deck = deck_for(h1, n1, body="xa n1 a\nv1 n1 0 1\n.op")
+    before = runcache.key(deck, includes, environment={})
+    n1.write_text(netlist.replace("r1 y 0 1k", "r1 y 0 2k"))
+    assert runcache.key(deck, includes, environment={}) == before
+    n1.write_text(netlist.replace("r1 z 0 1k", "r1 z 0 2k"))
+    assert runcache.key(deck, includes, environment={}) != before
+
+
+def test_blocks_reached_through_an_included_top_level_count(store, tmp_path):
+    netlist = ".subckt a x\nr1 x 0 1k\n.ends\n.subckt b y\nr1 y 0 1k\n.ends\n"
+    h1, n1 = files(store / "a", netlist_text=netlist)
+    includes = {str(h1): h1, str(n1): n1}
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top p\nxb p b\n.ends\n")
+    deck = deck_for(h1, n1, body=f".include {top}\nxtop n1 top\nv1 n1 0 1\n.op")
+    before = runcache.key(deck, includes, environment={})
+    n1.write_text(netlist.replace("r1 y 0 1k", "r1 y 0 2k"))
+    assert runcache.key(deck, includes, environment={}) != before
+
+
+def test_instances_name_the_last_word_before_parameters():
+    text = "* a comment\nxa n1 n2 inv w=1\nXB n3\n+ n4 buffer\nr1 n1 0 1k\nx_c n5 sky130_fd_pr__nfet_01v8 l=0.15"
+    assert runcache.instances(text) == {"inv", "buffer", "sky130_fd_pr__nfet_01v8"}
