@@ -21,9 +21,15 @@ turn-on), plus its static offset. On the extraction the UP and DN overlap at ss 
 264 ps on the schematic, and Kv at the preset is 271 MHz/V against about 240 MHz/V before the
 low-noise reference, so the same charge moves the frequency further.
 
-## Status
+## Fix
 
-Open. The loop bench fails at ss_1v71_125C, so CI fails. Two fixes are to be compared: start the
-model from the control voltage measured at the phase step instead of the preset (the check then
-guards the stand-in's fit range instead), or correct the preset for the lead-in's drift as the start
-run's drift is corrected now. Either needs the loop bench rerun at the three corners.
+The drift is the loop's own response to the pump's code coming on, and the model cannot start from a
+state that the run has left. The model now starts from the control voltage and phase error that the
+settling run measured at the first stepped edge, not from the preset. The run reports that voltage
+(`step_vctrl_v`) and its frequency against the preset's (`lead_in_shift_pct`), and fails only if the
+voltage lies outside the stand-in's measured tuning points, where the stand-in would be extrapolated.
+
+In the clean-clone CI run of 2026-12-21 (extracted pump, C2 of 13 units), the lead-in moved the
+frequency by 0.054%, 0.127% and 0.037% at tt, ss and ff, and the agreement with the model was 6.5%,
+6.4% and 3.5% against the specification's 20%. Every row of the loop bench was met at the three
+corners.
