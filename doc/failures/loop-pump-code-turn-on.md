@@ -92,3 +92,10 @@ design is unchanged.
 The transistor runs of the loop bench still turn the code on at the switch, so their eight cycles
 fall while the bias lines settle. Their figures (`vco_mhz`, `spur_dbc`, `power_mw`,
 `correction_sign`) are taken in that state.
+
+On the extracted pump with C2 of 13 units (clean-clone CI run of 2026-12-21), the transistor start
+read 999.82, 1000.015 and 999.89 MHz at tt, ss and ff, and the undisturbed run's eight cycles
+then averaged 1000.92, 1000.64 and 1000.56 MHz. The pump's settling after its code comes on moves the
+frequency up by 0.06% to 0.11% over those cycles, which leaves `vco_mhz` at tt within 0.08 MHz of the
+row's 1001 MHz. A lead-in in the transistor runs would take that settling out of the figure, at about
+4 to 5 CPU minutes a corner, which CI cannot spend today.
