@@ -264,7 +264,8 @@ class Modes:
         self.input = [float(v) for v in self.inverse[:, 0] / network.c1]
         self.inverse_rows = [[float(v) for v in row] for row in self.inverse]
         self.rows = [[float(v) for v in row] for row in self.vectors]
-        self.terms = [(rate, *row, drive) for rate, row, drive in zip(self.rates, self.inverse_rows, self.input)]
+        self.terms = [(rate, *row, drive, *column) for rate, row, drive, column in
+                      zip(self.rates, self.inverse_rows, self.input, zip(*self.rows))]
 
 
 def propagate(modes, state, currents, targets, taus, constant, t):
@@ -279,15 +280,19 @@ def propagate(modes, state, currents, targets, taus, constant, t):
         up_tau = taus[0]
         up_decay = math.exp(-t / up_tau)
         up_rest = up_tau * (1 - up_decay)
+        up_rate = 1 / up_tau
     if cd:
         down_tau = taus[1]
         down_decay = math.exp(-t / down_tau)
         down_rest = down_tau * (1 - down_decay)
+        down_rate = 1 / down_tau
+
+    # Sum each mode into the outputs as it is found. The sums start from -0.0, which adds exactly,
+    # so that they round as the three-term sums over the modes would.
+    y1 = y2 = y3 = control_area = -0.0
 
     # each mode's response to its start, the constant and the two decaying currents
-    z = []
-    area = []
-    for rate, i1, i2, i3, drive in modes.terms:
+    for rate, i1, i2, i3, drive, r1, r2, r3 in modes.terms:
         start = i1 * x1 + i2 * x2 + i3 * x3
         x = rate * t
         if x > 1e-12 or x < -1e-12:
@@ -305,31 +310,31 @@ def propagate(modes, state, currents, targets, taus, constant, t):
         value = growth * start + pushed * p1
         total = start * p1 + pushed * p2
         if cu:
-            sum_rate = rate + 1 / up_tau
+            kick = drive * cu
+            sum_rate = rate + up_rate
             if -1e-9 < sum_rate * t < 1e-9:
-                value += drive * cu * t * growth
-                total += drive * cu * t * t / 2
+                value += kick * t * growth
+                total += kick * t * t / 2
             else:
-                value += drive * cu * (growth - up_decay) / sum_rate
-                total += drive * cu * (p1 - up_rest) / sum_rate
+                value += kick * (growth - up_decay) / sum_rate
+                total += kick * (p1 - up_rest) / sum_rate
         if cd:
-            sum_rate = rate + 1 / down_tau
+            kick = drive * cd
+            sum_rate = rate + down_rate
             if -1e-9 < sum_rate * t < 1e-9:
-                value += drive * cd * t * growth
-                total += drive * cd * t * t / 2
+                value += kick * t * growth
+                total += kick * t * t / 2
             else:
-                value += drive * cd * (growth - down_decay) / sum_rate
-                total += drive * cd * (p1 - down_rest) / sum_rate
-        z.append(value)
-        area.append(total)
+                value += kick * (growth - down_decay) / sum_rate
+                total += kick * (p1 - down_rest) / sum_rate
+        y1 += r1 * value
+        y2 += r2 * value
+        y3 += r3 * value
+        control_area += r3 * total
 
-    z1, z2, z3 = z
-    (r11, r12, r13), (r21, r22, r23), (r31, r32, r33) = modes.rows
-    new_state = [r11 * z1 + r12 * z2 + r13 * z3, r21 * z1 + r22 * z2 + r23 * z3, r31 * z1 + r32 * z2 + r33 * z3]
-    control_area = r31 * area[0] + r32 * area[1] + r33 * area[2]
     new_up = up_target + cu * up_decay if cu else up_target
     new_down = down_target - cd * down_decay if cd else down_target
-    return new_state, (new_up, new_down), control_area
+    return [y1, y2, y3], (new_up, new_down), control_area
 
 
 # pump, leakage and window
