@@ -85,6 +85,25 @@ class _Table:
         return self.values[-1]
 
 
+class _Segments:
+    """over_voltage with each segment's width and rise worked out once; it rounds exactly as over_voltage."""
+
+    def __init__(self, voltages, values):
+        self.voltages = [float(v) for v in voltages]
+        self.values = [float(v) for v in values]
+        self.widths = [b - a for a, b in zip(self.voltages, self.voltages[1:])]
+        self.rises = [b - a for a, b in zip(self.values, self.values[1:])]
+
+    def at(self, voltage: float) -> float:
+        voltages = self.voltages
+        if voltage <= voltages[0]:
+            return self.values[0]
+        for k in range(1, len(voltages)):
+            if voltage <= voltages[k]:
+                return self.values[k - 1] + (voltage - voltages[k - 1]) / self.widths[k - 1] * self.rises[k - 1]
+        return self.values[-1]
+
+
 # tuning curves
 
 def _pchip_slopes(x: list[float], y: list[float]) -> list[float]:
@@ -140,6 +159,8 @@ class Tuning:
         self.low, self.high = self.voltages[0], self.voltages[-1]
         self.hertz = parameters["tuning_hz"]
         self.slopes = [[_pchip_slopes(self.voltages, row) for row in curves] for curves in self.hertz]
+        self.hertz_array = np.asarray(self.hertz, dtype=float)
+        self.slopes_array = np.asarray(self.slopes, dtype=float)
         self.ins = [UNITS - band for band in self.bands]
         self._at = {}
 
@@ -147,8 +168,8 @@ class Tuning:
         """Each measured band's knot values and slopes at this temperature."""
         key = round(temperature, 2)
         if key not in self._at:
-            values = over_temperature(self.temperatures, self.hertz, key, "tuning curve")
-            slopes = over_temperature(self.temperatures, self.slopes, key, "tuning curve")
+            values = over_temperature(self.temperatures, self.hertz_array, key, "tuning curve")
+            slopes = over_temperature(self.temperatures, self.slopes_array, key, "tuning curve")
             curves = [([float(v) for v in value], [float(s) for s in slope])
                       for value, slope in zip(np.asarray(values, dtype=float), np.asarray(slopes, dtype=float))]
             if len(self._at) > 4000:
@@ -347,12 +368,15 @@ class Pump:
         self.down = [float(v) for v in over_temperature(temperatures, parameters["pump_down"], temperature,
                                                         "pump current")]
         self.vdd = vdd
+        self.up_table = _Segments(self.voltages, self.up)
+        self.down_table = _Segments(self.voltages, self.down)
+        self.top, self.bottom = self.voltages[-1], self.voltages[0]
 
     def currents(self, cpout: float) -> tuple[float, float]:
         """UP and DN current of one unit; each fades to zero at the rail it drives towards."""
-        up = over_voltage(self.voltages, self.up, cpout)
-        down = over_voltage(self.voltages, self.down, cpout)
-        top, bottom = self.voltages[-1], self.voltages[0]
+        up = self.up_table.at(cpout)
+        down = self.down_table.at(cpout)
+        top, bottom = self.top, self.bottom
         if cpout > top:
             up *= max(0.0, (self.vdd - cpout) / (self.vdd - top))
         if cpout < bottom:
@@ -488,6 +512,10 @@ class Loop:
             self.preset_limit = parameters["preset_current"]
         self.leakage_voltages = parameters["leakage_voltages"]
         self.vdd = parameters["vdd"]
+        self.window = "window" in parameters.parts
+        if self.window:
+            self.window_high = parameters["window_high"] + parameters["window_high_offset"]
+            self.window_low = parameters["window_low"] + parameters["window_low_offset"]
         self.tuning = Tuning(parameters)
         self.temperature = self._temperature(temperature_c)
         self._caches = {}
@@ -593,6 +621,8 @@ class Loop:
             entry = {"network": network, "modes": Modes(network), "pump": Pump(self.p, key, self.vdd),
                      "leakage": [float(v) for v in leakage], "offset": [float(v) for v in offset]}
             entry["leakage_table"] = _Table(self.leakage_voltages, entry["leakage"])
+            entry["offset_table"] = _Segments(self.leakage_voltages, entry["offset"])
+            entry["slew_time"] = network.r3 * network.c3
             if len(self._caches) > 4000:
                 self._caches.clear()
             self._caches[key] = entry
@@ -791,8 +821,7 @@ class Loop:
         stretch.solved = None
 
         # vctrl slews at most (cpout - vctrl) / (R3 C3) while cpout stays within CPOUT_SWING
-        network = self._entry["network"]
-        bound = abs(stretch.gain) * (abs(self.state[0] - control) + CPOUT_SWING) / (network.r3 * network.c3)
+        bound = abs(stretch.gain) * (abs(self.state[0] - control) + CPOUT_SWING) / self._entry["slew_time"]
         stretch.unchecked = math.sqrt(2 * UNCHECKED_STEP_ERROR / bound) if bound > 0 else math.inf
         stretch.synced = self.t
         self.stretch = stretch
@@ -944,15 +973,13 @@ class Loop:
             self.above, self.below = self._window()
 
     def _window(self) -> tuple[bool | None, bool | None]:
-        if "window" not in self.p.parts:
+        if not self.window:
             return None, None
         if not (self.powered and self.ready):
             return False, False
         cpout = self.state[0]
-        vbuf = cpout + over_voltage(self.p["leakage_voltages"], self._cache()["offset"], cpout)
-        above = vbuf > self.p["window_high"] + self.p["window_high_offset"]
-        below = vbuf < self.p["window_low"] + self.p["window_low_offset"]
-        return bool(above), bool(below)
+        vbuf = cpout + self._entry["offset_table"].at(cpout)
+        return bool(vbuf > self.window_high), bool(vbuf < self.window_low)
 
     # one reference period
     def cycle(self, pd, cal, m, cp_code, band, band_fast, temperature_c) -> Cycle:
