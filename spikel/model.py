@@ -1,7 +1,9 @@
 # Edge-by-edge loop model
 
 import math
+from bisect import bisect_left, insort
 from dataclasses import dataclass
+from operator import itemgetter
 
 import numpy as np
 
@@ -24,6 +26,8 @@ SHORTEST_PIECE = 1e-13
 
 # a decayed pump current is set to its target once below this share of a unit
 SETTLED = 1e-9
+
+_event_time = itemgetter(0)
 
 # events that leave the filter's inputs as they are
 PASSIVE = frozenset(("ref", "fb_rise", "fb_fall", "strobe"))
@@ -49,7 +53,11 @@ def over_temperature(temperatures, values, temperature: float, name: str):
                 weight *= (temperature - tj) / (ti - tj)
         weights.append(weight)
     if isinstance(values[0], (list, tuple, np.ndarray)):
-        return np.tensordot(weights, np.asarray(values, dtype=float), axes=1)
+        # Form the product that np.tensordot(weights, table, axes=1) forms, with the same np.dot call,
+        # to avoid its argument checks. This runs at every new temperature of a ramp.
+        table = np.asarray(values, dtype=float)
+        product = np.dot(np.asarray(weights).reshape(1, -1), table.reshape(len(weights), -1))
+        return product.reshape(table.shape[1:])
     return sum(w * v for w, v in zip(weights, values))
 
 
@@ -76,13 +84,12 @@ class _Table:
                                                                self.values[1:])]
 
     def at(self, voltage: float) -> float:
-        voltages = self.voltages
-        if voltage <= voltages[0]:
+        k = bisect_left(self.voltages, voltage)
+        if k == 0:
             return self.values[0]
-        for k in range(1, len(voltages)):
-            if voltage <= voltages[k]:
-                return self.values[k - 1] + (voltage - voltages[k - 1]) * self.slopes[k - 1]
-        return self.values[-1]
+        if k == len(self.voltages):
+            return self.values[-1]
+        return self.values[k - 1] + (voltage - self.voltages[k - 1]) * self.slopes[k - 1]
 
 
 class _Segments:
@@ -95,13 +102,12 @@ class _Segments:
         self.rises = [b - a for a, b in zip(self.values, self.values[1:])]
 
     def at(self, voltage: float) -> float:
-        voltages = self.voltages
-        if voltage <= voltages[0]:
+        k = bisect_left(self.voltages, voltage)
+        if k == 0:
             return self.values[0]
-        for k in range(1, len(voltages)):
-            if voltage <= voltages[k]:
-                return self.values[k - 1] + (voltage - voltages[k - 1]) / self.widths[k - 1] * self.rises[k - 1]
-        return self.values[-1]
+        if k == len(self.voltages):
+            return self.values[-1]
+        return self.values[k - 1] + (voltage - self.voltages[k - 1]) / self.widths[k - 1] * self.rises[k - 1]
 
 
 # tuning curves
@@ -135,9 +141,7 @@ def _pchip_slopes(x: list[float], y: list[float]) -> list[float]:
 
 def _hermite(x: list[float], y: list[float], slopes: list[float], at: float) -> tuple[float, float]:
     """Value and slope of the piecewise cubic at a point inside the knots."""
-    k = 0
-    while k < len(x) - 2 and at > x[k + 1]:
-        k += 1
+    k = bisect_left(x, at, 1, len(x) - 1) - 1
     h = x[k + 1] - x[k]
     t = (at - x[k]) / h
     t2, t3 = t * t, t * t * t
@@ -170,8 +174,7 @@ class Tuning:
         if key not in self._at:
             values = over_temperature(self.temperatures, self.hertz_array, key, "tuning curve")
             slopes = over_temperature(self.temperatures, self.slopes_array, key, "tuning curve")
-            curves = [([float(v) for v in value], [float(s) for s in slope])
-                      for value, slope in zip(np.asarray(values, dtype=float), np.asarray(slopes, dtype=float))]
+            curves = [(value.tolist(), slope.tolist()) for value, slope in zip(values, slopes)]
             if len(self._at) > 4000:
                 self._at.clear()
             self._at[key] = curves
@@ -445,9 +448,14 @@ class _Stretch:
             return self.solved[1]
 
         # bracket between evaluated points, then guess with vctrl linear between them
-        below = max((point for point in self.known if point[1] < need), default=(0.0, 0.0, self.state[2]))
-        above = min((point for point in self.known if point[1] >= need), default=None)
-        low, gained_low, control_low = below
+        below = above = None
+        for point in self.known:
+            if point[1] < need:
+                if below is None or point > below:
+                    below = point
+            elif above is None or point < above:
+                above = point
+        low, gained_low, control_low = below or (0.0, 0.0, self.state[2])
         high, gained_high = above[0], above[1]
         rate = self.frequency + self.gain * (control_low - self.state[2])
         width = high - low
@@ -687,12 +695,12 @@ class Loop:
         """Frequency, its slope against vctrl and its slope in time over the next step."""
         if not (self.powered and self.ready):
             return 0.0, 0.0, 0.0
-        if not self._moving():
-            key = (self.temperature, self.tuning_key)
+        if not (self.moving and self._moving()):
             cached = self._vco_cache
-            if cached and cached[0] == key and abs(control - cached[1]) < 1e-4:
-                frequency, gain = cached[2] + cached[3] * (control - cached[1]), cached[3]
-                return frequency, gain, 0.0
+            if cached and cached[0] == self.temperature and cached[1] == self.tuning_key:
+                offset = control - cached[2]
+                if abs(offset) < 1e-4:
+                    return cached[3] + cached[4] * offset, cached[4], 0.0
         units = self._units_in(t)
         period, slope, per_unit = self.tuning.period(control, units, self.temperature)
         frequency = 1 / period
@@ -701,14 +709,11 @@ class Loop:
         if self._moving() and step > 0:
             drift = -per_unit * frequency ** 2 * (self._units_in(t + step) - units) / step
         else:
-            self._vco_cache = ((self.temperature, self.tuning_key), control, frequency, gain)
+            self._vco_cache = (self.temperature, self.tuning_key, control, frequency, gain)
         return frequency, gain, drift
 
     def _schedule(self, time: float, kind: str) -> None:
-        index = len(self.events)
-        while index > 0 and self.events[index - 1][0] > time:
-            index -= 1
-        self.events.insert(index, (time, kind))
+        insort(self.events, (time, kind), key=_event_time)
 
     # continuous part
     def _piece_inputs(self):
@@ -935,7 +940,7 @@ class Loop:
 
     def _event(self, kind: str) -> None:
         if kind == "ref":
-            if not self._detector_active():
+            if not (self.powered and self.ready and not self.cal):
                 return
             if self.up_set:
                 self.slips += 1
@@ -947,7 +952,7 @@ class Loop:
         elif kind == "fb_rise":
             self.fb_level = True
             self.rises.append(self.t)
-            if not self._detector_active():
+            if not (self.powered and self.ready and not self.cal):
                 return
             if self.down_set:
                 self.slips += 1
@@ -960,9 +965,9 @@ class Loop:
             self.fb_level = False
             self.falls.append(self.t)
         elif kind == "up_on":
-            self.up_active = self._detector_active()
+            self.up_active = self.powered and self.ready and not self.cal
         elif kind == "down_on":
-            self.down_active = self._detector_active()
+            self.down_active = self.powered and self.ready and not self.cal
         elif kind == "up_off":
             self.up_active = False
         elif kind == "down_off":
@@ -1022,9 +1027,10 @@ class Loop:
         self._schedule(STROBE, "strobe")
 
         # run the period event by event
+        events = self.events
         while True:
             self.preset_on = cal and self.powered and self.ready
-            next_time = self.events[0][0] if self.events else REF_PERIOD
+            next_time = events[0][0] if events else REF_PERIOD
             if next_time > REF_PERIOD:
                 next_time = REF_PERIOD
             if self.t < next_time:
@@ -1032,7 +1038,7 @@ class Loop:
                 continue
             if next_time >= REF_PERIOD:
                 break
-            _, kind = self.events.pop(0)
+            _, kind = events.pop(0)
             if self.stretch is not None and (kind == "strobe" or kind not in PASSIVE):
                 self._sync()
                 if kind != "strobe":
