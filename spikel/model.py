@@ -720,11 +720,12 @@ class Loop:
         entry = self._entry
         cpout = self.state[0]
         up_target = down_target = 0.0
-        if self.up_active or self.down_active:
+        up_active, down_active = self.up_active, self.down_active
+        if up_active or down_active:
             amplitude_up, amplitude_down = entry["pump"].currents(cpout)
-            if self.up_active:
+            if up_active:
                 up_target = amplitude_up * self.cp_code
-            if self.down_active:
+            if down_active:
                 down_target = amplitude_down * self.cp_code
         up, down = self.currents
         taus = (self.up_rise if up_target > up else self.up_fall,
@@ -834,12 +835,14 @@ class Loop:
 
     def _advance_stretch(self, stretch: _Stretch, until: float) -> None:
         """Move to until or the stretch's end, or stop just after a divider crossing before them."""
-        if until > stretch.end:
-            until = stretch.end
+        end = stretch.end
+        if until > end:
+            until = end
         if stretch.frequency > 0:
-            target = 2 * self.m_latched
-            if self.fall_pending and self.fall_cycles[self.m_latched] < target:
-                target = self.fall_cycles[self.m_latched]
+            m = self.m_latched
+            target = 2 * m
+            if self.fall_pending and self.fall_cycles[m] < target:
+                target = self.fall_cycles[m]
             need = target - stretch.base
             if stretch.end_gained >= need:
                 s = stretch.crossing(need)
@@ -850,16 +853,17 @@ class Loop:
                     stretch.base += self.phase - target
                     return
         self.t = until
-        if until == stretch.end:
+        if until == end:
             self._sync()
 
     def _sync(self) -> None:
         """Evaluate the open stretch at the present time."""
         stretch = self.stretch
-        if stretch.synced == self.t:
+        t = self.t
+        if stretch.synced == t:
             return
-        s = self.t - stretch.start
-        if self.t == stretch.end:
+        s = t - stretch.start
+        if t == stretch.end:
             state, currents = stretch.end_state, stretch.end_currents
             gained = stretch.end_gained
             self.stretch = None
@@ -875,7 +879,7 @@ class Loop:
             down = 0.0
         self.currents = (up, down)
         self.phase = stretch.base + gained
-        stretch.synced = self.t
+        stretch.synced = t
 
     def _commit(self, state, currents, step: float) -> None:
         self.state = state
@@ -1028,13 +1032,14 @@ class Loop:
 
         # run the period event by event
         events = self.events
+        advance = self._advance
+        self.preset_on = cal and self.powered and self.ready
         while True:
-            self.preset_on = cal and self.powered and self.ready
             next_time = events[0][0] if events else REF_PERIOD
             if next_time > REF_PERIOD:
                 next_time = REF_PERIOD
             if self.t < next_time:
-                self._advance(next_time)
+                advance(next_time)
                 continue
             if next_time >= REF_PERIOD:
                 break
@@ -1044,6 +1049,10 @@ class Loop:
                 if kind != "strobe":
                     self.stretch = None
             self._event(kind)
+
+            # the preset follows the bias, which only the ready event changes
+            if kind == "ready":
+                self.preset_on = cal and self.powered and self.ready
         if self.stretch is not None:
             self._sync()
             self.stretch = None
