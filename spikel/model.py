@@ -1,7 +1,9 @@
 # Edge-by-edge loop model
 
 import math
+from bisect import bisect_left, insort
 from dataclasses import dataclass
+from operator import itemgetter
 
 import numpy as np
 
@@ -24,6 +26,8 @@ SHORTEST_PIECE = 1e-13
 
 # a decayed pump current is set to its target once below this share of a unit
 SETTLED = 1e-9
+
+_event_time = itemgetter(0)
 
 # events that leave the filter's inputs as they are
 PASSIVE = frozenset(("ref", "fb_rise", "fb_fall", "strobe"))
@@ -49,7 +53,11 @@ def over_temperature(temperatures, values, temperature: float, name: str):
                 weight *= (temperature - tj) / (ti - tj)
         weights.append(weight)
     if isinstance(values[0], (list, tuple, np.ndarray)):
-        return np.tensordot(weights, np.asarray(values, dtype=float), axes=1)
+        # Form the product that np.tensordot(weights, table, axes=1) forms, with the same np.dot call,
+        # to avoid its argument checks. This runs at every new temperature of a ramp.
+        table = np.asarray(values, dtype=float)
+        product = np.dot(np.asarray(weights).reshape(1, -1), table.reshape(len(weights), -1))
+        return product.reshape(table.shape[1:])
     return sum(w * v for w, v in zip(weights, values))
 
 
@@ -76,13 +84,30 @@ class _Table:
                                                                self.values[1:])]
 
     def at(self, voltage: float) -> float:
-        voltages = self.voltages
-        if voltage <= voltages[0]:
+        k = bisect_left(self.voltages, voltage)
+        if k == 0:
             return self.values[0]
-        for k in range(1, len(voltages)):
-            if voltage <= voltages[k]:
-                return self.values[k - 1] + (voltage - voltages[k - 1]) * self.slopes[k - 1]
-        return self.values[-1]
+        if k == len(self.voltages):
+            return self.values[-1]
+        return self.values[k - 1] + (voltage - self.voltages[k - 1]) * self.slopes[k - 1]
+
+
+class _Segments:
+    """over_voltage with each segment's width and rise worked out once; it rounds exactly as over_voltage."""
+
+    def __init__(self, voltages, values):
+        self.voltages = [float(v) for v in voltages]
+        self.values = [float(v) for v in values]
+        self.widths = [b - a for a, b in zip(self.voltages, self.voltages[1:])]
+        self.rises = [b - a for a, b in zip(self.values, self.values[1:])]
+
+    def at(self, voltage: float) -> float:
+        k = bisect_left(self.voltages, voltage)
+        if k == 0:
+            return self.values[0]
+        if k == len(self.voltages):
+            return self.values[-1]
+        return self.values[k - 1] + (voltage - self.voltages[k - 1]) / self.widths[k - 1] * self.rises[k - 1]
 
 
 # tuning curves
@@ -116,9 +141,7 @@ def _pchip_slopes(x: list[float], y: list[float]) -> list[float]:
 
 def _hermite(x: list[float], y: list[float], slopes: list[float], at: float) -> tuple[float, float]:
     """Value and slope of the piecewise cubic at a point inside the knots."""
-    k = 0
-    while k < len(x) - 2 and at > x[k + 1]:
-        k += 1
+    k = bisect_left(x, at, 1, len(x) - 1) - 1
     h = x[k + 1] - x[k]
     t = (at - x[k]) / h
     t2, t3 = t * t, t * t * t
@@ -140,6 +163,8 @@ class Tuning:
         self.low, self.high = self.voltages[0], self.voltages[-1]
         self.hertz = parameters["tuning_hz"]
         self.slopes = [[_pchip_slopes(self.voltages, row) for row in curves] for curves in self.hertz]
+        self.hertz_array = np.asarray(self.hertz, dtype=float)
+        self.slopes_array = np.asarray(self.slopes, dtype=float)
         self.ins = [UNITS - band for band in self.bands]
         self._at = {}
 
@@ -147,10 +172,9 @@ class Tuning:
         """Each measured band's knot values and slopes at this temperature."""
         key = round(temperature, 2)
         if key not in self._at:
-            values = over_temperature(self.temperatures, self.hertz, key, "tuning curve")
-            slopes = over_temperature(self.temperatures, self.slopes, key, "tuning curve")
-            curves = [([float(v) for v in value], [float(s) for s in slope])
-                      for value, slope in zip(np.asarray(values, dtype=float), np.asarray(slopes, dtype=float))]
+            values = over_temperature(self.temperatures, self.hertz_array, key, "tuning curve")
+            slopes = over_temperature(self.temperatures, self.slopes_array, key, "tuning curve")
+            curves = [(value.tolist(), slope.tolist()) for value, slope in zip(values, slopes)]
             if len(self._at) > 4000:
                 self._at.clear()
             self._at[key] = curves
@@ -264,7 +288,8 @@ class Modes:
         self.input = [float(v) for v in self.inverse[:, 0] / network.c1]
         self.inverse_rows = [[float(v) for v in row] for row in self.inverse]
         self.rows = [[float(v) for v in row] for row in self.vectors]
-        self.terms = [(rate, *row, drive) for rate, row, drive in zip(self.rates, self.inverse_rows, self.input)]
+        self.terms = [(rate, *row, drive, *column) for rate, row, drive, column in
+                      zip(self.rates, self.inverse_rows, self.input, zip(*self.rows))]
 
 
 def propagate(modes, state, currents, targets, taus, constant, t):
@@ -279,15 +304,19 @@ def propagate(modes, state, currents, targets, taus, constant, t):
         up_tau = taus[0]
         up_decay = math.exp(-t / up_tau)
         up_rest = up_tau * (1 - up_decay)
+        up_rate = 1 / up_tau
     if cd:
         down_tau = taus[1]
         down_decay = math.exp(-t / down_tau)
         down_rest = down_tau * (1 - down_decay)
+        down_rate = 1 / down_tau
+
+    # Sum each mode into the outputs as it is found. The sums start from -0.0, which adds exactly,
+    # so that they round as the three-term sums over the modes would.
+    y1 = y2 = y3 = control_area = -0.0
 
     # each mode's response to its start, the constant and the two decaying currents
-    z = []
-    area = []
-    for rate, i1, i2, i3, drive in modes.terms:
+    for rate, i1, i2, i3, drive, r1, r2, r3 in modes.terms:
         start = i1 * x1 + i2 * x2 + i3 * x3
         x = rate * t
         if x > 1e-12 or x < -1e-12:
@@ -305,31 +334,31 @@ def propagate(modes, state, currents, targets, taus, constant, t):
         value = growth * start + pushed * p1
         total = start * p1 + pushed * p2
         if cu:
-            sum_rate = rate + 1 / up_tau
+            kick = drive * cu
+            sum_rate = rate + up_rate
             if -1e-9 < sum_rate * t < 1e-9:
-                value += drive * cu * t * growth
-                total += drive * cu * t * t / 2
+                value += kick * t * growth
+                total += kick * t * t / 2
             else:
-                value += drive * cu * (growth - up_decay) / sum_rate
-                total += drive * cu * (p1 - up_rest) / sum_rate
+                value += kick * (growth - up_decay) / sum_rate
+                total += kick * (p1 - up_rest) / sum_rate
         if cd:
-            sum_rate = rate + 1 / down_tau
+            kick = drive * cd
+            sum_rate = rate + down_rate
             if -1e-9 < sum_rate * t < 1e-9:
-                value += drive * cd * t * growth
-                total += drive * cd * t * t / 2
+                value += kick * t * growth
+                total += kick * t * t / 2
             else:
-                value += drive * cd * (growth - down_decay) / sum_rate
-                total += drive * cd * (p1 - down_rest) / sum_rate
-        z.append(value)
-        area.append(total)
+                value += kick * (growth - down_decay) / sum_rate
+                total += kick * (p1 - down_rest) / sum_rate
+        y1 += r1 * value
+        y2 += r2 * value
+        y3 += r3 * value
+        control_area += r3 * total
 
-    z1, z2, z3 = z
-    (r11, r12, r13), (r21, r22, r23), (r31, r32, r33) = modes.rows
-    new_state = [r11 * z1 + r12 * z2 + r13 * z3, r21 * z1 + r22 * z2 + r23 * z3, r31 * z1 + r32 * z2 + r33 * z3]
-    control_area = r31 * area[0] + r32 * area[1] + r33 * area[2]
     new_up = up_target + cu * up_decay if cu else up_target
     new_down = down_target - cd * down_decay if cd else down_target
-    return new_state, (new_up, new_down), control_area
+    return [y1, y2, y3], (new_up, new_down), control_area
 
 
 # pump, leakage and window
@@ -342,12 +371,15 @@ class Pump:
         self.down = [float(v) for v in over_temperature(temperatures, parameters["pump_down"], temperature,
                                                         "pump current")]
         self.vdd = vdd
+        self.up_table = _Segments(self.voltages, self.up)
+        self.down_table = _Segments(self.voltages, self.down)
+        self.top, self.bottom = self.voltages[-1], self.voltages[0]
 
     def currents(self, cpout: float) -> tuple[float, float]:
         """UP and DN current of one unit; each fades to zero at the rail it drives towards."""
-        up = over_voltage(self.voltages, self.up, cpout)
-        down = over_voltage(self.voltages, self.down, cpout)
-        top, bottom = self.voltages[-1], self.voltages[0]
+        up = self.up_table.at(cpout)
+        down = self.down_table.at(cpout)
+        top, bottom = self.top, self.bottom
         if cpout > top:
             up *= max(0.0, (self.vdd - cpout) / (self.vdd - top))
         if cpout < bottom:
@@ -416,9 +448,14 @@ class _Stretch:
             return self.solved[1]
 
         # bracket between evaluated points, then guess with vctrl linear between them
-        below = max((point for point in self.known if point[1] < need), default=(0.0, 0.0, self.state[2]))
-        above = min((point for point in self.known if point[1] >= need), default=None)
-        low, gained_low, control_low = below
+        below = above = None
+        for point in self.known:
+            if point[1] < need:
+                if below is None or point > below:
+                    below = point
+            elif above is None or point < above:
+                above = point
+        low, gained_low, control_low = below or (0.0, 0.0, self.state[2])
         high, gained_high = above[0], above[1]
         rate = self.frequency + self.gain * (control_low - self.state[2])
         width = high - low
@@ -483,6 +520,10 @@ class Loop:
             self.preset_limit = parameters["preset_current"]
         self.leakage_voltages = parameters["leakage_voltages"]
         self.vdd = parameters["vdd"]
+        self.window = "window" in parameters.parts
+        if self.window:
+            self.window_high = parameters["window_high"] + parameters["window_high_offset"]
+            self.window_low = parameters["window_low"] + parameters["window_low_offset"]
         self.tuning = Tuning(parameters)
         self.temperature = self._temperature(temperature_c)
         self._caches = {}
@@ -588,6 +629,8 @@ class Loop:
             entry = {"network": network, "modes": Modes(network), "pump": Pump(self.p, key, self.vdd),
                      "leakage": [float(v) for v in leakage], "offset": [float(v) for v in offset]}
             entry["leakage_table"] = _Table(self.leakage_voltages, entry["leakage"])
+            entry["offset_table"] = _Segments(self.leakage_voltages, entry["offset"])
+            entry["slew_time"] = network.r3 * network.c3
             if len(self._caches) > 4000:
                 self._caches.clear()
             self._caches[key] = entry
@@ -652,12 +695,12 @@ class Loop:
         """Frequency, its slope against vctrl and its slope in time over the next step."""
         if not (self.powered and self.ready):
             return 0.0, 0.0, 0.0
-        if not self._moving():
-            key = (self.temperature, self.tuning_key)
+        if not (self.moving and self._moving()):
             cached = self._vco_cache
-            if cached and cached[0] == key and abs(control - cached[1]) < 1e-4:
-                frequency, gain = cached[2] + cached[3] * (control - cached[1]), cached[3]
-                return frequency, gain, 0.0
+            if cached and cached[0] == self.temperature and cached[1] == self.tuning_key:
+                offset = control - cached[2]
+                if abs(offset) < 1e-4:
+                    return cached[3] + cached[4] * offset, cached[4], 0.0
         units = self._units_in(t)
         period, slope, per_unit = self.tuning.period(control, units, self.temperature)
         frequency = 1 / period
@@ -666,25 +709,23 @@ class Loop:
         if self._moving() and step > 0:
             drift = -per_unit * frequency ** 2 * (self._units_in(t + step) - units) / step
         else:
-            self._vco_cache = ((self.temperature, self.tuning_key), control, frequency, gain)
+            self._vco_cache = (self.temperature, self.tuning_key, control, frequency, gain)
         return frequency, gain, drift
 
     def _schedule(self, time: float, kind: str) -> None:
-        index = len(self.events)
-        while index > 0 and self.events[index - 1][0] > time:
-            index -= 1
-        self.events.insert(index, (time, kind))
+        insort(self.events, (time, kind), key=_event_time)
 
     # continuous part
     def _piece_inputs(self):
         entry = self._entry
         cpout = self.state[0]
         up_target = down_target = 0.0
-        if self.up_active or self.down_active:
+        up_active, down_active = self.up_active, self.down_active
+        if up_active or down_active:
             amplitude_up, amplitude_down = entry["pump"].currents(cpout)
-            if self.up_active:
+            if up_active:
                 up_target = amplitude_up * self.cp_code
-            if self.down_active:
+            if down_active:
                 down_target = amplitude_down * self.cp_code
         up, down = self.currents
         taus = (self.up_rise if up_target > up else self.up_fall,
@@ -786,8 +827,7 @@ class Loop:
         stretch.solved = None
 
         # vctrl slews at most (cpout - vctrl) / (R3 C3) while cpout stays within CPOUT_SWING
-        network = self._entry["network"]
-        bound = abs(stretch.gain) * (abs(self.state[0] - control) + CPOUT_SWING) / (network.r3 * network.c3)
+        bound = abs(stretch.gain) * (abs(self.state[0] - control) + CPOUT_SWING) / self._entry["slew_time"]
         stretch.unchecked = math.sqrt(2 * UNCHECKED_STEP_ERROR / bound) if bound > 0 else math.inf
         stretch.synced = self.t
         self.stretch = stretch
@@ -795,12 +835,14 @@ class Loop:
 
     def _advance_stretch(self, stretch: _Stretch, until: float) -> None:
         """Move to until or the stretch's end, or stop just after a divider crossing before them."""
-        if until > stretch.end:
-            until = stretch.end
+        end = stretch.end
+        if until > end:
+            until = end
         if stretch.frequency > 0:
-            target = 2 * self.m_latched
-            if self.fall_pending and self.fall_cycles[self.m_latched] < target:
-                target = self.fall_cycles[self.m_latched]
+            m = self.m_latched
+            target = 2 * m
+            if self.fall_pending and self.fall_cycles[m] < target:
+                target = self.fall_cycles[m]
             need = target - stretch.base
             if stretch.end_gained >= need:
                 s = stretch.crossing(need)
@@ -811,16 +853,17 @@ class Loop:
                     stretch.base += self.phase - target
                     return
         self.t = until
-        if until == stretch.end:
+        if until == end:
             self._sync()
 
     def _sync(self) -> None:
         """Evaluate the open stretch at the present time."""
         stretch = self.stretch
-        if stretch.synced == self.t:
+        t = self.t
+        if stretch.synced == t:
             return
-        s = self.t - stretch.start
-        if self.t == stretch.end:
+        s = t - stretch.start
+        if t == stretch.end:
             state, currents = stretch.end_state, stretch.end_currents
             gained = stretch.end_gained
             self.stretch = None
@@ -836,7 +879,7 @@ class Loop:
             down = 0.0
         self.currents = (up, down)
         self.phase = stretch.base + gained
-        stretch.synced = self.t
+        stretch.synced = t
 
     def _commit(self, state, currents, step: float) -> None:
         self.state = state
@@ -901,7 +944,7 @@ class Loop:
 
     def _event(self, kind: str) -> None:
         if kind == "ref":
-            if not self._detector_active():
+            if not (self.powered and self.ready and not self.cal):
                 return
             if self.up_set:
                 self.slips += 1
@@ -913,7 +956,7 @@ class Loop:
         elif kind == "fb_rise":
             self.fb_level = True
             self.rises.append(self.t)
-            if not self._detector_active():
+            if not (self.powered and self.ready and not self.cal):
                 return
             if self.down_set:
                 self.slips += 1
@@ -926,9 +969,9 @@ class Loop:
             self.fb_level = False
             self.falls.append(self.t)
         elif kind == "up_on":
-            self.up_active = self._detector_active()
+            self.up_active = self.powered and self.ready and not self.cal
         elif kind == "down_on":
-            self.down_active = self._detector_active()
+            self.down_active = self.powered and self.ready and not self.cal
         elif kind == "up_off":
             self.up_active = False
         elif kind == "down_off":
@@ -939,15 +982,13 @@ class Loop:
             self.above, self.below = self._window()
 
     def _window(self) -> tuple[bool | None, bool | None]:
-        if "window" not in self.p.parts:
+        if not self.window:
             return None, None
         if not (self.powered and self.ready):
             return False, False
         cpout = self.state[0]
-        vbuf = cpout + over_voltage(self.p["leakage_voltages"], self._cache()["offset"], cpout)
-        above = vbuf > self.p["window_high"] + self.p["window_high_offset"]
-        below = vbuf < self.p["window_low"] + self.p["window_low_offset"]
-        return bool(above), bool(below)
+        vbuf = cpout + self._entry["offset_table"].at(cpout)
+        return bool(vbuf > self.window_high), bool(vbuf < self.window_low)
 
     # one reference period
     def cycle(self, pd, cal, m, cp_code, band, band_fast, temperature_c) -> Cycle:
@@ -990,22 +1031,28 @@ class Loop:
         self._schedule(STROBE, "strobe")
 
         # run the period event by event
+        events = self.events
+        advance = self._advance
+        self.preset_on = cal and self.powered and self.ready
         while True:
-            self.preset_on = cal and self.powered and self.ready
-            next_time = self.events[0][0] if self.events else REF_PERIOD
+            next_time = events[0][0] if events else REF_PERIOD
             if next_time > REF_PERIOD:
                 next_time = REF_PERIOD
             if self.t < next_time:
-                self._advance(next_time)
+                advance(next_time)
                 continue
             if next_time >= REF_PERIOD:
                 break
-            _, kind = self.events.pop(0)
+            _, kind = events.pop(0)
             if self.stretch is not None and (kind == "strobe" or kind not in PASSIVE):
                 self._sync()
                 if kind != "strobe":
                     self.stretch = None
             self._event(kind)
+
+            # the preset follows the bias, which only the ready event changes
+            if kind == "ready":
+                self.preset_on = cal and self.powered and self.ready
         if self.stretch is not None:
             self._sync()
             self.stretch = None
