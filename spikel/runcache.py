@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STORE = ROOT / "build" / "runcache"
 FORMAT = "spikel run cache 1"
 COMPLETE = ".complete"
+DECK = "run.sp"
 SOURCE_PATH = re.compile(rb"^[ \t]*setcs[ \t]+sourcepath\b.*$", re.MULTILINE | re.IGNORECASE)
 KIT_FILE = re.compile(r"^\s*\.(?:include|lib)\s+\"?([^\s\"]+)", re.MULTILINE | re.IGNORECASE)
 
@@ -202,14 +203,17 @@ def _complete(entry: Path) -> bool:
     return (entry / COMPLETE).is_file()
 
 
-def restore(entry: Path, folder: Path) -> None:
-    """Copy a finished entry's files into the run folder."""
+def restore(entry: Path, folder: Path, keep=DECK) -> None:
+    """Copy a finished entry's files into the run folder, keeping the folder's own deck, which names
+    this run's header and netlist."""
     names = (entry / COMPLETE).read_text().splitlines()
     for name in names:
         source = entry / name
         if not source.is_file():
             raise CacheError(f"{entry} lists {name}, which is missing")
         target = folder / name
+        if name == keep and target.is_file():
+            continue
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(source, target)
 

@@ -243,3 +243,19 @@ def test_blocks_reached_through_an_included_top_level_count(store, tmp_path):
 def test_instances_name_the_last_word_before_parameters():
     text = "* a comment\nxa n1 n2 inv w=1\nXB n3\n+ n4 buffer\nr1 n1 0 1k\nx_c n5 sky130_fd_pr__nfet_01v8 l=0.15"
     assert runcache.instances(text) == {"inv", "buffer", "sky130_fd_pr__nfet_01v8"}
+
+
+def test_a_restored_run_keeps_its_own_deck(store):
+    h1, n1 = files(store / "a")
+    deck = deck_for(h1, n1)
+    includes = {str(h1): h1, str(n1): n1}
+    first = store / "first"
+    first.mkdir()
+    (first / "run.sp").write_text("deck of the first bench\n")
+    runcache.run(deck, includes, first, lambda: (first / "run.log").write_text("x = 1\n"))
+    second = store / "second"
+    second.mkdir()
+    (second / "run.sp").write_text("deck of the second bench\n")
+    assert runcache.run(deck, includes, second, lambda: None) is True
+    assert (second / "run.sp").read_text() == "deck of the second bench\n"
+    assert (second / "run.log").read_text() == "x = 1\n"
