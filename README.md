@@ -40,20 +40,19 @@ are listed with their reasons in `signoff/pending`.
 
 ### Oscillator (oscillator bench)
 
-Runs of `signoff sim signoff/spikel.toml oscillator --corner NAME` on 2026-12-21, schematic, with
-the low-noise VCO reference. "In window" is band 0 at the drift window's lower edge and band 7 at its
-upper edge. Kv and Kv/f are over the points where the loop can sit (600 to 1000 MHz, inside the
-window). Creep is the free-running frequency change from 30 ns to 1 us at the window's centre, bands
-7 and 0.
+From the clean clone's CI run of 2026-12-21 (`.ci/run`, schematic). "In window" is band 0 at the drift
+window's lower edge and band 7 at its upper edge. Kv and Kv/f are over the points where the loop can
+sit (600 to 1000 MHz, inside the window). Creep is the free-running frequency change from 30 ns to 1 us
+at the window's centre, bands 7 and 0.
 
 | Corner | Temp (°C) | Band 0 at 0.40 V (MHz) | Band 7 at 1.30 V (MHz) | Band 0 in window (MHz) | Band 7 in window (MHz) | Least overlap (%) | Creep (%) | Kv (MHz/V) | Kv/f (per V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_25C | -40 | 390.5 | 1548.6 | 407.4 | 1502.4 | 51.2 | 0.021 | 249 to 422 | 0.385 to 0.476 |
-| tt_1v80_25C | 125 | 400.2 | 1248.5 | 414.8 | 1217.3 | 64.4 | 0.012 | 226 to 365 | 0.306 to 0.445 |
-| ss_1v71_125C | -40 | 309.3 | 1343.3 | 317.2 | 1295.3 | 31.5 | 0.017 | 207 to 357 | 0.323 to 0.418 |
-| ss_1v71_125C | 125 | 327.0 | 1098.8 | 336.2 | 1062.7 | 56.6 | 0.010 | 212 to 281 | 0.251 to 0.393 |
-| ff_1v89_m40C | -40 | 483.4 | 1719.9 | 514.5 | 1694.7 | 68.2 | 0.018 | 324 to 495 | 0.443 to 0.527 |
-| ff_1v89_m40C | 125 | 499.0 | 1436.9 | 522.3 | 1420.1 | 72.0 | 0.040 | 255 to 418 | 0.369 to 0.476 |
+| tt_1v80_25C | -40 | 390.5 | 1548.7 | 407.4 | 1502.4 | 51.2 | 0.025 | 249 to 422 | 0.386 to 0.476 |
+| tt_1v80_25C | 125 | 400.2 | 1248.5 | 414.8 | 1217.4 | 64.4 | 0.012 | 225 to 365 | 0.307 to 0.444 |
+| ss_1v71_125C | -40 | 309.4 | 1343.8 | 317.2 | 1295.6 | 31.4 | 0.019 | 208 to 358 | 0.321 to 0.418 |
+| ss_1v71_125C | 125 | 327.0 | 1098.8 | 336.2 | 1062.9 | 56.6 | 0.010 | 212 to 281 | 0.251 to 0.393 |
+| ff_1v89_m40C | -40 | 483.3 | 1720.2 | 514.6 | 1694.8 | 68.2 | 0.011 | 324 to 495 | 0.435 to 0.526 |
+| ff_1v89_m40C | 125 | 499.0 | 1436.8 | 522.3 | 1420.1 | 71.9 | 0.038 | 255 to 418 | 0.370 to 0.476 |
 
 Every range, window range, overlap and creep row is met. Kv/f leaves the plan's 0.32 to 0.45 per
 volt at the slow hot and fast cold ends (see the failure note on the gain spread). The creep of one
@@ -69,16 +68,15 @@ One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schem
 
 ### Detector and pump (pump bench)
 
-Runs of `signoff sim signoff/spikel.toml pump --corner NAME --samples 20 -j 3` on 2026-12-21, on the
-extracted `pfd_cp`, each a nominal run and 20 fixed-seed mismatch samples. The overlap is the least UP
-or DN pulse at zero skew, and the dead-zone ratio is the slope of charge against skew within 10 ps of
-zero over the slope at 100 ps.
+From the clean clone's CI run of 2026-12-21, on the extracted `pfd_cp`, each a nominal run and 20
+fixed-seed mismatch samples. The overlap is the least UP or DN pulse at zero skew, and the dead-zone
+ratio is the slope of charge against skew within 10 ps of zero over the slope at 100 ps.
 
 | Corner | Offset, nominal (ps) | Largest of 20 samples (ps) | Overlap (ps) | Dead-zone ratio |
 |---|---|---|---|---|
-| tt_1v80_25C | 21.12 | 78.79 | 334.4 | 0.912 |
-| ss_1v71_125C | 23.06 | 128.6 (1 of 20 over the limit) | 442.3 | 0.940 |
-| ff_1v89_m40C | 21.24 | 52.38 | 262.8 | 0.928 |
+| tt_1v80_25C | 21.03 | 80.22 | 334.4 | 0.915 |
+| ss_1v71_125C | 22.84 | 127.2 (1 of 20 over the limit) | 442.3 | 0.947 |
+| ff_1v89_m40C | 21.24 | 51.92 | 262.9 | 0.929 |
 
 The limits are 120 ps for the offsets and 0.8 for the ratio, so `phase_offset_mismatch` is still open
 at ss (see the failure note on the extracted offset spread). The overlap is more than twice the
@@ -100,51 +98,48 @@ floorplan, the matching and the extracted figures.
 
 ### Transistor loop at N = 20 (loop bench, two runs)
 
-Runs of `signoff sim signoff/spikel.toml loop --corner NAME` on 2026-12-21, schematic, made before
-`pfd_cp` was drawn and before the VCO's low-noise reference. On today's design (extracted pump,
-low-noise reference) the loop bench has not passed yet: in the clean clone's CI run of 2026-12-21 it
-stopped at ss_1v71_125C because the control voltage drifted 0.131% during the settling run's
-lead-in (see the failure note on the lead-in drift), and at the other corners on a probe of the
-steering switches that has since been mended. The settling
-run (detector, pump, filter, bias and window comparator on transistors, the oscillator and dividers
-as stand-ins fitted at the corner) settles a 1 ns phase step and gives the settled error and the
-agreement with the model. Three ten-cycle runs with every block on transistors then start from its
+From the clean clone's CI run of 2026-12-21, with the extracted `pfd_cp` and the rest on schematics.
+The settling run (detector, pump, filter, bias and window comparator on transistors, the oscillator and
+dividers as stand-ins fitted at the corner) settles a 1 ns phase step and gives the settled error and
+the agreement with the model. Three ten-cycle runs with every block on transistors then start from its
 final state and give the output count, spur, power and the sign of the correction.
 
 | Corner | Band, preset (V) | Settled error (ps), settling run | Output (MHz), transistor run | Spur (dBc), transistor run | Power (mW), transistor run | Wrong-sign runs | Agreement with the model (%) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 5, 1.0452 | 4.5 | 1000.10 | -56.9 | 4.21 | 0 | 5.1 |
-| ss_1v71_125C | 7, 0.76423 | 6.9 | 1000.37 | -62.7 | 3.71 | 0 | 6.8 |
-| ff_1v89_m40C | 4, 0.98898 | 11.6 | 999.96 | -63.3 | 4.77 | 0 | 2.4 |
+| tt_1v80_25C | 6, 0.73671 | 8.9 | 1000.91 | -48.8 | 4.54 | 0 | 6.8 |
+| ss_1v71_125C | 7, 0.89615 | 24.3 | 1000.64 | -55.6 | 4.07 | 0 | 6.1 |
+| ff_1v89_m40C | 4, 0.98411 | 7.4 | 1000.54 | -49.7 | 5.34 | 0 | 3.3 |
 
 The limits are 200 ps, 999 to 1001 MHz, -32 dBc, 16 mW (at the typical corner), no wrong-sign run
-and 20%, so every row is met. The pump's bias lines take about 150 ns to settle after its code turns
-on, so the settling run keeps the clock in step with `fb` for seven cycles before the step. The
-ten-cycle transistor runs do not wait for it, so their ripple and spur carry that settling and lie 15
-to 20 dB above the whole loop's; the stretch row on the model's spur prediction is not met on them.
-The spur is an estimate from the ripple on `vctrl` at 50 MHz and the measured Kv, with the schematic
-pump, not a drawn one.
+and 20%, so every row is met. The spur comes from the extracted pump at every corner, and the bench
+fails if its netlist holds a schematic `pfd_cp`. The pump's bias lines take about 150 ns to settle
+after its code turns on, so the settling run keeps the clock in step with `fb` for seven cycles
+before the step. The control voltage moves by 0.037% to 0.124% in frequency over that lead-in, and
+the model starts from the voltage and phase error that the run reached at the step (see the failure
+note on the lead-in drift). The ten-cycle transistor runs do not wait for the pump's settling. Their
+output frequency rises by 0.06% to 0.11% over the eight cycles, which leaves tt within 0.09 MHz of the
+1001 MHz limit, and their ripple and spur lie 27 to 59 dB above the model's, so the stretch row on the
+model's spur prediction is not met on them (see the failure note on the pump's code turn-on).
 
 ### Loop model and logic (model bench)
 
-Runs of `signoff sim signoff/spikel.toml model --corner NAME` on 2026-12-21. The bandwidth, margin and
-spur are from the model fitted to schematic block runs at the corner, over every N, both window edges
+From the clean clone's CI run of 2026-12-21. The bandwidth, margin and spur are from the model fitted
+to the block runs at the corner (schematic blocks, extracted `pfd_cp`), over every N, both window edges
 and the centre, and -40, 25 and 125 °C. The lock and ramp figures are from the RTL of `spikel_ctrl`
 in cocotb (Verilator) closed around that model.
 
 | Corner | Bandwidth (MHz) | Least margin (deg) | Spur (dBc) | Lock from reset, worst (us) | Ramp slips, lock drops | Ramp peak error (ns) | Band steps in the ramps |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 1.40 to 3.02 | 54.0 | -83.1 | 6.58 | 0, 0 | 1.84 | 2 |
-| ss_1v71_125C | 1.13 to 2.22 | 53.8 | -81.7 | 6.86 | 0, 0 | 2.35 | 4 |
-| ff_1v89_m40C | 1.77 to 3.59 | 53.1 | -85.4 | 6.58 | 0, 0 | 1.82 | 2 |
+| tt_1v80_25C | 1.27 to 2.94 | 56.0 | -79.9 | 6.62 | 0, 0 | 2.03 | 2 |
+| ss_1v71_125C | 1.11 to 2.22 | 57.0 | -82.9 | 6.84 | 0, 0 | 2.61 | 4 |
+| ff_1v89_m40C | 1.47 to 3.95 | 53.6 | -108.7 | 6.52 | 0, 0 | 1.63 | 2 |
 
-The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns. The least bandwidth at ss is
-1.13 MHz, short of the plan's 1.2 MHz. The model's spur is the analytical
-ripple model's. It lies 2.9 to 7.2 dB below the whole transistor loop's after 1 us of settling
-(`make loop-full`, below), and 18 to 26 dB below the loop bench's ten-cycle runs, which carry the
-pump's bias settling. The ramps at each corner made
-every band step predicted for them, both ways, including the largest step in use there (6 and 7 at
-tt and ss, 5 and 6 at ff, where band 7 never locks inside the window).
+The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns. With the low-noise VCO reference
+the least margin had fallen to 49.97 deg at ff, at the least bandwidth, where the crossover sat only 1.5
+times above the filter's zero. C2 now has 13 units in place of 11 (see the failure note on the margin
+at the fast corner's least bandwidth). The least bandwidth at ss is 1.11 MHz, short of the plan's 1.2
+MHz. The model's spur is the analytical ripple model's. The ramps at each corner made every band step
+predicted for them, both ways, including the largest step in use there.
 
 ![Lock from reset](doc/plots/lock_from_reset.png)
 
@@ -154,16 +149,16 @@ The plot is `make plots` after `make model` at tt_1v80_25C (model and RTL, 2026-
 
 The model bench estimates the random jitter at 1 GHz from `.noise` of each block at the loop's
 operating point and the ring's impulse sensitivity function from a kicked transient, carried through
-the model's loop transfer functions. These are estimates, not measurements, from runs of
-`signoff sim signoff/spikel.toml model --corner NAME` on 2026-12-21 (model with schematic `.noise`).
+the model's loop transfer functions. These are estimates, not measurements, from the model bench in the clean clone's CI run of
+2026-12-21 (model with `.noise` of the schematic blocks and the extracted pump).
 The limit is 12 ps rms from 10 kHz to 25 MHz, and it is met at every corner. The stretch row's 9 ps
 is met at ff_1v89_m40C alone.
 
 | Corner | Jitter (ps) | V-to-I and references (ps) | Ring devices (ps) | Filter (ps) | Pump (ps) | Reference buffer (ps) | L at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 9.63 | 7.79 | 5.54 | 1.15 | 0.40 | 0.03 | -93.1 |
-| ss_1v71_125C | 9.62 | 7.89 | 5.35 | 1.17 | 0.47 | 0.04 | -90.9 |
-| ff_1v89_m40C | 8.35 | 6.64 | 4.97 | 0.97 | 0.29 | 0.03 | -95.4 |
+| tt_1v80_25C | 9.65 | 7.83 | 5.51 | 1.14 | 0.50 | 0.03 | -93.0 |
+| ss_1v71_125C | 9.60 | 7.91 | 5.28 | 1.15 | 0.57 | 0.04 | -91.2 |
+| ff_1v89_m40C | 8.41 | 6.70 | 4.97 | 0.96 | 0.41 | 0.03 | -94.9 |
 
 The VCO's V-to-I and reference were redesigned for low flicker noise: the base current's gate line
 is filtered, the reference diodes are long 30-finger devices at four times the old current, and the
@@ -177,12 +172,15 @@ The plot is `make plots` from the model bench's run at tt_1v80_25C (estimate, 20
 
 ### Control logic (logic bench)
 
-`signoff sim signoff/spikel.toml logic` on 2026-12-21: the Icarus reset test left no output unknown
+In the clean clone's CI run of 2026-12-21, the Icarus reset test left no output unknown
 (`unknown_outputs` 0), and the ten self-checking cases around the model fitted at tt_1v80_25C all
 passed (`failures` 0), so both rows are met. Three of the cases (`cal_cannot_succeed`,
-`end_band_beyond`, `drift_past_last_band`) hold band units of the model switched in, so that an inner
-band acts as the end band, because no fitted end band misses its target in the way the case needs at
-a legal N.
+`end_band_beyond`, `drift_past_last_band`) hold band units of the model switched in or out, so that an
+inner band acts as the end band, because no fitted end band misses its target in the way the case needs
+at a legal N. Two (`band_boundary` and `relock_off_frequency`) need the target at an exact place between
+the bands, which the low-noise reference's small temperature drift no longer gives at a legal N. They
+scale the fitted oscillator by a process shift of at most 5% (-1.0% and -0.5% in that run), as the
+document Control logic describes.
 
 ### The whole transistor loop (make loop-full)
 
@@ -218,47 +216,27 @@ low-noise one. `scripts/band_step.py` draws `doc/plots/band_step.png`.
 ### CPU time
 
 CPU minutes of each bench as it printed them, in a clean clone's `.ci/run` with an empty HOME on
-2026-12-21 (8 cores; all benches ran at once). The whole run took 180.7 CPU minutes and 27.8 minutes
-of wall time, and it ended SIGNOFF OPEN with exit 0.
+2026-12-21 (8 cores, all benches at once). The whole run took 169.9 CPU minutes and 27.7 minutes of
+wall time, and it ended SIGNOFF PASS for `pfd_cp` and SIGNOFF OPEN for `spikel`, with exit 0.
 
 | Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | Budget a corner |
 |---|---|---|---|---|
-| oscillator, -40 °C and 125 °C | 8.8 + 7.7 | 7.9 + 7.1 | 9.9 + 8.2 | 8 |
-| oscillator with shorter tuning points and KLU, `signoff sim` | 8.5 + 7.1 | 8.1 + 6.7 | 9.8 + 8.1 | 8 |
-| pump, nominal and 20 samples | 8.5 | 9.3 | 11.0 | 12 |
-| loop | 10.7 | 10.3 | 14.9 | 15 |
-| model, with its logic runs | 8.9 | 9.1 | 9.3 | 10 |
-| logic (at tt only) | 5.0 | | | 10 |
-| fault `circuit_model` (model bench) | 8.9 | 9.0 | 8.8 | |
-| fault `relock_rule` (logic bench) | 5.2 | | | |
+| oscillator, -40 °C and 125 °C | 7.5 + 6.6 | 6.7 + 6.4 | 8.2 + 6.8 | 8 |
+| pump, nominal and 20 samples | 7.4 | 8.2 | 8.3 | 12 |
+| loop | 14.8 | 13.9 | 12.6 | 15 |
+| model, with its noise and logic runs | 8.1 | 9.1 | 11.2 | 10 |
+| logic (at tt only) | 1.4 | | | 10 |
+| fault `circuit_model` (model bench) | 7.8 | 7.5 | 8.0 | |
+| fault `relock_rule` (logic bench) | 0.2 | | | |
+| `signoff/pfd_cp.toml`: pump bench, then its layout fault | 1.2 + 1.1 | 1.3 + 1.1 | 1.1 + 1.2 | |
 
-Since that run the model bench also makes the noise runs of the jitter estimate, and the VCO has its
-low-noise reference. Under `signoff sim` on 2026-12-21, with other runs on the machine, the model
-bench took 10.8, 10.1 and 9.6 CPU minutes at tt, ss and ff (noise runs 97 to 106 s), and the
-oscillator bench 9.8 + 8.5, 8.8 + 7.9 and 10.7 + 8.8 with three runs at once. In an ISF run side by
-side with the old reference, the new one cost about 10% more. The fault `circuit_model` reruns the
-noise runs at each corner too. The faults took 31.9 CPU minutes against their 40, and `make test` with the lint and the netlist check
-about 1.5. The oscillator bench is over its budget at every corner (see the failure note on the
-oscillator bench's CPU). The loop bench at ff includes the solver probing of its first transistor run.
-
-A second clean-clone `.ci/run` on 2026-12-21, with the drawn `pfd_cp`, the analog configuration and
-the low-noise reference, took 196.4 CPU minutes and 33.8 minutes of wall time and ended SIGNOFF FAIL
-(exit 1). `signoff/pfd_cp.toml` passed whole: DRC, LVS, extraction, `pump_offset` at 21.0, 22.8 and
-21.2 ps (tt, ss, ff, extracted) and its planted layout fault. In `signoff/spikel.toml` the oscillator
-bench took 16.5, 15.7 and 17.8 CPU minutes at tt, ss and ff, and the pump bench, now on the
-extraction, 13.5, 14.1 and 14.7. The loop, model and logic benches stopped early: their fit of the
-pump's timing probed the steering switches by schematic device names, which the extraction does not
-keep (mended since: the switches are found by their nets), and the loop bench at ss_1v71_125C stopped
-on the lead-in drift. With those benches and both faults running whole, CI is expected to need about
-240 CPU minutes, over the 200 it may take. This is open.
-
-After the probe was mended, `signoff sim` at tt_1v80_25C on the extracted pump and the low-noise
-reference (2026-12-21) met every row of the model and loop benches there. Model bench (model with
-schematic block runs and the extracted pump): bandwidth 1.30 to 2.95 MHz, phase margin 52.4 deg,
-jitter 9.57 ps (estimate), lock from reset 6.62 us, 10.7 CPU minutes. Loop bench (transistors,
-extracted pump): settled error 8.9 ps, 1000.95 MHz, spur -48.6 dBc, 4.54 mW, agreement 8.5%, no
-wrong-sign run, 14.8 CPU minutes. The spur prediction (stretch) missed by 29.4 dB. The ten-cycle runs
-still carry the pump's bias settling.
+DRC, LVS and extraction of `pfd_cp` took under half a minute, and `make test` with the lint and the
+netlist check about 1.5 minutes. Runs that two benches share are made once (see the document Benches,
+under Stored runs): the logic and model benches at tt shared their fit runs, the loop bench took its
+pump, filter and divider runs from the model bench's, and the pump bench in `signoff/spikel.toml` its
+nominal runs from `signoff/pfd_cp.toml`. The planted faults took the runs that their patch does not
+reach from the store. The oscillator bench is still over its budget of 8 at every corner (see the
+failure note on the oscillator bench's CPU).
 
 ## Using it
 
@@ -271,14 +249,14 @@ Two commands do everything on a fresh machine, including the Python set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (about 14 minutes of CPU). |
+| `make loop` | Runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (about 15 minutes of CPU). |
 | `make test` | Lints the logic, then runs the unit tests of the measurement code, the scripts and the logic (cocotb in Icarus). |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
 `make pump`, `make model`, `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
-lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU). `.ci/run`
+lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU, or under 2 once `make model` has stored the runs at tt). `.ci/run`
 sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Blocks
@@ -289,7 +267,7 @@ level `spice/spikel_pll.spice` only connects them.
 | Block | Function |
 |---|---|
 | `pfd_cp` | Tri-state PFD of two kit flip-flops with a reset delay, a current-steering pump of M binary-weighted 8 µA units held against a dummy branch by a rail-to-rail buffer, and the `cal` preset gate |
-| `loop_filter` | Third-order passive filter of high-resistance poly and MIM, 34 pF in all |
+| `loop_filter` | Third-order passive filter of high-resistance poly and MIM, about 24 pF in all |
 | `vco` | Complementary V-to-I with PTAT and CTAT base current, three current-starved stages, a seven-unit band bank per stage with split, slew-limited switches, and a level restorer |
 | `out_buffer` | Tapered inverter chain into 0.5 pF; its second stage clocks the prescaler |
 | `prescaler` | TSPC divide-by-2 |

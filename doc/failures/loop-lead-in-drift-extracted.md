@@ -29,7 +29,7 @@ settling run measured at the first stepped edge, not from the preset. The run re
 (`step_vctrl_v`) and its frequency against the preset's (`lead_in_shift_pct`), and fails only if the
 voltage lies outside the stand-in's measured tuning points, where the stand-in would be extrapolated.
 
-In the clean-clone CI run of 2026-12-21 (extracted pump, C2 of 13 units), the lead-in moved the
-frequency by 0.054%, 0.127% and 0.037% at tt, ss and ff, and the agreement with the model was 6.5%,
-6.4% and 3.5% against the specification's 20%. Every row of the loop bench was met at the three
-corners.
+In the last clean-clone CI run of 2026-12-21 (extracted pump, C2 of 13 units, stand-in runs on KLU),
+the lead-in moved the frequency by 0.054%, 0.124% and 0.037% at tt, ss and ff, and the agreement with
+the model was 6.8%, 6.1% and 3.3% against the specification's 20%. Every row of the loop bench was met
+at the three corners.

@@ -66,3 +66,8 @@ hand with the CI run's header and netlist, sample 1 at tt_1v80_25C read 54.0, 34
 54.1, 34.2 and 22.3 ps, in 23.1 CPU s against 28.4. Sample 8 at ss_1v71_125C read 105.9, 110.2 and
 127.2 ps against 105.9, 110.4 and 127.5 ps, in 25.8 CPU s against 28.3 (extracted). The nominal run
 keeps the wider marks for its dead-zone ratio.
+
+In the last clean-clone CI run of 2026-12-21 the bench took 7.4, 8.2 and 8.3 CPU minutes at tt, ss and
+ff for the nominal run and 20 samples, within its budget of 12. Its nominal runs came from the run
+store, because `signoff/pfd_cp.toml` had made the same decks. CI as a whole took 169.9 CPU minutes.
+This note is closed.
