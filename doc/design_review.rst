@@ -104,8 +104,9 @@ Findings on the plan
      - The ``loop`` script measures the oscillator at the preset band near the expected voltage and
        presets to N × 50 MHz within 0.1%.
      - ``loop`` (preset within 0.05%, printed)
-     - covered: ``agreement_pct`` 5.1, 6.8 and 2.4% at tt, ss and ff (loop bench, schematic, 2026-12-21),
-       and 2.2 to 9.9% against the whole transistor loop (``make loop-full``)
+     - covered: ``agreement_pct`` 6.8, 6.1 and 3.3% at tt, ss and ff (loop bench, extracted pump, last
+       clean-clone CI run of 2026-12-21), and 2.2 to 9.9% against the whole transistor loop
+       (``make loop-full``, schematic, before the drawn pump)
 
 Findings after the first loop
 -----------------------------

@@ -120,8 +120,7 @@ Results
 -------
 
 The drawn checks are from ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex``, and the pump
-figures from ``signoff sim signoff/spikel.toml pump --corner NAME --samples 20 -j 3`` at each corner, on
-2026-12-21. The pump bench runs the extracted ``pfd_cp``, loaded by the schematics of the loop filter,
+figures from the pump bench of ``signoff/spikel.toml`` in the last clean-clone CI run of 2026-12-21. The pump bench runs the extracted ``pfd_cp``, loaded by the schematics of the loop filter,
 the VCO input and the window comparator. Each corner is a nominal run and 20 fixed-seed mismatch
 samples.
 
@@ -139,9 +138,9 @@ Corner         Offset,    Worst of 20  Samples     Overlap     Dead-zone  CPU, 2
                nominal    samples      over 120    (ps)        ratio      runs
                (ps)       (ps)         ps                                 (min)
 ============== ========== ============ =========== =========== ========== ==========
-tt_1v80_25C    21.12      78.79        0           334.4       0.912      12.4
-ss_1v71_125C   23.06      128.6        1           442.3       0.940      12.8
-ff_1v89_m40C   21.24      52.38        0           262.8       0.928      12.8
+tt_1v80_25C    21.03      80.22        0           334.4       0.915      7.4
+ss_1v71_125C   22.84      127.2        1           442.3       0.947      8.2
+ff_1v89_m40C   21.24      51.92        0           262.9       0.929      8.3
 ============== ========== ============ =========== =========== ========== ==========
 
 The limits are 120 ps for the offsets and 0.8 for the dead-zone ratio, so the mismatch row still

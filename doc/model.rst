@@ -266,8 +266,8 @@ the rest. L(f) is ``S_phi / 2``.
 Figures
 ~~~~~~~
 
-These are estimates from the model bench under ``signoff sim`` at each corner on 2026-12-21 (model, with
-the schematic's ``.noise`` and the schematic ring's ISF). The limit is 12 ps, and it is met at every
+These are estimates from the model bench in the last clean-clone CI run of 2026-12-21 (model, with
+``.noise`` of the schematic blocks and the extracted pump, and the schematic ring's ISF). The limit is 12 ps, and it is met at every
 corner. The stretch row's 9 ps is met at ff_1v89_m40C alone.
 
 .. list-table::
@@ -283,33 +283,33 @@ corner. The stretch row's 9 ps is met at ff_1v89_m40C alone.
      - 7, 0.895 V, 271 MHz/V
      - 4, 0.985 V, 506 MHz/V
    * - ``jitter_ps``
-     - 9.63
-     - 9.62
-     - 8.35
+     - 9.65
+     - 9.60
+     - 8.41
    * - ``jitter_vco_control_ps``
-     - 7.79
-     - 7.89
-     - 6.64
+     - 7.83
+     - 7.91
+     - 6.70
    * - ``jitter_ring_ps``
-     - 5.54
-     - 5.35
+     - 5.51
+     - 5.28
      - 4.97
    * - ``jitter_filter_ps``
+     - 1.14
      - 1.15
-     - 1.17
-     - 0.97
+     - 0.96
    * - ``jitter_pump_ps``
-     - 0.40
-     - 0.47
-     - 0.29
+     - 0.50
+     - 0.57
+     - 0.41
    * - ``jitter_reference_ps``
      - 0.034
      - 0.039
-     - 0.028
+     - 0.027
    * - ``free_running_1mhz_dbc``, ``phase_noise_1mhz_dbc``
-     - -84.2, -93.1
-     - -88.1, -90.9
-     - -83.6, -95.4
+     - -84.2, -93.0
+     - -88.1, -91.2
+     - -83.6, -94.9
    * - ``isf_gamma_rms``, ``isf_gamma_dc``, ``isf_qmax_fc``
      - 1.98, -0.005, 87.3
      - 1.56, 0.110, 73.2

@@ -52,7 +52,7 @@ Offsets of sample 1 at the three control voltages, against the bench as it stood
 
 ## Status
 
-Open. KLU is in the bench. The figures moved by 0.3 ps of offset at most, with the same overlap and
+Closed (see the last paragraph). KLU is in the bench. The figures moved by 0.3 ps of offset at most, with the same overlap and
 dead-zone ratio, at `tt_1v80_25C` and `ss_1v71_125C` (nominal run and samples 1 and 2, `signoff sim`,
 2026-12-21). A sample then took 23 to 30 CPU s at `tt_1v80_25C` and 27 to 31 s at `ss_1v71_125C`,
 against 31 to 33 s and 34 to 49 s before, with other simulations on the machine. The figures are
