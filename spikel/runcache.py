@@ -72,14 +72,15 @@ def _lines(text: str) -> list[str]:
 
 
 def instances(text: str) -> set[str]:
-    """Names of the subcircuits that the X lines of a text instantiate."""
+    """Every word of the X lines of a text, after the instance name, that may name a subcircuit.
+
+    Nodes and parameter values are taken too, so that a line written as w = 1 cannot hide the
+    subcircuit before it; a node that happens to share a block's name only costs a stored run."""
     used = set()
     for line in _lines(text):
         words = line.split()
         if words[0][0] in "xX":
-            names = [word for word in words[1:] if "=" not in word]
-            if names:
-                used.add(names[-1].lower())
+            used |= {word.lower() for word in words[1:] if "=" not in word}
     return used
 
 
