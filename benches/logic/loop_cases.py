@@ -39,12 +39,10 @@ class HeldUnits:
 
     def __init__(self, loop, lowest: int = 0, highest: int = 7):
         self.loop = loop
-        self.lowest = lowest
-        self.highest = highest
+        self.held = {"lowest": lowest, "highest": highest}
 
     def cycle(self, pd, cal, m, cp_code, band, band_fast, temperature_c):
-        band = min(max(band, self.lowest), self.highest)
-        return self.loop.cycle(pd, cal, m, cp_code, band, band_fast, temperature_c)
+        return self.loop.cycle(pd, cal, m, cp_code, model_band(self.held, band), band_fast, temperature_c)
 
 
 def held_units(loop, held: dict):
