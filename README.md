@@ -216,21 +216,21 @@ low-noise one. `scripts/band_step.py` draws `doc/plots/band_step.png`.
 ### CPU time
 
 CPU minutes of each bench as it printed them, in the last clean clone's `.ci/run` with an empty HOME
-on 2026-12-21 (8 cores, all benches at once). The whole run took 119.3 CPU minutes and 19.5 minutes of
+on 2026-12-21 (8 cores, all benches at once). The whole run took 120.6 CPU minutes and 19.6 minutes of
 wall time, and it ended SIGNOFF PASS for `pfd_cp` and SIGNOFF OPEN for `spikel`, with exit 0. A
-clean-clone run of the same design an hour earlier, on a busier machine, gave the same figures in
+clean-clone run of the same design two hours earlier, on a busier machine, gave the same figures in
 169.9 CPU minutes and 27.7 minutes of wall time.
 
 | Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | Budget a corner |
 |---|---|---|---|---|
-| oscillator, -40 °C and 125 °C | 5.0 + 4.2 | 4.5 + 4.0 | 5.7 + 4.6 | 8 |
-| pump, nominal and 20 samples | 6.3 | 5.5 | 5.7 | 12 |
-| loop | 8.4 | 7.7 | 8.4 | 15 |
-| model, with its noise and logic runs | 6.6 | 6.7 | 8.4 | 10 |
-| logic (at tt only) | 0.4 | | | 10 |
-| fault `circuit_model` (model bench) | 6.9 | 6.7 | 7.2 | |
+| oscillator, -40 °C and 125 °C | 5.5 + 4.7 | 5.1 + 4.5 | 6.0 + 5.2 | 8 |
+| pump, nominal and 20 samples | 5.3 | 5.5 | 6.4 | 12 |
+| loop | 8.5 | 7.9 | 8.0 | 15 |
+| model, with its noise and logic runs | 6.6 | 6.6 | 8.1 | 10 |
+| logic (at tt only) | 0.2 | | | 10 |
+| fault `circuit_model` (model bench) | 6.5 | 6.4 | 6.8 | |
 | fault `relock_rule` (logic bench) | 0.1 | | | |
-| `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.7 + 0.7 | 0.7 + 0.7 | 0.7 + 0.7 | |
+| `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.9 + 0.9 | 0.9 + 0.9 | 0.9 + 0.9 | |
 
 DRC, LVS and extraction of `pfd_cp` took under half a minute, and `make test` with the lint and the
 netlist check about 1.5 minutes. Runs that two benches share are made once (see the document Benches,

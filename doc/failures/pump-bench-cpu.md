@@ -67,7 +67,7 @@ hand with the CI run's header and netlist, sample 1 at tt_1v80_25C read 54.0, 34
 127.2 ps against 105.9, 110.4 and 127.5 ps, in 25.8 CPU s against 28.3 (extracted). The nominal run
 keeps the wider marks for its dead-zone ratio.
 
-In the last clean-clone CI run of 2026-12-21 the bench took 6.3, 5.5 and 5.7 CPU minutes at tt, ss and
-ff for the nominal run and 20 samples (7.4 to 8.3 in a run an hour earlier on a busier machine),
+In the last clean-clone CI run of 2026-12-21 the bench took 5.3, 5.5 and 6.4 CPU minutes at tt, ss and
+ff for the nominal run and 20 samples (7.4 to 8.3 in a run two hours earlier on a busier machine),
 within its budget of 12. Its nominal runs came from the run store, because `signoff/pfd_cp.toml` had
 made the same decks. This note is closed.

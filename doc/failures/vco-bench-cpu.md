@@ -82,8 +82,8 @@ quarters of the bench's CPU. Within the creep row's span and with this deck's co
 creep runs set a floor of about 5.6 CPU minutes for one temperature end at `ff_1v89_m40C`, so the
 budget of 8 minutes a corner cannot be held.
 
-In the last clean-clone CI run of 2026-12-21 the six temperature ends took 5.0 and 4.2 (tt), 4.5 and
-4.0 (ss) and 5.7 and 4.6 (ff) CPU minutes, and 6.4 to 8.2 in a run an hour earlier on a busier
+In the last clean-clone CI run of 2026-12-21 the six temperature ends took 5.5 and 4.7 (tt), 5.1 and
+4.5 (ss) and 6.0 and 5.2 (ff) CPU minutes, and 6.4 to 8.2 in a run two hours earlier on a busier
 machine. The bench stays over its budget of 8 a corner, and it is the largest share of CI. CI as a
-whole took 119.3 and 169.9 CPU minutes in those two runs, inside its 200, after other benches stopped
+whole took 120.6 and 169.9 CPU minutes in those two runs, inside its 200, after other benches stopped
 repeating runs (see the document Benches, under Stored runs).
