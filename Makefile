@@ -5,8 +5,10 @@ CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+SW_CC ?= gcc
+SW_FLAGS := -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared
 
-.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
+.PHONY: venv sw test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
 
 # set up the Python environment
 venv: .venv/.installed
@@ -15,8 +17,15 @@ venv: .venv/.installed
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-# unit tests of the measurements, scripts and logic, after the lint
-test: venv lint
+# the bring-up routine as a shared library for ctypes
+# (written under a temporary name first, so that a run loading it never sees half a file)
+sw: build/libspikel_bringup.so
+build/libspikel_bringup.so: sw/spikel_bringup.c sw/spikel_bringup.h
+	mkdir -p build
+	$(SW_CC) $(SW_FLAGS) -o $@.$$$$ sw/spikel_bringup.c && mv -f $@.$$$$ $@
+
+# unit tests of the measurements, scripts, logic and bring-up routine, after the lint
+test: venv lint sw
 	$(PYTHON) -m pytest -v
 
 # Verilator and Yosys lint of spikel_ctrl
