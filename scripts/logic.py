@@ -13,7 +13,8 @@ from spikel.runs import corner_from_environment  # noqa: E402
 
 CASES = ["cal_cannot_succeed", "end_band_beyond", "band_boundary", "n_rewritten", "relock_off_frequency",
          "drift_past_last_band", "illegal_n", "soft_reset_mid_search", "band_override",
-         "lock_at_temperature_ends"]
+         "lock_at_temperature_ends", "bringup_n12", "bringup_n16", "bringup_n20", "bringup_rerun",
+         "bringup_cal_fail"]
 
 # cases that fail today and are listed, with the reason, so that they do not count in failures
 LISTED_MISSES: dict[str, str] = {}
@@ -58,6 +59,17 @@ def main() -> int:
     if unknown_cases:
         print(f"logic: no case {', '.join(unknown_cases)}", file=sys.stderr)
         return 2
+
+    # the bring-up routine, built from source
+    if any(name.startswith("bringup") for name in chosen):
+        from spikel import bringup
+        try:
+            library = bringup.build()
+        except bringup.BringupError as error:
+            print(f"logic: {error}", file=sys.stderr)
+            return 1
+        print(f"logic: built {library.relative_to(bringup.ROOT)}", flush=True)
+
     print(f"logic: {len(chosen)} cases around the model", flush=True)
     verdicts, figures = cocotb_runs.run("loop_cases", workdir / "cases", testcase=",".join(chosen),
                                         settings={"parameters": str(parameters_json)})

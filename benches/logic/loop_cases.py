@@ -1,10 +1,12 @@
 """Self-checking cases of spikel_ctrl around the model."""
 
 import cocotb
+from cocotb.task import bridge, resume
 
-from spikel import scenarios
+from spikel import bringup, scenarios
 from spikel.closed_loop import ClosedLoop
-from spikel.harness import BAND, CONFIG, CTRL, ENABLE, OVERRIDE, SOFT_RESET, START, STATES, Figures, settings
+from spikel.harness import (BAND, CONFIG, CTRL, ENABLE, OVERRIDE, SOFT_RESET, START, STATES, TRACK_EN, Figures,
+                            settings)
 from spikel.model import Loop, Parameters, Tuning
 
 LOCK_LIMIT = 2500
@@ -313,3 +315,111 @@ async def lock_at_temperature_ends(dut):
                 assert status["locked"] and not status["cal_fail"] and locked_on_target(closed, last), status
                 closed.stop()
     await case("lock_at_temperature_ends", body)
+
+
+class ApbRegisters:
+    """Register access for the C routine, each call one APB transfer on the bench."""
+
+    def __init__(self, bench):
+        self.access = resume(bench.access)
+        self.transfers = 0
+
+    def read(self, offset):
+        self.transfers += 1
+        return self.access(offset, None)
+
+    def write(self, offset, value):
+        self.transfers += 1
+        return self.access(offset, value)[1]
+
+
+async def run_bringup(closed, n: int) -> tuple[bringup.Outcome, int]:
+    """Run the C routine from its own thread on the bench's APB bus; return its outcome and the
+    reference cycles it took."""
+    library = bringup.load()
+    registers = ApbRegisters(closed.bench)
+    first = closed.cycle
+    outcome = await bridge(bringup.run)(library, registers, n)
+    cycles = closed.cycle - first
+    print(f"bringup: N = {n}: {outcome.name} (code {outcome.code}) after {outcome.polls} lock polls, "
+          f"{registers.transfers} APB transfers, {cycles} reference cycles ({cycles * 0.02:.2f} us)")
+    return outcome, cycles
+
+
+async def bringup_locks(dut, n: int):
+    parameters, tuning = setup()
+    closed = ClosedLoop(dut, Loop(parameters, 25.0), 25.0)
+    await closed.reset()
+    outcome, _ = await run_bringup(closed, n)
+    await closed.bench.cycles(100)
+    status = await closed.status()
+    control = await closed.bench.read(CTRL)
+    last = closed.trace[-1]
+    states = {STATES[s.state] for s in closed.trace}
+    print(f"bringup: N = {n} at 25 C: band {last.band}, {status}, CTRL 0x{control:x}, "
+          f"frequency error {closed.frequency_error(last) * 1e6:.0f} ppm")
+    assert outcome.code == bringup.OK, outcome
+    assert "SEARCH" in states, "no band search"
+    assert control == ENABLE | TRACK_EN, "tracking not enabled"
+    assert status["locked"] and last.m == n // 2 and locked_on_target(closed, last), status
+    closed.stop()
+
+
+@cocotb.test()
+async def bringup_n12(dut):
+    await case("bringup_n12", lambda: bringup_locks(dut, 12))
+
+
+@cocotb.test()
+async def bringup_n16(dut):
+    await case("bringup_n16", lambda: bringup_locks(dut, 16))
+
+
+@cocotb.test()
+async def bringup_n20(dut):
+    await case("bringup_n20", lambda: bringup_locks(dut, 20))
+
+
+@cocotb.test()
+async def bringup_rerun(dut):
+    async def body():
+        parameters, tuning = setup()
+        closed = ClosedLoop(dut, Loop(parameters, 25.0), 25.0)
+        await closed.reset()
+        first, _ = await run_bringup(closed, 20)
+        assert first.code == bringup.OK, first
+        await closed.bench.cycles(100)
+        assert locked_on_target(closed, closed.trace[-1])
+
+        # run again while locked, so that STATUS still shows the old lock during the soft reset
+        rerun_from = closed.cycle
+        outcome, _ = await run_bringup(closed, 12)
+        await closed.bench.cycles(100)
+        status = await closed.status()
+        last = closed.trace[-1]
+        states = [STATES[s.state] for s in closed.trace[rerun_from:]]
+        print(f"bringup_rerun: N = 12 after N = 20: band {last.band}, {status}, "
+              f"frequency error {closed.frequency_error(last) * 1e6:.0f} ppm")
+        assert outcome.code == bringup.OK, outcome
+        assert "OFF" in states and "SEARCH" in states, "no soft reset and new search"
+        assert status["locked"] and last.m == 6 and locked_on_target(closed, last), status
+        closed.stop()
+    await case("bringup_rerun", body)
+
+
+@cocotb.test()
+async def bringup_cal_fail(dut):
+    async def body():
+        parameters, tuning = setup()
+        point = scenarios.end_band_far_short(tuning, parameters["vmid"], 20, 25.0, 6)
+        print(f"bringup_cal_fail: N = 20 at 25 C, {scenarios.held_note(point.held)}: {point.note}")
+        closed = ClosedLoop(dut, held_units(Loop(parameters, 25.0), point.held), 25.0)
+        await closed.reset()
+        outcome, _ = await run_bringup(closed, 20)
+        status = await closed.status()
+        print(f"bringup_cal_fail: {status}")
+        assert outcome.code == bringup.ERROR_CAL_FAIL, outcome
+        assert status["cal_fail"] and status["state"] == "PARK", status
+        assert not any(STATES[s.state] in ("ACQUIRE", "LOCKED") for s in closed.trace)
+        closed.stop()
+    await case("bringup_cal_fail", body)
