@@ -385,8 +385,9 @@ Built
 
 ``logic`` (``scripts/logic.py``)
    The Icarus reset test of ``spikel_ctrl``, then the block runs that fit the model at the typical corner,
-   then ten self-checking cocotb cases of the logic closed around the model, each printed with its
-   verdict. It prints ``unknown_outputs`` and ``failures``. The cases and the harness are described in
+   then fifteen self-checking cocotb cases of the logic closed around the model, each printed with its
+   verdict. Five of them run the C bring-up routine, which the bench builds with ``make sw`` first. It
+   prints ``unknown_outputs`` and ``failures``. The cases and the harness are described in
    the document Control logic. The bench has ``no_corners``, because the logic is simulated at
    register-transfer level, and both rows are judged at the typical corner. Two runs under ``signoff sim``
    on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs.

@@ -158,6 +158,73 @@ cleared the band in use stays where it was and tracking resumes.
 cleared) and clears ``enable``, ``track_en`` and ``lost``. CONFIG and BAND keep their contents, so a new
 ``start`` with ``enable`` runs the same set-up again.
 
+Bring-up routine
+----------------
+
+``sw/spikel_bringup.c`` is a C11 routine that takes the IP from any state to lock at a chosen N. ``make
+sw`` builds it with gcc into ``build/libspikel_bringup.so`` (``-O2 -Wall -Wextra -Werror -std=c11 -fPIC
+-shared``). The routine reaches the registers only through a bus that you supply:
+
+.. code-block:: c
+
+   struct spikel_bus {
+       int (*read)(void *context, uint32_t offset, uint32_t *value);
+       int (*write)(void *context, uint32_t offset, uint32_t value);
+       void *context;
+   };
+
+   int spikel_bringup(const struct spikel_bus *bus, uint32_t n, uint32_t max_polls, uint32_t *polls);
+
+Each callback returns 0 after a good transfer and nonzero on a bus error (PSLVERR). ``context`` is passed
+to them unchanged. ``n`` is the value written to CONFIG, ``max_polls`` the number of STATUS reads allowed
+while waiting for lock (``SPIKEL_LOCK_POLLS`` is the value to use on a bus at full speed), and ``polls``,
+if not NULL, receives the number of those reads that were made. ``spikel_result_name`` turns a result
+into a short text for a log.
+
+The routine runs these steps:
+
+==== ====================================================================== ===========================
+Step Access                                                                 Result on failure
+==== ====================================================================== ===========================
+1    write ``soft_reset`` to CTRL                                           bus error
+2    read STATUS 32 times (``SPIKEL_RESET_POLLS``); the last read must show bus error, reset not seen
+     ``OFF`` with ``locked``, ``cal_done`` and ``cal_fail`` clear
+3    write N to CONFIG                                                      N refused
+4    read CONFIG back, which must equal N                                   bus error, N refused
+5    write ``enable``, ``start`` and ``track_en`` to CTRL                   bus error
+6    read STATUS until ``cal_fail`` or ``locked`` is set, at most           bus error, calibration
+     ``max_polls`` times                                                    failed, time-out
+==== ====================================================================== ===========================
+
+========================== ====== ===============================================================
+Result                     Value  Meaning
+========================== ====== ===============================================================
+``SPIKEL_OK``              0      ``locked`` set
+``SPIKEL_ERROR_ARGUMENT``  -1     no bus, or a callback missing
+``SPIKEL_ERROR_BUS``       -2     a callback reported a bus error, other than on the CONFIG write
+``SPIKEL_ERROR_N_REFUSED`` -3     PSLVERR on the CONFIG write, or CONFIG read back differs from N
+``SPIKEL_ERROR_RESET``     -4     STATUS did not show the soft reset
+``SPIKEL_ERROR_CAL_FAIL``  -5     ``cal_fail`` set
+``SPIKEL_ERROR_TIMEOUT``   -6     ``max_polls`` reads of STATUS without ``locked`` or ``cal_fail``
+========================== ====== ===============================================================
+
+The pump code has no register of its own, because ``cp_code`` follows the stored N, so step 3 programs
+both. Nothing is undone on an error. After a calibration failure the IP stays in ``PARK``, so you can read
+COUNT and BAND to see how far the end band missed. After a refused N it stays in ``OFF`` with the N
+that was stored before.
+
+The routine has no timer, so both waits count STATUS reads. A read takes at least two ``pclk`` cycles
+(20 ns at 100 MHz), so a count gives a least time, and a slower bus only makes the wait longer. The wait
+after the soft reset is needed because STATUS lags the ``ref`` domain. When the routine was run again on
+a locked loop with only 4 reads in that wait (30 ns each in the testbench), STATUS still showed the old
+lock, and 8 reads were enough (case ``bringup_rerun``, RTL in Icarus, 2026-12-21). The 32 reads span at
+least 640 ns. The wait also keeps the soft reset and the start apart in the crossing. If both toggles
+reach ``ref`` in one word, the soft reset takes precedence and the start is ignored.
+
+``SPIKEL_LOCK_POLLS`` is 4096 reads, at least 82 us at full bus speed. The slowest path that still ends in
+lock is a search, two failed ``ACQUIRE`` timers and a second search, about 1070 reference cycles (21 us).
+The limit covers that four times over, so a time-out means that the loop will not lock.
+
 Clock-domain crossings
 ----------------------
 
@@ -196,9 +263,9 @@ Verification
 ------------
 
 ``make lint`` runs Verilator (``--lint-only -Wall``) and a generic Yosys synthesis through ``read_slang``
-that must finish with no warning, latch or combinational loop. ``make test`` runs the lint and then the
-unit tests, which include two cocotb runs in Icarus: direct-stimulus tests of the registers and sequences
-around an idealised loop (``tests/logic/``), and the reset test.
+that must finish with no warning, latch or combinational loop. ``make test`` runs the lint, builds the
+bring-up routine and then runs the unit tests, which include two cocotb runs in Icarus: direct-stimulus
+tests of the registers and sequences around an idealised loop (``tests/logic/``), and the reset test.
 
 The testbench ``benches/logic/spikel_bench.sv`` makes ``ref`` (50 MHz) and ``pclk`` (100 MHz), and
 ``spikel/harness.py`` closes the loop around the model. At each rising edge of ``ref`` the harness reads the
@@ -254,7 +321,39 @@ Case                           Scenario                                         
 ``band_override``              a band other than the search's, written with ``override``  no ``SEARCH``, lock at that band, BAND
                                before ``start``                                           reads it back
 ``lock_at_temperature_ends``   N = 12 and 20, each at -40 and 125 C                       lock within 0.1%, no ``cal_fail``
+``bringup_n12``, ``_n16``,     the C bring-up routine from reset at N = 12, 16 or 20,     ``SPIKEL_OK``, ``locked``, a search
+``_n20``                       25 C                                                       ran, ``track_en`` set, lock within 0.1%
+``bringup_rerun``              the routine at N = 20 from reset, then at N = 12 on the    ``SPIKEL_OK`` both times, ``OFF`` and a
+                               locked loop                                                new search seen, lock within 0.1%
+``bringup_cal_fail``           the routine at N = 20 with the end band of                 ``SPIKEL_ERROR_CAL_FAIL``, ``PARK``,
+                               ``cal_cannot_succeed``                                     never ``ACQUIRE``
 ============================== ========================================================== ========================================
+
+The bring-up cases run the routine through ctypes in a thread started with ``cocotb.task.bridge``. Its
+callbacks wait for the testbench's APB transfers through ``cocotb.task.resume``, three ``pclk`` cycles
+each, while the loop around the model runs on. ``scripts/logic.py`` builds the library with ``make sw``
+before the cases and stops with exit 1 if it cannot. In the run of 2026-12-21 (``signoff sim``, RTL in
+Icarus around the model fitted at tt_1v80_25C) every bring-up case passed:
+
+======================== === ========================== ========== ============= ================ ===============
+Case                     N   Result                     Lock polls APB transfers Reference cycles Frequency error
+======================== === ========================== ========== ============= ================ ===============
+``bringup_n12``          12  ``SPIKEL_OK``              213        249           374              2 ppm
+``bringup_n16``          16  ``SPIKEL_OK``              213        249           374              2 ppm
+``bringup_n20``          20  ``SPIKEL_OK``              213        249           374              3 ppm
+``bringup_rerun``, first 20  ``SPIKEL_OK``              213        249           374
+``bringup_rerun``, again 12  ``SPIKEL_OK``              215        251           376              2 ppm
+``bringup_cal_fail``     20  ``SPIKEL_ERROR_CAL_FAIL``  138        174           261
+======================== === ========================== ========== ============= ================ ===============
+
+Reference cycles run from the routine's first access to its return, and the frequency error is the
+model's output against N x 50 MHz 100 cycles later. The lock takes the same time at every N because the
+search is a fixed 196 cycles and, at each N, the detector declared lock after its shortest 64 cycles.
+
+``tests/test_bringup.py`` runs the routine against a register file in Python, with no simulator: lock,
+a stale STATUS after the soft reset, a reset that never shows, refused N (PSLVERR and a value not read
+back), calibration failure, a time-out after exactly 0, 1 and 57 reads, a lock on the last read
+allowed, and a bus error at each kind of access.
 
 The bench's rows are ``logic_bench`` (``failures``, at most 0) and ``logic_reset`` (``unknown_outputs``, at
 most 0), judged once at the typical corner because the logic is simulated at register-transfer level.

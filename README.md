@@ -25,8 +25,9 @@ The bias block (beta multiplier with start-up, PTAT and CTAT currents, the pump'
 window ladder and the `vmid` preset buffer) feeds every block and is left out of the drawing.
 
 The analog blocks exist as schematics, and the control logic `spikel_ctrl` (sequencer, band search,
-drift tracker, lock detector and APB registers) as SystemVerilog in `rtl/`. The loop's model is fitted
-from the schematics at each corner, and the logic is simulated around it. `pfd_cp` is drawn
+drift tracker, lock detector and APB registers) as SystemVerilog in `rtl/`. A C bring-up routine in
+`sw/` (`make sw`) takes the IP from a soft reset to lock through register callbacks that you supply.
+The loop's model is fitted from the schematics at each corner, and the logic is simulated around it. `pfd_cp` is drawn
 (`make layout`), and every bench simulates its extracted netlist. The logic's flow and the datasheet
 are not built yet.
 
@@ -182,6 +183,12 @@ the bands, which the low-noise reference's small temperature drift no longer giv
 scale the fitted oscillator by a process shift of at most 5% (-1.0% and -0.5% in that run), as the
 document Control logic describes.
 
+In a `signoff sim` run of the logic bench on 2026-12-21, five more cases ran the C bring-up routine
+through ctypes against the RTL (Icarus, model fitted at tt_1v80_25C). It locked from reset at N = 12, 16
+and 20 after 213 polls of STATUS each, and after 215 at N = 12 on a loop already locked at N = 20. On
+the end band of `cal_cannot_succeed` it returned its calibration-failure code after 138 polls. The
+document Control logic describes the routine and its return codes.
+
 ### The whole transistor loop (make loop-full)
 
 `make loop-full CORNER=NAME` runs the loop of the plan's first form: every block on transistors at
@@ -242,7 +249,7 @@ failure note on the oscillator bench's CPU).
 
 ## Using it
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, Icarus Verilog, Verilator and
+You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, gcc, Icarus Verilog, Verilator and
 Yosys with `read_slang`, plus `signoff`, the
 project's sign-off tool, which judges the figures against the specification's limits. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off.
@@ -252,7 +259,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (8 to 15 minutes of CPU, with the load on the machine). |
-| `make test` | Lints the logic, then runs the unit tests of the measurement code, the scripts and the logic (cocotb in Icarus). |
+| `make test` | Lints the logic, builds the bring-up routine, then runs the unit tests of the measurement code, the scripts, the logic (cocotb in Icarus) and the routine. |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
 `make pump`, `make model`, `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
