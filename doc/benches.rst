@@ -390,7 +390,9 @@ Built
    prints ``unknown_outputs`` and ``failures``. The cases and the harness are described in
    the document Control logic. The bench has ``no_corners``, because the logic is simulated at
    register-transfer level, and both rows are judged at the typical corner. Two runs under ``signoff sim``
-   on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs.
+   on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs. With the
+   bring-up cases, a run in a fresh clone under ``signoff sim`` took 3.82 CPU minutes on 2026-12-21, and
+   a run before them 3.77, so the five cases add about 3 s.
 
 Drawn pump in the loop
 ----------------------
