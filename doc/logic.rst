@@ -215,15 +215,17 @@ that was stored before.
 
 The routine has no timer, so both waits count STATUS reads. A read takes at least two ``pclk`` cycles
 (20 ns at 100 MHz), so a count gives a least time, and a slower bus only makes the wait longer. The wait
-after the soft reset is needed because STATUS lags the ``ref`` domain. When the routine was run again on
-a locked loop with only 4 reads in that wait (30 ns each in the testbench), STATUS still showed the old
-lock, and 8 reads were enough (case ``bringup_rerun``, RTL in Icarus, 2026-12-21). The 32 reads span at
+after the soft reset is needed because STATUS lags the ``ref`` domain. When a trial build with only 4
+reads in that wait (30 ns each in the testbench) was run again on a locked loop, STATUS still showed the
+old lock, and 8 reads were enough (case ``bringup_rerun``, RTL in Icarus, 2026-12-21). The 32 reads span at
 least 640 ns. The wait also keeps the soft reset and the start apart in the crossing. If both toggles
 reach ``ref`` in one word, the soft reset takes precedence and the start is ignored.
 
-``SPIKEL_LOCK_POLLS`` is 4096 reads, at least 82 us at full bus speed. The slowest path that still ends in
-lock is a search, two failed ``ACQUIRE`` timers and a second search, about 1070 reference cycles (21 us).
-The limit covers that four times over, so a time-out means that the loop will not lock.
+``SPIKEL_LOCK_POLLS`` is 4096 reads, at least 82 us at full bus speed. A lock after one whole recovery
+round (a search, two failed ``ACQUIRE`` timers, a second search and the detector's 64 cycles) takes
+about 1070 reference cycles (21 us), and the specification's lock time from reset is 15 us. The limit
+covers the recovery round about four times over, so a time-out means that the loop has failed to lock
+after repeated recovery.
 
 Clock-domain crossings
 ----------------------
