@@ -234,6 +234,39 @@ def cycles_per_reference(reference_edges, output_edges) -> np.ndarray:
     return np.diff(position)
 
 
+# divide ratio
+
+RATIO_TOLERANCE = 0.25
+
+
+def divided_periods(input_edges, divided_edges, t_start, t_stop) -> np.ndarray:
+    """Input cycles in each period of the divided clock that starts and ends inside the window.
+
+    A divided clock with fewer than two edges in the window has no period there, which is a
+    finding, not an error. The input edges must span the window."""
+    t_start, t_stop = _pair((t_start, t_stop), "window")
+    inputs = _increasing(input_edges, "input edges", least=2)
+    divided = _increasing(divided_edges, "divided edges", least=0)
+    if inputs[0] > t_start or inputs[-1] < t_stop:
+        raise MeasureError(f"the input edges do not span the window {t_start:.6e} to {t_stop:.6e} s")
+    inside = divided[(divided >= t_start) & (divided <= t_stop)]
+    if inside.size < 2:
+        return np.empty(0)
+    return cycles_per_reference(inside, inputs)
+
+
+def wrong_ratios(periods, ratio, expected) -> int:
+    """Periods that are not `ratio` input cycles, each period short of `expected` counted as wrong too.
+
+    A wrong divider is off by at least one whole input cycle, so a period within a quarter cycle
+    of the ratio counts as right."""
+    counts = _series(periods, "periods", least=0)
+    ratio = _whole(ratio, "ratio")
+    expected = _whole(expected, "expected periods")
+    wrong = int(np.count_nonzero(np.abs(counts - ratio) > RATIO_TOLERANCE))
+    return wrong + max(0, expected - counts.size)
+
+
 # phase error
 
 def phase_errors(ref_edges, fb_edges) -> tuple[np.ndarray, np.ndarray]:
