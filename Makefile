@@ -6,7 +6,7 @@ TRANSISTORS ?=
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
+.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout
 
 # set up the Python environment
 venv: .venv/.installed
@@ -57,6 +57,10 @@ oscillator: venv
 
 pump: venv
 	$(PYTHON) scripts/pump.py --corner $(CORNER)
+
+# fb against the input clock at every modulus, 550 to 1600 MHz
+dividers: venv
+	$(PYTHON) scripts/dividers.py --corner $(CORNER)
 
 # load every block and the top level in ngspice, and solve its operating point
 check-netlists: venv

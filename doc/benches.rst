@@ -391,6 +391,59 @@ Built
    register-transfer level, and both rows are judged at the typical corner. Two runs under ``signoff sim``
    on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs.
 
+``dividers`` (``scripts/dividers.py``, ``make dividers``)
+   The output buffer, the prescaler and the counter, clocked through a kit clock buffer
+   (``clkbuf_1``, in place of the oscillator's restorer) from a source with 30 ps edges. ``clk_out``
+   drives 0.5 pF, and ``fb`` drives a detector flip-flop's clock pin, a logic input and 10 fF of route,
+   as in the loop. The modulus bits come through kit buffers and step through M = 6 to 10 in one run.
+   One run is made at each input frequency: 550, 1000 and 1600 MHz.
+
+   After each change of M the bench waits twelve input cycles and 1 ns, because the counter joins its
+   new cycle within five of its own clocks. It then waits for the next ``fb`` rising edge and counts the
+   input cycles in every ``fb`` period that ends before the next change, with both ends interpolated
+   between input edges. A period more than a quarter cycle from 2M is wrong. A wrong divider is off
+   by at least one whole cycle, so the ratio must be exact. At least one period is expected at each
+   modulus and frequency, and a missing one counts as wrong, so a stuck ``fb`` fails the row. The
+   bench fails if the input clock at the buffer's output is more than 0.1% off its set frequency.
+
+   The top input covers the band search. The search counts ``fb`` with ``cpout`` held at ``vmid``,
+   where band 7 runs at up to 1448 MHz (``ff_1v89_m40C`` at -40 C, oscillator bench, schematic,
+   clean-clone CI run of 2026-12-21). That is the fastest of the six corner and temperature points,
+   and 1600 MHz is 10% above it. A miscount there would pick the wrong band. Every corner runs the
+   same three inputs. The time step is 1/50 of an input cycle and at most 40 ps (36.4, 20 and 12.5 ps).
+
+   ======================= ======================================================================
+   Figure                  Meaning
+   ======================= ======================================================================
+   ``wrong_ratios``        ``fb`` periods that are not 2M input cycles, with missing periods
+                           (row ``divide_ratio``, at most 0)
+   ``periods_judged``      ``fb`` periods counted over the three runs
+   ``ratio_departure_max`` largest distance of a counted period from 2M, in input cycles
+   ``top_input_mhz``       the highest input frequency
+   ``cpu_seconds``         CPU time of the bench's ngspice runs
+   ======================= ======================================================================
+
+   These schematic figures are from ``signoff sim signoff/spikel.toml dividers --corner NAME`` on
+   2026-12-21, with up to eight other simulations on the machine. The faulted runs were made the same
+   way in a copy of the project with ``tests/faults/counter_feedback_stage.patch`` applied.
+
+   ============== ================ ================ ================= ================
+   Corner         Wrong, judged    Largest          Wrong, judged     CPU clean,
+                  (clean)          departure        (with the fault)  with fault (s)
+   ============== ================ ================ ================= ================
+   tt_1v80_25C    0 of 15          0.0020           4 of 16           56.1, 63.2
+   ss_1v71_125C   0 of 15          0.0014           4 of 16           52.8, 58.0
+   ff_1v89_m40C   0 of 15          0.0044           4 of 16           62.8, 60.8
+   ============== ================ ================ ================= ================
+
+   The planted fault ``counter_feedback_stage`` feeds the feedback gate's q5.m1.m3 term from ``s4``,
+   the fourth flip-flop, in place of ``q5``. Its pull-down and pull-up still mirror each other, so the
+   gate stays static CMOS, but M = 10 then has a cycle of 9 counter clocks. At every corner each
+   M = 10 period read 18.000 input cycles at all three inputs, and M = 6 to 9 read right. Only M = 10
+   sets both ``m1`` and ``m3``, so a bench at any other modulus would miss the fault. Signoff's own
+   fault check, run once on this fault alone in a scratch copy, also failed ``divide_ratio`` with 4
+   wrong periods at each corner (2026-12-21).
+
 Drawn pump in the loop
 ----------------------
 

@@ -182,6 +182,37 @@ the bands, which the low-noise reference's small temperature drift no longer giv
 scale the fitted oscillator by a process shift of at most 5% (-1.0% and -0.5% in that run), as the
 document Control logic describes.
 
+### Dividers (dividers bench)
+
+The output buffer, prescaler and counter are clocked at 550, 1000 and 1600 MHz with M stepped through
+6 to 10, loaded as in the loop, and every `fb` period must be exactly 2M input cycles. The top input is
+10% above the fastest band at `vmid`, where the band search counts `fb` (1448 MHz, band 7 at
+ff_1v89_m40C and -40 °C in the oscillator bench above). From `signoff sim` by hand on 2026-12-21
+(schematic):
+
+| Corner | Wrong periods | Periods judged | Largest departure from 2M (input cycles) |
+|---|---|---|---|
+| tt_1v80_25C | 0 | 15 | 0.0020 |
+| ss_1v71_125C | 0 | 15 | 0.0014 |
+| ff_1v89_m40C | 0 | 15 | 0.0044 |
+
+The row `divide_ratio` allows no wrong period, so it is met at every corner.
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the row
+named must then fail.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `circuit_model` | C2 of the loop filter keeps 5 of its 13 MIM units | `phase_margin` (model bench) |
+| `counter_feedback_stage` | the counter's q5.m1.m3 feedback term is fed from the fourth flip-flop, so M = 10 divides by 9 | `divide_ratio` (dividers bench) |
+| `relock_rule` | the relock rule's window condition is inverted wrongly | `logic_bench` (logic bench) |
+| `layout_leftover_trunk` | an old metal1 trunk of `qup` is left across `pfd_cp_logic` | `pump_offset` (`signoff/pfd_cp.toml`) |
+
+With `counter_feedback_stage` applied, 4 of 16 periods were wrong at each corner, every M = 10 period
+reading 18 input cycles at all three inputs (dividers bench in a patched copy, schematic, 2026-12-21).
+
 ### The whole transistor loop (make loop-full)
 
 `make loop-full CORNER=NAME` runs the loop of the plan's first form: every block on transistors at
@@ -230,9 +261,13 @@ clean-clone run of the same design two hours earlier, on a busier machine, gave 
 | logic (at tt only) | 0.2 | | | 10 |
 | fault `circuit_model` (model bench) | 6.5 | 6.4 | 6.8 | |
 | fault `relock_rule` (logic bench) | 0.1 | | | |
+| dividers, measured by hand on 2026-12-21 | 0.9 | 0.9 | 1.0 | 1.5 |
+| fault `counter_feedback_stage` (dividers bench), measured by hand on 2026-12-21 | 1.1 | 1.0 | 1.0 | |
 | `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.9 + 0.9 | 0.9 + 0.9 | 0.9 + 0.9 | |
 
-DRC, LVS and extraction of `pfd_cp` took under half a minute, and `make test` with the lint and the
+The dividers bench and its fault were not in that run. Their rows are from `signoff sim` at each corner,
+in the project and in a patched copy, with other simulations on the machine, and they are not in the
+run's total. DRC, LVS and extraction of `pfd_cp` took under half a minute, and `make test` with the lint and the
 netlist check about 1.5 minutes. Runs that two benches share are made once (see the document Benches,
 under Stored runs): the logic and model benches at tt shared their fit runs, the loop bench took its
 pump, filter and divider runs from the model bench's, and the pump bench in `signoff/spikel.toml` its
@@ -255,7 +290,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make test` | Lints the logic, then runs the unit tests of the measurement code, the scripts and the logic (cocotb in Icarus). |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
-`make pump`, `make model`, `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
+`make pump`, `make dividers`, `make model`, `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
 lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU, or under 2 once `make model` has stored the runs at tt). `.ci/run`
