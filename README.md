@@ -187,8 +187,8 @@ document Control logic describes.
 The output buffer, prescaler and counter are clocked at 550, 1000 and 1600 MHz with M stepped through
 6 to 10, loaded as in the loop, and every `fb` period must be exactly 2M input cycles. The top input is
 10% above the fastest band at `vmid`, where the band search counts `fb` (1448 MHz, band 7 at
-ff_1v89_m40C and -40 °C in the oscillator bench above). From `signoff sim` by hand on 2026-12-21
-(schematic):
+ff_1v89_m40C and -40 °C, from the oscillator runs of the table above). The figures are from
+`signoff sim` by hand on 2026-12-21 (schematic).
 
 | Corner | Wrong periods | Periods judged | Largest departure from 2M (input cycles) |
 |---|---|---|---|
@@ -207,7 +207,7 @@ named must then fail.
 |---|---|---|
 | `circuit_model` | C2 of the loop filter keeps 5 of its 13 MIM units | `phase_margin` (model bench) |
 | `counter_feedback_stage` | the counter's q5.m1.m3 feedback term is fed from the fourth flip-flop, so M = 10 divides by 9 | `divide_ratio` (dividers bench) |
-| `relock_rule` | the relock rule's window condition is inverted wrongly | `logic_bench` (logic bench) |
+| `relock_rule` | the relock rule's window condition is written with the wrong logic | `logic_bench` (logic bench) |
 | `layout_leftover_trunk` | an old metal1 trunk of `qup` is left across `pfd_cp_logic` | `pump_offset` (`signoff/pfd_cp.toml`) |
 
 With `counter_feedback_stage` applied, 4 of 16 periods were wrong at each corner, every M = 10 period
