@@ -6,7 +6,7 @@ TRANSISTORS ?=
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
+.PHONY: venv test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
 
 # set up the Python environment
 venv: .venv/.installed
@@ -26,6 +26,10 @@ lint:
 # the reset test and the cases of spikel_ctrl around the model fitted at the typical corner
 logic: venv
 	$(PYTHON) scripts/logic.py
+
+# spikel_ctrl through the OpenROAD flow for sky130hd, timed at its slow and fast corners, with its DRC
+flow: venv
+	$(PYTHON) scripts/flow.py
 
 # the loop bench at one corner: block fits, the settling run on stand-ins and three transistor runs
 loop: venv
@@ -90,8 +94,12 @@ signoff: venv
 
 # plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), the
 # model's lock from reset with the logic from the parameters of the last make model at typical, the
-# phase noise by source from that run's noise estimate, and the drawn pfd_cp in KLayout
+# phase noise by source from that run's noise estimate, the drawn pfd_cp and the routed spikel_ctrl in
+# KLayout
 plots: venv
 	$(PYTHON) scripts/plots.py
 	$(MAKE) layout
 	$(PYTHON_EXE) scripts/plot_layout.py
+	$(MAKE) flow
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/flow/results/sky130hd/spikel_ctrl/base/6_final.gds \
+		--top spikel_ctrl --out doc/plots/spikel_ctrl_layout.png --width 600 --metals
