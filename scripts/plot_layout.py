@@ -1,4 +1,4 @@
-"""Plot of the drawn pfd_cp from its GDS."""
+"""Plot of a drawn or routed block from its GDS."""
 
 import argparse
 import sys
@@ -16,6 +16,7 @@ LAYERS = [
     ((69, 20), 0xd040c0, "met2"),
     ((70, 20), 0x20b0b0, "met3"),
     ((71, 20), 0xe0a020, "met4"),
+    ((72, 20), 0x909090, "met5"),
     ((89, 44), 0x606060, "capm"),
 ]
 
@@ -23,8 +24,10 @@ LAYERS = [
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/layout/pfd_cp.gds")
+    parser.add_argument("--top", default="pfd_cp", help="top cell that the GDS must hold")
     parser.add_argument("--out", default="doc/plots/pfd_cp_layout.png")
     parser.add_argument("--width", type=int, default=1200)
+    parser.add_argument("--metals", action="store_true", help="draw met1 to met5 alone")
     args = parser.parse_args()
 
     print(f"plot_layout: reading {args.gds}")
@@ -35,10 +38,12 @@ def main():
     index = view.load_layout(args.gds, True)
     layout = view.cellview(index).layout()
     top = layout.top_cell()
-    if top is None or top.name != "pfd_cp":
-        sys.exit(f"plot_layout: top cell is not pfd_cp in {args.gds}")
+    if top is None or top.name != args.top:
+        sys.exit(f"plot_layout: top cell is not {args.top} in {args.gds}")
     view.clear_layers()
     for (layer, datatype), colour, name in LAYERS:
+        if args.metals and not name.startswith("met"):
+            continue
         props = lay.LayerProperties()
         props.source = f"{layer}/{datatype}@{index + 1}"
         props.name = name
