@@ -391,6 +391,15 @@ Built
    register-transfer level, and both rows are judged at the typical corner. Two runs under ``signoff sim``
    on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs.
 
+``flow`` (``scripts/flow.py``)
+   The kit's stock OpenROAD flow on ``spikel_ctrl`` for sky130hd, repaired and timed at its slow and fast
+   Liberty corners with a 5% derate, then the flow's KLayout DRC. It prints ``setup_slack_ns`` and
+   ``hold_slack_ns`` (least over both corners, from the flow's routed and extracted timing) and
+   ``route_violations`` (the detailed router's violations plus the DRC's). A missing or unreadable report
+   fails the bench. The bench has ``no_corners``, because the flow has its own corners, and its rows are
+   judged once at the typical corner. The document Control logic gives the clocks, the crossing
+   constraints and the results.
+
 Drawn pump in the loop
 ----------------------
 
@@ -425,9 +434,3 @@ of the project. Each of these runs is therefore made once in a CI run. A fault i
 the key of every run that reaches that circuit, so those runs are made afresh, while the others (for
 ``circuit_model``, the divider, window and pump runs of the model bench) are taken from the store. The store lives in ``build/``, so a
 clean clone starts empty. ``rm -rf build/runcache`` clears it.
-
-Not built yet
--------------
-
-``flow``
-   The kit's stock OpenROAD flow on ``spikel_ctrl`` at the slow and fast corners with a 5% derate.

@@ -173,6 +173,82 @@ Status and COUNT to ``pclk``   one 19-bit word by the same handshake, with a los
 ``above``, ``below``           already synchronous to ``ref`` (latched on its falling edge), one rising-edge register
 ============================== ==================================================================================
 
+Flow
+----
+
+``make flow`` (``scripts/flow.py``) takes ``spikel_ctrl`` through the stock OpenROAD flow for sky130hd in
+``$FLOW_HOME``, from ``read_slang`` synthesis to the routed and filled block, and then runs the flow's
+KLayout DRC on its final GDS. The configuration and constraints are in ``flow/``. The flow works in
+``build/flow`` (``$SIGNOFF_DIR`` under signoff), which the script empties first, and it runs OpenROAD on
+two threads. One run took 5.4 to 6.1 CPU minutes on 2026-12-21.
+
+The flow repairs and times two corners together: ``slow`` (``sky130_fd_sc_hd__ss_100C_1v60``) and
+``fast`` (``sky130_fd_sc_hd__ff_n40C_1v95``). The kit has no Liberty at 1.71 V and 125 C, so both corners
+lie outside the supply range of 1.71 to 1.89 V. Every cell and net delay is derated by 5%, late paths up
+and early paths down, and the repair keeps 0.1 ns of setup and hold margin. The core is sized for 40% use
+by the synthesised cells. After the flow's final report, ``flow/corner_slack.tcl`` writes each corner's
+worst slack by path group to ``6_corner_slack.rpt``. The bench takes the least setup and hold slack over
+both corners, and fails unless they agree with the flow's own ``finish__timing__setup__ws`` and
+``finish__timing__hold__ws``.
+
+=========== =========== =========== ===============================================================
+Clock       Port        Period (ns) Budgets
+=========== =========== =========== ===============================================================
+``ref``     ``ref_clk`` 20          analog controls 2 ns output delay and 20 fF, ``above`` and
+                                    ``below`` 0.5 to 3 ns after the falling edge
+``pclk``    ``pclk``    10          APB inputs 1 to 3 ns, outputs 3 ns and 10 fF
+``fb``      ``fb``      10          none
+=========== =========== =========== ===============================================================
+
+Each crossing is constrained at the first flip-flop of its receiving side, by a ``set_max_delay
+-ignore_clock_latency`` of 10 ns from the sending clock and a ``set_false_path -hold``. No other path
+between the clocks exists in the routed block. The clocks are not grouped, so a new crossing added to
+the RTL is timed as a synchronous path and shows up in the slack.
+
+=================================================== =========== ====================================================
+Endpoint                                            From        Why 10 ns holds
+=================================================== =========== ====================================================
+``u_config_sync.u_request_sync.stage``              ``pclk``    a toggle into a two-stage synchroniser
+``u_config_sync.target_word``                       ``pclk``    the word is loaded two ``ref`` periods (40 ns) or
+                                                                more after it was held
+``u_status_sync.u_acknowledge_sync.stage``          ``pclk``    a toggle into a two-stage synchroniser
+``u_status_sync.u_request_sync.stage``              ``ref``     a toggle into a two-stage synchroniser
+``u_status_sync.target_word``                       ``ref``     the word is loaded two ``pclk`` periods (20 ns) or
+                                                                more after it was held
+``u_config_sync.u_acknowledge_sync.stage``          ``ref``     a toggle into a two-stage synchroniser
+``u_fb_sense.u_gray_sync.stage``                    ``fb``      the Gray count changes one bit per ``fb`` edge, so
+                                                                its bits must arrive within one ``fb`` period
+=================================================== =========== ====================================================
+
+``rst_n`` is a false path, because it reaches only the asynchronous clears of the three reset
+synchronisers, whose release is retimed by their own two flip-flops. Inside each domain the
+synchronised reset is timed for recovery and removal.
+
+The results below are from ``make flow`` and from ``signoff sim signoff/spikel.toml flow`` on 2026-12-21,
+which gave the same figures. The slack is from the routed layout with the flow's extracted parasitics.
+
+======================================= ======================= ===========
+Figure                                  Value                   Limit
+======================================= ======================= ===========
+Setup slack, worst of slow and fast     0.757 ns (slow)         at least 0
+Hold slack, worst of slow and fast      0.121 ns (fast)         at least 0
+Route violations (router and DRC)       0                       at most 0
+Cells, taps included, fill not counted  1716 (442 taps)
+Cell area                               15,525 um^2
+Core area                               32,701 um^2
+======================================= ======================= ===========
+
+The worst setup path runs combinationally from ``pwdata`` to ``pslverr`` within one ``pclk`` period
+less the two 3 ns budgets. The worst hold check is the removal of ``fb_rst_n`` at the ``fb`` counter.
+The detailed router ended with no violation after four iterations, and the KLayout DRC found none.
+
+.. image:: plots/spikel_ctrl_layout.png
+
+The plot shows met1 to met5 of the routed block. It is drawn by ``scripts/plot_layout.py`` in
+KLayout from the flow's final GDS (``make plots``).
+
+The flow's ``make lvs`` fails as installed and is not used.
+
 Modules
 -------
 

@@ -27,8 +27,8 @@ window ladder and the `vmid` preset buffer) feeds every block and is left out of
 The analog blocks exist as schematics, and the control logic `spikel_ctrl` (sequencer, band search,
 drift tracker, lock detector and APB registers) as SystemVerilog in `rtl/`. The loop's model is fitted
 from the schematics at each corner, and the logic is simulated around it. `pfd_cp` is drawn
-(`make layout`), and every bench simulates its extracted netlist. The logic's flow and the datasheet
-are not built yet.
+(`make layout`), and every bench simulates its extracted netlist. The logic is placed and routed by the
+kit's OpenROAD flow (`make flow`). The datasheet is not built yet.
 
 ## Results
 
@@ -182,6 +182,21 @@ the bands, which the low-noise reference's small temperature drift no longer giv
 scale the fitted oscillator by a process shift of at most 5% (-1.0% and -0.5% in that run), as the
 document Control logic describes.
 
+### Control logic flow (flow bench)
+
+`make flow` takes `spikel_ctrl` through the kit's OpenROAD flow for sky130hd, repaired and timed at the
+slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a 5% derate. In `make flow`
+and `signoff sim` on 2026-12-21 (routed, with extracted parasitics) the worst setup slack was 0.757 ns
+(slow corner), the worst hold slack 0.121 ns (fast corner), and the detailed router and the flow's
+KLayout DRC left no violation, so the rows `setup_slack`, `hold_slack` and `route_clean` are met. The
+block has 1716 cells with 442 taps, 15,525 um² of cells in a 32,701 um² core, and a run took 5.4 to
+6.1 CPU minutes. The clocks and the crossing constraints are in the document Control logic.
+
+![spikel_ctrl layout](doc/plots/spikel_ctrl_layout.png)
+
+The plot shows met1 to met5, drawn by `scripts/plot_layout.py` in KLayout from the flow's final GDS
+(`make plots`).
+
 ### The whole transistor loop (make loop-full)
 
 `make loop-full CORNER=NAME` runs the loop of the plan's first form: every block on transistors at
@@ -242,8 +257,9 @@ failure note on the oscillator bench's CPU).
 
 ## Using it
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, Icarus Verilog, Verilator and
-Yosys with `read_slang`, plus `signoff`, the
+You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, Icarus Verilog, Verilator,
+Yosys with `read_slang`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and KLayout, plus
+`signoff`, the
 project's sign-off tool, which judges the figures against the specification's limits. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off.
 
@@ -255,7 +271,8 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make test` | Lints the logic, then runs the unit tests of the measurement code, the scripts and the logic (cocotb in Icarus). |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
-`make pump`, `make model`, `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
+`make pump`, `make model`, `make flow` (`spikel_ctrl` through the OpenROAD flow with its DRC, about 6
+minutes of CPU), `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
 lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU, or under 2 once `make model` has stored the runs at tt). `.ci/run`
@@ -299,7 +316,7 @@ The documents are in `doc/`:
 | Document | Contents |
 |---|---|
 | Benches | what each bench runs and prints |
-| Control logic | the logic's ports, registers, sequences and benches |
+| Control logic | the logic's ports, registers, sequences, benches and flow |
 | Design review | the review of the plan and the tests that cover each finding |
 | Layout of pfd_cp | the drawn `pfd_cp`: floorplan, matching, guard rings, checks and extracted figures |
 | Failure notes (`doc/failures/`) | design failures met, with cause and fix |
