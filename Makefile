@@ -6,7 +6,7 @@ TRANSISTORS ?=
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
+.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout characteristics
 
 # set up the Python environment
 venv: .venv/.installed
@@ -84,6 +84,10 @@ layout:
 	rm -f build/layout/pfd_cp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pfd_cp.tcl </dev/null
 	test -s build/layout/pfd_cp.gds
+
+# the clock user's figures at the three corners, one ngspice run at a time, into doc/characteristics.rst
+characteristics: venv
+	$(PYTHON) scripts/characteristics.py
 
 signoff: venv
 	signoff run signoff/spikel.toml

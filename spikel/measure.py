@@ -586,3 +586,91 @@ def charge(t, i, t_start, t_stop) -> float:
     """Signed integral of a current over the window, in coulombs."""
     times, currents = _window(t, i, t_start, t_stop)
     return float(np.trapezoid(currents, times))
+
+
+# output clock
+
+def duty_cycle(t, v, level, t_start, t_stop) -> float:
+    """Mean share of each whole period spent above level, over the periods that start and end inside
+    the window. A period runs from one rising crossing to the next."""
+    t, v = _trace(t, v)
+    t_start, t_stop = _pair((t_start, t_stop), "window")
+    rising = edges(t, v, level, "rise")
+    falling = edges(t, v, level, "fall")
+    rising = rising[(rising >= t_start) & (rising <= t_stop)]
+    if rising.size < 3:
+        raise MeasureError(f"{rising.size} rising edges in the window, at least 3 needed")
+
+    # refuse a missing pulse, which doubles one period
+    periods = np.diff(rising)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise MeasureError("the periods in the window differ by more than a quarter: a pulse is missing")
+
+    # one falling edge inside each period
+    shares = []
+    for start, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges between the rising edges at {start:.6e} and {end:.6e} s")
+        shares.append((inside[0] - start) / (end - start))
+    return float(np.mean(shares))
+
+
+def transition_times(t, v, low, high, t_start, t_stop, direction="rise") -> np.ndarray:
+    """Time from one level to the other of every edge whose mid-level crossing lies in the window.
+
+    A rising edge runs from its last low crossing to its first high crossing, a falling edge from its
+    last high crossing to its first low crossing."""
+    t, v = _trace(t, v)
+    low, high = _pair((low, high), "levels")
+    t_start, t_stop = _pair((t_start, t_stop), "window")
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    first, last = (low, high) if direction == "rise" else (high, low)
+    middle = edges(t, v, (low + high) / 2, direction)
+    middle = middle[(middle >= t_start) & (middle <= t_stop)]
+    if not middle.size:
+        raise MeasureError(f"no {direction} edge in the window")
+    starts = edges(t, v, first, direction)
+    ends = edges(t, v, last, direction)
+
+    # pair the level crossings either side of each mid crossing
+    times = []
+    for centre in middle:
+        before, after = starts[starts <= centre], ends[ends >= centre]
+        if not before.size or not after.size:
+            raise MeasureError(f"the {direction} edge at {centre:.6e} s does not cross both levels")
+        times.append(after[0] - before[-1])
+    times = np.array(times)
+    period = np.median(np.diff(middle)) if middle.size > 1 else np.inf
+    if np.any(times > period / 2):
+        raise MeasureError(f"a {direction} edge takes more than half a period between the levels")
+    return times
+
+
+def settling_time(t, v, final, tolerance, start) -> float:
+    """Time from start until v enters the band final +- tolerance for good, interpolated."""
+    t, v = _trace(t, v)
+    final = _number(final, "final")
+    tolerance = _positive(tolerance, "tolerance")
+    start = _number(start, "start")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:.6e} s lies outside the data ({t[0]:.6e} to {t[-1]:.6e} s)")
+    distance = np.abs(v - final) - tolerance
+    if distance[-1] > 0:
+        raise MeasureError(f"the trace ends {distance[-1] + tolerance:.3e} from {final}, outside the tolerance")
+
+    # last sample outside the band, then the crossing after it
+    outside = np.flatnonzero(distance > 0)
+    if not outside.size or t[outside[-1]] < start:
+        return 0.0
+    index = outside[-1]
+    share = distance[index] / (distance[index] - distance[index + 1])
+    return float(max(t[index] + share * (t[index + 1] - t[index]), start) - start)
+
+
+def frequency_error_ppm(edge_times, ratio, target) -> float:
+    """Mean frequency of the edges times ratio, against target, in parts per million."""
+    ratio = _positive(ratio, "ratio")
+    target = _positive(target, "target")
+    return float((frequency(edge_times) * ratio / target - 1) * 1e6)

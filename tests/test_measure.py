@@ -13,9 +13,11 @@ from spikel.measure import (
     deadzone_ratio,
     creep_pct,
     delay_from_latest,
+    duty_cycle,
     edges,
     fitted_frequency,
     frequency,
+    frequency_error_ppm,
     gain_extremes,
     hold_window,
     switch_point,
@@ -31,8 +33,10 @@ from spikel.measure import (
     rise_time,
     ripple_fundamental,
     settled_error,
+    settling_time,
     spur_dbc,
     step_agreement,
+    transition_times,
     voltage_for,
     worst,
     wrong_corrections,
@@ -832,3 +836,103 @@ def test_mean_value_refuses_a_window_outside_the_data():
     t = np.array([0, 1, 3, 10]) * NS
     with pytest.raises(MeasureError):
         mean_value(t, np.ones(4), 5 * NS, 12 * NS)
+
+
+# output clock
+
+def clock(period, cycles, high_share, rise, fall, delay=0.3 * NS, vdd=1.8):
+    """Trapezoid clock starting low, each edge a linear ramp of its own length."""
+    times, values = [0.0], [0.0]
+    for k in range(cycles):
+        start = delay + k * period
+        down = start + high_share * period
+        times += [start, start + rise, down, down + fall]
+        values += [0.0, vdd, vdd, 0.0]
+    return np.array(times), np.array(values)
+
+
+def test_duty_cycle_of_a_thirty_percent_clock():
+    print("30% clock at 1 GHz, equal edges")
+    t, v = clock(1 * NS, 12, 0.30, 50 * PS, 50 * PS)
+    assert duty_cycle(t, v, 0.9, 1 * NS, 11 * NS) == pytest.approx(0.30, abs=1e-9)
+
+
+def test_duty_cycle_counts_the_slower_edge():
+    print("a slow fall lengthens the high time at mid-supply")
+    t, v = clock(1 * NS, 12, 0.50, 40 * PS, 200 * PS)
+    assert duty_cycle(t, v, 0.9, 1 * NS, 11 * NS) == pytest.approx(0.50 + 80 / 1000, abs=1e-9)
+
+
+def test_duty_cycle_refuses_a_missing_edge_and_a_short_window():
+    t, v = clock(1 * NS, 12, 0.40, 50 * PS, 50 * PS)
+    missing = v.copy()
+    missing[(t >= 5.2 * NS) & (t <= 6.0 * NS)] = 0.0
+    with pytest.raises(MeasureError):
+        duty_cycle(t, missing, 0.9, 1 * NS, 11 * NS)
+    stuck = v.copy()
+    stuck[(t > 5.6 * NS) & (t < 6.6 * NS)] = 1.8
+    with pytest.raises(MeasureError):
+        duty_cycle(t, stuck, 0.9, 1 * NS, 11 * NS)
+    with pytest.raises(MeasureError):
+        duty_cycle(t, v, 0.9, 1 * NS, 2.5 * NS)
+    with pytest.raises(MeasureError):
+        duty_cycle(t, v, 0.9, 11 * NS, 1 * NS)
+
+
+def test_transition_times_of_unequal_edges():
+    print("20 to 80% of a 100 ps rise and a 250 ps fall")
+    t, v = clock(1.6 * NS, 8, 0.5, 100 * PS, 250 * PS)
+    rises = transition_times(t, v, 0.36, 1.44, 1 * NS, 12 * NS, "rise")
+    falls = transition_times(t, v, 0.36, 1.44, 1 * NS, 12 * NS, "fall")
+    assert rises == pytest.approx(np.full(rises.size, 60 * PS))
+    assert falls == pytest.approx(np.full(falls.size, 150 * PS))
+    assert rises.size == 7 and falls.size == 7
+
+
+def test_transition_times_refuse_bad_input():
+    t, v = clock(1 * NS, 8, 0.5, 100 * PS, 100 * PS)
+    with pytest.raises(MeasureError):
+        transition_times(t, v, 1.44, 0.36, 1 * NS, 7 * NS)
+    with pytest.raises(MeasureError):
+        transition_times(t, v, 0.36, 1.44, 1 * NS, 7 * NS, "up")
+    with pytest.raises(MeasureError):
+        transition_times(t, 0.9 * np.ones_like(v), 0.36, 1.44, 1 * NS, 7 * NS)
+    with pytest.raises(MeasureError):
+        transition_times(t, v * 0.7, 0.36, 1.44, 1 * NS, 7 * NS)
+
+
+def test_settling_time_of_an_exponential():
+    print("1 V step with a 100 ns time constant, 1% band, from 200 ns")
+    t = np.linspace(0, 2e-6, 20001)
+    v = np.where(t < 200e-9, 0.0, 1 - np.exp(-(t - 200e-9) / 100e-9))
+    assert settling_time(t, v, 1.0, 0.01, 200e-9) == pytest.approx(100e-9 * math.log(100), rel=1e-3)
+
+
+def test_settling_time_takes_the_last_excursion():
+    t = np.array([0, 1, 2, 3, 4, 5, 6]) * 1e-6
+    v = np.array([0, 1, 1, 0.5, 1, 1, 1])
+    assert settling_time(t, v, 1.0, 0.1, 0.0) == pytest.approx(3.8e-6)
+    assert settling_time(t, np.ones_like(v), 1.0, 0.1, 1e-6) == 0.0
+
+
+def test_settling_time_refuses_a_trace_that_never_settles():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        settling_time(t, t * 1e6, 0.5, 0.01, 0.0)
+    with pytest.raises(MeasureError):
+        settling_time(t, np.ones_like(t), 1.0, 0.01, 2e-6)
+    with pytest.raises(MeasureError):
+        settling_time(t, np.ones_like(t), 1.0, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        settling_time(t, np.full_like(t, np.nan), 1.0, 0.01, 0.0)
+
+
+def test_frequency_error_of_a_divided_clock():
+    print("fb at 50 MHz plus 100 ppm, divided by 20")
+    fb = np.arange(200) / (50e6 * (1 + 100e-6))
+    assert frequency_error_ppm(fb, 20, 1e9) == pytest.approx(100, abs=1e-6)
+    assert frequency_error_ppm(fb, 10, 1e9) == pytest.approx(-499950, rel=1e-6)
+    with pytest.raises(MeasureError):
+        frequency_error_ppm(fb[:2], 20, 1e9)
+    with pytest.raises(MeasureError):
+        frequency_error_ppm(fb[::-1], 20, 1e9)

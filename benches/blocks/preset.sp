@@ -33,7 +33,10 @@ xwindow vdd 0 refw vbuf vwin_hi vwin_lo above below window_comparator
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1n 3u uic
+wrdata preset.txt v(pd) v(vmid) v(cpout) v(xfilter.zero) v(vctrl)
 let cpout_error = abs(v(cpout) - v(vmid))
 let zero_error = abs(v(xfilter.zero) - v(vmid))
 meas tran cpout_settled when cpout_error=0.01 fall=last
