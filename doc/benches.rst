@@ -402,20 +402,25 @@ Built
    =====================  ==============================================================================
    clock runs             The oscillator deck with its output buffer, 0.5 pF on ``clk_out`` and the
                           prescaler, at the band whose fitted control voltage for 600 MHz (then 1 GHz)
-                          lies nearest the window's centre. 40 ns with a 2 ps step cap. Over 15 to 40 ns:
+                          lies nearest the window's centre. 41 ns with a 2 ps step cap. Over 15 to 40 ns:
                           the frequency, the duty cycle at VDD/2 and the mean 20% to 80% rise and fall
                           times, from VDD. A run more than 3% off its target is rerun once with the
                           control voltage moved along the fitted gain.
    power-down run         The whole ``spikel_pll`` with ``pd`` high, N = 20 codes and band 4, and the
                           reference's first edge at 10 ns. The mean supply current over 2 to 9 ns (the
                           reference stopped) and over 30 to 70 ns (two reference cycles). Also run at
-                          tt_1v80_125C and ff_1v89_125C, because leakage is worst hot.
+                          tt_1v80_125C and ff_1v89_125C, because leakage is worst hot. An operating
+                          point from ngspice's transient ramp is accepted and named in the run's label,
+                          and the figure fails unless the static current holds within 1% over its
+                          window.
    preset run             ``benches/blocks/preset.sp``. From ``pd`` falling, the time until ``vmid`` stays
                           within 1% of its final value, and until ``cpout`` and C2 (``xfilter.zero``)
                           stay within 10 mV of ``vmid``.
    lock from reset        The model bench's lock runs (RTL in Icarus around the fitted model) at N = 12
-                          and 20, at -40 and 125 C. The start-up time is the lock time, plus the time by
-                          which the preset run settles after the sequencer's 1 us in BIAS, if it does.
+                          and 20, at -40 and 125 C. The start-up time runs from the cycle on which the
+                          sequencer enters BIAS (``pd`` falls) to the lock flag. The model carries the
+                          fitted preset, so the preset run adds to it only where it settles after ``cal``
+                          is released at the end of SEARCH.
    locked stretches       The fitted model alone at N = 12 and 20 at the corner's temperature, started at
                           the search's band with a 1 ns phase error, settled for 1000 reference cycles,
                           then run for 50 000. The mean output frequency is N times the mean rate of

@@ -30,7 +30,8 @@ REF_HZ = 50e6
 # output clock runs
 CLOCK_TARGETS = (600e6, 1000e6)
 CLOCK_BANDS = range(8)
-CLOCK_STOP = 40e-9
+# the run ends 1 ns after the window so that an edge at its end is whole
+CLOCK_STOP = 41e-9
 CLOCK_WINDOW = (15e-9, 40e-9)
 CLOCK_STEP = 2e-12
 CLOCK_TOLERANCE = 0.03
@@ -45,6 +46,7 @@ PD_STATIC = (2e-9, 9e-9)
 PD_CLOCKED = (30e-9, 70e-9)
 PD_BAND = 4
 PD_MODULUS = 10
+PD_STEADY = 0.01
 
 # preset run
 PRESET_DECK = ROOT / "benches" / "blocks" / "preset.sp"
@@ -60,8 +62,8 @@ ACCURACY_CYCLES = 50000
 START_ERROR = 1e-9
 
 
-# quoted, not run here
-LOOP_NOTE = [
+# quoted from other runs and from the failure notes
+NOTES = [
     "Frequency on transistors",
     "------------------------",
     "",
@@ -72,6 +74,16 @@ LOOP_NOTE = [
     "above 1 GHz. Those runs start in lock but do not wait for the pump's bias lines to settle after its code",
     "turns on, and their output frequency is still rising by 0.06% to 0.11% over the eight cycles, so they show",
     "the count and the sign of the correction, not the locked accuracy.",
+    "",
+    "Power-down",
+    "----------",
+    "",
+    "With ``pd`` high the ring stops, and the TSPC prescaler and counter keep dynamic nodes that only leakage",
+    "holds. At the fast corner these nodes can rest part way between the rails, so the static current there",
+    "depends on the state in which the dividers stopped, and the figure above is one such state, not a bound",
+    "(see the failure note on the dividers' current in power-down). The reference is not gated by ``pd``, so",
+    "the window comparator's strobe and the detector's flip-flops draw the difference between the two",
+    "power-down rows for as long as the reference runs.",
     "",
 ]
 
@@ -111,11 +123,13 @@ class Results:
     def add(self, key: str, figure: Figure):
         self.items[key].figures.append(figure)
         if figure.failure is not None:
-            self.failures.append(f"{self.items[key].name}, {figure.corner}, {figure.condition}: {figure.failure}")
+            failure = f"{self.items[key].name}, {figure.corner}" + (f", {figure.condition}" if figure.condition else "")
+            self.failures.append(f"{failure}: {figure.failure}")
+            print(f"  failed: {self.failures[-1]}", flush=True)
         else:
             value = format_value(figure.value, self.items[key].digits)
-            print(f"  {self.items[key].name} at {figure.corner} {figure.condition}: {value} {self.items[key].unit}",
-                  flush=True)
+            at = " ".join(part for part in (figure.corner, figure.condition) if part)
+            print(f"  {self.items[key].name} at {at}: {value} {self.items[key].unit}", flush=True)
 
     def fail(self, keys, corner: str, run: str, kind: str, condition: str, reason: str):
         for key in keys:
@@ -143,6 +157,16 @@ def summary(figures: list[Figure], typical: str = TYPICAL) -> tuple[Figure | Non
 def pump_kind() -> str:
     """Kind of a run that holds pfd_cp, which is simulated from its extraction once that exists."""
     return "extracted pfd_cp" if (ROOT / "build" / "extracted" / "pfd_cp.spice").is_file() else "schematic"
+
+
+def simulate(corner, name: str, body: str, **options) -> Path:
+    """run_deck, with the CPU time of its ngspice runs printed."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder = run_deck(corner, name, body, **options)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"  {name}: {spent:.1f} s of CPU", flush=True)
+    return folder
 
 
 # output clock
@@ -177,7 +201,7 @@ def clock_body(band: int, control: float) -> str:
 
 
 def clock_figures(corner, band: int, control: float, name: str) -> dict[str, float]:
-    folder = run_deck(corner, name, clock_body(band, control), first=SOLVERS[1])
+    folder = simulate(corner, name, clock_body(band, control), first=SOLVERS[1])
     waves = measure.read_wrdata(folder / "clock.txt")
     t, v = waves["time"], waves["v(clk_out)"]
     low, high = LOW_SHARE * corner.vdd, HIGH_SHARE * corner.vdd
@@ -260,23 +284,30 @@ def power_down_body() -> str:
 def power_down(results: Results, corner, label: str):
     """Mean supply current with pd high, before the first reference edge and over two reference cycles."""
     keys = ("pd_static", "pd_clocked")
+    run = "power-down run"
     try:
-        folder = run_deck(corner, "power_down", power_down_body())
-        log = (folder / "run.log").read_text()
-        if "Transient op started" in log:
-            raise RunError("the operating point fell back to a transient, so the run does not start settled")
+        folder = simulate(corner, "power_down", power_down_body())
+
+        # With pd high the TSPC dividers hold dynamic nodes, so the operating point may need
+        # ngspice's transient ramp. Its result stands, because it must hold steady over the static window.
+        if "Transient op finished successfully" in (folder / "run.log").read_text():
+            run = "power-down run, operating point by transient ramp"
         waves = measure.read_wrdata(folder / "supply.txt")
         t, current = waves["time"], -waves["i(vdd)"]
         first = measure.edges(t, waves["v(ref)"], corner.vdd / 2, "rise")
         if not first.size or first[0] < PD_STATIC[1]:
             raise measure.MeasureError("a reference edge falls inside the static window")
+        middle = sum(PD_STATIC) / 2
+        halves = [measure.mean_value(t, current, *window) for window in ((PD_STATIC[0], middle), (middle, PD_STATIC[1]))]
+        if abs(halves[1] - halves[0]) > PD_STEADY * max(abs(value) for value in halves):
+            raise measure.MeasureError(f"the static current moves from {halves[0]:.4e} to {halves[1]:.4e} A")
         static = measure.mean_value(t, current, *PD_STATIC)
         clocked = measure.mean_value(t, current, *PD_CLOCKED)
     except (RunError, measure.MeasureError) as error:
-        results.fail(keys, label, "power-down run", pump_kind(), "", str(error))
+        results.fail(keys, label, run, pump_kind(), "", str(error))
         return
-    results.add("pd_static", Figure(static * 1e6, label, "power-down run", pump_kind()))
-    results.add("pd_clocked", Figure(clocked * 1e6, label, "power-down run", pump_kind()))
+    results.add("pd_static", Figure(static * 1e6, label, run, pump_kind()))
+    results.add("pd_clocked", Figure(clocked * 1e6, label, run, pump_kind()))
 
 
 # start-up
@@ -291,7 +322,7 @@ def preset(results: Results, corner) -> float | None:
     """Time from pd falling until vmid, cpout and C2 (xfilter.zero) have settled; None when it failed."""
     keys = ("vmid_settle", "preset_settle")
     try:
-        folder = run_deck(corner, "preset", preset_body())
+        folder = simulate(corner, "preset", preset_body())
         waves = measure.read_wrdata(folder / "preset.txt")
         t = waves["time"]
         released = measure.edges(t, waves["v(pd)"], corner.vdd / 2, "fall")
@@ -493,7 +524,7 @@ def document(results: Results, date: str, cpu_minutes: float, corners: list[str]
             value = "failed" if figure.failure is not None else format_value(figure.value, item.digits)
             rows.append([figure.corner, figure.condition or "-", value, figure.kind, figure.run])
         lines += table(["Corner", "Condition", "Value", "Kind", "Run"], rows)
-    lines += LOOP_NOTE
+    lines += NOTES
     return "\n".join(lines).rstrip() + "\n"
 
 
