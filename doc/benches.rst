@@ -428,7 +428,9 @@ Built
    =====================  ==============================================================================
 
    A run that crashes or a measurement that fails is listed at the head of the document and shown as
-   missing in its table, and the script then exits non-zero.
+   missing in its table, and the script then exits non-zero. The run of 2026-12-21 from an empty run
+   store took 19.0 CPU minutes (6.4 at tt, 6.0 at ss and 6.6 at ff), of which the fits took 3.5 to 3.7
+   a corner.
 
 Drawn pump in the loop
 ----------------------

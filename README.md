@@ -255,7 +255,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make test` | Lints the logic, then runs the unit tests of the measurement code, the scripts and the logic (cocotb in Icarus). |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
-`make pump`, `make model`, `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make characteristics` (the clock user's figures at the three corners, written to the document Electrical characteristics), `make block BLOCK=vco`, `make behavioural` (the loop on
+`make pump`, `make model`, `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make characteristics` (the clock user's figures at the three corners, written to the document Electrical characteristics, about 19 minutes of CPU), `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
 lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU, or under 2 once `make model` has stored the runs at tt). `.ci/run`
