@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 SW_CC ?= gcc
 SW_FLAGS := -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared
 
-.PHONY: venv sw test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout
+.PHONY: venv sw test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout characteristics
 
 # set up the Python environment
 venv: .venv/.installed
@@ -101,6 +101,10 @@ layout:
 	rm -f build/layout/pfd_cp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pfd_cp.tcl </dev/null
 	test -s build/layout/pfd_cp.gds
+
+# the clock user's figures at the three corners, one ngspice run at a time, into doc/characteristics.rst
+characteristics: venv
+	$(PYTHON) scripts/characteristics.py
 
 signoff: venv
 	signoff run signoff/spikel.toml
