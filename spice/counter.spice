@@ -1,5 +1,5 @@
 * Divide-by-M feedback counter
-.subckt counter vdd vss clk m0 m1 m2 m3 fb
+.subckt counter vdd vss clk m0 m1 m2 m3 pd fb
 
 * buffer the clock into five flip-flops (about 25 fF of clock gates)
 * n 0.42 / p 0.84 keeps the prescaler load near the old clkbuf_2 input (about 2 fF)
@@ -12,11 +12,11 @@ Xckp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5
 * shift the state q1..q5 along five inverting flip-flops
 * Every stage inverts, so the stored nodes alternate: s1 = not q1, s2 = q2, s3 = not q3,
 * s4 = q4, s5 = not q5.
-Xff1 vdd vss ck d1 s1 counter_tspc
-Xff2 vdd vss ck s1 s2 counter_tspc
-Xff3 vdd vss ck s2 s3 counter_tspc
-Xff4 vdd vss ck s3 s4 counter_tspc
-Xff5 vdd vss ck s4 s5 counter_tspc
+Xff1 vdd vss ck d1 pd s1 counter_tspc
+Xff2 vdd vss ck s1 pd s2 counter_tspc
+Xff3 vdd vss ck s2 pd s3 counter_tspc
+Xff4 vdd vss ck s3 pd s4 counter_tspc
+Xff5 vdd vss ck s4 pd s5 counter_tspc
 
 * restore q3 and q5 for the feedback gate
 * minimum inverter, two gate pairs of load (tables/inverter_delay_ss_125C.csv)
@@ -64,6 +64,8 @@ Xfbp fb q5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.7
 cw_ckb ckb vss 0.5f
 * wire estimate, clock spine over five flip-flops
 cw_ck ck vss 3f
+* wire estimate, beside the clock spine
+cw_pd pd vss 1.5f
 * wire estimate
 cw_d1 d1 vss 1f
 * wire estimate
@@ -101,7 +103,7 @@ cw_xb6 xb6 vss 0.5f
 .ends counter
 
 * TSPC flip-flop, q = not d after the rising edge of ck
-.subckt counter_tspc vdd vss ck d q
+.subckt counter_tspc vdd vss ck d pd q
 
 * p-latch, transparent while ck is low: x1 = not d
 * series pair at 1.0, about 0.5 um in effect, raises x1 well inside the 0.77 ns low phase at ss
@@ -126,6 +128,14 @@ Xp7 q x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * 0.84 the dip reached 0.7 V at ss. A falling q still crosses mid-rail 0.14 ns after ck.
 Xn8 q ck qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xn9 qn x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold x1 and x2 low in power-down
+* The prescaler holds the counter clock high in power-down, so ck is high, x1 floats while d is
+* low and x2 floats once x1 is low. Held low, both leave q high and every stage static. Their
+* pull-ups (Xp2, Xp4) are off while ck is high, so neither hold draws current.
+* minimum size, off in operation: about 0.3 fF of drain on each node, a tenth of its load
+Xn10 x1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn11 x2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * add wire loads
 * wire estimate

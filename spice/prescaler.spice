@@ -1,5 +1,5 @@
 * TSPC divide-by-two prescaler
-.subckt prescaler vdd vss clk out
+.subckt prescaler vdd vss clk pd out
 
 * stage 1, p-latch transparent while clk is low: s1 = not s3
 * series pair at 2.0 each, about 1.0 um in effect, raises s1 well inside the 385 ps low phase
@@ -26,6 +26,14 @@ Xn9 s3n s2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * n 1.0 / p 2.0 drives about 10 fF at fanout 2-4 (tables/inverter_delay_ss_125C.csv)
 Xn10 out s3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp10 out s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold s3 low in power-down
+* The stopped ring leaves clk low, where s2 is precharged high and nothing drives s3. Left to
+* leakage, s3 settles between the rails and stage 1 and the output inverter conduct. Held low,
+* it gives s1 and out high and every stage static, and no device fights the hold in that phase.
+* minimum size, off in operation: about 0.3 fF of drain on s3, beside about 10 fF of gates,
+* drains and wire there
+Xn11 s3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * add wire loads
 * wire estimate

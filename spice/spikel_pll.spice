@@ -15,8 +15,8 @@ Xvco vdd vss vctrl bt0 bt1 bt2 bt3 bt4 bt5 bt6 band_fast pd iptat ictat islew ri
 Xout vdd vss ring tap clk_out out_buffer
 
 * feedback divider
-Xpre vdd vss tap half prescaler
-Xcount vdd vss half m0 m1 m2 m3 fb counter
+Xpre vdd vss tap pd half prescaler
+Xcount vdd vss half m0 m1 m2 m3 pd fb counter
 
 * drift window
 Xwindow vdd vss ref vbuf vwin_hi vwin_lo above below window_comparator
