@@ -44,6 +44,11 @@ def tied(levels: dict[str, int]) -> dict[str, str]:
     return {pin: "tie_high" if level else "tie_low" for pin, level in levels.items()}
 
 
+def low_driver(pin: str) -> str:
+    """A control held low through its own kit buffer."""
+    return f"vsrc_{pin} src_{pin} 0 0\nxdrv_{pin} src_{pin} 0 0 vdrv vdrv {pin} {BUFFER}"
+
+
 def step_driver(pin: str, start: int, at: float) -> str:
     """A code bit that changes once, through its own kit buffer."""
     low, high = ("0", "{vdd}") if not start else ("{vdd}", "0")
@@ -84,7 +89,7 @@ def oscillator(band: int, control: float, stepped: str | None = None, step_at: f
         f"xvco vdd 0 vctrl {bits} {nets['band_fast']} {nets['pd']} iptat ictat islew ring vco",
         "xout vdd 0 ring tap clk_out out_buffer",
         "cload clk_out 0 0.5p",
-        "xpre vdd 0 tap half prescaler",
+        f"xpre vdd 0 tap {nets['pd']} half prescaler",
         "* the counter's clock input",
         "xcountload half 0 0 vdd vdd half_load sky130_fd_sc_hd__clkbuf_2",
     ] + ([f".ic v({KICK_NODE})=0"] if kick else []))

@@ -165,7 +165,7 @@ def oscillator_body(corner: Corner, band: int, control: float, extra: list[str] 
             ".ic v(xvco.n0)=0",
             "xout vdd 0 ring tap clk_out out_buffer",
             "cload clk_out 0 0.5p",
-            "xpre vdd 0 tap half prescaler",
+            f"xpre vdd 0 tap {vco_pd} half prescaler",
             "* the counter's clock input",
             "xcountload half 0 0 vdd vdd half_load sky130_fd_sc_hd__clkbuf_2",
         ]
@@ -722,8 +722,9 @@ def dividers_run(runs: Runs, pool):
     lines += [
         "xout vdd 0 ring tap clk_out out_buffer",
         "cload clk_out 0 0.5p",
-        "xpre vdd 0 tap half prescaler",
-        "xcount vdd 0 half m0 m1 m2 m3 fb counter",
+        decks.low_driver("pd"),
+        "xpre vdd 0 tap pd half prescaler",
+        "xcount vdd 0 half m0 m1 m2 m3 pd fb counter",
         "* fb loads: a detector flip-flop's clock, a logic input and the route",
         "xpfd fb vdrv vdrv 0 0 vdrv vdrv pfd_q sky130_fd_sc_hd__dfrtp_1",
         "xlogic fb 0 0 vdrv vdrv logic_fb sky130_fd_sc_hd__buf_1",

@@ -142,8 +142,8 @@ rout out_drive out 50
 
 * Divide by two: a master-slave register that toggles on each rising clk edge. The master
 * tracks while clk is below 0.4 vdd and the slave while it is above 0.6 vdd, so the two
-* never track together.
-.subckt prescaler vdd vss clk out
+* never track together. pd is not read.
+.subckt prescaler vdd vss clk pd out
 .func master(x) {0.5*(1 - tanh((x - 0.4*v(vdd,vss))/0.1))}
 .func slave(x) {0.5*(1 + tanh((x - 0.6*v(vdd,vss))/0.1))}
 
@@ -163,8 +163,8 @@ cout out vss 20f
 
 * Divide by M: the count 0 .. M-1 is held as a voltage in a master-slave register
 * clocked as in the prescaler. fb is high for counts below M/2, so it rises once a cycle,
-* on the wrap from M-1 to 0.
-.subckt counter vdd vss clk m0 m1 m2 m3 fb
+* on the wrap from M-1 to 0. pd is not read.
+.subckt counter vdd vss clk m0 m1 m2 m3 pd fb
 .func master(x) {0.5*(1 - tanh((x - 0.4*v(vdd,vss))/0.1))}
 .func slave(x) {0.5*(1 + tanh((x - 0.6*v(vdd,vss))/0.1))}
 .func set(x) {(x > 0.5*v(vdd,vss))}

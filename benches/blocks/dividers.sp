@@ -31,11 +31,15 @@ Xbm1 m1_src 0 0 vdd_drv vdd_drv m1 sky130_fd_sc_hd__buf_2
 Xbm2 m2_src 0 0 vdd_drv vdd_drv m2 sky130_fd_sc_hd__buf_2
 Xbm3 m3_src 0 0 vdd_drv vdd_drv m3 sky130_fd_sc_hd__buf_2
 
+* hold power-down low through a kit buffer
+Vpd pd_src 0 0
+Xbpd pd_src 0 0 vdd_drv vdd_drv pd sky130_fd_sc_hd__buf_2
+
 * connect the blocks under test, with the clk_out receiver as a plain 0.5 pF
 Xbuf vdd_buf 0 vco_out tap clk_out out_buffer
 Cload clk_out 0 0.5p
-Xpre vdd_pre 0 tap pre_out prescaler
-Xcnt vdd_cnt 0 pre_out m0 m1 m2 m3 fb counter
+Xpre vdd_pre 0 tap pd pre_out prescaler
+Xcnt vdd_cnt 0 pre_out m0 m1 m2 m3 pd fb counter
 
 * load fb with a PFD flip-flop clock pin, a logic input and the route between them
 Xpfd fb vdd_drv vdd_drv 0 0 vdd_drv vdd_drv pfd_q sky130_fd_sc_hd__dfrtp_1

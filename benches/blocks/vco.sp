@@ -45,8 +45,8 @@ Xdut vdd_dut 0 vctrl bt0 bt1 bt2 bt3 bt4 bt5 bt6 band_fast pd iptat ictat islew 
 * real loads: output chain into 0.5 pF, prescaler and counter at M = 10
 Xbuf vdd_drv 0 out tap clk_out out_buffer
 Cload clk_out 0 0.5p
-Xpre vdd_drv 0 tap half prescaler
-Xcnt vdd_drv 0 half 0 vdd_drv 0 vdd_drv fb counter
+Xpre vdd_drv 0 tap pd half prescaler
+Xcnt vdd_drv 0 half 0 vdd_drv 0 vdd_drv pd fb counter
 
 .tran 20p {tmeas + 0.16u}
 

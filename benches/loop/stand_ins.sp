@@ -32,14 +32,14 @@ btap tap vss v = v(in,vss) - frame_hz*buffer_delay
 bout out vss v = v(in,vss) - frame_hz*buffer_delay
 .ends out_buffer
 
-* Divide by two: half-rate cycles ahead of a clock at frame_hz/2.
-.subckt prescaler vdd vss clk out
+* Divide by two: half-rate cycles ahead of a clock at frame_hz/2. pd is not read.
+.subckt prescaler vdd vss clk pd out
 bout out vss v = (v(clk,vss) - frame_hz*prescaler_delay)/2
 .ends prescaler
 
 * Divide by M, with fb rising each time the count of half-rate cycles passes a multiple of M.
-* fb_edge is its 20 to 80% time.
-.subckt counter vdd vss clk m0 m1 m2 m3 fb
+* fb_edge is its 20 to 80% time. pd is not read.
+.subckt counter vdd vss clk m0 m1 m2 m3 pd fb
 .func set(x) {(x > 0.5*v(vdd,vss))}
 
 * read the modulus
