@@ -399,6 +399,7 @@ Built
    (``clkbuf_1``, in place of the oscillator's restorer) from a source with 30 ps edges. ``clk_out``
    drives 0.5 pF, and ``fb`` drives a detector flip-flop's clock pin, a logic input and 10 fF of route,
    as in the loop. The modulus bits come through kit buffers and step through M = 6 to 10 in one run.
+   The blocks' ``pd`` inputs are held low through another kit buffer.
    One run is made at each input frequency: 550, 1000 and 1600 MHz.
 
    After each change of M the bench waits twelve input cycles and 1 ns, because the counter joins its

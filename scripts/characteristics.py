@@ -78,10 +78,10 @@ NOTES = [
     "Power-down",
     "----------",
     "",
-    "With ``pd`` high the ring stops, and the TSPC prescaler and counter keep dynamic nodes that only leakage",
-    "holds. At the fast corner these nodes can rest part way between the rails, so the static current there",
-    "depends on the state in which the dividers stopped, and the figure above is one such state, not a bound",
-    "(see the failure note on the dividers' current in power-down). The reference is not gated by ``pd``, so",
+    "With ``pd`` high the ring stops with ``tap`` low, and the prescaler and the counter hold each of their",
+    "dynamic nodes at a rail, so every block is static and the static current is leakage. It is largest at",
+    "ff_1v89_125C, where the output buffer's wide devices draw about half of it (the power-down deck with an",
+    "ammeter on each block's supply, extracted pfd_cp, 2026-12-21). The reference is not gated by ``pd``, so",
     "the window comparator's strobe and the detector's flip-flops draw the difference between the two",
     "power-down rows for as long as the reference runs.",
     "",
@@ -288,8 +288,8 @@ def power_down(results: Results, corner, label: str):
     try:
         folder = simulate(corner, "power_down", power_down_body())
 
-        # With pd high the TSPC dividers hold dynamic nodes, so the operating point may need
-        # ngspice's transient ramp. Its result stands, because it must hold steady over the static window.
+        # Accept an operating point from ngspice's transient ramp, because the current must still
+        # hold steady over the static window. The run's label names it.
         if "Transient op finished successfully" in (folder / "run.log").read_text():
             run = "power-down run, operating point by transient ramp"
         waves = measure.read_wrdata(folder / "supply.txt")

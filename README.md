@@ -331,8 +331,8 @@ level `spice/spikel_pll.spice` only connects them.
 | `loop_filter` | Third-order passive filter of high-resistance poly and MIM, about 24 pF in all |
 | `vco` | Complementary V-to-I with PTAT and CTAT base current, three current-starved stages, a seven-unit band bank per stage with split, slew-limited switches, and a level restorer |
 | `out_buffer` | Tapered inverter chain into 0.5 pF; its second stage clocks the prescaler |
-| `prescaler` | TSPC divide-by-2 |
-| `counter` | Divide-by-M (M = 6 to 10): five TSPC flip-flops in a shift register with one feedback gate, fb from a flip-flop. Every state joins the M cycle within five clocks, so no reset is needed. A new M changes the cycle within five clocks, not at the next reload as a down counter would |
+| `prescaler` | TSPC divide-by-2. In power-down its one undriven node is held low, so it draws only leakage |
+| `counter` | Divide-by-M (M = 6 to 10): five TSPC flip-flops in a shift register with one feedback gate, fb from a flip-flop. Every state joins the M cycle within five clocks, so no reset is needed. A new M changes the cycle within five clocks, not at the next reload as a down counter would. In power-down the dynamic nodes of every flip-flop are held low, so it draws only leakage |
 | `bias` | Beta multiplier, PTAT and CTAT references, the pump unit current as a fraction of VDD across the filter's resistor segment, window ladder and `vmid` buffer |
 | `window_comparator` | Two StrongARM comparators with SR latches, strobed on the falling edge of `ref` |
 

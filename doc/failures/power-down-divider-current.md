@@ -5,29 +5,61 @@
 With `pd` high and the reference stopped, the whole `spikel_pll` drew 154.5 uA from `vdd` at
 `ff_1v89_m40C` (extracted `pfd_cp`, the power-down run of `make characteristics`, 2026-12-21). The
 same deck with an ammeter on each block's supply found another operating point and drew 45.3 uA, of
-which 13.9 uA went to the prescaler and 31.4 uA to the counter. Every other block drew under 3 nA. At
-the other corners the static current was 0.022 uA (`tt_1v80_25C`), 2.38 uA (`tt_1v80_125C`), 0.373 uA
-(`ss_1v71_125C`) and 18.7 uA (`ff_1v89_125C`).
+which 13.9 uA went to the prescaler and 31.4 uA to the counter. Every other block drew under 3 nA.
 
 At `ff_1v89_m40C` ngspice's operating point also failed (gmin and source stepping) and only its
-transient ramp converged, so the first power-down run was refused.
+transient ramp converged.
 
 ## Cause
 
 The prescaler and the counter are TSPC flip-flops, whose internal nodes are dynamic. In power-down
-the ring stops and their clock rests at one level, so those nodes are held by nothing but leakage and
-can sit part way between the rails, where the next stage conducts from `vdd` to ground. Which state
-they stop in depends on the operating point that the solver finds, hence the two figures. In silicon it
-would depend on where the clock stopped and on leakage over time.
+the VCO holds its restorer input low, so `ring` rests low and `tap` rests low. In that phase the
+prescaler's stage 2 is precharged (`s2` high) and its stage 3 is cut off on both sides, so `s3` is held
+by nothing but leakage. The prescaler's output, and with it the counter's clock, then depends on `s3`.
+Once `s3` is pinned low, `half` is high and the counter's internal clock `ck` is high. In that phase
+each counter flip-flop leaves `x1` undriven while its `d` is low, and `x2` undriven once `x1` is low.
 
-With the reference running, the window comparator's strobe (15.7 uA at `ff_1v89_m40C`) and the
-detector's flip-flops (2.1 uA) add to this, because `ref` is not gated by `pd`.
+A floating node can settle part way between the rails, where the stage it drives conducts from `vdd`
+to ground. Which state the solver found decided the current, hence the two figures above. In silicon
+it would depend on where the clock stopped and on leakage over time.
+
+## Fix
+
+Each floating node now has a minimum NMOS (0.42/0.15) to `vss`, gated by `pd`.
+
+| Block | Node held low | Device | Resulting state in power-down |
+|---|---|---|---|
+| `prescaler` | `s3` | `Xn11` | `s1`, `s2` and `out` high |
+| `counter_tspc` (each of five) | `x1` and `x2` | `Xn10` and `Xn11` | `q` high, so `s1` to `s5` high and `d1` low |
+
+No device fights a hold. In the prescaler the stage 3 pull-up is off because `s2` is precharged high.
+In the counter the pull-ups on `x1` and `x2` are gated by `ck`, which is high. The feedback gate and
+the `q3` and `q5` inverters are static CMOS and follow the flip-flops. Both blocks have a new `pd` port
+(`prescaler vdd vss clk pd out`, `counter vdd vss clk m0 m1 m2 m3 pd fb`), and every bench holds `pd`
+low through a kit buffer.
+
+The holds rely on `tap` resting low. If a later change stops the ring with `tap` high, the prescaler's
+hold on `s3` will fight its stage 3 pull-up and the counter's holds will fight their precharge devices.
 
 ## Status
 
-Open. The characteristics script now accepts an operating point from ngspice's transient ramp for
-the power-down run, names it in the run's label, and fails the figure if the current is not steady
-(within 1%) over the static window. The figures it gives at the fast corner are one state of the
-dividers, not a bound. A fix would force the prescaler and counter into a static state in power-down,
-for example by holding their clock at a defined level and clearing their dynamic nodes with `pd`,
-which changes two blocks and was not done here.
+Fixed. The power-down run of `make characteristics` was run by hand at each corner after the change
+(extracted `pfd_cp`, schematic elsewhere, 2026-12-21). The operating point converged without the
+transient ramp at every corner.
+
+| Corner | Static current before (uA) | Static current after (uA) |
+|---|---|---|
+| tt_1v80_25C | 0.022 | 0.018 |
+| tt_1v80_125C | 2.38 | 2.41 |
+| ss_1v71_125C | 0.373 | 0.381 |
+| ff_1v89_m40C | 154.5 (transient ramp) | 0.0046 |
+| ff_1v89_125C | 18.7 | 18.8 |
+
+At `ff_1v89_125C` the same deck with an ammeter on each block's supply gave 9.55 uA in the output
+buffer, 2.45 uA in the VCO, 2.00 uA in the window comparator, 1.80 uA in the pump, 1.49 uA in the
+counter, 1.14 uA in the bias block and 0.39 uA in the prescaler. This is leakage of the blocks' widths,
+with every node at a rail. At `ff_1v89_m40C` no block drew more than 2 nA.
+
+With the reference running, the same runs gave 17.8 to 23.6 uA, and 41.0 uA at `ff_1v89_125C`. The
+difference from the static figure is drawn by the window comparator's strobe and the detector's
+flip-flops, because `ref` is not gated by `pd`.
