@@ -39,6 +39,18 @@ def test_loop_deck_ties_every_port_and_presets_the_filter():
     assert body.count("tie_high") > 2 and "bt4" not in instance
 
 
+def test_low_driver_holds_its_pin_low_through_a_kit_buffer():
+    lines = decks.low_driver("pd").splitlines()
+    assert lines[0].split() == ["vsrc_pd", "src_pd", "0", "0"]
+    assert lines[1].split()[-2:] == ["pd", decks.BUFFER]
+    assert lines[1].split()[1] == "src_pd"
+
+
+def test_oscillator_deck_gives_the_prescaler_the_tied_pd():
+    instance = next(line for line in decks.oscillator(3, 0.85).splitlines() if line.startswith("xpre "))
+    assert instance.split() == ["xpre", "vdd", "0", "tap", "tie_low", "half", "prescaler"]
+
+
 def test_corner_names_parse_with_their_passives():
     assert parse("ss_1v71_125C") == {"process": "ss", "vdd": 1.71, "temp": 125, "passives": "high"}
     assert parse("ff_1v89_m40C")["temp"] == -40
