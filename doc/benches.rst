@@ -435,9 +435,9 @@ Built
    Corner         Wrong, judged    Largest          Wrong, judged     CPU clean,
                   (clean)          departure        (with the fault)  with fault (s)
    ============== ================ ================ ================= ================
-   tt_1v80_25C    0 of 15          0.0020           4 of 16           56.1, 63.2
-   ss_1v71_125C   0 of 15          0.0014           4 of 16           52.8, 58.0
-   ff_1v89_m40C   0 of 15          0.0044           4 of 16           62.8, 60.8
+   tt_1v80_25C    0 of 15          0.0025           4 of 16           60.8, 69.3
+   ss_1v71_125C   0 of 15          0.0006           4 of 16           57.6, 72.5
+   ff_1v89_m40C   0 of 15          0.0048           4 of 16           70.4, 77.0
    ============== ================ ================ ================= ================
 
    The planted fault ``counter_feedback_stage`` feeds the feedback gate's q5.m1.m3 term from ``s4``,
@@ -445,8 +445,8 @@ Built
    gate stays static CMOS, but M = 10 then has a cycle of 9 counter clocks. At every corner each
    M = 10 period read 18.000 input cycles at all three inputs, and M = 6 to 9 read right. Only M = 10
    sets both ``m1`` and ``m3``, so a bench at any other modulus would miss the fault. Signoff's own
-   fault check, run once on this fault alone in a scratch copy, also failed ``divide_ratio`` with 4
-   wrong periods at each corner (2026-12-21).
+   fault check, run once on this fault alone in a scratch copy before the dividers had their
+   power-down holds, also failed ``divide_ratio`` with 4 wrong periods at each corner (2026-12-21).
 
 ``flow`` (``scripts/flow.py``)
    The kit's stock OpenROAD flow on ``spikel_ctrl`` for sky130hd, repaired and timed at its slow and fast

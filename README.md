@@ -199,9 +199,9 @@ ff_1v89_m40C and -40 °C, from the oscillator runs of the table above). The figu
 
 | Corner | Wrong periods | Periods judged | Largest departure from 2M (input cycles) |
 |---|---|---|---|
-| tt_1v80_25C | 0 | 15 | 0.0020 |
-| ss_1v71_125C | 0 | 15 | 0.0014 |
-| ff_1v89_m40C | 0 | 15 | 0.0044 |
+| tt_1v80_25C | 0 | 15 | 0.0025 |
+| ss_1v71_125C | 0 | 15 | 0.0006 |
+| ff_1v89_m40C | 0 | 15 | 0.0048 |
 
 The row `divide_ratio` allows no wrong period, so it is met at every corner.
 
@@ -283,8 +283,8 @@ clean-clone run of the same design two hours earlier, on a busier machine, gave 
 | logic (at tt only) | 0.2 | | | 10 |
 | fault `circuit_model` (model bench) | 6.5 | 6.4 | 6.8 | |
 | fault `relock_rule` (logic bench) | 0.1 | | | |
-| dividers, measured by hand on 2026-12-21 | 0.9 | 0.9 | 1.0 | 1.5 |
-| fault `counter_feedback_stage` (dividers bench), measured by hand on 2026-12-21 | 1.1 | 1.0 | 1.0 | |
+| dividers, measured by hand on 2026-12-21 | 1.0 | 1.0 | 1.2 | 1.5 |
+| fault `counter_feedback_stage` (dividers bench), measured by hand on 2026-12-21 | 1.2 | 1.2 | 1.3 | |
 | `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.9 + 0.9 | 0.9 + 0.9 | 0.9 + 0.9 | |
 
 The dividers bench and its fault were not in that run. Their rows are from `signoff sim` at each corner,

@@ -60,6 +60,13 @@ buffer, 2.45 uA in the VCO, 2.00 uA in the window comparator, 1.80 uA in the pum
 counter, 1.14 uA in the bias block and 0.39 uA in the prescaler. This is leakage of the blocks' widths,
 with every node at a rail. At `ff_1v89_m40C` no block drew more than 2 nA.
 
+The holds load the fastest nodes only lightly. After the change the dividers bench counted every
+period right at 550, 1000 and 1600 MHz, and its largest departure from 2M was 0.0025, 0.0006 and 0.0048
+input cycles at `tt_1v80_25C`, `ss_1v71_125C` and `ff_1v89_m40C`, against 0.0020, 0.0014 and 0.0044
+before (schematic, `signoff sim`, 2026-12-21). The oscillator bench at `ff_1v89_m40C`, where the
+prescaler loads the ring, still met every range, overlap and creep row, and its figures matched the
+README's within 0.2 MHz (schematic, `signoff sim`, 2026-12-21).
+
 With the reference running, the same runs gave 17.8 to 23.6 uA, and 41.0 uA at `ff_1v89_125C`. The
 difference from the static figure is drawn by the window comparator's strobe and the detector's
 flip-flops, because `ref` is not gated by `pd`.
