@@ -39,13 +39,13 @@ the `q3` and `q5` inverters are static CMOS and follow the flip-flops. Both bloc
 low through a kit buffer.
 
 The holds rely on `tap` resting low. If a later change stops the ring with `tap` high, the prescaler's
-hold on `s3` will fight its stage 3 pull-up and the counter's holds will fight their precharge devices.
+hold on `s3` will fight its stage 3 pull-up and the counter's holds will fight their pull-ups.
 
 ## Status
 
-Fixed. The power-down run of `make characteristics` was run by hand at each corner after the change
-(extracted `pfd_cp`, schematic elsewhere, 2026-12-21). The operating point converged without the
-transient ramp at every corner.
+Fixed. After the change the power-down run of `make characteristics` was run by hand at each corner,
+and then the whole target, which gave the same figures (extracted `pfd_cp`, schematic elsewhere,
+2026-12-21). The operating point converged without the transient ramp at every corner.
 
 | Corner | Static current before (uA) | Static current after (uA) |
 |---|---|---|
@@ -55,7 +55,8 @@ transient ramp at every corner.
 | ff_1v89_m40C | 154.5 (transient ramp) | 0.0046 |
 | ff_1v89_125C | 18.7 | 18.8 |
 
-At `ff_1v89_125C` the same deck with an ammeter on each block's supply gave 9.55 uA in the output
+At `ff_1v89_125C` the same deck with an ammeter on each block's supply (extracted `pfd_cp`, 2026-12-21)
+gave 9.55 uA in the output
 buffer, 2.45 uA in the VCO, 2.00 uA in the window comparator, 1.80 uA in the pump, 1.49 uA in the
 counter, 1.14 uA in the bias block and 0.39 uA in the prescaler. This is leakage of the blocks' widths,
 with every node at a rail. At `ff_1v89_m40C` no block drew more than 2 nA.
