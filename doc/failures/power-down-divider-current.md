@@ -55,10 +55,9 @@ and then the whole target, which gave the same figures (extracted `pfd_cp`, sche
 | ff_1v89_m40C | 154.5 (transient ramp) | 0.0046 |
 | ff_1v89_125C | 18.7 | 18.8 |
 
-At `ff_1v89_125C` the same deck with an ammeter on each block's supply (extracted `pfd_cp`, 2026-12-21)
-gave 9.55 uA in the output
-buffer, 2.45 uA in the VCO, 2.00 uA in the window comparator, 1.80 uA in the pump, 1.49 uA in the
-counter, 1.14 uA in the bias block and 0.39 uA in the prescaler. This is leakage of the blocks' widths,
+At `ff_1v89_125C` the same deck with an ammeter on each block's supply (extracted `pfd_cp`,
+2026-12-21) gave 9.55 uA in the output buffer, 2.45 uA in the VCO, 2.00 uA in the window comparator,
+1.80 uA in the pump, 1.49 uA in the counter, 1.14 uA in the bias block and 0.39 uA in the prescaler. This is leakage of the blocks' widths,
 with every node at a rail. At `ff_1v89_m40C` no block drew more than 2 nA.
 
 The holds load the fastest nodes only lightly. After the change the dividers bench counted every
