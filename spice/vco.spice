@@ -54,6 +54,9 @@ Xkeep_c vkeep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xdslew islew islew vkeep vss sky130_fd_pr__nfet_01v8 w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
 * slow mode passes the diode voltage, fast mode drives the limiter gates to the rails
 Xns_pass ns fastb islew vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PMOS half of the pass gate: the islew diode sits near 1.27 V at ss, 1.71 V and -40 C, above
+* what the NMOS alone passes (1.11 V), which left the limiters nearly off and the gates unmoved
+Xns_passp ns band_fast islew vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xns_fast ns fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * copy 1 uA into a PMOS diode for the top limiters
 Xpslew_m pslew islew vkeep vss sky130_fd_pr__nfet_01v8 w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
