@@ -38,7 +38,7 @@ fitted current limit. The bias start-up delays the pump, the oscillator and the 
 falls. The window comparators decide on ``vbuf`` (v1 plus the buffer's offset) against the ladder taps
 plus each comparator's threshold, at the falling ``ref`` edge.
 
-Tuning curves are the measured frequencies of bands 0, 4 and 7 at five control voltages (0.40 V, both
+Tuning curves are the measured frequencies of bands 0, 4, 6 and 7 at five control voltages (0.40 V, both
 window edges, the centre and 1.30 V), joined by monotone piecewise cubics, at -40, 25 and 125 C. The
 period is linear in the number of units switched in between measured bands, and between temperatures
 the curves are interpolated through the three. Kv is the slope of the curve, and outside 0.40 to 1.30 V
@@ -58,7 +58,7 @@ Block runs
      - Parameters
    * - ``tuning_m40C``, ``tuning_25C``, ``tuning_125C``
      - VCO with bias, filter as source, output chain into 0.5 pF, prescaler and counter clock load; bands
-       0, 4 and 7 at five voltages, 22 ns each with one ring node held low at the operating point so that
+       0, 4, 6 and 7 at five voltages, 22 ns each with one ring node held low at the operating point so that
        the ring starts at once; frequency from 6 to 22 ns.
      - ``tuning_hz`` at ``tuning_voltages``, ``tuning_bands``, ``tuning_temperatures``
    * - ``band_step_ring``
@@ -155,7 +155,7 @@ These checks were run by hand once on the schematic fit at tt_1v80_25C (``make m
    * - Check
      - Model
      - Transistors
-   * - Tuning curves, every band at nine voltages at 25 C and band 3 at -40 and 125 C
+   * - Tuning curves from bands 0, 4 and 7, every band at nine voltages at 25 C and band 3 at -40 and 125 C
      - worst frequency error 1.5% (bands 5 and 6), worst Kv error 5.9%
      - dense ring runs of the same deck
    * - Bands 0 and 7 alone, before band 4 was added
@@ -172,7 +172,9 @@ These checks were run by hand once on the schematic fit at tt_1v80_25C (``make m
      - (closed form)
 
 The middle bands run up to 1.5% faster than the period's straight line between the measured bands, so
-the model's frequency is low there. The pump's fitted pulses carry 179 and 183 fC against 184 and 185 fC
+the model's frequency is low there. At ``ss_1v71_m40C`` bands 5 and 6 ran 2.0 to 3.9% faster than the
+line between bands 4 and 7, so band 6 is now measured as well (see the failure note on the band
+interpolation). The check has not been repeated with band 6. The pump's fitted pulses carry 179 and 183 fC against 184 and 185 fC
 simulated for the 2 ns pulses at tt, because the exponential leaves out the current's overshoot at turn-on.
 
 Random jitter

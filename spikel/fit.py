@@ -17,7 +17,9 @@ from spikel.runs import Corner, kit_cells
 
 PARTS = ("tuning", "band_step", "pump", "filter", "dividers", "window", "startup")
 TEMPERATURES = (-40.0, 25.0, 125.0)
-TUNING_BANDS = (0, 4, 7)
+# band 6 is measured because the period runs up to 3.9% short of the straight line between bands 4
+# and 7 there (ss_1v71_m40C, schematic)
+TUNING_BANDS = (0, 4, 6, 7)
 RANGE = (0.40, 1.30)
 WINDOW = (0.50 / 1.8, 0.85 / 1.8, 1.20 / 1.8)
 MODULUS = 10
@@ -968,7 +970,7 @@ def fit(corner: Corner, parts=None, bands=None, temperatures=None, records: list
     """Make the block runs for the chosen parts at the corner and fit the model's parameters.
 
     bands and temperatures narrow the tuning runs (and the temperature sweeps of the pump and
-    filter); by default bands 0, 4 and 7 at -40, 25 and 125 C. tuning_temperatures, if given,
+    filter); by default bands 0, 4, 6 and 7 at -40, 25 and 125 C. tuning_temperatures, if given,
     narrows the tuning runs alone. records, if given, receives each run with its CPU time."""
     chosen = PARTS if parts is None else tuple(parts)
     unknown = sorted(set(chosen) - set(PARTS))

@@ -17,3 +17,16 @@ a straight line between bands 0 and 7 gives. Why the steps differ was not traced
 The tuning runs now measure band 4 as well, and the model interpolates the period linearly in the
 units between bands 0, 4 and 7. The check is repeated after every change to the oscillator, and its
 result is kept in the document Loop model.
+
+## At slow and cold
+
+At the crossing `ss_1v71_m40C` the model with bands 0, 4 and 7 ran 2.0 to 2.8% low at band 5 and
+3.2 to 3.9% low at band 6 against the oscillator bench at the same corner (schematic, 2026-12-21,
+both run without signoff's start-up file). At N = 20 and -40 C band 6 then reached only 993.8 MHz at
+the window's top and band 7 needed 0.467 V, 6 mV below its bottom, so no band locked inside the
+window. The oscillator bench itself gave band 6 1033.4 MHz at the window's top. The model bench's ramp
+planning stepped between bands 6 and 7 for ever and the bench hung.
+
+The tuning runs now measure band 6 as well, and a ramp plan that would step back to a band it has
+just left fails with the two bands named instead of hanging. With band 6 measured, the straight line
+between bands 4 and 6 gives band 5 within about 1.3% of the same oscillator bench run.
