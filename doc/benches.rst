@@ -330,7 +330,9 @@ Built
    (``lock_time_us``, the worst), and the 5 ms ramp from one temperature end to the other and back at
    N = 12 and 20, each started with the control voltage near one window edge, in the order that moves
    the lock voltage towards that edge (``ramp_slips``, ``ramp_lock_drops``, ``ramp_error_ns``, the
-   largest phase error at the detector, and ``ramp_band_steps``, the steps made). The band steps each
+   largest phase error at the detector, and ``ramp_band_steps``, the steps made). Where the
+   ramps at N = 12 and 20 predict no band step in one direction, the bench adds the first ramp at
+   N = 14, 16 or 18 that predicts one. The band steps each
    ramp should make are predicted from the fitted curves first, and the bench fails if a ramp made fewer
    steps in either direction than predicted, if the ramps did not step both ways, or if none made the
    largest band step in use at the corner (the 17% step between bands 6 and 7 where band 7 locks inside

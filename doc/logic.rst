@@ -271,7 +271,8 @@ worst time from the release of ``rst_n`` to the flag in the ``ref`` domain (STAT
 later). It then runs the 5 ms ramp from -40 to 125 C and back (250,000 reference cycles) at N = 12 and 20,
 each started from the band whose lock voltage at -40 C lies nearest the upper edge of the drift window and
 from the one nearest the lower edge. The start band is forced with ``override`` until lock, then released
-with ``track_en`` set.
+with ``track_en`` set. Where none of these ramps is predicted to step one way, the first ramp at N = 14,
+16 or 18 that is predicted to step that way is added (``spikel.scenarios.covering_plans``).
 
 Before the runs, the band steps that each ramp should make are predicted from the fitted tuning curves.
 The function fails if a ramp makes fewer steps in either direction than predicted, if no ramp steps up or

@@ -187,13 +187,13 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     from concurrent.futures import ThreadPoolExecutor
 
     from spikel.model import Tuning
-    from spikel.scenarios import largest_step_in_use, ramp_plans
+    from spikel.scenarios import covering_plans, largest_step_in_use
 
     workdir = Path(workdir)
     window = (parameters["window_low"] + parameters["window_low_offset"],
               parameters["window_high"] + parameters["window_high_offset"])
     tuning = Tuning(parameters)
-    plans = ramp_plans(tuning, window)
+    plans = covering_plans(tuning, window)
     big = largest_step_in_use(tuning, window)
     print(f"ramp plan: the largest band step in use at this corner is between bands {big[0]} and {big[1]}",
           flush=True)

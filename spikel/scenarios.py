@@ -228,19 +228,26 @@ def predict_steps(tuning, n: int, band: int, window, temperatures: list[float]) 
     target = n * REF_HZ
     steps = []
     for temperature in temperatures:
+        visited = {band}
         while True:
             control = tuning.voltage_for(target, band, temperature)
             if control is None:
                 high = tuning.frequency(tuning.high, band, temperature) < target
                 control = window[1] + 1 if high else window[0] - 1
             if control > window[1] and band < 7:
-                steps.append((temperature, band, band + 1))
-                band += 1
+                step = band + 1
             elif control < window[0] and band > 0:
-                steps.append((temperature, band, band - 1))
-                band -= 1
+                step = band - 1
             else:
                 break
+
+            # a target between two bands' window spans would send the tracker back and forth for ever
+            if step in visited:
+                raise ScenarioError(f"no band locks inside the window at N = {n} and {temperature:.1f} C: "
+                                    f"band {band} steps to band {step}, which steps back")
+            visited.add(step)
+            steps.append((temperature, band, step))
+            band = step
     return steps
 
 
@@ -300,3 +307,26 @@ def ramp_plans(tuning, window, moduli=(12, 20), low: float = -40.0, high: float 
                 raise ScenarioError(f"no band locks inside the window at N = {n} at {low} or {high} C")
             plans.append(max(options, key=lambda option: option[0])[1])
     return plans
+
+
+def covering_plans(tuning, window, moduli=(12, 20)) -> list[RampPlan]:
+    """The ramp plans at the given N, and where none of them predicts a band step in one direction,
+    the first plan at another legal N that does, so that the ramps step both ways. A corner whose
+    drift is small against the band spacing can make the steps at N = 12 and 20 one way only."""
+    plans = ramp_plans(tuning, window, moduli)
+    for upward in (True, False):
+        if any(_steps_one_way(plan, upward) for plan in plans):
+            continue
+        for n in (n for n in MODULI if n not in moduli):
+            try:
+                extra = [plan for plan in ramp_plans(tuning, window, (n,)) if _steps_one_way(plan, upward)]
+            except ScenarioError:
+                continue
+            if extra:
+                plans.append(extra[0])
+                break
+    return plans
+
+
+def _steps_one_way(plan: RampPlan, upward: bool) -> bool:
+    return any((after > before) == upward for _, before, after in plan.steps)

@@ -98,6 +98,17 @@ def test_predict_steps_both_ways():
     assert [t for t, _, _ in steps] == pytest.approx([25.5, 79.0, -2.8], abs=0.5)
 
 
+def test_predict_steps_fails_on_a_gap_between_bands():
+    # bands 40% apart reach only 33% over the window, so 950 MHz lies between band 1's top and band 2's bottom
+    class GappedTuning(LinearTuning):
+        def centre(self, band, temperature):
+            return 580e6 * 1.4**band
+
+    with pytest.raises(scenarios.ScenarioError, match="steps back"):
+        scenarios.predict_steps(GappedTuning(), 19, 1, WINDOW, [25.0])
+    assert scenarios.predict_steps(LinearTuning(), 16, 3, WINDOW, [25.0]) == []
+
+
 def test_ramp_plans_start_at_the_edges():
     tuning = LinearTuning()
     plans = scenarios.ramp_plans(tuning, WINDOW)
@@ -186,3 +197,28 @@ def test_shifted_parameters_scale_the_oscillator_alone():
         if name != "tuning_hz":
             assert shifted[name] == parameters[name]
     assert "process shift" in shifted.run("tuning_hz")
+
+
+def fake_plans(steps_by_n):
+    """ramp_plans that gives one plan a modulus with the listed (from, to) band steps."""
+    def plans(tuning, window, moduli=(12, 20)):
+        return [scenarios.RampPlan(n, "upper", 3, 0.8, [(25.0, a, b) for a, b in steps_by_n[n]]) for n in moduli]
+    return plans
+
+
+def test_covering_plans_add_the_missing_direction(monkeypatch):
+    steps = {12: [], 14: [(3, 2)], 16: [(1, 2)], 18: [(2, 3)], 20: [(6, 5)]}
+    monkeypatch.setattr(scenarios, "ramp_plans", fake_plans(steps))
+    plans = scenarios.covering_plans(None, WINDOW)
+    assert [plan.n for plan in plans] == [12, 20, 16]
+
+
+def test_covering_plans_add_nothing_when_both_ways_are_stepped(monkeypatch):
+    steps = {12: [(2, 3)], 14: [], 16: [(1, 2)], 18: [], 20: [(6, 5)]}
+    monkeypatch.setattr(scenarios, "ramp_plans", fake_plans(steps))
+    assert [plan.n for plan in scenarios.covering_plans(None, WINDOW)] == [12, 20]
+
+    # down missing, found at the last N tried
+    steps = {12: [(2, 3)], 14: [], 16: [(1, 2)], 18: [(5, 4)], 20: [(6, 7)]}
+    monkeypatch.setattr(scenarios, "ramp_plans", fake_plans(steps))
+    assert [plan.n for plan in scenarios.covering_plans(None, WINDOW)] == [12, 20, 18]

@@ -1,0 +1,24 @@
+# Model bench: ramps stepped one way only at fast and hot, low supply
+
+## Symptom
+
+At the crossing `ff_1v71_125C` the model bench failed with "the ramps stepped only down" (model with
+the logic, 2026-12-21). Every ramp figure was met: no slip, no lock drop, 2.03 ns of peak error and
+the one band step that the plans predicted (band 6 to 5 near 68 C at N = 20). The bench also asks
+that the ramps step both ways, so that the tracker's upward step is exercised at every corner, and
+that check failed.
+
+## Cause
+
+The ramps run at N = 12 and 20 only. At this corner the oscillator's drift over -40 to 125 C is
+small against the spacing of the bands that those two N use, so from either window edge the lock
+voltage stays inside the window, except for the one step down. The design is not at fault: the
+tracker has no upward step to make there.
+
+## Fix
+
+When the plans at N = 12 and 20 predict no step in one direction, the bench now adds the first plan
+at another legal N (14, 16, then 18) that predicts one. At `ff_1v71_125C` that is N = 16 from the
+upper edge, band 1 at 1.111 V and -40 C, which should step from band 1 to 2 near -6 C. At every
+corner where N = 12 and 20 already step both ways the plans are unchanged. The result of the
+crossing's run after the change is in the document Crossing corners.
