@@ -6,7 +6,7 @@ TRANSISTORS ?=
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout
+.PHONY: venv test lint logic loop loop-full model noise check-fit behavioural oscillator pump check-netlists tables block band-step preset plots signoff layout crossings
 
 # set up the Python environment
 venv: .venv/.installed
@@ -87,6 +87,12 @@ layout:
 
 signoff: venv
 	signoff run signoff/spikel.toml
+
+# each block's shortest bench once at the four crossing corners, three ngspice runs at a time,
+# written to doc/crossings.rst (about 90 CPU minutes)
+crossings: venv layout
+	signoff extract signoff/pfd_cp.toml pfd_cp
+	$(PYTHON) scripts/crossings.py
 
 # plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), the
 # model's lock from reset with the logic from the parameters of the last make model at typical, the

@@ -12,13 +12,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from header import header  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+DRAWN = "pfd_cp"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def assemble(deck: Path, corner: str) -> str:
+def assemble(deck: Path, corner: str, extracted: bool = False) -> str:
     lines = deck.read_text().splitlines()
     title, body = lines[0], lines[1:]
     blocks = sorted((ROOT / "spice").glob("*.spice"))
+
+    # swap the drawn block's schematic for its extraction
+    if extracted:
+        extraction = ROOT / "build" / "extracted" / f"{DRAWN}.spice"
+        if not extraction.is_file():
+            raise FileNotFoundError(f"{extraction} is missing (make layout, then signoff extract signoff/pfd_cp.toml pfd_cp)")
+        blocks = [extraction if block.stem == DRAWN else block for block in blocks]
     parts = [title, header(corner), f".include {CELLS}"]
     parts += [f".include {block}" for block in blocks]
     parts += body
@@ -30,12 +38,18 @@ def main() -> int:
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt_1v80_25C")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--extracted", action="store_true",
+                        help=f"simulate {DRAWN} from build/extracted/{DRAWN}.spice instead of its schematic")
     args = parser.parse_args()
 
     deck = Path(args.deck).resolve()
     out = Path(args.out or ROOT / "build/bench" / deck.stem / args.corner)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "run.sp").write_text(assemble(deck, args.corner))
+    try:
+        (out / "run.sp").write_text(assemble(deck, args.corner, args.extracted))
+    except FileNotFoundError as error:
+        print(f"cannot assemble {deck.name}: {error}", file=sys.stderr)
+        return 1
 
     # run in the bench's own folder so that written files stay there
     print(f"running {deck.name} at {args.corner} in {out}", flush=True)

@@ -261,6 +261,12 @@ regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks wer
 lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU, or under 2 once `make model` has stored the runs at tt). `.ci/run`
 sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
+`make crossings` runs each block's shortest bench once at the four crossing corners that CI does not
+run (slow and cold, fast and hot at low supply, and each process against the other extreme of R and C),
+three ngspice runs at a time, and writes the figures against their limits to `doc/crossings.rst`.
+The crossing runs simulate `pfd_cp` from its extraction (`scripts/run_deck.py --extracted`), where `make block`
+takes its schematic.
+
 ## Blocks
 
 Each block is one subcircuit in `spice/`, with the reason for every size beside the device. The top
