@@ -1,6 +1,7 @@
 * VCO tuning point bench
 .param vc=0.85 band=4 fast=0
-.param tmeas=0.2u
+* measure from 1 us: the bias block takes up to 0.69 us to start after pd falls (ss_1v71_m40C)
+.param tmeas=1u
 .option method=trap
 
 * supplies: the VCO on its own source for power
