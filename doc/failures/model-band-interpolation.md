@@ -30,3 +30,17 @@ planning stepped between bands 6 and 7 for ever and the bench hung.
 The tuning runs now measure band 6 as well, and a ramp plan that would step back to a band it has
 just left fails with the two bands named instead of hanging. With band 6 measured, the straight line
 between bands 4 and 6 gives band 5 within about 1.3% of the same oscillator bench run.
+
+With band 6 measured and the band drivers' pass gate completed (see "VCO: band drivers stalled at
+slow and cold"), `signoff sim signoff/spikel.toml model` at each CI corner on 2026-12-21 gave the
+figures below, against the clean-clone CI run of the same day before both changes (model, schematic
+blocks, extracted `pfd_cp`). Every row is still met.
+
+| Corner | Bandwidth (MHz) | Least margin (deg) | Jitter, estimate (ps) | Lock (us) | Ramp peak error (ns) | Band steps | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| `tt_1v80_25C`, before | 1.27 to 2.94 | 56.0 | 9.65 | 6.62 | 2.03 | 2 | |
+| `tt_1v80_25C`, after | 1.27 to 2.99 | 56.0 | 9.71 | 6.60 | 1.75 | 2 | 9.1 |
+| `ss_1v71_125C`, before | 1.11 to 2.22 | 57.0 | 9.60 | 6.84 | 2.61 | 4 | |
+| `ss_1v71_125C`, after | 1.11 to 2.22 | 57.0 | 9.60 | 6.84 | 1.93 | 4 | 8.3 |
+| `ff_1v89_m40C`, before | 1.47 to 3.95 | 53.6 | 8.41 | 6.52 | 1.63 | 2 | |
+| `ff_1v89_m40C`, after | 1.47 to 3.94 | 53.6 | 8.41 | 6.54 | 1.63 | 2 | 9.0 |

@@ -22,3 +22,17 @@ at another legal N (14, 16, then 18) that predicts one. At `ff_1v71_125C` that i
 upper edge, band 1 at 1.111 V and -40 C, which should step from band 1 to 2 near -6 C. At every
 corner where N = 12 and 20 already step both ways the plans are unchanged. The result of the
 crossing's run after the change is in the document Crossing corners.
+
+## At the other crossings
+
+At `ff_1v89_m40C_rhigh` the bench still failed the same check after the change: no plan at any legal
+N predicts an upward step there, and the one added ramp (N = 16 from the lower edge) stepped from
+band 7 to 6 as predicted. Every ramp figure was met (no slip, no lock drop, 2.78 ns). This stays
+open, because no ramp exists at that corner that can step up.
+
+At `ss_1v71_125C_rlow` the ramp at N = 12 from the lower edge made none of the one step predicted
+for it (band 1 to 0 near 123 C). Its start band locks at 0.475 V and 125 C, only 2 mV inside the
+window, and the tracker is released 300 reference cycles (6 us) before the ramp counts its steps. The ramp's first report
+already shows band 0, so the step was made before the count began. Every ramp figure was met there
+too (no slip, no lock drop, 1.83 ns). A plan that keeps its start a margin inside the window would
+mend it, but it would also change the plans at the CI corners, so it is listed and not changed.

@@ -39,3 +39,8 @@ These are the fit's band-step runs at each corner before and after the change (s
 
 After the change `ns` equals `islew` within 1 mV at the three CI corners. The fast-mode ramps did
 not move. The out ramp at `ss_1v71_125C` is now slower, because the pumped `ns` no longer speeds it.
+
+The model bench at the three CI corners after this change and the next one (band 6 in the tuning
+runs) is recorded in "Model: the period is not linear in the band units". Every row is still met,
+and the ramps' peak phase error fell at tt and ss. The VCO block deck, measured from 1 us, gave
+747.5 MHz at `tt_1v80_25C` (band 4, 0.85 V, schematic, 2026-12-21).
