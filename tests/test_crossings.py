@@ -83,3 +83,18 @@ def test_crossing_headers(name, process, vdd, temp, passives):
 def test_unknown_corner_name_fails():
     with pytest.raises(ValueError):
         header.header("nokit_1v80_25C")
+
+
+def test_logic_lines_sum_the_ramps_and_take_the_slowest_lock():
+    text = "\n".join([
+        "lock: N = 12 at -40 C: locked in 6.50 us at band 0, flag held 300 cycles: True",
+        "lock: N = 20 at 125 C: locked in 7.25 us at band 5, flag held 300 cycles: True",
+        "ramp: N = 12 from the upper edge: steps up 0 (expected 0), down 0 (expected 0), slips 1, lock drops 0, "
+        "peak error 0.055 ns, 33 s of simulator CPU",
+        "ramp: N = 20 from the lower edge: steps up 0 (expected 0), down 1 (expected 1), slips 2, lock drops 3, "
+        "peak error 1.832 ns, 36 s of simulator CPU",
+        "ramp: 50%, 125.0 C, band 0, steps up 0 down 0, drops 0, peak error 9.9 ns",
+    ])
+    found = crossings.logic_lines(text)
+    assert found == {"ramp_slips": 3, "ramp_lock_drops": 3, "ramp_error_ns": 1.832, "lock_time_us": 7.25}
+    assert crossings.logic_lines("model bench failed: garbled") == {}
