@@ -270,8 +270,9 @@ at N = 12 and 20 at -40 and 125 C, and the lock flag must then hold for 300 cycl
 worst time from the release of ``rst_n`` to the flag in the ``ref`` domain (STATUS shows it about 0.2 us
 later). It then runs the 5 ms ramp from -40 to 125 C and back (250,000 reference cycles) at N = 12 and 20,
 each started from the band whose lock voltage at -40 C lies nearest the upper edge of the drift window and
-from the one nearest the lower edge. The start band is forced with ``override`` until lock, then released
-with ``track_en`` set. Where none of these ramps is predicted to step one way, the first ramp at N = 14,
+from the one nearest the lower edge. Bands that lock at least 10 mV inside the window are taken first,
+because the tracker runs for 300 cycles before a ramp counts its steps. The start band is forced with
+``override`` until lock, then released with ``track_en`` set. Where none of these ramps is predicted to step one way, the first ramp at N = 14,
 16 or 18 that is predicted to step that way is added (``spikel.scenarios.covering_plans``).
 
 Before the runs, the band steps that each ramp should make are predicted from the fitted tuning curves.

@@ -11,6 +11,7 @@ TEMPERATURES = (-40.0, 125.0)
 BANDS = range(8)
 GRID = 34
 RAMP_POINTS = 2000
+START_MARGIN = 0.010
 
 
 class ScenarioError(ValueError):
@@ -298,6 +299,12 @@ def ramp_plans(tuning, window, moduli=(12, 20), low: float = -40.0, high: float 
                         inside.append((control, band))
                 if not inside:
                     continue
+
+                # The tracker runs for 300 cycles before the ramp counts its steps, so a start within a
+                # few mV of an edge can step early and leave its predicted step uncounted.
+                clear = [(control, band) for control, band in inside
+                         if window[0] + START_MARGIN <= control <= window[1] - START_MARGIN]
+                inside = clear or inside
                 control, band = max(inside) if edge == "upper" else min(inside)
                 steps = predict_steps(tuning, n, band, window, triangle_temperatures(start, turn))
                 toward = [(after > before) == (edge == "upper") for _, before, after in steps]

@@ -222,3 +222,14 @@ def test_covering_plans_add_nothing_when_both_ways_are_stepped(monkeypatch):
     steps = {12: [(2, 3)], 14: [], 16: [(1, 2)], 18: [(5, 4)], 20: [(6, 7)]}
     monkeypatch.setattr(scenarios, "ramp_plans", fake_plans(steps))
     assert [plan.n for plan in scenarios.covering_plans(None, WINDOW)] == [12, 20, 18]
+
+
+def test_ramp_plans_keep_their_start_clear_of_the_edge():
+    tuning = LinearTuning()
+    target = 16 * 50e6
+    # place band 4 2 mV inside the lower edge at -40 C, with band 3 well inside
+    base = target / (1 + 0.4 * (WINDOW[0] + 0.002 - 0.85)) / 1.12**4 / (1 - 0.0005 * (-40 - 25))
+    tuning = LinearTuning(base=base)
+    assert tuning.voltage_for(target, 4, -40) == pytest.approx(WINDOW[0] + 0.002)
+    lower = [plan for plan in scenarios.ramp_plans(tuning, WINDOW, moduli=(16,)) if plan.edge == "lower"][0]
+    assert lower.control - WINDOW[0] >= scenarios.START_MARGIN

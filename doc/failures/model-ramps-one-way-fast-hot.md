@@ -20,8 +20,9 @@ tracker has no upward step to make there.
 When the plans at N = 12 and 20 predict no step in one direction, the bench now adds the first plan
 at another legal N (14, 16, then 18) that predicts one. At `ff_1v71_125C` that is N = 16 from the
 upper edge, band 1 at 1.111 V and -40 C, which should step from band 1 to 2 near -6 C. At every
-corner where N = 12 and 20 already step both ways the plans are unchanged. The result of the
-crossing's run after the change is in the document Crossing corners.
+corner where N = 12 and 20 already step both ways the plans are unchanged. In the crossing's run
+after the change the added ramp stepped from band 1 to 2 as predicted, with no slip, no lock drop
+and 0.93 ns of peak error, and the bench passed (model, 2026-12-21).
 
 ## At the other crossings
 
@@ -34,5 +35,9 @@ At `ss_1v71_125C_rlow` the ramp at N = 12 from the lower edge made none of the o
 for it (band 1 to 0 near 123 C). Its start band locks at 0.475 V and 125 C, only 2 mV inside the
 window, and the tracker is released 300 reference cycles (6 us) before the ramp counts its steps. The ramp's first report
 already shows band 0, so the step was made before the count began. Every ramp figure was met there
-too (no slip, no lock drop, 1.83 ns). A plan that keeps its start a margin inside the window would
-mend it, but it would also change the plans at the CI corners, so it is listed and not changed.
+too (no slip, no lock drop, 1.83 ns).
+
+A plan's start band must now lock at least 10 mV inside the window, where one does. At
+`ss_1v71_125C_rlow` the N = 12 ramp from the lower edge then starts at band 0 and 0.650 V and
+predicts no step, while the N = 20 ramps still step both ways. The least start margin of the plans
+at `ff_1v89_m40C` is 24.7 mV, so its plans did not change.
