@@ -52,7 +52,8 @@ MENDS = [
     "the straight line between bands 4 and 7 at ss_1v71_m40C. A ramp plan whose bands step back and forth now "
     "fails instead of hanging (failure note: Model: the period is not linear in the band units).",
     "Where the ramps at N = 12 and 20 step one way only, the model bench adds a ramp at another legal N that "
-    "steps the other way (failure note: Model bench: ramps stepped one way only at fast and hot, low supply).",
+    "steps the other way, and a ramp starts at least 10 mV inside the window where a band allows it "
+    "(failure note: Model bench: ramps stepped one way only at fast and hot, low supply).",
     "The VCO block deck measures from 1 us, after the bias block has started at every corner "
     "(failure note: VCO block deck: measured before the bias had started at slow and cold).",
 ]
@@ -63,6 +64,8 @@ START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set num
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 STORED = "taken from the run store"
+# marks a table's lines, which are never wrapped
+TABLE = "\0"
 
 
 @dataclass
@@ -341,12 +344,14 @@ def table(header: list[str], rows: list[list[str]]) -> list[str]:
     widths = [max(len(text) for text in column) for column in zip(header, *rows)]
     rule = " ".join("=" * width for width in widths)
     line = lambda cells: " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()  # noqa: E731
-    return [rule, line(header), rule, *[line(row) for row in rows], rule, ""]
+    return [TABLE + text for text in (rule, line(header), rule, *[line(row) for row in rows], rule)] + [""]
 
 
 def wrap(line: str) -> str:
     """Prose and list items at 100 columns; tables, titles and comments as they are."""
-    if len(line) <= 100 or line.startswith(("=", "..")) or "  " in line:
+    if line.startswith(TABLE):
+        return line[len(TABLE):]
+    if len(line) <= 100 or line.startswith(".."):
         return line
     indent = "  " if line.startswith("- ") else ""
     return textwrap.fill(line, 100, subsequent_indent=indent, break_long_words=False, break_on_hyphens=False)
