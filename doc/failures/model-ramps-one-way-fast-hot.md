@@ -29,15 +29,17 @@ and 0.93 ns of peak error, and the bench passed (model, 2026-12-21).
 At `ff_1v89_m40C_rhigh` the bench still failed the same check after the change: no plan at any legal
 N predicts an upward step there, and the one added ramp (N = 16 from the lower edge) stepped from
 band 7 to 6 as predicted. Every ramp figure was met (no slip, no lock drop, 2.78 ns). This stays
-open, because no ramp exists at that corner that can step up.
+open, because the plans predict no upward step at any legal N there.
 
 At `ss_1v71_125C_rlow` the ramp at N = 12 from the lower edge made none of the one step predicted
 for it (band 1 to 0 near 123 C). Its start band locks at 0.475 V and 125 C, only 2 mV inside the
-window, and the tracker is released 300 reference cycles (6 us) before the ramp counts its steps. The ramp's first report
-already shows band 0, so the step was made before the count began. Every ramp figure was met there
-too (no slip, no lock drop, 1.83 ns).
+window, and the tracker is released 300 reference cycles (6 us) before the ramp counts its steps.
+The ramp's first report already shows band 0, so the step was made before the count began. Every
+ramp figure was met there too (no slip, no lock drop, 1.83 ns).
 
 A plan's start band must now lock at least 10 mV inside the window, where one does. At
 `ss_1v71_125C_rlow` the N = 12 ramp from the lower edge then starts at band 0 and 0.650 V and
 predicts no step, while the N = 20 ramps still step both ways. The least start margin of the plans
-at `ff_1v89_m40C` is 24.7 mV, so its plans did not change.
+at `ff_1v89_m40C` is 24.7 mV, so its plans did not change. The model bench at `tt_1v80_25C` and
+`ss_1v71_125C` gave the same figures after this change as before it (`signoff sim`, 2026-12-21,
+2.7 CPU minutes each with the block runs from the run store).

@@ -43,4 +43,5 @@ not move. The out ramp at `ss_1v71_125C` is now slower, because the pumped `ns` 
 The model bench at the three CI corners after this change and the next one (band 6 in the tuning
 runs) is recorded in "Model: the period is not linear in the band units". Every row is still met,
 and the ramps' peak phase error fell at tt and ss. The VCO block deck, measured from 1 us, gave
-747.5 MHz at `tt_1v80_25C` (band 4, 0.85 V, schematic, 2026-12-21).
+747.5 MHz at `tt_1v80_25C`, 676.8 MHz at `ss_1v71_125C` and 852.3 MHz at `ff_1v89_m40C` (band 4,
+0.85 V, schematic, 2026-12-21, 2.7 to 3.2 CPU minutes each).
