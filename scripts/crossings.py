@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Crossing corners: each block's shortest bench once at the corners between the CI corners."""
+"""Crossing corners, outside CI."""
 
 import argparse
 import json
@@ -84,7 +84,7 @@ BLOCK_CHECKS = {
     "bias": [
         Check("startup_us", maximum=1.7, unit="us", about="icp within 1% after pd falls, before the deck's averages open"),
         Check("preset_us", maximum=1.0, unit="us", about="preset load within 10 mV of vmid after cal rises"),
-        Check("icp_ua", minimum=0.0, unit="uA", about="pump unit current flows"),
+        Check("icp_ua", minimum=4.0, unit="uA", about="pump unit current, at least half of its 8 uA"),
     ],
     "preset": [
         Check("preset_cpout_us", maximum=2.8, unit="us", about="cpout within 10 mV of vmid before the run ends"),
@@ -97,11 +97,11 @@ BLOCK_CHECKS = {
         Check("offset_ps at 0.40 V", maximum=120, magnitude=True, unit="ps", about="charge zero crossing"),
         Check("offset_ps at 0.85 V", maximum=120, magnitude=True, unit="ps", about="charge zero crossing"),
         Check("offset_ps at 1.30 V", maximum=120, magnitude=True, unit="ps", about="charge zero crossing"),
-        Check("up_ua at 0.85 V", minimum=0.0, unit="uA", about="UP current into the filter"),
-        Check("dn_ua at 0.85 V", minimum=0.0, unit="uA", about="DN current out of the filter"),
+        Check("up_ua at 0.85 V", minimum=40.0, unit="uA", about="UP current into the filter, at least half of 10 units"),
+        Check("dn_ua at 0.85 V", minimum=40.0, unit="uA", about="DN current out of the filter, at least half of 10 units"),
     ],
     "vco": [
-        Check("freq_mhz", minimum=0.0, unit="MHz", about="ring oscillates at band 4 and 0.85 V"),
+        Check("freq_mhz", minimum=100.0, unit="MHz", about="ring oscillates at band 4 and 0.85 V"),
     ],
     "dividers": [
         Check("fb_period_error_ps", maximum=50, magnitude=True, unit="ps", about="fb period against 20 ns"),
@@ -135,6 +135,7 @@ class Result:
     stored_runs: int = 0
     finished: str = ""
     log: str = ""
+    fresh_cpu_seconds: float | None = None
 
 
 def parse_figures(text: str) -> dict[str, float]:
@@ -289,6 +290,13 @@ def run_all(jobs: list[tuple[str, str]], slots: int) -> list[Result]:
         result = run_one(corner, run, command)
         path = result_path(corner, run)
         path.parent.mkdir(parents=True, exist_ok=True)
+
+        # keep the CPU of the last run that simulated everything, since a repeat takes stored runs
+        previous = load_result(corner, run)
+        if result.stored_runs == 0:
+            result.fresh_cpu_seconds = result.cpu_seconds
+        elif previous is not None:
+            result.fresh_cpu_seconds = previous.fresh_cpu_seconds
         path.write_text(json.dumps(asdict(result), indent=1))
         with condition:
             results.append(result)
@@ -388,7 +396,7 @@ def assess(corner: str, rows: list[Row]):
                    for check in BLOCK_CHECKS.get(run, [])]
         if result is None:
             complete = False
-            run_lines.append([run, kind_of(run), "not run", "", "", "no"])
+            run_lines.append([run, kind_of(run), "not run", "", "", "", "no"])
             open_items.append(f"``{run}`` was not run at {corner}.")
             continue
         works = result.exit_code == 0
@@ -414,12 +422,13 @@ def assess(corner: str, rows: list[Row]):
                 open_items.append(f"``{run}`` {label}: {shown} against "
                                   f"{limit_text(minimum, maximum, unit, magnitude)} ({verdict}) at {corner}.")
             figure_lines.append([run, label, shown, limit_text(minimum, maximum, unit, magnitude), verdict])
+        fresh = f"{result.fresh_cpu_seconds / 60:.2f}" if result.fresh_cpu_seconds is not None else "not known"
         run_lines.append([run, kind_of(run), str(result.exit_code), f"{result.cpu_seconds / 60:.2f}",
-                          str(result.stored_runs), "yes" if works else "no"])
+                          str(result.stored_runs), fresh, "yes" if works else "no"])
     return figure_lines, run_lines, open_items, complete
 
 
-def write_document(rows: list[Row], total_cpu: float | None) -> bool:
+def write_document(rows: list[Row], total_cpu: dict | None) -> bool:
     """Write doc/crossings.rst from the stored results; True when every run ran and measured."""
     dates = sorted({result.finished[:10] for corner in CROSSINGS for run in [*BENCHES, *BLOCK_DECKS]
                     if (result := load_result(corner, run)) is not None})
@@ -455,6 +464,11 @@ def write_document(rows: list[Row], total_cpu: float | None) -> bool:
         "``ngbehavior=hsa``), so that its figures compare with CI's. A run that crashed, or a figure that was "
         "not measured, is marked as such and is never a pass.",
         "",
+        "The block decks are judged by these checks:",
+        "",
+        *table(["Deck", "Figure", "Limit", "Meaning"],
+               [[run, check.figure, limit_text(check.minimum, check.maximum, check.unit, check.magnitude), check.about]
+                for run, checks in BLOCK_CHECKS.items() for check in checks]),
     ]
 
     # rows that the crossings do not run
@@ -464,22 +478,26 @@ def write_document(rows: list[Row], total_cpu: float | None) -> bool:
                   + ", ".join(f"``{row.name}`` ({row.skipped})" for row in skipped)
                   + ". The loop bench is not run at the crossings.", ""]
 
-    complete, every_item, total_runs = True, [], 0.0
+    complete, every_item, total_runs, total_fresh = True, [], 0.0, 0.0
     for corner, about in CROSSINGS.items():
         figure_lines, run_lines, open_items, corner_complete = assess(corner, rows)
         complete &= corner_complete
         every_item += open_items
         total_runs += sum(float(line[3]) for line in run_lines if line[3])
+        total_fresh += sum(float(line[5]) for line in run_lines if line[5] and line[5] != "not known")
         title = f"{corner}: {about}"
         lines += [title, "-" * len(title), "",
                   *table(["Run", "Figure", "Value", "Limit", "Result"], figure_lines),
-                  *table(["Run", "Netlist", "Exit", "CPU (min)", "Stored runs", "Works"], run_lines)]
+                  *table(["Run", "Netlist", "Exit", "CPU (min)", "Stored runs", "Fresh CPU (min)", "Works"], run_lines)]
 
     lines += ["CPU", "---", "",
               f"The runs above took {total_runs:.1f} CPU minutes in all, ngspice and Python together. "
-              f"Stored runs were copied from ``build/runcache/`` and cost no simulation."]
+              f"Stored runs were copied from ``build/runcache/`` and cost no simulation. The column Fresh CPU "
+              f"gives the CPU of the last run of the same bench at the corner that simulated everything, "
+              f"{total_fresh:.1f} CPU minutes over the runs that have one."]
     if total_cpu is not None:
-        lines[-1] += f" The last whole ``make crossings`` took {total_cpu / 60:.1f} CPU minutes."
+        lines[-1] += (f" The last whole ``make crossings``, which ended {total_cpu['finished']}, took "
+                      f"{total_cpu['cpu_seconds'] / 60:.1f} CPU minutes.")
     lines += ["", "Mends", "-----", "",
               "These changes were made after the first runs at the crossings, and the runs above were made "
               "after them. A run repeated after a change takes every ngspice run whose deck did not change from "
@@ -523,10 +541,10 @@ def main() -> int:
         print(f"{len(jobs)} runs took {cpu / 60:.1f} CPU minutes in {(time.time() - started) / 60:.1f} minutes",
               flush=True)
         if whole:
-            total_cpu = cpu
-            (OUT / "total_cpu.json").write_text(json.dumps({"cpu_seconds": cpu}))
+            total_cpu = {"cpu_seconds": cpu, "finished": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+            (OUT / "total_cpu.json").write_text(json.dumps(total_cpu))
     if total_cpu is None and (OUT / "total_cpu.json").is_file():
-        total_cpu = json.loads((OUT / "total_cpu.json").read_text())["cpu_seconds"]
+        total_cpu = json.loads((OUT / "total_cpu.json").read_text())
 
     complete = write_document(rows, total_cpu)
     print(f"wrote {DOCUMENT.relative_to(ROOT)}", flush=True)
