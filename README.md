@@ -264,6 +264,12 @@ sets up the environment, runs `make test` and then `signoff run` on every config
 `make crossings` runs each block's shortest bench once at the four crossing corners that CI does not
 run (slow and cold, fast and hot at low supply, and each process against the other extreme of R and C),
 three ngspice runs at a time, and writes the figures against their limits to `doc/crossings.rst`.
+In the runs of 2026-12-21 the block decks, the oscillator bench and the pump bench pass at every
+crossing. The model misses three loop rows where the passives sit against the process: 0.937 MHz of
+least bandwidth and 43.0 deg of margin at `ss_1v71_125C_rlow`, and 4.10 MHz of greatest bandwidth
+at `ff_1v89_m40C_rhigh` (model, schematic blocks, extracted `pfd_cp`). At `ff_1v89_m40C_rhigh` the
+model bench also fails its own check that the ramps step both ways, because no ramp there is
+predicted to step up. The document Crossing corners lists these as open items.
 The crossing runs simulate `pfd_cp` from its extraction (`scripts/run_deck.py --extracted`), where `make block`
 takes its schematic.
 

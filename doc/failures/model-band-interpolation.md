@@ -44,3 +44,7 @@ blocks, extracted `pfd_cp`). Every row is still met.
 | `ss_1v71_125C`, after | 1.11 to 2.22 | 57.0 | 9.60 | 6.84 | 1.93 | 4 | 8.3 |
 | `ff_1v89_m40C`, before | 1.47 to 3.95 | 53.6 | 8.41 | 6.52 | 1.63 | 2 | |
 | `ff_1v89_m40C`, after | 1.47 to 3.94 | 53.6 | 8.41 | 6.54 | 1.63 | 2 | 9.0 |
+
+The logic bench (`signoff sim signoff/spikel.toml logic`, 2026-12-21), whose cases close the logic
+around the model fitted at tt, passed its ten cases with band 6 measured, with no unknown output
+after reset.
