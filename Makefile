@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 SW_CC ?= gcc
 SW_FLAGS := -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared
 
-.PHONY: venv sw test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout characteristics
+.PHONY: venv sw test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout characteristics crossings
 
 # set up the Python environment
 venv: .venv/.installed
@@ -108,6 +108,12 @@ characteristics: venv
 
 signoff: venv
 	signoff run signoff/spikel.toml
+
+# each block's shortest bench once at the four crossing corners, three ngspice runs at a time,
+# written to doc/crossings.rst (about 90 CPU minutes)
+crossings: venv layout
+	signoff extract signoff/pfd_cp.toml pfd_cp
+	$(PYTHON) scripts/crossings.py
 
 # plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), the
 # model's lock from reset with the logic from the parameters of the last make model at typical, the
