@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from spikel import decks, measure, two_run  # noqa: E402
+from spikel import decks, measure, netlists, two_run  # noqa: E402
 from spikel import bench as model_bench  # noqa: E402
 from spikel.model import ModelError  # noqa: E402
 from spikel.runs import RunError, corner_from_environment, run_deck  # noqa: E402
