@@ -59,13 +59,20 @@ Every range, window range, overlap and creep row is met. Kv/f leaves the plan's 
 volt at the slow hot and fast cold ends (see the failure note on the gain spread). The creep of one
 run scatters by about 0.01 percentage points, so expect it to move by that much between runs.
 
-One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schematic, 2026-12-21):
+One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schematic, with the VCO's
+pass gate to the band drivers' limiters and the dividers' power-down holds, runs of 2026-12-21 and
+2026-12-22, 10.0 to 12.6 CPU minutes each):
 
 | Corner | Control (V) | Before, after (MHz) | Step (%) | 10% to 90% (us) |
 |---|---|---|---|---|
-| tt_1v80_25C | 0.850 | 801.6, 928.1 | 15.8 | 3.04 |
-| ss_1v71_125C | 0.8075 | 698.2, 803.4 | 15.1 | 3.52 |
-| ff_1v89_m40C | 0.8925 | 955, 1085 | 13.6 | 2.07 (under the plan's 3 us) |
+| tt_1v80_25C | 0.850 | 751.1, 872.8 | 16.2 | 3.12 |
+| ss_1v71_125C | 0.8075 | 667.7, 775.9 | 16.2 | 5.28 |
+| ff_1v89_m40C | 0.8925 | 876.4, 996.3 | 13.7 | 2.02 (under the plan's 3 us) |
+
+The pass gate changed the steps at both ends. Before it, the NMOS alone left the limiters' bias high
+where the `islew` diode sits high, and the steps took 3.56 us at ss_1v71_125C and 4.32 us at
+ff_1v89_m40C (runs earlier on 2026-12-21, see the failure note on the band drivers stalled at slow and
+cold).
 
 ### Detector and pump (pump bench)
 
