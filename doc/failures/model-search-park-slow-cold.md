@@ -21,7 +21,7 @@ limit. So the search has almost no margin at this point on transistors either.
 
 ## Status
 
-Open. The model bench of the clean-clone CI run of 2026-12-21 locked this case, with a fit that
-differed slightly, so the outcome turns on a fraction of a count. Fitting band 6 as well, or widening
-the search's acceptance for a band between two bands that bracket the target, would remove the tie.
-Neither was done here. The characteristics document lists the run as failed.
+Fixed. The tuning runs now measure band 6 as well (see the failure note on the model's band
+interpolation), so the model no longer reads band 6 slow. In the run of `make characteristics` of
+2026-12-22 the same case locked from reset in 6.62 us (model and RTL, ss_1v71_125C, N = 20, -40 C),
+and the document Electrical characteristics lists no failed run.
