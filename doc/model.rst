@@ -268,7 +268,7 @@ the rest. L(f) is ``S_phi / 2``.
 Figures
 ~~~~~~~
 
-These are estimates from the model bench in the last clean-clone CI run of 2026-12-21 (model, with
+These are estimates from the model bench in the last clean-clone CI run of 2026-12-22 (model, with
 ``.noise`` of the schematic blocks and the extracted pump, and the schematic ring's ISF). The limit is 12 ps, and it is met at every
 corner. The stretch row's 9 ps is met at ff_1v89_m40C alone.
 
@@ -281,27 +281,27 @@ corner. The stretch row's 9 ps is met at ff_1v89_m40C alone.
      - ss_1v71_125C
      - ff_1v89_m40C
    * - Operating point (band, ``vctrl``, Kv)
-     - 6, 0.785 V, 442 MHz/V
+     - 6, 0.737 V, 463 MHz/V
      - 7, 0.895 V, 271 MHz/V
      - 4, 0.985 V, 506 MHz/V
    * - ``jitter_ps``
-     - 9.65
+     - 9.71
      - 9.60
-     - 8.41
+     - 8.40
    * - ``jitter_vco_control_ps``
-     - 7.83
+     - 7.98
      - 7.91
      - 6.70
    * - ``jitter_ring_ps``
-     - 5.51
+     - 5.38
      - 5.28
-     - 4.97
+     - 4.95
    * - ``jitter_filter_ps``
-     - 1.14
+     - 1.16
      - 1.15
      - 0.96
    * - ``jitter_pump_ps``
-     - 0.50
+     - 0.51
      - 0.57
      - 0.41
    * - ``jitter_reference_ps``
@@ -309,21 +309,21 @@ corner. The stretch row's 9 ps is met at ff_1v89_m40C alone.
      - 0.039
      - 0.027
    * - ``free_running_1mhz_dbc``, ``phase_noise_1mhz_dbc``
-     - -84.2, -93.0
+     - -83.9, -93.2
      - -88.1, -91.2
      - -83.6, -94.9
    * - ``isf_gamma_rms``, ``isf_gamma_dc``, ``isf_qmax_fc``
-     - 1.98, -0.005, 87.3
+     - 2.00, -0.011, 87.6
      - 1.56, 0.110, 73.2
-     - 2.01, -0.190, 119.1
+     - 2.01, -0.187, 119.1
    * - ``isf_doubled_shift_ratio``
-     - 2.035
-     - 2.072
-     - 2.048
+     - 2.022
+     - 2.074
+     - 2.047
    * - CPU of the noise runs (s)
-     - 97
-     - 100
-     - 106
+     - 72
+     - 71
+     - 95
 
 The V-to-I and references still give the largest part, and the ring's own devices most of the
 rest. The bench prints the instances with the largest share of the control source's noise at 1 MHz,
@@ -336,10 +336,10 @@ references. The pump's units are on for 98 to 229 ps of each 20 ns cycle, and th
 gives under 0.001% of the pump's noise while they are on. The filter's own resistors give all the
 open-loop noise at ``vctrl`` at 1 MHz.
 
-In the ISF runs the ring ran at 1023.5 MHz at tt_1v80_25C (period 977.08 ps), 1001.2 MHz at
-ss_1v71_125C and 1001.8 MHz at ff_1v89_m40C. At tt the operating point is in band 6, between the
-measured bands 4 and 7, where the model's frequency is low (see Checks), so the ring's ISF and device
-noise there are taken 2.3% above 1 GHz.
+In the ISF runs the ring ran at 1001.3 MHz at tt_1v80_25C (period 998.74 ps), 1001.3 MHz at
+ss_1v71_125C and 1001.9 MHz at ff_1v89_m40C. Since the tuning runs measure band 6 as well, the
+operating point at tt no longer lies between measured bands, and the ISF run there is within 0.13% of
+1 GHz (before, it was taken 2.3% above).
 
 Note that ``isf_gamma_dc`` rests on the difference of large parts of the ISF and is poorly resolved by
 20 kicks. At tt_1v80_25C, with the earlier reference, a run with 24 kicks gave -0.074 against -0.027

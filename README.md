@@ -29,7 +29,8 @@ drift tracker, lock detector and APB registers) as SystemVerilog in `rtl/`. A C 
 `sw/` (`make sw`) takes the IP from a soft reset to lock through register callbacks that you supply.
 The loop's model is fitted from the schematics at each corner, and the logic is simulated around it.
 `pfd_cp` is drawn (`make layout`), and every bench simulates its extracted netlist. The logic is placed
-and routed by the kit's OpenROAD flow (`make flow`). The datasheet is not built yet.
+and routed by the kit's OpenROAD flow (`make flow`). The document Spikel datasheet describes the IP for
+its users: ports, registers, modes, start-up and its electrical characteristics over the corners.
 
 ## Results
 
@@ -41,19 +42,19 @@ are listed with their reasons in `signoff/pending`.
 
 ### Oscillator (oscillator bench)
 
-From the clean clone's CI run of 2026-12-21 (`.ci/run`, schematic). "In window" is band 0 at the drift
+From the clean clone's CI run of 2026-12-22 (`.ci/run`, schematic). "In window" is band 0 at the drift
 window's lower edge and band 7 at its upper edge. Kv and Kv/f are over the points where the loop can
 sit (600 to 1000 MHz, inside the window). Creep is the free-running frequency change from 30 ns to 1 us
 at the window's centre, bands 7 and 0.
 
 | Corner | Temp (°C) | Band 0 at 0.40 V (MHz) | Band 7 at 1.30 V (MHz) | Band 0 in window (MHz) | Band 7 in window (MHz) | Least overlap (%) | Creep (%) | Kv (MHz/V) | Kv/f (per V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_25C | -40 | 390.5 | 1548.7 | 407.4 | 1502.4 | 51.2 | 0.025 | 249 to 422 | 0.386 to 0.476 |
-| tt_1v80_25C | 125 | 400.2 | 1248.5 | 414.8 | 1217.4 | 64.4 | 0.012 | 225 to 365 | 0.307 to 0.444 |
-| ss_1v71_125C | -40 | 309.4 | 1343.8 | 317.2 | 1295.6 | 31.4 | 0.019 | 208 to 358 | 0.321 to 0.418 |
-| ss_1v71_125C | 125 | 327.0 | 1098.8 | 336.2 | 1062.9 | 56.6 | 0.010 | 212 to 281 | 0.251 to 0.393 |
-| ff_1v89_m40C | -40 | 483.3 | 1720.2 | 514.6 | 1694.8 | 68.2 | 0.011 | 324 to 495 | 0.435 to 0.526 |
-| ff_1v89_m40C | 125 | 499.0 | 1436.8 | 522.3 | 1420.1 | 71.9 | 0.038 | 255 to 418 | 0.370 to 0.476 |
+| tt_1v80_25C | -40 | 390.5 | 1548.7 | 407.4 | 1502.4 | 51.2 | 0.011 | 251 to 422 | 0.386 to 0.476 |
+| tt_1v80_25C | 125 | 400.2 | 1248.5 | 414.8 | 1217.4 | 64.4 | 0.013 | 226 to 365 | 0.307 to 0.444 |
+| ss_1v71_125C | -40 | 309.3 | 1343.9 | 317.2 | 1295.6 | 31.4 | 0.003 | 208 to 357 | 0.321 to 0.418 |
+| ss_1v71_125C | 125 | 327.0 | 1098.9 | 336.2 | 1062.9 | 56.6 | 0.010 | 212 to 281 | 0.251 to 0.393 |
+| ff_1v89_m40C | -40 | 483.3 | 1720.1 | 514.6 | 1694.7 | 68.2 | 0.018 | 324 to 495 | 0.435 to 0.526 |
+| ff_1v89_m40C | 125 | 499.0 | 1436.8 | 522.3 | 1420.1 | 71.9 | 0.043 | 255 to 418 | 0.370 to 0.476 |
 
 Every range, window range, overlap and creep row is met. Kv/f leaves the plan's 0.32 to 0.45 per
 volt at the slow hot and fast cold ends (see the failure note on the gain spread). The creep of one
@@ -76,7 +77,7 @@ cold).
 
 ### Detector and pump (pump bench)
 
-From the clean clone's CI run of 2026-12-21, on the extracted `pfd_cp`, each a nominal run and 20
+From the clean clone's CI run of 2026-12-22, on the extracted `pfd_cp`, each a nominal run and 20
 fixed-seed mismatch samples. The overlap is the least UP or DN pulse at zero skew, and the dead-zone
 ratio is the slope of charge against skew within 10 ps of zero over the slope at 100 ps.
 
@@ -99,14 +100,14 @@ detector, reset path and switch drivers that `layout/pfd_cp_logic.tcl` draws fro
 the kit's KLayout deck and Magic's full rules, matches it to its schematic in netgen, extracts it and
 runs the pump bench on the extraction at the three corners (row `pump_offset`). The planted fault
 `layout_leftover_trunk` leaves an old trunk on `qup` that DRC and LVS pass, and the pump offset
-catches it (132.4 ps at ss_1v71_125C, extracted, 2026-12-21). The document Layout of pfd_cp has the
+catches it (130.8 ps at ss_1v71_125C, extracted, CI run of 2026-12-22). The document Layout of pfd_cp has the
 floorplan, the matching and the extracted figures.
 
 ![pfd_cp layout](doc/plots/pfd_cp_layout.png)
 
 ### Transistor loop at N = 20 (loop bench, two runs)
 
-From the clean clone's CI run of 2026-12-21, with the extracted `pfd_cp` and the rest on schematics.
+From the clean clone's CI run of 2026-12-22, with the extracted `pfd_cp` and the rest on schematics.
 The settling run (detector, pump, filter, bias and window comparator on transistors, the oscillator and
 dividers as stand-ins fitted at the corner) settles a 1 ns phase step and gives the settled error and
 the agreement with the model. Three ten-cycle runs with every block on transistors then start from its
@@ -114,33 +115,33 @@ final state and give the output count, spur, power and the sign of the correctio
 
 | Corner | Band, preset (V) | Settled error (ps), settling run | Output (MHz), transistor run | Spur (dBc), transistor run | Power (mW), transistor run | Wrong-sign runs | Agreement with the model (%) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 6, 0.73671 | 8.9 | 1000.91 | -48.8 | 4.54 | 0 | 6.8 |
-| ss_1v71_125C | 7, 0.89615 | 24.3 | 1000.64 | -55.6 | 4.07 | 0 | 6.1 |
-| ff_1v89_m40C | 4, 0.98411 | 7.4 | 1000.54 | -49.7 | 5.34 | 0 | 3.3 |
+| tt_1v80_25C | 6, 0.73675 | 8.9 | 1000.92 | -48.8 | 4.54 | 0 | 6.7 |
+| ss_1v71_125C | 7, 0.89606 | 23.9 | 1000.64 | -55.7 | 4.08 | 0 | 6.2 |
+| ff_1v89_m40C | 4, 0.98418 | 7.5 | 1000.54 | -49.6 | 5.34 | 0 | 3.6 |
 
 The limits are 200 ps, 999 to 1001 MHz, -32 dBc, 16 mW (at the typical corner), no wrong-sign run
 and 20%, so every row is met. The spur comes from the extracted pump at every corner, and the bench
 fails if its netlist holds a schematic `pfd_cp`. The pump's bias lines take about 150 ns to settle
 after its code turns on, so the settling run keeps the clock in step with `fb` for seven cycles
-before the step. The control voltage moves by 0.037% to 0.124% in frequency over that lead-in, and
+before the step. The control voltage moves by 0.032% to 0.127% in frequency over that lead-in, and
 the model starts from the voltage and phase error that the run reached at the step (see the failure
 note on the lead-in drift). The ten-cycle transistor runs do not wait for the pump's settling. Their
-output frequency rises by 0.06% to 0.11% over the eight cycles, which leaves tt within 0.09 MHz of the
+output frequency rises by 0.06% to 0.11% over the eight cycles, which leaves tt within 0.08 MHz of the
 1001 MHz limit, and their ripple and spur lie 27 to 59 dB above the model's, so the stretch row on the
 model's spur prediction is not met on them (see the failure note on the pump's code turn-on).
 
 ### Loop model and logic (model bench)
 
-From the clean clone's CI run of 2026-12-21. The bandwidth, margin and spur are from the model fitted
+From the clean clone's CI run of 2026-12-22. The bandwidth, margin and spur are from the model fitted
 to the block runs at the corner (schematic blocks, extracted `pfd_cp`), over every N, both window edges
 and the centre, and -40, 25 and 125 °C. The lock and ramp figures are from the RTL of `spikel_ctrl`
 in cocotb (Verilator) closed around that model.
 
 | Corner | Bandwidth (MHz) | Least margin (deg) | Spur (dBc) | Lock from reset, worst (us) | Ramp slips, lock drops | Ramp peak error (ns) | Band steps in the ramps |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 1.27 to 2.94 | 56.0 | -79.9 | 6.62 | 0, 0 | 2.03 | 2 |
-| ss_1v71_125C | 1.11 to 2.22 | 57.0 | -82.9 | 6.84 | 0, 0 | 2.61 | 4 |
-| ff_1v89_m40C | 1.47 to 3.95 | 53.6 | -108.7 | 6.52 | 0, 0 | 1.63 | 2 |
+| tt_1v80_25C | 1.27 to 2.99 | 56.0 | -78.0 | 6.60 | 0, 0 | 1.75 | 2 |
+| ss_1v71_125C | 1.11 to 2.22 | 57.0 | -82.9 | 6.84 | 0, 0 | 1.93 | 4 |
+| ff_1v89_m40C | 1.47 to 3.94 | 53.6 | -108.7 | 6.56 | 0, 0 | 1.63 | 2 |
 
 The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns. With the low-noise VCO reference
 the least margin had fallen to 49.97 deg at ff, at the least bandwidth, where the crossover sat only 1.5
@@ -151,22 +152,23 @@ predicted for them, both ways, including the largest step in use there.
 
 ![Lock from reset](doc/plots/lock_from_reset.png)
 
-The plot is `make plots` after `make model` at tt_1v80_25C (model and RTL, 2026-12-21).
+The plot is `make plots` after `make model` at tt_1v80_25C (model and RTL, 2026-12-21, before the
+tuning runs measured band 6).
 
 ### Random jitter (model bench)
 
 The model bench estimates the random jitter at 1 GHz from `.noise` of each block at the loop's
 operating point and the ring's impulse sensitivity function from a kicked transient, carried through
 the model's loop transfer functions. These are estimates, not measurements, from the model bench in the clean clone's CI run of
-2026-12-21 (model with `.noise` of the schematic blocks and the extracted pump).
+2026-12-22 (model with `.noise` of the schematic blocks and the extracted pump).
 The limit is 12 ps rms from 10 kHz to 25 MHz, and it is met at every corner. The stretch row's 9 ps
 is met at ff_1v89_m40C alone.
 
 | Corner | Jitter (ps) | V-to-I and references (ps) | Ring devices (ps) | Filter (ps) | Pump (ps) | Reference buffer (ps) | L at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 9.65 | 7.83 | 5.51 | 1.14 | 0.50 | 0.03 | -93.0 |
+| tt_1v80_25C | 9.71 | 7.98 | 5.38 | 1.16 | 0.51 | 0.03 | -93.2 |
 | ss_1v71_125C | 9.60 | 7.91 | 5.28 | 1.15 | 0.57 | 0.04 | -91.2 |
-| ff_1v89_m40C | 8.41 | 6.70 | 4.97 | 0.96 | 0.41 | 0.03 | -94.9 |
+| ff_1v89_m40C | 8.40 | 6.70 | 4.95 | 0.96 | 0.41 | 0.03 | -94.9 |
 
 The VCO's V-to-I and reference were redesigned for low flicker noise: the base current's gate line
 is filtered, the reference diodes are long 30-finger devices at four times the old current, and the
@@ -180,29 +182,29 @@ The plot is `make plots` from the model bench's run at tt_1v80_25C (estimate, 20
 
 ### Control logic (logic bench)
 
-In the clean clone's CI run of 2026-12-21, the Icarus reset test left no output unknown
-(`unknown_outputs` 0), and the ten self-checking cases around the model fitted at tt_1v80_25C all
+In the clean clone's CI run of 2026-12-22, the Icarus reset test left no output unknown
+(`unknown_outputs` 0), and the fifteen self-checking cases around the model fitted at tt_1v80_25C all
 passed (`failures` 0), so both rows are met. Three of the cases (`cal_cannot_succeed`,
 `end_band_beyond`, `drift_past_last_band`) hold band units of the model switched in or out, so that an
 inner band acts as the end band, because no fitted end band misses its target in the way the case needs
 at a legal N. Two (`band_boundary` and `relock_off_frequency`) need the target at an exact place between
-the bands, which the low-noise reference's small temperature drift no longer gives at a legal N. They
-scale the fitted oscillator by a process shift of at most 5% (-1.0% and -0.5% in that run), as the
-document Control logic describes.
+the bands. When the fitted oscillator gives no such point at a legal N and temperature, they scale it
+by a process shift of at most 5%, as the document Control logic describes. In that run
+`band_boundary` found its point on the fitted oscillator and `relock_off_frequency` took +0.5%.
 
-In a `signoff sim` run of the logic bench on 2026-12-21, five more cases ran the C bring-up routine
-through ctypes against the RTL (Icarus, model fitted at tt_1v80_25C). It locked from reset at N = 12, 16
-and 20 after 213 polls of STATUS each, and after 215 at N = 12 on a loop already locked at N = 20. On
-the end band of `cal_cannot_succeed` it returned its calibration-failure code after 138 polls. The
-document Control logic describes the routine and its return codes.
+Five of the cases run the C bring-up routine through ctypes against the RTL, in the same Icarus run. It
+locked from reset at N = 12, 16 and 20 after 213, 213 and 216 polls of STATUS (7.48 to 7.56 us from its
+first access), and after 215 at N = 12 on a loop already locked at N = 20. On the end band of
+`cal_cannot_succeed` it returned its calibration-failure code after 138 polls. The document Control
+logic describes the routine and its return codes.
 
 ### Dividers (dividers bench)
 
 The output buffer, prescaler and counter are clocked at 550, 1000 and 1600 MHz with M stepped through
 6 to 10, loaded as in the loop, and every `fb` period must be exactly 2M input cycles. The top input is
 10% above the fastest band at `vmid`, where the band search counts `fb` (1448 MHz, band 7 at
-ff_1v89_m40C and -40 °C, from the oscillator runs of the table above). The figures are from
-`signoff sim` by hand on 2026-12-21 (schematic).
+ff_1v89_m40C and -40 °C, from the oscillator runs of the table above). The figures are from the clean
+clone's CI run of 2026-12-22 (schematic), with the prescaler's and counter's power-down holds.
 
 | Corner | Wrong periods | Periods judged | Largest departure from 2M (input cycles) |
 |---|---|---|---|
@@ -225,17 +227,19 @@ named must then fail.
 | `layout_leftover_trunk` | an old metal1 trunk of `qup` is left across `pfd_cp_logic` | `pump_offset` (`signoff/pfd_cp.toml`) |
 
 With `counter_feedback_stage` applied, 4 of 16 periods were wrong at each corner, every M = 10 period
-reading 18 input cycles at all three inputs (dividers bench in a patched copy, schematic, 2026-12-21).
+reading 18 input cycles at all three inputs (dividers bench in signoff's patched copy, schematic, CI run
+of 2026-12-22). In the same run `circuit_model` took the least margin to 32.4 to 35.7 deg, `relock_rule`
+failed one logic case, and `layout_leftover_trunk` gave a pump offset of 130.8 ps at ss_1v71_125C.
 
 ### Control logic flow (flow bench)
 
 `make flow` takes `spikel_ctrl` through the kit's OpenROAD flow for sky130hd, repaired and timed at the
-slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a 5% derate. In `make flow`
-and `signoff sim` on 2026-12-21 (routed, with extracted parasitics) the worst setup slack was 0.757 ns
+slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a 5% derate. In the clean
+clone's CI run of 2026-12-22 (routed, with extracted parasitics) the worst setup slack was 0.757 ns
 (slow corner), the worst hold slack 0.121 ns (fast corner), and the detailed router and the flow's
 KLayout DRC left no violation, so the rows `setup_slack`, `hold_slack` and `route_clean` are met. The
-block has 1716 cells with 442 taps, 15,525 um² of cells in a 32,701 um² core, and a run took 5.4 to
-6.1 CPU minutes. The clocks and the crossing constraints are in the document Control logic.
+block has 1716 cells with 442 taps, 15,525 um² of cells in a 32,701 um² core, and the run took 5.9 CPU
+minutes. The clocks and the crossing constraints are in the document Control logic.
 
 ![spikel_ctrl layout](doc/plots/spikel_ctrl_layout.png)
 
@@ -276,33 +280,31 @@ low-noise one. `scripts/band_step.py` draws `doc/plots/band_step.png`.
 ### CPU time
 
 CPU minutes of each bench as it printed them, in the last clean clone's `.ci/run` with an empty HOME
-on 2026-12-21 (8 cores, all benches at once). The whole run took 120.6 CPU minutes and 19.6 minutes of
-wall time, and it ended SIGNOFF PASS for `pfd_cp` and SIGNOFF OPEN for `spikel`, with exit 0. A
-clean-clone run of the same design two hours earlier, on a busier machine, gave the same figures in
-169.9 CPU minutes and 27.7 minutes of wall time.
+on 2026-12-22 (8 cores, all benches at once). The whole run took 142.3 CPU minutes and 27.3 minutes of
+wall time, and it ended SIGNOFF PASS for `pfd_cp` and SIGNOFF OPEN for `spikel`, with exit 0. One other
+simulation shared the machine for its first seven minutes.
 
 | Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | Budget a corner |
 |---|---|---|---|---|
-| oscillator, -40 °C and 125 °C | 5.5 + 4.7 | 5.1 + 4.5 | 6.0 + 5.2 | 8 |
-| pump, nominal and 20 samples | 5.3 | 5.5 | 6.4 | 12 |
-| loop | 8.5 | 7.9 | 8.0 | 15 |
-| model, with its noise and logic runs | 6.6 | 6.6 | 8.1 | 10 |
-| logic (at tt only) | 0.2 | | | 10 |
-| fault `circuit_model` (model bench) | 6.5 | 6.4 | 6.8 | |
+| oscillator, -40 °C and 125 °C | 5.1 + 4.5 | 4.7 + 4.2 | 5.7 + 4.8 | 8 |
+| pump, nominal and 20 samples | 5.5 | 6.0 | 6.0 | 12 |
+| loop | 9.7 | 8.0 | 10.0 | 15 |
+| model, with its noise and logic runs | 6.8 | 7.6 | 9.2 | 10 |
+| dividers | 1.0 | 1.0 | 1.1 | 1.5 |
+| logic (at tt only) | 1.1 | | | 10 |
+| flow (once) | 5.9 | | | 10 |
+| fault `circuit_model` (model bench) | 8.2 | 8.0 | 8.1 | |
+| fault `counter_feedback_stage` (dividers bench) | 1.1 | 1.1 | 1.2 | |
 | fault `relock_rule` (logic bench) | 0.1 | | | |
-| dividers, measured by hand on 2026-12-21 | 1.0 | 1.0 | 1.2 | 1.5 |
-| fault `counter_feedback_stage` (dividers bench), measured by hand on 2026-12-21 | 1.2 | 1.2 | 1.3 | |
-| `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.9 + 0.9 | 0.9 + 0.9 | 0.9 + 0.9 | |
+| `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.8 + 0.8 | 0.8 + 0.8 | 0.8 + 0.8 | |
 
-The dividers bench and its fault were not in that run. Their rows are from `signoff sim` at each corner,
-in the project and in a patched copy, with other simulations on the machine, and they are not in the
-run's total. DRC, LVS and extraction of `pfd_cp` took under half a minute, and `make test` with the lint and the
-netlist check about 1.5 minutes. Runs that two benches share are made once (see the document Benches,
-under Stored runs): the logic and model benches at tt shared their fit runs, the loop bench took its
-pump, filter and divider runs from the model bench's, and the pump bench in `signoff/spikel.toml` its
-nominal runs from `signoff/pfd_cp.toml`. The planted faults took the runs that their patch does not
-reach from the store. The oscillator bench is still over its budget of 8 at every corner (see the
-failure note on the oscillator bench's CPU).
+DRC, LVS and extraction of `pfd_cp` took under half a minute, and `make test` with the lint, the
+bring-up routine's build and the netlist check about 1.5 minutes. Runs that two benches share are made
+once (see the document Benches, under Stored runs): the logic and model benches at tt shared most of
+their fit runs, the loop bench took its pump, filter and divider runs from the model bench's, and the
+pump bench in `signoff/spikel.toml` its nominal runs from `signoff/pfd_cp.toml`. The planted faults took
+the runs that their patch does not reach from the store. The oscillator bench is still over its budget
+of 8 at every corner (see the failure note on the oscillator bench's CPU).
 
 ## Using it
 
@@ -335,7 +337,8 @@ crossing. The model misses three loop rows where the passives sit against the pr
 least bandwidth and 43.0 deg of margin at `ss_1v71_125C_rlow`, and 4.10 MHz of greatest bandwidth
 at `ff_1v89_m40C_rhigh` (model, schematic blocks, extracted `pfd_cp`). At `ff_1v89_m40C_rhigh` the
 model bench also fails its own check that the ramps step both ways, because no ramp there is
-predicted to step up. The document Crossing corners lists these as open items.
+predicted to step up. The document Crossing corners lists these as open items. Those runs were made
+before the prescaler and counter got their power-down holds.
 The crossing runs simulate `pfd_cp` from its extraction (`scripts/run_deck.py --extracted`), where `make block`
 takes its schematic.
 
@@ -376,8 +379,10 @@ The documents are in `doc/`:
 
 | Document | Contents |
 |---|---|
+| Spikel datasheet | the IP for its users: block diagram, ports, registers, modes, start-up, electrical characteristics, plots and the rows not met |
 | Benches | what each bench runs and prints |
-| Control logic | the logic's ports, registers, sequences, benches and flow |
+| Control logic | the logic's ports, registers, sequences, bring-up routine, benches and flow |
+| Crossing corners | each block's shortest bench at the corners that CI does not run, generated by `make crossings` |
 | Design review | the review of the plan and the tests that cover each finding |
 | Electrical characteristics | the output clock's duty cycle and edges, power-down current, start-up time and locked frequency error at each corner, generated by `make characteristics` |
 | Layout of pfd_cp | the drawn `pfd_cp`: floorplan, matching, guard rings, checks and extracted figures |
