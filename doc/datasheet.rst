@@ -518,3 +518,17 @@ made before the prescaler and counter got their power-down holds.
 Release status
 --------------
 
+``signoff run --release`` was run once on each configuration on 2026-12-22, in a clean clone after its
+CI run:
+
+* ``signoff/pfd_cp.toml`` ended SIGNOFF PASS. DRC, LVS, extraction, the pump offset on the extraction
+  at the three corners and the planted layout fault all passed.
+* ``signoff/spikel.toml`` ended SIGNOFF FAIL, because a release admits no open row and
+  ``phase_offset_mismatch`` is still open (127.2 ps against 120 ps, as above). Every other row of the
+  specification and the project, and the three planted faults, passed.
+
+The clone sat outside the project's shared folder, so both runs reported the lock check as not
+applicable. ``signoff lock`` in the project's own tree found the copies of the locked limits equal to
+the originals. What stands between the IP and a release is therefore the offset spread of the drawn
+detector and pump over mismatch at the slow corner. Beyond the specification, a user should also weigh
+the loop rows missed at the crossings above.

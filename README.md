@@ -277,6 +277,15 @@ from `make loop-full` at tt_1v80_25C. The tuning curves shown are from the oscil
 above, copied to `build/oscillator/`, and the lock transient is from the reference before the
 low-noise one. `scripts/band_step.py` draws `doc/plots/band_step.png`.
 
+### Release status
+
+`signoff run --release` on 2026-12-22, in a clean clone after its CI run, ended SIGNOFF PASS for
+`signoff/pfd_cp.toml` and SIGNOFF FAIL for `signoff/spikel.toml`. The one item that failed is the open
+row `phase_offset_mismatch` (127.2 ps at ss_1v71_125C against 120 ps), which a release does not admit.
+The clone sat outside the project's shared folder, so the lock check was not applicable there, and
+`signoff lock` in the project's own tree passed. The document Spikel datasheet lists the rows not met
+and the loop rows missed at the crossings.
+
 ### CPU time
 
 CPU minutes of each bench as it printed them, in the last clean clone's `.ci/run` with an empty HOME
