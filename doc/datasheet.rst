@@ -5,7 +5,7 @@ Spikel is a clock generator for SKY130 (sky130A). It multiplies a 50 MHz referen
 to 20 and delivers the 600 MHz to 1 GHz forwarded clock of a die-to-die link, in 100 MHz steps, from one
 1.8 V supply (±5%) over -40 to 125 °C. It is an integer-N charge-pump PLL with a three-stage ring
 oscillator whose range is split into eight bands. A drift tracker in the control logic steps the band by
-one when the control voltage leaves its window, and each band step is slowed to about 3 µs, so the clock
+one when the control voltage leaves its window, and each band step is slowed to 2 to 5 µs, so the clock
 stays locked while the package heats and cools.
 
 The IP has two parts. ``spikel_pll`` is the analog macro (transistor-level SPICE in ``spice/``, with the
