@@ -49,6 +49,21 @@ def low_driver(pin: str) -> str:
     return f"vsrc_{pin} src_{pin} 0 0\nxdrv_{pin} src_{pin} 0 0 vdrv vdrv {pin} {BUFFER}"
 
 
+def divider_chain() -> list[str]:
+    """Output buffer, prescaler and counter from ring, with fb loaded as in the loop."""
+    return [
+        "xout vdd 0 ring tap clk_out out_buffer",
+        "cload clk_out 0 0.5p",
+        low_driver("pd"),
+        "xpre vdd 0 tap pd half prescaler",
+        "xcount vdd 0 half m0 m1 m2 m3 pd fb counter",
+        "* fb loads: a detector flip-flop's clock, a logic input and the route",
+        "xpfd fb vdrv vdrv 0 0 vdrv vdrv pfd_q sky130_fd_sc_hd__dfrtp_1",
+        "xlogic fb 0 0 vdrv vdrv logic_fb sky130_fd_sc_hd__buf_1",
+        "croute fb 0 10f",
+    ]
+
+
 def step_driver(pin: str, start: int, at: float) -> str:
     """A code bit that changes once, through its own kit buffer."""
     low, high = ("0", "{vdd}") if not start else ("{vdd}", "0")

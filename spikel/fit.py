@@ -722,15 +722,7 @@ def dividers_run(runs: Runs, pool):
         lines += [f"vsrc_m{bit} src_m{bit} 0 pwl({' '.join(points)})",
                   f"xdrv_m{bit} src_m{bit} 0 0 vdrv vdrv m{bit} {decks.BUFFER}"]
     lines += [
-        "xout vdd 0 ring tap clk_out out_buffer",
-        "cload clk_out 0 0.5p",
-        decks.low_driver("pd"),
-        "xpre vdd 0 tap pd half prescaler",
-        "xcount vdd 0 half m0 m1 m2 m3 pd fb counter",
-        "* fb loads: a detector flip-flop's clock, a logic input and the route",
-        "xpfd fb vdrv vdrv 0 0 vdrv vdrv pfd_q sky130_fd_sc_hd__dfrtp_1",
-        "xlogic fb 0 0 vdrv vdrv logic_fb sky130_fd_sc_hd__buf_1",
-        "croute fb 0 10f",
+        *decks.divider_chain(),
         SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save v(ring) v(tap) v(half) v(fb)",
         f"tran 20p {changes[-1]:.6e}",
