@@ -289,23 +289,24 @@ and the loop rows missed at the crossings.
 ### CPU time
 
 CPU minutes of each bench as it printed them, in the last clean clone's `.ci/run` with an empty HOME
-on 2026-12-22 (8 cores, all benches at once). The whole run took 142.3 CPU minutes and 27.3 minutes of
-wall time, and it ended SIGNOFF PASS for `pfd_cp` and SIGNOFF OPEN for `spikel`, with exit 0. One other
-simulation shared the machine for its first seven minutes.
+on 2026-12-22 (8 cores, all benches at once). The whole run took 136.6 CPU minutes and 25.7 minutes of
+wall time, and it ended SIGNOFF PASS for `pfd_cp` and SIGNOFF OPEN for `spikel`, with exit 0. Its
+figures were the same as those of the CI run that the tables above quote, which was made earlier that
+night on the same design and took 142.3 CPU minutes.
 
 | Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | Budget a corner |
 |---|---|---|---|---|
-| oscillator, -40 °C and 125 °C | 5.1 + 4.5 | 4.7 + 4.2 | 5.7 + 4.8 | 8 |
-| pump, nominal and 20 samples | 5.5 | 6.0 | 6.0 | 12 |
-| loop | 9.7 | 8.0 | 10.0 | 15 |
-| model, with its noise and logic runs | 6.8 | 7.6 | 9.2 | 10 |
+| oscillator, -40 °C and 125 °C | 5.1 + 4.4 | 4.7 + 4.1 | 5.6 + 4.8 | 8 |
+| pump, nominal and 20 samples | 5.5 | 5.5 | 6.2 | 12 |
+| loop | 8.7 | 8.1 | 9.5 | 15 |
+| model, with its noise and logic runs | 6.9 | 7.3 | 8.8 | 10 |
 | dividers | 1.0 | 1.0 | 1.1 | 1.5 |
-| logic (at tt only) | 1.1 | | | 10 |
-| flow (once) | 5.9 | | | 10 |
-| fault `circuit_model` (model bench) | 8.2 | 8.0 | 8.1 | |
-| fault `counter_feedback_stage` (dividers bench) | 1.1 | 1.1 | 1.2 | |
+| logic (at tt only) | 0.7 | | | 10 |
+| flow (once) | 5.4 | | | 10 |
+| fault `circuit_model` (model bench) | 7.4 | 7.3 | 8.1 | |
+| fault `counter_feedback_stage` (dividers bench) | 1.0 | 1.0 | 1.1 | |
 | fault `relock_rule` (logic bench) | 0.1 | | | |
-| `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.8 + 0.8 | 0.8 + 0.8 | 0.8 + 0.8 | |
+| `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.7 + 0.8 | 0.8 + 0.8 | 0.7 + 0.8 | |
 
 DRC, LVS and extraction of `pfd_cp` took under half a minute, and `make test` with the lint, the
 bring-up routine's build and the netlist check about 1.5 minutes. Runs that two benches share are made
