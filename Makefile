@@ -109,7 +109,7 @@ characteristics: venv
 signoff: venv
 	signoff run signoff/spikel.toml
 
-# each block's shortest bench once at the four crossing corners, three ngspice runs at a time,
+# each block's shortest bench once at the two crossing corners that CI does not run, three ngspice runs at a time,
 # written to doc/crossings.rst (about 90 CPU minutes)
 crossings: venv layout
 	signoff extract signoff/pfd_cp.toml pfd_cp

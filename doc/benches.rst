@@ -252,8 +252,7 @@ Built
 
    *Model.* The model is fitted by the same command at the corner for what the comparison needs: the
    tuning curve of the preset band at the corner's temperature, the pump, the filter and the dividers.
-   The pump and filter runs sweep -40, 25 and 125 °C as the model bench's do, so that the two benches
-   share those runs through the run store. The model starts from the settling run's control voltage,
+   The pump and filter runs sweep -40, 25 and 125 °C as the model bench's do. The model starts from the settling run's control voltage,
    band and phase error at the first stepped edge and runs the same 100 reference cycles. ``agreement_pct`` is the largest difference between the two phase errors at each
    reference edge, each taken from its own final static error (the mean of its last eight), as a
    percentage of the 1 ns step. ``spur_error_db`` is the difference between the model's spur at its
@@ -496,8 +495,8 @@ Built
    =====================  ==============================================================================
 
    A run that crashes or a measurement that fails is listed at the head of the document and shown as
-   missing in its table, and the script then exits non-zero. The run of 2026-12-21 from an empty run
-   store took 19.0 CPU minutes (6.4 at tt, 6.0 at ss and 6.6 at ff), of which the fits took 3.5 to 3.7
+   missing in its table, and the script then exits non-zero. The run of 2026-12-21, which simulated
+   every run, took 19.0 CPU minutes (6.4 at tt, 6.0 at ss and 6.6 at ff), of which the fits took 3.5 to 3.7
    a corner.
 
 Drawn pump in the loop
@@ -511,26 +510,12 @@ unless ``pfd_cp`` in their netlist is flat, holds kit devices only and carries w
 ``spur_dbc`` always comes from the extracted pump. The schematic pump could hide a layout asymmetry,
 for example the UP gate coupling to ``cpout`` more strongly than the DN gate.
 
-Stored runs
------------
+Runs of each bench's own
+------------------------
 
-Every ngspice run of the benches and fits goes through ``spikel/runcache.py``. A run is keyed by a hash
-of its deck and of every file that it includes. The corner's header and the blocks' netlist count by
-what ngspice reads of them: comment and blank lines are left out, continuations are joined, and only
-the subcircuits that the deck's instances reach are taken, in name order. Signoff and the benches
-write the same blocks with other headings, spacing and order, and a run of the dividers does not
-depend on the loop filter's netlist. Other project files count by their content, and the kit's model files by
-their path, size and time. The key also holds the ngspice version and the start-up file that signoff
-hands over. The start-up file's source path, which names the project's root, is left out when every
-file that the deck includes is named by its full path, and a deck that includes a file by a relative
-name is never stored. A finished, error-free run's files are kept under ``build/runcache/``, and a run
-with the same key copies them back instead of simulating.
-
-Several benches make the same runs. The logic bench at the typical corner fits from the model bench's
-decks there. The loop bench's comparison model takes the model bench's pump, filter and divider runs.
-The pump bench's nominal runs in ``signoff/spikel.toml`` repeat those of ``signoff/pfd_cp.toml``. A
-planted fault that leaves the circuits alone (``relock_rule``) repeats the logic bench's fit in its copy
-of the project. Each of these runs is therefore made once in a CI run. A fault in a circuit changes
-the key of every run that reaches that circuit, so those runs are made afresh, while the others (for
-``circuit_model``, the divider, window and pump runs of the model bench) are taken from the store. The store lives in ``build/``, so a
-clean clone starts empty. ``rm -rf build/runcache`` clears it.
+Every bench, configuration, planted fault and make target makes the ngspice runs that it reports, and
+nothing is kept for another command. Where two benches need the same block runs at a corner (the logic
+and model benches at the typical corner, or the loop bench's comparison model and the model bench),
+each simulates them. The few scripts that read an earlier command's output from ``build/``
+(``make noise``, ``make check-fit`` and ``make plots``) print the file that they read and when it was
+written.

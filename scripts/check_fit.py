@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import fit, measure, model  # noqa: E402
 from spikel.parameters import ModelError, Parameters  # noqa: E402
-from spikel.runs import corner_from_environment  # noqa: E402
+from spikel.runs import RunError, corner_from_environment, earlier_run  # noqa: E402
 
 VOLTAGES = [round(v, 4) for v in np.linspace(0.40, 1.30, 9)]
 ALL_BANDS = list(range(8))
@@ -55,8 +55,8 @@ def main() -> int:
     corner = corner_from_environment(args.corner, "model")
     path = Path(args.parameters) if args.parameters else corner.workdir / "parameters.json"
     try:
-        parameters = Parameters.from_json(path)
-    except ModelError as error:
+        parameters = Parameters.from_json(earlier_run(path, f"make model CORNER={corner.name}"))
+    except (ModelError, RunError) as error:
         print(f"check failed: {error}", file=sys.stderr)
         return 1
     tuning = model.Tuning(parameters)

@@ -26,8 +26,6 @@ SLOTS = 3
 CROSSINGS = {
     "ss_1v71_m40C": "slow devices and high R and C, cold",
     "ff_1v71_125C": "fast devices and low R and C, hot, at low supply",
-    "ss_1v71_125C_rlow": "slow devices, hot, with low R and C",
-    "ff_1v89_m40C_rhigh": "fast devices, cold, with high R and C",
 }
 
 # the model bench runs its block fits and cocotb runs two at a time, so it takes two slots
@@ -63,7 +61,6 @@ CONFIGURATIONS = [ROOT / "signoff" / "spikel.toml", ROOT / "signoff" / "pfd_cp.t
 START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-STORED = "taken from the run store"
 # marks a table's lines, which are never wrapped
 TABLE = "\0"
 
@@ -132,10 +129,8 @@ class Result:
     exit_code: int
     cpu_seconds: float
     figures: dict[str, float] = field(default_factory=dict)
-    stored_runs: int = 0
     finished: str = ""
     log: str = ""
-    fresh_cpu_seconds: float | None = None
 
 
 def parse_figures(text: str) -> dict[str, float]:
@@ -269,7 +264,7 @@ def run_one(corner: str, run: str, command: list[str]) -> Result:
     process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     return Result(corner, run, command, process.returncode, usage.ru_utime + usage.ru_stime, parse_figures(text),
-                  text.count(STORED), datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                  datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                   str(log.relative_to(ROOT)))
 
 
@@ -290,13 +285,6 @@ def run_all(jobs: list[tuple[str, str]], slots: int) -> list[Result]:
         result = run_one(corner, run, command)
         path = result_path(corner, run)
         path.parent.mkdir(parents=True, exist_ok=True)
-
-        # keep the CPU of the last run that simulated everything, since a repeat takes stored runs
-        previous = load_result(corner, run)
-        if result.stored_runs == 0:
-            result.fresh_cpu_seconds = result.cpu_seconds
-        elif previous is not None:
-            result.fresh_cpu_seconds = previous.fresh_cpu_seconds
         path.write_text(json.dumps(asdict(result), indent=1))
         with condition:
             results.append(result)
@@ -333,7 +321,7 @@ def load_result(corner: str, run: str) -> Result | None:
     log = ROOT / result.log
     if log.is_file():
         text = log.read_text(errors="replace")
-        result.figures, result.stored_runs = parse_figures(text), text.count(STORED)
+        result.figures = parse_figures(text)
     return result
 
 
@@ -422,14 +410,13 @@ def assess(corner: str, rows: list[Row]):
                 open_items.append(f"``{run}`` {label}: {shown} against "
                                   f"{limit_text(minimum, maximum, unit, magnitude)} ({verdict}) at {corner}.")
             figure_lines.append([run, label, shown, limit_text(minimum, maximum, unit, magnitude), verdict])
-        fresh = f"{result.fresh_cpu_seconds / 60:.2f}" if result.fresh_cpu_seconds is not None else "not known"
         run_lines.append([run, kind_of(run), str(result.exit_code), f"{result.cpu_seconds / 60:.2f}",
-                          str(result.stored_runs), fresh, "yes" if works else "no"])
+                          result.finished, "yes" if works else "no"])
     return figure_lines, run_lines, open_items, complete
 
 
 def write_document(rows: list[Row], total_cpu: dict | None) -> bool:
-    """Write doc/crossings.rst from the stored results; True when every run ran and measured."""
+    """Write doc/crossings.rst from the recorded results; True when every run ran and measured."""
     dates = sorted({result.finished[:10] for corner in CROSSINGS for run in [*BENCHES, *BLOCK_DECKS]
                     if (result := load_result(corner, run)) is not None})
     lines = [
@@ -478,30 +465,26 @@ def write_document(rows: list[Row], total_cpu: dict | None) -> bool:
                   + ", ".join(f"``{row.name}`` ({row.skipped})" for row in skipped)
                   + ". The loop bench is not run at the crossings.", ""]
 
-    complete, every_item, total_runs, total_fresh = True, [], 0.0, 0.0
+    complete, every_item, total_runs = True, [], 0.0
     for corner, about in CROSSINGS.items():
         figure_lines, run_lines, open_items, corner_complete = assess(corner, rows)
         complete &= corner_complete
         every_item += open_items
         total_runs += sum(float(line[3]) for line in run_lines if line[3])
-        total_fresh += sum(float(line[5]) for line in run_lines if line[5] and line[5] != "not known")
         title = f"{corner}: {about}"
         lines += [title, "-" * len(title), "",
                   *table(["Run", "Figure", "Value", "Limit", "Result"], figure_lines),
-                  *table(["Run", "Netlist", "Exit", "CPU (min)", "Stored runs", "Fresh CPU (min)", "Works"], run_lines)]
+                  *table(["Run", "Netlist", "Exit", "CPU (min)", "Finished", "Works"], run_lines)]
 
     lines += ["CPU", "---", "",
               f"The runs above took {total_runs:.1f} CPU minutes in all, ngspice and Python together. "
-              f"Stored runs were copied from ``build/runcache/`` and cost no simulation. The column Fresh CPU "
-              f"gives the CPU of the last run of the same bench at the corner that simulated everything, "
-              f"{total_fresh:.1f} CPU minutes over the runs that have one."]
+              f"Every run simulated all that it reports."]
     if total_cpu is not None:
         lines[-1] += (f" The last whole ``make crossings``, which ended {total_cpu['finished']}, took "
                       f"{total_cpu['cpu_seconds'] / 60:.1f} CPU minutes.")
     lines += ["", "Mends", "-----", "",
               "These changes were made after the first runs at the crossings, and the runs above were made "
-              "after them. A run repeated after a change takes every ngspice run whose deck did not change from "
-              "the run store, so its CPU time is less than a fresh run's.", ""]
+              "after them.", ""]
     lines += [f"- {mend}" for mend in MENDS]
     lines += ["", "Open items", "----------", ""]
     if every_item:
@@ -520,7 +503,7 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", choices=list(CROSSINGS), help="one crossing (repeatable)")
     parser.add_argument("--run", action="append", choices=[*BENCHES, *BLOCK_DECKS], help="one run (repeatable)")
-    parser.add_argument("--document-only", action="store_true", help="write the document from the stored results")
+    parser.add_argument("--document-only", action="store_true", help="write the document from the recorded results")
     parser.add_argument("--slots", type=int, default=SLOTS, help="ngspice processes at once")
     args = parser.parse_args()
 

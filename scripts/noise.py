@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Random jitter estimate from the model fitted by the last make model at a corner."""
+"""Random jitter estimate from the model fitted by an earlier make model at a corner."""
 
 import argparse
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import bench, fit, measure, noise  # noqa: E402
 from spikel.parameters import ModelError, Parameters  # noqa: E402
-from spikel.runs import corner_from_environment  # noqa: E402
+from spikel.runs import RunError, corner_from_environment, earlier_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,9 +19,11 @@ def main() -> int:
     args = parser.parse_args()
 
     # load the last fit at the corner
-    fitted = ROOT / "build/model" / args.corner / "parameters.json"
-    if not fitted.is_file():
-        print(f"no {fitted}: run make model CORNER={args.corner} first", file=sys.stderr)
+    try:
+        fitted = earlier_run(ROOT / "build/model" / args.corner / "parameters.json",
+                             f"make model CORNER={args.corner}")
+    except RunError as error:
+        print(error, file=sys.stderr)
         return 1
     corner = corner_from_environment(args.corner, "model")
     parameters = Parameters.from_json(fitted)

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import cocotb_runs, measure  # noqa: E402
 from spikel.parameters import Parameters  # noqa: E402
+from spikel.runs import earlier_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 50e6
@@ -23,7 +24,7 @@ REF_HZ = 50e6
 def tuning(corners: list[str], out: Path) -> None:
     figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.4), dpi=100, sharey=True)
     for axis, corner in zip(np.atleast_1d(axes), corners):
-        table = ROOT / "build/oscillator" / corner / "tuning.csv"
+        table = earlier_run(ROOT / "build/oscillator" / corner / "tuning.csv", f"make oscillator CORNER={corner}")
         with table.open() as handle:
             rows = list(csv.reader(handle))
         voltages = [float(name.rsplit("_", 1)[1]) for name in rows[0][1:]]
@@ -42,7 +43,8 @@ def tuning(corners: list[str], out: Path) -> None:
 
 
 def lock(corner: str, out: Path) -> None:
-    waves = measure.read_wrdata(ROOT / "build/loop-full" / corner / "loop/waves.txt")
+    waves = measure.read_wrdata(earlier_run(ROOT / "build/loop-full" / corner / "loop/waves.txt",
+                                            f"make loop-full CORNER={corner}"))
     time = waves["time"]
     level = float(np.max(waves["v(ref)"])) / 2
     reference = measure.edges(time, waves["v(ref)"], level)
@@ -69,9 +71,7 @@ def lock(corner: str, out: Path) -> None:
 
 
 def lock_from_reset(corner: str, n: int, out: Path) -> None:
-    parameters = ROOT / "build/model" / corner / "parameters.json"
-    if not parameters.is_file():
-        raise SystemExit(f"no {parameters}: run make model CORNER={corner} first")
+    parameters = earlier_run(ROOT / "build/model" / corner / "parameters.json", f"make model CORNER={corner}")
     temperature = Parameters.from_json(parameters)["temperature"]
 
     # run the logic around the model from reset, one row a reference cycle
@@ -126,9 +126,7 @@ def lock_from_reset(corner: str, n: int, out: Path) -> None:
 
 
 def phase_noise(corner: str, out: Path) -> None:
-    table = ROOT / "build/model" / corner / "noise/phase_noise.csv"
-    if not table.is_file():
-        raise SystemExit(f"no {table}: run make model CORNER={corner} or make noise CORNER={corner} first")
+    table = earlier_run(ROOT / "build/model" / corner / "noise/phase_noise.csv", f"make model CORNER={corner}")
     with table.open() as handle:
         rows = list(csv.DictReader(handle))
     frequency = np.array([float(row["frequency_hz"]) for row in rows])

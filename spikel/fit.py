@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spikel import decks, measure, netlists, runcache
+from spikel import decks, measure, netlists
 from spikel.parameters import MODULI, ModelError, Parameter, Parameters
 from spikel.runs import Corner, kit_cells
 
@@ -84,33 +84,21 @@ class Runs:
         ])
         (folder / "run.sp").write_text(deck)
         print(f"  running {name}", flush=True)
-        spent = []
+        with open(folder / "run.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            returncode = os.waitstatus_to_exitcode(status)
+        text = (folder / "run.log").read_text()
+        bad = ERRORS.search(text)
+        cpu = usage.ru_utime + usage.ru_stime
+        if returncode != 0 or bad:
+            raise FitError(f"ngspice failed in {folder} ({bad.group(0) if bad else returncode})")
 
-        def simulate():
-            with open(folder / "run.log", "w") as log:
-                process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT)
-                _, status, usage = os.wait4(process.pid, 0)
-                returncode = os.waitstatus_to_exitcode(status)
-            text = (folder / "run.log").read_text()
-            bad = ERRORS.search(text)
-            spent.append(usage.ru_utime + usage.ru_stime)
-            if returncode != 0 or bad:
-                raise FitError(f"ngspice failed in {folder} ({bad.group(0) if bad else returncode})")
-
-        includes = {str(self.corner.header): self.corner.header, str(self.corner.netlist): self.corner.netlist}
-        try:
-            stored = runcache.run(deck, includes, folder, simulate)
-        except runcache.CacheError as error:
-            raise FitError(f"run {name}: {error}") from error
-        cpu = sum(spent)
         result = Run(name, folder, cpu)
         with self.lock:
             self.done.append(result)
-        if stored:
-            print(f"  {name} taken from the run store, the same deck having run before", flush=True)
-        else:
-            print(f"  {name} done, {cpu:.1f} s CPU", flush=True)
+        print(f"  {name} done, {cpu:.1f} s CPU", flush=True)
         return result
 
 

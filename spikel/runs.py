@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+from datetime import datetime, timezone
 import re
 import subprocess
 import sys
@@ -14,7 +15,6 @@ BLOCKS = ["bias", "pfd_cp", "loop_filter", "vco", "out_buffer", "prescaler", "co
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import header as corner_header  # noqa: E402
-from spikel import runcache  # noqa: E402
 from spikel.netlists import DRAWN  # noqa: E402
 
 
@@ -51,6 +51,15 @@ def corner_from_environment(name: str | None, bench: str) -> Corner:
     netlist = workdir / "cells.spice"
     netlist.write_text("".join(block_source(block).read_text() + "\n" for block in BLOCKS))
     return Corner(name, parsed["vdd"], parsed["temp"], header, netlist, workdir, False)
+
+
+def earlier_run(path: Path, command: str) -> Path:
+    """Name the earlier run whose output a script reads, and when it was written."""
+    if not path.is_file():
+        raise RunError(f"no {path}: run {command} first")
+    written = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    print(f"reading {path}, written by {command} at {written}; nothing here simulates it again", flush=True)
+    return path
 
 
 def block_source(block: str) -> Path:
@@ -122,22 +131,12 @@ def _write_and_run(corner: Corner, folder: Path, name: str, body: str) -> subpro
     ])
     (folder / "run.sp").write_text(deck)
 
-    def simulate():
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "run.log").write_text(result.stdout + result.stderr)
-        bad = re.search(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small",
-                        result.stdout + result.stderr, re.MULTILINE)
-        if result.returncode != 0 or bad:
-            raise RunError(f"ngspice failed in {folder} ({bad.group(0) if bad else result.returncode})")
-
-    # a deck that ran before, netlist and all, takes its files from the run store
-    includes = {str(corner.header): corner.header, str(corner.netlist): corner.netlist}
-    try:
-        stored = runcache.run(deck, includes, folder, simulate)
-    except runcache.CacheError as error:
-        raise RunError(f"run {name}: {error}") from error
-    if stored:
-        print(f"  {name}: taken from the run store, the same deck having run before", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    bad = re.search(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small",
+                    result.stdout + result.stderr, re.MULTILINE)
+    if result.returncode != 0 or bad:
+        raise RunError(f"ngspice failed in {folder} ({bad.group(0) if bad else result.returncode})")
     return subprocess.CompletedProcess(["ngspice", "-b", "run.sp"], 0, (folder / "run.log").read_text(), "")
 
 

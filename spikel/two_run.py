@@ -648,8 +648,7 @@ def transistor_runs(corner, fitted: StandIns, settled: Settled) -> dict[str, flo
 def model_comparison(corner, fitted: StandIns, settled: Settled, spur_dbc: float) -> dict[str, float]:
     """The model fitted at the corner for the preset band, started from the settling run's state,
     against the settling run's phase errors and the undisturbed run's spur."""
-    # The pump, filter and divider runs are the model bench's own decks, so that the run store
-    # serves one of the two benches; the tuning runs are this band's at this temperature alone.
+    # fit this band's tuning at this temperature alone
     parameters = fit.fit(corner, parts=MODEL_PARTS, bands=(fitted.band,), tuning_temperatures=(corner.temp,))
     parameters.to_json(corner.workdir / "model_parameters.json")
 

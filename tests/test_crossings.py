@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import tomllib
 
 import pytest
 
@@ -77,7 +78,13 @@ def test_crossing_headers(name, process, vdd, temp, passives):
     assert f"parameters_res_{passives}.spice" in text and f"parameters_cap_{passives}.spice" in text
     assert f"rescap/res_{passives}__cap_{passives}.spice" in text
     assert f".temp {temp}\n" in text and f".param vdd={vdd}\n" in text
-    assert name in crossings.CROSSINGS
+
+
+def test_crossings_leave_out_the_configured_corners():
+    configured = {corner["name"] for corner in tomllib.loads(
+        (ROOT / "signoff" / "spikel.limits.toml").read_text())["corner"]}
+    assert set(crossings.CROSSINGS) == {"ss_1v71_m40C", "ff_1v71_125C"}
+    assert not configured & set(crossings.CROSSINGS)
 
 
 def test_unknown_corner_name_fails():

@@ -336,7 +336,7 @@ Other targets run one bench at one corner, for example `make oscillator CORNER=s
 minutes of CPU), `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make characteristics` (the clock user's figures at the three corners, written to the document Electrical characteristics, about 19 minutes of CPU), `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
-lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU, or under 2 once `make model` has stored the runs at tt). `.ci/run`
+lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU). `.ci/run`
 sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 `make crossings` runs each block's shortest bench once at the four crossing corners that CI does not
