@@ -3,12 +3,15 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt_1v80_25C
 TRANSISTORS ?=
-PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 SW_CC ?= gcc
 SW_FLAGS := -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared
+EXTRACTED := build/extracted/pfd_cp.spice
 
-.PHONY: venv sw test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout characteristics crossings
+# stop a recipe that needs the kit or the flow when its variable is not set
+require = $(if $(strip $($(1))),,$(error $(1) is not set: export $(1) as $(2)))
+
+.PHONY: venv sw test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout extract characteristics crossings
 
 # set up the Python environment
 venv: .venv/.installed
@@ -33,27 +36,29 @@ lint:
 	scripts/lint.sh
 
 # the reset test and the cases of spikel_ctrl around the model fitted at the typical corner
-logic: venv
+logic: venv extract
 	$(PYTHON) scripts/logic.py
 
 # spikel_ctrl through the OpenROAD flow for sky130hd, timed at its slow and fast corners, with its DRC
 flow: venv
+	$(call require,FLOW_HOME,the OpenROAD flow scripts' flow folder)
+	$(call require,PDK_ROOT,the folder that holds sky130A)
 	$(PYTHON) scripts/flow.py
 
 # the loop bench at one corner: block fits, the settling run on stand-ins and three transistor runs
-loop: venv
+loop: venv extract
 	$(PYTHON) scripts/characterise.py loop --corner $(CORNER)
 
 # the whole transistor loop at one corner, settled and held on transistors (40 to 70 CPU minutes)
-loop-full: venv
+loop-full: venv extract
 	$(PYTHON) scripts/characterise.py loop-full --corner $(CORNER)
 
 # the block runs, the fitted model and its figures at one corner
-model: venv
+model: venv extract
 	$(PYTHON) scripts/characterise.py model --corner $(CORNER)
 
 # the noise runs and the jitter estimate alone, from the parameters of the last make model at CORNER
-noise: venv
+noise: venv extract
 	$(PYTHON) scripts/noise.py --corner $(CORNER)
 
 # the model's tuning curves against a dense grid of ring runs (about 10 CPU minutes), after make model
@@ -68,7 +73,7 @@ behavioural: venv
 oscillator: venv
 	$(PYTHON) scripts/oscillator.py --corner $(CORNER)
 
-pump: venv
+pump: venv extract
 	$(PYTHON) scripts/pump.py --corner $(CORNER)
 
 # fb against the input clock at every modulus, 550 to 1600 MHz
@@ -98,12 +103,20 @@ preset: venv
 # draw pfd_cp in Magic and write build/layout/pfd_cp.gds
 # (Magic exits 0 after a script error, so the target checks that the GDS was written)
 layout:
+	$(call require,PDK_ROOT,the folder that holds sky130A)
 	rm -f build/layout/pfd_cp.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pfd_cp.tcl </dev/null
 	test -s build/layout/pfd_cp.gds
 
+# extract the drawn pfd_cp for the benches that simulate it, again after its scripts or schematic change
+extract: $(EXTRACTED)
+$(EXTRACTED): $(wildcard layout/*.tcl) spice/pfd_cp.spice signoff/pfd_cp.toml
+	$(MAKE) layout
+	signoff extract signoff/pfd_cp.toml pfd_cp || { rm -f $@; exit 1; }
+	test -s $@
+
 # the clock user's figures at the three corners, one ngspice run at a time, into doc/characteristics.rst
-characteristics: venv
+characteristics: venv extract
 	$(PYTHON) scripts/characteristics.py
 
 signoff: venv
@@ -111,8 +124,7 @@ signoff: venv
 
 # each block's shortest bench once at the two crossing corners that CI does not run, three ngspice runs at a time,
 # written to doc/crossings.rst (about 90 CPU minutes)
-crossings: venv layout
-	signoff extract signoff/pfd_cp.toml pfd_cp
+crossings: venv extract
 	$(PYTHON) scripts/crossings.py
 
 # plots for the documents, from the runs above (oscillator at four corners, loop-full at typical), the

@@ -503,9 +503,10 @@ Drawn pump in the loop
 ----------------------
 
 Every bench of the models configuration simulates ``pfd_cp`` from its extraction, which signoff
-makes from ``build/layout/pfd_cp.gds``. Runs by hand take ``build/extracted/pfd_cp.spice`` once
-``signoff extract signoff/pfd_cp.toml pfd_cp`` has written it, and otherwise fall back to the schematic
-with a note. The ``loop`` bench and ``make loop-full`` do not fall back: before any run they fail
+makes from ``build/layout/pfd_cp.gds``. Runs by hand take ``build/extracted/pfd_cp.spice``, which
+``make extract`` writes (``make layout``, then ``signoff extract signoff/pfd_cp.toml pfd_cp``) and which
+every make target of a bench that simulates the pump builds first. A script started directly falls
+back to the schematic, with a note, when the extraction is missing. The ``loop`` bench and ``make loop-full`` do not fall back: before any run they fail
 unless ``pfd_cp`` in their netlist is flat, holds kit devices only and carries wiring capacitance, so
 ``spur_dbc`` always comes from the extracted pump. The schematic pump could hide a layout asymmetry,
 for example the UP gate coupling to ``cpout`` more strongly than the DN gate.

@@ -109,10 +109,12 @@ a second.
 
 While you draw, ``signoff extract signoff/pfd_cp.toml pfd_cp`` matches the layout against
 ``spice/pfd_cp.spice`` and writes the extracted netlist to ``build/extracted/pfd_cp.spice`` in a few
-seconds. ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex`` runs the kit's KLayout deck, Magic's
-full rules, the match and the extraction. ``signoff/pfd_cp.toml`` is the block's analog configuration,
-and ``signoff/spikel.toml`` gives ``pfd_cp`` its layout, so every bench of the loop simulates the
-extracted block. The schematic carries no estimated wire loads.
+seconds. ``make extract`` runs ``make layout`` and then that command, whenever a layout script, the
+schematic or ``signoff/pfd_cp.toml`` is newer than the extraction, and the make targets of the benches
+that simulate the pump run it first. ``signoff run signoff/pfd_cp.toml --only drc,lvs,pex`` runs the
+kit's KLayout deck, Magic's full rules, the match and the extraction. ``signoff/pfd_cp.toml`` is the
+block's analog configuration, and ``signoff/spikel.toml`` gives ``pfd_cp`` its layout, so every bench
+of the loop simulates the extracted block. The schematic carries no estimated wire loads.
 
 ``make plots`` redraws ``doc/plots/pfd_cp_layout.png`` from the GDS.
 

@@ -432,10 +432,9 @@ def write_document(rows: list[Row], total_cpu: dict | None) -> bool:
         "shortest bench runs once at each of them, outside CI.",
         "",
         "You can repeat every run with ``make crossings``, or one of them with "
-        "``.venv/bin/python scripts/crossings.py --corner NAME --run RUN``, after ``make layout`` and "
-        "``signoff extract signoff/pfd_cp.toml pfd_cp``. The header of each corner is built by "
-        "``scripts/header.py`` from its name, and a suffix ``_rlow`` or ``_rhigh`` sets the passives "
-        "against the process.",
+        "``.venv/bin/python scripts/crossings.py --corner NAME --run RUN``, after ``make extract``. The "
+        "header of each corner is built by ``scripts/header.py`` from its name, and a suffix ``_rlow`` or "
+        "``_rhigh`` sets the passives against the process.",
         "",
         *table(["Corner", "Crossing"], [[f"``{name}``", about] for name, about in CROSSINGS.items()]),
         "The model bench, the oscillator bench and the pump bench's nominal run are judged against every row "

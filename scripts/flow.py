@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from spikel import environment  # noqa: E402
 from spikel.flow_reports import (  # noqa: E402
     MeasureError,
     check_slacks,
@@ -59,12 +60,12 @@ def main() -> int:
 
     # check the tools and the kit
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    pdk_root = Path(os.environ.setdefault("PDK_ROOT", "/opt/pdk"))
+    flow_home = environment.flow_home()
+    kit = environment.pdk_root()
     if not (flow_home / "Makefile").is_file():
         missing.append(f"the OpenROAD flow at {flow_home}")
-    if not (pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib").is_dir():
-        missing.append(f"sky130_fd_sc_hd under {pdk_root}")
+    if not (kit / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib").is_dir():
+        missing.append(f"sky130_fd_sc_hd under {kit}")
     if missing:
         print(f"flow: missing {', '.join(missing)}", file=sys.stderr)
         return 1

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Model header for a named corner, for design runs outside signoff."""
 
-import os
 import re
 import sys
+from pathlib import Path
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from spikel.environment import pdk_root  # noqa: E402
 
 # passives follow the process unless the name says otherwise
 DEFAULT_PASSIVES = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}
@@ -29,20 +30,21 @@ def header(name: str) -> str:
     process, passives = corner["process"], corner["passives"]
     res_file = {"typical": "nom", "high": "high", "low": "low"}[passives]
     rescap = f"res_{passives}__cap_{passives}"
+    kit = pdk_root() / "sky130A/libs.tech/combined"
     lines = [
         f"* corner {name}: {process}, {corner['vdd']} V, {corner['temp']} C, passives {passives}",
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {KIT}/continuous/parameters_fet_{process}.spice",
-        f".include {KIT}/continuous/parameters_res_{res_file}.spice",
-        f".include {KIT}/continuous/parameters_cap_{res_file}.spice",
+        f".include {kit}/continuous/parameters_fet_{process}.spice",
+        f".include {kit}/continuous/parameters_res_{res_file}.spice",
+        f".include {kit}/continuous/parameters_cap_{res_file}.spice",
     ]
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {KIT}/continuous/models_{part}.spice")
+        lines.append(f".include {kit}/continuous/models_{part}.spice")
     lines += [
-        f".include {KIT}/corners/{process}.spice",
-        f".include {KIT}/corners/{process}/specialized_cells.spice",
-        f".include {KIT}/rescap/{rescap}.spice",
-        f".include {KIT}/rescap/{rescap}__lin.spice",
+        f".include {kit}/corners/{process}.spice",
+        f".include {kit}/corners/{process}/specialized_cells.spice",
+        f".include {kit}/rescap/{rescap}.spice",
+        f".include {kit}/rescap/{rescap}__lin.spice",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]

@@ -2,18 +2,19 @@
 """Run a plain bench deck at a named corner, outside signoff."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from header import header  # noqa: E402
+from spikel.environment import pdk_root  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN = "pfd_cp"
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
 def assemble(deck: Path, corner: str, extracted: bool = False) -> str:
@@ -25,9 +26,9 @@ def assemble(deck: Path, corner: str, extracted: bool = False) -> str:
     if extracted:
         extraction = ROOT / "build" / "extracted" / f"{DRAWN}.spice"
         if not extraction.is_file():
-            raise FileNotFoundError(f"{extraction} is missing (make layout, then signoff extract signoff/pfd_cp.toml pfd_cp)")
+            raise FileNotFoundError(f"{extraction} is missing (make extract draws and extracts it)")
         blocks = [extraction if block.stem == DRAWN else block for block in blocks]
-    parts = [title, header(corner), f".include {CELLS}"]
+    parts = [title, header(corner), f".include {pdk_root() / CELLS}"]
     parts += [f".include {block}" for block in blocks]
     parts += body
     return "\n".join(parts) + "\n"

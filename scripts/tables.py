@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import os
 import subprocess
 import sys
 import tempfile
@@ -11,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from spikel.environment import pdk_root  # noqa: E402
 
 CORNERS = [("tt", 25, 1.80), ("ss", 125, 1.71), ("ff", -40, 1.89)]
 
@@ -25,6 +24,10 @@ DEVICES = {
 }
 WIDTH = 5.0
 VDS = 0.9
+
+
+def library() -> Path:
+    return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def run(deck: str, workdir: Path) -> None:
@@ -43,7 +46,7 @@ def sweep_device(device, polarity, length, process, temp, workdir):
     area = 0.29 * WIDTH
     perimeter = 2 * (WIDTH + 0.29)
     deck = f"""gm/ID sweep {device} L={length}
-.lib {LIBRARY} {process}
+.lib {library()} {process}
 .temp {temp}
 vd d 0 {sign * VDS}
 vg g 0 0
@@ -89,7 +92,7 @@ def inverter_delays(process, temp, vdd, workdir):
             loads = "\n".join(
                 f"xl{k} y z{k} vdd 0 inv wn={wn} wp={wp}" for k in range(fanout))
             deck = f"""inverter delay size {size} fanout {fanout}
-.lib {LIBRARY} {process}
+.lib {library()} {process}
 .temp {temp}
 .subckt inv a y vdd vss wn=0.65 wp=1.3
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15 ad={{0.29*wp}} as={{0.29*wp}} pd={{2*wp+0.58}} ps={{2*wp+0.58}}

@@ -10,11 +10,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 BLOCKS = ["bias", "pfd_cp", "loop_filter", "vco", "out_buffer", "prescaler", "counter", "window_comparator"]
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import header as corner_header  # noqa: E402
+from spikel.environment import pdk_root  # noqa: E402
 from spikel.netlists import DRAWN  # noqa: E402
 
 
@@ -69,7 +70,7 @@ def block_source(block: str) -> Path:
         return extracted
     if block == DRAWN:
         print(f"note: {extracted} is missing, so {block} is simulated from its schematic "
-              "(make layout, then signoff extract signoff/pfd_cp.toml)", flush=True)
+              "(make extract draws and extracts it)", flush=True)
     return ROOT / "spice" / f"{block}.spice"
 
 
@@ -93,14 +94,15 @@ def kit_cells(deck: str, netlist: Path) -> str:
     text = netlist.read_text()
     defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
     used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", deck + text))
-    library = KIT_CELLS.read_text()
+    path = pdk_root() / KIT_CELLS
+    library = path.read_text()
     parts = []
     for name in sorted(used):
         if name in defined:
             continue
         match = re.search(rf"^\.subckt {name} .*?^\.ends", library, re.MULTILINE | re.DOTALL)
         if not match:
-            raise RunError(f"kit cell {name} not found in {KIT_CELLS}")
+            raise RunError(f"kit cell {name} not found in {path}")
         parts.append(match.group(0))
     return "\n".join(parts) + "\n"
 

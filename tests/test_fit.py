@@ -1,7 +1,6 @@
 # Fit measurement tests
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -76,7 +75,6 @@ def test_unknown_part_is_refused(tmp_path):
         fit.fit(corner, parts=["tuning"], bands=[9])
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT") and not Path("/opt/pdk").exists(), reason="no PDK")
 def test_control_temperature_overrides_the_header(tmp_path):
     """The fit runs set each temperature with 'option temp' after a header that holds '.temp'."""
     (tmp_path / "header.spice").write_text(header("tt_1v80_25C"))
