@@ -9,8 +9,41 @@ import pytest
 from spikel import noise
 from spikel.measure import MeasureError, edges
 
-CASES = Path(__file__).parent / "cases"
 PS = 1e-12
+
+# one stage's device, a filter resistor and their flicker parts, at 1 kHz, 1 MHz and 1 GHz
+STAGE_NOISE = {
+    "frequency": [1e3, 1e6, 1e9],
+    "onoise_spectrum": [3e-20, 3e-23, 2e-24],
+    "onoise.m.xstage.xn.msky130_fd_pr__nfet_01v8_lvt": [2e-20, 2e-23, 1e-24],
+    "onoise.m.xstage.xn.msky130_fd_pr__nfet_01v8_lvt.1overf": [1.9e-20, 1.9e-23, 1.9e-26],
+    "onoise_r.xfilter.xr2a.rbody": [1e-20, 1e-23, 1e-24],
+    "onoise_r.xfilter.xr2a.rbody_1overf": [0.0, 0.0, 0.0],
+}
+
+
+def write_raw(path: Path, vectors: dict) -> Path:
+    """An ngspice ASCII raw file of a real noise plot, laid out as ngspice writes it."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: stage noise case", "Date: written by the test",
+             "Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = f"frequency grid={points}" if name == "frequency" else "voltage^2-density"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Values:")
+    for point in range(points):
+        values = [f"{vectors[name][point]:.15e}" for name in names]
+        lines.append(f" {point}\t{values[0]}")
+        lines += [f"\t{value}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def stage_noise(tmp_path):
+    return write_raw(tmp_path / "stage_noise.raw", STAGE_NOISE)
 
 
 # integrated jitter
@@ -196,8 +229,8 @@ def test_gated_slow_noise_scales_with_share_squared():
 
 # ngspice noise output
 
-def test_raw_file_and_source_groups():
-    vectors = noise.read_raw(CASES / "stage_noise.raw")
+def test_raw_file_and_source_groups(stage_noise):
+    vectors = noise.read_raw(stage_noise)
     assert vectors["frequency"] == pytest.approx([1e3, 1e6, 1e9])
     assert noise._totals(vectors) == ["onoise.m.xstage.xn.msky130_fd_pr__nfet_01v8_lvt",
                                       "onoise_r.xfilter.xr2a.rbody"]
@@ -247,8 +280,8 @@ def test_largest_with_nothing_left_fails():
         noise.largest(vectors, 1e6, leave_out=".xsense_")
 
 
-def test_garbled_raw_file_fails(tmp_path):
-    text = (CASES / "stage_noise.raw").read_text()
+def test_garbled_raw_file_fails(tmp_path, stage_noise):
+    text = stage_noise.read_text()
     with pytest.raises(MeasureError):
         noise.read_raw(tmp_path / "missing.raw")
     short = tmp_path / "short.raw"
