@@ -123,12 +123,14 @@ of each run, and these figures:
    * - ``pm_sampled_min_deg``
      - The same with the reference's aliases summed, as the sampled loop sees it. It is printed only.
    * - ``spur_dbc``
-     - Reference spur at N = 20 and the corner's temperature, ``20 log10(Kv dV / (2 f_ref))``, with dV the
-       peak of the ripple's fundamental from the analytical ripple model of "An Accurate Analytical Spur
-       Model for an Integer-N Phase-Locked Loop" (Kamal, Al-Sarawi and Abbott), Sections II and III.
+     - Reference spur at N = 20 and the corner's temperature, ``20 log10(Kv dV / (2 f_ref))`` (Section
+       II, equation 13, of "An Accurate Analytical Spur Model for an Integer-N Phase-Locked Loop" by
+       Kamal, Al-Sarawi and Abbott), with dV the peak of the ripple's fundamental from the ripple model
+       of Section III of that paper.
    * - ``spur_feedthrough_dbc``
      - The same with the current at ``cpout`` that no switch channel carries in the aligned pump cycle
-       added, which that model leaves out. It is printed only.
+       added. Section III of "An Accurate Analytical Spur Model for an Integer-N Phase-Locked Loop"
+       leaves clock feedthrough out. It is printed only.
 
 The operating points cover N = 12 to 20 at -40, 25 and 125 C. At each, the points are every band that
 reaches the target inside the drift window, at its lock voltage; at both window edges and the centre,
@@ -137,10 +139,12 @@ sit anywhere in the window before it steps; and the band that the search picks a
 voltage. The pump current is taken at the operating voltage and the filter at the temperature. The bench
 prints every point and where the extremes fall.
 
-The spur uses the paper's procedure with the fitted pump: the skew that balances the charge (Section
-III-A), the UP inverter's delay as the difference of the fitted delays (III-B), exponential rise and
-fall (III-C) and the leakage (III-D). The net current's fundamental is then carried to ``vctrl`` through
-the whole third-order filter, where the paper keeps C1 and R3 with C3 alone (III-E).
+The ripple follows the procedure of Section III-F of "An Accurate Analytical Spur Model for an
+Integer-N Phase-Locked Loop" with the fitted pump: the skew that balances the charge (Section III-A),
+the UP inverter's delay as the difference of the fitted delays (Section III-B), exponential rise and
+fall (Section III-C) and the leakage (Section III-D). The net current's fundamental is then carried to
+``vctrl`` through the whole third-order filter. Section III-E of the same paper keeps only C1, and R3
+with C3, in that path.
 
 Checks
 ------

@@ -42,7 +42,8 @@ def _pulses(skew: float, timing: dict) -> tuple[tuple[float, float], tuple[float
 
 
 def lock_skew(up: float, down: float, leakage: float, timing: dict, period: float) -> float:
-    """fb minus ref at which the net charge per period is zero (Section III-A, equations 14 to 19)."""
+    """fb minus ref at which the net charge per period is zero, from Section III-A (equations 14 to 19)
+    of "An Accurate Analytical Spur Model for an Integer-N Phase-Locked Loop"."""
 
     def net(skew):
         (_, up_width), (_, down_width) = _pulses(skew, timing)
@@ -82,7 +83,9 @@ def ripple_details(parameters: Parameters, n: int, vctrl: float, temperature_c: 
     """The locked loop's ripple: skew, net current fundamental and the control voltage's fundamental.
 
     With feedthrough, the current at cpout that no switch channel carries, taken from the pump's
-    aligned cycle, is added to the paper's channel currents, and its net charge to the lock balance."""
+    aligned cycle, is added to the channel currents of Section III-C (equations 21 and 22) of "An
+    Accurate Analytical Spur Model for an Integer-N Phase-Locked Loop", and its net charge to the lock
+    balance. Section III of that paper leaves clock feedthrough out."""
     from spikel.model import Filter, Pump, over_temperature, over_voltage
 
     parameters.require("pump", "filter")
@@ -99,7 +102,8 @@ def ripple_details(parameters: Parameters, n: int, vctrl: float, temperature_c: 
         real, imaginary = parameters["pump_feedthrough"]
         current += complex(real, imaginary)
 
-    # the whole filter carries the current to vctrl, where the paper keeps C1 and R3 C3 alone
+    # Carry the current to vctrl through the whole filter. Section III-E of "An Accurate Analytical Spur
+    # Model for an Integer-N Phase-Locked Loop" keeps only C1 and R3 C3 (equations 28 to 33).
     network = Filter(parameters, temperature_c)
     impedance = network.transimpedance(2j * math.pi * REF_HZ)
     return {"skew": skew, "current": abs(current), "ripple": abs(current * impedance)}
