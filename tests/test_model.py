@@ -79,6 +79,34 @@ def test_bandwidth_and_margin_match_the_hand_calculation():
     assert margin == pytest.approx(math.degrees(math.atan(omega * tau)), abs=2.0)
 
 
+@pytest.mark.parametrize("n, band, temperature", [(20, 6, 25.0), (12, 1, -40.0), (16, 3, 125.0)])
+def test_bandwidth_and_margin_agree_with_fracpll(n, band, temperature):
+    from fracpll import stability, third_order_impedance
+
+    # unequal UP and DN over the control voltage, at the voltage where the band reaches N x 50 MHz
+    parameters = nominal.parameters(pump_up=[[8.4e-6, 8.2e-6, 7.6e-6]] * 3, pump_down=[[7.5e-6, 7.9e-6, 8.3e-6]] * 3)
+    control = locked_voltage(parameters, band, temperature, hertz=n * 50e6)
+    assert control is not None
+    gain = model.Tuning(parameters).gain(control, band, temperature)
+    up, down = model.Pump(parameters, temperature, parameters["vdd"]).currents(control)
+    current = n // 2 * (up + down) / 2
+    network = model.Filter(parameters, temperature)
+    delay = parameters["divider_rise_delay"] + (parameters["pump_up_on"] + parameters["pump_down_on"]) / 2
+    print(f"N = {n}, band {band}, {temperature} C: {control:.3f} V, Kv {gain / 1e6:.1f} MHz/V, "
+          f"Icp {current * 1e6:.1f} uA, delay {delay * 1e9:.2f} ns")
+
+    def impedance(omega):
+        parts = (network.c1, network.r2, network.c2, network.r3, network.c3)
+        return third_order_impedance(omega, *parts) * np.exp(-1j * omega * delay)
+
+    outside = stability(current, gain, n, impedance, 50e6)
+    bandwidth, margin = model.bandwidth_and_margin(parameters, n, band, control, temperature)
+    print(f"model {bandwidth / 1e6:.4f} MHz, {margin:.3f} deg; fracpll {outside['f_crossover_hz'] / 1e6:.4f} MHz, "
+          f"{outside['phase_margin_deg']:.3f} deg")
+    assert bandwidth == pytest.approx(outside["f_crossover_hz"], rel=1e-6)
+    assert margin == pytest.approx(outside["phase_margin_deg"], abs=1e-3)
+
+
 def test_band_step_moves_the_frequency_slowly_in_tracking_mode():
     parameters = nominal.parameters()
     tuning = model.Tuning(parameters)
@@ -127,6 +155,87 @@ def test_ripple_matches_a_hand_worked_mismatch():
     impedance = 1 / (omega * abs(2.2e-12 + 1j * omega * 2e-12 * 10e3 * 0.2e-12))
     assert details["current"] == pytest.approx(abs(current), rel=1e-3)
     assert details["ripple"] == pytest.approx(abs(current) * impedance, rel=5e-3)
+
+
+def square_pump(up, down, **changes):
+    """Pump units of up and down amperes with sharp edges, both on from 0.3 to 0.6 ns, and a filter
+    whose impedance at 50 MHz is easy to write down."""
+    values = dict(
+        pump_up=[[up] * 3] * 3, pump_down=[[down] * 3] * 3,
+        pump_up_on=0.3e-9, pump_down_on=0.3e-9, pump_up_off=0.6e-9, pump_down_off=0.6e-9,
+        pump_up_rise=1e-16, pump_up_fall=1e-16, pump_down_rise=1e-16, pump_down_fall=1e-16,
+        c1=[2e-12] * 3, r2=[1e3] * 3, c2=[1e-18] * 3, r3=[10e3] * 3, c3=[0.2e-12] * 3)
+    values.update(changes)
+    return nominal.parameters(**values)
+
+
+def block_phasor(amplitude, start, end):
+    """Peak phasor at 50 MHz of a rectangular current from start to end."""
+    omega = 2 * math.pi / REF
+    return 2 / REF * amplitude * (cmath.exp(-1j * omega * start) - cmath.exp(-1j * omega * end)) / (1j * omega)
+
+
+def square_filter_impedance():
+    omega = 2 * math.pi / REF
+    return 1 / (omega * abs(2.2e-12 + 1j * omega * 2e-12 * 10e3 * 0.2e-12))
+
+
+def test_ripple_with_down_stronger_flips_the_skew():
+    print("DN unit 11 uA against UP 10 uA, N = 20")
+    details = ripple.ripple_details(square_pump(10e-6, 11e-6), 20, 0.85, 25.0)
+
+    # equation 18: fb lags so that UP runs longer by t_PFD (I_dn / I_up - 1)
+    assert details["skew"] == pytest.approx(+0.3e-9 * 0.1, rel=1e-6)
+
+    # +100 uA from 0.30 to 0.33 ns, then -10 uA from 0.33 to 0.63 ns
+    current = block_phasor(100e-6, 0.3e-9, 0.33e-9) + block_phasor(-10e-6, 0.33e-9, 0.63e-9)
+    assert details["current"] == pytest.approx(abs(current), rel=1e-3)
+    assert details["ripple"] == pytest.approx(abs(current) * square_filter_impedance(), rel=5e-3)
+
+
+def test_ripple_with_no_balancing_skew_fails():
+    # DN lasts at most 5 ns + 0.3 ns, so an UP unit 18 times DN's outweighs it in its 0.3 ns, and 17 does not
+    print("UP 17 and 18 times DN, with the skew held within 5 ns")
+    details = ripple.ripple_details(square_pump(17e-6, 1e-6), 20, 0.85, 25.0)
+    assert details["skew"] == pytest.approx(-0.3e-9 * 16, rel=1e-6)
+    with pytest.raises(ModelError, match="no skew"):
+        ripple.ripple_details(square_pump(18e-6, 1e-6), 20, 0.85, 25.0)
+
+    # a leakage that outweighs either channel cannot be balanced
+    with pytest.raises(ModelError, match="no skew"):
+        ripple.ripple_details(square_pump(10e-6, 10e-6, leakage=[[-1e-3] * 3] * 3), 20, 0.85, 25.0)
+
+
+@pytest.mark.parametrize("n", [10, 11, 13, 19, 22, 20.0, True, "20", None])
+def test_ripple_refuses_an_illegal_n(n):
+    print(f"N = {n!r}")
+    with pytest.raises(ModelError, match="n must be even"):
+        ripple.ripple_details(square_pump(10e-6, 10e-6), n, 0.85, 25.0)
+
+
+def test_ripple_feedthrough_adds_its_charge_and_current():
+    # equal channels hold lock at zero skew until 3 fC a cycle of feedthrough makes DN run 30 ps longer
+    charge = 3e-15
+    coupled = (2e-7, -1.5e-7)
+    parameters = square_pump(10e-6, 10e-6, pump_feedthrough_charge=charge, pump_feedthrough=list(coupled))
+
+    print("feedthrough left out")
+    plain = ripple.ripple_details(parameters, 20, 0.85, 25.0)
+    assert plain["skew"] == pytest.approx(0.0, abs=1e-15)
+    assert plain["current"] == pytest.approx(0.0, abs=1e-12)
+
+    print("feedthrough of 3 fC and (0.20 - 0.15j) uA")
+    details = ripple.ripple_details(parameters, 20, 0.85, 25.0, feedthrough=True)
+    assert details["skew"] == pytest.approx(-charge / 100e-6, rel=1e-6)
+
+    # -100 uA from 0.27 to 0.30 ns on the channels, plus the coupled phasor
+    current = block_phasor(-100e-6, 0.27e-9, 0.3e-9) + complex(*coupled)
+    assert details["current"] == pytest.approx(abs(current), rel=1e-3)
+    assert details["ripple"] == pytest.approx(abs(current) * square_filter_impedance(), rel=5e-3)
+
+    # a swapped sign of the coupled current would read at least 20% apart
+    swapped = block_phasor(-100e-6, 0.27e-9, 0.3e-9) - complex(*coupled)
+    assert abs(abs(swapped) / abs(current) - 1) > 0.2
 
 
 def test_rectangular_pulse_fundamental():
