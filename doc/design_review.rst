@@ -266,3 +266,138 @@ These cases are numbered S1 to S4 to keep them apart from the findings after the
      - ``logic`` case ``relock_off_frequency`` (model fitted at tt_1v80_25C, logic bench of 2026-12-21):
        with band 4 saturated 0.5% short at N = 20, the loop stays unlocked until recovery steps to band 5,
        then locks. The planted fault ``relock_rule`` fails this case
+
+Findings after the specification was built
+-------------------------------------------
+
+The specification's figures from the clean clone's CI run of 2026-12-22 and the crossing runs of
+2026-12-21 were read against the plan, together with the netlists and the benches. The locked limits
+gained the two passives corners (``ss_1v71_125C_rlow`` and ``ff_1v89_m40C_rhigh``), both temperature
+ends on the offset rows, the bench ``gain`` for the bandwidth and margin rows, and the drawn
+oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner CI run will give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 19
+     - Benches shared simulations through a run store in ``build/runcache``. The logic bench at tt took
+       the model bench's fits, the loop bench took the model bench's pump, filter and divider runs,
+       ``signoff/spikel.toml`` took the pump runs of ``signoff/pfd_cp.toml``, and a release run in a
+       clone after CI restored runs instead of simulating them.
+     - critical
+     - No store. Every bench, configuration and make target makes its own simulations.
+     - CPU per bench and corner in CI; no store in the tree
+     - the store and its tests are gone from the tree, and every bench, configuration, planted fault
+       and make target simulates what it reports (the document Benches, under "Runs of each bench's
+       own"). CPU of each bench at five corners without the store: CI run of PENDING-RUN, PENDING-RUN
+       CPU minutes in all
+   * - 20
+     - ``ss_1v71_125C`` at 125 C: band 7 at the window's upper edge gives 1062.9 MHz on a schematic with
+       2 fF of wire on each ring node against a stage load of about 40 fF. An extracted ring at 0.8 of
+       its schematic frequency gives 850 MHz, so N = 18 and 20 never lock hot. Raising the current
+       alone by 1.29 puts band 0 at the window's lower edge at 600.3 MHz at ``ff_1v89_m40C`` and
+       -40 C, over ``range_low_window``.
+     - critical
+     - The VCO is drawn and every bench simulates its extraction. The band units are scaled with the
+       extracted node capacitance so that the bank spans 2.3 or more, and then the V-to-I, the base
+       current and the starvers are scaled together. The aims are 1100 MHz at the top and 570 MHz at
+       the bottom (coverage line 2.94).
+     - ``vco_range_high`` (``signoff/vco.toml``, extracted); ``range_*_window`` on the extraction
+     - open: the oscillator is still a schematic with estimated wire loads. The row waits for the drawn
+       oscillator and its configuration ``signoff/vco.toml``
+   * - 21
+     - ``ss_1v71_125C_rlow`` gives 0.937 MHz and 43.0 deg, and ``ff_1v89_m40C_rhigh`` gives 4.10 MHz.
+       The spread of 4.38 to 1 exceeds the 4 to 1 between the rows, because Kv at ss falls from 212 to
+       122 MHz/V with low R. Holding Kv alone is not enough, because the zero rises to 0.87 MHz with
+       low R and C, where 1.1 MHz leaves about 47 deg.
+     - critical
+     - Kv is made independent of the resistor corner once its cause is traced. C2 grows so that the
+       crossover is at least 1.65 times the highest zero. Both passives corners are added to CI.
+     - ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` at five corners (bench ``gain``)
+     - to be covered by the bench ``gain`` at the five corners of the CI run of PENDING-RUN: least
+       bandwidth PENDING-RUN MHz, greatest bandwidth PENDING-RUN MHz and least margin PENDING-RUN deg
+       over the corners. The loop bandwidth and margin of the model are held against the package
+       ``fracpll`` at three operating points in ``make test``
+   * - 22
+     - Static phase error over mismatch is 127.2 ps in 1 of 20 samples at ``ss_1v71_125C`` against
+       120 ps. The kit flip-flops' clock-to-output mismatch alone has a sigma of 21.6 ps, and no kit
+       cell can be enlarged. Slow and cold, the nominal is already 41.4 ps, and no mismatch run was
+       ever made there.
+     - critical
+     - The UP and DN timing path is drawn from the project's own transistors at about four times the
+       device area, as a mirrored pair. Both offset rows hold at -40 and 125 C.
+     - ``phase_offset_mismatch`` and ``phase_offset`` at both temperature ends
+     - open: the detector's timing path is still built from the kit's flip-flops. It waits for the
+       drawn detector timing path
+   * - 23
+     - The ten-cycle transistor runs switch the pump code on at their start, and its bias takes about
+       150 ns of the eight measured cycles to settle. ``vco_mhz`` reads 1000.92 MHz at tt (0.08 MHz
+       from its limit), and ``spur_dbc`` reads -48.8 dBc, 27 dB above the whole loop's locked
+       -75.9 dBc. The ripple's fundamental is taken without removing the drift.
+     - major
+     - The start run keeps eight cycles of lead-in before its state is saved, the ripple is detrended,
+       and ``vco_mhz`` is taken from the output's own edges.
+     - ``frequency``, ``spur``, ``spur_prediction`` (stretch)
+     - open: the ten-cycle runs still start as the pump code turns on. The fix waits for the locked
+       transistor runs of the loop bench
+   * - 24
+     - The README's main command (``make loop``) fails on a fresh machine, because the loop bench needs
+       the extracted ``pfd_cp``, which the target does not build.
+     - major
+     - The main command builds what it needs, or names the command that must run first.
+     - a fresh clone with an empty HOME, recorded at the landing
+     - ``make loop``, and every other make target whose bench simulates the pump, runs ``make
+       extract`` first, which draws ``pfd_cp`` and extracts it. A fresh clone with an empty HOME ran
+       ``make loop`` and then ``make test`` on PENDING-RUN: PENDING-RUN and PENDING-RUN CPU minutes,
+       PENDING-RUN and PENDING-RUN minutes of wall time
+   * - 25
+     - The planted fault ``circuit_model`` reruns the whole model bench (8 to 9 CPU minutes) at every
+       corner, 40 to 45 CPU minutes at five corners.
+     - major
+     - The bandwidth and margin rows come from a short bench ``gain`` with its own block runs, and the
+       fault aims at it.
+     - CPU per bench in CI; ``circuit_model`` caught by ``phase_margin``
+     - to be covered by the CI run of PENDING-RUN: ``circuit_model`` reruns the bench ``gain`` alone
+       and is caught by ``phase_margin`` (least margin PENDING-RUN deg), in PENDING-RUN CPU minutes at
+       five corners
+   * - 26
+     - Five corners on the benches of 2026-12-22, without the store and with the new duties, add up to
+       about 285 CPU minutes, about 145 minutes on a 2-core machine against CI's 120.
+     - critical
+     - The loop bench runs at the three corners that the specification names. The oscillator bench is
+       cut to 6 CPU minutes a corner, ``gain`` fits only the bands that the model uses, and
+       ``signoff/vco.toml`` runs only its row's points. The budgets add up to about 210 CPU minutes.
+     - CPU table in the README
+     - to be covered by the README's CPU table from the CI run of PENDING-RUN: PENDING-RUN CPU minutes
+       and PENDING-RUN minutes of wall time in all, against the budget of about 210
+   * - 27
+     - The model bench exits with an error at ``ff_1v89_m40C_rhigh``. No ramp plan at a legal N
+       predicts an upward band step there, so the check that the ramps step both ways fails, and
+       ``ramp_slips``, ``ramp_lock``, ``ramp_error`` and ``lock_time`` get no value although its runs
+       met them. With that corner in CI, every landing would fail.
+     - major
+     - The missing direction starts from the band override, on the slower of two bands that reach the
+       target, cold and near the window's upper edge. Where none can, the direction is recorded as
+       unreachable, and the bench never exits for it.
+     - ``ramp_*`` and ``lock_time`` at ``ff_1v89_m40C_rhigh``
+     - to be covered by the model bench at ``ff_1v89_m40C_rhigh`` in the CI run of PENDING-RUN:
+       PENDING-RUN slips, PENDING-RUN lock drops, a peak error of PENDING-RUN ns and a lock time of
+       PENDING-RUN us, with the steps made in each direction or the direction recorded as unreachable
+       (PENDING-RUN)
+   * - 28
+     - A whole count of output cycles over eight reference cycles resolves 6.25 MHz against a 2 MHz
+       row. With the lead-in's drift of 0.03% to 0.13%, an output edge near a window end reads
+       1006.25 MHz for some divider delays.
+     - major
+     - ``vco_mhz`` is taken from the whole output periods between the first and last edge in the
+       window, over their time.
+     - ``frequency``
+     - open: ``vco_mhz`` is still a whole count of output cycles. It changes with the locked transistor
+       runs of the loop bench (finding 23)
