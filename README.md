@@ -318,18 +318,34 @@ of 8 at every corner (see the failure note on the oscillator bench's CPU).
 
 ## Using it
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, gcc, Icarus Verilog, Verilator,
-Yosys with `read_slang`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and KLayout, plus
-`signoff`, the
-project's sign-off tool, which judges the figures against the specification's limits. Only a last line
-of SIGNOFF PASS from `signoff run` is signed off.
+You need the sky130A PDK, ngspice 45, Python 3.11, gcc, Magic, Icarus Verilog, Verilator, Yosys with
+`read_slang`, the OpenROAD flow scripts with OpenROAD and KLayout, plus `signoff`, the project's
+sign-off tool, which judges the figures against the specification's limits. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off.
 
-Two commands do everything on a fresh machine, including the Python set-up:
+Two variables tell the project where the kit and the flow are. Nothing falls back to a default folder,
+so you must set both before you run anything:
+
+| Variable | Folder |
+|---|---|
+| `PDK_ROOT` | the folder that holds `sky130A` |
+| `FLOW_HOME` | the OpenROAD flow scripts' `flow` folder, the one with its `Makefile` |
+
+A make target, script or `.ci/run` that needs one of them stops with an error that names the variable
+when it is not set (for example `PDK_ROOT is not set: export PDK_ROOT as the folder that holds sky130A`).
+
+With both set, two commands do everything on a fresh machine, including the Python set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (8 to 15 minutes of CPU, with the load on the machine). |
+| `make loop` | Draws `pfd_cp` and extracts it (`make extract`), then runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (8 to 15 minutes of CPU, with the load on the machine). |
 | `make test` | Lints the logic, builds the bring-up routine, then runs the unit tests of the measurement code, the scripts, the logic (cocotb in Icarus) and the routine. |
+
+`make extract` runs `make layout` and `signoff extract signoff/pfd_cp.toml pfd_cp`, which write
+`build/layout/pfd_cp.gds` and `build/extracted/pfd_cp.spice` in a few seconds. It runs again only when
+a layout script, the schematic of `pfd_cp` or `signoff/pfd_cp.toml` is newer than the extraction. The
+targets whose bench simulates the pump (`make loop`, `make loop-full`, `make model`, `make noise`,
+`make pump`, `make logic`, `make characteristics` and `make crossings`) run it first.
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
 `make pump`, `make dividers`, `make model`, `make flow` (`spikel_ctrl` through the OpenROAD flow with its DRC, about 6
