@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 SW_CC ?= gcc
 SW_FLAGS := -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared
 
-.PHONY: venv sw test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout characteristics crossings
+.PHONY: venv sw test lint logic flow loop loop-full model gain noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout characteristics crossings
 
 # set up the Python environment
 venv: .venv/.installed
@@ -51,6 +51,10 @@ loop-full: venv
 # the block runs, the fitted model and its figures at one corner
 model: venv
 	$(PYTHON) scripts/characterise.py model --corner $(CORNER)
+
+# the loop's bandwidth and phase margin at one corner, from its own tuning, pump, filter, divider and start-up runs
+gain: venv
+	$(PYTHON) scripts/characterise.py gain --corner $(CORNER)
 
 # the noise runs and the jitter estimate alone, from the parameters of the last make model at CORNER
 noise: venv

@@ -107,7 +107,9 @@ Figures
 -------
 
 The bench ``model`` (``scripts/characterise.py model``) prints each parameter with its run, the CPU time
-of each run, and these figures:
+of each run, and these figures. The bench ``gain`` (``scripts/characterise.py gain``) prints the same
+bandwidth, margin and Kv figures from its own tuning, pump, filter, divider and start-up runs, and the
+rows on bandwidth and margin are judged there.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +396,8 @@ Running it
 ----------
 
 You can run the bench at one corner with ``make model CORNER=ss_1v71_125C``, or under ``signoff`` with
-``signoff sim signoff/spikel.toml model --corner ss_1v71_125C``. Another bench that needs only part of the
+``signoff sim signoff/spikel.toml model --corner ss_1v71_125C``. ``make gain CORNER=ss_1v71_125C`` gives
+the bandwidth and margin alone. Another bench that needs only part of the
 model calls ``spikel.fit.fit(corner, parts=..., bands=..., temperatures=...)``. ``Loop`` needs the parts
 ``tuning``, ``pump``, ``filter`` and ``dividers``. A band change needs ``band_step``, ``cal`` and power-up
 need ``startup``, and without ``window`` the comparators' decisions are returned as None.

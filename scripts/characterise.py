@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Spikel characterisation benches: the transistor loop."""
+"""Spikel characterisation benches: the transistor loop and the loop model."""
 
 import argparse
 import resource
@@ -203,13 +203,15 @@ def model_against_loop(corner, band: int, control: float, source_edge: float, wa
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop", "loop-full", "model"])
+    parser.add_argument("bench", choices=["loop", "loop-full", "model", "gain"])
     parser.add_argument("--corner", help="corner name for a run outside signoff")
     args = parser.parse_args()
 
     corner = corner_from_environment(args.corner, args.bench)
     if args.bench == "model":
         return model_bench.run(corner)
+    if args.bench == "gain":
+        return model_bench.run_gain(corner)
     print(f"{args.bench} bench at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
     if args.bench == "loop":
         return two_run.main(corner)

@@ -28,9 +28,10 @@ CROSSINGS = {
     "ff_1v71_125C": "fast devices and low R and C, hot, at low supply",
 }
 
-# the model bench runs its block fits and cocotb runs two at a time, so it takes two slots
+# the model and gain benches run their block fits two at a time, so each takes two slots
 BENCHES = {
     "model": (["scripts/characterise.py", "model"], 2),
+    "gain": (["scripts/characterise.py", "gain"], 2),
     "oscillator": (["scripts/oscillator.py"], 1),
     "pump": (["scripts/pump.py"], 1),
 }
@@ -39,8 +40,8 @@ EXTRACTED = {"pfd_cp"}
 
 # failure notes, by title, on what these runs found
 NOTES = {
-    "model": ["Model bench: ramps stepped one way only at fast and hot, low supply",
-              "Model: bandwidth and margin with the passives against the process"],
+    "model": ["Model bench: ramps stepped one way only at fast and hot, low supply"],
+    "gain": ["Model: bandwidth and margin with the passives against the process"],
 }
 MENDS = [
     "The band drivers' slow-mode limiters took their bias through an NMOS pass device, which could not pass "
@@ -364,7 +365,7 @@ def number(value: float | None) -> str:
 
 
 def kind_of(run: str) -> str:
-    if run == "model":
+    if run in ("model", "gain"):
         return "model, extracted pfd_cp"
     if run in ("pump", "pfd_cp"):
         return "extracted pfd_cp"
@@ -438,13 +439,13 @@ def write_document(rows: list[Row], total_cpu: dict | None) -> bool:
         "against the process.",
         "",
         *table(["Corner", "Crossing"], [[f"``{name}``", about] for name, about in CROSSINGS.items()]),
-        "The model bench, the oscillator bench and the pump bench's nominal run are judged against every row "
+        "The model and gain benches, the oscillator bench and the pump bench's nominal run are judged against every row "
         "of the specification and every project row that names one of their figures. Stretch rows are "
         "printed and gate nothing. The block decks in ``benches/blocks/`` have no rows, so each is judged "
         "by whether the block does its job, and the pump deck's offsets are held to the specification's "
         "static phase error. ``pfd_cp`` is simulated from its extraction in the pump bench, the pump deck "
-        "and the model bench, and every other block from its schematic. Figures of the model bench come "
-        "from the model fitted at the corner, and its jitter is an estimate from ``.noise`` and the "
+        "and the model and gain benches, and every other block from its schematic. Figures of those two benches "
+        "come from the model fitted at the corner, and the jitter is an estimate from ``.noise`` and the "
         "impulse sensitivity function.",
         "",
         "Every run reads a start-up file with the settings that the benches get under signoff (one thread and "

@@ -10,6 +10,8 @@ from spikel.scenarios import ScenarioError
 
 REF_HZ = 50e6
 MODULI = (6, 7, 8, 9, 10)
+# the divider delay enters the loop's phase and vmid picks the search band, so the gain bench fits both
+GAIN_PARTS = ("tuning", "pump", "filter", "dividers", "startup")
 SPUR_N = 20
 WINDOW_SHARES = {"window_low": 0.50 / 1.8, "centre": 0.85 / 1.8, "window_high": 1.20 / 1.8}
 BANDS = range(8)
@@ -68,7 +70,9 @@ def operating_points(parameters: Parameters) -> list[Point]:
     return points
 
 
-def loop_figures(parameters: Parameters) -> tuple[dict[str, float], list[Point]]:
+def gain_figures(parameters: Parameters) -> tuple[dict[str, float], list[Point]]:
+    """Bandwidth, phase margin and Kv over every operating point."""
+    parameters.require(*GAIN_PARTS)
     tuning = model.Tuning(parameters)
     points = operating_points(parameters)
     if not points:
@@ -78,6 +82,21 @@ def loop_figures(parameters: Parameters) -> tuple[dict[str, float], list[Point]]
         point.bandwidth, point.margin = model.bandwidth_and_margin(
             parameters, point.n, point.band, point.vctrl, point.temperature)
         point.sampled = model.sampled_margin(parameters, point.n, point.band, point.vctrl, point.temperature)[1]
+
+    figures = {
+        "bw_min_mhz": min(p.bandwidth for p in points) / 1e6,
+        "bw_max_mhz": max(p.bandwidth for p in points) / 1e6,
+        "pm_min_deg": min(p.margin for p in points),
+        "pm_sampled_min_deg": min(p.sampled for p in points),
+        "kv_min_mhz_per_v": min(p.gain for p in points) / 1e6,
+        "kv_max_mhz_per_v": max(p.gain for p in points) / 1e6,
+        "operating_points": len(points),
+    }
+    return figures, points
+
+
+def loop_figures(parameters: Parameters) -> tuple[dict[str, float], list[Point]]:
+    figures, points = gain_figures(parameters)
 
     # spur at 1 GHz, at the corner's temperature, on the search's band
     temperature = parameters["temperature"]
@@ -91,21 +110,14 @@ def loop_figures(parameters: Parameters) -> tuple[dict[str, float], list[Point]]
     spur = model.spur_dbc(spur_point.gain, details["ripple"], REF_HZ)
     coupled = ripple.ripple_details(parameters, SPUR_N, spur_point.vctrl, temperature, feedthrough=True)
 
-    figures = {
-        "bw_min_mhz": min(p.bandwidth for p in points) / 1e6,
-        "bw_max_mhz": max(p.bandwidth for p in points) / 1e6,
-        "pm_min_deg": min(p.margin for p in points),
+    figures.update({
         "spur_dbc": spur,
-        "pm_sampled_min_deg": min(p.sampled for p in points),
-        "kv_min_mhz_per_v": min(p.gain for p in points) / 1e6,
-        "kv_max_mhz_per_v": max(p.gain for p in points) / 1e6,
         "spur_feedthrough_dbc": model.spur_dbc(spur_point.gain, coupled["ripple"], REF_HZ),
         "spur_ripple_uv": details["ripple"] * 1e6,
         "spur_skew_ps": details["skew"] * 1e12,
         "spur_band": spur_point.band,
         "spur_vctrl": spur_point.vctrl,
-        "operating_points": len(points),
-    }
+    })
     return figures, points
 
 
@@ -124,6 +136,34 @@ def cpu_seconds() -> float:
 def print_figures(figures: dict) -> None:
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+
+
+def print_extremes(points: list[Point]) -> None:
+    for label, chosen in (("least bandwidth", min(points, key=lambda p: p.bandwidth)),
+                          ("greatest bandwidth", max(points, key=lambda p: p.bandwidth)),
+                          ("least phase margin", min(points, key=lambda p: p.margin))):
+        print(f"{label}: {describe(chosen)}", flush=True)
+
+
+def run_gain(corner) -> int:
+    """The loop's bandwidth and margin from the block runs that they need; prints figures and returns
+    the exit status."""
+    started = cpu_seconds()
+    records = []
+    print(f"gain bench at {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    try:
+        parameters = fit.fit(corner, parts=GAIN_PARTS, records=records)
+        figures, points = gain_figures(parameters)
+    except (fit.FitError, ModelError, netlists.NetlistError) as error:
+        print(f"gain bench failed: {error}")
+        return 1
+
+    print_extremes(points)
+    for record in records:
+        print(f"cpu of run {record.name}: {record.cpu:.1f} s")
+    figures["cpu_minutes"] = (cpu_seconds() - started) / 60
+    print_figures(figures)
+    return 0
 
 
 def run(corner, parts=None, simulator: str = "verilator") -> int:
@@ -145,10 +185,7 @@ def run(corner, parts=None, simulator: str = "verilator") -> int:
     print("operating points:", flush=True)
     for point in points:
         print("  " + describe(point))
-    for label, chosen in (("least bandwidth", min(points, key=lambda p: p.bandwidth)),
-                          ("greatest bandwidth", max(points, key=lambda p: p.bandwidth)),
-                          ("least phase margin", min(points, key=lambda p: p.margin))):
-        print(f"{label}: {describe(chosen)}")
+    print_extremes(points)
     for record in records:
         print(f"cpu of run {record.name}: {record.cpu:.1f} s")
     print(f"cpu of the block runs, fit and loop figures: {fitted - started:.1f} s", flush=True)

@@ -63,6 +63,7 @@ def test_rows_come_from_the_configurations():
     assert rows["jitter_stretch"].stretch and not rows["jitter"].stretch
     assert rows["phase_offset_mismatch"].skipped
     assert rows["pump_offset"].figure == "phase_offset_ps"
+    assert rows["phase_margin"].bench == "gain" and rows["phase_margin"].minimum == 50
     assert "lock" not in rows and "logic_bench" not in rows
 
 
