@@ -450,11 +450,14 @@ each started from the band whose lock voltage at -40 C lies nearest the upper ed
 from the one nearest the lower edge. Bands that lock at least 10 mV inside the window are taken first,
 because the tracker runs for 300 cycles before a ramp counts its steps. The start band is forced with
 ``override`` until lock, then released with ``track_en`` set. Where none of these ramps is predicted to step one way, the first ramp at N = 14,
-16 or 18 that is predicted to step that way is added (``spikel.scenarios.covering_plans``).
+16 or 18 that is predicted to step that way is added (``spikel.scenarios.covering_plans``). Where no start
+band at any legal N is predicted to step one way, that direction is unreachable at the corner. The function
+prints it with the lock voltage that came nearest the window's edge, returns ``ramp_up_unreachable`` or
+``ramp_down_unreachable`` as 1, and goes on.
 
 Before the runs, the band steps that each ramp should make are predicted from the fitted tuning curves.
-The function fails if a ramp makes fewer steps in either direction than predicted, if no ramp steps up or
-none steps down, or if no ramp makes the largest band step in use at the corner. That is the 17% step
+The function fails if a ramp makes fewer steps in either direction than predicted, if no ramp steps in a
+direction that is not unreachable, or if no ramp makes the largest band step in use at the corner. That is the 17% step
 between bands 6 and 7 wherever band 7 locks inside the window at a legal N somewhere from -40 to 125 C;
 where it does not (the fast corner, whose band 6 already reaches 1 GHz when hot), it is the step into the
 fastest band that does, the largest step the loop can meet there. It prints ``ramp_band_steps`` and

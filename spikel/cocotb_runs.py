@@ -181,19 +181,19 @@ def temperature_ramp(parameters_json: Path, workdir: Path, n: int, band: int, cy
 def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: int = 2,
                      cycles: int = RAMP_CYCLES, simulator: str = "verilator") -> dict:
     """Lock from reset at N = 12 and 20 at both temperature ends, and the temperature ramps at N = 12 and
-    20 from near each window edge. Prints every run and returns the bench's figures. Raises
-    CocotbRunError, after printing, if a run did not run to its end or a band step it was set up for
-    did not occur."""
+    20 from near each window edge. Prints every run and returns the bench's figures. A direction of
+    band step that no ramp plan can make is printed and recorded in the figures. Raises CocotbRunError,
+    after printing, if a run did not run to its end or a band step it was set up for did not occur."""
     from concurrent.futures import ThreadPoolExecutor
 
     from spikel.model import Tuning
-    from spikel.scenarios import covering_plans, largest_step_in_use
+    from spikel.scenarios import covering_plans, largest_step_in_use, nearest_approach
 
     workdir = Path(workdir)
     window = (parameters["window_low"] + parameters["window_low_offset"],
               parameters["window_high"] + parameters["window_high_offset"])
     tuning = Tuning(parameters)
-    plans = covering_plans(tuning, window)
+    plans, unreachable = covering_plans(tuning, window)
     big = largest_step_in_use(tuning, window)
     print(f"ramp plan: the largest band step in use at this corner is between bands {big[0]} and {big[1]}",
           flush=True)
@@ -202,6 +202,8 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
         start, turn = plan.temperatures
         print(f"ramp plan: N = {plan.n}, {plan.edge} edge: band {plan.band} at {plan.control:.3f} V and {start:g} C, "
               f"to {turn:g} C and back; expected steps {expected}", flush=True)
+    for direction in unreachable:
+        print(unreachable_line(direction, nearest_approach(tuning, window, direction == "up")), flush=True)
 
     # one build serves every run
     shared = build(workdir / f"build_{simulator}", simulator)
@@ -245,8 +247,9 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
               f"peak error {result['ramp_error_ns']:.3f} ns, {result['cpu_seconds']:.0f} s of simulator CPU")
         if result["steps_up"] < up or result["steps_down"] < down or result["jumps"]:
             problems.append(f"ramp N = {plan.n} from the {plan.edge} edge missed the steps it was set up for")
-    if directions != {"up", "down"}:
-        problems.append(f"the ramps stepped only {', '.join(sorted(directions)) or 'never'}")
+    missed = {"up", "down"} - set(unreachable) - directions
+    if missed:
+        problems.append(f"the ramps made no band step {' or '.join(sorted(missed))}")
     if not big_step:
         problems.append(f"no ramp made the step between bands {big[0]} and {big[1]}")
 
@@ -260,4 +263,15 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
         "ramp_slips": sum(result["ramp_slips"] for result in ramp_results),
         "ramp_lock_drops": sum(result["ramp_lock_drops"] for result in ramp_results),
         "ramp_error_ns": max(result["ramp_error_ns"] for result in ramp_results),
+        "ramp_up_unreachable": int("up" in unreachable),
+        "ramp_down_unreachable": int("down" in unreachable),
     }
+
+
+def unreachable_line(direction: str, approach) -> str:
+    """The record of a band step direction that no ramp plan can make, with the nearest lock voltage."""
+    edge = "upper" if direction == "up" else "lower"
+    return (f"ramp plan: no start band at a legal N predicts a band step {direction} between -40 and 125 C, "
+            f"so that direction is unreachable at this corner and is not judged; nearest is N = {approach.n}, "
+            f"band {approach.band}, locked at {approach.control:.4f} V at {approach.temperature:.0f} C against "
+            f"the window's {edge} edge at {approach.edge:.4f} V")

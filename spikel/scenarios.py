@@ -316,11 +316,16 @@ def ramp_plans(tuning, window, moduli=(12, 20), low: float = -40.0, high: float 
     return plans
 
 
-def covering_plans(tuning, window, moduli=(12, 20)) -> list[RampPlan]:
+def covering_plans(tuning, window, moduli=(12, 20)) -> tuple[list[RampPlan], list[str]]:
     """The ramp plans at the given N, and where none of them predicts a band step in one direction,
-    the first plan at another legal N that does, so that the ramps step both ways. A corner whose
-    drift is small against the band spacing can make the steps at N = 12 and 20 one way only."""
+    the first plan at another legal N that does, so that the ramps step both ways. Returns the plans
+    and the directions ("up", "down") that no plan at any legal N predicts.
+
+    A corner whose drift is small against the band spacing can make the steps at N = 12 and 20 one
+    way only. The options of every plan include the cold start on the slowest band locked at least
+    START_MARGIN inside the window's upper edge, so a direction that no plan steps is unreachable."""
     plans = ramp_plans(tuning, window, moduli)
+    unreachable = []
     for upward in (True, False):
         if any(_steps_one_way(plan, upward) for plan in plans):
             continue
@@ -332,7 +337,43 @@ def covering_plans(tuning, window, moduli=(12, 20)) -> list[RampPlan]:
             if extra:
                 plans.append(extra[0])
                 break
-    return plans
+        else:
+            unreachable.append("up" if upward else "down")
+    return plans, unreachable
+
+
+@dataclass
+class Approach:
+    n: int
+    band: int
+    control: float
+    temperature: float
+    edge: float
+
+
+def nearest_approach(tuning, window, upward: bool, moduli=MODULI, low: float = -40.0,
+                     high: float = 125.0) -> Approach:
+    """Over every start band of a ramp plan, the lock voltage that comes nearest the window's upper
+    edge (or lower edge), for the record of a direction that no plan steps."""
+    edge = window[1] if upward else window[0]
+    temperatures = _grid(low, high)
+    best = None
+    for n in moduli:
+        target = n * REF_HZ
+        for band in BANDS:
+            starts = [tuning.voltage_for(target, band, end) for end in (low, high)]
+            if not any(control is not None and window[0] <= control <= window[1] for control in starts):
+                continue
+            for temperature in temperatures:
+                control = tuning.voltage_for(target, band, temperature)
+                if control is None:
+                    continue
+                gap = edge - control if upward else control - edge
+                if best is None or gap < best[0]:
+                    best = (gap, Approach(n, band, control, temperature, edge))
+    if best is None:
+        raise ScenarioError(f"no band locks inside the window at a legal N at {low} or {high} C")
+    return best[1]
 
 
 def _steps_one_way(plan: RampPlan, upward: bool) -> bool:

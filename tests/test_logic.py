@@ -103,3 +103,50 @@ def test_garbled_results_fail(tmp_path):
     results.write_text("<testsuites><testsuite></testsuite></testsuites>")
     with pytest.raises(cocotb_runs.CocotbRunError):
         cocotb_runs.read_junit(results)
+
+
+# the model bench's ramp bookkeeping, with the cocotb runs stood in
+
+def ramp_result(steps):
+    return {"passed": True, "ramp_slips": 0, "ramp_lock_drops": 0, "ramp_error_ns": 1.2, "cpu_seconds": 1.0,
+            "steps_up": sum(1 for _, a, b in steps if b > a), "steps_down": sum(1 for _, a, b in steps if b < a),
+            "jumps": 0, "steps": [(100, a, b) for _, a, b in steps]}
+
+
+def stand_in_runs(monkeypatch, plans, unreachable, made):
+    from spikel import scenarios
+
+    monkeypatch.setattr(cocotb_runs, "build", lambda folder, simulator: folder)
+    monkeypatch.setattr(cocotb_runs, "lock_from_reset",
+                        lambda *args: {"lock_time_us": 6.5, "passed": True})
+    results = iter(made)
+    monkeypatch.setattr(cocotb_runs, "temperature_ramp", lambda *args: ramp_result(next(results)))
+    monkeypatch.setattr(scenarios, "covering_plans", lambda tuning, window: (plans, unreachable))
+    monkeypatch.setattr(scenarios, "largest_step_in_use", lambda tuning, window: (6, 7))
+
+
+def test_model_runs_record_an_unreachable_direction(monkeypatch, tmp_path, capsys):
+    from cases import nominal
+    from spikel.scenarios import RampPlan
+
+    down = [(40.0, 7, 6)]
+    plans = [RampPlan(12, "upper", 3, 1.1, []), RampPlan(16, "lower", 7, 0.58, down, (125.0, -40.0))]
+    stand_in_runs(monkeypatch, plans, ["up"], [[], down])
+    figures = cocotb_runs.model_bench_runs(nominal.parameters(), tmp_path / "parameters.json", tmp_path, workers=1)
+    out = capsys.readouterr().out
+    assert "band step up between -40 and 125 C, so that direction is unreachable" in out
+    assert figures["ramp_up_unreachable"] == 1 and figures["ramp_down_unreachable"] == 0
+    assert (figures["ramp_slips"], figures["ramp_lock_drops"], figures["lock_time_us"]) == (0, 0, 6.5)
+    assert figures["ramp_band_steps"] == 1
+
+
+def test_model_runs_fail_on_a_reachable_step_missed(monkeypatch, tmp_path, capsys):
+    from cases import nominal
+    from spikel.scenarios import RampPlan
+
+    up, down = [(30.0, 6, 7)], [(40.0, 7, 6)]
+    plans = [RampPlan(12, "upper", 6, 1.1, up), RampPlan(16, "lower", 7, 0.58, down, (125.0, -40.0))]
+    stand_in_runs(monkeypatch, plans, [], [[], down])
+    with pytest.raises(cocotb_runs.CocotbRunError, match="missed the steps"):
+        cocotb_runs.model_bench_runs(nominal.parameters(), tmp_path / "parameters.json", tmp_path, workers=1)
+    assert "ramp N = 12 from the upper edge missed the steps" in capsys.readouterr().out

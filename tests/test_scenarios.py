@@ -209,19 +209,90 @@ def fake_plans(steps_by_n):
 def test_covering_plans_add_the_missing_direction(monkeypatch):
     steps = {12: [], 14: [(3, 2)], 16: [(1, 2)], 18: [(2, 3)], 20: [(6, 5)]}
     monkeypatch.setattr(scenarios, "ramp_plans", fake_plans(steps))
-    plans = scenarios.covering_plans(None, WINDOW)
+    plans, unreachable = scenarios.covering_plans(None, WINDOW)
     assert [plan.n for plan in plans] == [12, 20, 16]
+    assert unreachable == []
 
 
 def test_covering_plans_add_nothing_when_both_ways_are_stepped(monkeypatch):
     steps = {12: [(2, 3)], 14: [], 16: [(1, 2)], 18: [], 20: [(6, 5)]}
     monkeypatch.setattr(scenarios, "ramp_plans", fake_plans(steps))
-    assert [plan.n for plan in scenarios.covering_plans(None, WINDOW)] == [12, 20]
+    plans, unreachable = scenarios.covering_plans(None, WINDOW)
+    assert [plan.n for plan in plans] == [12, 20] and unreachable == []
 
     # down missing, found at the last N tried
     steps = {12: [(2, 3)], 14: [], 16: [(1, 2)], 18: [(5, 4)], 20: [(6, 7)]}
     monkeypatch.setattr(scenarios, "ramp_plans", fake_plans(steps))
-    assert [plan.n for plan in scenarios.covering_plans(None, WINDOW)] == [12, 20, 18]
+    plans, unreachable = scenarios.covering_plans(None, WINDOW)
+    assert [plan.n for plan in plans] == [12, 20, 18] and unreachable == []
+
+
+@pytest.mark.parametrize("steps, unreachable", [
+    ({12: [(5, 4)], 14: [(4, 3)], 16: [], 18: [(7, 6)], 20: [(6, 5)]}, ["up"]),
+    ({12: [], 14: [(2, 3)], 16: [], 18: [], 20: [(6, 7)]}, ["down"]),
+    ({12: [], 14: [], 16: [], 18: [], 20: []}, ["up", "down"]),
+])
+def test_covering_plans_record_an_unreachable_direction(monkeypatch, steps, unreachable):
+    monkeypatch.setattr(scenarios, "ramp_plans", fake_plans(steps))
+    plans, found = scenarios.covering_plans(None, WINDOW)
+    assert found == unreachable
+    assert [plan.n for plan in plans][:2] == [12, 20]
+
+
+def test_cold_start_on_the_slower_band_near_the_upper_edge_is_chosen():
+    print("frequency falling 0.02% a degree with heat: a cold start near the upper edge steps up on heating")
+    tuning = LinearTuning(drift=-0.0002)
+    target = 16 * 50e6
+    inside = {band: tuning.voltage_for(target, band, -40.0) for band in range(8)}
+    inside = {band: v for band, v in inside.items() if v is not None and WINDOW[0] <= v <= WINDOW[1]}
+    assert len(inside) >= 2
+    plans, unreachable = scenarios.covering_plans(tuning, WINDOW, moduli=(16,))
+    upper = [plan for plan in plans if plan.edge == "upper"][0]
+    assert upper.temperatures == (-40.0, 125.0)
+    assert upper.band == min(inside) and upper.control == pytest.approx(inside[min(inside)])
+    assert upper.control <= WINDOW[1] - scenarios.START_MARGIN
+    assert upper.steps[0][1:] == (upper.band, upper.band + 1)
+    assert "up" not in unreachable
+
+
+def test_cold_start_keeps_its_margin_from_the_upper_edge():
+    print("the slower band placed 4 mV inside the upper edge at -40 C: the faster one starts instead")
+    target = 16 * 50e6
+    base = target / (1 + 0.4 * (WINDOW[1] - 0.004 - 0.85)) / 1.12**3 / (1 - 0.0002 * (-40 - 25))
+    tuning = LinearTuning(drift=-0.0002, base=base)
+    assert tuning.voltage_for(target, 3, -40) == pytest.approx(WINDOW[1] - 0.004)
+    upper = [plan for plan in scenarios.ramp_plans(tuning, WINDOW, moduli=(16,)) if plan.edge == "upper"][0]
+    assert upper.band == 4 and upper.control <= WINDOW[1] - scenarios.START_MARGIN
+
+
+def test_no_upward_step_without_drift_is_unreachable():
+    plans, unreachable = scenarios.covering_plans(LinearTuning(drift=0), WINDOW)
+    assert unreachable == ["up", "down"]
+    assert all(plan.steps == [] for plan in plans)
+
+
+@pytest.mark.parametrize("upward", [True, False])
+def test_nearest_approach_to_each_edge(upward):
+    tuning = LinearTuning(drift=0)
+    controls = [(tuning.voltage_for(n * 50e6, band, 25.0), n, band) for n in scenarios.MODULI for band in range(8)]
+    controls = [entry for entry in controls if entry[0] is not None and WINDOW[0] <= entry[0] <= WINDOW[1]]
+    control, n, band = max(controls) if upward else min(controls)
+    approach = scenarios.nearest_approach(tuning, WINDOW, upward)
+    assert (approach.n, approach.band) == (n, band)
+    assert approach.control == pytest.approx(control)
+    assert approach.edge == (WINDOW[1] if upward else WINDOW[0])
+
+
+def test_nearest_approach_follows_the_drift():
+    print("frequency rising with heat: the lock voltage is highest cold, lowest hot")
+    tuning = LinearTuning(drift=0.0002)
+    assert scenarios.nearest_approach(tuning, WINDOW, True).temperature == pytest.approx(-40.0)
+    assert scenarios.nearest_approach(tuning, WINDOW, False).temperature == pytest.approx(125.0)
+
+
+def test_nearest_approach_needs_a_band_in_the_window():
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.nearest_approach(LinearTuning(base=5e9), WINDOW, True)
 
 
 def test_ramp_plans_keep_their_start_clear_of_the_edge():

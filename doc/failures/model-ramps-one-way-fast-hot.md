@@ -43,3 +43,24 @@ predicts no step, while the N = 20 ramps still step both ways. The least start m
 at `ff_1v89_m40C` is 24.7 mV, so its plans did not change. The model bench at `tt_1v80_25C` and
 `ss_1v71_125C` gave the same figures after this change as before it (`signoff sim`, 2026-12-21,
 2.7 CPU minutes each with the block runs from the run store).
+
+## Unreachable direction at `ff_1v89_m40C_rhigh`
+
+`ff_1v89_m40C_rhigh` is now a CI corner, and there the bench exited before it printed any ramp or
+lock figure, although every run met its row. Every ramp already starts from the band override, and
+the plans at each legal N include the cold start on the slowest band locked at least 10 mV inside
+the window's upper edge. None of them predicts an upward step there. Bands 6 and 7 reach N × 50 MHz
+at N = 18 and 20, and band 6, the slower, rises on heating from 0.953 V and 1.126 V at -40 C to
+1.053 V and 1.250 V at 125 C, while the window's upper edge sits at 1.2567 V. At N = 12 to 16 the
+bands that start nearest that edge come no nearer to it than 47 mV.
+
+The bench now records a direction that no start band at any legal N is predicted to step as
+unreachable, prints it with the nearest lock voltage, and gives its figures. A direction that some
+plan predicts must still be stepped. With this change, `signoff sim signoff/spikel.toml model
+--corner ff_1v89_m40C_rhigh` on 2026-12-22 recorded the upward direction as unreachable (nearest
+N = 20, band 6 at 1.2497 V at 125 C) and gave `lock_time_us` 6.64, `ramp_slips` 0,
+`ramp_lock_drops` 0 and `ramp_error_ns` 2.78, with the one step predicted (band 7 to 6 at N = 16)
+made. It took 12.0 CPU minutes (model, schematic blocks with the extracted `pfd_cp`).
+
+Status: the upward step stays untested at this corner, because the design gives the tracker no
+upward step to make there.
