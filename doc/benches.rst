@@ -317,7 +317,9 @@ Built
    ``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg`` and ``spur_dbc``, with every fitted parameter and the run
    it came from. The runs, the equations and the operating points over which the figures are taken are
    described in the document Loop model. The runs are made two at a time, and the bench prints the CPU
-   time of each.
+   time of each. The rows on bandwidth and margin are judged on the ``gain`` bench, which gives the same
+   three figures from its own runs, so here they are printed for the reader only. The rows on the spur,
+   jitter, ramps and lock are judged here.
 
    The bench then estimates the random jitter at 1 GHz from ``.noise`` runs of each block and a kicked
    ring transient at the loop's operating point (``jitter_ps``, with one ``jitter_*_ps`` line for each
@@ -329,13 +331,103 @@ Built
    (``lock_time_us``, the worst), and the 5 ms ramp from one temperature end to the other and back at
    N = 12 and 20, each started with the control voltage near one window edge, in the order that moves
    the lock voltage towards that edge (``ramp_slips``, ``ramp_lock_drops``, ``ramp_error_ns``, the
-   largest phase error at the detector, and ``ramp_band_steps``, the steps made). Where the
-   ramps at N = 12 and 20 predict no band step in one direction, the bench adds the first ramp at
-   N = 14, 16 or 18 that predicts one. The band steps each
+   largest phase error at the detector, and ``ramp_band_steps``, the steps made). The band steps each
    ramp should make are predicted from the fitted curves first, and the bench fails if a ramp made fewer
-   steps in either direction than predicted, if the ramps did not step both ways, or if none made the
-   largest band step in use at the corner (the 17% step between bands 6 and 7 where band 7 locks inside
-   the window at a legal N; see the document Control logic).
+   steps in either direction than predicted, or if none made the largest band step in use at the corner
+   (the 17% step between bands 6 and 7 where band 7 locks inside the window at a legal N; see the
+   document Control logic).
+
+   *Ramp plans.* Every ramp starts from the band override. The logic locks at the plan's band at the
+   start temperature, and the override is then released to the tracker. For the upper edge the start
+   band is the slowest band that locks inside the window at that temperature, at least 10 mV inside
+   its upper edge where a band allows it, and for the lower edge the fastest band at least 10 mV inside
+   its lower edge. Each plan runs cold to hot and back, or hot to cold and back, in the order whose
+   first predicted step is towards its edge. The cold start on the slowest band near the upper edge therefore steps up
+   wherever the oscillator slows with heat enough to carry its lock voltage across that edge.
+
+   Where the ramps at N = 12 and 20 predict no band step in one direction, the bench adds the first
+   plan at N = 14, 16 or 18 that predicts one. Where no start band at any legal N predicts a step in a
+   direction, the bench prints a line that names the direction as unreachable, with the lock voltage
+   that came nearest the edge, and it prints ``ramp_up_unreachable`` or ``ramp_down_unreachable`` as 1.
+   An unreachable direction is recorded, not judged, and the bench still prints every ramp and lock
+   figure. A direction that a plan predicts must be stepped.
+
+   These are the directions recorded as unreachable, from ``signoff sim signoff/spikel.toml model
+   --corner NAME`` on 2026-12-22 (model, schematic blocks with the extracted ``pfd_cp``).
+
+   ==================== ============== ===============================================================
+   Corner               Unreachable    Nearest approach
+   ==================== ============== ===============================================================
+   tt_1v80_25C          none
+   ff_1v89_m40C_rhigh   up             N = 20, band 6 at 1.2497 V at 125 C, against the window's upper
+                                       edge at 1.2567 V
+   ==================== ============== ===============================================================
+
+   At ``ff_1v89_m40C_rhigh`` bands 6 and 7 reach N x 50 MHz at N = 18 and 20, and band 6, the slower,
+   starts cold at 0.953 V and 1.126 V. Heating raises its lock voltage by 0.10 and 0.12 V, which is not
+   enough to leave the window. At N = 12 to 16 the bands that start nearest the upper edge (bands 3 to
+   5) come no nearer to it than 47 mV over the range.
+
+``gain`` (``scripts/characterise.py gain``, ``make gain``)
+   The loop's bandwidth and phase margin at one corner, from the model fitted to its own block runs.
+   The rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` are judged here, so the planted
+   fault ``circuit_model`` reruns this bench and not the whole model bench.
+
+   The bench makes only the model bench's runs that the bandwidth and margin read, from the same decks:
+   ``tuning_m40C``, ``tuning_25C`` and ``tuning_125C``, ``pump_currents``, ``pump_timing``,
+   ``filter_ac``, ``dividers`` and ``startup``. It then takes the figures over the same operating points,
+   with the same code, so at one corner and on one design the two benches give the same figures. Each
+   run is needed for that:
+
+   - the tuning points at 0.40 and 1.30 V set the curve's slope at the window's edges, and so Kv there;
+   - the pump's turn-on delays and the divider's rise delay add to the loop's delay, which lowers the
+     margin;
+   - ``vmid`` from the start-up run picks the band that the search locks to, which is an operating point.
+
+   The band step, the window comparators, the noise runs and the logic runs are left out.
+
+   ======================== ===========================================================================
+   Figure                   Meaning
+   ======================== ===========================================================================
+   ``bw_min_mhz``           least open-loop unity-gain frequency over the operating points
+                            (row ``bandwidth_low``)
+   ``bw_max_mhz``           greatest open-loop unity-gain frequency (row ``bandwidth_high``)
+   ``pm_min_deg``           least phase margin (row ``phase_margin``)
+   ``pm_sampled_min_deg``   least phase margin of the sampled loop
+   ``kv_min_mhz_per_v``     least Kv over the operating points
+   ``kv_max_mhz_per_v``     greatest Kv over the operating points
+   ``operating_points``     number of operating points
+   ``cpu_minutes``          CPU time of the bench, its ngspice runs included
+   ======================== ===========================================================================
+
+   The bench also prints the operating point at each extreme and the CPU time of each run. The
+   figures below are from ``signoff sim signoff/spikel.toml gain --corner NAME`` on 2026-12-22 (model,
+   schematic blocks with the extracted ``pfd_cp``), with other simulations on the machine.
+
+   ==================== ============== ============== ============== ==================== =========
+   Corner               ``bw_min_mhz`` ``bw_max_mhz`` ``pm_min_deg`` Kv (MHz/V)           CPU (min)
+   ==================== ============== ============== ============== ==================== =========
+   tt_1v80_25C          1.26671        2.99168        56.0052        206.9 to 480.1       5.89
+   ss_1v71_125C         1.11364        2.21608        56.9781        178.3 to 377.3       4.62
+   ff_1v89_m40C         1.47266        3.94401        53.6347        238.5 to 565.0       5.34
+   ss_1v71_125C_rlow    0.936525       1.95412        42.9832        122.4 to 314.7       4.53
+   ff_1v89_m40C_rhigh   1.5522         4.10585        58.2864        284.9 to 633.2       5.10
+   ==================== ============== ============== ============== ==================== =========
+
+   The rows ask for 1 to 4 MHz and at least 50 deg. ``ss_1v71_125C_rlow`` misses ``bandwidth_low`` and
+   ``phase_margin``, and ``ff_1v89_m40C_rhigh`` misses ``bandwidth_high`` (see the failure note on the
+   bandwidth and margin with the passives against the process).
+
+   On the same design the model bench gave the same three figures at tt_1v80_25C and at
+   ff_1v89_m40C_rhigh (``signoff sim``, 2026-12-22), and every parameter that both benches fitted was
+   the same.
+
+   With the planted fault ``circuit_model`` applied to a copy of the project, the bench at tt_1v80_25C
+   gave a least margin of 34.6867 deg, at N = 12, 125 C and band 3 at the window's lower edge
+   (``signoff sim``, 2026-12-22, 4.9 CPU minutes).
+
+   The plan allows 3 CPU minutes a corner. The three tuning runs alone take 3.5 to 4.5, so the bench
+   is over that budget (see the failure note on the gain bench's CPU), and its ``minutes`` is 15.
 
 ``behavioural`` (``scripts/behavioural.py``)
    The whole loop of ``loop-full`` on behavioural stand-ins, kept in ``benches/behavioural/blocks.sp``

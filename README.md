@@ -150,6 +150,10 @@ at the fast corner's least bandwidth). The least bandwidth at ss is 1.11 MHz, sh
 MHz. The model's spur is the analytical ripple model's. The ramps at each corner made every band step
 predicted for them, both ways, including the largest step in use there.
 
+The rows on bandwidth and margin are now judged on the gain bench, which makes only the block runs
+that these figures read and gives the same figures as the model bench on the same design (see the
+document Benches).
+
 ![Lock from reset](doc/plots/lock_from_reset.png)
 
 The plot is `make plots` after `make model` at tt_1v80_25C (model and RTL, 2026-12-21, before the
@@ -332,7 +336,8 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make test` | Lints the logic, builds the bring-up routine, then runs the unit tests of the measurement code, the scripts, the logic (cocotb in Icarus) and the routine. |
 
 Other targets run one bench at one corner, for example `make oscillator CORNER=ss_1v71_125C`,
-`make pump`, `make dividers`, `make model`, `make flow` (`spikel_ctrl` through the OpenROAD flow with its DRC, about 6
+`make pump`, `make dividers`, `make model`, `make gain` (the loop's bandwidth and phase margin alone, from the
+model fitted to its own tuning, pump, filter, divider and start-up runs, about 5 minutes of CPU), `make flow` (`spikel_ctrl` through the OpenROAD flow with its DRC, about 6
 minutes of CPU), `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make characteristics` (the clock user's figures at the three corners, written to the document Electrical characteristics, about 19 minutes of CPU), `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
@@ -345,9 +350,10 @@ three ngspice runs at a time, and writes the figures against their limits to `do
 In the runs of 2026-12-21 the block decks, the oscillator bench and the pump bench pass at every
 crossing. The model misses three loop rows where the passives sit against the process: 0.937 MHz of
 least bandwidth and 43.0 deg of margin at `ss_1v71_125C_rlow`, and 4.10 MHz of greatest bandwidth
-at `ff_1v89_m40C_rhigh` (model, schematic blocks, extracted `pfd_cp`). At `ff_1v89_m40C_rhigh` the
-model bench also fails its own check that the ramps step both ways, because no ramp there is
-predicted to step up. The document Crossing corners lists these as open items. Those runs were made
+at `ff_1v89_m40C_rhigh` (model, schematic blocks, extracted `pfd_cp`). At `ff_1v89_m40C_rhigh` no
+ramp is predicted to step up. The model bench then failed its own check that the ramps step both
+ways, and it now records that direction as unreachable and gives its ramp and lock figures (see the
+document Benches). The document Crossing corners lists these as open items. Those runs were made
 before the prescaler and counter got their power-down holds.
 The crossing runs simulate `pfd_cp` from its extraction (`scripts/run_deck.py --extracted`), where `make block`
 takes its schematic.
