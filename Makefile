@@ -11,7 +11,7 @@ EXTRACTED := build/extracted/pfd_cp.spice
 # stop a recipe that needs the kit or the flow when its variable is not set
 require = $(if $(strip $($(1))),,$(error $(1) is not set: export $(1) as $(2)))
 
-.PHONY: venv sw test lint logic flow loop loop-full model noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout extract characteristics crossings
+.PHONY: venv sw test lint logic flow loop loop-full model gain noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout extract characteristics crossings
 
 # set up the Python environment
 venv: .venv/.installed
@@ -56,6 +56,10 @@ loop-full: venv extract
 # the block runs, the fitted model and its figures at one corner
 model: venv extract
 	$(PYTHON) scripts/characterise.py model --corner $(CORNER)
+
+# the loop's bandwidth and phase margin at one corner, from its own tuning, pump, filter, divider and start-up runs
+gain: venv extract
+	$(PYTHON) scripts/characterise.py gain --corner $(CORNER)
 
 # the noise runs and the jitter estimate alone, from the parameters of the last make model at CORNER
 noise: venv extract
