@@ -6,12 +6,15 @@ TRANSISTORS ?=
 PYTHON_EXE ?= python3
 SW_CC ?= gcc
 SW_FLAGS := -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared
+# no contraction into fused multiply-adds and no built-in maths, so that the model's compiled step rounds
+# as its Python step does
+KERNEL_FLAGS := -O2 -Wall -Wextra -Werror -std=c11 -fPIC -shared -fno-builtin -ffp-contract=off
 EXTRACTED := build/extracted/pfd_cp.spice
 
 # stop a recipe that needs the kit or the flow when its variable is not set
 require = $(if $(strip $($(1))),,$(error $(1) is not set: export $(1) as $(2)))
 
-.PHONY: venv sw test lint logic flow loop loop-full model gain noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout extract characteristics crossings
+.PHONY: venv sw kernel test lint logic flow loop loop-full model gain noise check-fit behavioural oscillator pump dividers check-netlists tables block band-step preset plots signoff layout extract characteristics crossings
 
 # set up the Python environment
 venv: .venv/.installed
@@ -27,8 +30,14 @@ build/libspikel_bringup.so: sw/spikel_bringup.c sw/spikel_bringup.h
 	mkdir -p build
 	$(SW_CC) $(SW_FLAGS) -o $@.$$$$ sw/spikel_bringup.c && mv -f $@.$$$$ $@
 
+# the loop model's closed-form filter step as a Python extension, built against the venv's Python
+kernel: spikel/_propagate.so
+spikel/_propagate.so: spikel/propagate.c .venv/.installed
+	$(SW_CC) $(KERNEL_FLAGS) -I"$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_paths()["include"])')" \
+		-o $@.$$$$ spikel/propagate.c -lm && mv -f $@.$$$$ $@
+
 # unit tests of the measurements, scripts, logic and bring-up routine, after the lint
-test: venv lint sw
+test: venv lint sw kernel
 	$(PYTHON) -m pytest -v
 
 # Verilator and Yosys lint of spikel_ctrl
@@ -36,7 +45,7 @@ lint:
 	scripts/lint.sh
 
 # the reset test and the cases of spikel_ctrl around the model fitted at the typical corner
-logic: venv extract
+logic: venv extract kernel
 	$(PYTHON) scripts/logic.py
 
 # spikel_ctrl through the OpenROAD flow for sky130hd, timed at its slow and fast corners, with its DRC
@@ -46,15 +55,15 @@ flow: venv
 	$(PYTHON) scripts/flow.py
 
 # the loop bench at one corner: block fits, the settling run on stand-ins and three transistor runs
-loop: venv extract
+loop: venv extract kernel
 	$(PYTHON) scripts/characterise.py loop --corner $(CORNER)
 
 # the whole transistor loop at one corner, settled and held on transistors (40 to 70 CPU minutes)
-loop-full: venv extract
+loop-full: venv extract kernel
 	$(PYTHON) scripts/characterise.py loop-full --corner $(CORNER)
 
 # the block runs, the fitted model and its figures at one corner
-model: venv extract
+model: venv extract kernel
 	$(PYTHON) scripts/characterise.py model --corner $(CORNER)
 
 # the loop's bandwidth and phase margin at one corner, from its own tuning, pump, filter, divider and start-up runs
@@ -66,12 +75,12 @@ noise: venv extract
 	$(PYTHON) scripts/noise.py --corner $(CORNER)
 
 # the model's tuning curves against a dense grid of ring runs (about 10 CPU minutes), after make model
-check-fit: venv
+check-fit: venv kernel
 	$(PYTHON) scripts/check_fit.py --corner $(CORNER)
 
 # the loop on behavioural blocks, with the blocks named in TRANSISTORS on their netlists:
 # make behavioural TRANSISTORS="loop_filter pfd_cp"
-behavioural: venv
+behavioural: venv kernel
 	$(PYTHON) scripts/behavioural.py --corner $(CORNER) --transistors $(TRANSISTORS)
 
 oscillator: venv
@@ -120,7 +129,7 @@ $(EXTRACTED): $(wildcard layout/*.tcl) spice/pfd_cp.spice signoff/pfd_cp.toml
 	test -s $@
 
 # the clock user's figures at the three corners, one ngspice run at a time, into doc/characteristics.rst
-characteristics: venv extract
+characteristics: venv extract kernel
 	$(PYTHON) scripts/characteristics.py
 
 signoff: venv
@@ -135,7 +144,7 @@ crossings: venv extract
 # model's lock from reset with the logic from the parameters of the last make model at typical, the
 # phase noise by source from that run's noise estimate, the drawn pfd_cp and the routed spikel_ctrl in
 # KLayout
-plots: venv
+plots: venv kernel
 	$(PYTHON) scripts/plots.py
 	$(MAKE) layout
 	$(PYTHON_EXE) scripts/plot_layout.py

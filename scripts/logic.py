@@ -70,7 +70,9 @@ def main() -> int:
             return 1
         print(f"logic: built {library.relative_to(bringup.ROOT)}", flush=True)
 
-    print(f"logic: {len(chosen)} cases around the model", flush=True)
+    from spikel.model import COMPILED
+    step = "compiled" if COMPILED else "in Python (make kernel builds the compiled one)"
+    print(f"logic: {len(chosen)} cases around the model, with its filter step {step}", flush=True)
     verdicts, figures = cocotb_runs.run("loop_cases", workdir / "cases", testcase=",".join(chosen),
                                         settings={"parameters": str(parameters_json)})
     ran = dict(verdicts)

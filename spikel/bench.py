@@ -209,7 +209,8 @@ def run(corner, parts=None, simulator: str = "verilator") -> int:
     print(f"cpu of the noise runs: {jittered - fitted:.1f} s", flush=True)
 
     # the logic around the model: lock from reset and the temperature ramps
-    print(f"logic runs in {simulator}", flush=True)
+    step = "compiled" if model.COMPILED else "in Python (make kernel builds the compiled one)"
+    print(f"logic runs in {simulator}, with the model's filter step {step}", flush=True)
     try:
         logic = cocotb_runs.model_bench_runs(parameters, parameters_json, corner.workdir / "logic",
                                              simulator=simulator)

@@ -167,9 +167,12 @@ class Tuning:
         self.slopes_array = np.asarray(self.slopes, dtype=float)
         self.ins = [UNITS - band for band in self.bands]
         self._at = {}
+        self._last_temperature = self._last_curves = None
 
     def _curves_at(self, temperature: float):
         """Each measured band's knot values and slopes at this temperature."""
+        if temperature == self._last_temperature:
+            return self._last_curves
         key = round(temperature, 2)
         if key not in self._at:
             values = over_temperature(self.temperatures, self.hertz_array, key, "tuning curve")
@@ -178,7 +181,8 @@ class Tuning:
             if len(self._at) > 4000:
                 self._at.clear()
             self._at[key] = curves
-        return self._at[key]
+        self._last_temperature, self._last_curves = temperature, self._at[key]
+        return self._last_curves
 
     def _temperature_weights(self, temperature: float):
         return self._curves_at(temperature)
@@ -202,15 +206,41 @@ class Tuning:
                 raise ModelError(f"band {UNITS - units_in:g} was not fitted; only band {self.bands[0]} was")
             period, slope = self._band_period(curves[0], clamped, inside)
             return period, slope, 0.0
-        second = next((k for k in range(1, len(ins)) if ins[k] <= units_in), len(ins) - 1)
+        second = len(ins) - 1
+        for k in range(1, second):
+            if ins[k] <= units_in:
+                second = k
+                break
         first = second - 1
-        p1, d1 = self._band_period(curves[first], clamped, inside)
-        p2, d2 = self._band_period(curves[second], clamped, inside)
+
+        # Both bands' curves share the knots, so the Hermite basis at the point is formed once. Each
+        # product and sum is taken in the order that _hermite takes it, so the values round alike.
+        x = self.voltages
+        k = bisect_left(x, clamped, 1, len(x) - 1) - 1
+        h = x[k + 1] - x[k]
+        t = (clamped - x[k]) / h
+        t2, t3 = t * t, t * t * t
+        value_basis = (2 * t3 - 3 * t2 + 1, (t3 - 2 * t2 + t) * h, -2 * t3 + 3 * t2, (t3 - t2) * h)
+        slope_basis = (6 * t2 - 6 * t, 3 * t2 - 4 * t + 1, -6 * t2 + 6 * t, 3 * t2 - 2 * t)
+        p1, d1 = self._basis_period(curves[first], k, h, value_basis, slope_basis, clamped, inside)
+        p2, d2 = self._basis_period(curves[second], k, h, value_basis, slope_basis, clamped, inside)
         share = (units_in - ins[first]) / (ins[second] - ins[first])
         period = p1 + share * (p2 - p1)
         if period <= 0:
             raise ModelError(f"tuning curve gives a period of {period:.3e} s at {control:.3f} V")
         return period, d1 + share * (d2 - d1), (p2 - p1) / (ins[second] - ins[first])
+
+    @staticmethod
+    def _basis_period(curve, k, h, value_basis, slope_basis, control, inside):
+        """_band_period from a Hermite basis formed at the point."""
+        y, slopes = curve
+        a, b, c, d = value_basis
+        frequency = a * y[k] + b * slopes[k] + c * y[k + 1] + d * slopes[k + 1]
+        a, b, c, d = slope_basis
+        gain = a * y[k] / h + b * slopes[k] + c * y[k + 1] / h + d * slopes[k + 1]
+        if frequency <= 0:
+            raise ModelError(f"tuning curve gives {frequency:.3e} Hz at {control:.3f} V")
+        return 1 / frequency, -gain / frequency ** 2 if inside else 0.0
 
     def frequency(self, control: float, band: float, temperature: float) -> float:
         return 1 / self.period(control, UNITS - band, temperature)[0]
@@ -292,7 +322,7 @@ class Modes:
                       zip(self.rates, self.inverse_rows, self.input, zip(*self.rows))]
 
 
-def propagate(modes, state, currents, targets, taus, constant, t):
+def python_propagate(modes, state, currents, targets, taus, constant, t):
     """Filter state, pump currents and the integral of vctrl after t, in closed form."""
     up, down = currents
     up_target, down_target = targets
@@ -361,6 +391,15 @@ def propagate(modes, state, currents, targets, taus, constant, t):
     return [y1, y2, y3], (new_up, new_down), control_area
 
 
+# The same step compiled from propagate.c (make kernel) takes the same operations in the same order, so it
+# rounds alike and runs several times faster. Without it the model runs on the Python step.
+try:
+    from spikel._propagate import propagate
+except ImportError:
+    propagate = python_propagate
+COMPILED = propagate is not python_propagate
+
+
 # pump, leakage and window
 
 class Pump:
@@ -373,12 +412,23 @@ class Pump:
         self.vdd = vdd
         self.up_table = _Segments(self.voltages, self.up)
         self.down_table = _Segments(self.voltages, self.down)
+        self.voltages = self.up_table.voltages
+        self.widths = self.up_table.widths
         self.top, self.bottom = self.voltages[-1], self.voltages[0]
 
     def currents(self, cpout: float) -> tuple[float, float]:
         """UP and DN current of one unit; each fades to zero at the rail it drives towards."""
-        up = self.up_table.at(cpout)
-        down = self.down_table.at(cpout)
+        # both tables share the voltages, so they share the segment and its share of it
+        voltages = self.voltages
+        k = bisect_left(voltages, cpout)
+        if k == 0:
+            up, down = self.up_table.values[0], self.down_table.values[0]
+        elif k == len(voltages):
+            up, down = self.up_table.values[-1], self.down_table.values[-1]
+        else:
+            share = (cpout - voltages[k - 1]) / self.widths[k - 1]
+            up = self.up[k - 1] + share * self.up_table.rises[k - 1]
+            down = self.down[k - 1] + share * self.down_table.rises[k - 1]
         top, bottom = self.top, self.bottom
         if cpout > top:
             up *= max(0.0, (self.vdd - cpout) / (self.vdd - top))
@@ -545,6 +595,8 @@ class Loop:
         self.moving = False
         self._vco_cache = None
         self.tuning_key = 0
+        self._units_key = None
+        self._units_total = 0.0
         self.band_setting = None
         self.stretch = None
         self._entry = None
@@ -664,7 +716,11 @@ class Loop:
 
     def _units_in(self, t: float) -> float:
         if not self._moving():
-            return float(sum(unit.target for unit in self.units))
+            # the targets change only where a ramp starts, which moves tuning_key
+            if self._units_key != self.tuning_key:
+                self._units_total = float(sum(unit.target for unit in self.units))
+                self._units_key = self.tuning_key
+            return self._units_total
         return sum(self._share(unit, self.origin + t) for unit in self.units)
 
     def _set_band(self, band: int, fast: bool) -> None:
@@ -748,7 +804,9 @@ class Loop:
     def _advance(self, until: float) -> None:
         """Run the continuous state to until, or stop just after a divider crossing."""
         if self.merge_passive:
-            stretch = self.stretch or self._open_stretch()
+            stretch = self.stretch
+            if stretch is None and not (self.up_active or self.down_active or (self.moving and self._moving())):
+                stretch = self._open_stretch()
             if stretch is not None:
                 self._advance_stretch(stretch, until)
                 return
@@ -792,11 +850,19 @@ class Loop:
             self.phase += gained
 
     def _open_stretch(self) -> _Stretch | None:
-        if self.up_active or self.down_active or (self.moving and self._moving()):
-            return None
-        modes, targets, taus, constant, saturated = self._piece_inputs()
-        if saturated:
-            return None
+        """A stretch from now, or None. It is opened only with both pumps idle and no band ramp running."""
+        # inputs with both pumps idle, as _piece_inputs gives them
+        if self.preset_on:
+            modes, targets, taus, constant, saturated = self._piece_inputs()
+            if saturated:
+                return None
+        else:
+            entry = self._entry
+            up, down = self.currents
+            targets = (0.0, 0.0)
+            taus = (self.up_rise if 0.0 > up else self.up_fall, self.down_rise if 0.0 > down else self.down_fall)
+            constant = entry["leakage_table"].at(self.state[0]) if self.powered else 0.0
+            modes = entry["modes"]
 
         # the stretch ends at the next event that changes the inputs, or at the earliest time that a
         # pending detector edge can make one
@@ -808,28 +874,33 @@ class Loop:
             if kind not in PASSIVE:
                 end = time
                 break
-            if detector and kind in ("ref", "fb_rise"):
+            if detector and (kind == "ref" or kind == "fb_rise"):
                 end = min(end, time + self.earliest_response)
-        step = end - self.t
-        state, currents, area = propagate(modes, self.state, self.currents, targets, taus, constant, step)
-        control = self.state[2]
-        if abs(state[2] - control) > SWING or abs(state[0] - self.state[0]) > CPOUT_SWING:
+        start = self.t
+        start_state = self.state
+        currents = self.currents
+        step = end - start
+        state, end_currents, area = propagate(modes, start_state, currents, targets, taus, constant, step)
+        cpout, control = start_state[0], start_state[2]
+        if abs(state[2] - control) > SWING or abs(state[0] - cpout) > CPOUT_SWING:
             return None
 
         stretch = _Stretch()
-        stretch.start, stretch.state, stretch.currents = self.t, self.state, self.currents
+        stretch.start, stretch.state, stretch.currents = start, start_state, currents
         stretch.modes, stretch.targets, stretch.taus, stretch.constant = modes, targets, taus, constant
-        stretch.frequency, stretch.gain, _ = self._vco(self.t, control, step)
+        frequency, gain, _ = self._vco(start, control, step)
+        stretch.frequency, stretch.gain = frequency, gain
         stretch.base = self.phase
-        stretch.end, stretch.end_state, stretch.end_currents = end, state, currents
-        stretch.end_gained = stretch.gained(step, area) if stretch.frequency > 0 else 0.0
-        stretch.known = [(step, stretch.end_gained, state[2])]
+        stretch.end, stretch.end_state, stretch.end_currents = end, state, end_currents
+        end_gained = frequency * step + gain * (area - control * step) if frequency > 0 else 0.0
+        stretch.end_gained = end_gained
+        stretch.known = [(step, end_gained, state[2])]
         stretch.solved = None
 
         # vctrl slews at most (cpout - vctrl) / (R3 C3) while cpout stays within CPOUT_SWING
-        bound = abs(stretch.gain) * (abs(self.state[0] - control) + CPOUT_SWING) / self._entry["slew_time"]
+        bound = abs(gain) * (abs(cpout - control) + CPOUT_SWING) / self._entry["slew_time"]
         stretch.unchecked = math.sqrt(2 * UNCHECKED_STEP_ERROR / bound) if bound > 0 else math.inf
-        stretch.synced = self.t
+        stretch.synced = start
         self.stretch = stretch
         return stretch
 
@@ -845,7 +916,8 @@ class Loop:
                 target = self.fall_cycles[m]
             need = target - stretch.base
             if stretch.end_gained >= need:
-                s = stretch.crossing(need)
+                solved = stretch.solved
+                s = solved[1] if solved is not None and solved[0] == need else stretch.crossing(need)
                 if stretch.start + s <= until:
                     self.t = stretch.start + s
                     self.phase = target
@@ -992,12 +1064,18 @@ class Loop:
 
     # one reference period
     def cycle(self, pd, cal, m, cp_code, band, band_fast, temperature_c) -> Cycle:
-        pd = _check_flag(pd, "pd")
-        cal = _check_flag(cal, "cal")
-        m = _check_whole(m, "m", MODULI[0], MODULI[-1])
-        cp_code = _check_whole(cp_code, "cp_code", 0, 15)
-        band = _check_whole(band, "band", 0, UNITS)
-        fast = _check_flag(band_fast, "band_fast")
+        # check the inputs, plain ints in range first
+        if type(pd) is int and type(cal) is int and type(m) is int and type(cp_code) is int and type(band) is int \
+                and type(band_fast) is int and 0 <= pd <= 1 and 0 <= cal <= 1 and MODULI[0] <= m <= MODULI[-1] \
+                and 0 <= cp_code <= 15 and 0 <= band <= UNITS and 0 <= band_fast <= 1:
+            pd, cal, fast = pd == 1, cal == 1, band_fast == 1
+        else:
+            pd = _check_flag(pd, "pd")
+            cal = _check_flag(cal, "cal")
+            m = _check_whole(m, "m", MODULI[0], MODULI[-1])
+            cp_code = _check_whole(cp_code, "cp_code", 0, 15)
+            band = _check_whole(band, "band", 0, UNITS)
+            fast = _check_flag(band_fast, "band_fast")
         if temperature_c != self.temperature or self._entry is None:
             self.temperature = self._temperature(temperature_c)
             self._entry = self._cache()

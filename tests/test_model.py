@@ -374,6 +374,133 @@ def test_power_down_stops_the_oscillator():
     assert cycle.frequency == 0 and cycle.fb_rises == () and cycle.above is False and cycle.below is False
 
 
+# filter step, compiled and in Python
+
+def step_cases():
+    """Filter step inputs over both pumps' branches, short and long steps and the preset's conductance."""
+    network = model.Filter(nominal.parameters(), 25.0)
+    random = np.random.default_rng(7)
+    cases = []
+    for modes in (model.Modes(network), model.Modes(network, 1 / 2.5e3)):
+        for k in range(400):
+            state = [float(v) for v in random.uniform(0.3, 1.4, 3)]
+            currents = tuple(float(v) for v in random.choice([0.0, 1.0], 2) * random.uniform(0, 90e-6, 2))
+            targets = tuple(float(v) for v in random.choice([0.0, 1.0], 2) * random.uniform(0, 90e-6, 2))
+            taus = tuple(float(v) for v in random.uniform(5e-12, 12e-12, 2))
+            t = float(10 ** random.uniform(-16, -7.5)) if k % 40 else 0.0
+            cases.append((modes, state, currents, targets, taus, float(random.uniform(-20e-12, 20e-12)), t))
+    return network, cases
+
+
+def charge(network, state) -> float:
+    return network.c1 * state[0] + network.c2 * state[1] + network.c3 * state[2]
+
+
+@pytest.mark.parametrize("step", ["python", "compiled"])
+def test_filter_step_keeps_the_pumped_charge(step):
+    if step == "compiled":
+        assert model.COMPILED, "the compiled filter step is not built (make kernel)"
+    propagate = model.python_propagate if step == "python" else model.propagate
+    network = model.Filter(nominal.parameters(), 25.0)
+    modes = model.Modes(network)
+    start = [0.8, 0.8, 0.8]
+
+    # a steady UP current of 80 uA for 500 ps leaves 40 fC on the filter
+    state, currents, _ = propagate(modes, start, (80e-6, 0.0), (80e-6, 0.0), (9e-12, 9e-12), 0.0, 500e-12)
+    assert charge(network, state) - charge(network, start) == pytest.approx(40e-15, rel=1e-9)
+    assert currents == (80e-6, 0.0)
+
+    # a DN current of 80 uA that decays with 10 ps leaves 0.8 fC less, and itself fades to e^-3
+    state, currents, _ = propagate(modes, start, (0.0, 80e-6), (0.0, 0.0), (9e-12, 10e-12), 0.0, 30e-12)
+    assert charge(network, state) - charge(network, start) == pytest.approx(-0.8e-15 * (1 - math.exp(-3)), rel=1e-9)
+    assert currents[1] == pytest.approx(80e-6 * math.exp(-3), rel=1e-12)
+
+    # with no current and no leakage the state holds, and the area under vctrl is vctrl times t
+    state, _, area = propagate(modes, start, (0.0, 0.0), (0.0, 0.0), (9e-12, 9e-12), 0.0, 1e-9)
+    assert state == pytest.approx(start, abs=1e-12)
+    assert area == pytest.approx(0.8e-9, rel=1e-9)
+
+
+def test_compiled_filter_step_rounds_as_the_python_step():
+    assert model.COMPILED, "the compiled filter step is not built (make kernel)"
+    _, cases = step_cases()
+    differ = [case for case in cases if model.propagate(*case) != model.python_propagate(*case)]
+    print(f"{len(cases)} steps, {len(differ)} differ in any bit")
+    assert not differ
+
+
+@pytest.mark.parametrize("change", ["tau", "state", "pair", "count"])
+def test_both_filter_steps_refuse_garbled_inputs(change):
+    assert model.COMPILED, "the compiled filter step is not built (make kernel)"
+    _, cases = step_cases()
+    modes, state, _, targets, taus, constant, t = cases[1]
+    arguments = [modes, state, (50e-6, 0.0), targets, taus, constant, t]
+    expected = {"tau": ZeroDivisionError, "state": ValueError, "pair": (ValueError, TypeError), "count": TypeError}
+    if change == "tau":
+        arguments[4] = (0.0, taus[1])
+    elif change == "state":
+        arguments[1] = state[:2]
+    elif change == "pair":
+        arguments[2] = (50e-6,)
+    else:
+        arguments = arguments[:6]
+    for step in (model.python_propagate, model.propagate):
+        with pytest.raises(expected[change]):
+            step(*arguments)
+
+
+# look-ups shared between bands and between the pump's directions
+
+def test_period_matches_each_band_on_its_own():
+    parameters = nominal.parameters(tuning_bands=[0, 3, 7], tuning_hz=[
+        [[scale * 455e6 * s * (1 + 0.4 * (v - 0.4) + 0.1 * (v - 0.85) ** 2) for v in nominal.TUNING_VOLTAGES]
+         for scale in (1.0, 1.5, 2.2)] for s in (0.95, 1.0, 1.05)])
+    tuning = model.Tuning(parameters)
+    random = np.random.default_rng(3)
+    samples = zip(random.uniform(0.3, 1.4, 300), random.uniform(0, 7, 300), random.uniform(-40, 125, 300))
+    for k, (control, units, temperature) in enumerate(samples):
+        control, temperature = float(control), float(temperature)
+        units = float(round(units)) if k % 2 else float(units)
+
+        # each band through its own Hermite step, then the line between the bands
+        clamped = min(max(control, tuning.low), tuning.high)
+        curves = tuning._curves_at(temperature)
+        second = 1 if units >= 4 else 2
+        first = second - 1
+        p1, d1 = tuning._band_period(curves[first], clamped, clamped == control)
+        p2, d2 = tuning._band_period(curves[second], clamped, clamped == control)
+        share = (units - tuning.ins[first]) / (tuning.ins[second] - tuning.ins[first])
+        expected = (p1 + share * (p2 - p1), d1 + share * (d2 - d1), (p2 - p1) / (tuning.ins[second] - tuning.ins[first]))
+        assert tuning.period(control, units, temperature) == expected
+
+    # a known point: band 3 at 0.85 V and 25 C
+    assert tuning.frequency(0.85, 3, 25.0) == pytest.approx(1.5 * 455e6 * 1.18, rel=1e-12)
+
+
+def test_pump_currents_match_each_table():
+    parameters = nominal.parameters(pump_up=[[9e-6, 8e-6, 7e-6]] * 3, pump_down=[[7.5e-6, 8.2e-6, 8.1e-6]] * 3)
+    pump = model.Pump(parameters, 25.0, 1.8)
+    for cpout in np.linspace(0.0, 1.8, 181):
+        cpout = float(cpout)
+        up, down = pump.up_table.at(cpout), pump.down_table.at(cpout)
+        if cpout > 1.30:
+            up *= max(0.0, (1.8 - cpout) / (1.8 - 1.30))
+        if cpout < 0.40:
+            down *= max(0.0, cpout / 0.40)
+        assert pump.currents(cpout) == (max(up, 0.0), max(down, 0.0))
+    assert pump.currents(0.625) == pytest.approx((8.5e-6, 7.85e-6), rel=1e-12)
+
+
+def test_cycle_takes_flags_and_numpy_whole_numbers_as_plain_ints():
+    parameters = nominal.parameters()
+    control = locked_voltage(parameters)
+    plain = Loop(parameters, 25.0, vctrl=control, band=6, n=20)
+    other = Loop(parameters, 25.0, vctrl=control, band=6, n=20)
+    for _ in range(20):
+        assert plain.cycle(0, 0, 10, 10, 6, 0, 25.0) == other.cycle(False, np.int64(0), np.int32(10), np.int64(10),
+                                                                    np.int8(6), np.bool_(False), 25.0)
+
+
 # passive stretches against piece-by-piece
 
 def scripted_inputs():
