@@ -87,6 +87,11 @@ EMPTY_FROM = [sum(NO_EDGE << (32 * slot) for slot in range(first, EDGE_SLOTS)) f
 
 def pack_edges(times: list[float]) -> int:
     """Edge times in seconds after the ref edge, packed as picosecond slots."""
+    # one edge, as every locked cycle has
+    if len(times) == 1:
+        picoseconds = int(round(times[0] / PICOSECOND))
+        if 0 <= picoseconds <= 19999:
+            return EMPTY_FROM[1] | picoseconds
     if len(times) > EDGE_SLOTS:
         raise HarnessError(f"{len(times)} feedback edges in one reference cycle, at most {EDGE_SLOTS}")
     word = EMPTY_FROM[len(times)]
@@ -212,19 +217,21 @@ class LoopDriver:
     async def _run(self):
         dut = self.bench.dut
         edge = self.bench.ref_edge
+        outputs_signal, rises_signal, falls_signal, word_signal = dut.outputs, dut.rises, dut.falls, dut.cycle_word
+        cycle = self.loop.cycle
         last_word = None
         last_rises = None
         last_falls = None
         while True:
             await edge
-            word = dut.outputs.value.to_unsigned()
+            word = outputs_signal.value.to_unsigned()
             if word != last_word:
                 outputs = decode_outputs(word)
-                band = thermometer_band(outputs.band_t)
+                inputs = (outputs.pd, outputs.cal, outputs.m, outputs.cp_code, thermometer_band(outputs.band_t),
+                          outputs.band_fast)
                 last_word = word
-            temperature = self.temperature_at(self.index)
-            result = self.loop.cycle(pd=outputs.pd, cal=outputs.cal, m=outputs.m, cp_code=outputs.cp_code,
-                                     band=band, band_fast=outputs.band_fast, temperature_c=temperature)
+            temperature = self.temperature_c(self.index) if callable(self.temperature_c) else self.temperature_c
+            result = cycle(*inputs, temperature)
 
             if result.above is None or result.below is None:
                 raise HarnessError("the loop gives no comparator decisions (no window part)")
@@ -233,12 +240,12 @@ class LoopDriver:
             rises = pack_edges(result.fb_rises)
             falls = pack_edges(result.fb_falls)
             if rises != last_rises:
-                dut.rises.value = rises
+                rises_signal.value = rises
                 last_rises = rises
             if falls != last_falls:
-                dut.falls.value = falls
+                falls_signal.value = falls
                 last_falls = falls
-            dut.cycle_word.value = ((self.index & 0x3FFFFFFF) << 2) | (int(bool(result.above)) << 1) \
+            word_signal.value = ((self.index & 0x3FFFFFFF) << 2) | (int(bool(result.above)) << 1) \
                 | int(bool(result.below))
 
             self.last = CycleRecord(self.index, outputs, result, temperature)

@@ -59,6 +59,12 @@ def test_pack_edges():
     assert pack_edges([]) == (1 << 128) - 1
 
 
+def test_pack_edges_single_edge():
+    assert pack_edges([7.25e-9]) == ((1 << 128) - 1) ^ 0xFFFFFFFF | 7250
+    assert pack_edges([19.9996e-9]) & 0xFFFFFFFF == 19999
+    assert pack_edges([0.4e-12]) & 0xFFFFFFFF == 0
+
+
 def test_pack_edges_rounds_onto_the_cycle():
     word = pack_edges([0.4e-12, 19.9996e-9])
     assert word & 0xFFFFFFFF == 0
