@@ -335,7 +335,8 @@ Built
    ramp should make are predicted from the fitted curves first, and the bench fails if a ramp made fewer
    steps in either direction than predicted, or if none made the largest band step in use at the corner
    (the 17% step between bands 6 and 7 where band 7 locks inside the window at a legal N; see the
-   document Control logic).
+   document Control logic). The bench prints whether the model's filter step ran compiled (``make
+   kernel``) or in Python. Both give the same model outputs, bit for bit.
 
    *Ramp plans.* Every ramp starts from the band override. The logic locks at the plan's band at the
    start temperature, and the override is then released to the tracker. For the upper edge the start
@@ -485,7 +486,9 @@ Built
    register-transfer level, and both rows are judged at the typical corner. Two runs under ``signoff sim``
    on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs. With the
    bring-up cases, a run in a fresh clone under ``signoff sim`` took 3.82 CPU minutes on 2026-12-21, and
-   a run before them 3.77, so the five cases add about 3 s.
+   a run before them 3.77, so the five cases add about 3 s. On 2026-12-22 under ``signoff sim`` it
+   took 5.42 CPU minutes, and 5.04 with the model's filter step compiled. The cases alone took 6.1 to
+   7.5 s before and 5.5 to 6.6 s after, run in turn on the same fitted parameters, most of it in Icarus.
 
 ``dividers`` (``scripts/dividers.py``, ``make dividers``)
    The output buffer, the prescaler and the counter, clocked through a kit clock buffer

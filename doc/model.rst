@@ -393,8 +393,64 @@ tt_1v80_25C took 87 s with the low-noise reference against 79 s with the old one
 took 92 s against 61 s when the two references were drawn as 60 separate finger instances, which is
 why each is one device of 30 fingers.
 
-A locked reference period of ``Loop.cycle`` takes about 0.3 ms of CPU, and 0.35 ms while the
-temperature moves every cycle.
+The noise runs and the Verilator build of the logic runs cannot be shortened without changing what they
+measure (see the failure note on the model bench's noise runs and build).
+
+Logic runs
+~~~~~~~~~~
+
+Most of the lock and ramp runs' CPU is ``Loop.cycle``, which the harness calls once a reference cycle,
+250,000 times in each ramp. The closed-form filter step (``propagate``), taken about eight times in a
+locked cycle, is compiled from ``spikel/propagate.c`` by ``make kernel``, which ``make test`` and the
+targets that run the model build first. It takes the same operations in the same order as the Python
+step ``python_propagate``, so the two agree in every bit (unit test). When the compiled step is not
+built, the model runs on the Python one, and the bench prints which one ran. The two measured bands
+either side of the units switched in share one Hermite basis, the pump's two tables share one segment,
+and the units switched in are summed once per band change, each with its products and sums taken in
+the same order as before.
+
+A locked reference period of ``Loop.cycle`` takes about 58 us of CPU, against 93 us before these
+changes (30,000 cycles of the N = 20 ramp from the lower edge at tt_1v80_25C, replayed through the model
+alone, 2026-12-22). In the lock and ramp runs at tt_1v80_25C and ss_1v71_125C and in the logic bench's
+cases, the model's outputs were the same in every bit of every cycle, so every figure of the bench is
+unchanged. The bench under ``signoff sim`` (model, schematic blocks with the extracted ``pfd_cp``,
+2026-12-22) took:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - CPU (s)
+     - tt, before
+     - tt, after
+     - ss, before
+     - ss, after
+   * - block runs, fit and loop figures
+     - 315.4
+     - 365.8
+     - 288.9
+     - 337.6
+   * - noise runs
+     - 77.7
+     - 88.7
+     - 78.3
+     - 95.1
+   * - logic runs
+     - 167.2
+     - 134.5
+     - 168.0
+     - 145.2
+   * - whole bench (min)
+     - 9.34
+     - 9.82
+     - 8.92
+     - 9.63
+
+The runs after the change met more load on the machine, so their unchanged block and noise runs took
+14% to 21% more CPU. The logic runs alone, run in turn from the old and the new code on the same
+fitted parameters, took 199 to 204 s against 149 to 150 s at tt_1v80_25C, and 189 to 212 s against
+139 to 141 s at ss_1v71_125C, about a quarter less. Of a ramp, the model now takes about 15 s, cocotb
+and the testbench about 7 s.
 
 Running it
 ----------

@@ -322,7 +322,7 @@ of 8 at every corner (see the failure note on the oscillator bench's CPU).
 
 ## Using it
 
-You need the sky130A PDK, ngspice 45, Python 3.11, gcc, Magic, Icarus Verilog, Verilator, Yosys with
+You need the sky130A PDK, ngspice 45, Python 3.11 with its C headers, gcc, Magic, Icarus Verilog, Verilator, Yosys with
 `read_slang`, the OpenROAD flow scripts with OpenROAD and KLayout, plus `signoff`, the project's
 sign-off tool, which judges the figures against the specification's limits. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off.
@@ -343,7 +343,7 @@ With both set, two commands do everything on a fresh machine, including the Pyth
 | Command | What it does |
 |---|---|
 | `make loop` | Draws `pfd_cp` and extracts it (`make extract`), then runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (8 to 15 minutes of CPU, with the load on the machine). |
-| `make test` | Lints the logic, builds the bring-up routine, then runs the unit tests of the measurement code, the scripts, the logic (cocotb in Icarus) and the routine. |
+| `make test` | Lints the logic, builds the bring-up routine and the loop model's compiled filter step, then runs the unit tests of the measurement code, the scripts, the logic (cocotb in Icarus) and the routine. |
 
 `make extract` runs `make layout` and `signoff extract signoff/pfd_cp.toml pfd_cp`, which write
 `build/layout/pfd_cp.gds` and `build/extracted/pfd_cp.spice` in a few seconds. It runs again only when
@@ -357,7 +357,8 @@ model fitted to its own tuning, pump, filter, divider and start-up runs, about 5
 minutes of CPU), `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make characteristics` (the clock user's figures at the three corners, written to the document Electrical characteristics, about 19 minutes of CPU), `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
-lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU). `.ci/run`
+lints the logic alone, `make kernel` builds the loop model's compiled filter step (the targets that run
+the model build it first), and `make logic` runs the logic bench (about 7 minutes of CPU). `.ci/run`
 sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 `make crossings` runs each block's shortest bench once at the four crossing corners that CI does not
