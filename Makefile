@@ -30,11 +30,17 @@ build/libspikel_bringup.so: sw/spikel_bringup.c sw/spikel_bringup.h
 	mkdir -p build
 	$(SW_CC) $(SW_FLAGS) -o $@.$$$$ sw/spikel_bringup.c && mv -f $@.$$$$ $@
 
-# the loop model's closed-form filter step as a Python extension, built against the venv's Python
-kernel: spikel/_propagate.so
-spikel/_propagate.so: spikel/propagate.c .venv/.installed
-	$(SW_CC) $(KERNEL_FLAGS) -I"$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_paths()["include"])')" \
-		-o $@.$$$$ spikel/propagate.c -lm && mv -f $@.$$$$ $@
+# the loop model's closed-form filter step as a Python extension, named for the venv's Python so that
+# no other interpreter loads it, and built again when its source is newer
+kernel: venv
+	@suffix=$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_config_var("EXT_SUFFIX"))') && \
+	include=$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_paths()["include"])') && \
+	target=spikel/_propagate$$suffix && \
+	if [ ! -f $$target ] || [ spikel/propagate.c -nt $$target ]; then \
+		echo "building $$target" && \
+		$(SW_CC) $(KERNEL_FLAGS) -I"$$include" -o $$target.$$$$ spikel/propagate.c -lm && \
+		mv -f $$target.$$$$ $$target; \
+	fi
 
 # unit tests of the measurements, scripts, logic and bring-up routine, after the lint
 test: venv lint sw kernel
