@@ -168,6 +168,7 @@ class Tuning:
         self.ins = [UNITS - band for band in self.bands]
         self._at = {}
         self._last_temperature = self._last_curves = None
+        self._voltages = {}
 
     def _curves_at(self, temperature: float):
         """Each measured band's knot values and slopes at this temperature."""
@@ -252,6 +253,15 @@ class Tuning:
 
     def voltage_for(self, frequency: float, band: float, temperature: float) -> float | None:
         """Control voltage inside the fitted range that gives the frequency, or None."""
+        # the ramp plans ask again for the same points on their way back
+        key = (frequency, band, temperature)
+        if key not in self._voltages:
+            if len(self._voltages) > 100_000:
+                self._voltages.clear()
+            self._voltages[key] = self._solve_voltage(frequency, band, temperature)
+        return self._voltages[key]
+
+    def _solve_voltage(self, frequency: float, band: float, temperature: float) -> float | None:
         low = self.frequency(self.low, band, temperature)
         high = self.frequency(self.high, band, temperature)
         if not min(low, high) <= frequency <= max(low, high):

@@ -477,6 +477,20 @@ def test_period_matches_each_band_on_its_own():
     assert tuning.frequency(0.85, 3, 25.0) == pytest.approx(1.5 * 455e6 * 1.18, rel=1e-12)
 
 
+def test_voltage_for_answers_each_point_on_its_own():
+    tuning = model.Tuning(nominal.parameters())
+    first = tuning.voltage_for(500e6, 0, 25.0)
+    assert first == pytest.approx(0.4 + (500 / 455 - 1) / 0.4, rel=1e-9)
+
+    # asked again, or of a fresh curve, the answer is the same to the bit
+    assert tuning.voltage_for(500e6, 0, 25.0) == first
+    assert model.Tuning(nominal.parameters()).voltage_for(500e6, 0, 25.0) == first
+
+    # another temperature, frequency or band is solved afresh
+    assert tuning.voltage_for(500e6, 0, 125.0) < first < tuning.voltage_for(510e6, 0, 25.0)
+    assert tuning.voltage_for(500e6, 7, 25.0) is None
+
+
 def test_pump_currents_match_each_table():
     parameters = nominal.parameters(pump_up=[[9e-6, 8e-6, 7e-6]] * 3, pump_down=[[7.5e-6, 8.2e-6, 8.1e-6]] * 3)
     pump = model.Pump(parameters, 25.0, 1.8)
