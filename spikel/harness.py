@@ -230,7 +230,7 @@ class LoopDriver:
                 inputs = (outputs.pd, outputs.cal, outputs.m, outputs.cp_code, thermometer_band(outputs.band_t),
                           outputs.band_fast)
                 last_word = word
-            temperature = self.temperature_c(self.index) if callable(self.temperature_c) else self.temperature_c
+            temperature = self.temperature_at(self.index)
             result = cycle(*inputs, temperature)
 
             if result.above is None or result.below is None:
