@@ -487,8 +487,9 @@ Built
    on 2026-12-21 took 6.8 and 5.4 CPU minutes, all but about 10 s of it in the block runs. With the
    bring-up cases, a run in a fresh clone under ``signoff sim`` took 3.82 CPU minutes on 2026-12-21, and
    a run before them 3.77, so the five cases add about 3 s. On 2026-12-22 under ``signoff sim`` it
-   took 5.42 CPU minutes, and 5.04 with the model's filter step compiled. The cases alone took 6.1 to
-   7.5 s before and 5.5 to 6.6 s after, run in turn on the same fitted parameters, most of it in Icarus.
+   took 5.42 CPU minutes before the model's filter step was compiled, and 5.04 and 5.38 in two runs
+   after, almost all of it in the block runs. The cases alone took 6.1 to 7.5 s before and 5.5 to 6.6 s
+   after, run in turn on the same fitted parameters, most of it in Icarus.
 
 ``dividers`` (``scripts/dividers.py``, ``make dividers``)
    The output buffer, the prescaler and the counter, clocked through a kit clock buffer

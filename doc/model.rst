@@ -427,30 +427,31 @@ unchanged. The bench under ``signoff sim`` (model, schematic blocks with the ext
      - ss, after
    * - block runs, fit and loop figures
      - 315.4
-     - 365.8
+     - 340.7
      - 288.9
-     - 337.6
+     - 309.2
    * - noise runs
      - 77.7
-     - 88.7
+     - 83.1
      - 78.3
-     - 95.1
+     - 93.3
    * - logic runs
      - 167.2
-     - 134.5
+     - 148.2
      - 168.0
-     - 145.2
+     - 134.9
    * - whole bench (min)
      - 9.34
-     - 9.82
+     - 9.53
      - 8.92
-     - 9.63
+     - 8.96
 
 The runs after the change met more load on the machine, so their unchanged block and noise runs took
-14% to 21% more CPU. The logic runs alone, run in turn from the old and the new code on the same
-fitted parameters, took 199 to 204 s against 149 to 150 s at tt_1v80_25C, and 189 to 212 s against
-139 to 141 s at ss_1v71_125C, about a quarter less. Of a ramp, the model now takes about 15 s, cocotb
-and the testbench about 7 s.
+7% to 19% more CPU. The logic runs alone, run in turn from the old and the new code on the same
+fitted parameters, took 175 to 186 s against 131 to 142 s at tt_1v80_25C, and 177 to 181 s against
+119 to 131 s at ss_1v71_125C, about 27% less. Of a ramp, the model now takes about 15 s, cocotb and
+the testbench about 7 s. The ramp plans, which ask for the same lock voltages again on their way
+back, now keep each solved voltage and take about 1 s in place of 5 s.
 
 Running it
 ----------
