@@ -28,9 +28,10 @@ CREEP_BANDS = (7, 0)
 STEPS_PER_CYCLE = 50
 STEP_LEAST = 20e-12
 STEP_MOST = 40e-12
-# Edges interpolated from 40 ps steps scatter by several ps, which is 0.05% over a 20 ns window.
-CREEP_STEP_MOST = 25e-12
-BANK_GUESS = 3
+# Band 0's points keep the 25 ps step that they shared with its creep run, so its curve reads as
+# before. The creep run itself takes 50 steps a cycle at the centre point's frequency. That cut it by
+# a third at ss_1v71_125C, where it is 40 ps, and costs about the same at ff_1v89_m40C (31.6 ps).
+BAND0_POINT_STEP = 25e-12
 # KLU factors and solves this deck's matrix in about three quarters of Sparse 1.3's time
 SOLVER = SOLVERS[1]
 
@@ -67,20 +68,21 @@ def band_body(band: int, voltages: list[float], step: float, creep_at: float | N
     return "\n".join(lines)
 
 
-def clock_edges(corner, path: Path, direction: str = "rise"):
+def clock_edges(corner, path: Path) -> tuple:
+    """Rising and falling edges of clk_out."""
     waves = measure.read_wrdata(path)
-    return measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2, direction)
+    return tuple(measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2, direction)
+                 for direction in ("rise", "fall"))
 
 
 def point_frequency(corner, path: Path) -> float:
-    rising, falling = (clock_edges(corner, path, direction) for direction in ("rise", "fall"))
-    return measure.fitted_frequency(rising, falling, *POINT_WINDOW)
+    return measure.fitted_frequency(*clock_edges(corner, path), *POINT_WINDOW)
 
 
-def run_band(corner, band: int, voltages: list[float], step: float, creep_at: float | None):
+def run_band(corner, band: int, voltages: list[float], step: float, creep_at: float | None, suffix: str = ""):
     """Frequencies at the voltages, and the creep run's edges when there is one."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    folder = run_deck(corner, f"band{band}", band_body(band, voltages, step, creep_at), first=SOLVER)
+    folder = run_deck(corner, f"band{band}{suffix}", band_body(band, voltages, step, creep_at), first=SOLVER)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"  band {band}: {seconds:.0f} s of CPU at steps up to {step * 1e12:.1f} ps", flush=True)
     hertz = [point_frequency(corner, folder / f"point{index}.txt") for index in range(len(voltages))]
@@ -107,14 +109,17 @@ def main() -> int:
 
     curves, creep = {}, {}
     try:
-        # run the end bands, each with its creep run at the centre
-        centre = {}
+        # run band 7's creep run at the centre, then its other points
+        hertz, creep_edges = run_band(corner, 7, others, STEP_LEAST, points["centre"])
+        curves[7] = hertz[:2] + [measure.fitted_frequency(*creep_edges, *CREEP_LATE)] + hertz[2:]
+        creep[7] = measure.creep_pct(*creep_edges, CREEP_EARLY, CREEP_LATE)
+
+        # run band 0's points, then its creep run at the step that its centre point allows
+        curves[0], _ = run_band(corner, 0, voltages, BAND0_POINT_STEP, None)
+        _, creep_edges = run_band(corner, 0, [], step_for(curves[0][2]), points["centre"], "_creep")
+        creep[0] = measure.creep_pct(*creep_edges, CREEP_EARLY, CREEP_LATE)
+        centre = {band: curves[band][2] for band in CREEP_BANDS}
         for band in CREEP_BANDS:
-            step = STEP_LEAST if band == 7 else min(CREEP_STEP_MOST, step_for(centre[7] / BANK_GUESS))
-            hertz, creep_edges = run_band(corner, band, others, step, points["centre"])
-            creep[band] = measure.creep_pct(creep_edges, CREEP_EARLY, CREEP_LATE)
-            centre[band] = measure.frequency(creep_edges, *CREEP_LATE)
-            curves[band] = hertz[:2] + [centre[band]] + hertz[2:]
             print(f"  band {band}: creep {creep[band]:+.4f}% at {points['centre']} V", flush=True)
 
         # run the other bands with steps from their estimated frequency

@@ -629,15 +629,46 @@ def two_rate_edges(first_period, second_period, change_at, stop):
     return np.concatenate((first, second))
 
 
-@pytest.mark.parametrize("second_period, expected", [(0.99 * NS, 1 / 0.99 - 1), (1.01 * NS, 1 / 1.01 - 1)])
+def falling_after(rising, share=0.45):
+    """Falling edges a fixed share of the first period after each rising edge."""
+    return rising + share * (rising[1] - rising[0])
+
+
+@pytest.mark.parametrize("second_period, expected", [(0.99 * NS, 1 / 0.99 - 1), (1.01 * NS, 1 / 1.01 - 1),
+                                                     (0.5 * NS, 1.0)])
 def test_creep_pct_follows_the_later_rate(second_period, expected):
-    times = two_rate_edges(1 * NS, second_period, 500 * NS, 1001 * NS)
-    assert creep_pct(times, (30 * NS, 50 * NS), (950 * NS, 1000 * NS)) == pytest.approx(expected * 100, rel=1e-3)
+    print(f"period 1 ns, then {second_period / NS:g} ns from 500 ns")
+    rising = two_rate_edges(1 * NS, second_period, 500 * NS, 1001 * NS)
+    falling = rising + 0.45 * second_period * (rising > 500 * NS) + 0.45 * NS * (rising <= 500 * NS)
+    assert creep_pct(rising, falling, (30 * NS, 50 * NS), (950 * NS, 1000 * NS)) == pytest.approx(expected * 100, rel=1e-3)
 
 
 def test_creep_pct_of_steady_clock_is_zero():
-    times = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
-    assert creep_pct(times, (30 * NS, 50 * NS), (950 * NS, 1000 * NS)) == pytest.approx(0, abs=1e-9)
+    rising = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
+    assert creep_pct(rising, falling_after(rising), (30 * NS, 50 * NS), (950 * NS, 1000 * NS)) == pytest.approx(0, abs=1e-9)
+
+
+def test_creep_pct_reads_both_edge_kinds():
+    # jitter the falling edges alone: a reading from the rising edges alone would not see it
+    rising = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
+    falling = falling_after(rising)
+    late = falling > 900 * NS
+    falling[late] = rising[late] + 0.45 * NS + 2e-12 * (np.arange(np.count_nonzero(late)) - 50)
+    assert abs(creep_pct(rising, falling, (30 * NS, 50 * NS), (950 * NS, 1000 * NS))) > 0.05
+
+
+def test_creep_pct_averages_edge_scatter():
+    # 3 ps of scatter on every edge, read by the fit and by the first and last rising edges
+    generator = np.random.default_rng(1)
+    rising = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
+    fitted, first_and_last = [], []
+    for _ in range(100):
+        jittered = rising + generator.normal(0, 3e-12, rising.size)
+        falling = falling_after(rising) + generator.normal(0, 3e-12, rising.size)
+        fitted.append(creep_pct(jittered, falling, (30 * NS, 50 * NS), (950 * NS, 1000 * NS)))
+        first_and_last.append((frequency(jittered, 950 * NS, 1000 * NS) / frequency(jittered, 30 * NS, 50 * NS) - 1) * 100)
+    print(f"scatter {np.std(fitted):.4f}% fitted, {np.std(first_and_last):.4f}% from first and last edges")
+    assert 0 < np.std(fitted) < 0.5 * np.std(first_and_last)
 
 
 @pytest.mark.parametrize("early, late", [
@@ -648,9 +679,16 @@ def test_creep_pct_of_steady_clock_is_zero():
     ((30 * NS, 50 * NS), "late"),
 ])
 def test_creep_pct_refuses_bad_windows(early, late):
-    times = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
+    rising = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
     with pytest.raises(MeasureError):
-        creep_pct(times, early, late)
+        creep_pct(rising, falling_after(rising), early, late)
+
+
+def test_creep_pct_refuses_missing_falling_edges():
+    rising = two_rate_edges(1 * NS, 1 * NS, 500 * NS, 1001 * NS)
+    falling = falling_after(rising)
+    with pytest.raises(MeasureError):
+        creep_pct(rising, falling[falling < 900 * NS], (30 * NS, 50 * NS), (950 * NS, 1000 * NS))
 
 
 # gain where the loop can sit
