@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spikel import decks, measure  # noqa: E402
 from spikel.runs import SOLVERS, RunError, corner_from_environment, run_deck, with_schematic_loads  # noqa: E402
+import header as corner_header  # noqa: E402
 
 MODULUS = 10
 LOADS = ["bias", "loop_filter", "vco", "window_comparator"]
@@ -41,18 +42,31 @@ MARK_TO = 1.6e-9
 # KLU cuts the factor and solve time by a third, and the figures move by 0.3 ps at most
 SOLVER = SOLVERS[1]
 
-# A mismatch sample measures the offset alone. Nothing moves before the earlier source edge there,
-# so its marks start 50 ps before it and a 1 ns ceiling serves between edges: 14% fewer iterations,
-# and the offsets of sample 1 at tt_1v80_25C read within 0.4 ps of a 5 ps ceiling without marks
-# (extracted, 2026-12-21). The nominal run keeps the wider marks, because its dead-zone ratio moves
-# by up to 0.06 with these.
-SAMPLE_MARK_FROM = min(OFFSET_SKEWS) - 50 * PS
-SAMPLE_MAX_STEP = 1e-9
+# A run of the offset cycles alone starts its marks 50 ps before the earlier source edge, since
+# nothing moves before it, and takes a 1 ns ceiling between edges: 14% fewer iterations, and the
+# offsets of sample 1 at tt_1v80_25C read within 0.4 ps of a 5 ps ceiling without marks (extracted,
+# 2026-12-21). The full nominal run keeps the wider marks, because its dead-zone ratio moves by up to
+# 0.06 with these.
+OFFSET_MARK_FROM = min(OFFSET_SKEWS) - 50 * PS
+OFFSET_MAX_STEP = 1e-9
 
 
 def mismatch_sample() -> bool:
     """signoff sets SIGNOFF_SEED for a mismatch sample and leaves it empty for the nominal run."""
     return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
+def away_from_corner(corner) -> bool:
+    """True for a run at a temperature other than the one in the corner's name.
+
+    signoff moves the temperature only for rows with `at`, and at this bench those are the offset
+    rows. A name that does not parse counts as the corner's own temperature, so the run measures
+    everything."""
+    try:
+        own = corner_header.parse(corner.name)["temp"]
+    except ValueError:
+        return False
+    return abs(corner.temp - own) > 0.5
 
 
 def cycle_edge(cycle: int) -> float:
@@ -154,21 +168,25 @@ def main() -> int:
             return 1
         print(f"  loads from their schematics: {', '.join(LOADS)}", flush=True)
     controls = [0.40, round(0.85 / 1.8 * corner.vdd, 4), 1.30]
-    sample = mismatch_sample()
-    max_step = args.step_cap * PS if args.step_cap else (SAMPLE_MAX_STEP if sample else MAX_STEP)
-    mark_from = SAMPLE_MARK_FROM if sample else MARK_FROM
 
-    # A mismatch sample feeds only the offset row, so it runs the two offset cycles alone. The
-    # nominal run adds the overlap and dead-zone cycles, which would more than double a sample.
-    skews = OFFSET_SKEWS if sample else OFFSET_SKEWS + DEADZONE_SKEWS
-    kind = f"mismatch sample {os.environ['SIGNOFF_SEED']}" if sample else "nominal run"
+    # A mismatch sample and a nominal run at a temperature end feed only the offset rows, so they
+    # run the two offset cycles alone. The overlap and dead-zone cycles would more than double them.
+    sample = mismatch_sample()
+    offset_only = sample or away_from_corner(corner)
+    max_step = args.step_cap * PS if args.step_cap else (OFFSET_MAX_STEP if offset_only else MAX_STEP)
+    mark_from = OFFSET_MARK_FROM if offset_only else MARK_FROM
+    skews = OFFSET_SKEWS if offset_only else OFFSET_SKEWS + DEADZONE_SKEWS
+    if sample:
+        kind = f"mismatch sample {os.environ['SIGNOFF_SEED']}"
+    else:
+        kind = "nominal run, offset alone" if offset_only else "nominal run"
     print(f"pump bench at {corner.name}, {corner.vdd} V, {corner.temp} C, {kind}", flush=True)
     if args.step_cap:
         print(f"  step cap {args.step_cap} ps everywhere", flush=True)
 
     offsets, overlaps, ratios = [], [], []
     try:
-        folder = run_deck(corner, "pump", pump_body(controls, skews, not sample, max_step, mark_from),
+        folder = run_deck(corner, "pump", pump_body(controls, skews, not offset_only, max_step, mark_from),
                          first=SOLVER)
         for index, control in enumerate(controls):
             waves = measure.read_wrdata(folder / f"current{index}.txt")
@@ -181,7 +199,7 @@ def main() -> int:
             report = ", ".join(f"{charge * 1e15:+.3f} fC at {skew / PS:+.0f} ps" for skew, charge in zip(skews, charges))
             print(f"  {control:.3f} V: {report}", flush=True)
             print(f"    offset {offset / PS:+.1f} ps", flush=True)
-            if sample:
+            if offset_only:
                 continue
 
             # overlap at zero skew, and the slope near zero against the slope far out
@@ -196,7 +214,7 @@ def main() -> int:
         return 1
 
     print(f"phase_offset_ps = {abs(measure.worst(offsets)) / PS:.4g}")
-    if not sample:
+    if not offset_only:
         print(f"overlap_ps = {measure.least(overlaps) / PS:.4g}")
         print(f"deadzone_ratio = {measure.least(ratios):.4g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -88,3 +88,17 @@ Open at `ss_1v71_125C`, where sample 8 reads 128.6 ps at 1.30 V. In that sample 
 clock-to-output time is 67 ps longer than the UP one's, relative to the nominal run (0.40 V run). The
 kit flip-flop's own mismatch now sets most of the spread. A drawn detector flip-flop with larger
 devices is the next step, once the nonlinearity seen in attempt 3 is understood.
+
+The offset rows now also hold at -40 C at every corner. The first runs there give the figures below
+(`signoff sim signoff/spikel.toml pump --corner NAME --samples 20`, extracted, 2026-12-22). At
+`ss_1v71_125C` sample 8 reads 173.4 ps at -40 C (170.5 ps with a 5 ps step ceiling), so the row
+misses at the cold end by more than at the hot one.
+
+| Corner | Temp (C) | Nominal (ps) | Worst of 20 (ps) | Over 120 ps |
+|---|---|---|---|---|
+| `tt_1v80_25C` | -40 | 16.46 | 92.78 | 0 |
+| `tt_1v80_25C` | 125 | 29.82 | 74.49 | 0 |
+| `ss_1v71_125C` | -40 | 41.43 | 173.4 | 1 |
+| `ss_1v71_125C` | 125 | 22.84 | 127.2 | 1 |
+| `ff_1v89_m40C` | -40 | 21.24 | 51.92 | 0 |
+| `ff_1v89_m40C` | 125 | 29.09 | 60.54 | 0 |

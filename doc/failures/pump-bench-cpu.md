@@ -50,9 +50,9 @@ Offsets of sample 1 at the three control voltages, against the bench as it stood
 | no settling cycle | | the first cycle after the operating point moves 0.55 fC less than the next at 0.40 V, so the settling cycle stays |
 | `itl1=500` | | the operating point still falls back to gmin stepping, after 500 more iterations |
 
-## Status
+## Changes kept
 
-Closed (see the last paragraph). KLU is in the bench. The figures moved by 0.3 ps of offset at most, with the same overlap and
+KLU is in the bench. The figures moved by 0.3 ps of offset at most, with the same overlap and
 dead-zone ratio, at `tt_1v80_25C` and `ss_1v71_125C` (nominal run and samples 1 and 2, `signoff sim`,
 2026-12-21). A sample then took 23 to 30 CPU s at `tt_1v80_25C` and 27 to 31 s at `ss_1v71_125C`,
 against 31 to 33 s and 34 to 49 s before, with other simulations on the machine. The figures are
@@ -69,5 +69,34 @@ keeps the wider marks for its dead-zone ratio.
 
 In the last clean-clone CI run of 2026-12-21 the bench took 5.3, 5.5 and 6.4 CPU minutes at tt, ss and
 ff for the nominal run and 20 samples (7.4 to 8.3 in a run two hours earlier on a busier machine),
-within its budget of 12. Its nominal runs came from the run store, because `signoff/pfd_cp.toml` had
-made the same decks. This note is closed.
+within its budget of 12 at the time. Its nominal runs came from the run store, because
+`signoff/pfd_cp.toml` had made the same decks.
+
+## Both temperature ends
+
+With five corners the offset rows hold at -40 and 125 C, and the plan's budget became 1.5 CPU minutes
+a corner for the nominal runs and 10 a process corner for 20 samples at each end. signoff now runs
+three nominal runs at every corner (the corner's own temperature for the dead-zone row, and each end
+for the offset row, one of which has the corner's own temperature at ss and ff) and 40 samples at tt,
+ss and ff.
+
+A nominal run at a temperature other than the one in the corner's name feeds the offset row alone,
+so it now runs the two offset cycles with the samples' breakpoints and ceiling. At `tt_1v80_25C` the
+offset read 16.46 ps at -40 C and 29.82 ps at 125 C, against 16.47 and 29.81 ps from the full
+nominal run, in 23.5 and 20.3 CPU s against 66.9 and 66.3 s (`signoff sim`, extracted, 2026-12-22).
+At ss and ff the end at the corner's own temperature cannot be told from the corner's own run, so it
+stays a full nominal run.
+
+Ending an offset run's breakpoints at 1.2 ns in place of 1.6 ns took 8% fewer iterations and left
+the offsets of eight samples at `tt_1v80_25C` within 0.21 ps. At `ss_1v71_125C` it moved them by up to
+55 ps (sample 20 at -40 C and 1.30 V, 167.4 against 112.0 ps), because the pump current there still
+flows after 1.2 ns and the step then grows towards the 1 ns ceiling. It was not kept. With the marks
+to 1.6 ns, samples 20 and 8 there read within 2.2 ps of marks to 2.0 ns and within 2.9 ps of a 5 ps
+ceiling (173.4 against 170.5 ps for the worst offset).
+
+## Status
+
+Open. The samples take 19 to 23 CPU s each, 14.4 to 14.8 CPU minutes a process corner for 40
+samples (`signoff sim ... --samples 20`, extracted, 2026-12-22, with other simulations on the
+machine), against the budget of 10. The README's section on CPU time shows where the difference is
+taken from.
