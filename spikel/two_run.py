@@ -73,10 +73,11 @@ def _cpu_minutes() -> float:
     return (used.ru_utime + used.ru_stime) / 60
 
 
-def timed_run(corner, name: str, body: str, circuit: str | None = None, first: str = SOLVERS[0]):
+def timed_run(corner, name: str, body: str, circuit: str | None = None, first: str = SOLVERS[0],
+              probe_first: bool = False):
     """run_deck, printing the CPU time that the run took."""
     before = _cpu_minutes()
-    folder = run_deck(corner, name, body, circuit, first)
+    folder = run_deck(corner, name, body, circuit, first, probe_first)
     print(f"  {name}: {(_cpu_minutes() - before) * 60:.0f} s of CPU", flush=True)
     return folder
 
@@ -441,7 +442,10 @@ def start(corner, band: int, state: dict[str, float], name: str, stand_ins: bool
         body = transient(START_RUN, vectors, SETTLING_MAX_STEP, ".options trtol=1")
     else:
         body = transient(START_RUN, vectors, dump_at=START_SETTLE)
-    folder = timed_run(corner, name, deck + body, "settling" if stand_ins else "loop", LOOP_SOLVER)
+    # KLU's operating point of the whole transistor loop falls back at ff_1v89_m40C, where the start
+    # run that found it out was thrown away, so the transistor start probes the settings first
+    folder = timed_run(corner, name, deck + body, "settling" if stand_ins else "loop", LOOP_SOLVER,
+                       probe_first=not stand_ins)
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     if abs(waves["v(xpll.vctrl)"][0] - state["vctrl"]) > 1e-3:
@@ -648,8 +652,9 @@ def transistor_runs(corner, fitted: StandIns, settled: Settled) -> dict[str, flo
 def model_comparison(corner, fitted: StandIns, settled: Settled, spur_dbc: float) -> dict[str, float]:
     """The model fitted at the corner for the preset band, started from the settling run's state,
     against the settling run's phase errors and the undisturbed run's spur."""
-    # fit this band's tuning at this temperature alone
-    parameters = fit.fit(corner, parts=MODEL_PARTS, bands=(fitted.band,), tuning_temperatures=(corner.temp,))
+    # fit this band, pump, filter and divider at the corner's temperature alone, the only one the
+    # comparison reads
+    parameters = fit.fit(corner, parts=MODEL_PARTS, bands=(fitted.band,), temperatures=(corner.temp,))
     parameters.to_json(corner.workdir / "model_parameters.json")
 
     # step response from the settling run's control voltage and phase error at the first stepped edge

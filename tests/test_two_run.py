@@ -191,3 +191,26 @@ def test_lead_in_shift_refuses_a_missing_voltage():
     curve = two_run.TuningCurve(VOLTS, HERTZ)
     with pytest.raises(RunError):
         two_run.lead_in_shift(curve, 0.85, float("nan"))
+
+
+@pytest.mark.parametrize("temperature", [-40.0, 125.0])
+def test_model_comparison_fits_at_the_corner_temperature_alone(monkeypatch, tmp_path, temperature):
+    from spikel import fit
+    corner = Corner("ss_1v71_125C", 1.71, temperature, tmp_path / "header.spice", tmp_path / "cells.spice",
+                    tmp_path, True)
+    curve = two_run.TuningCurve(VOLTS, HERTZ)
+    fitted = two_run.StandIns(6, curve, 0.85, 100e-12, 80e-12, 320e-12, 50e-12)
+    asked = {}
+
+    def stop(corner, **options):
+        asked.update(options)
+        raise fit.FitError("stopped before simulating")
+
+    print(f"comparison at {temperature} C")
+    monkeypatch.setattr(fit, "fit", stop)
+    with pytest.raises(fit.FitError):
+        two_run.model_comparison(corner, fitted, None, -50.0)
+    assert asked["temperatures"] == (temperature,)
+    assert asked["bands"] == (6,)
+    assert set(asked["parts"]) == {"tuning", "pump", "filter", "dividers"}
+    assert "tuning_temperatures" not in asked
