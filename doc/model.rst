@@ -58,8 +58,8 @@ Block runs
      - Parameters
    * - ``tuning_m40C``, ``tuning_25C``, ``tuning_125C``
      - VCO with bias, filter as source, output chain into 0.5 pF, prescaler and counter clock load; bands
-       0, 4, 6 and 7 at five voltages, 22 ns each with one ring node held low at the operating point so that
-       the ring starts at once; frequency from 6 to 22 ns.
+       0, 4, 6 and 7 at five voltages, 17 ns each with one ring node held low at the operating point so that
+       the ring starts at once; frequency fitted through the rising and falling edges from 6 to 17 ns.
      - ``tuning_hz`` at ``tuning_voltages``, ``tuning_bands``, ``tuning_temperatures``
    * - ``band_step_ring``
      - The same deck at band 3 and the window centre, with the gates of unit 3's switch parts held at seven
@@ -355,32 +355,47 @@ tt_1v80_25C (estimate, model and schematic ``.noise``, 2026-12-21), copied to
 CPU
 ---
 
-The block runs take about 4 to 5 CPU minutes a corner with other simulations sharing the machine,
-and the noise runs about 1.6 to 1.8 more (97 to 106 s under ``signoff sim`` on 2026-12-21, of which
-the ISF run is 69 to 79 s). At tt_1v80_25C (``signoff sim``, schematic, 2026-12-21) they took:
+The block runs take about 3.7 to 4.6 CPU minutes a corner with other simulations sharing the
+machine, and the noise runs 1.2 to 1.8 more (``signoff sim`` on 2026-12-22, of which the ISF run is
+56 to 69 s). At tt_1v80_25C (``signoff sim``, schematic, 2026-12-22) they took, with ring points of
+22 ns and of 17 ns:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 40 20 20
 
    * - Run
-     - CPU (s)
+     - CPU (s), 22 ns points
+     - CPU (s), 17 ns points
    * - ``tuning_m40C``, ``tuning_25C``, ``tuning_125C``
-     - 72, 69, 60
+     - 71, 67, 65
+     - 57, 51, 52
    * - ``band_step_ring``, ``band_step_drivers``
-     - 32, 5
+     - 23, 4
+     - 21, 5
    * - ``pump_currents``, ``pump_timing``
-     - 8, 10
+     - 8, 14
+     - 8, 12
    * - ``filter_ac``
-     - 10
+     - 12
+     - 14
    * - ``dividers``
+     - 22
      - 21
    * - ``window_taps``, ``window``
-     - 1, 9
+     - 1, 7
+     - 1, 8
    * - ``startup``
-     - 10
-   * - the fit and the loop figures in Python
-     - 1
+     - 12
+     - 8
+   * - the whole bench
+     - 563
+     - 502
+
+With the shorter points the bench's figures at tt_1v80_25C moved within the scatter of the ring
+readings: the least bandwidth from 1.2667 to 1.2691 MHz, the least phase margin from 56.01 to
+56.04 degrees, the jitter estimate from 9.709 to 9.716 ps and the ramp error from 1.752 to 1.752 ns.
+The lock time stayed at 6.6 us and the ramps' band steps, slips and lock drops were the same.
 
 The ring runs' CPU depends on the machine's load. Run side by side on 2026-12-21, the ISF deck at
 tt_1v80_25C took 87 s with the low-noise reference against 79 s with the old one. In another pair it

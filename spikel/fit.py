@@ -28,8 +28,12 @@ UNITS = 7
 WORKERS = 2
 
 # ring runs
-RING_STOP = 22e-9
-RING_SETTLE = 6e-9
+# A point's frequency is fitted through both edge kinds over 6 to 17 ns. Over the oscillator bench's
+# 154 points at ff_1v89_m40C and ss_1v71_125C, both temperature ends, that reads within 0.022% rms
+# (0.065% at most) of a fit over 8 to 22 ns, as closely as the first and last rising edges over 6 to
+# 22 ns did (0.022% rms, 0.073% at most), in 5 ns less of each run.
+RING_STOP = 17e-9
+RING_WINDOW = (6e-9, 17e-9)
 RING_STEP = 20e-12
 GATE_LEVELS = (1.0, 0.8, 0.7, 0.6, 0.5, 0.35, 0.0)
 
@@ -182,8 +186,9 @@ def ring_points(corner: Corner, points: list[dict], first_band: int, extra: list
 
 def ring_frequency(corner: Corner, run: Run, index: int) -> float:
     waves = measure.read_wrdata(run.folder / f"point{index}.txt")
-    rising = measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2)
-    return measure.frequency(rising, t_start=RING_SETTLE)
+    rising, falling = (measure.edges(waves["time"], waves["v(clk_out)"], corner.vdd / 2, direction)
+                       for direction in ("rise", "fall"))
+    return measure.fitted_frequency(rising, falling, *RING_WINDOW)
 
 
 def band_sources(corner: Corner, band: int) -> dict[str, float]:

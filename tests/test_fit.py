@@ -68,6 +68,31 @@ def test_preceding_delay_takes_the_nearest_earlier_edge():
         fit._preceding_delay(sources, np.array([0.5e-9]))
 
 
+def write_clock(path, hertz, duty=0.5, stop=fit.RING_STOP, vdd=1.8):
+    """clk_out as a trapezoid of the given frequency and duty, in wrdata's layout."""
+    time = np.arange(0, stop, 2e-12)
+    level = np.interp((time * hertz) % 1, [0, 0.05, duty, duty + 0.05, 1], [0, 1, 1, 0, 0])
+    path.write_text("time v(clk_out)\n" + "\n".join(f"{t:.6e} {v * vdd:.6e}" for t, v in zip(time, level)))
+
+
+@pytest.mark.parametrize("hertz, duty", [(450e6, 0.5), (1.2e9, 0.4), (800e6, 0.6)])
+def test_ring_frequency_of_a_known_clock(tmp_path, hertz, duty):
+    print(f"{hertz / 1e6:g} MHz at {duty:.0%} duty")
+    corner = fit.Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, False)
+    write_clock(tmp_path / "point0.txt", hertz, duty)
+    run = fit.Run("tuning_25C", tmp_path, 0.0)
+    assert fit.ring_frequency(corner, run, 0) == pytest.approx(hertz, rel=1e-4)
+
+
+def test_ring_frequency_refuses_a_clock_too_slow_for_the_window(tmp_path):
+    corner = fit.Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, False)
+    write_clock(tmp_path / "point0.txt", 150e6)
+    with pytest.raises(fit.measure.MeasureError):
+        fit.ring_frequency(corner, fit.Run("tuning_25C", tmp_path, 0.0), 0)
+    with pytest.raises(fit.measure.MeasureError):
+        fit.ring_frequency(corner, fit.Run("tuning_25C", tmp_path, 0.0), 1)
+
+
 def test_unknown_part_is_refused(tmp_path):
     corner = fit.Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, False)
     with pytest.raises(model.ModelError):
