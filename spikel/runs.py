@@ -140,16 +140,13 @@ def _write_and_run(corner: Corner, folder: Path, name: str, body: str) -> subpro
     return subprocess.CompletedProcess(["ngspice", "-b", "run.sp"], 0, (folder / "run.log").read_text(), "")
 
 
-def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str, failed: str | None = None,
-                       first: str | None = None) -> str:
-    """The first solver setting whose operating point converges, so that .ic holds: `first`, then
-    the others in order, leaving out `failed`.
+def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str, failed: str) -> str:
+    """The first solver setting after `failed` whose operating point converges, so that .ic holds.
 
     When the operating point fails, ngspice falls back to a transient from zero that drops .ic,
     and which setting converges differs from one circuit to the next."""
     netlist, _, _ = body.partition(".control")
-    order = ([first] if first else []) + [setting for setting in SOLVERS if setting != first]
-    for solver in [setting for setting in order if setting != failed]:
+    for solver in [setting for setting in SOLVERS if setting != failed]:
         probe = re.sub(r"^\.options method=trap.*$", solver, netlist, flags=re.MULTILINE)
         probe += ".control\nset num_threads=1\n" + SHORT_FALLBACK + "\ntran 1e-12 2e-12\n.endc\n"
         result = _write_and_run(corner, folder, f"{name} operating point", probe)
@@ -165,23 +162,19 @@ def _solver_for(body: str, solver: str) -> str:
 
 
 def run_deck(corner: Corner, name: str, body: str, circuit: str | None = None,
-             first: str = SOLVERS[0], probe_first: bool = False) -> Path:
+             first: str = SOLVERS[0]) -> Path:
     """Write a deck in its own folder under the corner's work folder, run it, return the folder.
 
     A deck with .ic needs an operating point that converges, or ngspice drops .ic. The setting
     `first` is tried in the run itself; only when its operating point falls back are the others
-    probed. With probe_first, the settings are probed with two-step runs before the run, which
-    costs one short run where `first` holds and saves a whole run where it falls back. Decks that
-    name the same circuit reuse the setting that was found."""
+    probed. Decks that name the same circuit reuse the setting that was found."""
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     print(f"  running {name}", flush=True)
     if ".ic " not in body:
         _write_and_run(corner, folder, name, body)
         return folder
-    solver = _CHOSEN.get((corner.workdir, circuit))
-    if solver is None:
-        solver = _solver_keeping_ic(corner, folder, name, body, first=first) if probe_first else first
+    solver = _CHOSEN.get((corner.workdir, circuit), first)
     result = _write_and_run(corner, folder, name, _solver_for(body, solver))
     if "Transient op started" in result.stdout + result.stderr:
         print(f"  {solver}: operating point fell back to a transient; probing the others", flush=True)

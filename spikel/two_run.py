@@ -73,11 +73,10 @@ def _cpu_minutes() -> float:
     return (used.ru_utime + used.ru_stime) / 60
 
 
-def timed_run(corner, name: str, body: str, circuit: str | None = None, first: str = SOLVERS[0],
-              probe_first: bool = False):
+def timed_run(corner, name: str, body: str, circuit: str | None = None, first: str = SOLVERS[0]):
     """run_deck, printing the CPU time that the run took."""
     before = _cpu_minutes()
-    folder = run_deck(corner, name, body, circuit, first, probe_first)
+    folder = run_deck(corner, name, body, circuit, first)
     print(f"  {name}: {(_cpu_minutes() - before) * 60:.0f} s of CPU", flush=True)
     return folder
 
@@ -442,10 +441,7 @@ def start(corner, band: int, state: dict[str, float], name: str, stand_ins: bool
         body = transient(START_RUN, vectors, SETTLING_MAX_STEP, ".options trtol=1")
     else:
         body = transient(START_RUN, vectors, dump_at=START_SETTLE)
-    # KLU's operating point of the whole transistor loop falls back at ff_1v89_m40C, where the start
-    # run that found it out was thrown away, so the transistor start probes the settings first
-    folder = timed_run(corner, name, deck + body, "settling" if stand_ins else "loop", LOOP_SOLVER,
-                       probe_first=not stand_ins)
+    folder = timed_run(corner, name, deck + body, "settling" if stand_ins else "loop", LOOP_SOLVER)
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     if abs(waves["v(xpll.vctrl)"][0] - state["vctrl"]) > 1e-3:
