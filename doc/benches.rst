@@ -1,8 +1,9 @@
 Benches
 =======
 
-Every bench runs under ``signoff`` at the three corners of the limits file, or by hand with
-``--corner NAME`` (for example ``.venv/bin/python scripts/oscillator.py --corner ss_1v71_125C``).
+Every bench runs under ``signoff`` at the corners of the limits file where its rows hold, or by
+hand with ``--corner NAME`` (for example ``.venv/bin/python scripts/oscillator.py --corner
+ss_1v71_125C``).
 Clocks and codes reach the blocks through kit buffer cells with real edges, and every block is loaded
 by its next stage. The decks are written by ``spikel/decks.py`` and run one ngspice process at a time
 with one thread.
@@ -20,10 +21,12 @@ Built
    the falling edges of ``clk_out`` over 8 to 22 ns, with one offset for each edge kind, so that the
    duty cycle does not enter. Every deck is solved with KLU.
 
-   Bands 7 and 0 first run for 1 us at the window's centre. The change of frequency from the 30 to
-   50 ns window to the 950 to 1000 ns window, as a percentage, is that band's creep. The time step is
-   sized for about 50 steps a cycle and kept within 20 to 40 ps, and within 20 to 25 ps for the creep
-   runs, because edges taken from 40 ps steps scatter by several ps.
+   Bands 7 and 0 also run for 1 us at the window's centre. The change of frequency from the 30 to
+   50 ns window to the 950 to 1000 ns window, as a percentage, is that band's creep. Each window's
+   frequency is fitted through both edge kinds, as for a tuning point. The time step is sized for
+   about 50 steps a cycle and kept within 20 to 40 ps. Band 7 runs at 20 ps throughout, and its
+   centre point is read from the creep run's late window. Band 0's points run at 25 ps, and its creep
+   run then takes 50 steps a cycle at the frequency of its centre point.
 
    ================================ ===========================================================
    Figure                           Meaning
@@ -72,11 +75,14 @@ Built
 
    Every range, overlap and creep row is met at all six points. Kv/f is outside the plan's 0.32 to
    0.45 per volt at the slow and hot end and the fast and cold end; the note "VCO gain over frequency
-   wider than planned" in ``doc/failures/`` has the cause. A corner with both temperature ends takes
-   14.8 to 17.9 CPU minutes, over the plan's 8 (see "Oscillator bench: CPU over its budget"), so the
-   bench's ``minutes`` is 25 for each run. Bands 7 and 0, whose runs hold the 1 us creep runs, take
-   about three quarters of it. The creep of one run scatters by about 0.01 percentage points, because
-   each edge is interpolated to about 1 ps rms and the early window is 20 ns long.
+   wider than planned" in ``doc/failures/`` has the cause. These runs took 14.8 to 17.9 CPU minutes a
+   corner. After the changes to the creep runs of 2026-12-22 the bench took 9.7 to 12.7 CPU minutes a
+   corner at the five corners of CI, over the plan's 6 (see "Oscillator bench: CPU over its budget"),
+   so its ``minutes`` is 25 for each run. Bands 7 and 0, whose runs hold the 1 us creep runs, take
+   about three quarters of it. Each edge is interpolated to about 1 ps rms, and the first and last rising
+   edges of the 20 ns early window read its frequency to about 0.01%. The fit through both edge kinds
+   reads it about three times as steadily, so the creep figures in the table above, read the old way,
+   can differ from the bench's by that much.
 
    A check of the time step, by hand on 2026-12-21 (schematic): band 7 at ``ss_1v71_125C`` and
    125 C run with a 10 ps step crept +0.009%, against 0.008% from the bench's 20 to 25 ps step. Band 0
@@ -111,10 +117,13 @@ Built
    while the charge held on the common node flows out, so near zero skew each extra picosecond of
    pulse carries a little more charge than it does 100 ps further out.
 
-   Only the row ``phase_offset_mismatch`` has samples, so a mismatch sample runs the -30 and +30 ps
-   cycles alone and prints only ``phase_offset_ps``. The other five cycles would more than double a
-   sample's time. The script tells the runs apart by ``SIGNOFF_SEED``, which signoff sets to the sample
-   number in a sample and leaves empty in the nominal run. A run by hand is a nominal run. To repeat a
+   At the temperature ends only the offset rows hold, and only the row ``phase_offset_mismatch`` has
+   samples. A mismatch sample, and a nominal run at a temperature other than the one in its corner's
+   name, therefore run the -30 and +30 ps cycles alone and print only ``phase_offset_ps``. The other
+   five cycles would more than double such a run. The script tells a sample by ``SIGNOFF_SEED``, which
+   signoff sets to the sample number in a sample and leaves empty in a nominal run, and a temperature
+   end by ``SIGNOFF_TEMP`` against the corner's name. A run by hand is a nominal run at its corner's
+   own temperature. To repeat a
    signoff run by hand, set ``SPICE_USERINIT_DIR`` to the ``spice`` folder of that signoff run, because
    its start-up file changes the mismatch draws and, slightly, the nominal figures.
 
@@ -125,9 +134,9 @@ Built
    ratio at each voltage at tt_1v80_25C and ss_1v71_125C (schematic, 2026-12-21).
    The deck is solved with KLU, which takes about a third less time than Sparse 1.3 to factor and
    solve its matrix. On the extracted ``pfd_cp`` the figures moved by 0.3 ps of offset at most, with
-   the same overlap and dead-zone ratio, at tt_1v80_25C and ss_1v71_125C (2026-12-21). A mismatch
-   sample measures the offset alone, so its breakpoints start 50 ps before the earlier source edge
-   and a 1 ns cap serves between edges. Against the nominal run's scheme, sample 1 at tt_1v80_25C and
+   the same overlap and dead-zone ratio, at tt_1v80_25C and ss_1v71_125C (2026-12-21). A run of the
+   offset cycles alone starts its breakpoints 50 ps before the earlier source edge, and a 1 ns cap
+   serves between edges. Against the nominal run's scheme, sample 1 at tt_1v80_25C and
    sample 8 at ss_1v71_125C read within 0.3 ps at each voltage in 9% to 19% less CPU (extracted,
    2026-12-21). The failure note on the pump bench's CPU gives the profile of a sample and the changes
    that were tried.
@@ -251,9 +260,9 @@ Built
    run's, while its mean over the eight cycles was 3.6 mV above.
 
    *Model.* The model is fitted by the same command at the corner for what the comparison needs: the
-   tuning curve of the preset band at the corner's temperature, the pump, the filter and the dividers.
-   The pump and filter runs sweep -40, 25 and 125 °C as the model bench's do. The model starts from the settling run's control voltage,
-   band and phase error at the first stepped edge and runs the same 100 reference cycles. ``agreement_pct`` is the largest difference between the two phase errors at each
+   tuning curve of the preset band, the pump, the filter and the dividers, all at the corner's
+   temperature, the only one the comparison reads. The model starts from the settling run's control
+   voltage, band and phase error at the first stepped edge and runs the same 100 reference cycles. ``agreement_pct`` is the largest difference between the two phase errors at each
    reference edge, each taken from its own final static error (the mean of its last eight), as a
    percentage of the 1 ns step. ``spur_error_db`` is the difference between the model's spur at its
    own lock point for 1000 MHz and the undisturbed run's ``spur_dbc``.
@@ -278,7 +287,9 @@ Built
 
    The bench took 11.6, 13.7 and 14.8 CPU minutes at tt, ss and ff in the same runs, with other runs
    on the machine. At ff the first transistor run probes the solver settings before the node shunt
-   converges (see the failure note on the operating point's fallback). The bench's ``minutes`` is 40.
+   converges (see the failure note on the operating point's fallback). The probes cannot be made
+   first to save the start run that falls back, because a probe solves the same operating point of
+   the whole loop, which took 28 CPU s at tt on 2026-12-22. The bench's ``minutes`` is 40.
 
 ``loop-full`` (``scripts/characterise.py loop-full``, ``make loop-full``)
    The whole transistor loop at N = 20, settled and held on transistors. The script first runs the

@@ -57,8 +57,10 @@ at the window's centre, bands 7 and 0.
 | ff_1v89_m40C | 125 | 499.0 | 1436.8 | 522.3 | 1420.1 | 71.9 | 0.043 | 255 to 418 | 0.370 to 0.476 |
 
 Every range, window range, overlap and creep row is met. Kv/f leaves the plan's 0.32 to 0.45 per
-volt at the slow hot and fast cold ends (see the failure note on the gain spread). The creep of one
-run scatters by about 0.01 percentage points, so expect it to move by that much between runs.
+volt at the slow hot and fast cold ends (see the failure note on the gain spread). The creep column was
+read from the first and last rising edges of each window, which scatter by about 0.01 percentage
+points. The bench now fits both edge kinds, which reads the windows about three times as steadily, so
+the next run's creep can differ from this table by that much.
 
 One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schematic, with the VCO's
 pass gate to the band drivers' limiters and the dividers' power-down holds, runs of 2026-12-21 and
@@ -288,33 +290,61 @@ and the loop rows missed at the crossings.
 
 ### CPU time
 
-CPU minutes of each bench as it printed them, in the last clean clone's `.ci/run` with an empty HOME
-on 2026-12-22 (8 cores, all benches at once). The whole run took 136.6 CPU minutes and 25.7 minutes of
-wall time, and it ended SIGNOFF PASS for `pfd_cp` and SIGNOFF OPEN for `spikel`, with exit 0. Its
-figures were the same as those of the CI run that the tables above quote, which was made earlier that
-night on the same design and took 142.3 CPU minutes.
+CI may run on a machine with 2 cores and has 120 minutes, so the plan gives every bench a CPU budget,
+about 210 minutes in all at five corners. The table gives each bench's CPU minutes as it printed them
+under `signoff sim signoff/spikel.toml BENCH --corner NAME` on 2026-12-22 (with `--samples 20` for the
+pump), schematic with the extracted `pfd_cp`. The runs were made one or two at a time with other
+simulations on the machine (load average 2 to 8), and a bench's CPU follows the load. For the benches
+that had not changed since the last clean-clone CI run of 2026-12-22 (the dividers, the flow, the pump
+of `signoff/pfd_cp.toml` and the oscillator as it stood that morning), that run read 0.74 to 0.92 of
+the figures measured here.
 
-| Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | Budget a corner |
-|---|---|---|---|---|
-| oscillator, -40 °C and 125 °C | 5.1 + 4.4 | 4.7 + 4.1 | 5.6 + 4.8 | 8 |
-| pump, nominal and 20 samples | 5.5 | 5.5 | 6.2 | 12 |
-| loop | 8.7 | 8.1 | 9.5 | 15 |
-| model, with its noise and logic runs | 6.9 | 7.3 | 8.8 | 10 |
-| dividers | 1.0 | 1.0 | 1.1 | 1.5 |
-| logic (at tt only) | 0.7 | | | 10 |
-| flow (once) | 5.4 | | | 10 |
-| fault `circuit_model` (model bench) | 7.4 | 7.3 | 8.1 | |
-| fault `counter_feedback_stage` (dividers bench) | 1.0 | 1.0 | 1.1 | |
-| fault `relock_rule` (logic bench) | 0.1 | | | |
-| `signoff/pfd_cp.toml`: pump bench, then its layout fault | 0.7 + 0.8 | 0.8 + 0.8 | 0.7 + 0.8 | |
+| Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | ss_1v71_125C_rlow | ff_1v89_m40C_rhigh | Budget |
+|---|---|---|---|---|---|---|
+| oscillator, -40 °C + 125 °C | 5.1 + 4.6 | 5.1 + 4.9 | 7.3 + 5.5 | 5.7 + 4.9 | 5.3 + 4.6 | 6 a corner |
+| pump, nominal, -40 °C + corner + 125 °C | 0.4 + 0.9 + 0.3 | 0.3 + 1.0 + 0.8 | 1.0 + 1.3 + 0.3 | 0.7 + 1.0 + 1.2 | 1.1 + 0.9 + 0.4 | 1.5 a corner |
+| pump, 20 samples at -40 °C and 20 at 125 °C | 14.7 | 14.4 | 14.8 | | | 10 a process corner |
+| loop | 10.0 | 9.8 | 13.0 | | | 10 a corner |
+| model, with its noise and logic runs | 8.4 | 7.9 | 9.6 | 8.5 | failed | 8 a corner |
+| gain | | | | | | 3 a corner |
+| dividers | 1.3 | 1.3 | 1.3 | 1.2 | 1.5 | 1 a corner |
+| logic (once) | 4.9 | | | | | 13 with the flow |
+| flow (once) | 6.3 | | | | | |
+| planted faults | | | | | | 30 |
+| `signoff/pfd_cp.toml`, pump | 1.0 | 0.9 | 0.9 | | | 10 with `signoff/vco.toml` |
+| all of CI | | | | | | 210 |
 
-DRC, LVS and extraction of `pfd_cp` took under half a minute, and `make test` with the lint, the
-bring-up routine's build and the netlist check about 1.5 minutes. Runs that two benches share are made
-once (see the document Benches, under Stored runs): the logic and model benches at tt shared most of
-their fit runs, the loop bench took its pump, filter and divider runs from the model bench's, and the
-pump bench in `signoff/spikel.toml` its nominal runs from `signoff/pfd_cp.toml`. The planted faults took
-the runs that their patch does not reach from the store. The oscillator bench is still over its budget
-of 8 at every corner (see the failure note on the oscillator bench's CPU).
+The `gain` cells are left for the first CI run that holds the bench. signoff runs the pump's nominal
+deck three times at every corner: at the corner's own temperature for the dead-zone row, and at each
+temperature end for the offset row. A run at an end other than the corner's own temperature measures
+the offset alone. At ss and ff one end is the corner's own temperature, and that run cannot be told
+from the corner's own run, so it measures everything. The model bench failed at
+`ff_1v89_m40C_rhigh` after its ramps, because none of them stepped upward (the plan's section on ramps
+at every corner has the mend), and its block and noise runs had taken 5.4 CPU minutes by then.
+
+The planted faults were not run here. Each reruns its row's bench whole at every corner of the row:
+`circuit_model` the gain bench at five corners, `counter_feedback_stage` the dividers at five (6.5 CPU
+minutes above), `relock_rule` the logic bench once (4.9) and `layout_leftover_trunk` the pump of
+`signoff/pfd_cp.toml` at three (2.8). With the gain bench and its fault at their budgets of 15 each,
+and the model at `ff_1v89_m40C_rhigh` at the mean of the other corners, the table adds up to
+248.8 CPU minutes. At 0.8 of these figures, as in the last CI run, CI at five corners would take about
+205, before `signoff/vco.toml` is added.
+
+These changes of 2026-12-22 brought the benches closer to their budgets:
+- the oscillator bench runs band 0's creep run at 50 steps a cycle, and reads both creep windows
+  through both edge kinds;
+- a pump nominal run at a temperature end measures the offset alone;
+- the loop bench fits its comparison model at the corner's temperature alone;
+- the model fit's ring points run 17 ns in place of 22 ns, which cut its tuning runs by about a
+  fifth.
+
+The oscillator and the pump stay over their budgets. The oscillator bench's 1 us creep runs hold it
+above 6 minutes a corner (see the failure note on the oscillator bench's CPU). The pump's 40 samples
+take about 14.5 minutes a process corner against 10, and its nominal runs about 2.3 a corner against
+1.5 (see the failure note on the pump bench's CPU). At 0.8 of the figures above, that is about 19
+minutes over. The model, loop, logic and flow benches, the faults and `signoff/pfd_cp.toml` sit about
+25 minutes under their budgets together, and the difference is taken from there. `signoff/vco.toml`
+can then take about 5 minutes before CI passes 210.
 
 ## Using it
 
@@ -336,7 +366,7 @@ Other targets run one bench at one corner, for example `make oscillator CORNER=s
 minutes of CPU), `make noise` (the jitter estimate alone, from the last `make model`), `make loop-full` (the whole transistor loop, 40 to 70 minutes of CPU), `make check-fit`, `make band-step`, `make preset`, `make characteristics` (the clock user's figures at the three corners, written to the document Electrical characteristics, about 19 minutes of CPU), `make block BLOCK=vco`, `make behavioural` (the loop on
 behavioural stand-ins, with chosen blocks on transistors), and `make tables`, which
 regenerates the gm/ID and inverter-delay tables in `tables/` that the blocks were sized from. `make lint`
-lints the logic alone, and `make logic` runs the logic bench (about 7 minutes of CPU). `.ci/run`
+lints the logic alone, and `make logic` runs the logic bench (about 5 minutes of CPU). `.ci/run`
 sets up the environment, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 `make crossings` runs each block's shortest bench once at the four crossing corners that CI does not

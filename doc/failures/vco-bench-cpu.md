@@ -75,15 +75,51 @@ At `ss_1v71_125C` and 125 C, band 0 (408 MHz) took 14 508, 12 057 and 10 276 ite
 with caps of 25, 32 and 40 ps, so a coarser creep step would help there. The creep runs keep 25 ps,
 because at `ff_1v89_m40C` the 40 ps cap costs more and the early window's edges scatter more.
 
+## Five corners
+
+With five corners in CI the plan's budget became 6 CPU minutes a corner, both temperature ends
+together. The bench as it stood took 10.3 at `ss_1v71_125C` and 13.7 at `ff_1v89_m40C` under
+`signoff sim` on 2026-12-22 (schematic, other simulations on the machine). Two changes were made:
+
+| Change | Effect |
+|---|---|
+| The creep windows are read like a tuning point, by one least-squares period through the rising and the falling edges, in place of the first and last rising edges | On band 7's creep run at `ss_1v71_125C` and -40 C the first and last edges read the 30 to 50 ns window 0.008% to 0.010% above the rising-edge and the falling-edge fits, which agree within 0.002%, so the old reading gave +0.003% of creep where the fit gives +0.014%. On synthetic edges with 3 ps of scatter the fit scatters less than half as much |
+| Band 0's points run at 25 ps as before, and its creep run then runs alone at 50 steps a cycle of its centre point in place of 25 ps | At `ss_1v71_125C`, where that is 40 ps, band 0's two runs took 74 and 84 s against 94 and 101 s (-40 C and 125 C). A 1 us run there at 38 ps read the creep within 0.004 percentage points of one at 25 ps. At `ff_1v89_m40C` and -40 C, where it is 31.6 ps, the creep run took 175 211 iterations against 181 525 at 25 ps, about the same CPU |
+
+Every range, window and overlap figure at `ss_1v71_125C` and `ff_1v89_m40C` stayed the same to the
+printed digit, and the Kv figures moved by 0.15% at most (the least Kv at ss and 125 C, 212.3 to
+212.6 MHz/V), because band 0's centre point now comes from a 22 ns point and no longer from the
+creep run's late window. The creep moved by up to 0.011 percentage points, the scatter of the old
+reading.
+
+After the changes the bench took these CPU minutes (`signoff sim signoff/spikel.toml oscillator
+--corner NAME -j 1`, schematic, 2026-12-22, load average 2 to 5):
+
+| Corner | -40 C | 125 C | Both |
+|---|---|---|---|
+| tt_1v80_25C | 5.1 | 4.6 | 9.7 |
+| ss_1v71_125C | 5.1 | 4.9 | 10.0 |
+| ff_1v89_m40C | 7.3 | 5.5 | 12.7 |
+| ss_1v71_125C_rlow | 5.7 | 4.9 | 10.6 |
+| ff_1v89_m40C_rhigh | 5.3 | 4.6 | 9.9 |
+
+Band 7's run, its 1 us creep run at 20 ps and four points, takes 131 to 182 s of it, 42% to 55%. At
+`ff_1v89_m40C` and -40 C band 7 runs at about 1.45 GHz, where 20 ps is already coarser than 50 steps a
+cycle and where larger steps cost more iterations (see the options above). That run and band 0's
+creep run alone take 5 minutes there, against the 3 that the budget leaves for one temperature end.
+
+Two more options were tried and not kept:
+
+| Change | Result |
+|---|---|
+| the prescaler and the counter's clock input left out of the creep runs | 13% less CPU on 150 ns of band 7 at `ff_1v89_m40C` and -40 C, but the output buffer then loses its next stage, which every bench must keep |
+| tuning points of 16 ns, read over 6 to 16 ns | 27% less simulated time in the points, and the readings lie within 0.008% rms of the 8 to 22 ns ones at `ff_1v89_m40C`. The window is 10 ns in place of 14 ns, so each point would scatter about 1.7 times as much, which would put about 1.5% of scatter on the Kv at the window's upper edge from points 40 mV apart |
+
 ## Status
 
-Open. The bench's `minutes` stays at 25 for each run. The runs of bands 7 and 0 now take about three
-quarters of the bench's CPU. Within the creep row's span and with this deck's cost per step, the two
-creep runs set a floor of about 5.6 CPU minutes for one temperature end at `ff_1v89_m40C`, so the
-budget of 8 minutes a corner cannot be held.
-
-In the last clean-clone CI run of 2026-12-21 the six temperature ends took 5.5 and 4.7 (tt), 5.1 and
-4.5 (ss) and 6.0 and 5.2 (ff) CPU minutes, and 6.4 to 8.2 in a run two hours earlier on a busier
-machine. The bench stays over its budget of 8 a corner, and it is the largest share of CI. CI as a
-whole took 120.6 and 169.9 CPU minutes in those two runs, inside its 200, after other benches stopped
-repeating runs (see the document Benches, under Stored runs).
+Open. The bench's `minutes` stays at 25 for each run. Within the creep row's span and with this
+deck's cost per step, the two creep runs set a floor of about 5 CPU minutes for one temperature end at
+`ff_1v89_m40C`, and the bench takes 9.7 to 12.7 CPU minutes a corner against a budget of 6, 52.9 at
+five corners against 30. The last clean-clone CI run read 0.76 to 0.86 of this bench's CPU as it was
+measured here, so CI will spend about 42 minutes on it. The README's section on CPU time shows where the
+difference is taken from.
