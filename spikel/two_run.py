@@ -648,8 +648,9 @@ def transistor_runs(corner, fitted: StandIns, settled: Settled) -> dict[str, flo
 def model_comparison(corner, fitted: StandIns, settled: Settled, spur_dbc: float) -> dict[str, float]:
     """The model fitted at the corner for the preset band, started from the settling run's state,
     against the settling run's phase errors and the undisturbed run's spur."""
-    # fit this band's tuning at this temperature alone
-    parameters = fit.fit(corner, parts=MODEL_PARTS, bands=(fitted.band,), tuning_temperatures=(corner.temp,))
+    # fit this band, pump, filter and divider at the corner's temperature alone, the only one the
+    # comparison reads
+    parameters = fit.fit(corner, parts=MODEL_PARTS, bands=(fitted.band,), temperatures=(corner.temp,))
     parameters.to_json(corner.workdir / "model_parameters.json")
 
     # step response from the settling run's control voltage and phase error at the first stepped edge
