@@ -912,6 +912,17 @@ def startup_run(runs: Runs, pool):
     return name, pool.submit(runs.run, name, "\n".join(lines))
 
 
+def settled_from(time, values, final: float, tolerance: float) -> float | None:
+    """Time of the first sample after the wave last lay outside final ± tolerance, None when it ends
+    outside."""
+    outside = np.flatnonzero(np.abs(np.asarray(values) - final) > tolerance)
+    if not outside.size:
+        return float(time[0])
+    if outside[-1] + 1 >= len(time):
+        return None
+    return float(time[outside[-1] + 1])
+
+
 def startup_parameters(runs: Runs, job) -> dict[str, Parameter]:
     corner = runs.corner
     name, future = job
@@ -937,12 +948,12 @@ def startup_parameters(runs: Runs, job) -> dict[str, Parameter]:
     resistance = float(np.dot(drive[linear], drive[linear]) / np.dot(drive[linear], flowing[linear]))
     if not resistance > 0:
         raise FitError(f"the preset path's resistance comes out as {resistance:.3e} ohm")
-    settled = np.flatnonzero(np.abs(cpout - final) > 0.01)
-    settle_time = float(time[settled[-1] + 1] - released) if settled.size else 0.0
+    settled = settled_from(time, cpout, final, 0.01)
+    preset = (f"cpout within 10 mV {(settled - released) * 1e6:.3f} us after pd" if settled is not None
+              else f"cpout not within 10 mV by the run's end, {(time[-1] - released) * 1e6:.3f} us after pd")
     print(f"  start-up: vmid {final:.4f} V within 1% {startup * 1e6:.3f} us after pd, preset current at half its "
           f"limit {flowing_from * 1e6:.3f} us after pd; preset limit "
-          f"{limit * 1e6:.2f} uA, {resistance / 1e3:.2f} kohm; cpout within 10 mV {settle_time * 1e6:.3f} us after pd",
-          flush=True)
+          f"{limit * 1e6:.2f} uA, {resistance / 1e3:.2f} kohm; {preset}", flush=True)
     source = runs.source(name)
     return {"bias_startup": Parameter(flowing_from, "s", source), "vmid": Parameter(final, "V", source),
             "preset_resistance": Parameter(resistance, "ohm", source),

@@ -146,3 +146,17 @@ def test_unit_gates_follow_the_driver_of_the_band_bit(tmp_path):
     assert fit.unit_gates(corner, 1) == ["g1a", "g1b"]
     with pytest.raises(fit.FitError):
         fit.unit_gates(corner, 3)
+
+
+def test_settled_from_takes_the_sample_after_the_last_excursion():
+    time = np.arange(10) * 1e-7
+    wave = np.array([0.0, 0.3, 0.45, 0.52, 0.49, 0.505, 0.5, 0.5, 0.5, 0.5])
+    assert fit.settled_from(time, wave, 0.5, 0.01) == pytest.approx(5e-7)
+    assert fit.settled_from(time, wave, 0.5, 0.03) == pytest.approx(3e-7)
+    assert fit.settled_from(time, np.full(10, 0.5), 0.5, 0.01) == 0.0
+
+
+def test_settled_from_is_none_when_the_wave_ends_outside():
+    time = np.arange(10) * 1e-7
+    wave = np.linspace(0.0, 0.45, 10)
+    assert fit.settled_from(time, wave, 0.5, 0.01) is None
