@@ -151,7 +151,7 @@ Xcp_o icp cp_g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 * Miller compensation across the pass device (gain 7), nulling resistor near 1/gm of it
 Xcp_rz cp_g cp_z vss sky130_fd_pr__res_high_po w=0.69 l=24
 Xcp_cc cp_z cp_s sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* 19 filter segments (93 kohm) take 15/36 of vdd, so Icp x R2 is 0.0439 vdd
+* 19 filter segments (93 kohm) take 15/36 of vdd, so Iu x R2 is 0.0418 vdd with the filter's 19 um R2 segments
 Xcp_r1 cp_s cp_r1 vss sky130_fd_pr__res_high_po w=1.41 l=20
 Xcp_r2 cp_r1 cp_r2 vss sky130_fd_pr__res_high_po w=1.41 l=20
 Xcp_r3 cp_r2 cp_r3 vss sky130_fd_pr__res_high_po w=1.41 l=20

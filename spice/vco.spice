@@ -147,33 +147,44 @@ Xpn pn pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 
 Xpn_off pn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * base current from the PTAT and CTAT pins
-* diodes at 10 uA: about 2.5 uA/um at L 1 puts the pins near 0.75 V (tables/gmid_nfet_01v8_tt_25C.csv)
-Xdptat iptat iptat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdctat ictat ictat vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each pin current crosses a res_high_po above its diode, and the output gate sits on top of both.
+* The drop is a bias current times a resistor of the same kind, so it holds over the resistor
+* corner, and the outputs turn it into a base that does not follow 1/R. A base that followed 1/R
+* ran the starvers toward triode with low R and cut Kv at ss 125 C from 212 to 122 MHz/V.
+* PTAT drop about 0.57 V (57 kohm at 10 uA), CTAT drop about 0.38 V (38 kohm)
+Xrdptat iptat dptat vss sky130_fd_pr__res_high_po w=0.69 l=120
+Xrdctat ictat dctat vss sky130_fd_pr__res_high_po w=0.69 l=80
+* lvt diodes near weak inversion, so the pins stay within 1.25 V at ss 125 C
+Xdptat dptat dptat vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xdctat dctat dctat vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xoff_ptat iptat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_ctat ictat pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PTAT 1.125 x and CTAT 2.125 x: the base falls about 5% from -40 to 125 C, against the rise of
-* the long reference diode's ratio to the short starvers when hot. The ring then loses 10% from -40
-* to 125 C at a fixed vctrl (tt_1v80_25C, band 6), where a flat base and a 0.5/0.3 diode lost 12%.
-Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* outputs at the diodes' length; the PTAT to CTAT ratio makes the base fall about 1.5% from -40 to
+* 125 C at tt_1v80_25C, so the ring loses about 10% over that span at a fixed vctrl, as before
+Xmptat pbase iptat vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xmctat pbase ictat vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=2 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * PMOS diode for the base alone, 1.7 uA/um at L 2 (VSG 0.84 V, gm/ID 5.5,
 * tables/gmid_pfet_01v8_lvt_tt_25C.csv)
 Xpbase pbase pbase vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xpbase_off pbase pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * base filter
-* The base carries no tuning signal, so its gate line is filtered at about 80 kHz (370 kohm, 5 pF
+* The base carries no tuning signal, so its gate line is filtered at about 40 kHz (740 kohm, 5 pF
 * and the output gate). The bias block's, the diodes' and the base mirrors' noise then stops well
-* below the loop bandwidth.
+* below the loop bandwidth. The base's input drops raise the bias block's share of the base noise,
+* and with half this resistance the jitter estimate rose by about 1 ps.
 Xrf1 pbase rf1 vdd sky130_fd_pr__res_high_po w=0.35 l=100
 Xrf2 rf1 rf2 vdd sky130_fd_pr__res_high_po w=0.35 l=100
 Xrf3 rf2 rf3 vdd sky130_fd_pr__res_high_po w=0.35 l=100
-Xrf4 rf3 pbase_f vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xrf4 rf3 rf4 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xrf5 rf4 rf5 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xrf6 rf5 rf6 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xrf7 rf6 rf7 vdd sky130_fd_pr__res_high_po w=0.35 l=100
+Xrf8 rf7 pbase_f vdd sky130_fd_pr__res_high_po w=0.35 l=100
 Xcf pbase_f vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * filter bypass at power-up
-* The filter's 2 us time constant would still be settling when band search starts 1 us after pd
+* The filter's 4 us time constant would still be settling when band search starts 1 us after pd
 * falls. A switch across it stays on until a 0.4 uA copy of the base current has charged 0.13 pF
 * to the inverter's threshold, about 0.4 us after the base current appears.
 Xtmr tmr pbase vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -213,6 +224,8 @@ cw_sp sp vss 1f
 cw_sn sn vss 1f
 cw_pbase pbase vss 2f
 cw_tmr tmr vss 1f
+cw_dptat dptat vss 1f
+cw_dctat dctat vss 1f
 .ends vco_control
 
 * one starved inverter stage
