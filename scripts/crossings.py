@@ -55,6 +55,9 @@ MENDS = [
     "(failure note: Model bench: ramps stepped one way only at fast and hot, low supply).",
     "The VCO block deck measures from 1 us, after the bias block has started at every corner "
     "(failure note: VCO block deck: measured before the bias had started at slow and cold).",
+    "The oscillator's base current followed 1/R of the bias block's resistors, so its gain fell with low R and C. "
+    "Each pin current now crosses a res_high_po above an lvt diode, so the base holds over the resistor corner, and "
+    "the loop filter's C2 has 18 units (failure note: VCO gain against the resistor corner).",
 ]
 
 CONFIGURATIONS = [ROOT / "signoff" / "spikel.toml", ROOT / "signoff" / "pfd_cp.toml"]
