@@ -460,7 +460,12 @@ The function fails if a ramp makes fewer steps in either direction than predicte
 direction that is not unreachable, or if no ramp makes the largest band step in use at the corner. That is the 17% step
 between bands 6 and 7 wherever band 7 locks inside the window at a legal N somewhere from -40 to 125 C;
 where it does not (the fast corner, whose band 6 already reaches 1 GHz when hot), it is the step into the
-fastest band that does, the largest step the loop can meet there. It prints ``ramp_band_steps`` and
+fastest band that does, the largest step the loop can meet there. Where no start band at any legal N is
+predicted to make that step over -40 to 125 C, the band search can still choose the fastest band, but no
+ramp can step into it: the function prints the step as unreachable, returns
+``ramp_largest_step_unreachable`` as 1, and judges the largest step below it that a ramp can make. Where
+none of the ramps above is predicted to make the judged step, the first ramp at a legal N that is is
+added (``spikel.scenarios.largest_ramp_step``). It prints ``ramp_band_steps`` and
 returns ``ramp_slips`` and ``ramp_lock_drops`` (summed over the ramps) and ``ramp_error_ns`` (the largest
 magnitude of the phase error at the detector). The temperature moves in steps of 0.1 C, because the
 model's cost per cycle halves when it can reuse its curves. The runs share one build, in Verilator by

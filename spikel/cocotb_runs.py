@@ -182,21 +182,31 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
                      cycles: int = RAMP_CYCLES, simulator: str = "verilator") -> dict:
     """Lock from reset at N = 12 and 20 at both temperature ends, and the temperature ramps at N = 12 and
     20 from near each window edge. Prints every run and returns the bench's figures. A direction of
-    band step that no ramp plan can make is printed and recorded in the figures. Raises CocotbRunError,
-    after printing, if a run did not run to its end or a band step it was set up for did not occur."""
+    band step that no ramp plan can make is printed and recorded in the figures, and so is a largest band
+    step in use that no ramp can make, in which case the largest step that a ramp can make is judged in
+    its place. Raises CocotbRunError, after printing, if a run did not run to its end or a band step it
+    was set up for did not occur."""
     from concurrent.futures import ThreadPoolExecutor
 
     from spikel.model import Tuning
-    from spikel.scenarios import covering_plans, largest_step_in_use, nearest_approach
+    from spikel.scenarios import covering_plans, largest_ramp_step, nearest_approach
 
     workdir = Path(workdir)
     window = (parameters["window_low"] + parameters["window_low_offset"],
               parameters["window_high"] + parameters["window_high_offset"])
     tuning = Tuning(parameters)
     plans, unreachable = covering_plans(tuning, window)
-    big = largest_step_in_use(tuning, window)
-    print(f"ramp plan: the largest band step in use at this corner is between bands {big[0]} and {big[1]}",
+    in_use, big, extra = largest_ramp_step(tuning, window, plans)
+    print(f"ramp plan: the largest band step in use at this corner is between bands {in_use[0]} and {in_use[1]}",
           flush=True)
+    if big != in_use:
+        judged = f"the largest that a ramp can make is between bands {big[0]} and {big[1]}" if big else \
+            "no ramp can make any band step"
+        print(f"ramp plan: no start band at a legal N predicts the step between bands {in_use[0]} and {in_use[1]} "
+              f"between -40 and 125 C, so that step is unreachable at this corner and is not judged; {judged}",
+              flush=True)
+    if extra is not None:
+        plans = [*plans, extra]
     for plan in plans:
         expected = ", ".join(f"{a} to {b} near {t:.0f} C" for t, a, b in plan.steps) or "none"
         start, turn = plan.temperatures
@@ -210,8 +220,9 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         locks = [pool.submit(lock_from_reset, parameters_json, workdir / f"lock_n{n}_{temperature:g}C", n,
                              temperature, simulator, shared) for n, temperature in LOCK_RUNS]
-        ramps = [pool.submit(temperature_ramp, parameters_json, workdir / f"ramp_n{plan.n}_{plan.edge}", plan.n,
-                             plan.band, cycles, plan.temperatures, simulator, shared) for plan in plans]
+        ramps = [pool.submit(temperature_ramp, parameters_json, workdir / f"ramp{k}_n{plan.n}_{plan.edge}", plan.n,
+                             plan.band, cycles, plan.temperatures, simulator, shared)
+                 for k, plan in enumerate(plans)]
         lock_results = [job.result() for job in locks]
         ramp_results = [job.result() for job in ramps]
 
@@ -240,7 +251,7 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
         steps += result["steps_up"] + result["steps_down"]
         directions |= {"up"} if result["steps_up"] else set()
         directions |= {"down"} if result["steps_down"] else set()
-        big_step |= any({a, b} == set(big) for _, a, b in result["steps"])
+        big_step |= big is not None and any({a, b} == set(big) for _, a, b in result["steps"])
         print(f"ramp: N = {plan.n} from the {plan.edge} edge: steps up {result['steps_up']} "
               f"(expected {up}), down {result['steps_down']} (expected {down}), "
               f"slips {result['ramp_slips']}, lock drops {result['ramp_lock_drops']}, "
@@ -250,7 +261,7 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     missed = {"up", "down"} - set(unreachable) - directions
     if missed:
         problems.append(f"the ramps made no band step {' or '.join(sorted(missed))}")
-    if not big_step:
+    if big is not None and not big_step:
         problems.append(f"no ramp made the step between bands {big[0]} and {big[1]}")
 
     if problems:
@@ -265,13 +276,17 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
         "ramp_error_ns": max(result["ramp_error_ns"] for result in ramp_results),
         "ramp_up_unreachable": int("up" in unreachable),
         "ramp_down_unreachable": int("down" in unreachable),
+        "ramp_largest_step_unreachable": int(big != in_use),
     }
 
 
 def unreachable_line(direction: str, approach) -> str:
     """The record of a band step direction that no ramp plan can make, with the nearest lock voltage."""
+    from spikel.scenarios import START_MARGIN
+
     edge = "upper" if direction == "up" else "lower"
     return (f"ramp plan: no start band at a legal N predicts a band step {direction} between -40 and 125 C, "
-            f"so that direction is unreachable at this corner and is not judged; nearest is N = {approach.n}, "
+            f"so that direction is unreachable at this corner and is not judged; nearest from a start at least "
+            f"{START_MARGIN * 1e3:.0f} mV inside the window is N = {approach.n}, "
             f"band {approach.band}, locked at {approach.control:.4f} V at {approach.temperature:.0f} C against "
             f"the window's {edge} edge at {approach.edge:.4f} V")

@@ -353,8 +353,9 @@ class Approach:
 
 def nearest_approach(tuning, window, upward: bool, moduli=MODULI, low: float = -40.0,
                      high: float = 125.0) -> Approach:
-    """Over every start band of a ramp plan, the lock voltage that comes nearest the window's upper
-    edge (or lower edge), for the record of a direction that no plan steps."""
+    """Over every start band of a ramp plan, one locked at least START_MARGIN inside the window at a
+    temperature end, the lock voltage that comes nearest the window's upper edge (or lower edge), for
+    the record of a direction that no plan steps."""
     edge = window[1] if upward else window[0]
     temperatures = _grid(low, high)
     best = None
@@ -362,7 +363,8 @@ def nearest_approach(tuning, window, upward: bool, moduli=MODULI, low: float = -
         target = n * REF_HZ
         for band in BANDS:
             starts = [tuning.voltage_for(target, band, end) for end in (low, high)]
-            if not any(control is not None and window[0] <= control <= window[1] for control in starts):
+            if not any(control is not None and window[0] + START_MARGIN <= control <= window[1] - START_MARGIN
+                       for control in starts):
                 continue
             for temperature in temperatures:
                 control = tuning.voltage_for(target, band, temperature)
@@ -374,6 +376,50 @@ def nearest_approach(tuning, window, upward: bool, moduli=MODULI, low: float = -
     if best is None:
         raise ScenarioError(f"no band locks inside the window at a legal N at {low} or {high} C")
     return best[1]
+
+
+def plan_for_step(tuning, window, step, moduli=MODULI, low: float = -40.0, high: float = 125.0) -> RampPlan | None:
+    """The first ramp at a legal N whose predicted band steps include the step between the two bands of
+    `step`, either way: from a start band locked at least START_MARGIN inside the window at one
+    temperature end, to the other end and back. None where no start band at any N predicts it."""
+    pair = set(step)
+    for n in moduli:
+        target = n * REF_HZ
+        for start, turn in ((low, high), (high, low)):
+            temperatures = triangle_temperatures(start, turn)
+            for band in BANDS:
+                control = tuning.voltage_for(target, band, start)
+                if control is None or not window[0] + START_MARGIN <= control <= window[1] - START_MARGIN:
+                    continue
+                try:
+                    steps = predict_steps(tuning, n, band, window, temperatures)
+                except ScenarioError:
+                    continue
+                if any({before, after} == pair for _, before, after in steps):
+                    edge = "upper" if window[1] - control < control - window[0] else "lower"
+                    return RampPlan(n, edge, band, control, steps, (start, turn))
+    return None
+
+
+def largest_ramp_step(tuning, window, plans, moduli=MODULI):
+    """The largest band step in use, and the largest step that a ramp can make, with a plan to add for it
+    where none of `plans` predicts it. Returns (in_use, step, extra): `step` is `in_use` where a ramp
+    at a legal N can make it, otherwise the largest step below it that one can, or None where no ramp
+    makes any step; `extra` is None where one of `plans` already predicts `step`.
+
+    A tracking step into the fastest band in use needs the next slower band's lock voltage to cross the
+    window's upper edge between -40 and 125 C (or that band's to cross the lower edge). Where the drift
+    over that range is smaller than the band's span in the window, the band search can choose the fastest
+    band, but no ramp steps into it."""
+    in_use = largest_step_in_use(tuning, window, moduli)
+    for top in range(in_use[1], 0, -1):
+        step = (top - 1, top)
+        if any({before, after} == set(step) for plan in plans for _, before, after in plan.steps):
+            return in_use, step, None
+        extra = plan_for_step(tuning, window, step, moduli)
+        if extra is not None:
+            return in_use, step, extra
+    return in_use, None, None
 
 
 def _steps_one_way(plan: RampPlan, upward: bool) -> bool:

@@ -128,7 +128,7 @@ def stand_in_runs(monkeypatch, plans, unreachable, made):
     results = iter(made)
     monkeypatch.setattr(cocotb_runs, "temperature_ramp", lambda *args: ramp_result(next(results)))
     monkeypatch.setattr(scenarios, "covering_plans", lambda tuning, window: (plans, unreachable))
-    monkeypatch.setattr(scenarios, "largest_step_in_use", lambda tuning, window: (6, 7))
+    monkeypatch.setattr(scenarios, "largest_step_in_use", lambda tuning, window, *args: (6, 7))
 
 
 def test_model_runs_record_an_unreachable_direction(monkeypatch, tmp_path, capsys):
@@ -156,3 +156,48 @@ def test_model_runs_fail_on_a_reachable_step_missed(monkeypatch, tmp_path, capsy
     with pytest.raises(cocotb_runs.CocotbRunError, match="missed the steps"):
         cocotb_runs.model_bench_runs(nominal.parameters(), tmp_path / "parameters.json", tmp_path, workers=1)
     assert "ramp N = 12 from the upper edge missed the steps" in capsys.readouterr().out
+
+
+def test_model_runs_judge_the_largest_step_a_ramp_can_make(monkeypatch, tmp_path, capsys):
+    from cases import nominal
+    from spikel import scenarios
+    from spikel.scenarios import RampPlan
+
+    up, down = [(30.0, 5, 6)], [(40.0, 6, 5)]
+    plans = [RampPlan(20, "upper", 5, 1.1, up), RampPlan(20, "lower", 6, 0.58, down, (125.0, -40.0))]
+    stand_in_runs(monkeypatch, plans, [], [up, down])
+    monkeypatch.setattr(scenarios, "plan_for_step", lambda tuning, window, step, *args: None)
+    figures = cocotb_runs.model_bench_runs(nominal.parameters(), tmp_path / "parameters.json", tmp_path, workers=1)
+    out = capsys.readouterr().out
+    assert "predicts the step between bands 6 and 7 between -40 and 125 C, so that step is unreachable" in out
+    assert "the largest that a ramp can make is between bands 5 and 6" in out
+    assert figures["ramp_largest_step_unreachable"] == 1 and figures["ramp_band_steps"] == 2
+
+    # the step judged in its place must still be made
+    stand_in_runs(monkeypatch, plans, ["up"], [[], down])
+    monkeypatch.setattr(scenarios, "plan_for_step", lambda tuning, window, step, *args: None)
+    with pytest.raises(cocotb_runs.CocotbRunError, match="missed the steps"):
+        cocotb_runs.model_bench_runs(nominal.parameters(), tmp_path / "parameters.json", tmp_path, workers=1)
+
+
+def test_model_runs_add_the_plan_for_the_largest_step(monkeypatch, tmp_path, capsys):
+    from cases import nominal
+    from spikel import scenarios
+    from spikel.scenarios import RampPlan
+
+    up, down, big = [(30.0, 5, 6)], [(40.0, 6, 5)], [(25.0, 6, 7)]
+    plans = [RampPlan(20, "upper", 5, 1.1, up), RampPlan(20, "lower", 6, 0.58, down, (125.0, -40.0))]
+    extra = RampPlan(18, "upper", 6, 1.15, big)
+    stand_in_runs(monkeypatch, plans, [], [up, down, big])
+    monkeypatch.setattr(scenarios, "plan_for_step",
+                        lambda tuning, window, step, *args: extra if set(step) == {6, 7} else None)
+    figures = cocotb_runs.model_bench_runs(nominal.parameters(), tmp_path / "parameters.json", tmp_path, workers=1)
+    assert "ramp plan: N = 18, upper edge: band 6" in capsys.readouterr().out
+    assert figures["ramp_largest_step_unreachable"] == 0 and figures["ramp_band_steps"] == 3
+
+    # the added ramp that does not make its step fails
+    stand_in_runs(monkeypatch, plans, [], [up, down, []])
+    monkeypatch.setattr(scenarios, "plan_for_step",
+                        lambda tuning, window, step, *args: extra if set(step) == {6, 7} else None)
+    with pytest.raises(cocotb_runs.CocotbRunError, match="no ramp made the step between bands 6 and 7"):
+        cocotb_runs.model_bench_runs(nominal.parameters(), tmp_path / "parameters.json", tmp_path, workers=1)

@@ -145,6 +145,48 @@ def test_largest_step_in_use_is_into_the_fastest_band_that_locks_in_the_window()
         scenarios.largest_step_in_use(LinearTuning(base=5e9), WINDOW)
 
 
+def test_plan_for_step_finds_a_ramp_that_makes_the_step():
+    # base 400 MHz, slower when hot: band 6 starts cold near the upper edge at N = 18 and steps up
+    plan = scenarios.plan_for_step(LinearTuning(base=400e6), WINDOW, (6, 7))
+    assert (plan.n, plan.band, plan.edge, plan.temperatures) == (18, 6, "upper", (-40.0, 125.0))
+    assert (6, 7) in [(a, b) for _, a, b in plan.steps]
+    assert WINDOW[0] + scenarios.START_MARGIN <= plan.control <= WINDOW[1] - scenarios.START_MARGIN
+    # faster when hot: the same step needs the hot start
+    plan = scenarios.plan_for_step(LinearTuning(base=400e6, drift=0.0005), WINDOW, (6, 7))
+    assert (plan.n, plan.band, plan.temperatures) == (18, 6, (125.0, -40.0))
+    # the step's bands in either order
+    assert scenarios.plan_for_step(LinearTuning(base=400e6), WINDOW, (7, 6)) is not None
+
+
+def test_plan_for_step_none_without_drift():
+    assert scenarios.plan_for_step(LinearTuning(drift=0), WINDOW, (6, 7)) is None
+
+
+def test_largest_ramp_step_comes_down_to_a_step_a_ramp_can_make():
+    # base 500 MHz: band 7 locks inside the window, but band 6 never crosses an edge between -40 and 125 C
+    tuning = LinearTuning()
+    plans, _ = scenarios.covering_plans(tuning, WINDOW)
+    in_use, step, extra = scenarios.largest_ramp_step(tuning, WINDOW, plans)
+    assert (in_use, step, extra) == ((6, 7), (5, 6), None)
+    # without the plans, the search supplies one that makes the step
+    in_use, step, extra = scenarios.largest_ramp_step(tuning, WINDOW, [])
+    assert step == (5, 6) and {5, 6} in [{a, b} for _, a, b in extra.steps]
+
+
+def test_largest_ramp_step_adds_a_plan_for_the_step_in_use():
+    tuning = LinearTuning(base=400e6)
+    plans, _ = scenarios.covering_plans(tuning, WINDOW)
+    assert all({6, 7} not in [{a, b} for _, a, b in plan.steps] for plan in plans)
+    in_use, step, extra = scenarios.largest_ramp_step(tuning, WINDOW, plans)
+    assert in_use == step == (6, 7)
+    assert {6, 7} in [{a, b} for _, a, b in extra.steps]
+
+
+def test_largest_ramp_step_none_without_drift():
+    in_use, step, extra = scenarios.largest_ramp_step(LinearTuning(drift=0), WINDOW, [])
+    assert (in_use, step, extra) == ((6, 7), None, None)
+
+
 def test_shifted_tuning_scales_frequency_and_inverts():
     tuning = LinearTuning()
     shifted = scenarios.ShiftedTuning(tuning, 0.98)
@@ -275,7 +317,9 @@ def test_no_upward_step_without_drift_is_unreachable():
 def test_nearest_approach_to_each_edge(upward):
     tuning = LinearTuning(drift=0)
     controls = [(tuning.voltage_for(n * 50e6, band, 25.0), n, band) for n in scenarios.MODULI for band in range(8)]
-    controls = [entry for entry in controls if entry[0] is not None and WINDOW[0] <= entry[0] <= WINDOW[1]]
+    margin = scenarios.START_MARGIN
+    controls = [entry for entry in controls
+                if entry[0] is not None and WINDOW[0] + margin <= entry[0] <= WINDOW[1] - margin]
     control, n, band = max(controls) if upward else min(controls)
     approach = scenarios.nearest_approach(tuning, WINDOW, upward)
     assert (approach.n, approach.band) == (n, band)
@@ -288,6 +332,18 @@ def test_nearest_approach_follows_the_drift():
     tuning = LinearTuning(drift=0.0002)
     assert scenarios.nearest_approach(tuning, WINDOW, True).temperature == pytest.approx(-40.0)
     assert scenarios.nearest_approach(tuning, WINDOW, False).temperature == pytest.approx(125.0)
+
+
+def test_nearest_approach_leaves_out_a_start_inside_the_margin():
+    # without drift, band 4 at N = 16 locks 2 mV inside the lower edge at every temperature, too near it
+    # for a ramp's start; band 3 is the nearest start
+    target = 16 * 50e6
+    base = target / (1 + 0.4 * (WINDOW[0] + 0.002 - 0.85)) / 1.12**4
+    tuning = LinearTuning(drift=0, base=base)
+    assert tuning.voltage_for(target, 4, 125.0) == pytest.approx(WINDOW[0] + 0.002)
+    approach = scenarios.nearest_approach(tuning, WINDOW, False, moduli=(16,))
+    assert approach.band == 3
+    assert approach.control == pytest.approx(tuning.voltage_for(target, 3, 25.0))
 
 
 def test_nearest_approach_needs_a_band_in_the_window():
