@@ -13,8 +13,8 @@ runs had locked in 6.66 us at most, but the rows `ramp_slips`, `ramp_lock`, `ram
 ## Cause
 
 The bench asked for the step into the fastest band that locks inside the window at a legal N
-somewhere from -40 to 125 C. At this corner that is band 7 at N = 20 above about 50 C (0.475 to 0.518
-V, just inside the window's lower edge at 0.524 V only near 100 C). The band search can choose it, but
+somewhere from -40 to 125 C. At this corner that is band 7 at N = 20 between about 76 and 86 C, where
+it locks at most 1.2 mV inside the window's lower edge at 0.524 V. The band search can choose it, but
 no ramp can step into it: band 6 at N = 20 locks at 0.758 to 0.872 V over the whole range, far from
 the window's upper edge at 1.257 V, so the tracker never leaves it. Those figures are the fitted
 model's voltages of that run. The step between bands 6 and 7 is met in use at the corners where band
