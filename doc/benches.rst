@@ -346,7 +346,9 @@ Built
    ramp should make are predicted from the fitted curves first, and the bench fails if a ramp made fewer
    steps in either direction than predicted, or if none made the largest band step in use at the corner
    (the 17% step between bands 6 and 7 where band 7 locks inside the window at a legal N; see the
-   document Control logic). The bench prints whether the model's filter step ran compiled (``make
+   document Control logic). Where no start band at a legal N is predicted to make that step, it is
+   printed as unreachable (``ramp_largest_step_unreachable`` 1) and the largest step that a ramp can
+   make is judged in its place, with a ramp added for it where the others do not predict it. The bench prints whether the model's filter step ran compiled (``make
    kernel``) or in Python. Both give the same model outputs, bit for bit.
 
    *Ramp plans.* Every ramp starts from the band override. The logic locks at the plan's band at the
@@ -364,21 +366,25 @@ Built
    An unreachable direction is recorded, not judged, and the bench still prints every ramp and lock
    figure. A direction that a plan predicts must be stepped.
 
-   These are the directions recorded as unreachable, from ``signoff sim signoff/spikel.toml model
-   --corner NAME`` on 2026-12-22 (model, schematic blocks with the extracted ``pfd_cp``).
+   These are the directions and steps recorded as unreachable, from ``signoff sim signoff/spikel.toml
+   model --corner NAME`` on 2026-12-22 (model, schematic blocks with the extracted ``pfd_cp``), with the
+   oscillator's base current that holds over the resistor corner.
 
-   ==================== ============== ===============================================================
-   Corner               Unreachable    Nearest approach
-   ==================== ============== ===============================================================
-   tt_1v80_25C          none
-   ff_1v89_m40C_rhigh   up             N = 20, band 6 at 1.2497 V at 125 C, against the window's upper
-                                       edge at 1.2567 V
-   ==================== ============== ===============================================================
+   ==================== ======================== ===================================================
+   Corner               Unreachable              Nearest approach, or the step judged instead
+   ==================== ======================== ===================================================
+   ff_1v89_m40C_rhigh   down                     N = 18, band 6 at 0.5488 V at -40 C, against the
+                                                 window's lower edge at 0.5236 V
+   ff_1v89_m40C_rhigh   the step between bands   the step between bands 5 and 6, made at N = 20
+                        6 and 7
+   ==================== ======================== ===================================================
 
-   At ``ff_1v89_m40C_rhigh`` bands 6 and 7 reach N x 50 MHz at N = 18 and 20, and band 6, the slower,
-   starts cold at 0.953 V and 1.126 V. Heating raises its lock voltage by 0.10 and 0.12 V, which is not
-   enough to leave the window. At N = 12 to 16 the bands that start nearest the upper edge (bands 3 to
-   5) come no nearer to it than 47 mV over the range.
+   The other four corners had none. At ``ff_1v89_m40C_rhigh`` band 7 locks inside the window only at
+   N = 20 between about 76 and 86 C, at most 1.2 mV inside its lower edge, while band 6 at N = 20 stays
+   at 0.758 to 0.873 V over the whole range, so no ramp leaves band 6 for band 7. Band 4 at N = 12
+   locks 3.4 mV inside the lower edge at -40 C and crosses it on heating near 80 C, but a start that
+   near an edge is not taken (see the failure note on the step into band 7 with high R and C at the
+   fast corner).
 
 ``gain`` (``scripts/characterise.py gain``, ``make gain``)
    The loop's bandwidth and phase margin at one corner, from the model fitted to its own block runs.

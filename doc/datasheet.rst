@@ -169,11 +169,15 @@ comparator and the detector's flip-flops are clocked by ``ref`` in power-down to
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the corners tt_1v80_25C, ss_1v71_125C (high R and C) and ff_1v89_m40C (low R
-and C), and name the corner that gives them. Typ is the typical corner, with both temperature ends where
-the bench runs them. "CI" is the clean clone's CI run of 2026-12-22, "characteristics" the run of
-``make characteristics`` of 2026-12-22 (the document Electrical characteristics), and "band-step runs"
-``make band-step`` at each corner on 2026-12-21 and 2026-12-22. "Schematic" figures are ngspice runs of the
+Min and max are taken over the corners that the row's run covers, and name the corner that gives them.
+"CI" is the clean clone's CI run of 2026-12-22 at five corners: tt_1v80_25C, ss_1v71_125C (high R and
+C), ff_1v89_m40C (low R and C), ss_1v71_125C_rlow and ff_1v89_m40C_rhigh (the passives against the
+process), with the loop bench at the first three alone and the pump's mismatch samples at the three
+process corners. Typ is the typical corner, with both temperature ends where the bench runs them.
+"characteristics" is the run of ``make characteristics`` of 2026-12-22 at the first three corners (the
+document Electrical characteristics), made before the oscillator's base current was mended to hold
+over the resistor corner and not run since, and "band-step runs" ``make band-step`` at tt_1v80_25C and
+ff_1v89_m40C after that mend, on 2026-12-22. "Schematic" figures are ngspice runs of the
 blocks' schematics with junction areas and estimated wire loads, "extracted pump" has ``pfd_cp`` from its
 layout, and "model" is the loop model fitted to those block runs at the corner. Jitter and phase noise
 are estimates from simulated sensitivities and device noise, not measurements. The limits are the
@@ -225,65 +229,65 @@ specification's.
      - specification
    * - Band 0 at the window's lower edge
      - both temperature ends
-     - 317.2 (ss)
-     - 407.4, 414.8
-     - 522.3 (ff)
+     - 303.6 (ss)
+     - 406.3, 424.8
+     - 522.6 (ff)
      - MHz
      - at most 600
      - schematic, oscillator bench, CI
    * - Band 7 at the window's upper edge
      - both temperature ends
-     - 1062.9 (ss)
-     - 1217.4, 1502.4
-     - 1694.7 (ff)
+     - 1066.8 (ss)
+     - 1229.4, 1500.5
+     - 1701.8 (ff)
      - MHz
      - at least 1000
      - schematic, oscillator bench, CI
    * - Band overlap
      - least of adjacent bands
-     - 31.4 (ss)
-     - 51.2
+     - 34.3 (ss)
+     - 51.4
      - 71.9 (ff)
      - %
      - at least 10
      - schematic, oscillator bench, CI
    * - Oscillator gain Kv
      - where the loop can sit
-     - 208 (ss)
-     - 226 to 422
-     - 495 (ff)
+     - 183 (ss_rlow)
+     - 222 to 423
+     - 493 (ff)
      - MHz/V
      -
      - schematic, oscillator bench, CI
    * - Band step, 10% to 90%
      - band 4 to 5, tracking mode
-     - 2.02 (ff)
+     - 2.05 (ff)
      - 3.12
-     - 5.28 (ss)
+     - not run (ss)
      - µs
      -
      - schematic, band-step runs
    * - Loop bandwidth
      - every N, window edges and centre, -40 to 125 °C
-     - 1.11 (ss)
-     - 1.27 to 2.99
-     - 3.94 (ff)
+     - 1.03 (ss)
+     - 1.16 to 2.87
+     - 3.91 (ff)
      - MHz
      - 1 to 4
-     - model, model bench, CI
+     - model, gain bench, CI
    * - Phase margin
      - as the bandwidth
-     - 53.6 (ff)
-     - 56.0
-     - 57.0 (ss)
+     - 54.1 (ss_rlow)
+     - 60.9
+     - 63.6 (ff_rhigh)
      - deg
      - at least 50
-     - model, model bench, CI
+     - model, gain bench, CI
    * - Lock time from reset
      - band search included, N = 12 and 20, -40 and 125 °C
-     - 6.56 (ff)
-     - 6.60
-     - 6.84 (ss)
+     - 6.54 (ss_rlow)
+     - 6.62
+     - 6.66 (ss)
      - µs
      - at most 15
      - model and RTL, model bench, CI
@@ -305,9 +309,9 @@ specification's.
      - extracted pump, characteristics
    * - Peak phase error, 5 ms ramp
      - -40 to 125 °C and back, band steps included
-     - 1.63 (ff)
-     - 1.75
-     - 1.93 (ss)
+     - 1.37 (ff_rhigh)
+     - 2.09
+     - 2.67 (ss)
      - ns
      - at most 15
      - model and RTL, model bench, CI
@@ -321,49 +325,49 @@ specification's.
      - model and RTL, model bench, CI
    * - Reference spur
      - 1 GHz, locked
-     - -55.7 (ss)
-     - -48.8
-     - -48.8
+     - -58.4 (ss)
+     - -49.1
+     - -49.1
      - dBc
      - at most -32
      - extracted pump, loop bench transistor runs, CI
    * - Static phase offset
-     - nominal
-     - 21.03
-     - 21.03
-     - 22.84 (ss)
+     - nominal, -40 and 125 °C
+     - 7.11 (ss_rlow)
+     - 16.75, 29.78
+     - 41.43 (ss, -40 °C)
      - ps
      - at most 120
      - extracted pump, pump bench, CI
    * - Static phase offset
-     - worst of 20 mismatch samples
-     - 51.92 (ff)
-     - 80.22
-     - 127.2 (ss)
+     - worst of 20 mismatch samples, -40 and 125 °C
+     - 51.76 (ff)
+     - 93.47, 74.99
+     - 172.2 (ss, -40 °C)
      - ps
      - at most 120 (not met)
      - extracted pump, pump bench, CI
    * - Settled phase error
      - 1 ns step, last 40 cycles
-     - 7.5 (ff)
-     - 8.9
-     - 23.9 (ss)
+     - 4.7 (ff)
+     - 6.8
+     - 23.5 (ss)
      - ps
      - at most 200
      - extracted pump, loop bench settling run, CI
    * - Random jitter
      - 10 kHz to 25 MHz, 1 GHz
-     - 8.40 (ff)
-     - 9.71
-     - 9.71
+     - 8.76 (ff)
+     - 9.98
+     - 11.29 (ff_rhigh)
      - ps rms
      - at most 12
      - estimate, model bench, CI
    * - Phase noise
      - 1 MHz offset, 1 GHz
-     - -94.9 (ff)
-     - -93.2
-     - -91.2 (ss)
+     - -93.9 (ff)
+     - -92.7
+     - -91.3 (ss)
      - dBc/Hz
      -
      - estimate, model bench, CI
@@ -461,7 +465,9 @@ Plots
 
    Tuning curves of every band at ss_1v71_125C, at tt_1v80_25C's process and supply at -40 and 125 °C,
    and at ff_1v89_m40C, with 600 to 1000 MHz shaded (oscillator bench, schematic, clean-clone CI run of
-   2026-12-21, ``make plots``).
+   2026-12-21, ``make plots``). That run was made before the oscillator's base current was mended to
+   hold over the resistor corner, which moved the ends of the bands by up to 25 MHz at these corners
+   (band 7 at 1.30 V at ss_1v71_125C and -40 °C, from 1343.9 to 1318.8 MHz, oscillator bench in CI).
 
 .. figure:: plots/lock_from_reset.png
 
@@ -493,39 +499,37 @@ Rows not met
 
 One row of the specification is not met, and it stands in ``signoff/pending``:
 
-* Static phase error over the pump bench's mismatch samples (``phase_offset_mismatch``): the worst of
-  20 fixed-seed samples is 127.2 ps at ss_1v71_125C (sample 8), against 120 ps. The worst samples are
-  80.22 ps at tt_1v80_25C and 51.92 ps at ff_1v89_m40C (extracted pump, CI). The mismatch of the kit
+* Static phase error over the pump bench's mismatch samples (``phase_offset_mismatch``), now held at
+  -40 and 125 °C: at ss_1v71_125C, 2 of 20 fixed-seed samples exceed 120 ps at -40 °C (172.2 ps,
+  sample 8, and 120.7 ps, sample 3) and 1 of 20 at 125 °C (126.7 ps, sample 8). The worst samples are
+  93.47 and 74.99 ps at tt_1v80_25C and 51.76 and 60.54 ps at ff_1v89_m40C (extracted pump, CI). The mismatch of the kit
   flip-flops' clock-to-output delays sets most of the spread of the UP and DN pulse widths. Three
   attempts are recorded in the failure note on the offset spread of the extracted block.
 
 Two stretch rows are missed. They gate nothing:
 
-* Random jitter at most 9 ps: 9.71 ps at tt_1v80_25C and 9.60 ps at ss_1v71_125C (estimate, CI).
-* The model's spur within 3 dB of the transistor loop's: 27.3 to 59.1 dB apart, because the ten-cycle
-  transistor runs still carry the pump's bias settling.
+* Random jitter at most 9 ps: 9.98 ps at tt_1v80_25C, 9.84 ps at ss_1v71_125C and 11.29 ps at
+  ff_1v89_m40C_rhigh (estimate, CI).
+* The model's spur within 3 dB of the transistor loop's: 24.7 to 57.5 dB apart (CI), because the
+  ten-cycle transistor runs still carry the pump's bias settling.
 
-At the crossings outside CI's corners (the document Crossing corners, runs of 2026-12-21), every block
-works, but the loop rows are missed where the passives sit against the process. The least bandwidth is
-0.937 MHz with 43.0 deg of margin at ss_1v71_125C with low R and C, and the greatest bandwidth is 4.10 MHz
-at ff_1v89_m40C with high R and C (model). The pump current times the filter's resistor holds with
-the passives, but the oscillator's gain moves with the resistor corner and the filter's zero with the
-passives, so holding these rows there needs the oscillator's gain held against the resistor corner or
-the filter re-sized for passives that move on their own (failure note on the bandwidth and margin with
-the passives against the process). Those crossing runs were
-made before the prescaler and counter got their power-down holds.
+The passives corners are now in CI, and every row above that CI runs is met there. At the crossings
+outside CI's corners (the document Crossing corners, runs of 2026-12-22 with the oscillator's base
+current that holds over the resistor corner), every block works and every row that those runs judge is
+met, stretch rows aside.
 
 Release status
 --------------
 
 ``signoff run --release`` was run once on each configuration on 2026-12-22, in a clean clone after its
-CI run:
+CI run, at three corners, before the passives corners and the base-current mend. It has not been run on
+the present design. Then:
 
 * ``signoff/pfd_cp.toml`` ended SIGNOFF PASS. DRC, LVS, extraction, the pump offset on the extraction
   at the three corners and the planted layout fault all passed.
 * ``signoff/spikel.toml`` ended SIGNOFF FAIL, because a release admits no open row and
-  ``phase_offset_mismatch`` is still open (127.2 ps against 120 ps, as above). Every other row of the
-  specification and the project, and the three planted faults, passed.
+  ``phase_offset_mismatch`` was open (127.2 ps against 120 ps). That row is still open, so a release
+  run would fail on it again.
 
 The clone sat outside the project's shared folder, so both runs reported the lock check as not
 applicable. ``signoff lock`` in the project's own tree found the copies of the locked limits equal to

@@ -274,7 +274,7 @@ The specification's figures from the clean clone's CI run of 2026-12-22 and the 
 2026-12-21 were read against the plan, together with the netlists and the benches. The locked limits
 gained the two passives corners (``ss_1v71_125C_rlow`` and ``ff_1v89_m40C_rhigh``), both temperature
 ends on the offset rows, the bench ``gain`` for the bandwidth and margin rows, and the drawn
-oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner CI run will give.
+oscillator's own limits. The figures below are from the clean clone's CI run of 2026-12-22 at five corners unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +296,8 @@ oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner
      - CPU per bench and corner in CI; no store in the tree
      - the store and its tests are gone from the tree, and every bench, configuration, planted fault
        and make target simulates what it reports (the document Benches, under "Runs of each bench's
-       own"). CPU of each bench at five corners without the store: CI run of PENDING-RUN, PENDING-RUN
-       CPU minutes in all
+       own"). CPU of each bench at five corners without the store: the clean clone's CI run of 2026-12-22 at five corners, 241.6
+       CPU minutes in all (the README's CPU table)
    * - 20
      - ``ss_1v71_125C`` at 125 C: band 7 at the window's upper edge gives 1062.9 MHz on a schematic with
        2 fF of wire on each ring node against a stage load of about 40 fF. An extracted ring at 0.8 of
@@ -321,9 +321,10 @@ oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner
      - Kv is made independent of the resistor corner once its cause is traced. C2 grows so that the
        crossover is at least 1.65 times the highest zero. Both passives corners are added to CI.
      - ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` at five corners (bench ``gain``)
-     - to be covered by the bench ``gain`` at the five corners of the CI run of PENDING-RUN: least
-       bandwidth PENDING-RUN MHz, greatest bandwidth PENDING-RUN MHz and least margin PENDING-RUN deg
-       over the corners. The loop bandwidth and margin of the model are held against the package
+     - covered by the bench ``gain`` at the five corners of the clean clone's CI run of 2026-12-22 at five corners: least
+       bandwidth 1.034 MHz (ss_1v71_125C), greatest bandwidth 3.909 MHz (ff_1v89_m40C) and least
+       margin 54.12 deg (ss_1v71_125C_rlow) over the corners, all met. The cause is in the failure note
+       on the VCO gain against the resistor corner. The loop bandwidth and margin of the model are held against the package
        ``fracpll`` at three operating points in ``make test``
    * - 22
      - Static phase error over mismatch is 127.2 ps in 1 of 20 samples at ``ss_1v71_125C`` against
@@ -334,8 +335,10 @@ oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner
      - The UP and DN timing path is drawn from the project's own transistors at about four times the
        device area, as a mirrored pair. Both offset rows hold at -40 and 125 C.
      - ``phase_offset_mismatch`` and ``phase_offset`` at both temperature ends
-     - open: the detector's timing path is still built from the kit's flip-flops. It waits for the
-       drawn detector timing path
+     - open: the detector's timing path is still built from the kit's flip-flops. At both temperature
+       ends the row misses at ``ss_1v71_125C``: 172.2 ps at -40 C (2 of 20 samples over 120 ps) and
+       126.7 ps at 125 C (1 of 20), in the clean clone's CI run of 2026-12-22 at five corners. It waits
+       for the drawn detector timing path
    * - 23
      - The ten-cycle transistor runs switch the pump code on at their start, and its bias takes about
        150 ns of the eight measured cycles to settle. ``vco_mhz`` reads 1000.92 MHz at tt (0.08 MHz
@@ -355,8 +358,8 @@ oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner
      - a fresh clone with an empty HOME, recorded at the landing
      - ``make loop``, and every other make target whose bench simulates the pump, runs ``make
        extract`` first, which draws ``pfd_cp`` and extracts it. A fresh clone with an empty HOME ran
-       ``make loop`` and then ``make test`` on PENDING-RUN: PENDING-RUN and PENDING-RUN CPU minutes,
-       PENDING-RUN and PENDING-RUN minutes of wall time
+       ``make loop`` and then ``make test`` on 2026-12-22, on the design of the CI run above: both
+       exited 0, in 9.4 and 0.5 CPU minutes and 9.1 and 0.3 minutes of wall time
    * - 25
      - The planted fault ``circuit_model`` reruns the whole model bench (8 to 9 CPU minutes) at every
        corner, 40 to 45 CPU minutes at five corners.
@@ -364,9 +367,9 @@ oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner
      - The bandwidth and margin rows come from a short bench ``gain`` with its own block runs, and the
        fault aims at it.
      - CPU per bench in CI; ``circuit_model`` caught by ``phase_margin``
-     - to be covered by the CI run of PENDING-RUN: ``circuit_model`` reruns the bench ``gain`` alone
-       and is caught by ``phase_margin`` (least margin PENDING-RUN deg), in PENDING-RUN CPU minutes at
-       five corners
+     - covered by the clean clone's CI run of 2026-12-22 at five corners: ``circuit_model`` reruns the bench ``gain`` alone
+       and is caught by ``phase_margin`` (least margin 27.0 to 37.0 deg), in 17.3 CPU minutes at five
+       corners
    * - 26
      - Five corners on the benches of 2026-12-22, without the store and with the new duties, add up to
        about 285 CPU minutes, about 145 minutes on a 2-core machine against CI's 120.
@@ -375,8 +378,9 @@ oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner
        cut to 6 CPU minutes a corner, ``gain`` fits only the bands that the model uses, and
        ``signoff/vco.toml`` runs only its row's points. The budgets add up to about 210 CPU minutes.
      - CPU table in the README
-     - to be covered by the README's CPU table from the CI run of PENDING-RUN: PENDING-RUN CPU minutes
-       and PENDING-RUN minutes of wall time in all, against the budget of about 210
+     - open: the README's CPU table from the clean clone's CI run of 2026-12-22 at five corners gives 241.6 CPU minutes
+       and 35.6 minutes of wall time in all, against the budget of about 210. The oscillator, gain,
+       pump and loop benches are over their budgets (failure note on CI's CPU at five corners)
    * - 27
      - The model bench exits with an error at ``ff_1v89_m40C_rhigh``. No ramp plan at a legal N
        predicts an upward band step there, so the check that the ramps step both ways fails, and
@@ -387,10 +391,11 @@ oscillator's own limits. PENDING-RUN marks a figure or date that the five-corner
        target, cold and near the window's upper edge. Where none can, the direction is recorded as
        unreachable, and the bench never exits for it.
      - ``ramp_*`` and ``lock_time`` at ``ff_1v89_m40C_rhigh``
-     - to be covered by the model bench at ``ff_1v89_m40C_rhigh`` in the CI run of PENDING-RUN:
-       PENDING-RUN slips, PENDING-RUN lock drops, a peak error of PENDING-RUN ns and a lock time of
-       PENDING-RUN us, with the steps made in each direction or the direction recorded as unreachable
-       (PENDING-RUN)
+     - covered by the model bench at ``ff_1v89_m40C_rhigh`` in the clean clone's CI run of 2026-12-22 at five corners:
+       0 slips, 0 lock drops, a peak error of 1.37 ns and a lock time of 6.66 us, with one step up
+       (band 5 to 6 at N = 20); the downward direction and the step into band 7 are recorded as
+       unreachable (the document Benches, and the failure note on the step into band 7 with high R and
+       C at the fast corner)
    * - 28
      - A whole count of output cycles over eight reference cycles resolves 6.25 MHz against a 2 MHz
        row. With the lead-in's drift of 0.03% to 0.13%, an output edge near a window end reads

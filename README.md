@@ -42,57 +42,64 @@ are listed with their reasons in `signoff/pending`.
 
 ### Oscillator (oscillator bench)
 
-From the clean clone's CI run of 2026-12-22 (`.ci/run`, schematic). "In window" is band 0 at the drift
-window's lower edge and band 7 at its upper edge. Kv and Kv/f are over the points where the loop can
-sit (600 to 1000 MHz, inside the window). Creep is the free-running frequency change from 30 ns to 1 us
-at the window's centre, bands 7 and 0.
+From the clean clone's CI run of 2026-12-22 at five corners (`.ci/run`, schematic), with the base current that holds over the resistor corner. "In
+window" is band 0 at the drift window's lower edge and band 7 at its upper edge. Kv and Kv/f are over
+the points where the loop can sit (600 to 1000 MHz, inside the window). Creep is the free-running
+frequency change from 30 ns to 1 us at the window's centre, bands 7 and 0.
 
 | Corner | Temp (°C) | Band 0 at 0.40 V (MHz) | Band 7 at 1.30 V (MHz) | Band 0 in window (MHz) | Band 7 in window (MHz) | Least overlap (%) | Creep (%) | Kv (MHz/V) | Kv/f (per V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_25C | -40 | 390.5 | 1548.7 | 407.4 | 1502.4 | 51.2 | 0.011 | 251 to 422 | 0.386 to 0.476 |
-| tt_1v80_25C | 125 | 400.2 | 1248.5 | 414.8 | 1217.4 | 64.4 | 0.013 | 226 to 365 | 0.307 to 0.444 |
-| ss_1v71_125C | -40 | 309.3 | 1343.9 | 317.2 | 1295.6 | 31.4 | 0.003 | 208 to 357 | 0.321 to 0.418 |
-| ss_1v71_125C | 125 | 327.0 | 1098.9 | 336.2 | 1062.9 | 56.6 | 0.010 | 212 to 281 | 0.251 to 0.393 |
-| ff_1v89_m40C | -40 | 483.3 | 1720.1 | 514.6 | 1694.7 | 68.2 | 0.018 | 324 to 495 | 0.435 to 0.526 |
-| ff_1v89_m40C | 125 | 499.0 | 1436.8 | 522.3 | 1420.1 | 71.9 | 0.043 | 255 to 418 | 0.370 to 0.476 |
+| tt_1v80_25C | -40 | 389.4 | 1546.9 | 406.3 | 1500.5 | 51.4 | 0.007 | 249 to 423 | 0.388 to 0.478 |
+| tt_1v80_25C | 125 | 410.4 | 1259.8 | 424.8 | 1229.4 | 63.5 | 0.013 | 222 to 356 | 0.294 to 0.430 |
+| ss_1v71_125C | -40 | 295.6 | 1318.8 | 303.6 | 1268.8 | 34.3 | 0.003 | 210 to 368 | 0.338 to 0.442 |
+| ss_1v71_125C | 125 | 330.2 | 1102.4 | 339.3 | 1066.8 | 56.1 | 0.004 | 211 to 278 | 0.247 to 0.387 |
+| ff_1v89_m40C | -40 | 487.9 | 1727.3 | 519.0 | 1701.8 | 67.8 | 0.023 | 324 to 493 | 0.434 to 0.522 |
+| ff_1v89_m40C | 125 | 499.3 | 1437.1 | 522.6 | 1420.4 | 71.9 | 0.035 | 256 to 418 | 0.369 to 0.475 |
+| ss_1v71_125C_rlow | -40 | 437.0 | 1426.3 | 450.0 | 1374.3 | 55.9 | 0.005 | 203 to 387 | 0.315 to 0.450 |
+| ss_1v71_125C_rlow | 125 | 448.7 | 1164.0 | 462.0 | 1127.2 | 65.3 | 0.007 | 183 to 303 | 0.250 to 0.386 |
+| ff_1v89_m40C_rhigh | -40 | 336.2 | 1566.7 | 354.7 | 1544.0 | 48.7 | 0.013 | 282 to 433 | 0.440 to 0.502 |
+| ff_1v89_m40C_rhigh | 125 | 363.1 | 1330.9 | 378.0 | 1315.4 | 63.1 | 0.032 | 249 to 415 | 0.345 to 0.495 |
 
-Every range, window range, overlap and creep row is met. Kv/f leaves the plan's 0.32 to 0.45 per
-volt at the slow hot and fast cold ends (see the failure note on the gain spread). The creep column was
-read from the first and last rising edges of each window, which scatter by about 0.01 percentage
-points. The bench now fits both edge kinds, which reads the windows about three times as steadily, so
-the next run's creep can differ from this table by that much.
+Every range, window range, overlap and creep row is met at the five corners. Kv over all of them is
+183 to 493 MHz/V. Before the base current was mended it was 121 to 209 MHz/V at ss_1v71_125C_rlow and
+350 to 543 MHz/V at ff_1v89_m40C_rhigh (see the failure note on the VCO gain against the resistor
+corner). Kv/f still leaves the plan's 0.32 to 0.45 per volt at the slow hot and fast cold ends (see the
+failure note on the gain spread). The creep of one run scatters by about 0.01 percentage points, so
+expect it to move by that much between runs.
 
-One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schematic, with the VCO's
-pass gate to the band drivers' limiters and the dividers' power-down holds, runs of 2026-12-21 and
-2026-12-22, 10.0 to 12.6 CPU minutes each):
+One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schematic, with the base
+current that holds over the resistor corner, runs of 2026-12-22, 12.8 and 13.9 CPU minutes):
 
 | Corner | Control (V) | Before, after (MHz) | Step (%) | 10% to 90% (us) |
 |---|---|---|---|---|
-| tt_1v80_25C | 0.850 | 751.1, 872.8 | 16.2 | 3.12 |
-| ss_1v71_125C | 0.8075 | 667.7, 775.9 | 16.2 | 5.28 |
-| ff_1v89_m40C | 0.8925 | 876.4, 996.3 | 13.7 | 2.02 (under the plan's 3 us) |
+| tt_1v80_25C | 0.850 | 738.5, 858.6 | 16.3 | 3.12 |
+| ff_1v89_m40C | 0.8925 | 885.4, 1006.0 | 13.7 | 2.05 (under the plan's 3 us) |
 
-The pass gate changed the steps at both ends. Before it, the NMOS alone left the limiters' bias high
-where the `islew` diode sits high, and the steps took 3.56 us at ss_1v71_125C and 4.32 us at
-ff_1v89_m40C (runs earlier on 2026-12-21, see the failure note on the band drivers stalled at slow and
-cold).
+`make band-step` runs without signoff's `ngbehavior=hsa`. The same deck at ff_1v89_m40C with
+signoff's start-up settings ran at a higher frequency (958.8 to 1090 MHz) and took 4.37 us (by hand,
+2026-12-22). Before the mend the same command gave 3.12 us at tt_1v80_25C, 5.28 us at ss_1v71_125C and
+2.02 us at ff_1v89_m40C (runs of 2026-12-21 and 2026-12-22). The ss step was not run again after the
+mend.
 
 ### Detector and pump (pump bench)
 
-From the clean clone's CI run of 2026-12-22, on the extracted `pfd_cp`, each a nominal run and 20
-fixed-seed mismatch samples. The overlap is the least UP or DN pulse at zero skew, and the dead-zone
-ratio is the slope of charge against skew within 10 ps of zero over the slope at 100 ps.
+From the clean clone's CI run of 2026-12-22 at five corners, on the extracted `pfd_cp`. signoff runs the nominal deck at each corner's own temperature
+and at -40 and 125 °C, and 20 fixed-seed mismatch samples at each temperature end at the three process
+corners. The overlap is the least UP or DN pulse at zero skew, and the dead-zone ratio is the slope of
+charge against skew within 10 ps of zero over the slope at 100 ps, both at the corner's temperature.
 
-| Corner | Offset, nominal (ps) | Largest of 20 samples (ps) | Overlap (ps) | Dead-zone ratio |
+| Corner | Offset, nominal, -40 °C / 125 °C (ps) | Largest of 20 samples, -40 °C / 125 °C (ps) | Overlap (ps) | Dead-zone ratio |
 |---|---|---|---|---|
-| tt_1v80_25C | 21.03 | 80.22 | 334.4 | 0.915 |
-| ss_1v71_125C | 22.84 | 127.2 (1 of 20 over the limit) | 442.3 | 0.947 |
-| ff_1v89_m40C | 21.24 | 51.92 | 262.9 | 0.929 |
+| tt_1v80_25C | 16.75 / 29.78 | 93.47 / 74.99 | 334.4 | 0.915 |
+| ss_1v71_125C | 41.43 / 22.82 | 172.2 (2 of 20 over the limit) / 126.7 (1 of 20) | 442.3 | 0.946 |
+| ff_1v89_m40C | 21.21 / 29.11 | 51.76 / 60.54 | 262.9 | 0.930 |
+| ss_1v71_125C_rlow | 23.53 / 7.11 | not run (the samples run at the process corners) | 443.8 | 0.972 |
+| ff_1v89_m40C_rhigh | 26.91 / 36.10 | not run | 262.0 | 0.914 |
 
 The limits are 120 ps for the offsets and 0.8 for the ratio, so `phase_offset_mismatch` is still open
-at ss (see the failure note on the extracted offset spread). The overlap is more than twice the
-slower switch's turn-on (87.3 ps at ss, DN switch at 1.30 V, extracted, from a copy of the turn-on
-deck in `benches/blocks/`).
+at ss, at both temperature ends (samples 8 and 3 at -40 °C, sample 8 at 125 °C; see the failure note
+on the extracted offset spread). The overlap is more than twice the slower switch's turn-on (87.3 ps
+at ss, DN switch at 1.30 V, extracted, from a copy of the turn-on deck in `benches/blocks/`).
 
 ### Drawn pfd_cp (analog configuration)
 
@@ -102,59 +109,66 @@ detector, reset path and switch drivers that `layout/pfd_cp_logic.tcl` draws fro
 the kit's KLayout deck and Magic's full rules, matches it to its schematic in netgen, extracts it and
 runs the pump bench on the extraction at the three corners (row `pump_offset`). The planted fault
 `layout_leftover_trunk` leaves an old trunk on `qup` that DRC and LVS pass, and the pump offset
-catches it (130.8 ps at ss_1v71_125C, extracted, CI run of 2026-12-22). The document Layout of pfd_cp has the
+catches it (130.6 ps at ss_1v71_125C, extracted, in the clean clone's CI run of 2026-12-22 at five corners). The document Layout of pfd_cp has the
 floorplan, the matching and the extracted figures.
 
 ![pfd_cp layout](doc/plots/pfd_cp_layout.png)
 
 ### Transistor loop at N = 20 (loop bench, two runs)
 
-From the clean clone's CI run of 2026-12-22, with the extracted `pfd_cp` and the rest on schematics.
-The settling run (detector, pump, filter, bias and window comparator on transistors, the oscillator and
+From the clean clone's CI run of 2026-12-22 at five corners, with the extracted `pfd_cp` and the rest on schematics. signoff runs
+this bench at the three corners that the specification names for the transistor loop. The settling run (detector, pump, filter, bias and window comparator on transistors, the oscillator and
 dividers as stand-ins fitted at the corner) settles a 1 ns phase step and gives the settled error and
 the agreement with the model. Three ten-cycle runs with every block on transistors then start from its
 final state and give the output count, spur, power and the sign of the correction.
 
 | Corner | Band, preset (V) | Settled error (ps), settling run | Output (MHz), transistor run | Spur (dBc), transistor run | Power (mW), transistor run | Wrong-sign runs | Agreement with the model (%) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 6, 0.73675 | 8.9 | 1000.92 | -48.8 | 4.54 | 0 | 6.7 |
-| ss_1v71_125C | 7, 0.89606 | 23.9 | 1000.64 | -55.7 | 4.08 | 0 | 6.2 |
-| ff_1v89_m40C | 4, 0.98418 | 7.5 | 1000.54 | -49.6 | 5.34 | 0 | 3.6 |
+| tt_1v80_25C | 6, 0.77218 | 6.8 | 1000.85 | -49.1 | 4.54 | 0 | 6.1 |
+| ss_1v71_125C | 7, 0.87900 | 23.5 | 1000.68 | -58.4 | 4.08 | 0 | 9.6 |
+| ff_1v89_m40C | 4, 0.97229 | 4.7 | 1000.50 | -50.7 | 5.34 | 0 | 3.5 |
 
 The limits are 200 ps, 999 to 1001 MHz, -32 dBc, 16 mW (at the typical corner), no wrong-sign run
 and 20%, so every row is met. The spur comes from the extracted pump at every corner, and the bench
 fails if its netlist holds a schematic `pfd_cp`. The pump's bias lines take about 150 ns to settle
 after its code turns on, so the settling run keeps the clock in step with `fb` for seven cycles
-before the step. The control voltage moves by 0.032% to 0.127% in frequency over that lead-in, and
+before the step. The control voltage moves by 0.024% to 0.121% in frequency over that lead-in, and
 the model starts from the voltage and phase error that the run reached at the step (see the failure
 note on the lead-in drift). The ten-cycle transistor runs do not wait for the pump's settling. Their
-output frequency rises by 0.06% to 0.11% over the eight cycles, which leaves tt within 0.08 MHz of the
-1001 MHz limit, and their ripple and spur lie 27 to 59 dB above the model's, so the stretch row on the
+output frequency rises over the eight cycles, which leaves tt within 0.15 MHz of the 1001 MHz limit,
+and their spur lies 24.7 to 57.5 dB above the model's, so the stretch row on the
 model's spur prediction is not met on them (see the failure note on the pump's code turn-on).
 
-### Loop model and logic (model bench)
+### Loop model and logic (model and gain benches)
 
-From the clean clone's CI run of 2026-12-22. The bandwidth, margin and spur are from the model fitted
-to the block runs at the corner (schematic blocks, extracted `pfd_cp`), over every N, both window edges
-and the centre, and -40, 25 and 125 °C. The lock and ramp figures are from the RTL of `spikel_ctrl`
-in cocotb (Verilator) closed around that model.
+From the clean clone's CI run of 2026-12-22 at five corners. The bandwidth and margin are the gain bench's, and the spur, lock and ramp figures the
+model bench's. Both fit the model to their own block runs at the corner (schematic blocks, extracted
+`pfd_cp`); the bandwidth and margin are over every N, both window edges and the centre, and -40, 25
+and 125 °C, and the two benches gave the same figures for them at every corner. The lock and ramp
+figures are from the RTL of `spikel_ctrl` in cocotb (Verilator) closed around the model.
 
 | Corner | Bandwidth (MHz) | Least margin (deg) | Spur (dBc) | Lock from reset, worst (us) | Ramp slips, lock drops | Ramp peak error (ns) | Band steps in the ramps |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 1.27 to 2.99 | 56.0 | -78.0 | 6.60 | 0, 0 | 1.75 | 2 |
-| ss_1v71_125C | 1.11 to 2.22 | 57.0 | -82.9 | 6.84 | 0, 0 | 1.93 | 4 |
-| ff_1v89_m40C | 1.47 to 3.94 | 53.6 | -108.7 | 6.56 | 0, 0 | 1.63 | 2 |
+| tt_1v80_25C | 1.16 to 2.87 | 60.9 | -79.0 | 6.62 | 0, 0 | 2.09 | 2 |
+| ss_1v71_125C | 1.03 to 2.18 | 62.2 | -83.1 | 6.66 | 0, 0 | 2.67 | 5 |
+| ff_1v89_m40C | 1.36 to 3.91 | 58.9 | -108.2 | 6.60 | 0, 0 | 2.01 | 2 |
+| ss_1v71_125C_rlow | 1.09 to 2.56 | 54.1 | -80.2 | 6.54 | 0, 0 | 1.74 | 3 |
+| ff_1v89_m40C_rhigh | 1.13 to 3.32 | 63.6 | -83.2 | 6.66 | 0, 0 | 1.37 | 1 |
 
-The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns. With the low-noise VCO reference
-the least margin had fallen to 49.97 deg at ff, at the least bandwidth, where the crossover sat only 1.5
-times above the filter's zero. C2 now has 13 units in place of 11 (see the failure note on the margin
-at the fast corner's least bandwidth). The least bandwidth at ss is 1.11 MHz, short of the plan's 1.2
-MHz. The model's spur is the analytical ripple model's. The ramps at each corner made every band step
-predicted for them, both ways, including the largest step in use there.
+The limits are 1 to 4 MHz, 50 deg, 15 us, no slip or drop and 15 ns, so every row is met at the five
+corners. The oscillator's base current now holds over the resistor corner, so the passives corners fall
+inside the spread of the CI corners (see the failure note on the VCO gain against the resistor corner).
+C2 has 18 units and R2 two 19 um segments, which keeps the least crossover 1.65 times above the
+filter's zero. The least bandwidth, 1.03 MHz at ss_1v71_125C, and the greatest, 3.91 MHz at
+ff_1v89_m40C, lie outside the plan's 1.1 to 3.6 MHz: the oscillator's gain over process alone spans
+more than that. The model's spur is the analytical ripple model's.
 
-The rows on bandwidth and margin are now judged on the gain bench, which makes only the block runs
-that these figures read and gives the same figures as the model bench on the same design (see the
-document Benches).
+The ramps made every band step predicted for them. At four corners they stepped both ways and made
+the largest step in use there. At ff_1v89_m40C_rhigh no start band at a legal N is predicted to step
+down, and band 7 locks inside the window only at N = 20 between about 76 and 86 °C, where band 6 never
+leaves the window, so no ramp can step into it; the bench printed both as unreachable and judged the
+step between bands 5 and 6, which the ramp at N = 20 made (see the document Benches and the failure
+note on the step into band 7 with high R and C at the fast corner).
 
 ![Lock from reset](doc/plots/lock_from_reset.png)
 
@@ -165,16 +179,22 @@ tuning runs measured band 6).
 
 The model bench estimates the random jitter at 1 GHz from `.noise` of each block at the loop's
 operating point and the ring's impulse sensitivity function from a kicked transient, carried through
-the model's loop transfer functions. These are estimates, not measurements, from the model bench in the clean clone's CI run of
-2026-12-22 (model with `.noise` of the schematic blocks and the extracted pump).
+the model's loop transfer functions. These are estimates, not measurements, from the model bench in
+the clean clone's CI run of 2026-12-22 at five corners (model with `.noise` of the schematic blocks and the extracted pump).
 The limit is 12 ps rms from 10 kHz to 25 MHz, and it is met at every corner. The stretch row's 9 ps
-is met at ff_1v89_m40C alone.
+is met at ff_1v89_m40C and ss_1v71_125C_rlow.
 
 | Corner | Jitter (ps) | V-to-I and references (ps) | Ring devices (ps) | Filter (ps) | Pump (ps) | Reference buffer (ps) | L at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_25C | 9.71 | 7.98 | 5.38 | 1.16 | 0.51 | 0.03 | -93.2 |
-| ss_1v71_125C | 9.60 | 7.91 | 5.28 | 1.15 | 0.57 | 0.04 | -91.2 |
-| ff_1v89_m40C | 8.40 | 6.70 | 4.95 | 0.96 | 0.41 | 0.03 | -94.9 |
+| tt_1v80_25C | 9.98 | 8.21 | 5.52 | 1.17 | 0.49 | 0.03 | -92.7 |
+| ss_1v71_125C | 9.84 | 8.10 | 5.44 | 1.15 | 0.54 | 0.04 | -91.3 |
+| ff_1v89_m40C | 8.76 | 6.99 | 5.18 | 0.96 | 0.39 | 0.03 | -93.9 |
+| ss_1v71_125C_rlow | 8.87 | 7.45 | 4.66 | 1.15 | 0.55 | 0.04 | -92.2 |
+| ff_1v89_m40C_rhigh | 11.29 | 8.81 | 6.96 | 1.12 | 0.44 | 0.03 | -92.2 |
+
+The base current's input drops raised the bias block's share of the V-to-I and reference noise, and
+its filter resistance was doubled to hold it (see the failure note on the VCO gain against the
+resistor corner). At ff_1v89_m40C_rhigh the estimate is 0.29 ps above the plan's 11 ps.
 
 The VCO's V-to-I and reference were redesigned for low flicker noise: the base current's gate line
 is filtered, the reference diodes are long 30-finger devices at four times the old current, and the
@@ -188,7 +208,7 @@ The plot is `make plots` from the model bench's run at tt_1v80_25C (estimate, 20
 
 ### Control logic (logic bench)
 
-In the clean clone's CI run of 2026-12-22, the Icarus reset test left no output unknown
+In the clean clone's CI run of 2026-12-22 at five corners, the Icarus reset test left no output unknown
 (`unknown_outputs` 0), and the fifteen self-checking cases around the model fitted at tt_1v80_25C all
 passed (`failures` 0), so both rows are met. Three of the cases (`cal_cannot_succeed`,
 `end_band_beyond`, `drift_past_last_band`) hold band units of the model switched in or out, so that an
@@ -210,13 +230,15 @@ The output buffer, prescaler and counter are clocked at 550, 1000 and 1600 MHz w
 6 to 10, loaded as in the loop, and every `fb` period must be exactly 2M input cycles. The top input is
 10% above the fastest band at `vmid`, where the band search counts `fb` (1448 MHz, band 7 at
 ff_1v89_m40C and -40 °C, from the oscillator runs of the table above). The figures are from the clean
-clone's CI run of 2026-12-22 (schematic), with the prescaler's and counter's power-down holds.
+clone's CI run of 2026-12-22 at five corners (schematic), with the prescaler's and counter's power-down holds.
 
 | Corner | Wrong periods | Periods judged | Largest departure from 2M (input cycles) |
 |---|---|---|---|
 | tt_1v80_25C | 0 | 15 | 0.0025 |
 | ss_1v71_125C | 0 | 15 | 0.0006 |
 | ff_1v89_m40C | 0 | 15 | 0.0048 |
+| ss_1v71_125C_rlow | 0 | 15 | 0.0006 |
+| ff_1v89_m40C_rhigh | 0 | 15 | 0.0048 |
 
 The row `divide_ratio` allows no wrong period, so it is met at every corner.
 
@@ -227,15 +249,16 @@ named must then fail.
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
-| `circuit_model` | C2 of the loop filter keeps 5 of its 13 MIM units | `phase_margin` (model bench) |
+| `circuit_model` | C2 of the loop filter keeps 5 of its 18 MIM units | `phase_margin` (gain bench) |
 | `counter_feedback_stage` | the counter's q5.m1.m3 feedback term is fed from the fourth flip-flop, so M = 10 divides by 9 | `divide_ratio` (dividers bench) |
 | `relock_rule` | the relock rule's window condition is written with the wrong logic | `logic_bench` (logic bench) |
 | `layout_leftover_trunk` | an old metal1 trunk of `qup` is left across `pfd_cp_logic` | `pump_offset` (`signoff/pfd_cp.toml`) |
 
 With `counter_feedback_stage` applied, 4 of 16 periods were wrong at each corner, every M = 10 period
-reading 18 input cycles at all three inputs (dividers bench in signoff's patched copy, schematic, CI run
-of 2026-12-22). In the same run `circuit_model` took the least margin to 32.4 to 35.7 deg, `relock_rule`
-failed one logic case, and `layout_leftover_trunk` gave a pump offset of 130.8 ps at ss_1v71_125C.
+reading 18 input cycles at all three inputs (dividers bench in signoff's patched copy, schematic, in
+the clean clone's CI run of 2026-12-22 at five corners). In the same run `circuit_model` took the gain bench's least margin to 27.0 to 37.0 deg
+at the five corners, `relock_rule` failed one logic case, and `layout_leftover_trunk` gave a pump offset
+of 99.5 to 130.6 ps, over the limit at ss_1v71_125C.
 
 ### Control logic flow (flow bench)
 
@@ -244,8 +267,8 @@ slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a
 clone's CI run of 2026-12-22 (routed, with extracted parasitics) the worst setup slack was 0.757 ns
 (slow corner), the worst hold slack 0.121 ns (fast corner), and the detailed router and the flow's
 KLayout DRC left no violation, so the rows `setup_slack`, `hold_slack` and `route_clean` are met. The
-block has 1716 cells with 442 taps, 15,525 um² of cells in a 32,701 um² core, and the run took 5.9 CPU
-minutes. The clocks and the crossing constraints are in the document Control logic.
+block has 1716 cells with 442 taps, 15,525 um² of cells in a 32,701 um² core, and the run of
+the clean clone's CI run of 2026-12-22 at five corners took 6.0 CPU minutes. The clocks and the crossing constraints are in the document Control logic.
 
 ![spikel_ctrl layout](doc/plots/spikel_ctrl_layout.png)
 
@@ -285,70 +308,53 @@ low-noise one. `scripts/band_step.py` draws `doc/plots/band_step.png`.
 
 ### Release status
 
-`signoff run --release` on 2026-12-22, in a clean clone after its CI run, ended SIGNOFF PASS for
-`signoff/pfd_cp.toml` and SIGNOFF FAIL for `signoff/spikel.toml`. The one item that failed is the open
-row `phase_offset_mismatch` (127.2 ps at ss_1v71_125C against 120 ps), which a release does not admit.
-The clone sat outside the project's shared folder, so the lock check was not applicable there, and
-`signoff lock` in the project's own tree passed. The document Spikel datasheet lists the rows not met
-and the loop rows missed at the crossings.
+`signoff run --release` was last run on 2026-12-22 in a clean clone at three corners, before the
+passives corners, the gain bench and the oscillator's base-current mend, and it has not been run on
+the present design. It then ended SIGNOFF PASS for `signoff/pfd_cp.toml` and SIGNOFF FAIL for
+`signoff/spikel.toml`, with the open row `phase_offset_mismatch` as the one item that failed, which a
+release does not admit. That row is still open (172.2 ps at ss_1v71_125C and -40 °C against 120 ps, in
+the clean clone's CI run of 2026-12-22 at five corners), so a release run would fail on it again.
+`signoff lock` in the project's own tree passes. The document Spikel datasheet lists the rows not met.
 
 ### CPU time
 
 CI may run on a machine with 2 cores and has 120 minutes, so the plan gives every bench a CPU budget,
 about 210 minutes in all at five corners. The table gives each bench's CPU minutes as it printed them
-under `signoff sim signoff/spikel.toml BENCH --corner NAME` on 2026-12-22 (with `--samples 20` for the
-pump), schematic with the extracted `pfd_cp`. The runs were made one or two at a time with other
-simulations on the machine (load average 2 to 8), and a bench's CPU follows the load. For the benches
-that had not changed since the last clean-clone CI run of 2026-12-22 (the dividers, the flow, the pump
-of `signoff/pfd_cp.toml` and the oscillator as it stood that morning), that run read 0.74 to 0.92 of
-the figures measured here.
+in the clean clone's CI run of 2026-12-22 at five corners (`.ci/run` with an empty HOME on this
+machine's 8 cores, load average up to 14). That run took 241.6 CPU minutes in all and 35.6 minutes of
+wall time, of which the build and the unit tests took about 2.6 CPU minutes.
 
-| Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | ss_1v71_125C_rlow | ff_1v89_m40C_rhigh | Budget |
-|---|---|---|---|---|---|---|
-| oscillator, -40 °C + 125 °C | 5.1 + 4.6 | 5.1 + 4.9 | 7.3 + 5.5 | 5.7 + 4.9 | 5.3 + 4.6 | 6 a corner |
-| pump, nominal, -40 °C + corner + 125 °C | 0.4 + 0.9 + 0.3 | 0.3 + 1.0 + 0.8 | 1.0 + 1.3 + 0.3 | 0.7 + 1.0 + 1.2 | 1.1 + 0.9 + 0.4 | 1.5 a corner |
-| pump, 20 samples at -40 °C and 20 at 125 °C | 14.7 | 14.4 | 14.8 | | | 10 a process corner |
-| loop | 10.0 | 9.8 | 13.0 | | | 10 a corner |
-| model, with its noise and logic runs | 8.4 | 7.9 | 9.6 | 8.5 | failed | 8 a corner |
-| gain | | | | | | 3 a corner |
-| dividers | 1.3 | 1.3 | 1.3 | 1.2 | 1.5 | 1 a corner |
-| logic (once) | 4.9 | | | | | 13 with the flow |
-| flow (once) | 6.3 | | | | | |
-| planted faults | | | | | | 30 |
-| `signoff/pfd_cp.toml`, pump | 1.0 | 0.9 | 0.9 | | | 10 with `signoff/vco.toml` |
-| all of CI | | | | | | 210 |
+| Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | ss_1v71_125C_rlow | ff_1v89_m40C_rhigh | All | Budget |
+|---|---|---|---|---|---|---|---|
+| oscillator, -40 °C + 125 °C | 5.0 + 4.4 | 4.5 + 4.0 | 5.9 + 4.9 | 4.9 + 4.4 | 5.4 + 4.3 | 47.6 | 6 a corner (30) |
+| pump, nominal, corner + -40 °C + 125 °C | 0.9 + 0.3 + 0.3 | 0.9 + 0.3 + 0.9 | 0.9 + 0.9 + 0.3 | 0.9 + 0.3 + 0.8 | 0.9 + 0.8 + 0.3 | 9.6 | 1.5 a corner (7.5) |
+| pump, 20 samples at -40 °C and 20 at 125 °C | 12.1 | 11.9 | 11.8 | | | 35.8 | 10 a process corner (30) |
+| loop | 10.1 | 9.9 | 15.1 | | | 35.1 | 10 a corner (30) |
+| model, with its noise and logic runs | 8.2 | 8.3 | 8.8 | 8.0 | 8.5 | 41.7 | 8 a corner (40) |
+| gain | 4.3 | 4.0 | 4.5 | 4.0 | 4.5 | 21.3 | 3 a corner (15) |
+| dividers | 1.2 | 1.1 | 1.2 | 1.0 | 1.2 | 5.6 | 1 a corner (5) |
+| logic (once) | 4.7 | | | | | 4.7 | 13 with the flow |
+| flow (once) | 6.0 | | | | | 6.0 | |
+| fault `circuit_model` (gain) | 3.5 | 3.4 | 3.6 | 3.3 | 3.6 | 17.3 | 30 for the faults |
+| fault `counter_feedback_stage` (dividers) | 1.0 | 1.0 | 1.1 | 1.0 | 1.1 | 5.3 | |
+| fault `relock_rule` (logic) | 4.0 | | | | | 4.0 | |
+| `signoff/pfd_cp.toml`, pump | 0.8 | 0.8 | 0.8 | | | 2.5 | 10 with `signoff/vco.toml` |
+| fault `layout_leftover_trunk` (pump of `signoff/pfd_cp.toml`) | 0.8 | 0.8 | 0.8 | | | 2.4 | |
+| all of CI | | | | | | 241.6 | 210 |
 
-The `gain` cells are left for the first CI run that holds the bench. signoff runs the pump's nominal
-deck three times at every corner: at the corner's own temperature for the dead-zone row, and at each
-temperature end for the offset row. A run at an end other than the corner's own temperature measures
-the offset alone. At ss and ff one end is the corner's own temperature, and that run cannot be told
-from the corner's own run, so it measures everything. The model bench failed at
-`ff_1v89_m40C_rhigh` after its ramps, because none of them stepped upward (the plan's section on ramps
-at every corner has the mend), and its block and noise runs had taken 5.4 CPU minutes by then.
+The benches took 238.9 CPU minutes against the plan's 210, 29 over. The oscillator is 17.6 over its
+budget (its 1 us creep runs hold it above 6 minutes a corner, see the failure note on the oscillator
+bench's CPU), the gain bench 6.3 (see the failure note on the gain bench's CPU), the pump's samples
+5.8 and its nominal runs 2.1 (see the failure note on the pump bench's CPU), and the loop 5.1, almost
+all at ff_1v89_m40C, whose ten-cycle transistor runs took 10.5 CPU minutes against 5.6 to 5.9 at the
+other two corners. The logic and flow, the faults and `signoff/pfd_cp.toml` sit 10.8 under their
+budgets together. The whole of CI is therefore about 15% over the plan, and on a 2-core machine it would
+take close to the 120 minutes that CI has (see the failure note on CI's CPU at five corners).
 
-The planted faults were not run here. Each reruns its row's bench whole at every corner of the row:
-`circuit_model` the gain bench at five corners, `counter_feedback_stage` the dividers at five (6.5 CPU
-minutes above), `relock_rule` the logic bench once (4.9) and `layout_leftover_trunk` the pump of
-`signoff/pfd_cp.toml` at three (2.8). With the gain bench and its fault at their budgets of 15 each,
-and the model at `ff_1v89_m40C_rhigh` at the mean of the other corners, the table adds up to
-248.8 CPU minutes. At 0.8 of these figures, as in the last CI run, CI at five corners would take about
-205, before `signoff/vco.toml` is added.
-
-These changes of 2026-12-22 brought the benches closer to their budgets:
-- the oscillator bench runs band 0's creep run at 50 steps a cycle, and reads both creep windows
-  through both edge kinds;
-- a pump nominal run at a temperature end measures the offset alone;
-- the loop bench fits its comparison model at the corner's temperature alone;
-- the model fit's ring points run 17 ns in place of 22 ns, which cut its tuning runs by about a
-  fifth.
-
-The oscillator and the pump stay over their budgets. The oscillator bench's 1 us creep runs hold it
-above 6 minutes a corner (see the failure note on the oscillator bench's CPU). The pump's 40 samples
-take about 14.5 minutes a process corner against 10, and its nominal runs about 2.3 a corner against
-1.5 (see the failure note on the pump bench's CPU). At 0.8 of the figures above, that is about 19
-minutes over. The model, loop, logic and flow benches, the faults and `signoff/pfd_cp.toml` sit about
-25 minutes under their budgets together, and the difference is taken from there. `signoff/vco.toml`
-can then take about 5 minutes before CI passes 210.
+signoff runs the pump's nominal deck three times at every corner: at the corner's own temperature for
+the dead-zone row, and at each temperature end for the offset row. A run at an end other than the
+corner's own temperature measures the offset alone; at ss and ff one end is the corner's own
+temperature, and that run cannot be told from the corner's own run, so it measures everything.
 
 ## Using it
 

@@ -102,3 +102,15 @@ misses at the cold end by more than at the hot one.
 | `ss_1v71_125C` | 125 | 22.84 | 127.2 | 1 |
 | `ff_1v89_m40C` | -40 | 21.24 | 51.92 | 0 |
 | `ff_1v89_m40C` | 125 | 29.09 | 60.54 | 0 |
+
+The clean clone's CI run of 2026-12-22 at five corners, on the same extracted `pfd_cp`, gave these
+(pump bench under `signoff run`). Sample 3 at `ss_1v71_125C` and -40 C now also reads over the limit.
+
+| Corner | Temp (C) | Nominal (ps) | Worst of 20 (ps) | Over 120 ps |
+|---|---|---|---|---|
+| `tt_1v80_25C` | -40 | 16.75 | 93.47 | 0 |
+| `tt_1v80_25C` | 125 | 29.78 | 74.99 | 0 |
+| `ss_1v71_125C` | -40 | 41.43 | 172.2 | 2 (samples 8 and 3, 120.7 ps) |
+| `ss_1v71_125C` | 125 | 22.82 | 126.7 | 1 |
+| `ff_1v89_m40C` | -40 | 21.21 | 51.76 | 0 |
+| `ff_1v89_m40C` | 125 | 29.11 | 60.54 | 0 |
