@@ -287,16 +287,16 @@ oscillator's own limits. The figures below are from the clean clone's CI run of 
      - Test or run
      - Status
    * - 19
-     - Benches shared simulations through a run store in ``build/runcache``. The logic bench at tt took
+     - Benches shared simulations that another command had made. The logic bench at tt took
        the model bench's fits, the loop bench took the model bench's pump, filter and divider runs,
        ``signoff/spikel.toml`` took the pump runs of ``signoff/pfd_cp.toml``, and a release run in a
-       clone after CI restored runs instead of simulating them.
+       clone after CI read CI's runs instead of simulating them.
      - critical
-     - No store. Every bench, configuration and make target makes its own simulations.
-     - CPU per bench and corner in CI; no store in the tree
-     - the store and its tests are gone from the tree, and every bench, configuration, planted fault
+     - No shared runs. Every bench, configuration and make target makes its own simulations.
+     - CPU per bench and corner in CI; no shared runs in the tree
+     - the sharing code and its tests are gone from the tree, and every bench, configuration, planted fault
        and make target simulates what it reports (the document Benches, under "Runs of each bench's
-       own"). CPU of each bench at five corners without the store: the clean clone's CI run of 2026-12-22 at five corners, 241.6
+       own"). CPU of each bench at five corners, each making its own runs: the clean clone's CI run of 2026-12-22 at five corners, 241.6
        CPU minutes in all (the README's CPU table)
    * - 20
      - ``ss_1v71_125C`` at 125 C: band 7 at the window's upper edge gives 1062.9 MHz on a schematic with
@@ -371,7 +371,7 @@ oscillator's own limits. The figures below are from the clean clone's CI run of 
        and is caught by ``phase_margin`` (least margin 27.0 to 37.0 deg), in 17.3 CPU minutes at five
        corners
    * - 26
-     - Five corners on the benches of 2026-12-22, without the store and with the new duties, add up to
+     - Five corners on the benches of 2026-12-22, each making its own runs and with the new duties, add up to
        about 285 CPU minutes, about 145 minutes on a 2-core machine against CI's 120.
      - critical
      - The loop bench runs at the three corners that the specification names. The oscillator bench is

@@ -11,8 +11,8 @@
 * the least crossover at least 1.65 times above the zero of its corner and temperature, for 53 deg or
 * more, and R2 keeps the crossover inside the specification's 1 to 4 MHz at all five corners.
 * With the oscillator's base held over the resistor corner, Kv where the loop can sit is 173 to 561
-* MHz/V. The model bench then gave a crossover of 1.03 to 3.91 MHz and a least margin of 54.1 deg
-* (signoff sim at four corners and by hand at ff_1v89_m40C_rhigh, 2026-12-22). The least margin is at
+* MHz/V (model). The gain bench then gave a crossover of 1.034 to 3.909 MHz and a least margin of
+* 54.12 deg (model, the clean clone's CI run of 2026-12-22 at five corners). The least margin is at
 * ss_1v71_125C_rlow, N 12 and 125 C, where 1.09 MHz sits 1.65 times above that corner's fitted zero
 * at 125 C (0.66 MHz). The ends of the range are the process's, 1.03 MHz at ss_1v71_125C and 3.91 MHz
 * at ff_1v89_m40C.

@@ -150,7 +150,7 @@ Xpn_off pn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Each pin current crosses a res_high_po above its diode, and the output gate sits on top of both.
 * The drop is a bias current times a resistor of the same kind, so it holds over the resistor
 * corner, and the outputs turn it into a base that does not follow 1/R. A base that followed 1/R
-* ran the starvers toward triode with low R and cut Kv at ss 125 C from 212 to 122 MHz/V.
+* ran the starvers toward triode with low R and cut Kv at ss 125 C from 212 to 125 MHz/V.
 * PTAT drop about 0.57 V (57 kohm at 10 uA), CTAT drop about 0.38 V (38 kohm)
 Xrdptat iptat dptat vss sky130_fd_pr__res_high_po w=0.69 l=120
 Xrdctat ictat dctat vss sky130_fd_pr__res_high_po w=0.69 l=80

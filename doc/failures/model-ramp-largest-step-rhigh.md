@@ -36,6 +36,11 @@ missing its step). A direction with no step stays recorded as unreachable, as be
 approach printed for it now counts only starts at least 10 mV inside the window, the same starts the
 ramp plans take.
 
+The ramps start only at a temperature end. In use, a band search at N = 20 between about 76 and 86 C
+can lock on band 7 at most 1.2 mV inside the lower edge, and the tracker then steps down to band 6 once
+the temperature moves by a few degrees. The ramps do not run that step at this corner; the lock and ramp rows
+are judged on the steps they do run.
+
 ## Status
 
 Fixed. The same command then gave every row at `ff_1v89_m40C_rhigh`: lock in 6.66 us, one step (band 5

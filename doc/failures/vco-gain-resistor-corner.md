@@ -95,6 +95,11 @@ Fixed for the resistor corner. The spread that remains is over process, as at th
 the least crossover is at ss_1v71_125C and the greatest at ff_1v89_m40C. The jitter estimate at
 ff_1v89_m40C_rhigh is 11.25 ps, 0.25 ps above the plan's 11 ps and within the specification's 12 ps.
 
+The clean clone's CI run of 2026-12-22 at five corners then met every oscillator row at the five
+corners and both temperature ends, and the gain bench gave a crossover of 1.034 to 3.909 MHz and a
+least margin of 54.12 deg (model). Its jitter estimate was 8.76 to 11.29 ps (model), 11.29 ps at
+ff_1v89_m40C_rhigh; the cause of the 0.04 ps against the run by hand there was not looked into.
+
 ## Attempts
 
 Each attempt was screened with a predictor of the oscillator's tuning from its reference current: the
