@@ -18,6 +18,9 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from spikel import runs  # noqa: E402
+
 PYTHON = str(ROOT / ".venv" / "bin" / "python")
 OUT = ROOT / "build" / "crossings"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
@@ -62,7 +65,6 @@ MENDS = [
 
 CONFIGURATIONS = [ROOT / "signoff" / "spikel.toml", ROOT / "signoff" / "pfd_cp.toml"]
 
-START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 # marks a table's lines, which are never wrapped
@@ -240,18 +242,8 @@ def command_for(corner: str, run: str) -> tuple[list[str], int]:
 
 
 def start_up_folder() -> Path:
-    """A start-up file with the settings that the benches get under signoff. Without ngbehavior=hsa
-    ngspice reads nf on the VCO's reference devices differently, and the tuning curves move by a few
-    percent."""
-    folder = OUT / "spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    text = "\n".join(START_UP) + "\n"
-    path = folder / ".spiceinit"
-
-    # write it once, so that no run reads it half written
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return folder
+    """A start-up file with the settings that the benches get under signoff."""
+    return runs.start_up_folder(OUT / "spice")
 
 
 def run_one(corner: str, run: str, command: list[str]) -> Result:

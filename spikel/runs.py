@@ -19,6 +19,11 @@ from spikel.environment import pdk_root  # noqa: E402
 from spikel.netlists import DRAWN  # noqa: E402
 
 
+# The settings that the benches get from signoff's start-up file. Without ngbehavior=hsa ngspice reads
+# nf on the VCO's reference devices differently, and the tuning curves move by a few percent.
+START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
 class RunError(RuntimeError):
     pass
 
@@ -42,6 +47,9 @@ def corner_from_environment(name: str | None, bench: str) -> Corner:
                       float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
                       Path(os.environ["SIGNOFF_NETLIST"]), workdir, True)
 
+    # give runs by hand signoff's start-up settings
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(start_up_folder(ROOT / "build" / "spice")))
+
     # build header and netlist from the sources
     name = name or "tt_1v80_25C"
     parsed = corner_header.parse(name)
@@ -52,6 +60,17 @@ def corner_from_environment(name: str | None, bench: str) -> Corner:
     netlist = workdir / "cells.spice"
     netlist.write_text("".join(block_source(block).read_text() + "\n" for block in BLOCKS))
     return Corner(name, parsed["vdd"], parsed["temp"], header, netlist, workdir, False)
+
+
+def start_up_folder(folder: Path) -> Path:
+    """A folder whose .spiceinit holds START_UP, written only when it differs so that no run reads
+    it half written."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = "\n".join(START_UP) + "\n"
+    path = folder / ".spiceinit"
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return folder
 
 
 def earlier_run(path: Path, command: str) -> Path:
