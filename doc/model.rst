@@ -478,9 +478,10 @@ model calls ``spikel.fit.fit(corner, parts=..., bands=..., temperatures=...)``. 
 ``tuning``, ``pump``, ``filter`` and ``dividers``. A band change needs ``band_step``, ``cal`` and power-up
 need ``startup``, and without ``window`` the comparators' decisions are returned as None.
 
-Note that ``make model`` runs ngspice without signoff's ``ngbehavior=hsa``, which reads ``nf`` on the
-VCO's two 30-finger reference devices differently. Its tuning curves then lie a few percent from the
-ones under ``signoff sim``, so quote the latter.
+Runs by hand (``make model`` and the other make targets) read the same start-up settings as the
+benches under signoff, ``ngbehavior=hsa`` among them, from ``build/spice/.spiceinit``. Without it
+ngspice reads ``nf`` on the VCO's two 30-finger reference devices differently, and the tuning curves
+lie a few percent away. Figures from make targets before 2026-12-22 were made without it.
 
 ``make check-fit CORNER=...`` checks the tuning curves of the last bench run at that corner against a
 dense grid: every band at nine voltages at the corner's temperature, and band 3 at the other two.

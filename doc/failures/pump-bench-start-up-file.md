@@ -6,8 +6,11 @@ A mismatch sample rerun by hand, with the header and netlist that signoff had wr
 
 ## Cause
 
-Under signoff, ngspice reads the start-up file in `SPICE_USERINIT_DIR`, which sets `ngbehavior=hsa` among other options. One of them changes the kit's mismatch draws and slightly changes nominal results (which one was not isolated). A run by hand reads no such file.
+Under signoff, ngspice reads the start-up file in `SPICE_USERINIT_DIR`, which sets `ngbehavior=hsa` among other options. One of them changes the kit's mismatch draws and slightly changes nominal results (which one was not isolated). A run by hand read no such file at the time.
 
 ## Fix
 
 To repeat a signoff run by hand, set `SPICE_USERINIT_DIR` to the `spice` folder of that signoff run (for example `build/signoff/spikel/spice`) and point `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` at the sample's folder. With that, the sample and the nominal figures repeat exactly.
+
+Since 2026-12-22 a run by hand that builds its corner from the sources writes the same settings to
+`build/spice/.spiceinit` and points `SPICE_USERINIT_DIR` there, unless the variable is set already.

@@ -74,9 +74,10 @@ deck with signoff's settings, 2026-12-21):
 Band 0 at `vmid` at ff_1v89_m40C and -40 C sets a hard limit: band search parks with `cal_fail`
 when the slowest band there runs more than 3 counts in 32 (about 656 MHz) above 600 MHz.
 
-ngspice reads `nf` differently without signoff's `ngbehavior=hsa`. Outside signoff (`make model`,
-`make noise` and the other scripts run by hand) the 30-finger diode is 5 to 9% stronger at a fixed
-gate voltage, so those runs place the tuning curves a few percent away from the signed-off ones.
+ngspice reads `nf` differently without signoff's `ngbehavior=hsa`. Without it the 30-finger diode is
+5 to 9% stronger at a fixed gate voltage, so the tuning curves move a few percent. Runs by hand
+(`make model`, `make noise` and the other make targets) made before 2026-12-22 read no start-up
+file. They now read the same settings as the benches under signoff.
 
 ## Attempts
 
