@@ -241,7 +241,10 @@ Built
    The start run writes the voltage of every node at 20 ns (ngspice's ``wrnodev``), before the
    switch, and the three runs go on from that state with ``uic``. They make no operating point and do
    not repeat the first 20 ns. In a test at tt, an undisturbed run resumed this way at 30 ns placed
-   every ``ref``, ``fb`` and ``clk_out`` edge within 7 ps of the same run made whole.
+   every ``ref``, ``fb`` and ``clk_out`` edge within 7 ps of the same run made whole. The three runs
+   share one ngspice session, the clock's first edge moved with ``alter`` before each, so the netlist
+   is read once. Their waveforms were byte for byte those of three separate sessions at tt and ff
+   (extracted pump, 2026-12-22).
 
    The undisturbed run's eight cycles after the switch give:
 
@@ -286,10 +289,12 @@ Built
    within 2.9 to 7.2 dB of the model's (see ``loop-full``).
 
    The bench took 11.6, 13.7 and 14.8 CPU minutes at tt, ss and ff in the same runs, with other runs
-   on the machine. At ff the first transistor run probes the solver settings before the node shunt
-   converges (see the failure note on the operating point's fallback). The probes cannot be made
-   first to save the start run that falls back, because a probe solves the same operating point of
-   the whole loop, which took 28 CPU s at tt on 2026-12-22. The bench's ``minutes`` is 40.
+   on the machine. At ff the KLU and plain operating points of the transistor start fall back before
+   the node shunt converges (see the failure note on the operating point's fallback). Each setting is
+   tried in the whole run and stopped as soon as its operating point falls back, so no operating
+   point is solved twice; with that and the shared session, the bench's transistor part at ff went
+   from 19.3 to 15.9 CPU minutes with every figure unchanged (see the failure note on CI's CPU at
+   five corners). The bench's ``minutes`` is 40.
 
 ``loop-full`` (``scripts/characterise.py loop-full``, ``make loop-full``)
    The whole transistor loop at N = 20, settled and held on transistors. The script first runs the

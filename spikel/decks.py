@@ -110,6 +110,14 @@ def oscillator(band: int, control: float, stepped: str | None = None, step_at: f
     ] + ([f".ic v({KICK_NODE})=0"] if kick else []))
 
 
+def clock_alter(first: float, vdd: float, edge: float = 150e-12) -> str:
+    """The control line that moves the plain clock source's first edge to `first` between two
+    analyses of one ngspice session."""
+    high = REF_PERIOD / 2 - edge
+    return (f"alter @vsrc_clock[pulse] = [ 0 {vdd:.6g} {first:.6e} {edge:.3e} {edge:.3e} {high:.6e} "
+            f"{REF_PERIOD:.6e} ]")
+
+
 def clock_source(first: float, lead_in: int = 0, advance: float = 0.0, stepped_edges: int = 0,
                  edge: float = 150e-12) -> str:
     """The 50 MHz reference source, its first edge at `first`. With lead_in, the phase steps

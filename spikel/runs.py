@@ -6,6 +6,7 @@ from datetime import datetime, timezone
 import re
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -121,7 +122,15 @@ SOLVERS = [
 ]
 
 
-def _write_and_run(corner: Corner, folder: Path, name: str, body: str) -> subprocess.CompletedProcess:
+# what ngspice prints on stderr when its operating point gives up and a transient from zero, which
+# drops .ic, takes its place
+FALLBACK = "Transient op started"
+
+
+def _write_and_run(corner: Corner, folder: Path, name: str, body: str,
+                   stop_on_fallback: bool = False) -> subprocess.CompletedProcess:
+    """Write the deck and run it; its stdout and stderr make run.log. With stop_on_fallback the run
+    is stopped as soon as its operating point falls back, and that is not an error."""
     deck = "\n".join([
         f"{name} at {corner.name}",
         f".include {corner.header}",
@@ -133,29 +142,28 @@ def _write_and_run(corner: Corner, folder: Path, name: str, body: str) -> subpro
     ])
     (folder / "run.sp").write_text(deck)
 
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    bad = re.search(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small",
-                    result.stdout + result.stderr, re.MULTILINE)
-    if result.returncode != 0 or bad:
-        raise RunError(f"ngspice failed in {folder} ({bad.group(0) if bad else result.returncode})")
-    return subprocess.CompletedProcess(["ngspice", "-b", "run.sp"], 0, (folder / "run.log").read_text(), "")
-
-
-def _solver_keeping_ic(corner: Corner, folder: Path, name: str, body: str, failed: str) -> str:
-    """The first solver setting after `failed` whose operating point converges, so that .ic holds.
-
-    When the operating point fails, ngspice falls back to a transient from zero that drops .ic,
-    and which setting converges differs from one circuit to the next."""
-    netlist, _, _ = body.partition(".control")
-    for solver in [setting for setting in SOLVERS if setting != failed]:
-        probe = re.sub(r"^\.options method=trap.*$", solver, netlist, flags=re.MULTILINE)
-        probe += ".control\nset num_threads=1\n" + SHORT_FALLBACK + "\ntran 1e-12 2e-12\n.endc\n"
-        result = _write_and_run(corner, folder, f"{name} operating point", probe)
-        if "Transient op started" not in result.stdout + result.stderr:
-            return solver
-        print(f"  {solver}: operating point fell back to a transient", flush=True)
-    raise RunError(f"no solver setting gives an operating point that keeps .ic, in {folder}")
+    with tempfile.TemporaryFile("w+") as out:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
+                                   stderr=subprocess.PIPE, text=True)
+        errors = []
+        stopped = False
+        for line in process.stderr:
+            errors.append(line)
+            if stop_on_fallback and FALLBACK in line:
+                process.kill()
+                stopped = True
+                break
+        process.stderr.close()
+        returncode = process.wait()
+        out.seek(0)
+        log = out.read() + "".join(errors)
+    (folder / "run.log").write_text(log)
+    if stopped:
+        return subprocess.CompletedProcess(["ngspice", "-b", "run.sp"], returncode, log, "")
+    bad = re.search(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small", log, re.MULTILINE)
+    if returncode != 0 or bad:
+        raise RunError(f"ngspice failed in {folder} ({bad.group(0) if bad else returncode})")
+    return subprocess.CompletedProcess(["ngspice", "-b", "run.sp"], 0, log, "")
 
 
 def _solver_for(body: str, solver: str) -> str:
@@ -168,22 +176,23 @@ def run_deck(corner: Corner, name: str, body: str, circuit: str | None = None,
     """Write a deck in its own folder under the corner's work folder, run it, return the folder.
 
     A deck with .ic needs an operating point that converges, or ngspice drops .ic. The setting
-    `first` is tried in the run itself; only when its operating point falls back are the others
-    probed. Decks that name the same circuit reuse the setting that was found."""
+    `first` is tried in the run itself. When its operating point falls back, the run is stopped
+    there and the others are tried in turn, each in the whole run, so that no setting's operating
+    point is solved twice. Decks that name the same circuit reuse the setting that was found."""
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     print(f"  running {name}", flush=True)
     if ".ic " not in body:
         _write_and_run(corner, folder, name, body)
         return folder
-    solver = _CHOSEN.get((corner.workdir, circuit), first)
-    result = _write_and_run(corner, folder, name, _solver_for(body, solver))
-    if "Transient op started" in result.stdout + result.stderr:
-        print(f"  {solver}: operating point fell back to a transient; probing the others", flush=True)
-        solver = _solver_keeping_ic(corner, folder, name, body, solver)
-        result = _write_and_run(corner, folder, name, _solver_for(body, solver))
-        if "Transient op started" in result.stdout + result.stderr:
-            raise RunError(f"the operating point fell back to a transient, which drops .ic, in {folder}")
+    chosen = _CHOSEN.get((corner.workdir, circuit), first)
+    for solver in [chosen] + [setting for setting in SOLVERS if setting != chosen]:
+        result = _write_and_run(corner, folder, name, _solver_for(body, solver), stop_on_fallback=True)
+        if FALLBACK not in result.stdout:
+            break
+        print(f"  {solver}: operating point fell back to a transient; run stopped", flush=True)
+    else:
+        raise RunError(f"no solver setting gives an operating point that keeps .ic, in {folder}")
     if circuit:
         _CHOSEN[(corner.workdir, circuit)] = solver
     return folder

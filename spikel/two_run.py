@@ -401,6 +401,18 @@ wrdata waves.txt {saved}
 """
 
 
+def resumed_runs(runs: list[tuple[str, float, str]], vectors: list[str]) -> str:
+    """The analysis lines of runs that each start from the written state (uic), one after another
+    in one ngspice session, so the netlist is read once. Each run is (label, stop, control lines
+    that set it up) and writes waves_<label>.txt."""
+    saved = " ".join(vectors)
+    analyses = []
+    for label, stop, setup in runs:
+        analyses += [setup, f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic", f"wrdata waves_{label}.txt {saved}"]
+    return "\n".join(["", decks.SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "set numdgt=14", f"save {saved}", *analyses, ".endc", ""])
+
+
 def read_state(path) -> tuple[float, list[str]]:
     """The time and the .ic lines of a state that ngspice's wrnodev wrote."""
     text = path.read_text() if path.is_file() else ""
@@ -595,14 +607,18 @@ def transistor_runs(corner, fitted: StandIns, settled: Settled) -> dict[str, flo
     first = source_edge(begun, settled.final_error, settled.clock_delay)
     origin, lines = read_state(begun.folder / "state.txt")
     vectors = ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"]
+    deck = decks.loop(fitted.band, state["vctrl"], begun.switch_at - origin, first - origin, MODULUS,
+                      state=state, pump_on=begun.switch_at - origin)
+    # The three runs differ only in the clock's first edge, so they share one ngspice session, and the
+    # netlist, which takes about 20 s of CPU to read, is read once (ff_1v89_m40C, 2026-12-22).
+    runs = [(label, first + move + RUN_CYCLES / REF_HZ + 2e-9 - origin,
+             decks.clock_alter(first + move - origin, corner.vdd))
+            for label, move in (("undisturbed", 0.0), ("early", -REF_MOVE), ("late", REF_MOVE))]
+    folder = timed_run(corner, "transistor_runs", resumed(deck, lines) + resumed_runs(runs, vectors), None,
+                       LOOP_SOLVER)
     waves = {}
-    for label, move in (("undisturbed", 0.0), ("early", -REF_MOVE), ("late", REF_MOVE)):
-        stop = first + move + RUN_CYCLES / REF_HZ + 2e-9
-        deck = decks.loop(fitted.band, state["vctrl"], begun.switch_at - origin, first + move - origin, MODULUS,
-                          state=state, pump_on=begun.switch_at - origin)
-        body = resumed(deck, lines) + transient(stop - origin, vectors, resumed=True)
-        folder = timed_run(corner, f"transistor_{label}", body, None, LOOP_SOLVER)
-        waves[label] = measure.read_wrdata(folder / "waves.txt")
+    for label, _, _ in runs:
+        waves[label] = measure.read_wrdata(folder / f"waves_{label}.txt")
         waves[label]["time"] = waves[label]["time"] + origin
 
     # count, ripple and power over the undisturbed run's cycles

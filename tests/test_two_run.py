@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from spikel import two_run
+from spikel import decks, measure, two_run
 from spikel.measure import MeasureError
 from spikel.runs import ROOT, RunError, Corner
 
@@ -214,3 +214,23 @@ def test_model_comparison_fits_at_the_corner_temperature_alone(monkeypatch, tmp_
     assert asked["bands"] == (6,)
     assert set(asked["parts"]) == {"tuning", "pump", "filter", "dividers"}
     assert "tuning_temperatures" not in asked
+
+
+def test_resumed_runs_move_the_clock_in_one_session(tmp_path):
+    print("one session, the clock's first edge at 10 ns, then 9.7 ns, then 10.3 ns")
+    body = decks.loop(band=6, preset=0.8, switch_at=5e-9, ref_delay=10e-9)
+    source = next(line for line in body.splitlines() if line.startswith("vsrc_clock "))
+    runs = [(label, 40e-9 + move, decks.clock_alter(10e-9 + move, 1.8))
+            for label, move in (("undisturbed", 0.0), ("early", -300e-12), ("late", 300e-12))]
+    lines = two_run.resumed_runs(runs, ["v(src_clock)"])
+    assert lines.count("uic") == 3 and "waves_late.txt" in lines
+    deck = "\n".join(["clock source", ".param vdd=1.8", source, "r1 src_clock 0 1k", ".ic v(src_clock)=0",
+                      lines, ".end"])
+    (tmp_path / "clock.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, check=True)
+    for label, stop, _ in runs:
+        waves = measure.read_wrdata(tmp_path / f"waves_{label}.txt")
+        rising = measure.edges(waves["time"], waves["v(src_clock)"], 0.9)
+        first = stop - 30e-9
+        assert waves["time"][-1] == pytest.approx(stop)
+        assert rising == pytest.approx([first + 75e-12, first + 20e-9 + 75e-12], abs=1e-12)

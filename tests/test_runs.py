@@ -1,0 +1,86 @@
+# Bench runs: the solver settings tried when an operating point falls back
+
+import os
+import stat
+import time
+
+import pytest
+
+from spikel import runs
+from spikel.runs import Corner, RunError
+
+# A stand-in for ngspice: it falls back unless the deck's options hold one of the words in
+# $FAKE_CONVERGES, and a run that falls back then goes on for 30 s (1 s with $FAKE_RUNS_ON).
+FAKE_NGSPICE = """#!/bin/sh
+options=$(grep '^\\.options' run.sp)
+echo "$options" >> ../tried.txt
+for word in $FAKE_CONVERGES; do
+    case "$options" in *"$word"*) echo "run with $options"; echo done > waves.txt; exit 0;; esac
+done
+echo "Note: Starting true gmin stepping" >&2
+echo "Note: Transient op started" >&2
+if [ -n "$FAKE_RUNS_ON" ]; then sleep 1; echo "ran on from zero"; else exec sleep 30; fi
+"""
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(runs, "kit_cells", lambda body, netlist: "")
+    monkeypatch.setattr(runs, "_CHOSEN", {})
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text("")
+    work = tmp_path / "work"
+    work.mkdir()
+    return Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", work, False)
+
+
+DECK = "v1 a 0 1\nr1 a 0 1k\n.ic v(a)=1\n.options method=trap\n.control\ntran 1p 2p\n.endc\n"
+
+
+def tried(corner: Corner) -> list[str]:
+    return (corner.workdir / "tried.txt").read_text().splitlines()
+
+
+def test_a_setting_that_converges_runs_once(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_CONVERGES", "klu")
+    folder = runs.run_deck(fake, "start", DECK, "loop", runs.SOLVERS[1])
+    assert tried(fake) == [runs.SOLVERS[1]]
+    assert "run with" in (folder / "run.log").read_text()
+
+
+def test_a_fallback_is_stopped_and_the_next_settings_run_in_order(fake, monkeypatch):
+    print("KLU and plain fall back, the shunt converges")
+    monkeypatch.setenv("FAKE_CONVERGES", "rshunt")
+    began = time.monotonic()
+    folder = runs.run_deck(fake, "start", DECK, "loop", runs.SOLVERS[1])
+    assert time.monotonic() - began < 20, "a run that fell back was not stopped"
+    assert tried(fake) == [runs.SOLVERS[1], runs.SOLVERS[0], runs.SOLVERS[2]]
+    log = (folder / "run.log").read_text()
+    assert "run with .options method=trap rshunt=1e12" in log and runs.FALLBACK not in log
+
+    # a later deck of the same circuit starts from the setting found
+    (fake.workdir / "tried.txt").unlink()
+    runs.run_deck(fake, "ten_cycles", DECK, "loop", runs.SOLVERS[1])
+    assert tried(fake) == [runs.SOLVERS[2]]
+
+
+def test_no_setting_that_converges_is_an_error(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_CONVERGES", "nothing")
+    with pytest.raises(RunError, match="no solver setting"):
+        runs.run_deck(fake, "start", DECK, "loop")
+    assert len(tried(fake)) == len(runs.SOLVERS)
+
+
+def test_a_deck_without_ic_is_not_stopped(fake, monkeypatch):
+    print("without .ic a fallback loses no preset, so the run goes on")
+    monkeypatch.setenv("FAKE_CONVERGES", "nothing")
+    deck = DECK.replace(".ic v(a)=1\n", "")
+    monkeypatch.setenv("FAKE_RUNS_ON", "1")
+    folder = runs.run_deck(fake, "plain", deck)
+    assert "ran on from zero" in (folder / "run.log").read_text()

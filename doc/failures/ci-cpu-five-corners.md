@@ -38,6 +38,76 @@ earlier runs with less load were 0.74 to 0.92 of those with more, so a 2-core ma
 
 ## Status
 
-Open. No bench was shortened, because each figure needs its run length. The next cuts to try are the
-loop's ten-cycle transistor runs at the fast corner, which took about twice the CPU of those at
-the other corners, and the gain bench's tuning runs, which could share one ngspice run a temperature.
+Open. No bench was shortened, because each figure needs its run length. The loop bench's transistor
+part at the fast corner was cut (next section). The next cut to try is the gain bench's tuning runs,
+which could share one ngspice run a temperature.
+
+## Loop bench at the fast corner
+
+The 10.5 minutes of "ten-cycle transistor runs" at ff are the bench's `transistor_cpu_minutes`, which
+also holds the transistor start run. Both corners were run again with `signoff sim
+signoff/spikel.toml loop --corner NAME -j 1` on 2026-12-22 (extracted `pfd_cp`, the rest schematic),
+two runs at a time with other simulations on the machine (load 4 to 5 on 8 cores). Every figure
+matched CI's, but each CPU figure was about twice CI's, so only the ratios compare with CI's run.
+
+| Run (CPU s) | tt_1v80_25C | ff_1v89_m40C |
+|---|---|---|
+| transistor start | 98 | 384 |
+| three ten-cycle runs | 207 + 201 + 222 | 252 + 258 + 266 |
+| whole bench (min) | 22.5 | 31.0 |
+
+The start accounts for most of the difference. At ff the KLU and plain operating points of the whole
+loop fall back and the node shunt converges, and the start run went on through its 55 ns from the
+failed KLU fallback before the settings were probed, then solved the shunt's operating point twice
+(see the failure note on the operating point's fallback).
+
+The ten-cycle runs at ff take 19% more Newton iterations than at tt, not twice as many. The
+undisturbed decks of these runs, rerun by hand with ngspice's `rusage` but without signoff's start-up
+file (so the ff run took 15 more points than the bench's), gave:
+
+| Undisturbed run | tt_1v80_25C | ff_1v89_m40C |
+|---|---|---|
+| span from the written state (ns) | 179.1 | 190.7 |
+| time points, accepted + rejected | 9303 + 427 | 10095 + 553 |
+| steps under 10 ps (the bench's own run) | 167 | 639 |
+| Newton iterations | 40 240 | 47 707 |
+| iterations a time point | 4.14 | 4.48 |
+| reading the netlist (s) | 23 | 26 |
+
+Both runs keep the 20 ps cap, 50 steps a cycle of the 1 GHz output, for all but 12% (tt) and 14%
+(ff) of their points, so the cap is not finer than the figures need. The span is longer at ff
+because the switch comes after the first `fb` falling edge past 20 ns, which fell 11.5 ns later
+there. The extra short steps at ff are spread over the whole reference cycle, not gathered at the
+detector's edges; the faster switching of the ring and output chain when cold is the likely cause,
+not traced further. Neither was changed: the span is the run's, and a looser truncation tolerance
+would change what the runs measure.
+
+Two pieces of waste were cut, with the same circuits, steps and spans:
+
+- a solver setting whose operating point falls back is stopped at once, and each next setting is
+  tried in the whole run, so no operating point is solved twice (failure note on the operating
+  point's fallback);
+- the three ten-cycle runs share one ngspice session, the clock's first edge moved with `alter`
+  between them, so the netlist is read once and not three times.
+
+With both, the same commands (2026-12-22, same load) gave:
+
+| CPU (min) | tt_1v80_25C before | after | ff_1v89_m40C before | after |
+|---|---|---|---|---|
+| transistor start | 1.63 | 1.92 | 6.40 | 4.47 |
+| three ten-cycle runs | 10.50 | 10.07 | 12.93 | 11.48 |
+| `transistor_cpu_minutes` | 12.11 | 11.99 | 19.33 | 15.95 |
+| `cpu_minutes` (whole bench) | 22.5 | 23.0 | 31.0 | 27.6 |
+
+The tt start and the unchanged fit and settling runs read 11% to 17% more CPU in the second tt run,
+which points to the machine's load; the ten-cycle runs at tt still read 4% less. At ff the shared
+session saves about 2 x 26 s of netlist reading, and the ten-cycle runs read 87 s less. Every figure the bench prints was the same to the
+last digit before and after at both corners, and the waveforms of the start and of each ten-cycle run
+were the same files byte for byte: at ff, settled error 4.72 ps (stand-ins), `vco_mhz` 1000.50,
+`spur_dbc` -50.73, `power_mw` 5.338, `correction_sign` 0 (transistors), agreement 3.52% (model); at
+tt, 6.82 ps, 1000.85 MHz, -49.09 dBc, 4.538 mW, 0 and 6.07%. ss_1v71_125C was not rerun.
+
+What remains at ff over tt is the two operating points that fall back before the shunt converges
+(each reads the netlist and tries gmin and source stepping) and the 19% more iterations of the
+ten-cycle runs. Neither is waste: the first setting that converges must be found at each corner, as
+no bench reuses another's result.

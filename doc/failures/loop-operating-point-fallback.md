@@ -38,3 +38,19 @@ with 1 Tohm, at most 2 pA, which is far below the pump's 8 uA units and the filt
 and it is used only where the plain and KLU settings do not converge. With the shunt last in the
 order, the probing took the fast corner's first transistor run to 324 s of CPU (schematic, loop
 bench, 2026-12-21), and the bench to 23.2 CPU minutes there.
+
+## Probes without a second operating point
+
+At ff_1v89_m40C the loop bench's transistor start still spent 384 s of CPU (extracted pump,
+`signoff sim signoff/spikel.toml loop --corner ff_1v89_m40C -j 1`, 2026-12-22), against 98 s at
+tt_1v80_25C, where KLU converges. The KLU setting fell back, and that run then went on through its
+whole 55 ns transient from the fallback's state (45 s of analysis when the deck was rerun by hand).
+The probes then solved the plain and the shunt settings' operating points with a two-point transient
+each, and the run with the shunt solved its operating point again. At ff the shunt's operating point needs gmin stepping and then source
+stepping, and every ngspice session reads the netlist for about 26 s.
+
+`spikel/runs.py` now runs each setting in the whole run, in the same order, and stops ngspice as soon
+as it prints that its operating point fell back. The first setting that converges gives the run
+itself, so no operating point is solved twice and no transient runs from a fallback. The transistor
+start at ff then took 268 s (same command, 2026-12-22) and gave the same start, 999.943 MHz at
+0.97250 V. Where the first setting converges, as at tt_1v80_25C, the run is the same as before.
