@@ -49,6 +49,11 @@ SKEW = 2e-9
 
 SOLVER = ".options method=trap"
 FAST_SOLVER = ".options method=trap klu"
+# Every operating point of the ring, pump and filter decks fails ngspice's first Newton attempt (100
+# iterations) and is then found by gmin stepping, so noopiter skips the attempt. The ring decks' solutions
+# stay the same to the bit, and the filter's leakages move by 0.013% at most.
+STEPPED_SOLVER = ".options method=trap noopiter"
+RING_SOLVER = ".options method=trap klu noopiter"
 ERRORS = re.compile(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small|Transient op started", re.MULTILINE)
 
 
@@ -169,7 +174,7 @@ def oscillator_body(corner: Corner, band: int, control: float, extra: list[str] 
 def ring_points(corner: Corner, points: list[dict], first_band: int, extra: list[str] | None = None) -> str:
     """One run over many points; each point sets sources with alter and runs a short transient."""
     lines = oscillator_body(corner, first_band, points[0].get("vcontrol", 0.85), extra)
-    lines += [SOLVER.replace("trap", "trap klu"), ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [RING_SOLVER, ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "save v(clk_out)"]
     temperature = None
     for index, point in enumerate(points):
@@ -432,7 +437,7 @@ def pump_currents_run(runs: Runs, pool, temperatures):
     lines = _pump_stage(corner, "pout", "ref", "fb") + ref + fb + [
         "vsense pout cpout 0",
         f"vforce cpout 0 pwl({forced})",
-        SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        STEPPED_SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "save i(vsense) v(cpout)",
     ]
     for index, temperature in enumerate(temperatures):
@@ -459,7 +464,7 @@ def pump_timing_run(runs: Runs, pool):
         + _clock_pwl(corner, "fb", sorted(fb_edges)) + [
         "vsense pout cpout 0",
         f"vforce cpout 0 {_control(corner)[1]:.4f}",
-        SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        STEPPED_SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"save v(ref) v(fb) i(vsense) {vectors}",
         f"tran 5p {stop:.6e} 0 20p",
         "let up = " + netlists.probe_sum(probes["up"]),
@@ -584,17 +589,22 @@ def filter_run(runs: Runs, pool, temperatures):
         "lset setnode cpout 1e6",
         "iac 0 cpout dc 0 ac 1",
         ".nodeset v(xpump.qup)=0 v(xpump.qdn)=0",
-        SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        STEPPED_SOLVER + " keepopinfo", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
     ]
     for i, temperature in enumerate(temperatures):
         lines.append(f"option temp={temperature:g}")
         for k, voltage in enumerate(voltages):
-            lines += [f"alter vset dc = {voltage:.4f}", "op",
-                      f"let leak_{i}_{k} = i(vset)", f"let offset_{i}_{k} = v(vbuf) - v(cpout)",
+            lines.append(f"alter vset dc = {voltage:.4f}")
+
+            # read the centre's operating point from the plot that keepopinfo leaves ahead of the AC's
+            if k == 1:
+                lines += ["ac dec 10 10k 1g", f"wrdata ac{i}.txt v(cpout) v(vctrl)", "setplot previous"]
+            else:
+                lines.append("op")
+            lines += [f"let leak_{i}_{k} = i(vset)", f"let offset_{i}_{k} = v(vbuf) - v(cpout)",
                       f"let flops_{i}_{k} = v(xpump.qup) + v(xpump.qdn)",
                       f"print leak_{i}_{k} offset_{i}_{k} flops_{i}_{k}"]
-        lines += [f"alter vset dc = {voltages[1]:.4f}", "ac dec 10 10k 1g",
-                  f"wrdata ac{i}.txt v(cpout) v(vctrl)", "destroy all"]
+        lines.append("destroy all")
     lines.append(".endc")
     name = "filter_ac"
     return name, pool.submit(runs.run, name, "\n".join(lines)), voltages

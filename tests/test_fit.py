@@ -160,3 +160,63 @@ def test_settled_from_is_none_when_the_wave_ends_outside():
     time = np.arange(10) * 1e-7
     wave = np.linspace(0.0, 0.45, 10)
     assert fit.settled_from(time, wave, 0.5, 0.01) is None
+
+
+class DeckPool:
+    """Keeps the deck body that a run would be given, in place of running it."""
+
+    def submit(self, function, name, body):
+        self.name, self.body = name, body
+        return None
+
+
+def test_filter_deck_reads_the_centre_from_the_ac_operating_point(tmp_path):
+    corner = fit.Corner("tt_1v80_25C", 1.8, 25.0, tmp_path / "h", tmp_path / "n", tmp_path, False)
+    pool = DeckPool()
+    fit.filter_run(fit.Runs(corner), pool, [-40.0, 125.0])
+    lines = pool.body.splitlines()
+    print(f"filter deck: {lines.count('op')} op, {lines.count('ac dec 10 10k 1g')} ac")
+
+    # one op at each outer voltage and one AC at the centre, for each temperature
+    assert lines.count("op") == 4
+    assert lines.count("ac dec 10 10k 1g") == 2
+    assert any(line.startswith(".options") and "keepopinfo" in line for line in lines)
+    for i in range(2):
+        ac = lines.index(f"wrdata ac{i}.txt v(cpout) v(vctrl)")
+        assert lines[ac - 2] == "alter vset dc = 0.8500"
+        assert lines[ac + 1] == "setplot previous"
+        assert lines[ac + 2] == f"let leak_{i}_1 = i(vset)"
+
+
+def test_kept_operating_point_precedes_the_ac_plot(tmp_path):
+    """keepopinfo leaves the AC's operating point as the plot before the AC's own, equal to an op's."""
+    deck = "\n".join([
+        "kept operating point",
+        "vin in 0 dc 0.8 ac 1",
+        "r1 in out 1k",
+        "d1 out 0 dx",
+        ".model dx d is=1e-14",
+        ".options keepopinfo",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let from_earlier = v(out)",
+        "print from_earlier",
+        "alter vin dc = 1.2",
+        "ac dec 2 1k 10k",
+        "setplot previous",
+        "let from_ac = v(out)",
+        "print from_ac",
+        "op",
+        "let from_op = v(out)",
+        "print from_op",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "kept.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "kept.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(line.replace(" ", "").split("=") for line in result.stdout.splitlines()
+                 if line.startswith("from_"))
+    print(found)
+    assert float(found["from_ac"]) == float(found["from_op"])
+    assert float(found["from_ac"]) > float(found["from_earlier"]) + 1e-3
