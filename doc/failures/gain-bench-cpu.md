@@ -105,6 +105,10 @@ and 67.0 s after at `tt_1v80_25C`. From the iteration counts the change saves ab
 tuning run and about 30% of `filter_ac`, so about 4% of the bench. The fault `circuit_model` and the
 model bench make the same runs and save about the same.
 
+The model bench after the change (`signoff sim signoff/spikel.toml model --corner tt_1v80_25C -j 1`,
+the same day) gave the gain bench's `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` above and the jitter
+figures of the last CI run at that corner (9.98 ps). It took 15.8 CPU minutes with the same load.
+
 ## Status
 
 Open. The tuning runs cannot be made cheaper by a coarser step without moving their points by more
