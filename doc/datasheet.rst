@@ -5,7 +5,7 @@ Spikel is a clock generator for SKY130 (sky130A). It multiplies a 50 MHz referen
 to 20 and delivers the 600 MHz to 1 GHz forwarded clock of a die-to-die link, in 100 MHz steps, from one
 1.8 V supply (±5%) over -40 to 125 °C. It is an integer-N charge-pump PLL with a three-stage ring
 oscillator whose range is split into eight bands. A drift tracker in the control logic steps the band by
-one when the control voltage leaves its window, and each band step is slowed to 2 to 5 µs, so the clock
+one when the control voltage leaves its window, and each band step is slowed to 4 to 6 µs, so the clock
 stays locked while the package heats and cools.
 
 The IP has two parts. ``spikel_pll`` is the analog macro (transistor-level SPICE in ``spice/``, with the
@@ -176,8 +176,8 @@ process), with the loop bench at the first three alone and the pump's mismatch s
 process corners. Typ is the typical corner, with both temperature ends where the bench runs them.
 "characteristics" is the run of ``make characteristics`` of 2026-12-22 at the first three corners (the
 document Electrical characteristics), made before the oscillator's base current was mended to hold
-over the resistor corner and not run since, and "band-step runs" ``make band-step`` at tt_1v80_25C and
-ff_1v89_m40C after that mend, on 2026-12-22. "Schematic" figures are ngspice runs of the
+over the resistor corner and not run since, and "band-step runs" ``make band-step`` at the three
+process corners after that mend, with signoff's start-up settings, on 2026-12-22. "Schematic" figures are ngspice runs of the
 blocks' schematics with junction areas and estimated wire loads, "extracted pump" has ``pfd_cp`` from its
 layout, and "model" is the loop model fitted to those block runs at the corner. Jitter and phase noise
 are estimates from simulated sensitivities and device noise, not measurements. The limits are the
@@ -261,9 +261,9 @@ specification's.
      - schematic, oscillator bench, CI
    * - Band step, 10% to 90%
      - band 4 to 5, tracking mode
-     - 2.05 (ff)
-     - 3.12
-     - not run (ss)
+     - 4.37 (ff)
+     - 5.44
+     - 5.28 (ss)
      - µs
      -
      - schematic, band-step runs
@@ -476,8 +476,8 @@ Plots
 
 .. figure:: plots/band_step.png
 
-   One band step, band 4 to 5 in tracking mode at tt_1v80_25C (``make band-step``, schematic,
-   2026-12-22).
+   One band step, band 4 to 5 in tracking mode at tt_1v80_25C (``make band-step``, schematic, with
+   signoff's start-up settings, 2026-12-22).
 
 .. figure:: plots/phase_noise.png
 

@@ -84,8 +84,9 @@ Findings on the plan
      - Split, staggered switches with slew-limited gate drivers make the frequency change over at least
        3 us. The tracker waits 256 cycles after a step.
      - band-step run of the VCO (``make band-step``); ``ramp_error`` (model)
-     - the band-step run (``make band-step``, schematic, 2026-12-21) moves band 4 to 5 over 3.04 us at tt
-       and 3.52 us at ss (10% to 90%), but only 2.07 us at ff, which is open; the model's ramps, built
+     - the band-step run (``make band-step``, schematic, with signoff's start-up settings, 2026-12-22)
+       moves band 4 to 5 over 5.44 us at tt, 5.28 us at ss and 4.37 us at ff (10% to 90%). Without
+       those settings it had read 2.07 us at ff on 2026-12-21. The model's ramps, built
        from each corner's fitted step, give a peak phase error of 2.07, 2.47 and 1.97 ns at tt, ss and ff
        (``ramp_error``, limit 15)
    * - 8

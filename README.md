@@ -68,18 +68,18 @@ failure note on the gain spread). The creep of one run scatters by about 0.01 pe
 expect it to move by that much between runs.
 
 One band step, band 4 to 5 in tracking mode (`make band-step CORNER=NAME`, schematic, with the base
-current that holds over the resistor corner, runs of 2026-12-22, 12.8 and 13.9 CPU minutes):
+current that holds over the resistor corner and signoff's start-up settings, runs of 2026-12-22, 30.0,
+30.7 and 39.6 CPU minutes with other simulations on the machine):
 
 | Corner | Control (V) | Before, after (MHz) | Step (%) | 10% to 90% (us) |
 |---|---|---|---|---|
-| tt_1v80_25C | 0.850 | 738.5, 858.6 | 16.3 | 3.12 |
-| ff_1v89_m40C | 0.8925 | 885.4, 1006.0 | 13.7 | 2.05 (under the plan's 3 us) |
+| tt_1v80_25C | 0.850 | 767.3, 890.8 | 16.1 | 5.44 |
+| ss_1v71_125C | 0.8075 | 670.3, 778.7 | 16.2 | 5.28 |
+| ff_1v89_m40C | 0.8925 | 958.8, 1090 | 13.6 | 4.37 |
 
-`make band-step` runs without signoff's `ngbehavior=hsa`. The same deck at ff_1v89_m40C with
-signoff's start-up settings ran at a higher frequency (958.8 to 1090 MHz) and took 4.37 us (by hand,
-2026-12-22). Before the mend the same command gave 3.12 us at tt_1v80_25C, 5.28 us at ss_1v71_125C and
-2.02 us at ff_1v89_m40C (runs of 2026-12-21 and 2026-12-22). The ss step was not run again after the
-mend.
+Every step takes longer than the plan's 3 us. Earlier runs of the same command read no start-up file,
+so ngspice read `nf` on the VCO's reference devices differently. They gave 3.12 us at tt_1v80_25C and
+2.05 us at ff_1v89_m40C, at frequencies a few percent lower.
 
 ### Detector and pump (pump bench)
 
