@@ -27,3 +27,10 @@ band 5 (schematic, 2026-12-21, one run each) gave 15.8% over 3.04 us at `tt_1v80
 short of 3 us again: `islew` is higher there and the windows are narrower. This is open; the timing
 caps were not re-sized for it in this round, and the model's ramp runs carry the fitted step time of
 each corner.
+
+Those runs read no start-up file, so ngspice read `nf` on the VCO's reference devices differently
+from the benches under signoff, and the ring ran a few percent slower. With signoff's start-up
+settings and the base current that holds over the resistor corner, the same command gave 16.1% over
+5.44 us at `tt_1v80_25C`, 16.2% over 5.28 us at `ss_1v71_125C` and 13.6% over 4.37 us at
+`ff_1v89_m40C` (schematic, 2026-12-22), so every corner now meets the plan's 3 us. The timing caps
+were not changed.
