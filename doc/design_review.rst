@@ -360,7 +360,11 @@ oscillator's own limits. The figures below are from the clean clone's CI run of 
      - ``make loop``, and every other make target whose bench simulates the pump, runs ``make
        extract`` first, which draws ``pfd_cp`` and extracts it. A fresh clone with an empty HOME ran
        ``make loop`` and then ``make test`` on 2026-12-22, on the design of the CI run above: both
-       exited 0, in 9.4 and 0.5 CPU minutes and 9.1 and 0.3 minutes of wall time
+       exited 0, in 9.4 and 0.5 CPU minutes and 9.1 and 0.3 minutes of wall time. After runs by hand
+       took signoff's start-up settings, a fresh clone of that later design ran both again with an empty
+       HOME on 2026-12-22: both exited 0, in 21.3 and 0.9 CPU minutes, on a machine that then ran
+       ngspice about twice as slowly, and ``make loop`` printed the figures that ``signoff sim`` gave at
+       tt_1v80_25C that day (1000.85 MHz, -49.09 dBc, 4.54 mW, agreement 6.07%)
    * - 25
      - The planted fault ``circuit_model`` reruns the whole model bench (8 to 9 CPU minutes) at every
        corner, 40 to 45 CPU minutes at five corners.

@@ -378,7 +378,7 @@ With both set, two commands do everything on a fresh machine, including the Pyth
 
 | Command | What it does |
 |---|---|
-| `make loop` | Draws `pfd_cp` and extracts it (`make extract`), then runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (8 to 15 minutes of CPU, with the load on the machine). |
+| `make loop` | Draws `pfd_cp` and extracts it (`make extract`), then runs the loop bench at the typical corner (the settling run on fitted stand-ins, then three ten-cycle runs with every block on transistors) and prints its figures (9 to 21 minutes of CPU, with the speed and load of the machine). |
 | `make test` | Lints the logic, builds the bring-up routine and the loop model's compiled filter step, then runs the unit tests of the measurement code, the scripts, the logic (cocotb in Icarus) and the routine. |
 
 `make extract` runs `make layout` and `signoff extract signoff/pfd_cp.toml pfd_cp`, which write
