@@ -385,7 +385,11 @@ oscillator's own limits. The figures below are from the clean clone's CI run of 
      - CPU table in the README
      - open: the README's CPU table from the clean clone's CI run of 2026-12-22 at five corners gives 241.6 CPU minutes
        and 35.6 minutes of wall time in all, against the budget of about 210. The oscillator, gain,
-       pump and loop benches are over their budgets (failure note on CI's CPU at five corners)
+       pump and loop benches are over their budgets (failure note on CI's CPU at five corners). The
+       loop bench's start at ff and the fit's operating points were cut later, about 4 CPU minutes on
+       that machine; a second clean-clone run in the afternoon passed on a machine that ran ngspice
+       2.1 to 3.4 times as slowly (663.7 CPU minutes, 92.4 of wall time), so it gives no figure at the
+       morning's speed
    * - 27
      - The model bench exits with an error at ``ff_1v89_m40C_rhigh``. No ramp plan at a legal N
        predicts an upward band step there, so the check that the ramps step both ways fails, and

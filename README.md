@@ -319,10 +319,13 @@ the clean clone's CI run of 2026-12-22 at five corners), so a release run would 
 ### CPU time
 
 CI may run on a machine with 2 cores and has 120 minutes, so the plan gives every bench a CPU budget,
-about 210 minutes in all at five corners. The table gives each bench's CPU minutes as it printed them
-in the clean clone's CI run of 2026-12-22 at five corners (`.ci/run` with an empty HOME on this
-machine's 8 cores, load average up to 14). That run took 241.6 CPU minutes in all and 35.6 minutes of
-wall time, of which the build and the unit tests took about 2.6 CPU minutes.
+about 210 minutes in all at five corners. The tables give each bench's CPU minutes as it printed them
+in two clean-clone CI runs of 2026-12-22 at five corners (`.ci/run` with an empty HOME on this
+machine's 8 cores).
+
+The morning's run, on the design before the two cuts described below, took 241.6 CPU minutes in all
+and 35.6 minutes of wall time (load average up to 14), of which the build and the unit tests took about
+2.6 CPU minutes.
 
 | Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | ss_1v71_125C_rlow | ff_1v89_m40C_rhigh | All | Budget |
 |---|---|---|---|---|---|---|---|
@@ -346,10 +349,40 @@ The benches took 238.9 CPU minutes against the plan's 210, 29 over. The oscillat
 budget (its 1 us creep runs hold it above 6 minutes a corner, see the failure note on the oscillator
 bench's CPU), the gain bench 6.3 (see the failure note on the gain bench's CPU), the pump's samples
 5.8 and its nominal runs 2.1 (see the failure note on the pump bench's CPU), and the loop 5.1, almost
-all at ff_1v89_m40C, whose ten-cycle transistor runs took 10.5 CPU minutes against 5.6 to 5.9 at the
-other two corners. The logic and flow, the faults and `signoff/pfd_cp.toml` sit 10.8 under their
-budgets together. The whole of CI is therefore about 15% over the plan, and on a 2-core machine it would
-take close to the 120 minutes that CI has (see the failure note on CI's CPU at five corners).
+all at ff_1v89_m40C. The logic and flow, the faults and `signoff/pfd_cp.toml` sit 10.8 under their
+budgets together.
+
+Two cuts followed, each measured in paired runs with every figure unchanged to the last digit. The loop
+bench stops a run as soon as its operating point falls back and runs its three ten-cycle runs in one
+ngspice session, which took its transistor part at ff_1v89_m40C from 19.3 to 15.9 CPU minutes and the
+whole bench there from 31.0 to 27.6, on a machine that ran about twice as slowly as in the morning. The
+model fit skips ngspice's failing first solve of the ring, pump and filter operating points and one
+operating point a temperature in the filter run, about 4% of the gain bench in Newton iterations.
+Scaled to the morning's machine, the two cuts save about 4 CPU minutes, so CI is still about 237 CPU
+minutes, 13% over the plan (see the failure note on CI's CPU at five corners).
+
+The afternoon's run, on the current design, took 663.7 CPU minutes and 92.4 minutes of wall time, of which
+the build and the unit tests took about 5.5. The machine then ran ngspice much more slowly: the benches
+whose code had not changed took 2.1 to 3.4 times their morning CPU. Its figures therefore show where the time
+goes, not what CI takes on a machine of the morning's speed.
+
+| Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | ss_1v71_125C_rlow | ff_1v89_m40C_rhigh | All | Budget |
+|---|---|---|---|---|---|---|---|
+| oscillator, -40 °C + 125 °C | 17.7 + 15.4 | 15.9 + 14.6 | 20.0 + 16.4 | 17.0 + 15.3 | 17.0 + 14.4 | 163.8 | 6 a corner (30) |
+| pump, nominal, corner + -40 °C + 125 °C | 2.4 + 1.0 + 0.8 | 2.6 + 0.8 + 2.7 | 2.2 + 2.5 + 0.8 | 2.6 + 1.3 + 2.5 | 2.5 + 2.7 + 1.0 | 28.5 | 1.5 a corner (7.5) |
+| pump, 20 samples at -40 °C and 20 at 125 °C | 34.9 | 36.5 | 37.4 |  |  | 108.7 | 10 a process corner (30) |
+| loop | 27.4 | 23.6 | 33.3 |  |  | 84.4 | 10 a corner (30) |
+| model, with its noise and logic runs | 20.8 | 19.8 | 21.8 | 19.3 | 20.3 | 102.1 | 8 a corner (40) |
+| gain | 10.9 | 10.6 | 11.9 | 10.4 | 11.3 | 55.2 | 3 a corner (15) |
+| dividers | 2.6 | 2.5 | 2.4 | 2.2 | 2.2 | 11.9 | 1 a corner (5) |
+| logic (once) | 11.8 |  |  |  |  | 11.8 | 13 with the flow |
+| flow (once) | 13.6 |  |  |  |  | 13.6 |  |
+| fault `circuit_model` (gain) | 9.1 | 8.6 | 9.5 | 8.6 | 7.8 | 43.5 | 30 for the faults |
+| fault `counter_feedback_stage` (dividers) | 2.6 | 2.1 | 2.7 | 2.0 | 2.1 | 11.4 |  |
+| fault `relock_rule` (logic) | 11.5 |  |  |  |  | 11.5 |  |
+| `signoff/pfd_cp.toml`, pump | 1.9 | 1.9 | 1.9 |  |  | 5.7 | 10 with `signoff/vco.toml` |
+| fault `layout_leftover_trunk` (pump of `signoff/pfd_cp.toml`) | 2.0 | 2.0 | 2.1 |  |  | 6.0 |  |
+| all benches | | | | | | 658.2 | 210 |
 
 signoff runs the pump's nominal deck three times at every corner: at the corner's own temperature for
 the dead-zone row, and at each temperature end for the offset row. A run at an end other than the

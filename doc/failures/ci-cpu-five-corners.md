@@ -39,8 +39,24 @@ earlier runs with less load were 0.74 to 0.92 of those with more, so a 2-core ma
 ## Status
 
 Open. No bench was shortened, because each figure needs its run length. The loop bench's transistor
-part at the fast corner was cut (next section). The next cut to try is the gain bench's tuning runs,
-which could share one ngspice run a temperature.
+part at the fast corner was cut (next section), and the model fit's operating points were made
+cheaper, about 4% of the gain bench (failure note on the gain bench's CPU). A per-band step cap in the
+fit's tuning runs moved their points by more than their scatter and was not kept. Scaled to the
+morning's machine the two cuts save about 4 CPU minutes, so CI stays near 237, 13% over the plan. The
+oscillator's creep runs, the pump's samples and the gain bench's tuning runs are at the floor that
+their figures allow, so the budget can be met only by moving CPU between the plan's lines or by a
+change of what the rows ask for, which is not the project's to make.
+
+## Second clean-clone run
+
+A clean clone of the current design ran `.ci/run` with an empty HOME in the afternoon of 2026-12-22:
+exit 0, SIGNOFF PASS for `pfd_cp`, SIGNOFF OPEN for `spikel` with the same one open row and the same
+figures as the morning. It took 663.7 CPU minutes and 92.4 minutes of wall time. The machine then ran
+every simulation much more slowly: the benches whose code had not changed took 2.1 to 3.4 times their
+morning CPU (oscillator 3.44, pump samples 3.04, pump nominal 2.97, dividers 2.12, flow 2.27), 3.02
+times in all, and a fresh clone's `make loop` took 21.3 CPU minutes on an idle machine against 9.4 in
+the morning. The bench time-outs were raised so that such a machine does not fail CI. The README's
+CPU section gives both runs' tables.
 
 ## Loop bench at the fast corner
 
