@@ -2,6 +2,7 @@
 """Run a plain bench deck at a named corner, outside signoff."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -11,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from header import header  # noqa: E402
 from spikel.environment import pdk_root  # noqa: E402
+from spikel.runs import start_up_folder  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWN = "pfd_cp"
@@ -52,9 +54,11 @@ def main() -> int:
         print(f"cannot assemble {deck.name}: {error}", file=sys.stderr)
         return 1
 
-    # run in the bench's own folder so that written files stay there
+    # run in the bench's own folder so that written files stay there, with signoff's start-up settings
     print(f"running {deck.name} at {args.corner} in {out}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True)
+    environment = {**os.environ}
+    environment.setdefault("SPICE_USERINIT_DIR", str(start_up_folder(ROOT / "build" / "spice")))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True, env=environment)
     (out / "run.log").write_text(result.stdout + result.stderr)
     for line in result.stdout.splitlines():
         match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)

@@ -110,12 +110,15 @@ def oscillator(band: int, control: float, stepped: str | None = None, step_at: f
     ] + ([f".ic v({KICK_NODE})=0"] if kick else []))
 
 
+def pulse_timing(first: float, edge: float) -> str:
+    """Delay, rise, fall, width and period of the plain 50 MHz clock pulse."""
+    return f"{first:.6e} {edge:.3e} {edge:.3e} {REF_PERIOD / 2 - edge:.6e} {REF_PERIOD:.6e}"
+
+
 def clock_alter(first: float, vdd: float, edge: float = 150e-12) -> str:
     """The control line that moves the plain clock source's first edge to `first` between two
     analyses of one ngspice session."""
-    high = REF_PERIOD / 2 - edge
-    return (f"alter @vsrc_clock[pulse] = [ 0 {vdd:.6g} {first:.6e} {edge:.3e} {edge:.3e} {high:.6e} "
-            f"{REF_PERIOD:.6e} ]")
+    return f"alter @vsrc_clock[pulse] = [ 0 {vdd:.6g} {pulse_timing(first, edge)} ]"
 
 
 def clock_source(first: float, lead_in: int = 0, advance: float = 0.0, stepped_edges: int = 0,
@@ -124,7 +127,7 @@ def clock_source(first: float, lead_in: int = 0, advance: float = 0.0, stepped_e
     `advance` earlier after lead_in edges, stepped_edges more follow, and the source then stays low."""
     high = REF_PERIOD / 2 - edge
     if not lead_in:
-        return f"vsrc_clock src_clock 0 pulse(0 {{vdd}} {first:.6e} {edge:.3e} {edge:.3e} {high:.6e} {REF_PERIOD:.6e})"
+        return f"vsrc_clock src_clock 0 pulse(0 {{vdd}} {pulse_timing(first, edge)})"
     if lead_in < 0 or stepped_edges < 1 or not 0 <= advance < REF_PERIOD / 2 - edge:
         raise ValueError(f"a step of {advance:.3e} s after {lead_in} edges, with {stepped_edges} after it, "
                          "does not fit the clock")

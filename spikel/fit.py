@@ -53,7 +53,7 @@ FAST_SOLVER = ".options method=trap klu"
 # iterations) and is then found by gmin stepping, so noopiter skips the attempt. The ring decks' solutions
 # stay the same to the bit, and the filter's leakages move by 0.013% at most.
 STEPPED_SOLVER = ".options method=trap noopiter"
-RING_SOLVER = ".options method=trap klu noopiter"
+RING_SOLVER = FAST_SOLVER + " noopiter"
 ERRORS = re.compile(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small|Transient op started", re.MULTILINE)
 
 

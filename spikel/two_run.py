@@ -378,11 +378,11 @@ def stand_in_corner(corner, fitted: StandIns):
 # start runs
 
 def transient(stop: float, vectors: list[str], max_step: float = STEP, accuracy: str = "",
-              dump_at: float | None = None, resumed: bool = False) -> str:
+              dump_at: float | None = None) -> str:
     """The analysis lines. With dump_at, every node's voltage is written to state.txt at the first
-    time step past it and the run goes on; resumed starts from such a file's values (uic)."""
+    time step past it and the run goes on."""
     saved = " ".join(vectors)
-    analysis = f"tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}" + (" uic" if resumed else "")
+    analysis = f"tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}"
     if dump_at is not None:
         analysis = "\n".join([f"stop when time > {dump_at:.6e}", analysis, "wrnodev state.txt",
                                "delete all", "resume"])

@@ -3,6 +3,7 @@
 import os
 import stat
 import time
+from pathlib import Path
 
 import pytest
 
@@ -117,3 +118,25 @@ def test_the_start_up_file_is_rewritten_when_it_differs(tmp_path):
     runs.start_up_folder(tmp_path)
     print((tmp_path / ".spiceinit").read_text())
     assert (tmp_path / ".spiceinit").read_text().splitlines() == runs.START_UP
+
+
+def test_a_plain_deck_run_by_hand_reads_signoffs_start_up_settings(monkeypatch, tmp_path):
+    import subprocess
+    import sys
+    sys.path.insert(0, str(runs.ROOT / "scripts"))
+    import run_deck
+    seen = {}
+
+    def fake_run(command, cwd, capture_output, text, env):
+        seen["start_up"] = (Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text().splitlines()
+        return subprocess.CompletedProcess(command, 0, "offset = 1.5\n", "")
+
+    deck = tmp_path / "probe.sp"
+    deck.write_text("probe\n.end\n")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setattr(run_deck, "assemble", lambda deck, corner, extracted: "probe\n.end\n")
+    monkeypatch.setattr(run_deck.subprocess, "run", fake_run)
+    monkeypatch.setattr(sys, "argv", ["run_deck.py", str(deck), "--out", str(tmp_path / "out")])
+    assert run_deck.main() == 0
+    print(seen["start_up"])
+    assert seen["start_up"] == runs.START_UP

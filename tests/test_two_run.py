@@ -163,7 +163,9 @@ def test_resumed_deck_takes_the_written_state_in_place_of_the_presets():
     assert "v(xpll.cpout)=0.76" not in text
     assert text.splitlines() == ["vdd vdd 0 1.8", "xpll a b spikel_pll", ".ic v(xpll.vctrl) = 0.7598",
                                  ".ic v(vdd) = 1.8"]
-    assert "uic" in two_run.transient(100e-9, ["v(fb)"], resumed=True)
+    runs = two_run.resumed_runs([("early", 100e-9, "* early"), ("late", 120e-9, "* late")], ["v(fb)"])
+    assert re.findall(r"^tran \S+ (\S+) 0 \S+ uic$", runs, re.MULTILINE) == ["1.000000e-07", "1.200000e-07"]
+    assert re.findall(r"^wrdata (\S+)", runs, re.MULTILINE) == ["waves_early.txt", "waves_late.txt"]
     assert "wrnodev state.txt" in two_run.transient(100e-9, ["v(fb)"], dump_at=20e-9)
 
 
