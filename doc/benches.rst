@@ -78,7 +78,7 @@ Built
    wider than planned" in ``doc/failures/`` has the cause. These runs took 14.8 to 17.9 CPU minutes a
    corner. After the changes to the creep runs of 2026-12-22 the bench took 9.7 to 12.7 CPU minutes a
    corner at the five corners of CI, over the plan's 6 (see "Oscillator bench: CPU over its budget"),
-   so its ``minutes`` is 25 for each run. Bands 7 and 0, whose runs hold the 1 us creep runs, take
+   so its ``minutes`` is 45 for each run, which leaves room for a machine that runs ngspice up to 3.4 times as slowly, as this one did on the afternoon of 2026-12-22. Bands 7 and 0, whose runs hold the 1 us creep runs, take
    about three quarters of it. Each edge is interpolated to about 1 ps rms, and the first and last rising
    edges of the 20 ns early window read its frequency to about 0.01%. The fit through both edge kinds
    reads it about three times as steadily, so the creep figures in the table above, read the old way,
@@ -294,7 +294,7 @@ Built
    tried in the whole run and stopped as soon as its operating point falls back, so no operating
    point is solved twice; with that and the shared session, the bench's transistor part at ff went
    from 19.3 to 15.9 CPU minutes with every figure unchanged (see the failure note on CI's CPU at
-   five corners). The bench's ``minutes`` is 40.
+   five corners). The bench's ``minutes`` is 90, with room for a machine that runs ngspice up to 3.4 times as slowly.
 
 ``loop-full`` (``scripts/characterise.py loop-full``, ``make loop-full``)
    The whole transistor loop at N = 20, settled and held on transistors. The script first runs the
@@ -450,7 +450,7 @@ Built
    (``signoff sim``, 2026-12-22, 4.9 CPU minutes).
 
    The plan allows 3 CPU minutes a corner. The three tuning runs alone take 3.5 to 4.5, so the bench
-   is over that budget (see the failure note on the gain bench's CPU), and its ``minutes`` is 15.
+   is over that budget (see the failure note on the gain bench's CPU), and its ``minutes`` is 30, with room for a machine that runs ngspice up to 3.4 times as slowly.
 
 ``behavioural`` (``scripts/behavioural.py``)
    The whole loop of ``loop-full`` on behavioural stand-ins, kept in ``benches/behavioural/blocks.sp``

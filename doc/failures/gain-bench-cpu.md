@@ -114,6 +114,6 @@ figures of the last CI run at that corner (9.98 ps). It took 15.8 CPU minutes wi
 Open. The tuning runs cannot be made cheaper by a coarser step without moving their points by more
 than their scatter, and their operating points, the only other cost outside the 20 ps steps, are now
 found without the failed first attempt. In the last clean-clone CI run the bench took 4.0 to 4.5 CPU
-minutes a corner against the plan's 3, and the change takes about 4% off that. Its `minutes` stays
-at 15. A fault on the loop's gain now reruns about 5 CPU minutes a corner in place of the model
+minutes a corner against the plan's 3, and the change takes about 4% off that. Its `minutes` is
+30, with room for a machine that runs ngspice up to 3.4 times as slowly. A fault on the loop's gain now reruns about 5 CPU minutes a corner in place of the model
 bench's 11 to 12.

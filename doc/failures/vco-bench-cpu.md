@@ -117,7 +117,7 @@ Two more options were tried and not kept:
 
 ## Status
 
-Open. The bench's `minutes` stays at 25 for each run. Within the creep row's span and with this
+Open. The bench's `minutes` is 45 for each run (25 until the afternoon of 2026-12-22, when this machine ran ngspice up to 3.4 times as slowly). Within the creep row's span and with this
 deck's cost per step, the two creep runs set a floor of about 5 CPU minutes for one temperature end at
 `ff_1v89_m40C`, and the bench takes 9.7 to 12.7 CPU minutes a corner against a budget of 6, 52.9 at
 five corners against 30. The last clean-clone CI run read 0.76 to 0.86 of this bench's CPU as it was
