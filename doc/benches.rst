@@ -5,8 +5,10 @@ Every bench runs under ``signoff`` at the corners of the limits file where its r
 hand with ``--corner NAME`` (for example ``.venv/bin/python scripts/oscillator.py --corner
 ss_1v71_125C``).
 Clocks and codes reach the blocks through kit buffer cells with real edges, and every block is loaded
-by its next stage. The decks are written by ``spikel/decks.py`` and run one ngspice process at a time
-with one thread.
+by its next stage. The decks are written by ``spikel/decks.py``. Every ngspice process runs with one
+thread. Under ``signoff`` a bench runs one simulation at a time, because ``signoff`` holds one of its
+cores (``-j``) for each bench run and says so in ``OMP_NUM_THREADS``; by hand, the ``model`` and ``gain``
+benches run two of their block runs at a time, and the ``model`` bench two of its logic runs.
 
 Built
 -----
@@ -332,8 +334,8 @@ Built
    The block runs that fit the loop model, the fit, and the model's loop figures at one corner:
    ``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg`` and ``spur_dbc``, with every fitted parameter and the run
    it came from. The runs, the equations and the operating points over which the figures are taken are
-   described in the document Loop model. The runs are made two at a time, and the bench prints the CPU
-   time of each. The rows on bandwidth and margin are judged on the ``gain`` bench, which gives the same
+   described in the document Loop model. The runs are made one at a time under ``signoff`` and two at a
+   time by hand, and the bench prints the CPU time of each. The rows on bandwidth and margin are judged on the ``gain`` bench, which gives the same
    three figures from its own runs, so here they are printed for the reader only. The rows on the spur,
    jitter, ramps and lock are judged here.
 
@@ -343,7 +345,7 @@ Built
    ``noise/phase_noise.csv`` in its run folder, from which ``make plots`` draws ``doc/plots/phase_noise.png``.
 
    The bench then closes the RTL of ``spikel_ctrl`` around the fitted model in cocotb (Verilator, one
-   build for every run, two runs at a time): lock from reset at N = 12 and 20 at -40 and 125 C
+   build for every run, one run at a time under ``signoff`` and two by hand): lock from reset at N = 12 and 20 at -40 and 125 C
    (``lock_time_us``, the worst), and the 5 ms ramp from one temperature end to the other and back at
    N = 12 and 20, each started with the control voltage near one window edge, in the order that moves
    the lock voltage towards that edge (``ramp_slips``, ``ramp_lock_drops``, ``ramp_error_ns``, the

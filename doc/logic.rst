@@ -469,4 +469,5 @@ added (``spikel.scenarios.largest_ramp_step``). It prints ``ramp_band_steps`` an
 returns ``ramp_slips`` and ``ramp_lock_drops`` (summed over the ramps) and ``ramp_error_ns`` (the largest
 magnitude of the phase error at the detector). The temperature moves in steps of 0.1 C, because the
 model's cost per cycle halves when it can reuse its curves. The runs share one build, in Verilator by
-default, and two run at a time.
+default, one at a time under ``signoff`` (which holds one core for the bench's run) and two at a time by
+hand.

@@ -80,7 +80,7 @@ def main() -> int:
         for index, chosen in enumerate(halves):
             name = f"check_{fit._temperature_name(temperature)}_{index}"
             plans.append((temperature, chosen, name, grid(corner, temperature, chosen)))
-    with ThreadPoolExecutor(max_workers=fit.WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=fit.workers()) as pool:
         jobs = [(temperature, bands, pool.submit(runs.run, name, fit.ring_points(corner, points, bands[0])))
                 for temperature, bands, name, points in plans]
         try:

@@ -8,6 +8,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from spikel.environment import simulations_at_once
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH_DIR = ROOT / "benches" / "logic"
@@ -29,6 +31,8 @@ def sources(rtl_dir: Path = RTL) -> list[Path]:
 
 TOOLS = {"icarus": ("iverilog", "vvp"), "verilator": ("verilator",)}
 BUILD_ARGUMENTS = {"icarus": [], "verilator": ["--timing", "--sched-zero-delay"]}
+# compile jobs at once in a run by hand, as cocotb sets them (at most 4)
+BUILD_JOBS = 4
 
 
 def build(build_dir: Path, simulator: str = "icarus", rtl_dir: Path = RTL) -> Path:
@@ -38,8 +42,11 @@ def build(build_dir: Path, simulator: str = "icarus", rtl_dir: Path = RTL) -> Pa
     missing = [tool for tool in TOOLS[simulator] if shutil.which(tool) is None]
     if missing:
         raise CocotbRunError(f"{simulator} is not installed (no {', '.join(missing)})")
+    from cocotb_tools import runner as runners
     from cocotb_tools.runner import get_runner
 
+    # Verilator's compile runs at most as many jobs at once as the bench may run simulations
+    runners.MAX_PARALLEL_BUILD_JOBS = simulations_at_once(BUILD_JOBS)
     build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
     runner = get_runner(simulator)
@@ -178,7 +185,7 @@ def temperature_ramp(parameters_json: Path, workdir: Path, n: int, band: int, cy
                        "temperatures": list(temperatures)}, simulator, build_dir)
 
 
-def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: int = 2,
+def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: int | None = None,
                      cycles: int = RAMP_CYCLES, simulator: str = "verilator") -> dict:
     """Lock from reset at N = 12 and 20 at both temperature ends, and the temperature ramps at N = 12 and
     20 from near each window edge. Prints every run and returns the bench's figures. A direction of
@@ -215,7 +222,8 @@ def model_bench_runs(parameters, parameters_json: Path, workdir: Path, workers: 
     for direction in unreachable:
         print(unreachable_line(direction, nearest_approach(tuning, window, direction == "up")), flush=True)
 
-    # one build serves every run
+    # one build serves every run; two runs at once by hand, the cores that signoff holds under it
+    workers = simulations_at_once(2) if workers is None else workers
     shared = build(workdir / f"build_{simulator}", simulator)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         locks = [pool.submit(lock_from_reset, parameters_json, workdir / f"lock_n{n}_{temperature:g}C", n,

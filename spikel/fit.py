@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from spikel import decks, measure, netlists
+from spikel.environment import simulations_at_once
 from spikel.parameters import MODULI, ModelError, Parameter, Parameters
 from spikel.runs import Corner, kit_cells
 
@@ -25,6 +26,7 @@ WINDOW = (0.50 / 1.8, 0.85 / 1.8, 1.20 / 1.8)
 MODULUS = 10
 STEPPED_BAND = 3
 UNITS = 7
+# simulations at once in a run by hand; under signoff, the cores that it holds for the bench's run
 WORKERS = 2
 
 # ring runs
@@ -57,6 +59,11 @@ RING_SOLVER = FAST_SOLVER + " noopiter"
 ERRORS = re.compile(r"^Error|^ERROR|failed!|simulation\(s\) aborted|Timestep too small|Transient op started", re.MULTILINE)
 
 
+def workers() -> int:
+    """Simulations at once: WORKERS by hand, the cores that signoff holds for the run under it."""
+    return simulations_at_once(WORKERS)
+
+
 class FitError(RuntimeError):
     pass
 
@@ -70,7 +77,7 @@ class Run:
 
 
 class Runs:
-    """ngspice runs of one fit, at most WORKERS at a time, with the CPU time of each."""
+    """ngspice runs of one fit, at most workers() at a time, with the CPU time of each."""
 
     def __init__(self, corner: Corner):
         self.corner = corner
@@ -996,7 +1003,7 @@ def fit(corner: Corner, parts=None, bands=None, temperatures=None, records: list
           flush=True)
     entries = {"vdd": Parameter(corner.vdd, "V", f"corner {corner.name}"),
                "temperature": Parameter(float(corner.temp), "C", f"corner {corner.name}")}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         # the long ring runs first
         jobs = {}
         if "tuning" in chosen:

@@ -682,7 +682,7 @@ def run(corner, parameters: Parameters, band: int, vctrl: float, records: list |
     runs = fit.Runs(corner)
     grid = np.logspace(math.log10(BAND_HZ[0]), math.log10(BAND_HZ[1]), GRID_POINTS)
     print(f"noise runs at {corner.name}: band {band}, vctrl {vctrl:.4f} V, N {N}", flush=True)
-    with ThreadPoolExecutor(max_workers=fit.WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=fit.workers()) as pool:
         period_job = pool.submit(runs.run, "noise_period", period_deck(corner, band, vctrl))
         jobs = {name: pool.submit(runs.run, f"noise_{name}", body) for name, body in (
             ("control", control_deck(corner, vctrl)), ("pump", pump_deck(corner, vctrl)),

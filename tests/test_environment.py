@@ -64,3 +64,38 @@ def test_make_names_the_missing_variable(target, name):
                             text=True, cwd=ROOT)
     assert result.returncode != 0
     assert f"{name} is not set" in result.stderr
+
+
+def test_simulations_at_once_by_hand_and_under_signoff(monkeypatch, tmp_path):
+    print("by hand: the bench's own count, whatever OMP_NUM_THREADS says")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    assert environment.simulations_at_once(2) == 2
+    assert environment.simulations_at_once(3) == 3
+
+    print("under signoff: the cores that it holds for the run")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert environment.simulations_at_once(2) == 1
+    monkeypatch.setenv("OMP_NUM_THREADS", "3")
+    assert environment.simulations_at_once(2) == 3
+    monkeypatch.delenv("OMP_NUM_THREADS")
+    assert environment.simulations_at_once(2) == 1
+
+
+@pytest.mark.parametrize("value", ["two", "0", "-1", "1.5"])
+def test_simulations_at_once_refuses_a_garbled_core_count(monkeypatch, tmp_path, value):
+    print(f"OMP_NUM_THREADS as {value!r} under signoff")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("OMP_NUM_THREADS", value)
+    with pytest.raises(ValueError, match="OMP_NUM_THREADS"):
+        environment.simulations_at_once(2)
+
+
+def test_fit_takes_the_count(monkeypatch, tmp_path):
+    from spikel import fit
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    assert fit.workers() == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert fit.workers() == fit.WORKERS == 2
