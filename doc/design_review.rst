@@ -389,7 +389,9 @@ oscillator's own limits. The figures below are from the clean clone's CI run of 
        loop bench's start at ff and the fit's operating points were cut later, about 4 CPU minutes on
        that machine; a second clean-clone run in the afternoon passed on a machine that ran ngspice
        2.1 to 3.4 times as slowly (663.7 CPU minutes, 92.4 of wall time), so it gives no figure at the
-       morning's speed
+       morning's speed. A bench now runs one simulation at a time under ``signoff``; the last clean-clone
+       run (652.9 CPU minutes, 102.0 of wall time, on a machine as slow as the afternoon's) scales to
+       about 233 CPU minutes at the morning's speed, 11% over
    * - 27
      - The model bench exits with an error at ``ff_1v89_m40C_rhigh``. No ramp plan at a legal N
        predicts an upward band step there, so the check that the ramps step both ways fails, and

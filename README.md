@@ -321,7 +321,7 @@ the clean clone's CI run of 2026-12-22 at five corners), so a release run would 
 CI may run on a machine with 2 cores and has 120 minutes, so the plan gives every bench a CPU budget,
 about 210 minutes in all at five corners. The tables give each bench's CPU minutes as it printed them
 in two clean-clone CI runs of 2026-12-22 at five corners (`.ci/run` with an empty HOME on this
-machine's 8 cores).
+machine's 8 cores), the morning's and the last.
 
 The morning's run, on the design before the two cuts described below, took 241.6 CPU minutes in all
 and 35.6 minutes of wall time (load average up to 14), of which the build and the unit tests took about
@@ -361,28 +361,42 @@ operating point a temperature in the filter run, about 4% of the gain bench in N
 Scaled to the morning's machine, the two cuts save about 4 CPU minutes, so CI is still about 237 CPU
 minutes, 13% over the plan (see the failure note on CI's CPU at five corners).
 
-The afternoon's run, on the current design, took 663.7 CPU minutes and 92.4 minutes of wall time, of which
-the build and the unit tests took about 5.5. The machine then ran ngspice much more slowly: the benches
-whose code had not changed took 2.1 to 3.4 times their morning CPU. Its figures therefore show where the time
-goes, not what CI takes on a machine of the morning's speed.
+A bench now runs one simulation at a time under `signoff`, which holds one of its cores for each bench
+run: the model and gain benches and their fault used to run two at once, so that CI put up to 16
+simulations on 8 cores. Eight copies of one pump mismatch deck on this machine's 8 cores took 61.6 CPU s
+each on average, and sixteen took 74.1 s (2026-12-22), so a simulation takes about a fifth more CPU when
+the machine holds twice as many as it has cores.
+
+The last clean-clone CI run, on the current design (`.ci/run` with an empty HOME, 2026-12-22 from 22:07
+UTC), passed and took 652.9 CPU minutes and 102.0 minutes of wall time, of which the build and the unit
+tests took about 5. This machine again ran ngspice as slowly as in the afternoon: the oscillator bench,
+whose code has not changed, took 164.9 CPU minutes against 163.8 in the afternoon's run and 47.6 in the
+morning's. The other benches that had always run one simulation at a time took 29% less (the fault
+`relock_rule`) to 12% more (the pump's samples and the loop) than in the afternoon, and those that ran
+two at once took 9% to 23% less (model 93.3 against 102.1, gain 49.1 against 55.2, the fault
+`circuit_model` 33.6 against 43.5), so the run cannot tell the change's saving from the scatter. In all
+the benches took 647.9 CPU minutes against 658.2 in the afternoon, which, scaled to the morning's
+machine, is about 233 CPU minutes, 11% over the plan's 210 (see the failure note on CI's CPU at five
+corners). With the model and gain benches' runs one after another
+the wall time grew from 92.4 to 102.0 minutes on this slow machine.
 
 | Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | ss_1v71_125C_rlow | ff_1v89_m40C_rhigh | All | Budget |
 |---|---|---|---|---|---|---|---|
-| oscillator, -40 °C + 125 °C | 17.7 + 15.4 | 15.9 + 14.6 | 20.0 + 16.4 | 17.0 + 15.3 | 17.0 + 14.4 | 163.8 | 6 a corner (30) |
-| pump, nominal, corner + -40 °C + 125 °C | 2.4 + 1.0 + 0.8 | 2.6 + 0.8 + 2.7 | 2.2 + 2.5 + 0.8 | 2.6 + 1.3 + 2.5 | 2.5 + 2.7 + 1.0 | 28.5 | 1.5 a corner (7.5) |
-| pump, 20 samples at -40 °C and 20 at 125 °C | 34.9 | 36.5 | 37.4 |  |  | 108.7 | 10 a process corner (30) |
-| loop | 27.4 | 23.6 | 33.3 |  |  | 84.4 | 10 a corner (30) |
-| model, with its noise and logic runs | 20.8 | 19.8 | 21.8 | 19.3 | 20.3 | 102.1 | 8 a corner (40) |
-| gain | 10.9 | 10.6 | 11.9 | 10.4 | 11.3 | 55.2 | 3 a corner (15) |
-| dividers | 2.6 | 2.5 | 2.4 | 2.2 | 2.2 | 11.9 | 1 a corner (5) |
-| logic (once) | 11.8 |  |  |  |  | 11.8 | 13 with the flow |
-| flow (once) | 13.6 |  |  |  |  | 13.6 |  |
-| fault `circuit_model` (gain) | 9.1 | 8.6 | 9.5 | 8.6 | 7.8 | 43.5 | 30 for the faults |
-| fault `counter_feedback_stage` (dividers) | 2.6 | 2.1 | 2.7 | 2.0 | 2.1 | 11.4 |  |
-| fault `relock_rule` (logic) | 11.5 |  |  |  |  | 11.5 |  |
-| `signoff/pfd_cp.toml`, pump | 1.9 | 1.9 | 1.9 |  |  | 5.7 | 10 with `signoff/vco.toml` |
-| fault `layout_leftover_trunk` (pump of `signoff/pfd_cp.toml`) | 2.0 | 2.0 | 2.1 |  |  | 6.0 |  |
-| all benches | | | | | | 658.2 | 210 |
+| oscillator, -40 °C + 125 °C | 16.2 + 14.3 | 15.0 + 14.4 | 18.4 + 14.5 | 19.6 + 14.7 | 20.7 + 17.2 | 164.9 | 6 a corner (30) |
+| pump, nominal, corner + -40 °C + 125 °C | 2.4 + 1.1 + 1.0 | 2.2 + 1.0 + 3.2 | 2.4 + 2.6 + 1.3 | 2.3 + 1.4 + 3.2 | 2.1 + 2.3 + 1.2 | 29.7 | 1.5 a corner (7.5) |
+| pump, 20 samples at -40 °C and 20 at 125 °C | 42.5 | 39.1 | 39.9 |  |  | 121.5 | 10 a process corner (30) |
+| loop | 31.0 | 26.6 | 36.7 |  |  | 94.2 | 10 a corner (30) |
+| model, with its noise and logic runs | 18.8 | 18.7 | 21.4 | 17.1 | 17.4 | 93.3 | 8 a corner (40) |
+| gain | 9.0 | 9.0 | 12.9 | 9.1 | 9.2 | 49.1 | 3 a corner (15) |
+| dividers | 2.1 | 2.4 | 2.1 | 2.2 | 1.9 | 10.7 | 1 a corner (5) |
+| logic (once) | 10.6 |  |  |  |  | 10.6 | 13 with the flow |
+| flow (once) | 12.8 |  |  |  |  | 12.8 |  |
+| fault `circuit_model` (gain) | 7.1 | 6.6 | 7.0 | 6.2 | 6.7 | 33.6 | 30 for the faults |
+| fault `counter_feedback_stage` (dividers) | 1.7 | 1.7 | 1.9 | 1.6 | 1.8 | 8.7 |  |
+| fault `relock_rule` (logic) | 8.1 |  |  |  |  | 8.1 |  |
+| `signoff/pfd_cp.toml`, pump | 1.8 | 1.8 | 1.7 |  |  | 5.3 | 10 with `signoff/vco.toml` |
+| fault `layout_leftover_trunk` (pump of `signoff/pfd_cp.toml`) | 1.8 | 1.7 | 1.8 |  |  | 5.3 |  |
+| all benches | | | | | | 647.9 | 210 |
 
 signoff runs the pump's nominal deck three times at every corner: at the corner's own temperature for
 the dead-zone row, and at each temperature end for the offset row. A run at an end other than the

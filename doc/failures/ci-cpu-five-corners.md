@@ -45,7 +45,10 @@ fit's tuning runs moved their points by more than their scatter and was not kept
 morning's machine the two cuts save about 4 CPU minutes, so CI stays near 237, 13% over the plan. The
 oscillator's creep runs, the pump's samples and the gain bench's tuning runs are at the floor that
 their figures allow, so the budget can be met only by moving CPU between the plan's lines or by a
-change of what the rows ask for, which is not the project's to make.
+change of what the rows ask for, which is not the project's to make. A bench now runs one simulation
+at a time under `signoff` (section "Simulations at once" below); the last clean-clone run, on a machine
+about three times as slow as the morning's, scales to about 233 CPU minutes at the morning's speed,
+still 11% over.
 
 ## Second clean-clone run
 
@@ -57,6 +60,42 @@ morning CPU (oscillator 3.44, pump samples 3.04, pump nominal 2.97, dividers 2.1
 times in all, and a fresh clone's `make loop` took 21.3 CPU minutes on an idle machine against 9.4 in
 the morning. The bench time-outs were raised so that such a machine does not fail CI. The README's
 CPU section gives both runs' tables.
+
+## Simulations at once
+
+`signoff` holds one of its cores (its `-j`, all 8 here) for each run of a command bench and sets
+`OMP_NUM_THREADS` to that count, but the model and gain benches and their fault ran two block runs or
+two logic runs at once. With eight such benches running, CI could put up to 16 simulations on 8 cores,
+which fits the load average of up to 14 in the morning's run. On a 2-core machine, `-j 2` would put up
+to 4 on 2 cores.
+
+The cost was measured with copies of one deck, the pump's mismatch sample 1 at `tt_1v80_25C` and
+-40 C (extracted `pfd_cp`, three transients), started together on the idle machine (2026-12-22, about
+21:50 UTC):
+
+| Copies at once | CPU s of each |
+|---|---|
+| 1 | 48.5 |
+| 4 | 54.6 to 57.2 |
+| 8 | 52.0 to 69.3, 61.6 on average |
+| 16 | 70.0 to 79.7, 74.1 on average |
+
+Twice as many simulations as cores thus cost each one about a fifth more CPU, with nothing gained in
+throughput. The benches now take the count from `spikel.environment.simulations_at_once`: under
+`signoff`, the cores that it holds for the run (one); by hand, two as before. Verilator's compile in the
+model bench takes the same count. The gain bench at `tt_1v80_25C` under `signoff sim`, one run at a
+time, gave the same figures to the printed digit (1.1644, 2.8725 and 60.933) in 5.82 CPU minutes.
+
+A clean clone ran `.ci/run` with an empty HOME with this change (2026-12-22 from 22:07 UTC): exit 0,
+510 unit tests passed, SIGNOFF PASS for `pfd_cp`, SIGNOFF OPEN for `spikel` with the same one open row
+and the same figures as before (172.2 ps at `ss_1v71_125C`, -40 C, sample 8; faults 3 of 3). It took
+652.9 CPU minutes and 102.0 minutes of wall time. The machine ran as slowly as in the afternoon: the
+oscillator bench took 164.9 CPU minutes against 163.8. Against the afternoon, the benches that had
+always run one simulation at a time took 29% less to 12% more, and those that ran two at once 9% to 23%
+less, so this run cannot separate the change's saving from the scatter. All the benches took 647.9 CPU
+minutes against 658.2, 1.6% less, which scaled to the morning's machine is about 233 CPU minutes. The
+wall time grew by a tenth, because the model and gain benches at the end of the run now make their runs
+one after another; at this machine's speed that leaves 18 of CI's 120 minutes.
 
 ## Loop bench at the fast corner
 
