@@ -335,9 +335,9 @@ Built
    ``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg`` and ``spur_dbc``, with every fitted parameter and the run
    it came from. The runs, the equations and the operating points over which the figures are taken are
    described in the document Loop model. The runs are made one at a time under ``signoff`` and two at a
-   time by hand, and the bench prints the CPU time of each. The rows on bandwidth and margin are judged on the ``gain`` bench, which gives the same
-   three figures from its own runs, so here they are printed for the reader only. The rows on the spur,
-   jitter, ramps and lock are judged here.
+   time by hand, and the bench prints the CPU time of each. The rows on bandwidth and margin are judged
+   on the ``gain`` bench, which gives the same three figures from its own runs, so here they are printed
+   for the reader only. The rows on the spur, jitter, ramps and lock are judged here.
 
    The bench then estimates the random jitter at 1 GHz from ``.noise`` runs of each block and a kicked
    ring transient at the loop's operating point (``jitter_ps``, with one ``jitter_*_ps`` line for each
@@ -345,8 +345,8 @@ Built
    ``noise/phase_noise.csv`` in its run folder, from which ``make plots`` draws ``doc/plots/phase_noise.png``.
 
    The bench then closes the RTL of ``spikel_ctrl`` around the fitted model in cocotb (Verilator, one
-   build for every run, one run at a time under ``signoff`` and two by hand): lock from reset at N = 12 and 20 at -40 and 125 C
-   (``lock_time_us``, the worst), and the 5 ms ramp from one temperature end to the other and back at
+   build for every run, one run at a time under ``signoff`` and two by hand): lock from reset at
+   N = 12 and 20 at -40 and 125 C (``lock_time_us``, the worst), and the 5 ms ramp from one temperature end to the other and back at
    N = 12 and 20, each started with the control voltage near one window edge, in the order that moves
    the lock voltage towards that edge (``ramp_slips``, ``ramp_lock_drops``, ``ramp_error_ns``, the
    largest phase error at the detector, and ``ramp_band_steps``, the steps made). The band steps each

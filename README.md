@@ -362,10 +362,10 @@ Scaled to the morning's machine, the two cuts save about 4 CPU minutes, so CI is
 minutes, 13% over the plan (see the failure note on CI's CPU at five corners).
 
 A bench now runs one simulation at a time under `signoff`, which holds one of its cores for each bench
-run: the model and gain benches and their fault used to run two at once, so that CI put up to 16
-simulations on 8 cores. Eight copies of one pump mismatch deck on this machine's 8 cores took 61.6 CPU s
-each on average, and sixteen took 74.1 s (2026-12-22), so a simulation takes about a fifth more CPU when
-the machine holds twice as many as it has cores.
+run: the model and gain benches and their fault used to run two at once, so that CI could put up to 16
+simulations on 8 cores. Eight copies of one pump mismatch deck (extracted `pfd_cp`, run by hand on this
+machine's 8 cores, 2026-12-22) took 61.6 CPU s each on average, and sixteen took 74.1 s, so a simulation
+takes about a fifth more CPU when the machine holds twice as many as it has cores.
 
 The last clean-clone CI run, on the current design (`.ci/run` with an empty HOME, 2026-12-22 from 22:07
 UTC), passed and took 652.9 CPU minutes and 102.0 minutes of wall time, of which the build and the unit
@@ -375,10 +375,11 @@ morning's. The other benches that had always run one simulation at a time took 2
 `relock_rule`) to 12% more (the pump's samples and the loop) than in the afternoon, and those that ran
 two at once took 9% to 23% less (model 93.3 against 102.1, gain 49.1 against 55.2, the fault
 `circuit_model` 33.6 against 43.5), so the run cannot tell the change's saving from the scatter. In all
-the benches took 647.9 CPU minutes against 658.2 in the afternoon, which, scaled to the morning's
-machine, is about 233 CPU minutes, 11% over the plan's 210 (see the failure note on CI's CPU at five
-corners). With the model and gain benches' runs one after another
-the wall time grew from 92.4 to 102.0 minutes on this slow machine.
+the benches took 647.9 CPU minutes against 658.2 in the afternoon. The afternoon's design came to about
+237 CPU minutes at the morning's speed, so this run scales to about 233, 11% over the plan's 210, with
+the run-to-run scatter above on that estimate (see the failure note on CI's CPU at five corners). With
+the model and gain benches' runs one after another, the wall time grew from 92.4 to 102.0 minutes on
+this slow machine.
 
 | Bench | tt_1v80_25C | ss_1v71_125C | ff_1v89_m40C | ss_1v71_125C_rlow | ff_1v89_m40C_rhigh | All | Budget |
 |---|---|---|---|---|---|---|---|

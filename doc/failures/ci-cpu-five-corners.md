@@ -84,7 +84,8 @@ Twice as many simulations as cores thus cost each one about a fifth more CPU, wi
 throughput. The benches now take the count from `spikel.environment.simulations_at_once`: under
 `signoff`, the cores that it holds for the run (one); by hand, two as before. Verilator's compile in the
 model bench takes the same count. The gain bench at `tt_1v80_25C` under `signoff sim`, one run at a
-time, gave the same figures to the printed digit (1.1644, 2.8725 and 60.933) in 5.82 CPU minutes.
+time (model fitted to schematic blocks with the extracted `pfd_cp`, 2026-12-22), gave the same figures to
+the printed digit as before (1.1644 MHz, 2.8725 MHz and 60.933 deg) in 5.82 CPU minutes.
 
 A clean clone ran `.ci/run` with an empty HOME with this change (2026-12-22 from 22:07 UTC): exit 0,
 510 unit tests passed, SIGNOFF PASS for `pfd_cp`, SIGNOFF OPEN for `spikel` with the same one open row
@@ -93,7 +94,8 @@ and the same figures as before (172.2 ps at `ss_1v71_125C`, -40 C, sample 8; fau
 oscillator bench took 164.9 CPU minutes against 163.8. Against the afternoon, the benches that had
 always run one simulation at a time took 29% less to 12% more, and those that ran two at once 9% to 23%
 less, so this run cannot separate the change's saving from the scatter. All the benches took 647.9 CPU
-minutes against 658.2, 1.6% less, which scaled to the morning's machine is about 233 CPU minutes. The
+minutes against 658.2, 1.6% less; scaled from the afternoon design's estimate of about 237 at the
+morning's speed, that is about 233 CPU minutes, with the scatter above on it. The
 wall time grew by a tenth, because the model and gain benches at the end of the run now make their runs
 one after another; at this machine's speed that leaves 18 of CI's 120 minutes.
 
